@@ -1,0 +1,193 @@
+"""Writes the uwb_lna subcircuit from an operating point.
+
+The device table (devices()) is the one list that both this writer and the layout
+generator read, so the drawn devices and the schematic's cannot drift apart.
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit as kitcards
+from .oppoint import OperatingPoint, OpError, load
+
+PINS = ("RFIN", "OUT", "EN", "VDD", "VSS")
+GRID_M = 5e-9  # layout grid; every drawn length is a multiple of it
+RPPD_SEGMENT_MAX_M = 20e-6  # longer rppd bodies are split into straight segments in series
+L_SWITCH_M = 0.13e-6  # enable switches: shortest channel, least on-resistance
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str  # instance name without the X
+    model: str  # the kit's subcircuit name
+    nets: tuple[str, ...]  # in the kit subcircuit's pin order
+    params: dict[str, float | int] = field(default_factory=dict)
+    role: str = ""  # a few words for the netlist comment and the layout's grouping
+
+    def line(self) -> str:
+        ps = " ".join(f"{k}={_fmt(v)}" for k, v in self.params.items())
+        return f"X{self.name} {' '.join(self.nets)} {self.model} {ps}".rstrip()
+
+
+def _fmt(v: float | int) -> str:
+    # every float parameter here is a length in metres
+    return str(v) if isinstance(v, int) else f"{v * 1e6:.6g}u"
+
+
+def _snap(x_m: float) -> float:
+    return round(x_m / GRID_M) * GRID_M
+
+
+def rppd_segments(r_ohm: float, w_m: float, card: kitcards.Rppd) -> tuple[int, float]:
+    """Straight rppd segments in series for r_ohm: (count, drawn length of each)."""
+    head = 2 * card.rz_ohm_m / w_m
+    weff = w_m + card.dw_m
+    for n in range(1, 200):
+        l_m = (r_ohm / n - head) * weff / card.rsh_ohm
+        if l_m <= 0:
+            raise OpError(f"rppd of {r_ohm:g} ohm at w = {w_m:g} m: the heads alone exceed it")
+        if l_m <= RPPD_SEGMENT_MAX_M:
+            if l_m < 0.5e-6:
+                raise OpError(f"rppd of {r_ohm:g} ohm at w = {w_m:g} m is shorter than 0.5 um")
+            return n, _snap(l_m)
+    raise OpError(f"rppd of {r_ohm:g} ohm needs more than 200 segments")
+
+
+def rppd_ohm(n: int, l_m: float, w_m: float, card: kitcards.Rppd) -> float:
+    return n * (card.rsh_ohm * l_m / (w_m + card.dw_m) + 2 * card.rz_ohm_m / w_m)
+
+
+def cmim_side_m(c_f: float, card: kitcards.Cmim) -> float:
+    """Side of a square cap_cmim of c_f (area and perimeter terms of the kit's card)."""
+    a = card.c_area_f_per_um2
+    p = 4 * card.c_perim_f_per_um
+    side_um = (-p + math.sqrt(p * p + 4 * a * c_f)) / (2 * a)
+    return _snap(side_um * 1e-6)
+
+
+def _mos(name: str, model: str, d: str, g: str, s: str, b: str, w_m: float, l_m: float, ng: int,
+         role: str) -> Device:
+    wf = w_m / ng
+    if abs(wf / 10e-9 - round(wf / 10e-9)) > 1e-6:
+        raise OpError(f"{name}: finger width {wf:g} m is not a multiple of 10 nm")
+    return Device(name, model, (d, g, s, b), {"w": _snap(w_m), "l": _snap(l_m), "ng": ng}, role)
+
+
+def _res(name: str, a: str, b: str, r_ohm: float, w_m: float, card: kitcards.Rppd,
+         role: str) -> list[Device]:
+    n, l_m = rppd_segments(r_ohm, w_m, card)
+    nodes = [a] + [f"{name}_{i}" for i in range(1, n)] + [b]
+    suffix = (lambda i: f"{name}{i + 1}") if n > 1 else (lambda i: name)
+    return [Device(suffix(i), "rppd", (nodes[i], nodes[i + 1], "VSS"),
+                   {"w": _snap(w_m), "l": l_m, "b": 0}, role) for i in range(n)]
+
+
+def _cap(name: str, top: str, bottom: str, c_f: float, card: kitcards.Cmim, role: str) -> Device:
+    s = cmim_side_m(c_f, card)
+    return Device(name, "cap_cmim", (top, bottom), {"w": s, "l": s}, role)
+
+
+def devices(op: OperatingPoint) -> list[Device]:
+    """Every device of the block, in the kit's terms, from the operating point."""
+    c, b = op.core, op.bias
+    rcard = kitcards.rppd("res_typ", op.kit)
+    ccard = kitcards.cmim("cap_typ", op.kit)
+    body_n = "BODY" if c.body == "ac" else "X"
+    out: list[Device] = [
+        _cap("C1", "RFIN", "X", c.c_1_f, ccard, "input coupling"),
+        _mos("MN", "sg13_lv_nmos", "OUT", "GN", "X", body_n, c.w_n_m, c.l_m, c.ng_n,
+             "core NMOS, isolated p-well"),
+        _mos("MP", "sg13_lv_pmos", "DP", "GP", "X", body_n, c.w_p_m, c.l_m, c.ng_p,
+             "core PMOS, own n-well"),
+        *_res("RN", "VDD", "OUT", c.r_load_ohm, c.w_r_load_m, rcard, "load of MN"),
+        *_res("RP", "DP", "VSS", c.r_load_ohm, c.w_r_load_m, rcard, "load of MP"),
+        _cap("CC", "OUT", "DP", c.c_c_f, ccard, "ties the drains for AC"),
+    ]
+    if c.body == "ac":
+        out += [
+            *_res("RB", "X", "BODY", c.r_body_ohm, b.w_r_divider_m, rcard, "holds the wells at X's DC"),
+            _cap("CB", "BODY", "VSS", c.c_body_f, ccard, "AC-grounds the wells"),
+        ]
+    # First-cut gate bias: two EN-gated rppd dividers. GN's has its switch at the head, GP's
+    # at the foot, so that with EN low GN falls to VSS and GP rises to VDD with no DC path.
+    r_div = op.vdd_v / b.i_divider_a
+    r_gn_foot = b.v_gn_v / b.i_divider_a
+    r_gn_head = r_div - r_gn_foot - b.r_on_switch_ohm
+    r_gp_foot = b.v_gp_v / b.i_divider_a - b.r_on_switch_ohm
+    r_gp_head = r_div - b.v_gp_v / b.i_divider_a
+    for name, r in (("RGNT", r_gn_head), ("RGPB", r_gp_foot)):
+        if r <= 0:
+            raise OpError(f"{name}: the divider leg ({r:g} ohm) is smaller than the switch's r_on_switch_ohm")
+    out += [
+        _mos("MSWN", "sg13_lv_pmos", "GNT", "ENB", "VDD", "VDD", b.w_switch_p_m, L_SWITCH_M,
+             _fingers(b.w_switch_p_m), "GN divider switch (on with EN high)"),
+        *_res("RGNT", "GNT", "GN", r_gn_head, b.w_r_divider_m, rcard, "GN divider head"),
+        *_res("RGNB", "GN", "VSS", r_gn_foot, b.w_r_divider_m, rcard, "GN divider foot"),
+        *_res("RGPT", "VDD", "GP", r_gp_head, b.w_r_divider_m, rcard, "GP divider head"),
+        *_res("RGPB", "GP", "GPB", r_gp_foot, b.w_r_divider_m, rcard, "GP divider foot"),
+        _mos("MSWP", "sg13_lv_nmos", "GPB", "ENP", "VSS", "VSS", b.w_switch_n_m, L_SWITCH_M,
+             _fingers(b.w_switch_n_m), "GP divider switch (on with EN high)"),
+        _mos("MDN", "sg13_lv_nmos", "VSS", "GN", "VSS", "VSS", b.w_dec_n_m, b.l_dec_m, b.ng_dec_n,
+             "GN decoupling, gate capacitor"),
+        _mos("MDP", "sg13_lv_pmos", "VDD", "GP", "VDD", "VDD", b.w_dec_p_m, b.l_dec_m, b.ng_dec_p,
+             "GP decoupling, gate capacitor"),
+        _mos("MI1N", "sg13_lv_nmos", "ENB", "EN", "VSS", "VSS", b.w_inv_n_m, b.l_inv_m, 1, "EN inverter"),
+        _mos("MI1P", "sg13_lv_pmos", "ENB", "EN", "VDD", "VDD", b.w_inv_p_m, b.l_inv_m, 1, "EN inverter"),
+        _mos("MI2N", "sg13_lv_nmos", "ENP", "ENB", "VSS", "VSS", b.w_inv_n_m, b.l_inv_m, 1, "EN inverter"),
+        _mos("MI2P", "sg13_lv_pmos", "ENP", "ENB", "VDD", "VDD", b.w_inv_p_m, b.l_inv_m, 1, "EN inverter"),
+    ]
+    return out
+
+
+def _fingers(w_m: float) -> int:
+    # switches: fingers of at most 5 um
+    return max(1, math.ceil(w_m / 5e-6 - 1e-9))
+
+
+def spice(op: OperatingPoint, source: str) -> str:
+    devs = devices(op)
+    lines = [
+        "* uwb_lna: duty-cycled stacked common-gate LNA, IHP SG13G2 lv devices, 1.2 V",
+        f"* Generated by src/semblance/netlist.py from {source}; do not edit: edit the",
+        "* operating point and run `make views`.",
+        "* Bias: first cut, two EN-gated rppd dividers for GN and GP with their own switches",
+        "* and inverters. The corner-holding bias generator with start-up replaces it in a",
+        "* later issue.",
+        f"* Pins: {' '.join(PINS)}",
+        f".subckt uwb_lna {' '.join(PINS)}",
+    ]
+    role = None
+    for d in devs:
+        if d.role != role:
+            lines.append(f"* {d.role}")
+            role = d.role
+        lines.append(d.line())
+    lines += [".ends uwb_lna", ""]
+    return "\n".join(lines)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="semblance-netlist", description=__doc__)
+    ap.add_argument("op", help="operating-point TOML")
+    ap.add_argument("-o", "--out", default="build/cells/uwb_lna.spice")
+    a = ap.parse_args(argv)
+    try:
+        op = load(a.op)
+        text = spice(op, a.op)
+    except (OpError, kitcards.KitError) as e:
+        print(f"netlist: {e}", file=sys.stderr)
+        return 1
+    out = Path(a.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"netlist: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,158 @@
+"""The operating point of uwb_lna: the sizes that the netlist and layout generators read.
+
+It is hand-sized for now (docs/first-point.md); the optimiser of a later issue writes the
+same file. Every field carries its SI unit in its name. A missing, unknown or out-of-range
+field is an error that names the field and the file.
+"""
+
+from __future__ import annotations
+
+import dataclasses
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Any
+
+KITS = ("ihp-sg13g2",)
+BODY_CHOICES = ("source", "ac")
+
+
+class OpError(ValueError):
+    """A bad operating-point file: the message names the file and the field."""
+
+
+@dataclass(frozen=True)
+class Core:
+    l_m: float  # channel length of Mn and Mp
+    w_n_m: float  # total width of Mn
+    ng_n: int  # fingers of Mn
+    w_p_m: float
+    ng_p: int
+    r_load_ohm: float  # R_n = R_p = R
+    w_r_load_m: float  # rppd width of R_n and R_p
+    c_1_f: float  # RFIN to X coupling (cap_cmim)
+    c_c_f: float  # ties the two drains for AC (cap_cmim)
+    body: str  # "ac": wells held at X's DC by r_body and AC-grounded by c_body; "source": tied to X
+    r_body_ohm: float
+    c_body_f: float
+    i_core_a: float  # the hand calculation's core current, checked by the .op test
+
+
+@dataclass(frozen=True)
+class Bias:
+    v_gn_v: float  # gate of Mn
+    v_gp_v: float  # gate of Mp
+    i_divider_a: float  # current of each EN-gated divider
+    w_r_divider_m: float  # rppd width of the divider resistors
+    w_switch_n_m: float  # NMOS switch at the foot of the GP divider
+    w_switch_p_m: float  # PMOS switch at the head of the GN divider
+    r_on_switch_ohm: float  # on-resistance taken off the divider leg that holds the switch
+    w_dec_n_m: float  # NMOS gate capacitor on GN (S/D/B at VSS)
+    ng_dec_n: int
+    w_dec_p_m: float  # PMOS gate capacitor on GP (S/D/B at VDD)
+    ng_dec_p: int
+    l_dec_m: float
+    w_inv_n_m: float  # EN inverters
+    w_inv_p_m: float
+    l_inv_m: float
+
+
+@dataclass(frozen=True)
+class OperatingPoint:
+    kit: str
+    vdd_v: float
+    core: Core
+    bias: Bias
+
+
+# Bounds that catch a unit slip (um typed as m, pF as F): the kit's lv devices and a 1.2 V rail.
+_BOUNDS: dict[str, tuple[float, float]] = {
+    "l_m": (0.13e-6, 10e-6),
+    "w_n_m": (0.15e-6, 1e-3),
+    "w_p_m": (0.15e-6, 1e-3),
+    "r_load_ohm": (10.0, 1e5),
+    "w_r_load_m": (0.5e-6, 20e-6),
+    "c_1_f": (1e-15, 100e-12),
+    "c_c_f": (1e-15, 100e-12),
+    "r_body_ohm": (100.0, 1e6),
+    "c_body_f": (1e-15, 100e-12),
+    "i_core_a": (1e-6, 10e-3),
+    "v_gn_v": (0.0, 1.5),
+    "v_gp_v": (0.0, 1.5),
+    "i_divider_a": (1e-6, 1e-3),
+    "w_r_divider_m": (0.5e-6, 20e-6),
+    "w_switch_n_m": (0.15e-6, 1e-3),
+    "w_switch_p_m": (0.15e-6, 1e-3),
+    "r_on_switch_ohm": (0.0, 1e4),
+    "w_dec_n_m": (0.15e-6, 1e-2),
+    "w_dec_p_m": (0.15e-6, 1e-2),
+    "l_dec_m": (0.13e-6, 10e-6),
+    "w_inv_n_m": (0.15e-6, 1e-3),
+    "w_inv_p_m": (0.15e-6, 1e-3),
+    "l_inv_m": (0.13e-6, 10e-6),
+    "vdd_v": (0.5, 1.5),
+}
+
+
+def _fields(cls: type, table: Any, where: str, path: Path) -> dict[str, Any]:
+    if not isinstance(table, dict):
+        raise OpError(f"{path}: [{where}] must be a table")
+    names = [f.name for f in dataclasses.fields(cls)]
+    unknown = sorted(set(table) - set(names))
+    if unknown:
+        raise OpError(f"{path}: [{where}] has unknown field(s) {', '.join(unknown)}")
+    out: dict[str, Any] = {}
+    for f in dataclasses.fields(cls):
+        if f.name not in table:
+            raise OpError(f"{path}: [{where}] is missing field '{f.name}'")
+        v = table[f.name]
+        key = f"[{where}] {f.name}"
+        if f.type in ("int", int):
+            if isinstance(v, bool) or not isinstance(v, int) or v < 1:
+                raise OpError(f"{path}: {key} = {v!r} is not a whole number >= 1")
+        elif f.type in ("float", float):
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+                raise OpError(f"{path}: {key} = {v!r} is not a number")
+            v = float(v)
+            lo, hi = _BOUNDS[f.name]
+            if not lo <= v <= hi:
+                raise OpError(f"{path}: {key} = {v!r} lies outside {lo:g} .. {hi:g} (a unit slip?)")
+        elif f.type in ("str", str):
+            if not isinstance(v, str):
+                raise OpError(f"{path}: {key} = {v!r} is not a string")
+        out[f.name] = v
+    return out
+
+
+def load(path: str | Path) -> OperatingPoint:
+    """Reads an operating-point TOML; any fault names the file and the field."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise OpError(f"{path}: no such operating-point file") from None
+    except tomllib.TOMLDecodeError as e:
+        raise OpError(f"{path}: not valid TOML: {e}") from None
+    unknown = sorted(set(data) - {"kit", "vdd_v", "core", "bias"})
+    if unknown:
+        raise OpError(f"{path}: unknown key(s) {', '.join(unknown)}")
+    for key in ("kit", "vdd_v", "core", "bias"):
+        if key not in data:
+            raise OpError(f"{path}: missing '{key}'")
+    kit = data["kit"]
+    if kit not in KITS:
+        raise OpError(f"{path}: kit '{kit}' is not supported here (known: {', '.join(KITS)})")
+    vdd = _fields(_Vdd, {"vdd_v": data["vdd_v"]}, "top", path)["vdd_v"]
+    core = Core(**_fields(Core, data["core"], "core", path))
+    if core.body not in BODY_CHOICES:
+        raise OpError(f"{path}: [core] body = '{core.body}' is not one of {', '.join(BODY_CHOICES)}")
+    bias = Bias(**_fields(Bias, data["bias"], "bias", path))
+    if not bias.v_gp_v < bias.v_gn_v <= vdd:
+        raise OpError(f"{path}: [bias] needs v_gp_v < v_gn_v <= vdd_v")
+    return OperatingPoint(kit=kit, vdd_v=vdd, core=core, bias=bias)
+
+
+@dataclass(frozen=True)
+class _Vdd:
+    vdd_v: float

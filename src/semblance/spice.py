@@ -1,0 +1,74 @@
+"""Runs ngspice on one deck in its own run folder, one thread, and reads `name = number` lines.
+
+A missing value, an ngspice error, a nan or a time-out raises SpiceError naming the deck
+and its log; a figure is never read as zero.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import kit as kitcards
+
+_LINE = re.compile(r"^\s*([A-Za-z_][\w.\[\]()@#-]*)\s*=\s*(\S+)\s*$")
+_ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|not found|unknown (subckt|model)|"
+                    r"singular matrix|timestep too small|no such vector", re.I)
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that did not give every figure asked for."""
+
+
+def run(deck: str, run_dir: Path, names: list[str], timeout_s: float = 300.0,
+        kit: str = "ihp-sg13g2") -> dict[str, float]:
+    """Writes deck into run_dir, runs it, and returns the figures in names."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kitcards.spiceinit(kit), run_dir / ".spiceinit")
+    deck_path = run_dir / "deck.sp"
+    log_path = run_dir / "deck.log"
+    deck_path.write_text(deck)
+    env = dict(os.environ, PDK=kit, PDK_ROOT=str(kitcards.pdk_root()), OMP_NUM_THREADS="1")
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise SpiceError("ngspice is not on PATH")
+    try:
+        p = subprocess.run([exe, "-b", deck_path.name], cwd=run_dir, env=env,
+                           capture_output=True, text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{deck_path}: ngspice ran past {timeout_s:g} s") from None
+    log = p.stdout + p.stderr
+    log_path.write_text(log)
+    return parse(log, names, f"{deck_path} (log {log_path})", p.returncode)
+
+
+def parse(log: str, names: list[str], where: str, returncode: int = 0) -> dict[str, float]:
+    """The figures in names from an ngspice log; any error, gap or nan raises."""
+    if returncode != 0:
+        raise SpiceError(f"{where}: ngspice exited {returncode}")
+    for line in log.splitlines():
+        if _ERROR.search(line):
+            raise SpiceError(f"{where}: ngspice error: {line.strip()}")
+    found: dict[str, float] = {}
+    for line in log.splitlines():
+        m = _LINE.match(line)
+        if not m or m.group(1) not in names:
+            continue
+        name, text = m.group(1), m.group(2)
+        try:
+            value = float(text)
+        except ValueError:
+            raise SpiceError(f"{where}: {name} = {text} is not a number") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{where}: {name} = {text}")
+        if name in found:
+            raise SpiceError(f"{where}: {name} is printed twice")
+        found[name] = value
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise SpiceError(f"{where}: no line for {', '.join(missing)}")
+    return found
