@@ -10,7 +10,7 @@ CELL_SPICE := build/cells/uwb_lna.spice
 CELL_GDS   := build/gds/uwb_lna.gds
 SOURCES    := $(wildcard src/semblance/*.py)
 
-.PHONY: all views netlist gds test signoff first-point clean
+.PHONY: all views netlist gds test signoff first-point study-cs-stage clean
 
 all: views
 
@@ -53,6 +53,14 @@ first-point: $(CELL_SPICE)
 	cd $(FP) && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b oppoint.sp > oppoint.log 2>&1
 	grep ' = ' $(FP)/oppoint.log
 	$(PYTHON) studies/first_point/hand.py $(FP)
+
+# Issue 6 case 1: what a common-source stage after the block does to gain and NF at ss 125 C.
+CS := build/study_cs_stage
+study-cs-stage: $(CELL_SPICE)
+	@mkdir -p $(CS)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit studies/cs_stage/cs_stage.sp $(CS)/
+	cd $(CS) && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b cs_stage.sp > cs_stage.log 2>&1
+	grep -E '^(case|i_total_ua|gain_min_db|s11_max_db|nf_db)' $(CS)/cs_stage.log
 
 signoff: views
 	signoff run signoff/uwb_lna.toml
