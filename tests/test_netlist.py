@@ -62,7 +62,7 @@ def test_just_inside_and_just_past_a_bound(tmp_path):
 
 
 def test_unknown_field_is_refused(tmp_path):
-    p = _edit(tmp_path, "c_c_f = 1e-12", "c_c_f = 1e-12\nc_cc_f = 1e-12")
+    p = _edit(tmp_path, "c_body_f = 1e-12", "c_body_f = 1e-12\nc_cc_f = 1e-12")
     with pytest.raises(OpError, match=r"unknown field\(s\) c_cc_f"):
         load(p)
 

@@ -1,0 +1,94 @@
+"""The layout generator under KLayout: a missing or garbled operating point stops it with a
+message that names the file or the field, and the first point gives the block with its pins."""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "src" / "semblance" / "layout.py"
+POINT = ROOT / "designs" / "first_point.toml"
+PINS = ("RFIN", "OUT", "EN", "VDD", "VSS")
+
+# Prints the top cell's name and each text on a label layer (datatype 25), as KLayout reads the GDS.
+READ_BACK = """
+import pya
+ly = pya.Layout()
+ly.read(gds)
+top = ly.top_cell()
+print("top", top.name)
+for li in ly.layer_indexes():
+    if ly.get_info(li).datatype == 25:
+        for s in top.shapes(li).each():
+            if s.is_text():
+                print("label", s.text.string, ly.get_info(li).layer)
+"""
+
+
+def _klayout() -> str:
+    found = shutil.which(os.environ.get("KLAYOUT", "klayout"))
+    assert found, "klayout is not on PATH: the layout generator cannot run without it"
+    return found
+
+
+def _generate(tmp_path: Path, op: Path | None) -> tuple[subprocess.CompletedProcess, Path]:
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    env = dict(os.environ, PDK_ROOT=str(pdk), KLAYOUT_PATH=str(pdk / "ihp-sg13g2" / "libs.tech" / "klayout"))
+    out = tmp_path / "gds" / "uwb_lna.gds"
+    args = [_klayout(), "-zz", *(["-rd", f"op={op}"] if op else []), "-rd", f"out={out}", "-r", str(SCRIPT)]
+    return subprocess.run(args, capture_output=True, text=True, env=env, timeout=300), out
+
+
+def _edit(tmp_path: Path, old: str, new: str) -> Path:
+    text = POINT.read_text()
+    assert old in text, old
+    p = tmp_path / "op.toml"
+    p.write_text(text.replace(old, new, 1))
+    return p
+
+
+def test_missing_point_fails_with_its_name(tmp_path):
+    missing = tmp_path / "nowhere.toml"
+    run, out = _generate(tmp_path, missing)
+    assert run.returncode != 0
+    assert f"{missing}: no such operating-point file" in run.stderr
+    assert not out.exists()
+
+
+def test_garbled_point_fails_as_toml(tmp_path):
+    bad = tmp_path / "garbled.toml"
+    bad.write_text('kit = "ihp-sg13g2"\nvdd_v = [1.2\n')
+    run, out = _generate(tmp_path, bad)
+    assert run.returncode != 0
+    assert "not valid TOML" in run.stderr and str(bad) in run.stderr
+    assert not out.exists()
+
+
+def test_unit_slip_names_the_field(tmp_path):
+    run, out = _generate(tmp_path, _edit(tmp_path, "w_n_m = 40e-6", "w_n_m = 40"))
+    assert run.returncode != 0
+    assert "[core] w_n_m = 40.0 lies outside" in run.stderr
+    assert not out.exists()
+
+
+def test_no_point_given_fails(tmp_path):
+    run, out = _generate(tmp_path, None)
+    assert run.returncode != 0
+    assert "give the operating point" in run.stderr
+    assert not out.exists()
+
+
+def test_first_point_draws_the_block_with_its_pins(tmp_path):
+    run, out = _generate(tmp_path, POINT)
+    assert run.returncode == 0, run.stderr
+    assert out.stat().st_size > 0
+    reader = tmp_path / "read_back.py"
+    reader.write_text(READ_BACK)
+    back = subprocess.run([_klayout(), "-zz", "-rd", f"gds={out}", "-r", str(reader)],
+                          capture_output=True, text=True, timeout=120)
+    assert back.returncode == 0, back.stderr
+    lines = back.stdout.split("\n")
+    assert "top uwb_lna" in lines
+    labels = {line.split()[1] for line in lines if line.startswith("label ")}
+    assert labels == set(PINS)
