@@ -10,7 +10,7 @@ CELL_SPICE := build/cells/uwb_lna.spice
 CELL_GDS   := build/gds/uwb_lna.gds
 SOURCES    := $(wildcard src/semblance/*.py)
 
-.PHONY: all views netlist gds test signoff first-point study-cs-stage clean
+.PHONY: all views netlist gds test signoff first-point study-cs-stage study-parasitics clean
 
 all: views
 
@@ -61,6 +61,10 @@ study-cs-stage: $(CELL_SPICE)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit studies/cs_stage/cs_stage.sp $(CS)/
 	cd $(CS) && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b cs_stage.sp > cs_stage.log 2>&1
 	grep -E '^(case|i_total_ua|gain_min_db|s11_max_db|nf_db)' $(CS)/cs_stage.log
+
+# Where the layout's loss comes from, on the netlist of the last signoff run.
+study-parasitics:
+	$(PYTHON) studies/parasitics/split.py
 
 signoff: views
 	signoff run signoff/uwb_lna.toml

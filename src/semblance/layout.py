@@ -56,6 +56,7 @@ NWELL_SPACE_UM = 1.8  # NW.b1: wells on different nets
 NBL_SPACE_UM = 3.2  # NBL.c: nBuLay regions on different nets (the ntap1 PCell draws nBuLay too)
 ISO_NBL_IN_UM = 0.4  # the isolbox's nBuLay lies this far inside its outer edge (1.05 um well)
 NTAP_MIN_UM = 1.0  # the ntap1 PCell's nBuLay must be 1 um wide (NBL.a)
+X_STRAP_EXTRA_UM = 1.5  # the X strap's height above the source bars, inside the guard ring
 
 
 class LayoutError(RuntimeError):
@@ -423,7 +424,19 @@ def draw_core(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um: flo
     s_p, s_n = tp.pin("S"), tn.pin("S")
     canvas.stack(top, s_p, "M1", "M4")
     canvas.stack(top, s_n, "M1", "M4")
-    xs = canvas.rect(top, "M4", box(s_p.left, min(s_p.bottom, s_n.bottom), s_n.right, max(s_p.top, s_n.top)))
+    # The strap runs the pair's whole length, so it is widened upwards and doubled on Metal3: a
+    # source-bar-high strap put ~6 ohm between C1 and MN's sources, which adds to Rin.
+    xs = box(s_p.left, min(s_p.bottom, s_n.bottom), s_n.right, max(s_p.top, s_n.top) + X_STRAP_EXTRA_UM)
+    canvas.rect(top, "M3", xs)
+    canvas.rect(top, "M4", xs)
+    # Via3 only above the source bars, clear of the stacks' own arrays on them and on RB's head
+    band = box(xs.left, max(s_p.top, s_n.top) + 0.3, xs.right, xs.top)
+    spans = [(band.left, band.right)]
+    if trb is not None:
+        spans = [(band.left, rb_x.left - 0.4), (rb_x.right + 0.4, band.right)]
+    for x1, x2 in spans:
+        if x2 - x1 > 0.6:
+            canvas.cuts(top, CUTS[2], box(x1, band.bottom, x2, band.top).enlarged(-0.05, -0.05))
     if trb is not None:
         head = rb_x
         canvas.stack(top, head, "M1", "M4")
