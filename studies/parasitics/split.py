@@ -20,8 +20,9 @@ CORNERS = {"tt": ("mos_tt", "res_typ", "cap_typ", 27), "ss_hot": ("mos_ss", "res
 # (name, drop wiring C, nets whose wiring R is shorted: None for none, "*" for all)
 VARIANTS = [("as_extracted", False, None), ("no_wiring_r", False, "*"), ("no_wiring_c", True, None),
             ("no_wiring_rc", True, "*"), ("no_r_on_x", False, ("x",)), ("no_r_on_gn_gp", False, ("gn", "gp")),
-            ("no_r_on_vdd_vss", False, ("vdd", "vss")), ("no_r_on_out_dp", False, ("out", "dp")),
-            ("no_r_on_body", False, ("body",))]
+            ("no_r_on_vdd_vss", False, ("vdd", "vss")), ("no_r_on_out_dp", False, ("out", "dp"))]
+# BODY's resistors shorted alone left ngspice with a singular matrix at ss_hot (this session's
+# run), which spice.run refuses, so that variant is not in the list.
 
 
 def variant(text: str, drop_c: bool, short: object) -> str:

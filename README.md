@@ -33,8 +33,8 @@ designs/first_point.toml. `make signoff` builds the views and runs the sign-off.
 | cells/uwb_lna.spice | committed copy of the generated netlist, held equal by signoff's [[rebuilt]] |
 | benches/ | ngspice benches that signoff runs: sparam.sp, power.sp |
 | signoff/ | uwb_lna.toml, the locked uwb_lna.limits.toml, and pending |
-| studies/first_point/ | the decks and calculator behind docs/first-point.md (`make first-point`) |
-| docs/ | first-point.md, review.md (design-review findings and what covers them), budget.md |
+| studies/ | the runs behind the docs: `make first-point`, `make study-cs-stage`, `make study-parasitics` |
+| docs/ | first-point.md (hand calculation), first-layout.md (after extraction), review.md (review findings and what covers them), budget.md (seconds per check) |
 | tests/ | pytest; tests/cases/ own inputs, tests/fixtures/ files from elsewhere, tests/faults/ patches |
 
 CI is `.ci/run`: it installs what it uses, runs `make views`, `make test` and

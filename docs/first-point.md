@@ -100,9 +100,11 @@ a later issue; these are one sweep at tt.
 
 ## 6. C_c, gate decoupling and the first-cut bias
 
-- **C_c = 1 pF** (cap_cmim, OUT to DP): at 3.1 GHz 51 ohm, against R/2 = 270 ohm. The
-  ideal-element probe during sizing showed 1, 2 and 3 pF within 0.04 dB of gain; the
-  smaller plate puts less stray capacitance on OUT.
+- **C_c = 0.5 pF** (cap_cmim, OUT to DP): at 3.1 GHz 103 ohm, against R/2 = 270 ohm. On
+  the schematic 0.5, 1 and 2 pF lie within 0.03 dB of gain (a sensitivity run of this
+  session); the first layout was drawn with 1 pF, and its extraction showed the MIM's
+  bottom plate putting about 8 fF on DP, which costs gain as much as the same on OUT, so
+  the plate was halved (docs/first-layout.md).
 - **Gate decoupling**: GN and GP are RF grounds. Cgs,n = 13 fF and Cgs,p = 30 fF (.op);
   the gate divider costs Gm in proportion to Cgs / (Cgs + C_dec), so C_dec >> Cgg. Thin-
   oxide gate capacitors give ten times the MIM's 1.5 fF/um2 (12.7 fF/um2, one .ac of a
@@ -128,19 +130,19 @@ stack and dividers):
 
 | corner | i_core_ua | s11_max_db | gain_min_db | s11_4g_db | gain_4g_db | f3db_hz | power_mw |
 |---|---|---|---|---|---|---|---|
-| tt | 702.4 | -12.82 | 10.55 | -13.91 | 11.07 | 7.73e9 | 0.843 |
-| ss_hot | 631.2 | -10.34 | 10.15 | -11.12 | 10.74 | 7.06e9 | 0.757 |
-| ff_cold | 890.8 | -14.62 | 10.64 | -16.10 | 11.08 | 8.59e9 | 1.069 |
+| tt | 702.4 | -12.82 | 10.57 | -13.91 | 11.09 | 7.72e9 | 0.843 |
+| ss_hot | 631.2 | -10.34 | 10.16 | -11.12 | 10.75 | 7.06e9 | 0.757 |
+| ff_cold | 890.8 | -14.63 | 10.66 | -16.11 | 11.09 | 8.55e9 | 1.069 |
 
 (power_mw from the same run of the power bench.) The .op of oppoint.sp at tt: stack
 current **0.621 mA** against the hand calculation's 0.65 mA (-4.4%; the test holds it
 within 20%), gm,n = 7.11 mS, gm,p = 6.75 mS (hand: 7.28 and 7.02 at 0.65 mA),
 V(X) = 0.592 V.
 
-Every row holds on the schematic with thin margins at ss 125 C: 0.34 dB of S11 and 0.15
-dB of gain. The extracted layout adds wiring on OUT and X; architecture section 1
+Every row built so far holds on the schematic, with thin margins at ss 125 C: 0.34 dB of
+S11 and 0.16 dB of gain. The extracted layout adds wiring on OUT and X; architecture section 1
 already expects the gain row at ss 125 C to be out of reach (its ideal-element bound is
-9.96 dB), so the layout's figures decide what stays on the pending list.
+9.96 dB). The figures after extraction are in docs/first-layout.md.
 
 How the point was reached, besides the equations: a grid of 72 schematic points
 (R 540-600 ohm, C_1 5-6 pF, Wn 40/48 um with Wp = 2.2 Wn, V_GN 1.161-1.18 V, V_GP
@@ -155,14 +157,14 @@ S11 there at -10.01 dB; the point above trades 0.15 dB of that gain for 0.3 dB o
 schematic of this point, ideal bias and load for the added stage, NF at 4 GHz with the
 source at 290 K), 2026-12-23:
 
-| case | gain_min_db | s11_max_db | nf_db | supply current |
+| case | gain_min_db | s11_max_db | nf_db | supply current of block and stage |
 |---|---|---|---|---|
-| uwb_lna alone into 20 fF | 10.15 | -10.34 | 6.32 | - |
-| + CS 20 um, 600 ohm | 13.34 | -10.58 | 9.26 | 0.99 mA |
-| + CS 40 um, 400 ohm | 14.76 | -11.10 | 7.87 | 1.51 mA |
-| + CS 60 um, 300 ohm | 13.14 | -11.43 | 7.79 | 1.64 mA |
+| uwb_lna alone into 20 fF | 10.16 | -10.34 | 6.31 | - |
+| + CS 20 um, 600 ohm | 13.33 | -10.58 | 9.25 | 0.99 mA |
+| + CS 40 um, 400 ohm | 14.70 | -11.09 | 7.87 | 1.51 mA |
+| + CS 60 um, 300 ohm | 13.05 | -11.41 | 7.79 | 1.64 mA |
 
-The added stage gives the 3-5 dB the case estimated, but its input noise, referred
+The added stage gives 2.9-4.5 dB, near the case's estimate, but its input noise, referred
 through the first stage's gain of about 1.6 from the source EMF to OUT, raises NF at
 ss 125 C from 6.3 dB to 7.8-9.3 dB against the 6.5 dB row, for every size that fits the
 2 mW row. The block stays a single stacked stage; the gain row at ss 125 C stays open.

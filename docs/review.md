@@ -15,13 +15,13 @@ and the part that will. A row says what was run; where a part is not built, it s
 | DR5 | the enable bench passes a dead LNA | the enable bench judges against the settled .ac gain; a deck whose bias never starts must void the run | not yet: uwb:bench:enable |
 | DR6 | the Wn-halved fault is cancelled by a tracking bias | the first-cut dividers do not follow MN's width at all; the fault patch halves the core MN instance alone, with its S11 predicted first | not yet: uwb:fault:input-nmos-halved |
 | DR7 | the optimiser's corners are not the built circuit's; margins empty the feasible set | signoff simulates the built netlist at each corner with the kit's rppd and MIM corners (res/cap wcs at ss_hot, bcs at ff_cold); the first point was checked at all three on the schematic (docs/first-point.md section 7). The design map, the bias law across corners and the empty-set exit come with the optimiser | not yet: uwb:optimiser |
-| DR8 | at ss 125 C the stack caps the current and S11 fails | the first point was picked on the schematic at ss 125 C with rppd wcs (S11 -10.34 dB, gain 10.15 dB, docs/first-point.md section 7); signoff's s11 and gain rows at ss_hot after extraction in the CI run (docs/budget.md names the run) | run: the signoff run of this issue; the design map's ss column: not yet (uwb:optimiser) |
+| DR8 | at ss 125 C the stack caps the current and S11 fails | the first point was picked on the schematic at ss 125 C with rppd wcs (S11 -10.34 dB, gain 10.16 dB, docs/first-point.md section 7); signoff's s11 and gain rows at ss_hot after extraction: -9.63 dB and 8.72 dB on the first layout (docs/first-layout.md), both on the pending list | run: shows the finding holds after extraction; the design map's ss column: not yet (uwb:optimiser) |
 | DR9 | generated views built before their inputs, or over their own copies | the generators write build/ only; cells/uwb_lna.spice is a committed copy that signoff's [[rebuilt]] compares with build/cells/uwb_lna.spice on every run, and tests/test_netlist.py checks it against the generator. The datasheet step and its stale-report test come with datasheet.py | [[rebuilt]] and the test: in CI; datasheet: not yet (uwb:datasheet) |
-| DR10 | CI time does not add up | docs/budget.md: the minutes of each check of the first extracted run, summed for 2 cores | run: docs/budget.md |
+| DR10 | CI time does not add up | docs/budget.md: the seconds of each check of the first extracted run, on 8 cores and pinned to 2 (whole signoff run 16.4 s on 2 cores); the benches, faults and samples still to come are not in it | run: docs/budget.md, for what is built |
 | DR11 | budgets assumed 8 cores | docs/budget.md states its sums for 2 cores; extraction and `make mismatch` lines come with those parts | partly: docs/budget.md; uwb:extract, uwb:mismatch-target not yet |
 
 ## Second review of the plan (issue 6)
 
 | case | what was run | state |
 |---|---|---|
-| 1: the single stage cannot meet the binding gain rows, yet over half the power budget is unused; add a resistor-loaded CS stage | `make study-cs-stage` at ss 125 C on the schematic (docs/first-point.md section 8). The single stage's least gain there is 10.15 dB on the schematic, with ideal elements only in the bench; the case holds for the rows after extraction. A CS stage of 20-60 um within the 2 mW row adds 3-5 dB of gain, but raises NF at 4 GHz from 6.3 dB to 7.8-9.3 dB against the 6.5 dB row. The suggested fix trades the gain row for the NF row at ss 125 C | still open: the gain row at ss_hot stays on the pending list; the NF bench that would judge a second stage is not built yet (uwb:bench:noise) |
+| 1: the single stage cannot meet the binding gain rows, yet over half the power budget is unused; add a resistor-loaded CS stage | `make study-cs-stage` at ss 125 C on the schematic (docs/first-point.md section 8). The single stage's least gain there is 10.16 dB on the schematic, with ideal elements only in the bench; the case holds for the rows after extraction. A CS stage of 20-60 um within the 2 mW row adds 3-5 dB of gain, but raises NF at 4 GHz from 6.3 dB to 7.8-9.3 dB against the 6.5 dB row. The suggested fix trades the gain row for the NF row at ss 125 C | still open: the gain row at ss_hot stays on the pending list; the NF bench that would judge a second stage is not built yet (uwb:bench:noise) |

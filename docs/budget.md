@@ -1,0 +1,53 @@
+# Budget: minutes of each check
+
+Measured on 2026-12-23 on this machine (8 cores), on the first extracted run of uwb_lna
+(docs/first-layout.md). "2 cores" lines were measured with the run pinned to two cores
+(`taskset -c 0,1`), not scaled by hand.
+
+## signoff run signoff/uwb_lna.toml
+
+Each check's seconds as report.json gives them; signoff runs checks side by side, so the
+wall time is less than their sum.
+
+| check | 8 cores (s) | 2 cores (s) | what it runs |
+|---|---|---|---|
+| lock | 0.0 | 0.1 | compares signoff/ with the locked copy |
+| drc | 5.2 | 9.5 | KLayout, the kit's deck, one cell |
+| lvs | 0.7 | 0.8 | Magic extraction and Netgen |
+| pex | 1.8 | 4.3 | Magic R/C extraction |
+| spec | 4.7 | 15.7 | 36 ngspice runs: sparam at 3 corners and 30 mismatch samples, power at 3 corners |
+| rebuilt | 0.0 | 0.0 | cells/uwb_lna.spice against build/cells/uwb_lna.spice |
+| **whole run, wall** | **5.8** | **16.4** | |
+
+One ngspice run of a bench on the extracted netlist, one thread, run alone from signoff's
+own run folders with the kit's .spiceinit (8-core machine, idle):
+
+| bench | tt (s) | ss_hot (s) | ff_cold (s) | one mismatch sample (s) |
+|---|---|---|---|---|
+| sparam (.op, .ac 39 points, .ac 185 points) | 0.53 | 0.43 | 0.51 | 0.61 |
+| power (two .op) | 0.46 | 0.29 | 0.34 | - |
+
+Sum of the spec runs for 2 cores: (3 x 0.49 + 30 x 0.61 + 3 x 0.36) s / 2 = 10.4 s by
+these single-run figures, against 15.7 s measured pinned to two cores (signoff's own
+start-up of each run is in the latter).
+
+The noise, iip3 and enable benches, the 5 planted faults and the schematic hold are not
+built yet, so their minutes are not here; architecture section 8 plans 3 corners x 5
+benches + 30 samples + 5 faults + DRC/LVS/PEX under 45 minutes on 2 cores, and what is
+built so far takes a quarter of a minute.
+
+## CI (.ci/run)
+
+| step | 2 cores (s) |
+|---|---|
+| make views (netlist and KLayout layout generator) | 2.3 |
+| make test (31 tests; pytest already in build/venv) | 12.8 |
+| signoff run | 16.4 |
+
+The wall time of a whole `.ci/run` on a clean clone, with its pip install of pytest into
+a fresh venv, is in the closing note of the issue that last changed this page.
+
+## Not measured yet
+
+- extraction at three corners (`make extract`, uwb:extract) and its CI regression at tt;
+- `make mismatch` (uwb:mismatch-target), to be sized to about 20 minutes on 2 cores.

@@ -1,0 +1,86 @@
+# First layout of uwb_lna: what extraction shows
+
+The block of docs/first-point.md, drawn by src/semblance/layout.py (SG13_dev PCells) and
+judged by `signoff run signoff/uwb_lna.toml` with `parasitics = "rc"`. Every figure here is
+from that command's report.json (build/signoff/uwb_lna/), or from the target named beside
+it, run on 2026-12-23 at commit "X strap widened and doubled on Metal3; parasitics study"
+unless the line says otherwise.
+
+## Sign-off state
+
+- drc: no violation (KLayout, the kit's deck; density and antenna rules not run by signoff
+  for this cell). lvs: 24 devices and 5 ports match (Magic and Netgen). pex: 316.1 fF and
+  370 resistors of wiring. Area 95.98 x 94.00 um = 9,023 um2 (stretch row: at most 10,000).
+- Verdict SIGNOFF OPEN: the misses below are on signoff/pending.
+
+| row | tt | ss_hot | ff_cold | limit | schematic (worst corner) |
+|---|---|---|---|---|---|
+| s11 (s11_max_db) | -11.86 | **-9.63** | -14.16 | at most -10 | -10.34 (ss_hot) |
+| gain (gain_min_db) | **9.30** | **8.72** | **9.64** | at least 10 | 10.16 (ss_hot) |
+| power (power_mw) | 0.815 | 0.736 | 1.029 | at most 2 | 1.069 (ff_cold) |
+| i_core_ua (block supply) | 678.9 | 613.2 | 857.6 | - | 702.4 / 631.2 / 890.8 |
+| idd_off (stretch) | 0.0014 | 0.0138 | 0.0007 | at most 1 uA | |
+| s11_mismatch, 30 samples at tt | -11.90 to -11.75 | | | at most -10 | |
+| gain_mismatch, 30 samples at tt | **9.26 to 9.34** | | | at least 10 | |
+
+nf and enable have no bench yet; iip3 (stretch) neither. The schematic column is
+`signoff sim signoff/uwb_lna.toml sparam --schematic --samples 0` on the same netlist.
+
+## Where the layout's loss comes from
+
+`make study-parasitics` reruns the sparam bench on signoff's extracted netlist with parts
+of its wiring removed (studies/parasitics/split.py):
+
+| variant | tt s11 / gain | ss_hot s11 / gain | i_core_ua tt |
+|---|---|---|---|
+| as extracted | -11.86 / 9.30 | -9.63 / 8.72 | 678.9 |
+| wiring R shorted | -12.51 / 9.94 | -10.06 / 9.41 | 706.7 |
+| wiring C dropped | -12.36 / 10.02 | -10.00 / 9.55 | 678.9 |
+| both | -13.02 / 10.64 | -10.43 / 10.23 | 706.7 |
+| R on X shorted | -12.25 / 9.46 | -9.87 / 8.87 | 686.6 |
+| R on GN, GP shorted | -11.84 / 9.50 | -9.64 / 8.92 | 681.9 |
+| R on VDD, VSS shorted | -12.15 / 9.40 | -9.80 / 8.86 | 684.4 |
+| R on OUT, DP shorted | -11.93 / 9.29 | -9.67 / 8.72 | 680.3 |
+
+With both removed the extracted netlist gives back the schematic's figures (10.64 dB
+against the schematic's 10.57 at tt), so the loss is the wiring's, about 0.7 dB from its
+capacitance and 0.6 dB from its resistance at tt:
+
+- Capacitance: on OUT 13 fF and on DP 23 fF (DP counts as much as OUT, since C_c joins
+  them for AC); of DP's, 11 fF is to X, most of it the PMOS PCell's own interleaved
+  Metal1 stripes, and 7 fF to VSS, much of it C_c's bottom plate over the substrate.
+- Resistance: on X, the path from C_1's plate to the sources adds to Rin directly and
+  degenerates both devices; on GN and GP, the gate resistance of the fingers (contacted
+  at one end) keeps the gates from being clean RF grounds; the GN and GP dividers also
+  shift by 2-3 mV through the wiring in series with their switch legs (V_GN 1.1687 V
+  against 1.1710 V on the schematic, a run of this session on the first drawing), which is the 3% lower
+  current after extraction.
+
+## Attempts on the layout (this session)
+
+Each was built, run through DRC, LVS and pex, and simulated with `signoff sim ... sparam
+--samples 0` at the three corners:
+
+| attempt | tt s11 / gain | ss_hot s11 / gain | kept |
+|---|---|---|---|
+| first drawing (C_c 1 pF) | -11.74 / 9.08 | -9.56 / 8.49 | - |
+| C_1 turned over (X on the top plate, its bottom plate's 38 fF on RFIN), C_c 0.5 pF | -11.44 / 9.05 | -9.37 / 8.50 | no: S11 worse |
+| C_c 0.5 pF, C_1 as drawn | -11.62 / 9.18 | -9.48 / 8.62 | yes |
+| + X strap 2 um tall and doubled on Metal3 (was the source bar's 0.5 um) | -11.86 / 9.30 | -9.63 / 8.72 | yes |
+| + divider current 20 uA (less shift from the switch legs' wiring) | -11.67 / 9.21 | -9.51 / 8.64 | no: +0.02 dB, and the generator's larger bank fails DRC (one M2.b space at 23.19, 12.76) |
+
+The 20 uA row was run before the X strap change, so it compares with the row above it.
+The generator's DRC failure at i_divider_a = 20 uA is a weakness of layout.py that this
+session found and did not mend; the first point does not use that value.
+
+## What would move the rows
+
+- S11 at ss_hot: the dividers fix V_GN - V_GP, so the current falls 10% at ss 125 C (the
+  block's supply current: 613 against 679 uA at tt) and Rin rises. The corner-holding bias generator (a later
+  issue) is the cure at the cause; the optimiser's map (uwb:optimiser) then picks W and R
+  against all three corners at once.
+- Gain: at 5 GHz the stage is near its Gm / (2 pi f C_L) limit; raising R or the current
+  trades S11 (docs/first-point.md section 7). The gain row at ss 125 C is out of reach
+  by architecture section 1's ideal-element bound (9.96 dB); at tt and ff_cold the
+  extracted gain is 0.4-0.7 dB short. A second stage was studied for issue 6 case 1 and
+  breaks the NF row (docs/first-point.md section 8).
