@@ -2,7 +2,6 @@
 
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -34,37 +33,28 @@ def test_first_point_loads_and_writes_every_pin():
     assert text.rstrip().endswith(".ends uwb_lna")
 
 
-def test_missing_field_is_named(tmp_path):
-    p = _edit(tmp_path, "w_p_m = 88e-6", "")
-    with pytest.raises(OpError, match=r"\[core\] is missing field 'w_p_m'"):
-        load(p)
+# (line of the first point, its replacement, what the error must say)
+BAD_FIELDS = [
+    ("w_p_m = 88e-6", "", r"\[core\] is missing field 'w_p_m'"),
+    ("r_load_ohm = 540.0", 'r_load_ohm = "540 ohm"', r"r_load_ohm = '540 ohm' is not a number"),
+    ("w_n_m = 40e-6", "w_n_m = 40", r"w_n_m = 40.0 lies outside"),  # metres typed as micrometres
+    ("l_m = 0.13e-6", "l_m = 0.129e-6", r"l_m = 1.29e-07 lies outside"),  # just past the kit's 0.13 um
+    ("ng_n = 8", "ng_n = 8.5", r"ng_n = 8.5 is not a whole number"),
+    ("c_body_f = 1e-12", "c_body_f = 1e-12\nc_cc_f = 1e-12", r"unknown field\(s\) c_cc_f"),
+    ('kit = "ihp-sg13g2"', 'kit = "nokit"', r"kit 'nokit' is not supported"),
+    ('body = "ac"', 'body = "floating"', r"body = 'floating'"),
+    ("v_gp_v = 0.033", "v_gp_v = 1.18", r"v_gp_v < v_gn_v"),
+]
 
 
-def test_garbled_number_is_named(tmp_path):
-    p = _edit(tmp_path, "r_load_ohm = 540.0", 'r_load_ohm = "540 ohm"')
-    with pytest.raises(OpError, match=r"r_load_ohm = '540 ohm' is not a number"):
-        load(p)
+@pytest.mark.parametrize("old, new, says", BAD_FIELDS)
+def test_bad_field_is_named(tmp_path, old, new, says):
+    with pytest.raises(OpError, match=says):
+        load(_edit(tmp_path, old, new))
 
 
-def test_unit_slip_is_refused(tmp_path):
-    # 40 um typed as 40 (metres read as micrometres)
-    p = _edit(tmp_path, "w_n_m = 40e-6", "w_n_m = 40")
-    with pytest.raises(OpError, match=r"w_n_m = 40.0 lies outside"):
-        load(p)
-
-
-def test_just_inside_and_just_past_a_bound(tmp_path):
-    ok = _edit(tmp_path, "l_m = 0.13e-6", "l_m = 0.13e-6")
-    assert load(ok).core.l_m == pytest.approx(0.13e-6)
-    p = _edit(tmp_path, "l_m = 0.13e-6", "l_m = 0.129e-6")
-    with pytest.raises(OpError, match=r"l_m"):
-        load(p)
-
-
-def test_unknown_field_is_refused(tmp_path):
-    p = _edit(tmp_path, "c_body_f = 1e-12", "c_body_f = 1e-12\nc_cc_f = 1e-12")
-    with pytest.raises(OpError, match=r"unknown field\(s\) c_cc_f"):
-        load(p)
+def test_the_bound_itself_is_accepted(tmp_path):
+    assert load(_edit(tmp_path, "l_m = 0.13e-6", "l_m = 1.3e-7")).core.l_m == pytest.approx(0.13e-6)
 
 
 def test_garbled_toml_fails(tmp_path):
@@ -76,24 +66,6 @@ def test_garbled_toml_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(OpError, match=r"no such operating-point file"):
         load(tmp_path / "none.toml")
-
-
-def test_kit_nokit_is_refused(tmp_path):
-    p = _edit(tmp_path, 'kit = "ihp-sg13g2"', 'kit = "nokit"')
-    with pytest.raises(OpError, match=r"kit 'nokit' is not supported"):
-        load(p)
-
-
-def test_body_choice_is_checked(tmp_path):
-    p = _edit(tmp_path, 'body = "ac"', 'body = "floating"')
-    with pytest.raises(OpError, match=r"body = 'floating'"):
-        load(p)
-
-
-def test_gate_order_is_checked(tmp_path):
-    p = _edit(tmp_path, "v_gp_v = 0.033", "v_gp_v = 1.18")
-    with pytest.raises(OpError, match=r"v_gp_v < v_gn_v"):
-        load(p)
 
 
 def test_command_line_exits_nonzero_with_the_message(tmp_path):

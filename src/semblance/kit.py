@@ -64,6 +64,13 @@ def _number(expr: str, card: Path, name: str) -> float:
     return value
 
 
+def _corner_value(kit: str, library: str, corner: str, name: str) -> float:
+    """A parameter of one section of a corner library (cornerRES.lib res_typ, say)."""
+    card = models_dir(kit) / library
+    sec = _lib_section(card.read_text(), corner, card)
+    return _number(_param(sec, name, card), card, name)
+
+
 @dataclass(frozen=True)
 class Rppd:
     rsh_ohm: float  # sheet resistance
@@ -72,11 +79,8 @@ class Rppd:
 
 
 def rppd(corner: str = "res_typ", kit: str = "ihp-sg13g2") -> Rppd:
-    d = models_dir(kit)
-    card = d / "cornerRES.lib"
-    sec = _lib_section(card.read_text(), corner, card)
-    rsh = _number(_param(sec, "rsh_rppd", card), card, "rsh_rppd")
-    mod = d / "resistors_mod.lib"
+    rsh = _corner_value(kit, "cornerRES.lib", corner, "rsh_rppd")
+    mod = models_dir(kit) / "resistors_mod.lib"
     text = mod.read_text()
     m = re.search(r"^\.subckt\s+rppd\b(.*?)^\.ends", text, re.M | re.S | re.I)
     if not m:
@@ -96,11 +100,8 @@ class Cmim:
 
 
 def cmim(corner: str = "cap_typ", kit: str = "ihp-sg13g2") -> Cmim:
-    d = models_dir(kit)
-    card = d / "cornerCAP.lib"
-    sec = _lib_section(card.read_text(), corner, card)
-    carea = _number(_param(sec, "cap_carea", card), card, "cap_carea")
-    mod = d / "capacitors_mod.lib"
+    carea = _corner_value(kit, "cornerCAP.lib", corner, "cap_carea")
+    mod = models_dir(kit) / "capacitors_mod.lib"
     m = re.search(r"^\.model\s+cmim_core\s+C\s*\((.*?)\)", mod.read_text(), re.M | re.I)
     if not m:
         raise KitError(f"{mod}: no .model cmim_core")

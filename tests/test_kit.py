@@ -1,0 +1,55 @@
+"""Reading the kit's cards: a kit not on this machine, a missing section or a garbled value
+fails with the card named, never with a number made up."""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from semblance import kit
+
+REAL = kit.models_dir()
+
+
+def _fake_kit(tmp_path: Path, monkeypatch, res_text: str) -> None:
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    for name in ("resistors_mod.lib", "capacitors_mod.lib", "cornerCAP.lib"):
+        shutil.copy(REAL / name, models / name)
+    (models / "cornerRES.lib").write_text(res_text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+
+
+def test_real_cards_read():
+    assert kit.rppd("res_typ").rsh_ohm == 260.0
+    assert kit.rppd("res_wcs").rsh_ohm > kit.rppd("res_bcs").rsh_ohm
+    assert kit.cmim("cap_wcs").c_area_f_per_um2 > kit.cmim("cap_bcs").c_area_f_per_um2
+
+
+def test_nokit_is_refused():
+    with pytest.raises(kit.KitError, match="kit 'nokit' is not supported"):
+        kit.rppd("res_typ", kit="nokit")
+
+
+def test_missing_section_fails(tmp_path, monkeypatch):
+    _fake_kit(tmp_path, monkeypatch, ".LIB res_bcs\n.param rsh_rppd = 234.0\n.ENDL res_bcs\n")
+    with pytest.raises(kit.KitError, match="cornerRES.lib: no section res_typ"):
+        kit.rppd("res_typ")
+
+
+def test_garbled_value_fails(tmp_path, monkeypatch):
+    _fake_kit(tmp_path, monkeypatch, ".LIB res_typ\n.param rsh_rppd = 26O.0\n.ENDL res_typ\n")
+    with pytest.raises(kit.KitError, match="rsh_rppd = 26O.0 is not a number"):
+        kit.rppd("res_typ")
+
+
+def test_missing_parameter_fails(tmp_path, monkeypatch):
+    _fake_kit(tmp_path, monkeypatch, ".LIB res_typ\n.param rsh_rhigh = 1360\n.ENDL res_typ\n")
+    with pytest.raises(kit.KitError, match="no parameter rsh_rppd"):
+        kit.rppd("res_typ")
+
+
+def test_missing_kit_folder_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="no ngspice models for ihp-sg13g2"):
+        kit.rppd("res_typ")
