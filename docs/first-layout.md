@@ -46,15 +46,17 @@ With both removed the extracted netlist gives back the schematic's figures (10.6
 against the schematic's 10.57 at tt), so the loss is the wiring's, about 0.7 dB from its
 capacitance and 0.6 dB from its resistance at tt:
 
-- Capacitance: on OUT 13 fF and on DP 23 fF (DP counts as much as OUT, since C_c joins
-  them for AC); of DP's, 11 fF is to X, most of it the PMOS PCell's own interleaved
-  Metal1 stripes, and 7 fF to VSS, much of it C_c's bottom plate over the substrate.
+- Capacitance: on OUT 13.5 fF and on DP 22.9 fF (DP counts as much as OUT, since C_c
+  joins them for AC); of DP's, 12.3 fF is to X, most of it the PMOS PCell's own
+  interleaved Metal1 stripes, and 6.8 fF to VSS, much of it C_c's bottom plate over the
+  substrate. X carries 69 fF, 41 fF of it to VSS (C_1's bottom plate); turning C_1 over
+  moved that onto RFIN and made S11 worse (attempts below).
 - Resistance: on X, the path from C_1's plate to the sources adds to Rin directly and
   degenerates both devices; on GN and GP, the gate resistance of the fingers (contacted
   at one end) keeps the gates from being clean RF grounds; the GN and GP dividers also
   shift by 2-3 mV through the wiring in series with their switch legs (V_GN 1.1687 V
-  against 1.1710 V on the schematic, a run of this session on the first drawing), which is the 3% lower
-  current after extraction.
+  against 1.1710 V on the schematic, a run of this session on the first drawing), which is
+  the 3% lower current after extraction.
 
 ## Attempts on the layout (this session)
 
@@ -67,16 +69,22 @@ Each was built, run through DRC, LVS and pex, and simulated with `signoff sim ..
 | C_1 turned over (X on the top plate, its bottom plate's 38 fF on RFIN), C_c 0.5 pF | -11.44 / 9.05 | -9.37 / 8.50 | no: S11 worse |
 | C_c 0.5 pF, C_1 as drawn | -11.62 / 9.18 | -9.48 / 8.62 | yes |
 | + X strap 2 um tall and doubled on Metal3 (was the source bar's 0.5 um) | -11.86 / 9.30 | -9.63 / 8.72 | yes |
-| + divider current 20 uA (less shift from the switch legs' wiring) | -11.67 / 9.21 | -9.51 / 8.64 | no: +0.02 dB, and the generator's larger bank fails DRC (one M2.b space at 23.19, 12.76) |
+| divider current 20 uA, on the C_c 0.5 pF layout (less shift from the switch legs' wiring) | -11.67 / 9.21 | -9.51 / 8.64 | no: +0.02 dB, and the generator's larger bank fails DRC (one M2.b space at 23.19, 12.76) |
+| R = 600 ohm (on the kept layout; `make OP=...` on an edited copy of the point) | -11.13 / 9.52 | -9.08 / 8.88 | no: S11 at ss_hot worse |
+| R = 640 ohm | -10.64 / 9.62 | -8.71 / 8.94 | no: the gain saturates, S11 falls |
 
-The 20 uA row was run before the X strap change, so it compares with the row above it.
+The 20 uA row compares with the row "C_c 0.5 pF, C_1 as drawn"; the R rows with the X
+strap row, the kept layout.
+The R rows show the gain at 5 GHz nearing its Gm / (2 pi f C_L) limit: 100 ohm more buys
+0.3 dB at tt and costs 0.9 dB of S11 at ss_hot.
 The generator's DRC failure at i_divider_a = 20 uA is a weakness of layout.py that this
 session found and did not mend; the first point does not use that value.
 
 ## What would move the rows
 
 - S11 at ss_hot: the dividers fix V_GN - V_GP, so the current falls 10% at ss 125 C (the
-  block's supply current: 613 against 679 uA at tt) and Rin rises. The corner-holding bias generator (a later
+  block's supply current: 613 against 679 uA at tt) and Rin rises. The corner-holding bias
+  generator (a later
   issue) is the cure at the cause; the optimiser's map (uwb:optimiser) then picks W and R
   against all three corners at once.
 - Gain: at 5 GHz the stage is near its Gm / (2 pi f C_L) limit; raising R or the current
