@@ -12,7 +12,9 @@ judged after R/C extraction over corners and mismatch.
 
 `make` writes build/cells/uwb_lna.spice (netlist generator) and build/gds/uwb_lna.gds
 (layout generator, KLayout with the kit's SG13_dev PCells) from the operating point
-designs/first_point.toml. `make signoff` builds the views and runs the sign-off.
+designs/first_point.toml. `make signoff` builds the views and runs the sign-off. After a
+change of the point, `make cells/uwb_lna.spice` renews the committed netlist, which
+signoff's [[rebuilt]] check and a test hold equal to the built one.
 
 ## What the project needs on the machine
 
