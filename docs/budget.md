@@ -41,11 +41,12 @@ built so far takes a quarter of a minute.
 | step | 2 cores (s) |
 |---|---|
 | make views (netlist and KLayout layout generator) | 2.3 |
-| make test (31 tests; pytest already in build/venv) | 12.8 |
+| make test (42 tests; pytest already in build/venv) | 13.3 |
 | signoff run | 16.4 |
+| **whole .ci/run on a clean clone, empty HOME, fresh venv (pip install of pytest)** | **36.8** |
 
-The wall time of a whole `.ci/run` on a clean clone, with its pip install of pytest into
-a fresh venv, is in the closing note of the issue that last changed this page.
+The same whole run on all 8 cores took 30.6 s. In minutes: about 0.6 on 2 cores, against
+the 45-minute target of architecture section 8.
 
 ## Not measured yet
 
