@@ -3,3 +3,22 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
+
+from semblance import netlist, spice  # noqa: E402
+from semblance.oppoint import OperatingPoint, load  # noqa: E402
+
+FIRST_POINT = ROOT / "designs" / "first_point.toml"
+
+
+def write_cell(tmp_path: Path) -> tuple[OperatingPoint, Path]:
+    """The first point's netlist, written into the test's own folder."""
+    op = load(FIRST_POINT)
+    cell = tmp_path / "uwb_lna.spice"
+    cell.write_text(netlist.spice(op, "test"))
+    return op, cell
+
+
+def run_case(tmp_path: Path, case: str, cell: Path, names: list[str]) -> dict[str, float]:
+    """A deck of tests/cases with {netlist} filled in, run in a folder of its own."""
+    deck = (ROOT / "tests" / "cases" / case).read_text().replace("{netlist}", str(cell))
+    return spice.run(deck, tmp_path / case.removesuffix(".sp"), names, timeout_s=120)

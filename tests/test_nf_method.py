@@ -3,12 +3,9 @@ against the reference paper's eq. (46b) at the first point, tt: one point, tight
 catch a factor of 2 in noise power (3 dB)."""
 
 import math
-from pathlib import Path
 
-from semblance import netlist, spice
-from semblance.oppoint import load
+from conftest import run_case, write_cell
 
-ROOT = Path(__file__).resolve().parents[1]
 R_S_OHM = 50.0
 GAMMA = 0.8  # S_id / (4 k T gm) of the core devices from one .op (docs/first-point.md section 4)
 TOLERANCE_DB = 0.5
@@ -38,10 +35,7 @@ def test_46b_moves_the_right_way():
 
 
 def test_noise_analysis_matches_46b_at_tt(tmp_path):
-    op = load(ROOT / "designs" / "first_point.toml")
-    cell = tmp_path / "uwb_lna.spice"
-    cell.write_text(netlist.spice(op, "test"))
-    deck = (ROOT / "tests" / "cases" / "nf_tt.sp").read_text().replace("{netlist}", str(cell))
-    got = spice.run(deck, tmp_path / "run", ["gm_n_s", "gm_p_s", "nf_db"], timeout_s=120)
+    op, cell = write_cell(tmp_path)
+    got = run_case(tmp_path, "nf_tt.sp", cell, ["gm_n_s", "gm_p_s", "nf_db"])
     hand = nf_46b_db((got["gm_n_s"] + got["gm_p_s"]) / 2, op.core.r_load_ohm, GAMMA)
     assert agree(got["nf_db"], hand), (got, hand)

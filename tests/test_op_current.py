@@ -1,13 +1,8 @@
 """One ngspice .op of the built schematic at tt: the core current against the hand calculation."""
 
-from pathlib import Path
-
 import pytest
+from conftest import run_case, write_cell
 
-from semblance import netlist, spice
-from semblance.oppoint import load
-
-ROOT = Path(__file__).resolve().parents[1]
 TOLERANCE = 0.20  # docs/first-point.md: the hand calculation's core current within 20%
 
 
@@ -26,11 +21,8 @@ def test_within_catches_a_factor_of_two():
 
 
 def test_core_current_at_tt_matches_the_hand_calculation(tmp_path):
-    op = load(ROOT / "designs" / "first_point.toml")
-    cell = tmp_path / "uwb_lna.spice"
-    cell.write_text(netlist.spice(op, "test"))
-    deck = (ROOT / "tests" / "cases" / "op_core_tt.sp").read_text().replace("{netlist}", str(cell))
-    got = spice.run(deck, tmp_path / "run", ["i_stack_a", "i_stack_p_a", "i_vdd_a"], timeout_s=120)
+    op, cell = write_cell(tmp_path)
+    got = run_case(tmp_path, "op_core_tt.sp", cell, ["i_stack_a", "i_stack_p_a", "i_vdd_a"])
     # one current flows through both core devices
     assert got["i_stack_a"] == pytest.approx(got["i_stack_p_a"], rel=1e-3)
     assert within(got["i_stack_a"], op.core.i_core_a, TOLERANCE), got

@@ -2,10 +2,8 @@
 
 from pathlib import Path
 
-from semblance import netlist, spice
-from semblance.oppoint import load
-
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import ROOT, run_case, write_cell
+from semblance import spice
 MODELS_TT = ".lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n.temp 27\n"
 
 
@@ -26,12 +24,10 @@ def test_agree_db_limits():
 
 
 def test_bench_s11_equals_sp_analysis(tmp_path):
-    cell = tmp_path / "uwb_lna.spice"
-    cell.write_text(netlist.spice(load(ROOT / "designs" / "first_point.toml"), "test"))
+    _, cell = write_cell(tmp_path)
     ac = spice.run(_bench_at_tt(ROOT / "benches" / "sparam.sp", cell), tmp_path / "ac",
                    ["s11_4g_db", "s11_max_db", "gain_min_db", "i_core_ua"], timeout_s=120)
-    sp_deck = (ROOT / "tests" / "cases" / "s11_sp_tt.sp").read_text().replace("{netlist}", str(cell))
-    sp = spice.run(sp_deck, tmp_path / "sp", ["s11_sp_4g_db"], timeout_s=120)
+    sp = run_case(tmp_path, "s11_sp_tt.sp", cell, ["s11_sp_4g_db"])
     assert agree_db(ac["s11_4g_db"], sp["s11_sp_4g_db"]), (ac, sp)
     # a matched input: the bench's worst S11 in band is no better than the one at 4 GHz
     assert ac["s11_max_db"] >= ac["s11_4g_db"]
