@@ -10,6 +10,7 @@ CL out 0 20f
 
 .control
 op
+* i_core_ua: all that the block draws from VDD, stack and bias dividers; a dead bias shows
 let i_core_ua = -i(VDD)*1e6
 let power_mw = v(vdd)*(-i(VDD))*1e3
 print i_core_ua power_mw
