@@ -39,6 +39,7 @@ BAD_FIELDS = [
     ("r_load_ohm = 540.0", 'r_load_ohm = "540 ohm"', r"r_load_ohm = '540 ohm' is not a number"),
     ("w_n_m = 40e-6", "w_n_m = 40", r"w_n_m = 40.0 lies outside"),  # metres typed as micrometres
     ("l_m = 0.13e-6", "l_m = 0.129e-6", r"l_m = 1.29e-07 lies outside"),  # just past the kit's 0.13 um
+    ("vdd_v = 1.2", "vdd_v = 12", r"vdd_v = 12.0 lies outside"),
     ("ng_n = 8", "ng_n = 8.5", r"ng_n = 8.5 is not a whole number"),
     ("c_body_f = 1e-12", "c_body_f = 1e-12\nc_cc_f = 1e-12", r"unknown field\(s\) c_cc_f"),
     ('kit = "ihp-sg13g2"', 'kit = "nokit"', r"kit 'nokit' is not supported"),

@@ -95,6 +95,15 @@ _BOUNDS: dict[str, tuple[float, float]] = {
 }
 
 
+def _bounded(name: str, v: Any, key: str, path: Path) -> float:
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise OpError(f"{path}: {key} = {v!r} is not a number")
+    lo, hi = _BOUNDS[name]
+    if not lo <= v <= hi:
+        raise OpError(f"{path}: {key} = {float(v)!r} lies outside {lo:g} .. {hi:g} (a unit slip?)")
+    return float(v)
+
+
 def _fields(cls: type, table: Any, where: str, path: Path) -> dict[str, Any]:
     if not isinstance(table, dict):
         raise OpError(f"{path}: [{where}] must be a table")
@@ -112,12 +121,7 @@ def _fields(cls: type, table: Any, where: str, path: Path) -> dict[str, Any]:
             if isinstance(v, bool) or not isinstance(v, int) or v < 1:
                 raise OpError(f"{path}: {key} = {v!r} is not a whole number >= 1")
         elif f.type in ("float", float):
-            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
-                raise OpError(f"{path}: {key} = {v!r} is not a number")
-            v = float(v)
-            lo, hi = _BOUNDS[f.name]
-            if not lo <= v <= hi:
-                raise OpError(f"{path}: {key} = {v!r} lies outside {lo:g} .. {hi:g} (a unit slip?)")
+            v = _bounded(f.name, v, key, path)
         elif f.type in ("str", str):
             if not isinstance(v, str):
                 raise OpError(f"{path}: {key} = {v!r} is not a string")
@@ -143,7 +147,7 @@ def load(path: str | Path) -> OperatingPoint:
     kit = data["kit"]
     if kit not in KITS:
         raise OpError(f"{path}: kit '{kit}' is not supported here (known: {', '.join(KITS)})")
-    vdd = _fields(_Vdd, {"vdd_v": data["vdd_v"]}, "top", path)["vdd_v"]
+    vdd = _bounded("vdd_v", data["vdd_v"], "vdd_v", path)
     core = Core(**_fields(Core, data["core"], "core", path))
     if core.body not in BODY_CHOICES:
         raise OpError(f"{path}: [core] body = '{core.body}' is not one of {', '.join(BODY_CHOICES)}")
@@ -152,7 +156,3 @@ def load(path: str | Path) -> OperatingPoint:
         raise OpError(f"{path}: [bias] needs v_gp_v < v_gn_v <= vdd_v")
     return OperatingPoint(kit=kit, vdd_v=vdd, core=core, bias=bias)
 
-
-@dataclass(frozen=True)
-class _Vdd:
-    vdd_v: float
