@@ -1,5 +1,7 @@
 # semblance-cg: every view of uwb_lna from source, the tests, and sign-off.
 PYTHON   ?= python3
+VENV     := build/venv
+PY       := $(VENV)/bin/python
 KLAYOUT  ?= klayout
 PDK_ROOT ?= /opt/pdk
 OP       ?= designs/first_point.toml
@@ -10,7 +12,7 @@ CELL_SPICE := build/cells/uwb_lna.spice
 CELL_GDS   := build/gds/uwb_lna.gds
 SOURCES    := $(wildcard src/semblance/*.py)
 
-.PHONY: all views netlist gds test signoff first-point study-cs-stage study-parasitics clean
+.PHONY: all views netlist gds test extract signoff first-point study-cs-stage study-parasitics clean
 
 all: views
 
@@ -19,8 +21,15 @@ views: netlist gds
 netlist: $(CELL_SPICE)
 gds: $(CELL_GDS)
 
-$(CELL_SPICE): $(OP) $(SOURCES)
-	$(PYTHON) -m semblance.netlist $(OP) -o $@
+# The tool, its tests and plots run in a venv of the project's own, so a fresh machine needs
+# only python3 and pip to make every target.
+$(VENV)/.ok: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e ".[test,plot]"
+	touch $@
+
+$(CELL_SPICE): $(OP) $(SOURCES) $(VENV)/.ok
+	$(PY) -m semblance.netlist $(OP) -o $@
 
 # KLayout's own Python runs the generator, with the kit's SG13_dev PCells on KLAYOUT_PATH.
 $(CELL_GDS): $(OP) $(SOURCES)
@@ -32,15 +41,15 @@ $(CELL_GDS): $(OP) $(SOURCES)
 cells/uwb_lna.spice: $(CELL_SPICE)
 	cp $< $@
 
-# pytest lives in a venv of the project's own, so `make test` works on a fresh machine.
-VENV := build/venv
-$(VENV)/.ok: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q "pytest>=7"
-	touch $@
-
 test: $(VENV)/.ok
-	$(VENV)/bin/python -m pytest -q tests
+	$(PY) -m pytest -q tests
+
+# EKV parameters of the lv devices at every corner and L (params/, committed) with the plots
+# of docs/extraction.md. JOBS ngspice runs go side by side, one thread each.
+JOBS ?= $(shell nproc)
+extract: $(VENV)/.ok
+	$(VENV)/bin/semblance extract --jobs $(JOBS) --out params/sg13g2_lv.toml \
+	  --run-dir build/extract --plots docs/extraction
 
 # The decks and calculator behind docs/first-point.md, in a run folder of their own.
 FP := build/first_point
@@ -52,7 +61,7 @@ first-point: $(CELL_SPICE)
 	cd $(FP) && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ispec.sp > ispec.log 2>&1
 	cd $(FP) && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b oppoint.sp > oppoint.log 2>&1
 	grep ' = ' $(FP)/oppoint.log
-	$(PYTHON) studies/first_point/hand.py $(FP)
+	$(PY) studies/first_point/hand.py $(FP)
 
 # Issue 6 case 1: what a common-source stage after the block does to gain and NF at ss 125 C.
 CS := build/study_cs_stage
@@ -63,8 +72,8 @@ study-cs-stage: $(CELL_SPICE)
 	grep -E '^(case|i_total_ua|gain_min_db|s11_max_db|nf_db)' $(CS)/cs_stage.log
 
 # Where the layout's loss comes from, on the netlist of the last signoff run.
-study-parasitics:
-	$(PYTHON) studies/parasitics/split.py
+study-parasitics: $(VENV)/.ok
+	$(PY) studies/parasitics/split.py
 
 signoff: views
 	signoff run signoff/uwb_lna.toml

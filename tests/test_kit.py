@@ -24,6 +24,32 @@ def test_real_cards_read():
     assert kit.rppd("res_typ").rsh_ohm == 260.0
     assert kit.rppd("res_wcs").rsh_ohm > kit.rppd("res_bcs").rsh_ohm
     assert kit.cmim("cap_wcs").c_area_f_per_um2 > kit.cmim("cap_bcs").c_area_f_per_um2
+    # rppd rises with temperature; the MIM barely moves
+    assert kit.rppd("res_typ").tc1_per_k > 0
+    assert abs(kit.cmim("cap_typ").tc1_per_k) < kit.rppd("res_typ").tc1_per_k
+
+
+def _fake_mod(tmp_path: Path, monkeypatch, name: str, old: str, new: str) -> None:
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    for card in ("resistors_mod.lib", "capacitors_mod.lib", "cornerCAP.lib", "cornerRES.lib"):
+        shutil.copy(REAL / card, models / card)
+    text = (models / name).read_text()
+    assert old in text
+    (models / name).write_text(text.replace(old, new))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+
+
+def test_missing_rppd_tc_fails(tmp_path, monkeypatch):
+    _fake_mod(tmp_path, monkeypatch, "resistors_mod.lib", "+tc1=", "+tcx=")
+    with pytest.raises(kit.KitError, match="no parameter tc1"):
+        kit.rppd("res_typ")
+
+
+def test_garbled_cmim_tc_fails(tmp_path, monkeypatch):
+    _fake_mod(tmp_path, monkeypatch, "capacitors_mod.lib", "TC1=3.6E-6", "TC1=")
+    with pytest.raises(kit.KitError, match="cmim_core has no TC1"):
+        kit.cmim("cap_typ")
 
 
 def test_nokit_is_refused():

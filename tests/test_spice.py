@@ -39,3 +39,36 @@ def test_nonzero_exit_fails():
 def test_twice_printed_fails():
     with pytest.raises(SpiceError, match="printed twice"):
         parse("i_a = 1\ni_a = 2\n", ["i_a"], "t")
+
+
+# wrdata columns
+from semblance.spice import read_columns  # noqa: E402
+
+ROWS = " 0.0 1.0e-9 0.0 2.0e-8\n 5.0e-3 1.1e-9 5.0e-3 2.2e-8\n 1.0e-2 1.2e-9 1.0e-2 2.4e-8\n"
+
+
+def test_columns_read(tmp_path):
+    p = tmp_path / "s.dat"
+    p.write_text(ROWS)
+    scale, a, b = read_columns(p, 2, least_rows=3)
+    assert scale == [0.0, 5e-3, 1e-2] and a[2] == 1.2e-9 and b[0] == 2e-8
+
+
+@pytest.mark.parametrize("text, message", [
+    (ROWS + " 1.5e-2 1.3e-9 1.5e-2\n", "3 columns, expected 4"),
+    (ROWS.replace("1.1e-9", "1.1e-9x"), "unparsed line"),
+    (ROWS.replace("1.1e-9", "nan"), "not finite"),
+    (ROWS.replace(" 5.0e-3 2.2e-8", " 6.0e-3 2.2e-8"), "scale columns disagree"),
+    (ROWS.split("\n", 1)[0] + "\n", "1 rows, expected at least 3"),
+    ("", "0 rows"),
+])
+def test_bad_columns_fail(tmp_path, text, message):
+    p = tmp_path / "s.dat"
+    p.write_text(text)
+    with pytest.raises(SpiceError, match=message):
+        read_columns(p, 2, least_rows=3)
+
+
+def test_missing_columns_file_fails(tmp_path):
+    with pytest.raises(SpiceError, match="no such wrdata file"):
+        read_columns(tmp_path / "none.dat", 2)

@@ -1,7 +1,8 @@
 """Facts of the kit read at run time from its model cards, never retyped.
 
 Only ihp-sg13g2 is known. The corner libraries name the sheet resistance of rppd and the
-MIM density; resistors_mod.lib gives the rppd end resistance and width offset.
+MIM density; resistors_mod.lib gives the rppd end resistance, width offset and temperature
+coefficients, capacitors_mod.lib the MIM perimeter term and its own.
 """
 
 from __future__ import annotations
@@ -76,6 +77,15 @@ class Rppd:
     rsh_ohm: float  # sheet resistance
     rz_ohm_m: float  # end (head) resistance times width, each end
     dw_m: float  # weff = w + dw
+    tc1_per_k: float  # sheet resistance temperature coefficients
+    tc2_per_k2: float
+
+
+def _model_value(body: str, name: str, card: Path) -> float:
+    m = re.search(rf"^\+\s*{re.escape(name)}\s*=\s*(\S+)", body, re.M | re.I)
+    if not m:
+        raise KitError(f"{card}: no parameter {name}")
+    return _number(m.group(1), card, name)
 
 
 def rppd(corner: str = "res_typ", kit: str = "ihp-sg13g2") -> Rppd:
@@ -90,13 +100,21 @@ def rppd(corner: str = "res_typ", kit: str = "ihp-sg13g2") -> Rppd:
     mw = re.search(r"^\+\s*weff\s*=\s*w\s*\+\s*([0-9.eE+\-]+)", body, re.M)
     if not mw:
         raise KitError(f"{mod}: no weff = w + dw in rppd")
-    return Rppd(rsh_ohm=rsh, rz_ohm_m=rz, dw_m=float(mw.group(1)))
+    mm = re.search(r"^\.model\s+res_rppd\s+r3_cmc[^\n]*\n((?:\+[^\n]*\n?)*)", text,
+                   re.M | re.I)
+    if not mm:
+        raise KitError(f"{mod}: no .model res_rppd")
+    return Rppd(rsh_ohm=rsh, rz_ohm_m=rz, dw_m=float(mw.group(1)),
+                tc1_per_k=_model_value(mm.group(1), "tc1", mod),
+                tc2_per_k2=_model_value(mm.group(1), "tc2", mod))
 
 
 @dataclass(frozen=True)
 class Cmim:
     c_area_f_per_um2: float
     c_perim_f_per_um: float
+    tc1_per_k: float
+    tc2_per_k2: float
 
 
 def cmim(corner: str = "cap_typ", kit: str = "ihp-sg13g2") -> Cmim:
@@ -105,7 +123,11 @@ def cmim(corner: str = "cap_typ", kit: str = "ihp-sg13g2") -> Cmim:
     m = re.search(r"^\.model\s+cmim_core\s+C\s*\((.*?)\)", mod.read_text(), re.M | re.I)
     if not m:
         raise KitError(f"{mod}: no .model cmim_core")
-    mj = re.search(r"CJSW\s*=\s*([0-9.eE+\-]+)", m.group(1))
-    if not mj:
-        raise KitError(f"{mod}: cmim_core has no CJSW")
-    return Cmim(c_area_f_per_um2=carea, c_perim_f_per_um=float(mj.group(1)))
+    found = {}
+    for name in ("CJSW", "TC1", "TC2"):
+        mj = re.search(rf"\b{name}\s*=\s*([0-9.eE+\-]+)", m.group(1))
+        if not mj:
+            raise KitError(f"{mod}: cmim_core has no {name}")
+        found[name] = float(mj.group(1))
+    return Cmim(c_area_f_per_um2=carea, c_perim_f_per_um=found["CJSW"],
+                tc1_per_k=found["TC1"], tc2_per_k2=found["TC2"])

@@ -1,4 +1,5 @@
-"""Runs ngspice on one deck in its own run folder, one thread, and reads `name = number` lines.
+"""Runs ngspice on one deck in its own run folder, one thread, and reads `name = number` lines
+or the columns that wrdata writes.
 
 A missing value, an ngspice error, a nan or a time-out raises SpiceError naming the deck
 and its log; a figure is never read as zero.
@@ -72,3 +73,37 @@ def parse(log: str, names: list[str], where: str, returncode: int = 0) -> dict[s
     if missing:
         raise SpiceError(f"{where}: no line for {', '.join(missing)}")
     return found
+
+
+def read_columns(path: Path, vectors: int, least_rows: int = 2) -> list[list[float]]:
+    """The scale and the vectors of a wrdata file of real vectors, [scale, v1, ...].
+
+    wrdata puts the scale before every vector, so a row holds 2 * vectors numbers and the
+    scale columns must agree. A short row, a word, a nan or too few rows raises.
+    """
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SpiceError(f"{path}: no such wrdata file (did the deck write it?)") from None
+    columns: list[list[float]] = [[] for _ in range(vectors + 1)]
+    for k, line in enumerate(text.splitlines(), start=1):
+        cells = line.split()
+        if not cells:
+            continue
+        if len(cells) != 2 * vectors:
+            raise SpiceError(f"{path}:{k}: {len(cells)} columns, expected {2 * vectors}")
+        try:
+            row = [float(c) for c in cells]
+        except ValueError:
+            raise SpiceError(f"{path}:{k}: unparsed line: {line.strip()!r}") from None
+        if not all(math.isfinite(v) for v in row):
+            raise SpiceError(f"{path}:{k}: not finite: {line.strip()!r}")
+        scale = row[0::2]
+        if any(abs(x - scale[0]) > 1e-9 * max(1.0, abs(scale[0])) for x in scale):
+            raise SpiceError(f"{path}:{k}: scale columns disagree: {line.strip()!r}")
+        columns[0].append(scale[0])
+        for j, v in enumerate(row[1::2], start=1):
+            columns[j].append(v)
+    if len(columns[0]) < least_rows:
+        raise SpiceError(f"{path}: {len(columns[0])} rows, expected at least {least_rows}")
+    return columns

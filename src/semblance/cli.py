@@ -1,0 +1,68 @@
+"""`semblance extract` (more steps join as they are built)."""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+from . import extract
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def _lengths(text: str) -> list[float]:
+    try:
+        values = [float(x) * 1e-6 for x in text.split(",") if x.strip()]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a list of lengths in um") from None
+    if not values:
+        raise argparse.ArgumentTypeError("no lengths given")
+    return values
+
+
+def cmd_extract(args: argparse.Namespace) -> int:
+    corners = [c for c in args.corners.split(",") if c]
+    started = time.monotonic()
+    results = extract.run(corners, args.lengths_um, Path(args.run_dir), args.jobs)
+    command = "semblance " + " ".join(args.argv)
+    text = extract.render(results, corners, command.strip(), extract.today(),
+                          extract.git_commit(ROOT))
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    seconds = time.monotonic() - started
+    print(f"extract: {len(results)} fits, {len(corners)} corner(s), {seconds:.1f} s on "
+          f"{args.jobs} worker(s) -> {out}")
+    if args.plots:
+        run_name = f"`{command.strip()}`, {extract.today()}, commit {extract.git_commit(ROOT)}"
+        for p in extract.write_plots(results, Path(args.plots), run_name):
+            print(f"extract: plot {p}")
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="semblance")
+    sub = parser.add_subparsers(dest="step", required=True)
+    ex = sub.add_parser("extract", help="EKV parameters of the kit's lv devices")
+    ex.add_argument("--corners", default=",".join(extract.CORNERS))
+    ex.add_argument("--lengths-um", type=_lengths,
+                    default=[l for l in extract.L_GRID_M], metavar="L1,L2,...")
+    ex.add_argument("--out", default="params/sg13g2_lv.toml")
+    ex.add_argument("--run-dir", default="build/extract")
+    ex.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ex.add_argument("--plots", default="", help="folder for the PNG plots (none if empty)")
+    args = parser.parse_args(argv)
+    args.argv = argv
+    try:
+        return cmd_extract(args)
+    except (extract.ExtractError, extract.spice.SpiceError, extract.kitcards.KitError) as e:
+        print(f"semblance {args.step}: {e}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,655 @@
+"""Extraction of the reference paper's Table-1 set (section 3) for sg13_lv_nmos and
+sg13_lv_pmos from ngspice runs of the kit's compiled models, per corner and channel length.
+
+Each (device, corner, L) job runs two decks in its own folder: a DC deck (gm/ID and VT0 in
+saturation, gds over VDS) and, biased at the inversion coefficients the DC fit gives, an AC
+and noise deck (Cgs, Cgd and junction capacitance at 100 MHz, drain noise at 1 GHz).
+"""
+
+from __future__ import annotations
+
+import datetime
+import math
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import ekv, kit as kitcards, spice
+
+KIT = "ihp-sg13g2"
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    polarity: int  # +1 NMOS, -1 PMOS
+    w_finger_m: float  # the layout's finger width
+    ng: int
+
+    @property
+    def w_m(self) -> float:
+        return self.w_finger_m * self.ng
+
+    @property
+    def prefix(self) -> str:
+        return self.model.removeprefix("sg13_lv_")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str  # of cornerMOSlv.lib
+    temp_c: float
+    res: str  # cornerRES.lib section that goes with it
+    cap: str  # cornerCAP.lib section
+
+
+# Fingers as the layout draws Mn and Mp (designs/first_point.toml, a test holds them equal).
+DEVICES = (
+    Device("sg13_lv_nmos", +1, 5.0e-6, 8),
+    Device("sg13_lv_pmos", -1, 5.5e-6, 16),
+)
+CORNERS = {
+    "tt": Corner("tt", "mos_tt", 27.0, "res_typ", "cap_typ"),
+    "ss": Corner("ss", "mos_ss", 125.0, "res_wcs", "cap_wcs"),
+    "ff": Corner("ff", "mos_ff", -40.0, "res_bcs", "cap_bcs"),
+}
+L_GRID_M = (0.13e-6, 0.18e-6, 0.26e-6, 0.36e-6, 0.5e-6, 0.72e-6, 1.0e-6)
+
+# Bias and analysis conditions
+VDS_SAT_V = 0.6  # above VDsat at IC 30 everywhere (at most 0.53 V, PMOS at ss, 0.13 um)
+VGS_START_V = -0.2
+VGS_STOP_V = 1.2
+VGS_STEP_V = 0.005
+GDS_VDS_V = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
+GDS_IC = (1.0, 3.0, 10.0)  # design current densities
+FIT_IC = tuple(float(x) for x in np.logspace(-2, math.log10(30.0), 61))
+VT0_VDS_IC_MAX = 1.0  # VT0 at each VDS from weak and moderate inversion only
+AC_IC = (0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0)
+AC_FREQUENCY_HZ = 100e6
+NOISE_FREQUENCY_HZ = 1e9
+NF_FREQUENCY_HZ = 4e9  # the specification's NF frequency, for the f-rising part of S_id
+JUNCTION_VDS_V = 0.3  # the design's drain-body voltage with the body at X
+
+# Fit limits and physical bounds
+GM_ID_RMS_LIMIT = 0.05
+N_BOUNDS = (1.0, 2.0)
+VT0_BOUNDS_V = (0.0, 1.0)
+ISPEC_SQ_BOUNDS_A = (1e-9, 1e-4)
+PAIR_RATIO_MIN = 1.2  # Ispec per square, NMOS over PMOS; a PMOS in the NMOS's place gives about 1
+LAMBDA_C_GRID = tuple(round(0.02 * k, 2) for k in range(51))  # 0 .. 1
+ISPEC_GRID_POINTS = 281  # log grid over the sweep's current range, then refined
+ISPEC_REFINE_STEPS = 40
+
+
+class ExtractError(RuntimeError):
+    """A sweep that cannot be fitted, or a fit outside its limits or the physical bounds."""
+
+
+# DC sweep and gm/ID fit
+@dataclass(frozen=True)
+class Sweep:
+    """One VGS sweep at fixed VDS, in magnitudes: |VGS|, |ID|, gm, gds."""
+    vgs_v: np.ndarray
+    id_a: np.ndarray
+    gm_s: np.ndarray
+    gds_s: np.ndarray
+    where: str
+
+    def at_current(self, i_a: np.ndarray | float, what: np.ndarray) -> np.ndarray:
+        """A column of the sweep interpolated at drain currents inside its range."""
+        i = np.atleast_1d(np.asarray(i_a, dtype=float))
+        if i.min() < self.id_a[0] or i.max() > self.id_a[-1]:
+            raise ExtractError(f"{self.where}: the sweep covers {self.id_a[0]:.3g} .. "
+                               f"{self.id_a[-1]:.3g} A, not {i.min():.3g} .. {i.max():.3g} A")
+        return np.interp(np.log(i), np.log(self.id_a), what)
+
+
+def read_sweep(path: Path, polarity: int) -> Sweep:
+    """A DC sweep file of the DC deck (wrdata of ids, gm, gds) in magnitudes.
+
+    The drain current must rise with |VGS| and be positive over the part used; a PMOS sweep
+    read as an NMOS one (or the reverse) has its VGS on the wrong side and fails here.
+    """
+    try:
+        scale, ids, gm, gds = spice.read_columns(path, 3, least_rows=50)
+    except spice.SpiceError as e:
+        raise ExtractError(str(e)) from None
+    vg = np.asarray(scale) * polarity
+    order = np.argsort(vg)
+    vg, i_d = vg[order], np.abs(np.asarray(ids))[order]
+    g_m, g_ds = np.abs(np.asarray(gm))[order], np.abs(np.asarray(gds))[order]
+    if vg[-1] < 0.5:
+        raise ExtractError(f"{path}: |VGS| reaches only {vg[-1]:.3g} V in the device's sense "
+                           f"(a sweep of the other device type?)")
+    keep = vg >= 0
+    vg, i_d, g_m, g_ds = vg[keep], i_d[keep], g_m[keep], g_ds[keep]
+    if np.any(i_d <= 0) or np.any(np.diff(i_d) <= 0):
+        raise ExtractError(f"{path}: the drain current does not rise with |VGS|")
+    return Sweep(vg, i_d, g_m, g_ds, str(path))
+
+
+@dataclass(frozen=True)
+class GmIdFit:
+    ispec_a: float
+    n: float
+    lambda_c: float
+    rms_error: float  # relative, over FIT_IC
+    max_error: float
+    measured: np.ndarray  # gm n UT / ID at FIT_IC
+    model: np.ndarray
+
+
+def _fit_fixed_lambda(sweep: Sweep, u_t_v: float, lambda_c: float,
+                      ispec_grid: np.ndarray) -> tuple[float, float, float]:
+    """(rms, Ispec, n) for one lambda_c: n in closed form, Ispec by grid then refinement."""
+    ic = np.asarray(FIT_IC)
+    shape = ekv.gm_id_norm(ic, lambda_c)
+    ratio = sweep.gm_s / sweep.id_a
+    log_id = np.log(sweep.id_a)
+
+    def rms_of(ispec: float) -> tuple[float, float]:
+        r = np.interp(np.log(ic * ispec), log_id, ratio)
+        a = r * u_t_v / shape
+        n = float(a.sum() / (a * a).sum())
+        return float(np.sqrt(np.mean((a * n - 1) ** 2))), n
+
+    best = (math.inf, 0.0, 0.0)
+    for ispec in ispec_grid:
+        rms, n = rms_of(float(ispec))
+        if rms < best[0]:
+            best = (rms, float(ispec), n)
+    if not math.isfinite(best[0]):
+        raise ExtractError(f"{sweep.where}: no Ispec fits the sweep's range")
+    step = float(ispec_grid[1] / ispec_grid[0]) if len(ispec_grid) > 1 else 1.0
+    lo, hi = best[1] / step, best[1] * step
+    lo, hi = max(lo, float(ispec_grid[0])), min(hi, float(ispec_grid[-1]))
+    # golden-section refinement of log Ispec inside the best grid cell
+    g = (math.sqrt(5) - 1) / 2
+    a, b = math.log(lo), math.log(hi)
+    for _ in range(ISPEC_REFINE_STEPS):
+        c, d = b - g * (b - a), a + g * (b - a)
+        if rms_of(math.exp(c))[0] < rms_of(math.exp(d))[0]:
+            b = d
+        else:
+            a = c
+    ispec = math.exp((a + b) / 2)
+    rms, n = rms_of(ispec)
+    if rms < best[0]:
+        best = (rms, ispec, n)
+    return best
+
+
+def pick_better(first: tuple[float, float, float, float],
+                second: tuple[float, float, float, float]) -> tuple[float, float, float, float]:
+    """The fit of lower RMS error; a tie keeps the first (lambda_c = 0 goes first)."""
+    return second if second[0] < first[0] else first
+
+
+def fit_gm_id(sweep: Sweep, u_t_v: float) -> GmIdFit:
+    """gm n UT / ID = 2 / (1 + sqrt(1 + 4 IC)) (with lambda_c where it lowers the error)."""
+    ic = np.asarray(FIT_IC)
+    lo = sweep.id_a[0] / ic[0]
+    hi = sweep.id_a[-1] / ic[-1]
+    if not lo < hi:
+        raise ExtractError(f"{sweep.where}: the sweep spans {sweep.id_a[0]:.3g} .. "
+                           f"{sweep.id_a[-1]:.3g} A, too little for IC {ic[0]:g} .. {ic[-1]:g}")
+    grid = np.exp(np.linspace(math.log(lo * (1 + 1e-9)), math.log(hi * (1 - 1e-9)),
+                              ISPEC_GRID_POINTS))
+    best = (math.inf, 0.0, 0.0, 0.0)
+    for lam in LAMBDA_C_GRID:
+        rms, ispec, n = _fit_fixed_lambda(sweep, u_t_v, lam, grid)
+        best = pick_better(best, (rms, ispec, n, lam))
+    rms, ispec, n, lam = best
+    if not grid[1] < ispec < grid[-2]:
+        raise ExtractError(f"{sweep.where}: the best Ispec ({ispec:.3g} A) sits at the edge of "
+                           f"what the sweep covers for IC {ic[0]:g} .. {ic[-1]:g} (a short sweep?)")
+    measured = np.interp(np.log(ic * ispec), np.log(sweep.id_a), sweep.gm_s / sweep.id_a) * n * u_t_v
+    model = ekv.gm_id_norm(ic, lam)
+    err = measured / model - 1
+    return GmIdFit(ispec_a=ispec, n=n, lambda_c=lam, rms_error=float(np.sqrt(np.mean(err ** 2))),
+                   max_error=float(np.max(np.abs(err))), measured=measured, model=model)
+
+
+def fit_vt0(sweep: Sweep, fit: GmIdFit, u_t_v: float, ic_max: float = 30.0) -> tuple[float, float]:
+    """VT0 from VGS(IC) (eq. 13) over the fit range up to ic_max: (VT0, rms residual in V)."""
+    ic = np.asarray([x for x in FIT_IC if x <= ic_max * (1 + 1e-9)])
+    vgs = sweep.at_current(ic * fit.ispec_a, sweep.vgs_v)
+    shape = ekv.vgs_v(ic, 0.0, fit.n, u_t_v, fit.lambda_c)
+    vt0 = float(np.mean(vgs - shape))
+    return vt0, float(np.sqrt(np.mean((vgs - shape - vt0) ** 2)))
+
+
+def check_fit(fit: GmIdFit, where: str) -> None:
+    if not fit.rms_error <= GM_ID_RMS_LIMIT:
+        raise ExtractError(f"{where}: gm/ID fit error {100 * fit.rms_error:.2f}% RMS exceeds "
+                           f"{100 * GM_ID_RMS_LIMIT:g}%")
+
+
+def check_bounds(entry: dict[str, float], where: str) -> None:
+    """n, VT0 and Ispec per square inside physical bounds."""
+    for name, (lo, hi) in (("n", N_BOUNDS), ("vt0_v", VT0_BOUNDS_V),
+                           ("ispec_sq_a", ISPEC_SQ_BOUNDS_A)):
+        v = entry[name]
+        if not lo <= v <= hi:
+            raise ExtractError(f"{where}: {name} = {v:.4g} lies outside {lo:g} .. {hi:g}")
+
+
+def check_pair(nmos: dict[str, float], pmos: dict[str, float], where: str) -> None:
+    """Electrons are the faster carriers, so Ispec per square of the NMOS must exceed the PMOS's
+    by PAIR_RATIO_MIN at least."""
+    ratio = nmos["ispec_sq_a"] / pmos["ispec_sq_a"]
+    if not ratio >= PAIR_RATIO_MIN:
+        raise ExtractError(f"{where}: Ispec per square of the NMOS ({nmos['ispec_sq_a']:.4g} A) "
+                           f"is {ratio:.3g} times the PMOS's ({pmos['ispec_sq_a']:.4g} A), under "
+                           f"{PAIR_RATIO_MIN:g}: ratio inverted or lost (a swapped sweep?)")
+
+
+def worst(values: list[float]) -> float:
+    """The largest of a list of errors."""
+    if not values:
+        raise ExtractError("no values to judge")
+    return max(values)
+
+
+# regression against a committed file
+MEASURED_REL_TOLERANCE = 1e-3  # read off a sweep, not fitted: only print rounding may differ
+LAMBDA_C_TOLERANCE = 0.02  # one step of LAMBDA_C_GRID
+
+
+def regressions(new: dict, old: dict) -> list[str]:
+    """What moved between a fresh fit and a committed one by more than the fit's own error:
+    Ispec and n by the gm/ID error, VT0 by its residual, Cgs and gamma as curves over AC_IC
+    by their fit errors, Cgd by its spread, the rest by print rounding."""
+    moved: list[str] = []
+
+    def rel(name: str, tolerance: float) -> None:
+        a, b = float(new[name]), float(old[name])
+        if not abs(a - b) <= tolerance * abs(b):
+            moved.append(f"{name}: {a:.6g} against {b:.6g} (tolerance {100 * tolerance:.3g}%)")
+
+    def absolute(name: str, tolerance: float, unit: str) -> None:
+        a, b = float(new[name]), float(old[name])
+        if not abs(a - b) <= tolerance:
+            moved.append(f"{name}: {a:.6g} against {b:.6g} (tolerance {tolerance:.3g} {unit})")
+
+    def curve(label: str, f, tolerance: float) -> None:
+        ic = np.asarray(AC_IC)
+        a, b = f(new, ic), f(old, ic)
+        worst_error = float(np.max(np.abs(a / b - 1)))
+        if not worst_error <= tolerance:
+            moved.append(f"{label} moved by up to {100 * worst_error:.3g}% "
+                         f"(tolerance {100 * tolerance:.3g}%)")
+
+    gm_tol = max(float(old["gm_id_rms_error"]), MEASURED_REL_TOLERANCE)
+    rel("ispec_sq_a", gm_tol)
+    rel("n", gm_tol)
+    absolute("lambda_c", LAMBDA_C_TOLERANCE, "")
+    absolute("vt0_v", max(float(old["vt0_rms_error_v"]), 1e-4), "V")
+    curve("Cgs per area", lambda e, ic: ekv.cgs0_f_per_m2(ic, float(e["n"]), float(e["x1_f_per_m2"]),
+                                                          float(e["x2_f_per_m2"])),
+          max(float(old["cgs_rms_error"]), MEASURED_REL_TOLERANCE))
+    rel("cgd0_f_per_m", max(float(old["cgd0_rms_error"]), MEASURED_REL_TOLERANCE))
+    for name in ("cjd_f_per_m", "cjs_f_per_m"):
+        rel(name, MEASURED_REL_TOLERANCE)
+    curve("gamma", lambda e, ic: ekv.gamma_n(ic, float(e["gamma_w"]), float(e["alpha_n"])),
+          max(float(old["gamma_rms_error"]), MEASURED_REL_TOLERANCE))
+    for name in ("gds_over_id_per_v", "gm_over_gds"):
+        a, b = np.asarray(new[name], dtype=float), np.asarray(old[name], dtype=float)
+        if a.shape != b.shape:
+            moved.append(f"{name}: shape {a.shape} against {b.shape}")
+        elif not np.all(np.abs(a - b) <= MEASURED_REL_TOLERANCE * np.abs(b)):
+            moved.append(f"{name}: moved by up to {100 * float(np.max(np.abs(a / b - 1))):.3g}%")
+    return moved
+
+
+# decks
+def _header(corner: Corner) -> str:
+    return (f".lib cornerMOSlv.lib {corner.section}\n"
+            f".temp {corner.temp_c:g}\n")
+
+
+def _instance(name: str, dev: Device, l_m: float, d: str, g: str, s: str, b: str) -> str:
+    return (f"X{name} {d} {g} {s} {b} {dev.model} w={dev.w_m * 1e6:.6g}u l={l_m * 1e6:.6g}u "
+            f"ng={dev.ng}\n")
+
+
+def _opvar(name: str, dev: Device, var: str) -> str:
+    return f"@n.x{name}.n{dev.model}[{var}]"
+
+
+def dc_deck(dev: Device, corner: Corner, l_m: float) -> str:
+    p = dev.polarity
+    lines = [f"DC sweeps of {dev.model}, L = {l_m * 1e6:g} um, {corner.name} {corner.temp_c:g} C\n",
+             _header(corner),
+             f"VG g 0 0\n"]
+    vds_list = (VDS_SAT_V,) + GDS_VDS_V
+    for k, vds in enumerate(vds_list):
+        lines.append(f"VD{k} d{k} 0 {p * vds:g}\n")
+        lines.append(_instance(f"m{k}", dev, l_m, f"d{k}", "g", "0", "0"))
+    lines.append(".control\n")
+    saves = " ".join(_opvar(f"m{k}", dev, v) for k in range(len(vds_list))
+                     for v in ("ids", "gm", "gds"))
+    lines.append(f"save {saves}\n")
+    start, stop = p * VGS_START_V, p * VGS_STOP_V
+    lines.append(f"dc VG {start:g} {stop:g} {p * VGS_STEP_V:g}\n")
+    for k in range(len(vds_list)):
+        cols = " ".join(_opvar(f"m{k}", dev, v) for v in ("ids", "gm", "gds"))
+        lines.append(f"wrdata sweep{k}.dat {cols}\n")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def ac_deck(dev: Device, corner: Corner, l_m: float, vgs_v: list[float]) -> str:
+    """Three instances a bias point (AC on the source, AC on the drain, drain noise into a
+    CCVS) and two off instances for the junctions; sources isolate every instance."""
+    p = dev.polarity
+    w = 2 * math.pi * AC_FREQUENCY_HZ
+    lines = [f"AC and noise of {dev.model}, L = {l_m * 1e6:g} um, {corner.name} "
+             f"{corner.temp_c:g} C\n", _header(corner)]
+    prints: list[str] = []
+    for k, vgs in enumerate(vgs_v):
+        for kind in ("s", "d", "n"):
+            tag = f"{kind}{k}"
+            ac_s = " ac 1" if kind == "s" else ""
+            ac_d = " ac 1" if kind == "d" else ""
+            ac_g = " ac 1" if kind == "n" else ""
+            lines.append(f"VG{tag} g{tag} 0 {p * vgs:.6g}{ac_g}\n")
+            lines.append(f"VD{tag} d{tag} 0 {p * VDS_SAT_V:g}{ac_d}\n")
+            lines.append(f"VS{tag} s{tag} 0 0{ac_s}\n")
+            lines.append(f"VB{tag} b{tag} 0 0\n")
+            lines.append(_instance(f"m{tag}", dev, l_m, f"d{tag}", f"g{tag}", f"s{tag}", f"b{tag}"))
+        lines.append(f"H{k} out{k} 0 VDn{k} 1\n")
+    for kind in ("s", "d"):
+        tag = f"j{kind}"
+        lines.append(f"VG{tag} g{tag} 0 0\n")
+        lines.append(f"VD{tag} d{tag} 0 {p * JUNCTION_VDS_V:g}{' ac 1' if kind == 'd' else ''}\n")
+        lines.append(f"VS{tag} s{tag} 0 0{' ac 1' if kind == 's' else ''}\n")
+        lines.append(f"VB{tag} b{tag} 0 0\n")
+        lines.append(_instance(f"m{tag}", dev, l_m, f"d{tag}", f"g{tag}", f"s{tag}", f"b{tag}"))
+    lines.append(".control\nop\n")
+    for k in range(len(vgs_v)):
+        lines.append(f"let id_{k} = abs({_opvar(f'mn{k}', dev, 'ids')})\n")
+        lines.append(f"let gm_{k} = abs({_opvar(f'mn{k}', dev, 'gm')})\n")
+        prints += [f"id_{k}", f"gm_{k}"]
+    lines.append(f"print {' '.join(prints[-2 * len(vgs_v):])}\n")
+    lines.append(f"ac lin 1 {AC_FREQUENCY_HZ:g} {AC_FREQUENCY_HZ:g}\n")
+    ac_names = []
+    for k in range(len(vgs_v)):
+        lines.append(f"let cgs_{k} = imag(i(VGs{k})) / {w:.9g}\n")
+        lines.append(f"let cgd_{k} = imag(i(VGd{k})) / {w:.9g}\n")
+        ac_names += [f"cgs_{k}", f"cgd_{k}"]
+    lines.append(f"let cjs = imag(i(VBjs)) / {w:.9g}\n")
+    lines.append(f"let cjd = imag(i(VBjd)) / {w:.9g}\n")
+    ac_names += ["cjs", "cjd"]
+    lines.append(f"print {' '.join(ac_names)}\n")
+    for k in range(len(vgs_v)):
+        for name, f_hz in ((f"sid_{k}", NOISE_FREQUENCY_HZ), (f"sid4_{k}", NF_FREQUENCY_HZ)):
+            lines.append(f"noise v(out{k}) VGn{k} lin 1 {f_hz:g} {f_hz:g}\n")
+            lines.append(f"let {name} = onoise_spectrum * onoise_spectrum\n")
+            lines.append(f"print {name}\n")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def ac_names(points: int) -> list[str]:
+    names = []
+    for k in range(points):
+        names += [f"id_{k}", f"gm_{k}", f"cgs_{k}", f"cgd_{k}", f"sid_{k}", f"sid4_{k}"]
+    return names + ["cjs", "cjd"]
+
+
+# one job
+@dataclass
+class Result:
+    device: Device
+    corner: Corner
+    l_m: float
+    entry: dict[str, object] = field(default_factory=dict)
+    curves: dict[str, np.ndarray] = field(default_factory=dict)
+
+    @property
+    def where(self) -> str:
+        return f"{self.device.model} {self.corner.name} L = {self.l_m * 1e6:g} um"
+
+
+def _least_squares_line(x: np.ndarray, y: np.ndarray) -> tuple[float, float]:
+    """(intercept, slope) minimising the relative error of y."""
+    a = np.column_stack([np.ones_like(x), x]) / y[:, None]
+    coef, *_ = np.linalg.lstsq(a, np.ones_like(y), rcond=None)
+    return float(coef[0]), float(coef[1])
+
+
+def extract_one(dev: Device, corner: Corner, l_m: float, run_dir: Path,
+                timeout_s: float = 300.0) -> Result:
+    res = Result(dev, corner, l_m)
+    u_t = ekv.thermal_voltage_v(corner.temp_c)
+    squares = dev.w_m / l_m
+
+    # DC: gm/ID, VT0, gds
+    dc_dir = run_dir / "dc"
+    spice.run(dc_deck(dev, corner, l_m), dc_dir, [], timeout_s=timeout_s, kit=KIT)
+    sweeps = [read_sweep(dc_dir / f"sweep{k}.dat", dev.polarity) for k in range(len(GDS_VDS_V) + 1)]
+    main = sweeps[0]
+    fit = fit_gm_id(main, u_t)
+    check_fit(fit, f"{res.where} ({main.where})")
+    vt0, vt0_err = fit_vt0(main, fit, u_t)
+    gds_over_id, gm_over_gds, vt0_at_vds = [], [], []
+    for sw in sweeps[1:]:
+        i_d = np.asarray(GDS_IC) * fit.ispec_a
+        gds = sw.at_current(i_d, sw.gds_s)
+        gm = sw.at_current(i_d, sw.gm_s)
+        gds_over_id.append([float(x) for x in gds / i_d])
+        gm_over_gds.append([float(x) for x in gm / gds])
+        vt0_at_vds.append(fit_vt0(sw, fit, u_t, VT0_VDS_IC_MAX)[0])
+
+    # AC and noise at AC_IC
+    vgs = [float(v) for v in main.at_current(np.asarray(AC_IC) * fit.ispec_a, main.vgs_v)]
+    names = ac_names(len(AC_IC))
+    got = spice.run(ac_deck(dev, corner, l_m, vgs), run_dir / "ac", names, timeout_s=timeout_s,
+                    kit=KIT)
+    ic = np.array([got[f"id_{k}"] for k in range(len(AC_IC))]) / fit.ispec_a
+    gm = np.array([got[f"gm_{k}"] for k in range(len(AC_IC))])
+    cgs = np.array([got[f"cgs_{k}"] for k in range(len(AC_IC))])
+    cgd = np.array([got[f"cgd_{k}"] for k in range(len(AC_IC))])
+    sid = np.array([got[f"sid_{k}"] for k in range(len(AC_IC))])
+    sid4 = np.array([got[f"sid4_{k}"] for k in range(len(AC_IC))])
+    for name, v in (("Cgs", cgs), ("Cgd", cgd), ("junction capacitance", np.array([got["cjs"], got["cjd"]]))):
+        if np.any(v <= 0):
+            raise ExtractError(f"{res.where}: {name} is not positive ({run_dir / 'ac'})")
+    cgs_area = cgs / (dev.w_m * l_m)
+    basis = ekv.cint0(ic, fit.n)
+    x1, x2 = _least_squares_line(basis, cgs_area)
+    cgs_model = ekv.cgs0_f_per_m2(ic, fit.n, x1, x2)
+    cgs_err = float(np.sqrt(np.mean((cgs_model / cgs_area - 1) ** 2)))
+    cgd_w = cgd / dev.w_m
+    cgd0 = float(np.mean(cgd_w))
+    cgd_err = float(np.sqrt(np.mean((cgd_w / cgd0 - 1) ** 2)))
+    t_k = corner.temp_c + ekv.T_ZERO_K
+    gamma = sid / (4 * ekv.K_B * t_k * gm)
+    gamma_w, alpha_n = _least_squares_line(ic, gamma)
+    gamma_model = ekv.gamma_n(ic, gamma_w, alpha_n)
+    gamma_err = float(np.sqrt(np.mean((gamma_model / gamma - 1) ** 2)))
+    gamma4 = sid4 / (4 * ekv.K_B * t_k * gm)
+    gamma4_w, alpha4_n = _least_squares_line(ic, gamma4)
+    gamma4_err = float(np.sqrt(np.mean((ekv.gamma_n(ic, gamma4_w, alpha4_n) / gamma4 - 1) ** 2)))
+
+    res.entry = {
+        "model": dev.model, "corner": corner.name, "temp_c": corner.temp_c, "l_m": l_m,
+        "w_m": dev.w_m, "ng": dev.ng,
+        "ispec_sq_a": fit.ispec_a / squares, "n": fit.n, "lambda_c": fit.lambda_c,
+        "gm_id_rms_error": fit.rms_error, "gm_id_max_error": fit.max_error,
+        "vt0_v": vt0, "vt0_rms_error_v": vt0_err,
+        "x1_f_per_m2": x1, "x2_f_per_m2": x2, "cgs_rms_error": cgs_err,
+        "cgd0_f_per_m": cgd0, "cgd0_rms_error": cgd_err,
+        "cjd_f_per_m": got["cjd"] / dev.w_m, "cjs_f_per_m": got["cjs"] / dev.w_m,
+        "gamma_w": gamma_w, "alpha_n": alpha_n, "gamma_rms_error": gamma_err,
+        "gamma_w_4ghz": gamma4_w, "alpha_n_4ghz": alpha4_n, "gamma_4ghz_rms_error": gamma4_err,
+        "vt0_at_vds_v": vt0_at_vds,
+        "gds_over_id_per_v": gds_over_id, "gm_over_gds": gm_over_gds,
+    }
+    check_bounds(res.entry, res.where)  # type: ignore[arg-type]
+    res.curves = {"fit_ic": np.asarray(FIT_IC), "gm_id_measured": fit.measured,
+                  "gm_id_model": fit.model, "ac_ic": ic, "cgs_f_per_m2": cgs_area,
+                  "cgs_model_f_per_m2": cgs_model, "gamma": gamma, "gamma_model": gamma_model,
+                  "gamma_4ghz": gamma4}
+    return res
+
+
+# whole run
+def passives(corner: Corner) -> dict[str, object]:
+    r = kitcards.rppd(corner.res, KIT)
+    c = kitcards.cmim(corner.cap, KIT)
+    return {"name": corner.name, "res": corner.res, "cap": corner.cap,
+            "rppd_rsh_ohm": r.rsh_ohm, "rppd_tc1_per_k": r.tc1_per_k,
+            "rppd_tc2_per_k2": r.tc2_per_k2,
+            "cmim_c_area_f_per_m2": c.c_area_f_per_um2 * 1e12,
+            "cmim_c_perim_f_per_m": c.c_perim_f_per_um * 1e6,
+            "cmim_tc1_per_k": c.tc1_per_k, "cmim_tc2_per_k2": c.tc2_per_k2}
+
+
+def run(corners: list[str], lengths_m: list[float], run_dir: Path, jobs: int,
+        timeout_s: float = 300.0) -> list[Result]:
+    unknown = [c for c in corners if c not in CORNERS]
+    if unknown:
+        raise ExtractError(f"unknown corner(s) {', '.join(unknown)} (known: {', '.join(CORNERS)})")
+    for l_m in lengths_m:
+        if not 0.13e-6 * (1 - 1e-9) <= l_m <= 10e-6:
+            raise ExtractError(f"L = {l_m:g} m lies outside the kit's 0.13 .. 10 um")
+    if jobs < 1:
+        raise ExtractError(f"jobs = {jobs}: at least one worker is needed")
+    tasks = [(d, CORNERS[c], l) for c in corners for d in DEVICES for l in lengths_m]
+
+    def one(task: tuple[Device, Corner, float]) -> Result:
+        d, c, l = task
+        return extract_one(d, c, l, run_dir / f"{d.prefix}_{c.name}_{l * 1e9:.0f}nm", timeout_s)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, tasks))
+    by_key = {(r.device.model, r.corner.name, r.l_m): r for r in results}
+    for c in corners:
+        for l in lengths_m:
+            n, p = by_key[("sg13_lv_nmos", c, l)], by_key[("sg13_lv_pmos", c, l)]
+            check_pair(n.entry, p.entry, f"{c} L = {l * 1e6:g} um")  # type: ignore[arg-type]
+    return results
+
+
+# params file
+def _toml_value(v: object) -> str:
+    if isinstance(v, str):
+        return f'"{v}"'
+    if isinstance(v, bool):
+        return "true" if v else "false"
+    if isinstance(v, int):
+        return str(v)
+    if isinstance(v, float):
+        if not math.isfinite(v):
+            raise ExtractError(f"{v} cannot be written")
+        return f"{v:.6g}" if ("e" in f"{v:.6g}" or "." in f"{v:.6g}") else f"{v:.6g}.0"
+    if isinstance(v, (list, tuple)):
+        return "[" + ", ".join(_toml_value(x) for x in v) + "]"
+    raise ExtractError(f"{v!r} cannot be written to TOML")
+
+
+def git_commit(root: Path) -> str:
+    try:
+        p = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                           text=True, timeout=10)
+    except (OSError, subprocess.TimeoutExpired):
+        return "unknown"
+    return p.stdout.strip() if p.returncode == 0 and p.stdout.strip() else "unknown"
+
+
+def render(results: list[Result], corners: list[str], command: str, made_on: str,
+           commit: str) -> str:
+    out = [f"# Generated by `{command}` on {made_on} at commit {commit}; do not edit, rerun it.\n",
+           "# EKV parameters of the reference paper's Table 1 (section 3) for the kit's lv devices,\n",
+           "# per corner and channel length, each fit with its error (relative unless in volts).\n",
+           "# gds tables are read off the sweeps, not fitted: rows GDS_IC, columns gds_vds_v.\n",
+           f'kit = "{KIT}"\n',
+           f'made_on = "{made_on}"\n',
+           f'commit = "{commit}"\n\n',
+           "[conditions]\n"]
+    cond = {"vds_sat_v": VDS_SAT_V, "fit_ic_min": FIT_IC[0], "fit_ic_max": FIT_IC[-1],
+            "fit_ic_points": len(FIT_IC), "gm_id_rms_limit": GM_ID_RMS_LIMIT,
+            "gds_vds_v": list(GDS_VDS_V), "gds_ic": list(GDS_IC),
+            "vt0_at_vds_ic_max": VT0_VDS_IC_MAX, "ac_ic": list(AC_IC),
+            "ac_frequency_hz": AC_FREQUENCY_HZ, "noise_frequency_hz": NOISE_FREQUENCY_HZ,
+            "nf_frequency_hz": NF_FREQUENCY_HZ,
+            "junction_vds_v": JUNCTION_VDS_V}
+    out += [f"{k} = {_toml_value(v)}\n" for k, v in cond.items()]
+    for c in corners:
+        out.append("\n[[corner]]\n")
+        pas = passives(CORNERS[c])
+        pas["section"] = CORNERS[c].section
+        pas["temp_c"] = CORNERS[c].temp_c
+        out += [f"{k} = {_toml_value(v)}\n" for k, v in pas.items()]
+    order = {c: k for k, c in enumerate(corners)}
+    for r in sorted(results, key=lambda r: (r.device.model, order[r.corner.name], r.l_m)):
+        out.append("\n[[device]]\n")
+        out += [f"{k} = {_toml_value(v)}\n" for k, v in r.entry.items()]
+    return "".join(out)
+
+
+def today() -> str:
+    return datetime.date.today().isoformat()
+
+
+# plots for docs/extraction.md
+PLOT_L_M = (0.13e-6, 1.0e-6)
+
+
+def write_plots(results: list[Result], folder: Path, run_name: str) -> list[Path]:
+    """gm/ID, Cgs per area and gamma against IC, measured (points) and fitted (lines), at the
+    shortest and longest L of PLOT_L_M, one colour a corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder.mkdir(parents=True, exist_ok=True)
+    colours = {"tt": "tab:green", "ss": "tab:red", "ff": "tab:blue"}
+    kinds = (
+        ("gm_id", "gm n UT / ID", "fit_ic", "gm_id_measured", "gm_id_model", 1.0),
+        ("cgs", "Cgs per area (fF/um2)", "ac_ic", "cgs_f_per_m2", "cgs_model_f_per_m2", 1e3),
+        ("gamma", "gamma = S_id / (4 k T Gm), 1 GHz", "ac_ic", "gamma", "gamma_model", 1.0),
+    )
+    written = []
+    for name, label, xkey, meas, model, scale in kinds:
+        rows = 2 if name == "gm_id" else 1
+        fig, axes = plt.subplots(rows, len(DEVICES), figsize=(10, 3.6 * rows), squeeze=False,
+                                 sharex=True)
+        for col, dev in enumerate(DEVICES):
+            ax = axes[0][col]
+            for r in results:
+                if r.device != dev or not any(math.isclose(r.l_m, l) for l in PLOT_L_M):
+                    continue
+                style = "-" if math.isclose(r.l_m, PLOT_L_M[0]) else "--"
+                c = colours.get(r.corner.name, "black")
+                x = r.curves[xkey]
+                ax.plot(x, r.curves[meas] * scale, "o", ms=3, color=c, alpha=0.6)
+                ax.plot(x, r.curves[model] * scale, style, color=c,
+                        label=f"{r.corner.name}, L = {r.l_m * 1e6:g} um")
+                if rows == 2:
+                    err = 100 * (r.curves[meas] / r.curves[model] - 1)
+                    axes[1][col].plot(x, err, style, color=c)
+            ax.set_xscale("log")
+            if name in ("gm_id", "gamma"):
+                ax.set_yscale("log")
+            ax.set_ylabel(label)
+            ax.set_title(dev.model)
+            ax.legend(fontsize=7)
+            for a in axes[:, col]:
+                a.grid(True, which="both", alpha=0.3)
+            if rows == 2:
+                axes[1][col].set_ylabel("measured / fit - 1 (%)")
+            axes[-1][col].set_xlabel("IC")
+        fig.suptitle(f"points: ngspice; lines: fit. Run: {run_name}", fontsize=8)
+        fig.tight_layout()
+        path = folder / f"{name}.png"
+        fig.savefig(path, dpi=80)
+        plt.close(fig)
+        written.append(path)
+    return written

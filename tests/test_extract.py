@@ -1,0 +1,212 @@
+"""The extraction's fits and checks without the kit: own sweeps, limits, bounds and picks."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import FIRST_POINT
+from semblance import ekv, extract
+from semblance.extract import ExtractError, GmIdFit
+from semblance.oppoint import load
+
+U_T = ekv.thermal_voltage_v(27.0)
+
+
+def write_sweep(path: Path, polarity: int, n: float = 1.35, ispec_a: float = 50e-6,
+                vt0_v: float = 0.40, lambda_c: float = 0.1, gm_scale=None) -> Path:
+    """An EKV device swept like the DC deck does: |VGS| -0.2 .. 1.2 V in 5 mV steps."""
+    vgs = np.arange(-0.2, 1.2 + 1e-9, 0.005)
+    ic = ekv.ic_of_vgs(vgs, vt0_v, n, U_T, lambda_c)
+    i_d = ic * ispec_a
+    gm = ekv.gm_s(i_d, ispec_a, n, U_T, lambda_c)
+    if gm_scale is not None:
+        gm = gm * gm_scale
+    rows = [f" {polarity * v:.6e} {polarity * i:.6e} {polarity * v:.6e} {g:.6e} "
+            f"{polarity * v:.6e} {1e-3 * i:.6e}" for v, i, g in zip(vgs, i_d, gm)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_fit_recovers_an_ekv_device(tmp_path):
+    sweep = extract.read_sweep(write_sweep(tmp_path / "s.dat", +1), +1)
+    fit = extract.fit_gm_id(sweep, U_T)
+    assert fit.n == pytest.approx(1.35, rel=2e-3)
+    assert fit.ispec_a == pytest.approx(50e-6, rel=5e-3)
+    assert fit.lambda_c == pytest.approx(0.1, abs=0.011)
+    assert fit.rms_error < 2e-3
+    vt0, residual = extract.fit_vt0(sweep, fit, U_T)
+    assert vt0 == pytest.approx(0.40, abs=1e-3) and residual < 1e-3
+
+
+def test_pmos_sweep_reads_in_magnitudes(tmp_path):
+    nmos = extract.read_sweep(write_sweep(tmp_path / "n.dat", +1), +1)
+    pmos = extract.read_sweep(write_sweep(tmp_path / "p.dat", -1), -1)
+    assert np.allclose(nmos.id_a, pmos.id_a) and np.allclose(nmos.vgs_v, pmos.vgs_v)
+
+
+def test_sweep_of_the_other_polarity_fails(tmp_path):
+    with pytest.raises(ExtractError, match="other device type"):
+        extract.read_sweep(write_sweep(tmp_path / "p.dat", -1), +1)
+
+
+def test_noisy_sweep_fails_the_fit_limit(tmp_path):
+    noise = 1 + 0.12 * np.random.default_rng(7).standard_normal(281)
+    sweep = extract.read_sweep(write_sweep(tmp_path / "s.dat", +1, gm_scale=noise), +1)
+    fit = extract.fit_gm_id(sweep, U_T)
+    with pytest.raises(ExtractError, match="exceeds 5%"):
+        extract.check_fit(fit, "noisy")
+
+
+def test_garbled_sweep_fails(tmp_path):
+    p = write_sweep(tmp_path / "s.dat", +1)
+    lines = p.read_text().splitlines()
+    lines[100] = lines[100].replace("e-", "x-", 1)
+    p.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ExtractError, match="unparsed line"):
+        extract.read_sweep(p, +1)
+
+
+def test_sweep_cut_mid_row_fails(tmp_path):
+    p = write_sweep(tmp_path / "s.dat", +1)
+    text = p.read_text()
+    p.write_text(text[: len(text) // 2])
+    with pytest.raises(ExtractError, match="columns, expected 6"):
+        extract.read_sweep(p, +1)
+
+
+def test_sweep_cut_short_fails_the_fit(tmp_path):
+    p = write_sweep(tmp_path / "s.dat", +1)
+    p.write_text("\n".join(p.read_text().splitlines()[:160]) + "\n")  # |VGS| up to 0.595 V
+    sweep = extract.read_sweep(p, +1)
+    with pytest.raises(ExtractError, match="sits at the edge"):
+        extract.fit_gm_id(sweep, U_T)
+
+
+def test_falling_current_fails(tmp_path):
+    p = write_sweep(tmp_path / "s.dat", +1)
+    lines = p.read_text().splitlines()
+    cells = lines[150].split()
+    cells[1] = "1.0e-12"
+    lines[150] = " ".join(cells)
+    p.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ExtractError, match="does not rise"):
+        extract.read_sweep(p, +1)
+
+
+def _fit(rms: float) -> GmIdFit:
+    return GmIdFit(1e-6, 1.3, 0.0, rms, rms, np.ones(3), np.ones(3))
+
+
+def test_fit_limit_just_past_five_percent():
+    extract.check_fit(_fit(0.0499), "just inside")
+    with pytest.raises(ExtractError, match="5.01% RMS exceeds 5%"):
+        extract.check_fit(_fit(0.0501), "just past")
+
+
+GOOD = {"n": 1.3, "vt0_v": 0.4, "ispec_sq_a": 6e-7}
+
+
+@pytest.mark.parametrize("name, value", [("n", 2.01), ("n", 0.99), ("vt0_v", -0.01),
+                                         ("vt0_v", 1.01), ("ispec_sq_a", 2e-4),
+                                         ("ispec_sq_a", 5e-10)])
+def test_bounds_just_past(name, value):
+    extract.check_bounds(GOOD, "good")
+    with pytest.raises(ExtractError, match=f"{name} = .* lies outside"):
+        extract.check_bounds(dict(GOOD, **{name: value}), "bad")
+
+
+def test_bounds_at_their_edges_pass():
+    extract.check_bounds({"n": 2.0, "vt0_v": 0.0, "ispec_sq_a": 1e-4}, "edge")
+    extract.check_bounds({"n": 1.0, "vt0_v": 1.0, "ispec_sq_a": 1e-9}, "edge")
+
+
+def test_pair_check_in_both_orders():
+    nmos, pmos = {"ispec_sq_a": 6e-7}, {"ispec_sq_a": 3e-7}
+    extract.check_pair(nmos, pmos, "right way")
+    with pytest.raises(ExtractError, match="ratio inverted"):
+        extract.check_pair(pmos, nmos, "swapped")
+    with pytest.raises(ExtractError, match="ratio inverted"):
+        extract.check_pair(pmos, pmos, "both PMOS")
+
+
+def test_pair_ratio_just_past_its_limit():
+    pmos = {"ispec_sq_a": 3e-7}
+    extract.check_pair({"ispec_sq_a": 3e-7 * 1.2001}, pmos, "just inside")
+    with pytest.raises(ExtractError, match="1.2 times"):
+        extract.check_pair({"ispec_sq_a": 3e-7 * 1.1999}, pmos, "just past")
+
+
+def test_pick_better_in_both_orders():
+    low, high = (0.02, 1e-6, 1.3, 0.1), (0.03, 2e-6, 1.4, 0.0)
+    assert extract.pick_better(low, high) == low
+    assert extract.pick_better(high, low) == low
+    tie = (0.02, 3e-6, 1.2, 0.2)
+    assert extract.pick_better(low, tie) == low  # the first (lambda_c = 0) wins a tie
+
+
+def test_worst_in_both_orders():
+    assert extract.worst([0.01, 0.05, 0.02]) == 0.05
+    assert extract.worst([0.05, 0.02, 0.01]) == 0.05
+    with pytest.raises(ExtractError, match="no values"):
+        extract.worst([])
+
+
+def test_run_refuses_bad_requests(tmp_path):
+    with pytest.raises(ExtractError, match="unknown corner"):
+        extract.run(["sf"], [0.13e-6], tmp_path, 1)
+    with pytest.raises(ExtractError, match="outside the kit's 0.13 .. 10 um"):
+        extract.run(["tt"], [0.12e-6], tmp_path, 1)
+    with pytest.raises(ExtractError, match="at least one worker"):
+        extract.run(["tt"], [0.13e-6], tmp_path, 0)
+
+
+def test_fingers_are_the_layouts():
+    core = load(FIRST_POINT).core
+    nmos, pmos = extract.DEVICES
+    assert nmos.w_finger_m == pytest.approx(core.w_n_m / core.ng_n)
+    assert pmos.w_finger_m == pytest.approx(core.w_p_m / core.ng_p)
+    assert (nmos.ng, pmos.ng) == (core.ng_n, core.ng_p)
+
+
+ENTRY = {"ispec_sq_a": 6e-7, "n": 1.39, "lambda_c": 0.0, "gm_id_rms_error": 0.028,
+         "vt0_v": 0.434, "vt0_rms_error_v": 0.002, "x1_f_per_m2": 1e-3, "x2_f_per_m2": 7.8e-3,
+         "cgs_rms_error": 0.05, "cgd0_f_per_m": 4.2e-10, "cgd0_rms_error": 0.04,
+         "cjd_f_per_m": 2e-10, "cjs_f_per_m": 2.7e-10, "gamma_w": 0.66, "alpha_n": 0.0125,
+         "gamma_rms_error": 0.11, "gds_over_id_per_v": [[1.0, 2.0], [3.0, 4.0]],
+         "gm_over_gds": [[10.0, 12.0], [14.0, 16.0]]}
+
+
+@pytest.mark.parametrize("name, inside, past", [
+    ("ispec_sq_a", 6e-7 * 1.0279, 6e-7 * 1.0281),
+    ("ispec_sq_a", 6e-7 * 0.9721, 6e-7 * 0.9719),
+    ("n", 1.39 * 1.0279, 1.39 * 1.0281),
+    ("vt0_v", 0.4359, 0.4361),
+    ("vt0_v", 0.4321, 0.4319),
+    ("lambda_c", 0.0199, 0.0201),
+    ("cgd0_f_per_m", 4.2e-10 * 1.0399, 4.2e-10 * 1.0401),
+    ("cjd_f_per_m", 2e-10 * 1.00099, 2e-10 * 1.00101),
+])
+def test_regression_tolerance_just_past(name, inside, past):
+    assert extract.regressions(dict(ENTRY, **{name: inside}), ENTRY) == []
+    moved = extract.regressions(dict(ENTRY, **{name: past}), ENTRY)
+    assert len(moved) == 1 and moved[0].startswith(name)
+
+
+def test_regression_of_curves_and_tables():
+    assert extract.regressions(ENTRY, ENTRY) == []
+    assert extract.regressions(dict(ENTRY, x2_f_per_m2=2 * 7.8e-3), ENTRY)[0].startswith("Cgs")
+    assert extract.regressions(dict(ENTRY, alpha_n=0.0), dict(ENTRY, alpha_n=0.1))[0].startswith("gamma")
+    assert extract.regressions(dict(ENTRY, gds_over_id_per_v=[[1.0, 2.0], [3.0, 4.0039]]),
+                               ENTRY) == []
+    moved = extract.regressions(dict(ENTRY, gds_over_id_per_v=[[1.0, 2.0], [3.0, 4.0041]]), ENTRY)
+    assert moved[0].startswith("gds")
+    assert "shape" in extract.regressions(dict(ENTRY, gm_over_gds=[[1.0]]), ENTRY)[0]
+
+
+def test_toml_values():
+    assert extract._toml_value(3.0) == "3.0" and extract._toml_value(1e-7) == "1e-07"
+    assert extract._toml_value([[1.5, 2.0]]) == "[[1.5, 2.0]]"
+    with pytest.raises(ExtractError):
+        extract._toml_value(math.nan)
