@@ -56,6 +56,7 @@ FP := build/first_point
 first-point: $(CELL_SPICE)
 	@mkdir -p $(FP)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(FP)/
+	echo 'set num_threads=1' >> $(FP)/.spiceinit
 	sed 's|../../build/cells|../cells|' studies/first_point/oppoint.sp > $(FP)/oppoint.sp
 	cp studies/first_point/ispec.sp $(FP)/
 	cd $(FP) && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ispec.sp > ispec.log 2>&1
@@ -68,6 +69,7 @@ CS := build/study_cs_stage
 study-cs-stage: $(CELL_SPICE)
 	@mkdir -p $(CS)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit studies/cs_stage/cs_stage.sp $(CS)/
+	echo 'set num_threads=1' >> $(CS)/.spiceinit
 	cd $(CS) && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b cs_stage.sp > cs_stage.log 2>&1
 	grep -E '^(case|i_total_ua|gain_min_db|s11_max_db|nf_db)' $(CS)/cs_stage.log
 

@@ -72,3 +72,17 @@ def test_bad_columns_fail(tmp_path, text, message):
 def test_missing_columns_file_fails(tmp_path):
     with pytest.raises(SpiceError, match="no such wrdata file"):
         read_columns(tmp_path / "none.dat", 2)
+
+
+def test_a_run_holds_ngspice_to_one_thread(tmp_path):
+    from semblance.spice import run
+    deck = "one thread\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet i_a = -i(V1)\nprint i_a\n.endc\n.end\n"
+    assert run(deck, tmp_path, ["i_a"])["i_a"] == pytest.approx(1e-3)
+    assert (tmp_path / ".spiceinit").read_text().splitlines()[-1] == "set num_threads=1"
+
+
+def test_a_time_out_fails_with_the_deck_named(tmp_path):
+    from semblance.spice import run
+    deck = "long\nV1 a 0 sin(0 1 1g)\nR1 a 0 1k\n.control\ntran 1p 100u\n.endc\n.end\n"
+    with pytest.raises(SpiceError, match="deck.sp: ngspice ran past 0.5 s"):
+        run(deck, tmp_path, ["x"], timeout_s=0.5)

@@ -418,9 +418,14 @@ class Result:
 
 def _least_squares_line(x: np.ndarray, y: np.ndarray) -> tuple[float, float]:
     """(intercept, slope) minimising the relative error of y."""
-    a = np.column_stack([np.ones_like(x), x]) / y[:, None]
-    coef, *_ = np.linalg.lstsq(a, np.ones_like(y), rcond=None)
-    return float(coef[0]), float(coef[1])
+    # normal equations by hand: no BLAS threads beside the ngspice workers
+    u, v = 1 / y, x / y
+    suu, suv, svv = float(u @ u), float(u @ v), float(v @ v)
+    det = suu * svv - suv * suv
+    if not det > 1e-12 * suu * svv:
+        raise ExtractError("a line fit with no spread in its abscissa")
+    su, sv = float(u.sum()), float(v.sum())
+    return (su * svv - sv * suv) / det, (suu * sv - suv * su) / det
 
 
 def extract_one(dev: Device, corner: Corner, l_m: float, run_dir: Path,

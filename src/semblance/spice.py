@@ -29,7 +29,10 @@ def run(deck: str, run_dir: Path, names: list[str], timeout_s: float = 300.0,
         kit: str = "ihp-sg13g2") -> dict[str, float]:
     """Writes deck into run_dir, runs it, and returns the figures in names."""
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kitcards.spiceinit(kit), run_dir / ".spiceinit")
+    # ngspice built with OpenMP runs two threads whatever OMP_NUM_THREADS says; two of them
+    # side by side on two cores then spin for seconds, so every run is held to one thread.
+    init = kitcards.spiceinit(kit).read_text()
+    (run_dir / ".spiceinit").write_text(init.rstrip("\n") + "\n\nset num_threads=1\n")
     deck_path = run_dir / "deck.sp"
     log_path = run_dir / "deck.log"
     deck_path.write_text(deck)
@@ -37,13 +40,14 @@ def run(deck: str, run_dir: Path, names: list[str], timeout_s: float = 300.0,
     exe = shutil.which("ngspice")
     if exe is None:
         raise SpiceError("ngspice is not on PATH")
+    # log straight to a file
     try:
-        p = subprocess.run([exe, "-b", deck_path.name], cwd=run_dir, env=env,
-                           capture_output=True, text=True, timeout=timeout_s)
+        with log_path.open("w") as log_file:
+            p = subprocess.run([exe, "-b", deck_path.name], cwd=run_dir, env=env,
+                               stdout=log_file, stderr=subprocess.STDOUT, timeout=timeout_s)
     except subprocess.TimeoutExpired:
-        raise SpiceError(f"{deck_path}: ngspice ran past {timeout_s:g} s") from None
-    log = p.stdout + p.stderr
-    log_path.write_text(log)
+        raise SpiceError(f"{deck_path}: ngspice ran past {timeout_s:g} s (log {log_path})") from None
+    log = log_path.read_text(errors="replace")
     return parse(log, names, f"{deck_path} (log {log_path})", p.returncode)
 
 
