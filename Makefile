@@ -12,7 +12,8 @@ CELL_SPICE := build/cells/uwb_lna.spice
 CELL_GDS   := build/gds/uwb_lna.gds
 SOURCES    := $(wildcard src/semblance/*.py)
 
-.PHONY: all views netlist gds test extract signoff first-point study-cs-stage study-parasitics clean
+.PHONY: all views netlist gds test extract signoff first-point study-cs-stage study-parasitics \
+        study-noise-frequency clean
 
 all: views
 
@@ -76,6 +77,15 @@ study-cs-stage: $(CELL_SPICE)
 # Where the layout's loss comes from, on the netlist of the last signoff run.
 study-parasitics: $(VENV)/.ok
 	$(PY) studies/parasitics/split.py
+
+# docs/extraction.md: the part of PSP's drain noise that rises with frequency.
+NF_STUDY := build/study_noise_frequency
+study-noise-frequency:
+	@mkdir -p $(NF_STUDY)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit studies/extraction/noise_frequency.sp $(NF_STUDY)/
+	echo 'set num_threads=1' >> $(NF_STUDY)/.spiceinit
+	cd $(NF_STUDY) && PDK=ihp-sg13g2 ngspice -b noise_frequency.sp > noise_frequency.log 2>&1
+	grep -E '^(sid_thermal|gm_s) = |^[0-9]+\s' $(NF_STUDY)/noise_frequency.log
 
 signoff: views
 	signoff run signoff/uwb_lna.toml

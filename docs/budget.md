@@ -36,6 +36,23 @@ built yet, so their minutes are not here; architecture section 8 plans 3 corners
 benches + 30 samples + 5 faults + DRC/LVS/PEX under 45 minutes on 2 cores, and what is
 built so far takes a quarter of a minute.
 
+## Extraction (make extract)
+
+All three corners, both devices and seven lengths (42 fits, 84 ngspice runs), measured on
+2026-12-23 at commit ea41400. The fits are Python and take most of the time, so two workers
+do about as well as eight.
+
+| run | 8 cores (s) | 2 cores (s) |
+|---|---|---|
+| `make extract` (fits and the three plots) | 25.2 | 23.4 (`taskset -c 0,1 make extract JOBS=2`) |
+| `semblance extract --jobs 2`, no plots | | 18.9 |
+| CI's regression inside `make test`: tt, 0.13 and 0.5 um, two workers, and the checks of tests/test_extraction_runs.py | | 5.4 (that test file alone) |
+
+The target of architecture section 8 is under 10 minutes on 2 cores for the three corners.
+A first 2-worker run pinned to two cores took 205 s: ngspice built with OpenMP starts two
+threads whatever OMP_NUM_THREADS says, and two runs side by side then spin on two cores.
+Every run folder's .spiceinit now sets num_threads=1 (src/semblance/spice.py).
+
 ## CI (.ci/run)
 
 | step | 2 cores (s) |
@@ -50,5 +67,4 @@ the 45-minute target of architecture section 8.
 
 ## Not measured yet
 
-- extraction at three corners (`make extract`, uwb:extract) and its CI regression at tt;
 - `make mismatch` (uwb:mismatch-target), to be sized to about 20 minutes on 2 cores.

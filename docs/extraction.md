@@ -1,0 +1,155 @@
+# EKV extraction of the lv devices
+
+The sizing tool describes sg13_lv_nmos and sg13_lv_pmos with the parameter set of the
+reference paper's Table 1 (section 3): Ispec per square, n, VT0, X1 and X2 of the gate
+capacitance, CGD0, and gamma_w and alpha_n of the drain noise, with lambda_c kept where it
+helps. `make extract` fits them from ngspice runs of the kit's compiled PSP models
+(cornerMOSlv.lib, sections mos_tt, mos_ss and mos_ff) at tt 27 C, ss 125 C and ff -40 C,
+for L = 0.13, 0.18, 0.26, 0.36, 0.5, 0.72 and 1.0 um, and writes params/sg13g2_lv.toml.
+Every figure on this page comes from that file and the plots beside it, written by
+`make extract` on 2026-12-23 at commit ea41400 (42 fits, 25 s on 8 workers).
+
+## How the parameters are measured
+
+Each device is simulated with the fingers the layout draws: Mn as 8 fingers of 5 um, Mp as
+16 fingers of 5.5 um (a test holds these equal to designs/first_point.toml). Source and body
+are grounded. One job (device, corner, L) runs two decks in its own run folder, with
+ngspice held to one thread.
+
+| step | analysis | bias | gives |
+|---|---|---|---|
+| gm/ID | .dc of VGS, -0.2 to 1.2 V in 5 mV steps | \|VDS\| = 0.6 V | Ispec per square, n, lambda_c, VT0 |
+| output conductance | the same sweep at \|VDS\| = 0.1 to 0.6 V | IC 1, 3 and 10 | gds/ID and gm/gds tables, VT0 at each VDS |
+| capacitance | .ac at 100 MHz, AC on the source or the drain | IC 0.01 to 30, 8 points | X1, X2 (eqs. 14-16), CGD0 (eq. 17) |
+| junctions | .ac at 100 MHz, device off | \|VDB\| = 0.3 V, VSB = 0 | drain and source junction capacitance per width |
+| noise | .noise at 1 GHz (and 4 GHz), drain current into a CCVS | IC 0.01 to 30 | gamma_w, alpha_n (eq. 18) |
+
+The gm/ID method fits gm n UT / ID = 2 / (1 + sqrt(1 + 4 IC)) (eq. 7 with eq. 6) on 61
+points spaced evenly in log IC from 0.01 to 30. For a trial Ispec and lambda_c, n follows
+in closed form, so only Ispec is searched (a grid over the sweep's range, then a
+golden-section step) for each lambda_c from 0 to 1 in steps of 0.02. The fit of least
+relative RMS error is kept, and lambda_c = 0 wins a tie. VT0 then follows from eq. (13) as
+the mean of VGS - n UT (2 qs + ln qs) over the same points. A fit worse than 5% RMS fails
+the extraction, as does n outside 1.0 to 2.0, VT0 outside 0 to 1 V, or an NMOS whose Ispec
+per square is less than 1.2 times the PMOS's at the same corner and length.
+
+|VDS| = 0.6 V keeps every device in saturation up to IC 30: PSP's VDsat at IC 30 is at most
+0.53 V (PMOS, ss, 0.13 um). The design sits at 0.2 to 0.3 V, so the tool reads the VT0 shift
+with VDS from the vt0_at_vds_v rows rather than from the 0.6 V value.
+
+Cgs is the gate current with the AC source on the source terminal, so it holds the overlap
+as well as the intrinsic part, as eq. (14) intends. At L = 0.13 um the NMOS's Cgs per area is
+still 3.4 fF/um2 at IC 0.01, where the intrinsic part is small, against 7.2 fF/um2 at IC 30,
+so X1 comes out positive there.
+gamma is S_id / (4 k T Gm) with Gm from the .op of the same instance, and the line of
+eq. (18) is fitted for the least relative error.
+
+## The parameters at L = 0.13 um beside the paper's 65 nm Table 1
+
+X1 and X2 are in mF/m2 (equal to fF/um2). The paper prints them as -0.3 m and 19.8 m with no
+unit; we read them as mF/m2, which gives the paper's devices about 15 fF/um2 in strong
+inversion.
+
+| device | corner | Ispec/sq (uA) | n | lambda_c | VT0 (mV) | X1 | X2 | CGD0 (fF/um) | Cjd (fF/um) | Cjs (fF/um) | gamma_w | alpha_n (x1e-3) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| paper NMOS | 65 nm | 1.5 | 1.5 | (0) | 380 | -0.3 | 19.8 | 0.4 | | | 0.5 | 10 |
+| paper PMOS | 65 nm | 0.5 | 1.5 | (0) | 390 | -0.3 | 19.8 | 0.4 | | | 0.5 | 3 |
+| sg13_lv_nmos | tt | 0.595 | 1.389 | 0 | 434 | 1.04 | 7.83 | 0.425 | 0.198 | 0.266 | 0.66 | 12.5 |
+| sg13_lv_pmos | tt | 0.322 | 1.402 | 0.14 | 433 | 1.07 | 7.61 | 0.376 | 0.179 | 0.216 | 1.18 | 28.8 |
+| sg13_lv_nmos | ss | 0.704 | 1.228 | 0.12 | 430 | 1.77 | 6.86 | 0.408 | 0.224 | 0.311 | 0.66 | 19.3 |
+| sg13_lv_pmos | ss | 0.428 | 1.315 | 0.22 | 444 | 1.37 | 7.16 | 0.363 | 0.206 | 0.258 | 1.19 | 47.3 |
+| sg13_lv_nmos | ff | 0.470 | 1.522 | 0 | 412 | 0.40 | 8.86 | 0.442 | 0.179 | 0.236 | 0.66 | 8.9 |
+| sg13_lv_pmos | ff | 0.276 | 1.536 | 0.10 | 407 | 0.47 | 8.46 | 0.389 | 0.159 | 0.189 | 1.17 | 22.2 |
+
+The errors of those fits (relative RMS over the fitted points unless a unit is given):
+
+| device | corner | gm/ID RMS (%) | gm/ID worst (%) | VT0 residual (mV) | Cgs (%) | CGD0 spread (%) | gamma (%) |
+|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | tt | 2.8 | 5.5 | 2.2 | 4.7 | 3.9 | 11 |
+| sg13_lv_pmos | tt | 1.0 | 1.8 | 0.5 | 1.3 | 5.0 | 5 |
+| sg13_lv_nmos | ss | 1.9 | 5.3 | 1.5 | 5.9 | 4.5 | 11 |
+| sg13_lv_pmos | ss | 1.0 | 4.3 | 0.9 | 1.7 | 7.3 | 3 |
+| sg13_lv_nmos | ff | 4.4 | 7.8 | 3.1 | 3.5 | 3.6 | 11 |
+| sg13_lv_pmos | ff | 1.5 | 2.7 | 0.7 | 1.1 | 4.2 | 6 |
+
+The worst gm/ID fit of the whole file is the NMOS at ff, 0.13 um, at 4.4% RMS, inside the
+5% limit with little room. The plot shows why: at 0.13 um the NMOS's gm/ID falls below the
+EKV curve around IC 1 and rises above it near IC 10, a shape no choice of n and lambda_c
+follows. At 0.5 um and longer every fit is under 1.2%.
+
+## Length and temperature
+
+At tt, the fits along L (gm/gds at IC 3 and |VDS| = 0.3 V from the gds table):
+
+| L (um) | NMOS Ispec/sq (uA) | NMOS n | NMOS VT0 (mV) | NMOS gm/gds | PMOS Ispec/sq (uA) | PMOS n | PMOS VT0 (mV) | PMOS gm/gds |
+|---|---|---|---|---|---|---|---|---|
+| 0.13 | 0.595 | 1.389 | 434 | 12.7 | 0.322 | 1.402 | 433 | 11.6 |
+| 0.18 | 0.618 | 1.312 | 371 | 13.5 | 0.238 | 1.326 | 413 | 19.0 |
+| 0.26 | 0.664 | 1.266 | 322 | 15.2 | 0.220 | 1.274 | 397 | 28.3 |
+| 0.36 | 0.703 | 1.243 | 292 | 17.1 | 0.215 | 1.244 | 386 | 37.2 |
+| 0.5 | 0.729 | 1.228 | 271 | 19.1 | 0.214 | 1.224 | 377 | 47.6 |
+| 0.72 | 0.749 | 1.218 | 254 | 21.4 | 0.214 | 1.211 | 371 | 61.4 |
+| 1.0 | 0.762 | 1.212 | 242 | 23.6 | 0.214 | 1.204 | 366 | 76.8 |
+
+A few things the sizing steps must keep in mind:
+
+- The Ispec ratio, which sets the P/N width ratio at X = 0.5 (eq. 29e), is 1.84 at
+  0.13 um and 3.56 at 1.0 um (tt), against 3 in the paper. At ss it is 1.64 and at ff
+  1.70 at 0.13 um. So the PMOS of the stack is about 1.8 times the NMOS's width at the
+  design length, not 3 times.
+- gm/gds at 0.13 um and IC 3 is 12.7 (NMOS) and 11.6 (PMOS) at 0.3 V, which is why the
+  full forms of eqs. (37) and (40) are needed (DR1). At 0.1 V both devices are close to
+  triode (2.3 and 1.4).
+- VT0 moves with VDS at 0.13 um: from 472 mV at 0.1 V to 433 mV at 0.6 V for the NMOS
+  (459 to 433 mV for the PMOS), fitted over IC 0.01 to 1 of each sweep.
+- The NMOS at ss 125 C has a higher Ispec per square and a lower n than at tt at 0.13 um
+  (0.704 against 0.595 uA), because the fit takes lambda_c = 0.12 there.
+- PSP's drain noise at 1 GHz holds, besides the channel's thermal noise, a part that rises
+  with frequency. On the PMOS at 1.0 um in weak inversion it dominates:
+  `make study-noise-frequency` (tt, IC 0.01) gives 1.14e-25 A2/Hz at 10 MHz, equal to the
+  .op's thermal sid, 1.04e-24 at 1 GHz and 9.0e-23 at 10 GHz, close to f squared above
+  1 GHz. There gamma reaches 10.6 at 1 GHz and the line of eq. (18) fits it to 49% only
+  (the dashed PMOS curves). At 0.13 um the 4 GHz figure is within 11% of the 1 GHz one at
+  every IC, corner and device (lower at 4 GHz in strong inversion), so the design length
+  is barely touched. The file keeps the 4 GHz fit beside the 1 GHz one (gamma_w_4ghz,
+  alpha_n_4ghz) for the NF row.
+- The PMOS's gamma in weak inversion at 0.13 um is 1.14, against 0.59 for the NMOS. The
+  long-channel figure there is n/2, 0.69 for n = 1.39.
+
+The passives per corner are read from the kit's cards at run time into the same file: rppd
+260, 286 and 234 ohm/sq (res_typ, res_wcs, res_bcs) with tc1 170 ppm/K and tc2
+0.4 ppm/K2, and cmim 1.5, 1.65 and 1.35 fF/um2 (cap_typ, cap_wcs, cap_bcs).
+
+## Plots
+
+Points are the ngspice figures, lines the fits, at 0.13 um (solid) and 1.0 um (dashed), one
+colour a corner.
+
+![gm n UT / ID against IC, and the fit's error](extraction/gm_id.png)
+
+![Cgs per area against IC](extraction/cgs.png)
+
+![gamma against IC at 1 GHz](extraction/gamma.png)
+
+## Checks
+
+The tests (`make test`) run these against the kit:
+
+- a rerun at tt for 0.13 and 0.5 um against the committed file, each parameter within its
+  own fit error (CI runs it with the tests);
+- a hand calculation at the first point's bias (tt, 0.65 mA, |VDS| 0.6 V): ID and gm
+  predicted from the file by eqs. (1), (2), (7) and (13), against a fresh .op. The NMOS
+  misses by 4.8% on ID and 4.9% on gm, inside the 5% tolerance with little room; the PMOS by
+  0.4% and 0.9%. The PMOS's parameters used for the NMOS miss by more than 5%;
+- second simulations of the other figures at the same bias, from PSP's .op variables:
+  Cgs (cgs + cgsol), Cgd (cgd + cgdol) and Cjd within 15%, gamma from sid within 25% (the
+  NMOS's line of eq. 18 is 14% under the .op's 0.82 there), and gds/ID at 0.3 V from a
+  50 mV step of the drain within 10%;
+- a PMOS model put in the NMOS's deck fails the pair check (ratio 1.00).
+
+One case is a listed miss (an expected failure in tests/test_extraction_runs.py): the PMOS's
+own sweep with its signs flipped, read as the NMOS's and divided by the NMOS's squares,
+passes every bound. At X = 0.5 the wider PMOS carries about the NMOS's current at equal
+gate drive, and its n and VT0 at 0.13 um are within 1% of the NMOS's, so nothing in the fit
+tells the two apart. The decks name the model and the sign of every source, so this needs a
+file swapped by hand.
