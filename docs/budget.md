@@ -55,15 +55,18 @@ Every run folder's .spiceinit now sets num_threads=1 (src/semblance/spice.py).
 
 ## CI (.ci/run)
 
+Measured on a clean clone with an empty HOME on 2026-12-23, at commit "Parameter file
+header: which figures are read, not fitted", once pinned to two cores (`taskset -c 0,1`) and
+once on all eight. The fresh venv now takes numpy and matplotlib besides pytest from PyPI.
+
 | step | 2 cores (s) |
 |---|---|
-| make views (netlist and KLayout layout generator) | 2.3 |
-| make test (42 tests; pytest already in build/venv) | 13.3 |
-| signoff run | 16.4 |
-| **whole .ci/run on a clean clone, empty HOME, fresh venv (pip install of pytest)** | **36.8** |
+| make test (112 tests and one listed miss, with the extraction rerun at tt) | 27.4 |
+| **whole .ci/run** | **75** |
 
-The same whole run on all 8 cores took 30.6 s. In minutes: about 0.6 on 2 cores, against
-the 45-minute target of architecture section 8.
+Inside that run signoff's checks took drc 14 s, pex 8 s, lvs 1 s and spec 21 s, side by
+side. The whole run on all 8 cores took 60 s. In minutes: about 1.3 on 2 cores, against the
+45-minute target of architecture section 8.
 
 ## Not measured yet
 

@@ -7,7 +7,7 @@ helps. `make extract` fits them from ngspice runs of the kit's compiled PSP mode
 (cornerMOSlv.lib, sections mos_tt, mos_ss and mos_ff) at tt 27 C, ss 125 C and ff -40 C,
 for L = 0.13, 0.18, 0.26, 0.36, 0.5, 0.72 and 1.0 um, and writes params/sg13g2_lv.toml.
 Every figure on this page comes from that file and the plots beside it, written by
-`make extract` on 2026-12-23 at commit ea41400 (42 fits, 25 s on 8 workers).
+`make extract` on 2026-12-23 at commit c076e20 (42 fits, 27 s on 8 workers).
 
 ## How the parameters are measured
 
