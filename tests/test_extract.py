@@ -146,13 +146,6 @@ def test_pick_better_in_both_orders():
     assert extract.pick_better(low, tie) == low  # the first (lambda_c = 0) wins a tie
 
 
-def test_worst_in_both_orders():
-    assert extract.worst([0.01, 0.05, 0.02]) == 0.05
-    assert extract.worst([0.05, 0.02, 0.01]) == 0.05
-    with pytest.raises(ExtractError, match="no values"):
-        extract.worst([])
-
-
 def test_run_refuses_bad_requests(tmp_path):
     with pytest.raises(ExtractError, match="unknown corner"):
         extract.run(["sf"], [0.13e-6], tmp_path, 1)

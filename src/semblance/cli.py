@@ -1,4 +1,4 @@
-"""`semblance extract` (more steps join as they are built)."""
+"""The semblance command, one subcommand a step of the tool."""
 
 from __future__ import annotations
 

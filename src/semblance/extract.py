@@ -248,13 +248,6 @@ def check_pair(nmos: dict[str, float], pmos: dict[str, float], where: str) -> No
                            f"{PAIR_RATIO_MIN:g}: ratio inverted or lost (a swapped sweep?)")
 
 
-def worst(values: list[float]) -> float:
-    """The largest of a list of errors."""
-    if not values:
-        raise ExtractError("no values to judge")
-    return max(values)
-
-
 # regression against a committed file
 MEASURED_REL_TOLERANCE = 1e-3  # read off a sweep, not fitted: only print rounding may differ
 LAMBDA_C_TOLERANCE = 0.02  # one step of LAMBDA_C_GRID
@@ -350,7 +343,7 @@ def ac_deck(dev: Device, corner: Corner, l_m: float, vgs_v: list[float]) -> str:
     w = 2 * math.pi * AC_FREQUENCY_HZ
     lines = [f"AC and noise of {dev.model}, L = {l_m * 1e6:g} um, {corner.name} "
              f"{corner.temp_c:g} C\n", _header(corner)]
-    prints: list[str] = []
+    printed: list[str] = []
     for k, vgs in enumerate(vgs_v):
         for kind in ("s", "d", "n"):
             tag = f"{kind}{k}"
@@ -374,18 +367,19 @@ def ac_deck(dev: Device, corner: Corner, l_m: float, vgs_v: list[float]) -> str:
     for k in range(len(vgs_v)):
         lines.append(f"let id_{k} = abs({_opvar(f'mn{k}', dev, 'ids')})\n")
         lines.append(f"let gm_{k} = abs({_opvar(f'mn{k}', dev, 'gm')})\n")
-        prints += [f"id_{k}", f"gm_{k}"]
-    lines.append(f"print {' '.join(prints[-2 * len(vgs_v):])}\n")
+        printed += [f"id_{k}", f"gm_{k}"]
+    lines.append(f"print {' '.join(printed)}\n")
+
+    # gate and bulk currents over omega: Cgs, Cgd, and the junctions of the off pair
+    printed = []
     lines.append(f"ac lin 1 {AC_FREQUENCY_HZ:g} {AC_FREQUENCY_HZ:g}\n")
-    ac_names = []
-    for k in range(len(vgs_v)):
-        lines.append(f"let cgs_{k} = imag(i(VGs{k})) / {w:.9g}\n")
-        lines.append(f"let cgd_{k} = imag(i(VGd{k})) / {w:.9g}\n")
-        ac_names += [f"cgs_{k}", f"cgd_{k}"]
-    lines.append(f"let cjs = imag(i(VBjs)) / {w:.9g}\n")
-    lines.append(f"let cjd = imag(i(VBjd)) / {w:.9g}\n")
-    ac_names += ["cjs", "cjd"]
-    lines.append(f"print {' '.join(ac_names)}\n")
+    currents = [(f"cgs_{k}", f"VGs{k}") for k in range(len(vgs_v))]
+    currents += [(f"cgd_{k}", f"VGd{k}") for k in range(len(vgs_v))]
+    currents += [("cjs", "VBjs"), ("cjd", "VBjd")]
+    for name, source in currents:
+        lines.append(f"let {name} = imag(i({source})) / {w:.9g}\n")
+        printed.append(name)
+    lines.append(f"print {' '.join(printed)}\n")
     for k in range(len(vgs_v)):
         for name, f_hz in ((f"sid_{k}", NOISE_FREQUENCY_HZ), (f"sid4_{k}", NF_FREQUENCY_HZ)):
             lines.append(f"noise v(out{k}) VGn{k} lin 1 {f_hz:g} {f_hz:g}\n")
