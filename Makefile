@@ -65,7 +65,7 @@ first-point: $(CELL_SPICE)
 	grep ' = ' $(FP)/oppoint.log
 	$(PY) studies/first_point/hand.py $(FP)
 
-# Issue 6 case 1: what a common-source stage after the block does to gain and NF at ss 125 C.
+# Second review, case 1: what a common-source stage after the block does to gain and NF at ss 125 C.
 CS := build/study_cs_stage
 study-cs-stage: $(CELL_SPICE)
 	@mkdir -p $(CS)

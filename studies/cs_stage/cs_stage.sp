@@ -1,4 +1,4 @@
-Study for issue 6 case 1: a resistor-loaded common-source stage after uwb_lna, ss 125 C
+Study for case 1 of the second review: a resistor-loaded common-source stage after uwb_lna, ss 125 C
 * The built uwb_lna (schematic) drives an NMOS CS stage (ideal gate bias and load resistor,
 * so the figures are a best case); the 20 fF load moves to the CS stage's output.
 * Source: 50 ohm (its noise at 290 K) through the 0.5 nH bond wire. Prints, for each CS

@@ -90,5 +90,5 @@ session found and did not mend; the first point does not use that value.
 - Gain: at 5 GHz the stage is near its Gm / (2 pi f C_L) limit; raising R or the current
   trades S11 (docs/first-point.md section 7). The gain row at ss 125 C is out of reach
   by architecture section 1's ideal-element bound (9.96 dB); at tt and ff_cold the
-  extracted gain is 0.4-0.7 dB short. A second stage was studied for issue 6 case 1 and
-  breaks the NF row (docs/first-point.md section 8).
+  extracted gain is 0.4-0.7 dB short. A second stage was studied for case 1 of the second
+  review and breaks the NF row (docs/first-point.md section 8).

@@ -151,7 +151,7 @@ session (a scratch script, not committed; the optimiser of a later issue does th
 Its best least gain with S11 <= -10 dB at every corner was 10.29 dB at ss 125 C, with
 S11 there at -10.01 dB; the point above trades 0.15 dB of that gain for 0.3 dB of S11.
 
-## 8. Issue 6, case 1: a common-source stage after the block
+## 8. Second review, case 1: a common-source stage after the block
 
 `make study-cs-stage` (studies/cs_stage/cs_stage.sp; ss 125 C, res and cap wcs,
 schematic of this point, ideal bias and load for the added stage, NF at 4 GHz with the

@@ -1,7 +1,7 @@
 # Review table
 
 One row for each finding of the plan's design review (DR1-DR11) and for each case of the
-second review of the plan (issue 6), with the test or run that covers it, or 'not yet'
+second review of the plan, with the test or run that covers it, or 'not yet'
 and the part that will. A row says what was run; where a part is not built, it says so.
 
 ## Design review of the plan
@@ -20,7 +20,7 @@ and the part that will. A row says what was run; where a part is not built, it s
 | DR10 | CI time does not add up | docs/budget.md: the seconds of each check of the first extracted run, on 8 cores and pinned to 2 (whole signoff run 16.4 s on 2 cores); the benches, faults and samples still to come are not in it | run: docs/budget.md, for what is built |
 | DR11 | budgets assumed 8 cores | docs/budget.md states its sums for 2 cores; its extraction line was measured pinned to two cores: `semblance extract --jobs 2` under `taskset -c 0,1`, all three corners and seven lengths, 19 s (25 s on 8 workers). The `make mismatch` line comes with that target | partly: docs/budget.md (extraction included); uwb:mismatch-target not yet |
 
-## Second review of the plan (issue 6)
+## Second review of the plan
 
 | case | what was run | state |
 |---|---|---|
