@@ -52,12 +52,16 @@ extract: $(VENV)/.ok
 	$(VENV)/bin/semblance extract --jobs $(JOBS) --out params/sg13g2_lv.toml \
 	  --run-dir build/extract --plots docs/extraction
 
+# A study's run folder: the kit's .spiceinit, held to one ngspice thread (OMP_NUM_THREADS
+# does not bind the OpenMP build).
+spiceinit = cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(1)/ && \
+  echo 'set num_threads=1' >> $(1)/.spiceinit
+
 # The decks and calculator behind docs/first-point.md, in a run folder of their own.
 FP := build/first_point
 first-point: $(CELL_SPICE)
 	@mkdir -p $(FP)
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(FP)/
-	echo 'set num_threads=1' >> $(FP)/.spiceinit
+	$(call spiceinit,$(FP))
 	sed 's|../../build/cells|../cells|' studies/first_point/oppoint.sp > $(FP)/oppoint.sp
 	cp studies/first_point/ispec.sp $(FP)/
 	cd $(FP) && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ispec.sp > ispec.log 2>&1
@@ -69,8 +73,8 @@ first-point: $(CELL_SPICE)
 CS := build/study_cs_stage
 study-cs-stage: $(CELL_SPICE)
 	@mkdir -p $(CS)
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit studies/cs_stage/cs_stage.sp $(CS)/
-	echo 'set num_threads=1' >> $(CS)/.spiceinit
+	$(call spiceinit,$(CS))
+	cp studies/cs_stage/cs_stage.sp $(CS)/
 	cd $(CS) && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b cs_stage.sp > cs_stage.log 2>&1
 	grep -E '^(case|i_total_ua|gain_min_db|s11_max_db|nf_db)' $(CS)/cs_stage.log
 
@@ -82,8 +86,8 @@ study-parasitics: $(VENV)/.ok
 NF_STUDY := build/study_noise_frequency
 study-noise-frequency:
 	@mkdir -p $(NF_STUDY)
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit studies/extraction/noise_frequency.sp $(NF_STUDY)/
-	echo 'set num_threads=1' >> $(NF_STUDY)/.spiceinit
+	$(call spiceinit,$(NF_STUDY))
+	cp studies/extraction/noise_frequency.sp $(NF_STUDY)/
 	cd $(NF_STUDY) && PDK=ihp-sg13g2 ngspice -b noise_frequency.sp > noise_frequency.log 2>&1
 	grep -E '^(sid_thermal|gm_s) = |^[0-9]+\s' $(NF_STUDY)/noise_frequency.log
 

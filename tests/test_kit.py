@@ -11,13 +11,24 @@ from semblance import kit
 REAL = kit.models_dir()
 
 
-def _fake_kit(tmp_path: Path, monkeypatch, res_text: str) -> None:
+def _copy_cards(tmp_path: Path, monkeypatch) -> Path:
     models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     models.mkdir(parents=True)
-    for name in ("resistors_mod.lib", "capacitors_mod.lib", "cornerCAP.lib"):
+    for name in ("resistors_mod.lib", "capacitors_mod.lib", "cornerCAP.lib", "cornerRES.lib"):
         shutil.copy(REAL / name, models / name)
-    (models / "cornerRES.lib").write_text(res_text)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return models
+
+
+def _fake_kit(tmp_path: Path, monkeypatch, res_text: str) -> None:
+    (_copy_cards(tmp_path, monkeypatch) / "cornerRES.lib").write_text(res_text)
+
+
+def _fake_mod(tmp_path: Path, monkeypatch, name: str, old: str, new: str) -> None:
+    card = _copy_cards(tmp_path, monkeypatch) / name
+    text = card.read_text()
+    assert old in text
+    card.write_text(text.replace(old, new))
 
 
 def test_real_cards_read():
@@ -27,17 +38,6 @@ def test_real_cards_read():
     # rppd rises with temperature; the MIM barely moves
     assert kit.rppd("res_typ").tc1_per_k > 0
     assert abs(kit.cmim("cap_typ").tc1_per_k) < kit.rppd("res_typ").tc1_per_k
-
-
-def _fake_mod(tmp_path: Path, monkeypatch, name: str, old: str, new: str) -> None:
-    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    models.mkdir(parents=True)
-    for card in ("resistors_mod.lib", "capacitors_mod.lib", "cornerCAP.lib", "cornerRES.lib"):
-        shutil.copy(REAL / card, models / card)
-    text = (models / name).read_text()
-    assert old in text
-    (models / name).write_text(text.replace(old, new))
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
 
 
 def test_missing_rppd_tc_fails(tmp_path, monkeypatch):

@@ -412,14 +412,22 @@ class Result:
 
 def _least_squares_line(x: np.ndarray, y: np.ndarray) -> tuple[float, float]:
     """(intercept, slope) minimising the relative error of y."""
-    # normal equations by hand: no BLAS threads beside the ngspice workers
-    u, v = 1 / y, x / y
-    suu, suv, svv = float(u @ u), float(u @ v), float(v @ v)
-    det = suu * svv - suv * suv
-    if not det > 1e-12 * suu * svv:
-        raise ExtractError("a line fit with no spread in its abscissa")
-    su, sv = float(u.sum()), float(v.sum())
-    return (su * svv - sv * suv) / det, (suu * sv - suv * su) / det
+    a = np.column_stack([np.ones_like(x), x]) / y[:, None]
+    coef, *_ = np.linalg.lstsq(a, np.ones_like(y), rcond=None)
+    return float(coef[0]), float(coef[1])
+
+
+def _rms_error(model: np.ndarray, measured: np.ndarray) -> float:
+    return float(np.sqrt(np.mean((model / measured - 1) ** 2)))
+
+
+def _gamma_fit(sid: np.ndarray, gm: np.ndarray, ic: np.ndarray,
+               temp_c: float) -> tuple[float, float, float, np.ndarray, np.ndarray]:
+    """gamma = S_id / (4 k T Gm) and its line of eq. (18): (gamma_w, alpha_n, error, gamma, fit)."""
+    gamma = sid / (4 * ekv.K_B * (temp_c + ekv.T_ZERO_K) * gm)
+    gamma_w, alpha_n = _least_squares_line(ic, gamma)
+    model = ekv.gamma_n(ic, gamma_w, alpha_n)
+    return gamma_w, alpha_n, _rms_error(model, gamma), gamma, model
 
 
 def extract_one(dev: Device, corner: Corner, l_m: float, run_dir: Path,
@@ -450,31 +458,23 @@ def extract_one(dev: Device, corner: Corner, l_m: float, run_dir: Path,
     names = ac_names(len(AC_IC))
     got = spice.run(ac_deck(dev, corner, l_m, vgs), run_dir / "ac", names, timeout_s=timeout_s,
                     kit=KIT)
-    ic = np.array([got[f"id_{k}"] for k in range(len(AC_IC))]) / fit.ispec_a
-    gm = np.array([got[f"gm_{k}"] for k in range(len(AC_IC))])
-    cgs = np.array([got[f"cgs_{k}"] for k in range(len(AC_IC))])
-    cgd = np.array([got[f"cgd_{k}"] for k in range(len(AC_IC))])
-    sid = np.array([got[f"sid_{k}"] for k in range(len(AC_IC))])
-    sid4 = np.array([got[f"sid4_{k}"] for k in range(len(AC_IC))])
-    for name, v in (("Cgs", cgs), ("Cgd", cgd), ("junction capacitance", np.array([got["cjs"], got["cjd"]]))):
+    def column(name: str) -> np.ndarray:
+        return np.array([got[f"{name}_{k}"] for k in range(len(AC_IC))])
+
+    ic = column("id") / fit.ispec_a
+    gm, cgs, cgd = column("gm"), column("cgs"), column("cgd")
+    for name, v in (("Cgs", cgs), ("Cgd", cgd),
+                    ("junction capacitance", np.array([got["cjs"], got["cjd"]]))):
         if np.any(v <= 0):
             raise ExtractError(f"{res.where}: {name} is not positive ({run_dir / 'ac'})")
     cgs_area = cgs / (dev.w_m * l_m)
-    basis = ekv.cint0(ic, fit.n)
-    x1, x2 = _least_squares_line(basis, cgs_area)
+    x1, x2 = _least_squares_line(ekv.cint0(ic, fit.n), cgs_area)
     cgs_model = ekv.cgs0_f_per_m2(ic, fit.n, x1, x2)
-    cgs_err = float(np.sqrt(np.mean((cgs_model / cgs_area - 1) ** 2)))
     cgd_w = cgd / dev.w_m
     cgd0 = float(np.mean(cgd_w))
-    cgd_err = float(np.sqrt(np.mean((cgd_w / cgd0 - 1) ** 2)))
-    t_k = corner.temp_c + ekv.T_ZERO_K
-    gamma = sid / (4 * ekv.K_B * t_k * gm)
-    gamma_w, alpha_n = _least_squares_line(ic, gamma)
-    gamma_model = ekv.gamma_n(ic, gamma_w, alpha_n)
-    gamma_err = float(np.sqrt(np.mean((gamma_model / gamma - 1) ** 2)))
-    gamma4 = sid4 / (4 * ekv.K_B * t_k * gm)
-    gamma4_w, alpha4_n = _least_squares_line(ic, gamma4)
-    gamma4_err = float(np.sqrt(np.mean((ekv.gamma_n(ic, gamma4_w, alpha4_n) / gamma4 - 1) ** 2)))
+    gamma_w, alpha_n, gamma_err, gamma, gamma_model = _gamma_fit(column("sid"), gm, ic,
+                                                                 corner.temp_c)
+    gamma4_w, alpha4_n, gamma4_err, gamma4, _ = _gamma_fit(column("sid4"), gm, ic, corner.temp_c)
 
     res.entry = {
         "model": dev.model, "corner": corner.name, "temp_c": corner.temp_c, "l_m": l_m,
@@ -482,8 +482,8 @@ def extract_one(dev: Device, corner: Corner, l_m: float, run_dir: Path,
         "ispec_sq_a": fit.ispec_a / squares, "n": fit.n, "lambda_c": fit.lambda_c,
         "gm_id_rms_error": fit.rms_error, "gm_id_max_error": fit.max_error,
         "vt0_v": vt0, "vt0_rms_error_v": vt0_err,
-        "x1_f_per_m2": x1, "x2_f_per_m2": x2, "cgs_rms_error": cgs_err,
-        "cgd0_f_per_m": cgd0, "cgd0_rms_error": cgd_err,
+        "x1_f_per_m2": x1, "x2_f_per_m2": x2, "cgs_rms_error": _rms_error(cgs_model, cgs_area),
+        "cgd0_f_per_m": cgd0, "cgd0_rms_error": _rms_error(cgd_w, np.full_like(cgd_w, cgd0)),
         "cjd_f_per_m": got["cjd"] / dev.w_m, "cjs_f_per_m": got["cjs"] / dev.w_m,
         "gamma_w": gamma_w, "alpha_n": alpha_n, "gamma_rms_error": gamma_err,
         "gamma_w_4ghz": gamma4_w, "alpha_n_4ghz": alpha4_n, "gamma_4ghz_rms_error": gamma4_err,

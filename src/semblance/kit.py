@@ -81,13 +81,6 @@ class Rppd:
     tc2_per_k2: float
 
 
-def _model_value(body: str, name: str, card: Path) -> float:
-    m = re.search(rf"^\+\s*{re.escape(name)}\s*=\s*(\S+)", body, re.M | re.I)
-    if not m:
-        raise KitError(f"{card}: no parameter {name}")
-    return _number(m.group(1), card, name)
-
-
 def rppd(corner: str = "res_typ", kit: str = "ihp-sg13g2") -> Rppd:
     rsh = _corner_value(kit, "cornerRES.lib", corner, "rsh_rppd")
     mod = models_dir(kit) / "resistors_mod.lib"
@@ -104,9 +97,8 @@ def rppd(corner: str = "res_typ", kit: str = "ihp-sg13g2") -> Rppd:
                    re.M | re.I)
     if not mm:
         raise KitError(f"{mod}: no .model res_rppd")
-    return Rppd(rsh_ohm=rsh, rz_ohm_m=rz, dw_m=float(mw.group(1)),
-                tc1_per_k=_model_value(mm.group(1), "tc1", mod),
-                tc2_per_k2=_model_value(mm.group(1), "tc2", mod))
+    tc1, tc2 = (_number(_param(mm.group(1), n, mod), mod, n) for n in ("tc1", "tc2"))
+    return Rppd(rsh_ohm=rsh, rz_ohm_m=rz, dw_m=float(mw.group(1)), tc1_per_k=tc1, tc2_per_k2=tc2)
 
 
 @dataclass(frozen=True)
