@@ -13,7 +13,7 @@ CELL_GDS   := build/gds/uwb_lna.gds
 SOURCES    := $(wildcard src/semblance/*.py)
 
 .PHONY: all views netlist gds test extract signoff first-point study-cs-stage study-parasitics \
-        study-noise-frequency clean
+        study-noise-frequency study-crossings study-c1 clean
 
 all: views
 
@@ -90,6 +90,38 @@ study-noise-frequency:
 	cp studies/extraction/noise_frequency.sp $(NF_STUDY)/
 	cd $(NF_STUDY) && PDK=ihp-sg13g2 ngspice -b noise_frequency.sp > noise_frequency.log 2>&1
 	grep -E '^(sid_thermal|gm_s) = |^[0-9]+\s' $(NF_STUDY)/noise_frequency.log
+
+# The crossings on the schematic: transistors at the other extreme's temperature, and the
+# passives at the other extreme's corner (MOS:RES:CAP:TEMP; the first and last are ss_hot, ff_cold).
+CROSS := build/study_crossings
+CROSS_CASES := ss:wcs:wcs:125 ss:wcs:wcs:-40 ss:bcs:bcs:125 ss:bcs:bcs:-40 \
+               ff:bcs:bcs:125 ff:wcs:wcs:-40 ff:wcs:wcs:125 ff:bcs:bcs:-40
+study-crossings: $(CELL_SPICE)
+	@mkdir -p $(CROSS)
+	$(call spiceinit,$(CROSS))
+	@for c in $(CROSS_CASES); do \
+	  set -- $$(echo $$c | tr : ' '); name=$$1_res_$$2_$$4; \
+	  sed -e "s/@MOS@/$$1/" -e "s/@RES@/$$2/" -e "s/@CAP@/$$3/" -e "s/@TEMP@/$$4/" \
+	    studies/crossings/sparam_corner.sp > $(CROSS)/$$name.sp; \
+	  (cd $(CROSS) && PDK=ihp-sg13g2 ngspice -b $$name.sp > $$name.log 2>&1) || exit 1; \
+	  echo "case = mos $$1, res $$2, cap $$3, $$4 C"; \
+	  grep -E '^[a-z_0-9]+ = ' $(CROSS)/$$name.log || exit 1; \
+	done
+
+# C_1 against S11 at ss 125 C on the schematic: a copy of the netlist with C_1's side and
+# bottom plate as parameters.
+C1_STUDY := build/study_c1
+study-c1: $(CELL_SPICE)
+	@mkdir -p $(C1_STUDY)
+	$(call spiceinit,$(C1_STUDY))
+	sed -e 's/^\.subckt uwb_lna RFIN OUT EN VDD VSS$$/& c1_side=63.19u c1_plate=0/' \
+	    -e 's/^XC1 RFIN X cap_cmim w=63.19u l=63.19u$$/XC1 RFIN X cap_cmim w={c1_side} l={c1_side}\nCPLATE X VSS {c1_plate}/' \
+	    $(CELL_SPICE) > $(C1_STUDY)/uwb_lna_c1.spice
+	@test $$(grep -c 'c1_side' $(C1_STUDY)/uwb_lna_c1.spice) -eq 2 || \
+	  { echo "study-c1: C_1 of $(CELL_SPICE) is not the 6 pF square this study edits" >&2; exit 1; }
+	cp studies/c1/sparam_c1.sp $(C1_STUDY)/
+	cd $(C1_STUDY) && PDK=ihp-sg13g2 ngspice -b sparam_c1.sp > sparam_c1.log 2>&1
+	grep -E '^(case|s11_max_db|gain_min_db) = ' $(C1_STUDY)/sparam_c1.log
 
 signoff: views
 	signoff run signoff/uwb_lna.toml

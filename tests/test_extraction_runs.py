@@ -14,7 +14,7 @@ from semblance.oppoint import load
 
 PARAMS = ROOT / "params" / "sg13g2_lv.toml"
 SHORT_GRID_M = [0.13e-6, 0.5e-6]
-HAND_TOLERANCE = 0.05  # the issue's: ID and gm of a fresh .op within 5%
+HAND_TOLERANCE = 0.05  # ID and gm of a fresh .op within 5%
 CAP_TOLERANCE = 0.15  # Cgs fits to 5% RMS at 0.13 um; a factor of 2 or a lost overlap still fails
 GAMMA_TOLERANCE = 0.25  # the line of eq. (18) fits the NMOS to 11% RMS; a factor of 2 still fails
 GDS_TOLERANCE = 0.10

@@ -1,7 +1,7 @@
 """The operating point of uwb_lna: the sizes that the netlist and layout generators read.
 
-It is hand-sized for now (docs/first-point.md); the optimiser of a later issue writes the
-same file. Every field carries its SI unit in its name. A missing, unknown or out-of-range
+It is hand-sized for now (docs/first-point.md); the optimiser (uwb:optimiser, not built
+yet) is to write the same file. Every field carries its SI unit in its name. A missing, unknown or out-of-range
 field is an error that names the field and the file.
 """
 

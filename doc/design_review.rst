@@ -1,0 +1,191 @@
+Design review record of uwb_lna
+===============================
+
+One row for each finding of the plan's design review (DR1-DR21, ../shared/design-review.md)
+and for case 1 of the second review of the plan. Severity is taken from the failing case
+(the review's own where it gives one). "Covered by" names the test or run that shows the
+finding, and says what was run; "not yet" carries the pending key of the part still to be
+built (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR1
+     - Rin and Av without output conductance: at Wn 40 um, R 550 ohm, tt, Rin 83.7 ohm in
+       ngspice against 67.9 ohm by 1/(gmn+gmp); Av 1.8 dB lower than Gm R
+     - high
+     - gds extracted over VDS per device, corner and L; the full forms of eqs. (37) and
+       (40) in the design equations
+     - tests/test_extraction_runs.py: the gds table at the first point against a 50 mV
+       drain step of a fresh .op (CI). Not yet: the R << ro unit test (uwb:equations) and
+       the agreement test (uwb:agreement)
+   * - DR2
+     - gate bias leaves a current-source generator no headroom: GN 29 mV and GP 75 mV from
+       the rails; the span needed is 1.025-1.154 V
+     - medium
+     - resistor-topped replica gate nodes; the generator's compliance a map constraint at
+       every corner
+     - ``make study-crossings`` prints the GN and GP margins of the first-cut dividers at
+       eight corner cases (28-31 mV and 34-35 mV, docs/first-layout.md). Not yet: the
+       generator and the map (uwb:bias-enable, uwb:optimiser)
+   * - DR3
+     - a constant-gm loop has a zero-current DC state; .op benches and mismatch samples
+       may land on it and pass power falsely
+     - high
+     - a level-sensitive static start-up; every bench prints i_core_ua
+     - benches/sparam.sp and benches/power.sp print i_core_ua at every corner and sample
+       of signoff's run (CI); the first-cut dividers have one DC state. Not yet: the
+       start-up and the VDD-ramp case (uwb:bias-enable, uwb:bench:enable)
+   * - DR4
+     - t_on is set by the bias current charging C_dec, while the hand check used R_on
+       C_dec; shrinking a pull switch does not slow t_on
+     - medium
+     - the enable switch named in the charging path; t_on = C_dec dV / I_ch in tool,
+       bench and fault
+     - not yet: uwb:bench:enable, uwb:fault:enable-shrunk
+   * - DR5
+     - the enable bench judged against its own final value passes an LNA that never
+       starts
+     - high
+     - judge against the settled .ac gain; a run that never enters the band fails
+     - not yet: uwb:bench:enable
+   * - DR6
+     - halving Wn in the operating point also halves a tracking replica: Rin moves 13%,
+       S11 stays near -24 dB, the fault is not caught
+     - medium
+     - halve the core MN instance only, with its S11 predicted first
+     - not yet: uwb:fault:input-nmos-halved
+   * - DR7
+     - the optimiser models MOS corners only with a fixed bias; at ss 125 C with rppd wcs
+       a constant-gm law drives both devices into triode, and margins empty the set
+     - high
+     - model the built bias law with the rppd and cmim corners and VDS >= VDsat; map
+       first with no margins; an empty set exits non-zero
+     - signoff simulates the built netlist at each locked corner with the kit's res and
+       cap corners (CI). Not yet: uwb:optimiser
+   * - DR8
+     - at ss 125 C, res wcs, Wn 40 um, Wp 132 um the stack caps the current: Rin 110 ohm,
+       S11 about -8.5 dB
+     - high
+     - Rin with ro and VDS constraints at ss 125 C; the map explores lower IC, wider Wn
+       and the body connection
+     - signoff's s11 and gain rows at ss_hot (CI): after extraction -9.63 dB and 8.72 dB,
+       listed on uwb_lna:spec:s11 and uwb_lna:spec:gain. Not yet: the map's ss column
+       (uwb:optimiser)
+   * - DR9
+     - generated views built before their inputs, or compared with their own committed
+       copies
+     - medium
+     - generators write build/ only; [[rebuilt]] holds the committed copies equal
+     - [[rebuilt]] on cells/uwb_lna.spice in every signoff run and tests/test_netlist.py
+       (CI). Not yet: the stale-report test of the datasheet (uwb:datasheet)
+   * - DR10
+     - the serial sum of the planned checks is about 89 minutes
+     - medium
+     - signoff runs checks side by side; measured seconds per check in docs/budget.md
+     - docs/budget.md, measured on what is built (whole signoff run and extraction). The
+       benches, faults and samples still to come are not in it
+   * - DR11
+     - budgets assumed 8 cores; on 2 the extraction and mismatch runs take 4x
+     - medium
+     - every budget stated for 2 cores; ``make mismatch`` sized to about 20 minutes
+     - docs/budget.md lines pinned to two cores (signoff run, ``semblance extract --jobs
+       2``). Not yet: uwb:mismatch-target
+   * - DR12
+     - the wiring is counted twice: allowances in the map and margins equal to the
+       schematic-to-extracted drop; the set is empty by construction
+     - high
+     - margins are the residual between the allowance-included prediction and the
+       extracted result at the built point
+     - not yet: uwb:optimiser
+   * - DR13
+     - fixed per-node allowances flatter wide devices: at ss 125 C, Wn 90 um, gain 6.11
+       against 5.55 dB with width-scaled ones
+     - medium
+     - allowances fitted per unit (fF per um, plate fF per pF, gate resistance per
+       finger); C_1 a grid variable
+     - not yet: uwb:optimiser, and a layout at a second width (uwb:agreement)
+   * - DR14
+     - C_1 at 3-4 pF worsens S11 at every corner; the ideal bound that held C_1 at 4 pF
+       was pessimistic
+     - medium
+     - the series-LC hint withdrawn; C_1 chosen from S11(w) with its plate scaled
+     - ``make study-c1`` at ss 125 C on the first point's schematic: S11 -9.68, -10.34,
+       -10.57 dB at 3.5, 6, 8 pF, gain within 0.06 dB (docs/first-point.md section 9);
+       the withdrawn bound is no longer cited. Not yet: the bound rerun with C_1 free
+       (uwb:optimiser)
+   * - DR15
+     - at ss -40 C no bias law restores Gm: the gate span needed is 60 mV above the rail;
+       with gates on the rails 309 uA, S11 -8.5 dB, gain 7.9 dB
+     - medium
+     - the span at ss -40 C a map constraint; a cold forward body bias evaluated;
+       otherwise the crossing listed
+     - rows s11_crossing and gain_crossing at ss -40 C in signoff's run (CI): after
+       extraction 255 uA, -6.51 dB, 6.36 dB, listed on uwb_lna:spec:s11_crossing and
+       :gain_crossing. ``make study-crossings`` prints the span (1137 mV). Not yet: the
+       map's span column (uwb:optimiser)
+   * - DR16
+     - at ff 125 C, res bcs, a constant-gm law drives the stack into triode (839 uA, MP
+       92 mV into triode, S11 -8.9 dB)
+     - medium
+     - each device's VDS - VDsat a map constraint at ss 125 C and ff 125 C with both
+       passive corners
+     - the crossing rows at ff 125 C (CI): after extraction 1078 uA, -5.58 dB, 6.16 dB,
+       listed; ``make study-crossings`` on the schematic: MN 162 mV and MP 197 mV under
+       PSP's VDsat at 1109 uA. Not yet: uwb:optimiser
+   * - DR17
+     - the body-bias probe met ss 125 C by 0.02 dB with lean wiring; with the first
+       layout's allowances it gives S11 -9.88 dB, gain 9.59 dB
+     - high
+     - body bias is a candidate until the map shows it with fitted allowances and
+       DR12's margins; the gain row stays pending with its figure
+     - the gain row stays on uwb_lna:spec:gain with its extracted figures. Not yet: the
+       map's body-bias column (uwb:optimiser)
+   * - DR18
+     - a well fed through 100 kohm with a series well resistance is no AC ground: 1.9
+       kohm gives S11 -9.10 dB at ss 125 C
+     - high
+     - well taps between finger pairs, decap beside them; well resistance and junction
+       capacitance in the fitted allowances
+     - not yet: the wells extracted with the chosen taps (uwb:optimiser); the first
+       layout ties the wells to X through XRB with the decap XCB
+   * - DR19
+     - with body bias, the ss -40 C crossing still needs the gates within 4 mV of the
+       rails; with rppd bcs it misses even at 0 mV
+     - medium
+     - the gate-span constraint kept for the body-bias option; a larger cold offset with
+       lower IC and wider devices evaluated; otherwise listed
+     - ``make study-crossings`` at ss -40 C with res wcs and bcs prints GN and GP margins,
+       i_core_ua, S11 and gain (docs/first-layout.md); the crossing rows list the miss.
+       Not yet: the body-bias option (uwb:optimiser)
+   * - DR20
+     - the constant-n EKV body term overstates the gate voltage saved by forward body
+       bias: 174 against 76 mV at ss -40 C
+     - high
+     - VT0, n, Ispec, junction capacitance and gmb extracted on a body-bias grid to
+       +0.5 V; VGS at the body-bias point in the agreement check
+     - not yet: params/sg13g2_lv.toml holds VBS = 0 only; the VGS check at VBS 0.34 V
+       against a kit .dc (uwb:agreement, uwb:optimiser)
+   * - DR21
+     - two 2 pF well decaps bring the MIM area to 10,500 um2, over the 10,000 um2 stretch
+       row
+     - low
+     - the map's area figure includes the well decaps; a MOS decap weighed; otherwise the
+       area row listed
+     - signoff's area row (CI): 9,023 um2 on the first layout, which has one well decap.
+       Not yet: the map's area column (uwb:optimiser)
+   * - second review, case 1
+     - the single stage misses the gain rows while over half the power is unused; a
+       resistor-loaded CS stage is suggested
+     - high
+     - no CS stage: ``make study-cs-stage`` at ss 125 C gives 2.9-4.5 dB more gain but NF
+       7.8-9.3 dB against the 6.5 dB row, trading one row for another
+     - ``make study-cs-stage`` (docs/first-point.md section 8); the gain row stays on
+       uwb_lna:spec:gain. Not yet: the noise bench that would judge a second stage
+       (uwb:bench:noise)

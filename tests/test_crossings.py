@@ -1,0 +1,72 @@
+"""The crossing study's deck (studies/crossings/sparam_corner.sp) on the first point's
+schematic: first against signoff's own schematic run at ss_hot, then at the passive
+crossings that signoff's rows cannot set (signoff/pending uwb_lna:spec:passives_crossing)."""
+
+import tomllib
+
+import pytest
+
+from conftest import ROOT, write_cell
+from semblance import spice
+
+TEMPLATE = ROOT / "studies" / "crossings" / "sparam_corner.sp"
+LIMITS = ROOT / "signoff" / "uwb_lna.limits.toml"
+NAMES = ["i_core_ua", "s11_max_db", "gain_min_db", "gate_span_mv", "mn_vds_margin_mv",
+         "mp_vds_margin_mv"]
+
+
+def run_corner(tmp_path, mos: str, res_cap: str, temp_c: int,
+               template=TEMPLATE) -> dict[str, float]:
+    _, cell = write_cell(tmp_path)
+    deck = template.read_text()
+    for key, value in {"@MOS@": mos, "@RES@": res_cap, "@CAP@": res_cap,
+                       "@TEMP@": str(temp_c)}.items():
+        assert key in deck, key
+        deck = deck.replace(key, value)
+    deck = deck.replace("../cells/uwb_lna.spice", str(cell))
+    return spice.run(deck, tmp_path / f"{mos}_{res_cap}_{temp_c}", NAMES, timeout_s=120)
+
+
+def spec_limits() -> dict[str, float]:
+    rows = {r["name"]: r for r in tomllib.loads(LIMITS.read_text())["spec"]}
+    return {"s11_max_db": rows["s11"]["max"], "gain_min_db": rows["gain"]["min"]}
+
+
+def test_deck_gives_signoffs_schematic_figures_at_ss_hot(tmp_path):
+    # signoff sim ... sparam --schematic --corner ss_hot (docs/first-point.md section 7)
+    got = run_corner(tmp_path, "ss", "wcs", 125)
+    assert got["s11_max_db"] == pytest.approx(-10.34, abs=0.02)
+    assert got["gain_min_db"] == pytest.approx(10.16, abs=0.02)
+    assert got["i_core_ua"] == pytest.approx(631.2, rel=0.005)
+
+
+def test_ff_transistors_with_wcs_passives_at_minus_40_c_meet_s11_and_gain(tmp_path):
+    got, lim = run_corner(tmp_path, "ff", "wcs", -40), spec_limits()
+    assert got["s11_max_db"] <= lim["s11_max_db"], got
+    assert got["gain_min_db"] >= lim["gain_min_db"], got
+
+
+def test_ss_transistors_with_bcs_passives_at_125_c_meet_s11(tmp_path):
+    got, lim = run_corner(tmp_path, "ss", "bcs", 125), spec_limits()
+    assert got["s11_max_db"] <= lim["s11_max_db"], got
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (uwb_lna:spec:passives_crossing): ss with "
+                   "res and cap bcs at 125 C gives 9.45 dB on the schematic against 10")
+def test_ss_transistors_with_bcs_passives_at_125_c_meet_gain(tmp_path):
+    got, lim = run_corner(tmp_path, "ss", "bcs", 125), spec_limits()
+    assert got["gain_min_db"] >= lim["gain_min_db"], got
+
+
+def test_ff_125_c_crossing_drives_both_devices_under_vdsat(tmp_path):
+    # DR16's case on the schematic: the held gates push the stack into triode
+    got = run_corner(tmp_path, "ff", "bcs", 125)
+    assert got["mn_vds_margin_mv"] < 0 and got["mp_vds_margin_mv"] < 0, got
+    assert got["i_core_ua"] > 1000, got
+
+
+def test_a_template_without_its_corner_field_fails(tmp_path):
+    broken = tmp_path / "broken.sp"
+    broken.write_text(TEMPLATE.read_text().replace("@TEMP@", "27"))
+    with pytest.raises(AssertionError, match="@TEMP@"):
+        run_corner(tmp_path, "ss", "wcs", 125, template=broken)

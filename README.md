@@ -42,8 +42,9 @@ The tests rerun it at tt on two lengths and compare with the committed file.
 | cells/uwb_lna.spice | committed copy of the generated netlist, held equal by signoff's [[rebuilt]] |
 | benches/ | ngspice benches that signoff runs: sparam.sp, power.sp |
 | signoff/ | uwb_lna.toml, the locked uwb_lna.limits.toml, and pending |
-| studies/ | the runs behind the docs: `make first-point`, `make study-cs-stage`, `make study-parasitics`, `make study-noise-frequency` |
-| docs/ | extraction.md (EKV parameters beside the paper's Table 1), first-point.md (hand calculation), first-layout.md (after extraction), review.md (review findings and what covers them), budget.md (seconds per check) |
+| studies/ | the runs behind the docs: `make first-point`, `make study-cs-stage`, `make study-parasitics`, `make study-noise-frequency`, `make study-crossings`, `make study-c1` |
+| doc/design_review.rst | the design-review record: every finding with its severity, fix and the test or run that covers it |
+| docs/ | extraction.md (EKV parameters beside the paper's Table 1), first-point.md (hand calculation), first-layout.md (after extraction, crossings), budget.md (seconds per check) |
 | tests/ | pytest; tests/cases/ own inputs, tests/fixtures/ files from elsewhere, tests/faults/ patches |
 
 CI is `.ci/run`: it installs what it uses, runs `make views`, `make test` and

@@ -36,6 +36,23 @@ built yet, so their minutes are not here; architecture section 8 plans 3 corners
 benches + 30 samples + 5 faults + DRC/LVS/PEX under 45 minutes on 2 cores, and what is
 built so far takes a quarter of a minute.
 
+## The crossing rows (s11_crossing, gain_crossing)
+
+Four more runs of the sparam bench on the extracted netlist: ss and ff, each at -40 C and
+125 C. Each took 0.30-0.32 s run alone from signoff's run folder (one thread, 8-core machine,
+2026-12-23). Whole `signoff run signoff/uwb_lna.toml`, twice each way, without and with the
+two rows (the configuration with the rows cut off, and as committed):
+
+| run | wall, 8 cores (s) | spec check, 8 cores (s) | wall, 2 cores (s) | spec check, 2 cores (s) |
+|---|---|---|---|---|
+| without the rows | 13.5, 15.0 | 10.2, 12.1 | 27.9, 27.5 | 26.9, 26.4 |
+| with the rows | 11.2, 11.9 | 9.2, 9.6 | 27.4, 28.5 | 26.3, 27.4 |
+
+The rows add 4 x 0.31 = 1.2 s of ngspice, 0.6 s on 2 cores, which is under the spread of
+these runs; the drc check (10-19 s in these runs, against 5-10 s in the first table; the
+cause was not looked into) runs side by side with spec and sets the wall time with it. `make study-crossings` (8 runs on
+the schematic) and `make study-c1` (one run, six cases) run outside CI.
+
 ## Extraction (make extract)
 
 All three corners, both devices and seven lengths (42 fits, 84 ngspice runs), measured on

@@ -26,6 +26,40 @@ unless the line says otherwise.
 nf and enable have no bench yet; iip3 (stretch) neither. The schematic column is
 `signoff sim signoff/uwb_lna.toml sparam --schematic --samples 0` on the same netlist.
 
+## NF after extraction (not yet a bench of the project's own)
+
+A .noise deck run by the review of the first block on signoff's extracted netlists (source
+at 290 K, 4 GHz) gave NF 5.56 dB at tt, **6.90 dB** at ss_hot and 4.43 dB at ff_cold,
+against the 6.5 dB row. The project has no noise bench yet (uwb:bench:noise), so these are
+not a figure of this project's runs, and the nf row stays pending until that bench lands.
+
+## The crossings
+
+Signoff's rows s11_crossing and gain_crossing (signoff/uwb_lna.toml) run the sparam bench
+at ss and at ff, each at -40 C and 125 C, with the locked corners' passives (ss with res and
+cap wcs, ff with bcs). `signoff run signoff/uwb_lna.toml`, 2026-12-23, after extraction;
+`make study-crossings` (studies/crossings/sparam_corner.sp) on the schematic, which also
+prints the margins of the held gates and the drains (VDS - VDsat is PSP's vdss), and the
+passives at the opposite corner, which a signoff row cannot set:
+
+| transistors, passives, temperature | after extraction: i_core_ua / s11 / gain | schematic: i_core_ua / s11 / gain | schematic: GN, GP to rail (mV) | schematic: VDS - VDsat MN, MP (mV) |
+|---|---|---|---|---|
+| ss, wcs, 125 C (ss_hot) | 613.2 / -9.63 / 8.72 | 631.2 / -10.34 / 10.16 | 28.5, 33.7 | 67, 52 |
+| ss, wcs, -40 C | 255.1 / **-6.51** / **6.36** | 263.3 / -7.15 / 7.96 | 28.7, 33.9 | 368, 376 |
+| ff, bcs, -40 C (ff_cold) | 857.6 / -14.16 / 9.64 | 890.8 / -14.63 / 10.66 | 29.4, 35.4 | 37, 26 |
+| ff, bcs, 125 C | 1078.1 / **-5.58** / **6.16** | 1108.7 / -5.54 / 6.71 | 29.1, 35.2 | -162, -197 |
+| ss, bcs, 125 C | - | 664.2 / -11.15 / 9.45 | 30.4, 35.2 | 118, 102 |
+| ss, bcs, -40 C | - | 277.0 / -7.14 / 6.91 | 30.7, 35.4 | 390, 397 |
+| ff, wcs, -40 C | - | 824.6 / -11.09 / 10.75 | 27.7, 33.9 | -17, -26 |
+| ff, wcs, 125 C | - | 947.0 / -4.28 / 6.48 | 27.6, 33.8 | -183, -216 |
+
+The first-cut dividers hold the gate span near 1.135 V at every case, so the current
+follows the threshold voltages: cold and slow it falls to 38% of tt's (263 against 702 uA on the schematic) and the stage starves
+(DR15); hot and fast it rises past what the drains can carry, and both devices leave
+saturation (DR16). The misses are listed (uwb_lna:spec:s11_crossing, :gain_crossing,
+:passives_crossing); the corner-holding bias generator (uwb:bias-enable) is the mend. At
+ff -40 C with wcs passives both devices sit just under PSP's VDsat and the rows still hold.
+
 ## Where the layout's loss comes from
 
 `make study-parasitics` reruns the sparam bench on signoff's extracted netlist with parts
@@ -84,11 +118,11 @@ session found and did not mend; the first point does not use that value.
 
 - S11 at ss_hot: the dividers fix V_GN - V_GP, so the current falls 10% at ss 125 C (the
   block's supply current: 613 against 679 uA at tt) and Rin rises. The corner-holding bias
-  generator (a later
-  issue) is the cure at the cause; the optimiser's map (uwb:optimiser) then picks W and R
+  generator (uwb:bias-enable, not built yet) is the cure at the cause; the optimiser's map (uwb:optimiser) then picks W and R
   against all three corners at once.
 - Gain: at 5 GHz the stage is near its Gm / (2 pi f C_L) limit; raising R or the current
-  trades S11 (docs/first-point.md section 7). The gain row at ss 125 C is out of reach
-  by architecture section 1's ideal-element bound (9.96 dB); at tt and ff_cold the
-  extracted gain is 0.4-0.7 dB short. A second stage was studied for case 1 of the second
+  trades S11 (docs/first-point.md section 7). After extraction the least gain is 8.72 dB
+  at ss_hot, 9.30 dB at tt and 9.64 dB at ff_cold, against 10.16-10.66 dB on the
+  schematic. Whether the row is in reach at ss 125 C is the design map's question
+  (uwb:optimiser). A second stage was studied for case 1 of the second
   review and breaks the NF row (docs/first-point.md section 8).

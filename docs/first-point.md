@@ -2,7 +2,7 @@
 
 The first layout is built on a point sized by hand with the equations of the reference
 paper, *Inversion-coefficient-based design of UWB stacked common-gate LNAs*. The optimiser
-of a later issue replaces it; until then designs/first_point.toml holds the result, and
+(uwb:optimiser, not built yet) will replace it; until then designs/first_point.toml holds the result, and
 the netlist and layout generators read only that file.
 
 The arithmetic below is done by `make first-point` (studies/first_point/: ispec.sp, one
@@ -27,8 +27,8 @@ at 0.13 um this is an approximation), eq. (7) gives gm n UT / ID = 2 / (1 + sqrt
 | n | 1.39 | 1.44 | 1.5 / 1.5 |
 | VT0 | 0.453 V | 0.442 V | 380 / 390 mV |
 
-UT = kT/q = 25.86 mV at 300.15 K. The extraction over corners and L (make extract) is
-a later issue; these are one sweep at tt.
+UT = kT/q = 25.86 mV at 300.15 K. The extraction over corners and L (`make extract`,
+docs/extraction.md) came later; these are one sweep at tt.
 
 ## 2. P/N ratio, current and inversion level (sections 4.1, 5.3)
 
@@ -118,7 +118,7 @@ a later issue; these are one sweep at tt.
   divider pulls GN to VSS and the GP divider pulls GP to VDD, and neither has a DC path:
   both core devices are off and only leakage flows. Two inverters (1 um / 2 um) make ENB
   and ENP from EN. The corner-holding bias generator with start-up (architecture
-  section 1) replaces this in a later issue: these dividers hold the gate voltages, not
+  section 1; uwb:bias-enable, not built yet) will replace this: these dividers hold the gate voltages, not
   the current, so the current moves with the corner (section 7).
 - **Power**: (0.65 mA + 2 x 40 uA) x 1.2 V = **0.88 mW** by hand.
 
@@ -140,14 +140,15 @@ within 20%), gm,n = 7.11 mS, gm,p = 6.75 mS (hand: 7.28 and 7.02 at 0.65 mA),
 V(X) = 0.592 V.
 
 Every row built so far holds on the schematic, with thin margins at ss 125 C: 0.34 dB of
-S11 and 0.16 dB of gain. The extracted layout adds wiring on OUT and X; architecture section 1
-already expects the gain row at ss 125 C to be out of reach (its ideal-element bound is
-9.96 dB). The figures after extraction are in docs/first-layout.md.
+S11 and 0.16 dB of gain. The extracted layout adds wiring on OUT and X. (Architecture
+section 1 once bounded the gain at ss 125 C at 9.96 dB with ideal elements; that bound held
+C_1 at 4 pF and is withdrawn, DR14, since this point beats it on the schematic.) The
+figures after extraction are in docs/first-layout.md.
 
 How the point was reached, besides the equations: a grid of 72 schematic points
 (R 540-600 ohm, C_1 5-6 pF, Wn 40/48 um with Wp = 2.2 Wn, V_GN 1.161-1.18 V, V_GP
 0.02-0.036 V), each at the three corners, run with the netlist generator during this
-session (a scratch script, not committed; the optimiser of a later issue does this).
+session (a scratch script, not committed; the optimiser, uwb:optimiser, will do this).
 Its best least gain with S11 <= -10 dB at every corner was 10.29 dB at ss 125 C, with
 S11 there at -10.01 dB; the point above trades 0.15 dB of that gain for 0.3 dB of S11.
 
@@ -168,3 +169,20 @@ The added stage gives 2.9-4.5 dB, near the case's estimate, but its input noise,
 through the first stage's gain of about 1.6 from the source EMF to OUT, raises NF at
 ss 125 C from 6.3 dB to 7.8-9.3 dB against the 6.5 dB row, for every size that fits the
 2 mW row. The block stays a single stacked stage; the gain row at ss 125 C stays open.
+
+## 9. C_1 against S11 at ss 125 C (DR14)
+
+`make study-c1` (studies/c1/sparam_c1.sp), 2026-12-23: the sparam bench at ss 125 C with
+res and cap wcs, on a copy of this point's schematic with C_1's side changed, and once more
+with C_1's bottom plate added as a capacitor from X to VSS at the first layout's 6.8 fF per
+pF (41 fF at 6 pF, docs/first-layout.md):
+
+| C_1 | side | s11_max_db | gain_min_db | with plate: s11_max_db | gain_min_db |
+|---|---|---|---|---|---|
+| 3.5 pF | 48.25 um | -9.68 | 10.12 | -9.51 | 10.10 |
+| 6 pF (this point) | 63.19 um | -10.34 | 10.16 | -10.13 | 10.14 |
+| 8 pF | 72.98 um | -10.57 | 10.18 | -10.32 | 10.15 |
+
+The finding holds on this point: a larger C_1 improves the worst S11 (0.9 dB from 3.5 to
+8 pF on the schematic, 0.8 dB with the plate) and moves the gain by less than 0.06 dB.
+C_1 is to be a variable of the design map (uwb:optimiser).
