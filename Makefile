@@ -13,7 +13,7 @@ CELL_GDS   := build/gds/uwb_lna.gds
 SOURCES    := $(wildcard src/semblance/*.py)
 
 .PHONY: all views netlist gds test extract signoff first-point study-cs-stage study-parasitics \
-        study-noise-frequency study-crossings study-c1 clean
+        study-noise-frequency study-crossings study-c1 paper-fixture paper ratio clean
 
 all: views
 
@@ -122,6 +122,17 @@ study-c1: $(CELL_SPICE)
 	cp studies/c1/sparam_c1.sp $(C1_STUDY)/
 	cd $(C1_STUDY) && PDK=ihp-sg13g2 ngspice -b sparam_c1.sp > sparam_c1.log 2>&1
 	grep -E '^(case|s11_max_db|gain_min_db) = ' $(C1_STUDY)/sparam_c1.log
+
+# The reference paper's 65 nm analytical columns, rerun, and the P/N ratio derivation.
+paper: $(VENV)/.ok
+	$(PY) -m semblance paper
+
+ratio: $(VENV)/.ok
+	$(PY) -m semblance ratio
+
+# tests/fixtures/paper_65nm.toml from the tables in the reference paper's text.
+paper-fixture: $(VENV)/.ok
+	$(PY) tests/paper_tables.py
 
 signoff: views
 	signoff run signoff/uwb_lna.toml

@@ -23,8 +23,9 @@ built (signoff/pending).
      - gds extracted over VDS per device, corner and L; the full forms of eqs. (37) and
        (40) in the design equations
      - tests/test_extraction_runs.py: the gds table at the first point against a 50 mV
-       drain step of a fresh .op (CI). Not yet: the R << ro unit test (uwb:equations) and
-       the agreement test (uwb:agreement)
+       drain step of a fresh .op; tests/test_stage.py: at the review's case the full form
+       gives 83.8 ohm and the R << ro form misses by 19% (CI). Not yet: the agreement test
+       (uwb:agreement)
    * - DR2
      - gate bias leaves a current-source generator no headroom: GN 29 mV and GP 75 mV from
        the rails; the span needed is 1.025-1.154 V

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import extract
+from . import ekv, extract, paper, ratio, stage
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -43,6 +43,21 @@ def cmd_extract(args: argparse.Namespace) -> int:
     return 0
 
 
+def cmd_paper(args: argparse.Namespace) -> int:
+    print(paper.render(paper.load(Path(args.fixture))))
+    return 0
+
+
+def cmd_ratio(args: argparse.Namespace) -> int:
+    params = ekv.load(Path(args.params))
+    l_m = args.l_um * 1e-6
+    n_n = params.device("sg13_lv_nmos", args.corner, l_m).n
+    n_p = params.device("sg13_lv_pmos", args.corner, l_m).n
+    print(f"n from {args.params} at {args.corner}, L = {args.l_um:g} um")
+    print(ratio.report(n_n, n_p))
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="semblance")
@@ -55,11 +70,24 @@ def main(argv: list[str] | None = None) -> int:
     ex.add_argument("--run-dir", default="build/extract")
     ex.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     ex.add_argument("--plots", default="", help="folder for the PNG plots (none if empty)")
+    ex.set_defaults(run=cmd_extract)
+
+    pa = sub.add_parser("paper", help="the reference paper's 65 nm analytical columns, rerun")
+    pa.add_argument("--fixture", default=str(paper.FIXTURE))
+    pa.set_defaults(run=cmd_paper)
+
+    ra = sub.add_parser("ratio", help="X = 0.5 by sympy, and the full-EKV peak")
+    ra.add_argument("--params", default="params/sg13g2_lv.toml")
+    ra.add_argument("--corner", default="tt")
+    ra.add_argument("--l-um", type=float, default=0.13)
+    ra.set_defaults(run=cmd_ratio)
+
     args = parser.parse_args(argv)
     args.argv = argv
     try:
-        return cmd_extract(args)
-    except (extract.ExtractError, extract.spice.SpiceError, extract.kitcards.KitError) as e:
+        return args.run(args)
+    except (extract.ExtractError, extract.spice.SpiceError, extract.kitcards.KitError,
+            ekv.ParamsError, paper.PaperError, ratio.RatioError, stage.StageError) as e:
         print(f"semblance {args.step}: {e}", file=sys.stderr)
         return 1
 
