@@ -1,7 +1,7 @@
 Design review record of uwb_lna
 ===============================
 
-One row for each finding of the plan's design review (DR1-DR21, ../shared/design-review.md)
+One row for each finding of the design review of the plan (DR1-DR21, with its two later rounds)
 and for case 1 of the second review of the plan. Severity is taken from the failing case
 (the review's own where it gives one). "Covered by" names the test or run that shows the
 finding, and says what was run; "not yet" carries the pending key of the part still to be
