@@ -13,7 +13,7 @@ CELL_GDS   := build/gds/uwb_lna.gds
 SOURCES    := $(wildcard src/semblance/*.py)
 
 .PHONY: all views netlist gds test extract signoff first-point study-cs-stage study-parasitics \
-        study-noise-frequency study-crossings study-c1 paper-fixture paper ratio clean
+        study-noise-frequency study-crossings study-c1 paper-fixture paper ratio allowances clean
 
 all: views
 
@@ -133,6 +133,11 @@ ratio: $(VENV)/.ok
 # tests/fixtures/paper_65nm.toml from the tables in the reference paper's text.
 paper-fixture: $(VENV)/.ok
 	$(PY) tests/paper_tables.py
+
+# params/allowances.toml (committed): wiring allowances per unit from the netlist that the
+# last signoff run extracted.
+allowances: $(VENV)/.ok
+	$(PY) -m semblance allowances
 
 signoff: views
 	signoff run signoff/uwb_lna.toml

@@ -111,7 +111,10 @@ built (signoff/pending).
      - medium
      - allowances fitted per unit (fF per um, plate fF per pF, gate resistance per
        finger); C_1 a grid variable
-     - not yet: uwb:optimiser, and a layout at a second width (uwb:agreement)
+     - params/allowances.toml: the allowances per unit fitted on the first layout's
+       extraction (``make allowances``, rules in src/semblance/allowance.py,
+       tests/test_allowance.py in CI). Not yet: a layout at a second width
+       (uwb:agreement) and the map that uses them (uwb:optimiser)
    * - DR14
      - C_1 at 3-4 pF worsens S11 at every corner; the ideal bound that held C_1 at 4 pF
        was pessimistic
@@ -154,8 +157,10 @@ built (signoff/pending).
      - high
      - well taps between finger pairs, decap beside them; well resistance and junction
        capacitance in the fitted allowances
-     - not yet: the wells extracted with the chosen taps (uwb:optimiser); the first
-       layout ties the wells to X through XRB with the decap XCB
+     - params/allowances.toml: BODY's resistance from XRB to the device bodies (26 ohm)
+       and its wiring capacitance (23.9 fF) on the first layout; the well junction
+       capacitance is not in signoff's extraction (uwb:allowance:well-junction). Not yet:
+       the chosen taps and their extraction (uwb:optimiser)
    * - DR19
      - with body bias, the ss -40 C crossing still needs the gates within 4 mV of the
        rails; with rppd bcs it misses even at 0 mV
@@ -171,8 +176,11 @@ built (signoff/pending).
      - high
      - VT0, n, Ispec, junction capacitance and gmb extracted on a body-bias grid to
        +0.5 V; VGS at the body-bias point in the agreement check
-     - not yet: params/sg13g2_lv.toml holds VBS = 0 only; the VGS check at VBS 0.34 V
-       against a kit .dc (uwb:agreement, uwb:optimiser)
+     - ``make extract`` writes VT0, n, Ispec per square and gmb/gm on VBS 0-0.5 V at
+       every corner and crossing; tests/test_body_bias.py holds VGS at VBS 0.34 V within
+       10 mV of a kit .dc at ss -40 C (2.1-4.0 mV off), with a case just past the
+       tolerance, and shows the constant-n term 62 mV over (CI). Not yet: the same check
+       in the agreement step (uwb:agreement)
    * - DR21
      - two 2 pF well decaps bring the MIM area to 10,500 um2, over the 10,000 um2 stretch
        row

@@ -65,6 +65,9 @@ def test_ispec_per_square():
 
 
 ENTRY = """
+[conditions]
+vbs_v = [0.0, 0.25, 0.5]
+
 [[device]]
 model = "sg13_lv_nmos"
 corner = "tt"
@@ -83,6 +86,10 @@ cjd_f_per_m = 2e-10
 cjs_f_per_m = 2.7e-10
 gamma_w = 0.66
 alpha_n = 0.0125
+vt0_at_vbs_v = [0.434, 0.41, 0.38]
+n_at_vbs = [1.39, 1.42, 1.47]
+ispec_sq_at_vbs_a = [6e-07, 6.6e-07, 7.5e-07]
+gmb_over_gm_at_vbs = [0.11, 0.14, 0.18]
 """
 
 
@@ -104,6 +111,11 @@ def test_load_reads_an_entry(tmp_path):
     (ENTRY.replace("ng = 8", "ng = 0"), "ng = 0"),
     (ENTRY.replace("n = 1.39", "n = 1.39.2"), "not valid TOML"),
     ("kit = 'ihp-sg13g2'\n", "no \\[\\[device\\]\\] entries"),
+    (ENTRY.replace("vbs_v = [0.0, 0.25, 0.5]", ""), "needs vbs_v"),
+    (ENTRY.replace("vbs_v = [0.0, 0.25, 0.5]", "vbs_v = [0.0, 0.5, 0.25]"), "does not rise"),
+    (ENTRY.replace("n_at_vbs = [1.39, 1.42, 1.47]", "n_at_vbs = [1.39, 1.42]"), "needs 3 numbers"),
+    (ENTRY.replace("n_at_vbs = [1.39, 1.42, 1.47]", 'n_at_vbs = [1.39, "x", 1.47]'),
+     "needs 3 numbers"),
 ])
 def test_load_refuses_a_bad_file(tmp_path, text, message):
     p = tmp_path / "p.toml"
@@ -115,3 +127,18 @@ def test_load_refuses_a_bad_file(tmp_path, text, message):
 def test_load_of_a_missing_file_fails(tmp_path):
     with pytest.raises(ekv.ParamsError, match="no such parameter file"):
         ekv.load(tmp_path / "none.toml")
+
+
+def test_body_bias_tables_interpolate_between_grid_points(tmp_path):
+    p = tmp_path / "p.toml"
+    p.write_text(ENTRY)
+    d = ekv.load(p).device("sg13_lv_nmos", "tt", 0.13e-6)
+    assert d.at_vbs(0.0) == pytest.approx((0.434, 1.39, 6e-7))
+    assert d.at_vbs(0.375) == pytest.approx((0.395, 1.445, 7.05e-7))
+    ic = 3.0
+    i_d = ic * ekv.ispec_a(40e-6, 0.13e-6, 7.5e-7)
+    assert d.vgs_v(i_d, 40e-6, 0.5) == pytest.approx(
+        float(ekv.vgs_v(ic, 0.38, 1.47, d.u_t_v)))
+    for bad in (-0.01, 0.51):
+        with pytest.raises(ekv.ParamsError, match="outside"):
+            d.at_vbs(bad)

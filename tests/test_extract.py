@@ -168,7 +168,10 @@ ENTRY = {"ispec_sq_a": 6e-7, "n": 1.39, "lambda_c": 0.0, "gm_id_rms_error": 0.02
          "cgs_rms_error": 0.05, "cgd0_f_per_m": 4.2e-10, "cgd0_rms_error": 0.04,
          "cjd_f_per_m": 2e-10, "cjs_f_per_m": 2.7e-10, "gamma_w": 0.66, "alpha_n": 0.0125,
          "gamma_rms_error": 0.11, "gds_over_id_per_v": [[1.0, 2.0], [3.0, 4.0]],
-         "gm_over_gds": [[10.0, 12.0], [14.0, 16.0]]}
+         "gm_over_gds": [[10.0, 12.0], [14.0, 16.0]],
+         "ispec_sq_at_vbs_a": [6e-7, 7e-7], "n_at_vbs": [1.39, 1.45],
+         "gm_id_rms_error_at_vbs": [0.02, 0.03], "vt0_at_vbs_v": [0.434, 0.38],
+         "vt0_rms_error_at_vbs_v": [0.001, 0.002], "gmb_over_gm_at_vbs": [0.11, 0.18]}
 
 
 @pytest.mark.parametrize("name, inside, past", [
@@ -203,3 +206,15 @@ def test_toml_values():
     assert extract._toml_value([[1.5, 2.0]]) == "[[1.5, 2.0]]"
     with pytest.raises(ExtractError):
         extract._toml_value(math.nan)
+
+
+def test_regression_of_the_body_bias_tables_just_past():
+    inside = dict(ENTRY, n_at_vbs=[1.39, 1.45 * 1.0299])
+    assert extract.regressions(inside, ENTRY) == []
+    moved = extract.regressions(dict(ENTRY, n_at_vbs=[1.39, 1.45 * 1.0301]), ENTRY)
+    assert len(moved) == 1 and moved[0].startswith("n_at_vbs")
+    assert extract.regressions(dict(ENTRY, vt0_at_vbs_v=[0.434, 0.3819]), ENTRY) == []
+    moved = extract.regressions(dict(ENTRY, vt0_at_vbs_v=[0.434, 0.3779]), ENTRY)
+    assert len(moved) == 1 and moved[0].startswith("vt0_at_vbs_v")
+    moved = extract.regressions(dict(ENTRY, gmb_over_gm_at_vbs=[0.18, 0.11]), ENTRY)
+    assert len(moved) == 1 and moved[0].startswith("gmb_over_gm_at_vbs")

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import ekv, extract, paper, ratio, stage
+from . import allowance, ekv, extract, oppoint, paper, ratio, stage
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -58,6 +58,20 @@ def cmd_ratio(args: argparse.Namespace) -> int:
     return 0
 
 
+def cmd_allowances(args: argparse.Namespace) -> int:
+    netlist = Path(args.netlist)
+    if not netlist.is_file():
+        raise allowance.AllowanceError(f"{netlist}: no extracted netlist, run signoff first "
+                                       "(make signoff)")
+    values = allowance.fit(allowance.read(netlist), oppoint.load(args.op))
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    run = allowance.run_of(netlist.parent.parent / "report.json")
+    out.write_text(allowance.render(values, netlist, Path(args.op), run))
+    print(f"allowances: {netlist} over {args.op} -> {out}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="semblance")
@@ -82,12 +96,19 @@ def main(argv: list[str] | None = None) -> int:
     ra.add_argument("--l-um", type=float, default=0.13)
     ra.set_defaults(run=cmd_ratio)
 
+    al = sub.add_parser("allowances", help="wiring allowances per unit from the extracted layout")
+    al.add_argument("--netlist", default="build/signoff/uwb_lna/netlists/uwb_lna.spice")
+    al.add_argument("--op", default="designs/first_point.toml")
+    al.add_argument("--out", default="params/allowances.toml")
+    al.set_defaults(run=cmd_allowances)
+
     args = parser.parse_args(argv)
     args.argv = argv
     try:
         return args.run(args)
     except (extract.ExtractError, extract.spice.SpiceError, extract.kitcards.KitError,
-            ekv.ParamsError, paper.PaperError, ratio.RatioError, stage.StageError) as e:
+            ekv.ParamsError, paper.PaperError, ratio.RatioError, stage.StageError,
+            allowance.AllowanceError, oppoint.OpError) as e:
         print(f"semblance {args.step}: {e}", file=sys.stderr)
         return 1
 

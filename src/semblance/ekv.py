@@ -118,6 +118,9 @@ class ParamsError(ValueError):
     """A parameter file that is missing, garbled or lacks an entry asked for."""
 
 
+VBS_TABLES = ("vt0_at_vbs_v", "n_at_vbs", "ispec_sq_at_vbs_a", "gmb_over_gm_at_vbs")
+
+
 @dataclass(frozen=True)
 class DeviceParams:
     model: str
@@ -137,10 +140,31 @@ class DeviceParams:
     cjs_f_per_m: float
     gamma_w: float
     alpha_n: float
+    # forward body bias, one value a VBS of the file's vbs_v
+    vt0_at_vbs_v: tuple[float, ...]
+    n_at_vbs: tuple[float, ...]
+    ispec_sq_at_vbs_a: tuple[float, ...]
+    gmb_over_gm_at_vbs: tuple[float, ...]
+    vbs_v: tuple[float, ...] = ()
 
     @property
     def u_t_v(self) -> float:
         return thermal_voltage_v(self.temp_c)
+
+    def at_vbs(self, vbs_v: float) -> tuple[float, float, float]:
+        """(VT0, n, Ispec per square) at a forward body bias, linear between grid points."""
+        grid = self.vbs_v
+        if not grid or not grid[0] - 1e-12 <= vbs_v <= grid[-1] + 1e-12:
+            raise ParamsError(f"VBS = {vbs_v:g} V lies outside the extracted {list(grid)} V")
+        return (float(np.interp(vbs_v, grid, self.vt0_at_vbs_v)),
+                float(np.interp(vbs_v, grid, self.n_at_vbs)),
+                float(np.interp(vbs_v, grid, self.ispec_sq_at_vbs_a)))
+
+    def vgs_v(self, i_d_a: float, w_m: float, vbs_v: float = 0.0) -> float:
+        """|VGS| for a drain current at a forward body bias, eq. (13) with the VBS tables."""
+        vt0, n, ispec_sq = self.at_vbs(vbs_v)
+        ic = i_d_a / ispec_a(w_m, self.l_m, ispec_sq)
+        return float(vgs_v(ic, vt0, n, self.u_t_v, self.lambda_c))
 
 
 @dataclass(frozen=True)
@@ -168,7 +192,14 @@ def load(path: str | Path) -> Params:
     entries = data.get("device")
     if not isinstance(entries, list) or not entries:
         raise ParamsError(f"{path}: no [[device]] entries")
-    names = [f for f in DeviceParams.__dataclass_fields__]
+    vbs = data.get("conditions", {}).get("vbs_v")
+    if not isinstance(vbs, list) or len(vbs) < 2 or not all(
+            isinstance(v, (int, float)) and not isinstance(v, bool) for v in vbs):
+        raise ParamsError(f"{path}: [conditions] needs vbs_v, the body-bias grid")
+    if not all(b > a for a, b in zip(vbs, vbs[1:])):
+        raise ParamsError(f"{path}: vbs_v = {vbs} does not rise")
+    names = [f for f in DeviceParams.__dataclass_fields__ if f != "vbs_v"]
+    tables = VBS_TABLES
     devices = []
     for k, e in enumerate(entries):
         missing = [f for f in names if f not in e]
@@ -180,6 +211,13 @@ def load(path: str | Path) -> Params:
             if f in ("model", "corner"):
                 if not isinstance(v, str):
                     raise ParamsError(f"{path}: [[device]] {k + 1} {f} = {v!r} is not a string")
+            elif f in tables:
+                if not isinstance(v, list) or len(v) != len(vbs) or not all(
+                        isinstance(x, (int, float)) and not isinstance(x, bool)
+                        and math.isfinite(x) for x in v):
+                    raise ParamsError(f"{path}: [[device]] {k + 1} {f} needs {len(vbs)} numbers, "
+                                      f"one a VBS of vbs_v")
+                v = tuple(float(x) for x in v)
             elif f == "ng":
                 if isinstance(v, bool) or not isinstance(v, int) or v < 1:
                     raise ParamsError(f"{path}: [[device]] {k + 1} ng = {v!r}")
@@ -188,5 +226,5 @@ def load(path: str | Path) -> Params:
                     raise ParamsError(f"{path}: [[device]] {k + 1} {f} = {v!r} is not a number")
                 v = float(v)
             values[f] = v
-        devices.append(DeviceParams(**values))
+        devices.append(DeviceParams(**values, vbs_v=tuple(float(x) for x in vbs)))
     return Params(path=path, devices=tuple(devices), raw=data)

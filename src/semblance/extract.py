@@ -56,6 +56,9 @@ CORNERS = {
     "tt": Corner("tt", "mos_tt", 27.0, "res_typ", "cap_typ"),
     "ss": Corner("ss", "mos_ss", 125.0, "res_wcs", "cap_wcs"),
     "ff": Corner("ff", "mos_ff", -40.0, "res_bcs", "cap_bcs"),
+    # crossings
+    "ss_cold": Corner("ss_cold", "mos_ss", -40.0, "res_wcs", "cap_wcs"),
+    "ff_hot": Corner("ff_hot", "mos_ff", 125.0, "res_bcs", "cap_bcs"),
 }
 L_GRID_M = (0.13e-6, 0.18e-6, 0.26e-6, 0.36e-6, 0.5e-6, 0.72e-6, 1.0e-6)
 
@@ -73,6 +76,8 @@ AC_FREQUENCY_HZ = 100e6
 NOISE_FREQUENCY_HZ = 1e9
 NF_FREQUENCY_HZ = 4e9  # the specification's NF frequency, for the f-rising part of S_id
 JUNCTION_VDS_V = 0.3  # the design's drain-body voltage with the body at X
+VBS_V = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5)  # forward body bias, in the device's sense
+VBS_GMB_IC = 3.0
 
 # Fit limits and physical bounds
 GM_ID_RMS_LIMIT = 0.05
@@ -108,11 +113,13 @@ class Sweep:
         return np.interp(np.log(i), np.log(self.id_a), what)
 
 
-def read_sweep(path: Path, polarity: int) -> Sweep:
-    """A DC sweep file of the DC deck (wrdata of ids, gm, gds) in magnitudes.
+def read_sweep(path: Path, polarity: int, from_vgs_v: float = 0.0,
+               rising_tail: bool = False) -> Sweep:
+    """A DC sweep file of the DC deck (wrdata of ids, gm, gds) in magnitudes, from from_vgs_v.
 
     The drain current must rise with |VGS| and be positive over the part used; a PMOS sweep
-    read as an NMOS one (or the reverse) has its VGS on the wrong side and fails here.
+    read as an NMOS one (or the reverse) has its VGS on the wrong side and fails here. With
+    rising_tail, the part used starts after the last point where it does not.
     """
     try:
         scale, ids, gm, gds = spice.read_columns(path, 3, least_rows=50)
@@ -125,8 +132,15 @@ def read_sweep(path: Path, polarity: int) -> Sweep:
     if vg[-1] < 0.5:
         raise ExtractError(f"{path}: |VGS| reaches only {vg[-1]:.3g} V in the device's sense "
                            f"(a sweep of the other device type?)")
-    keep = vg >= 0
+    keep = vg >= from_vgs_v - 1e-9
     vg, i_d, g_m, g_ds = vg[keep], i_d[keep], g_m[keep], g_ds[keep]
+    if rising_tail:
+        bad = np.flatnonzero((i_d[1:] <= 0) | (np.diff(i_d) <= 0))
+        if len(bad):
+            start = int(bad[-1]) + 2
+            vg, i_d, g_m, g_ds = vg[start:], i_d[start:], g_m[start:], g_ds[start:]
+        if len(vg) < 50:
+            raise ExtractError(f"{path}: the drain current rises over only {len(vg)} points")
     if np.any(i_d <= 0) or np.any(np.diff(i_d) <= 0):
         raise ExtractError(f"{path}: the drain current does not rise with |VGS|")
     return Sweep(vg, i_d, g_m, g_ds, str(path))
@@ -248,6 +262,25 @@ def check_pair(nmos: dict[str, float], pmos: dict[str, float], where: str) -> No
                            f"{PAIR_RATIO_MIN:g}: ratio inverted or lost (a swapped sweep?)")
 
 
+def check_vbs(vt0_at_vbs_v: list[float], where: str) -> None:
+    """Forward body bias lowers the threshold: VT0 must fall at every step of VBS_V."""
+    steps = np.diff(np.asarray(vt0_at_vbs_v))
+    if len(vt0_at_vbs_v) != len(VBS_V) or not np.all(steps < 0):
+        raise ExtractError(f"{where}: VT0 over VBS {list(VBS_V)} V is {vt0_at_vbs_v}, which does "
+                           f"not fall at every step (reverse bias, or the body left at the source?)")
+
+
+VGS_TOLERANCE_V = 0.010
+
+
+def check_vgs(tool_v: float, kit_v: float, where: str) -> None:
+    """The tool's VGS against a kit run at the same current, within VGS_TOLERANCE_V."""
+    if not abs(tool_v - kit_v) <= VGS_TOLERANCE_V:
+        raise ExtractError(f"{where}: VGS {1e3 * tool_v:.1f} mV by the parameters against "
+                           f"{1e3 * kit_v:.1f} mV from the kit, more than "
+                           f"{1e3 * VGS_TOLERANCE_V:g} mV apart")
+
+
 # regression against a committed file
 MEASURED_REL_TOLERANCE = 1e-3  # read off a sweep, not fitted: only print rounding may differ
 LAMBDA_C_TOLERANCE = 0.02  # one step of LAMBDA_C_GRID
@@ -290,6 +323,17 @@ def regressions(new: dict, old: dict) -> list[str]:
         rel(name, MEASURED_REL_TOLERANCE)
     curve("gamma", lambda e, ic: ekv.gamma_n(ic, float(e["gamma_w"]), float(e["alpha_n"])),
           max(float(old["gamma_rms_error"]), MEASURED_REL_TOLERANCE))
+    gm_vbs_tol = max(max(float(x) for x in old["gm_id_rms_error_at_vbs"]), MEASURED_REL_TOLERANCE)
+    for name, tolerance in (("ispec_sq_at_vbs_a", gm_vbs_tol), ("n_at_vbs", gm_vbs_tol),
+                            ("gmb_over_gm_at_vbs", MEASURED_REL_TOLERANCE)):
+        a, b = np.asarray(new[name], dtype=float), np.asarray(old[name], dtype=float)
+        if a.shape != b.shape or not np.all(np.abs(a - b) <= tolerance * np.abs(b)):
+            moved.append(f"{name}: {list(a)} against {list(b)} (tolerance {100 * tolerance:.3g}%)")
+    a = np.asarray(new["vt0_at_vbs_v"], dtype=float)
+    b = np.asarray(old["vt0_at_vbs_v"], dtype=float)
+    vt0_vbs_tol = max(max(float(x) for x in old["vt0_rms_error_at_vbs_v"]), 1e-4)
+    if a.shape != b.shape or not np.all(np.abs(a - b) <= vt0_vbs_tol):
+        moved.append(f"vt0_at_vbs_v: {list(a)} against {list(b)} (tolerance {vt0_vbs_tol:.3g} V)")
     for name in ("gds_over_id_per_v", "gm_over_gds"):
         a, b = np.asarray(new[name], dtype=float), np.asarray(old[name], dtype=float)
         if a.shape != b.shape:
@@ -334,6 +378,81 @@ def dc_deck(dev: Device, corner: Corner, l_m: float) -> str:
         lines.append(f"wrdata sweep{k}.dat {cols}\n")
     lines.append(".endc\n.end\n")
     return "".join(lines)
+
+
+def vbs_deck(dev: Device, corner: Corner, l_m: float) -> str:
+    """One instance a body bias of VBS_V, all on the same gate sweep at VDS_SAT_V."""
+    p = dev.polarity
+    lines = [f"Body-bias sweeps of {dev.model}, L = {l_m * 1e6:g} um, {corner.name} "
+             f"{corner.temp_c:g} C\n", _header(corner), "VG g 0 0\n", f"VD d 0 {p * VDS_SAT_V:g}\n"]
+    for k, vbs in enumerate(VBS_V):
+        lines.append(f"VB{k} b{k} 0 {p * vbs:g}\n")
+        lines.append(_instance(f"b{k}", dev, l_m, "d", "g", "0", f"b{k}"))
+    lines.append(".control\n")
+    saves = " ".join(_opvar(f"b{k}", dev, v) for k in range(len(VBS_V))
+                     for v in ("ids", "gm", "gds", "gmb"))
+    lines.append(f"save {saves}\n")
+    lines.append(f"dc VG {p * VGS_START_V:g} {p * VGS_STOP_V:g} {p * VGS_STEP_V:g}\n")
+    for k in range(len(VBS_V)):
+        cols = " ".join(_opvar(f"b{k}", dev, v) for v in ("ids", "gm", "gds"))
+        lines.append(f"wrdata vbs{k}.dat {cols}\n")
+        lines.append(f"wrdata gmb{k}.dat {_opvar(f'b{k}', dev, 'gmb')}\n")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def read_gmb(path: Path, sweep: Sweep, polarity: int) -> np.ndarray:
+    """|gmb| on the sweep's own |VGS| points."""
+    try:
+        scale, gmb = spice.read_columns(path, 1, least_rows=50)
+    except spice.SpiceError as e:
+        raise ExtractError(str(e)) from None
+    vg = np.asarray(scale) * polarity
+    order = np.argsort(vg)
+    vg, g = vg[order], np.abs(np.asarray(gmb))[order]
+    keep = vg >= sweep.vgs_v[0] - 1e-9
+    if keep.sum() != len(sweep.vgs_v) or not np.allclose(vg[keep], sweep.vgs_v, atol=1e-9):
+        raise ExtractError(f"{path}: its VGS points are not those of {sweep.where}")
+    return g[keep]
+
+
+def fit_vbs(dev: Device, corner: Corner, l_m: float, lambda_c: float, run_dir: Path,
+            timeout_s: float = 300.0) -> dict[str, list[float]]:
+    """VT0, n, Ispec per square and gmb/gm at each VBS_V, with lambda_c held at the VBS = 0 fit's:
+    velocity saturation follows L and the lateral field, not the body."""
+    u_t = ekv.thermal_voltage_v(corner.temp_c)
+    where = f"{dev.model} {corner.name} L = {l_m * 1e6:g} um"
+    spice.run(vbs_deck(dev, corner, l_m), run_dir, [], timeout_s=timeout_s, kit=KIT)
+    ic = np.asarray(FIT_IC)
+    out: dict[str, list[float]] = {k: [] for k in (
+        "ispec_sq_at_vbs_a", "n_at_vbs", "gm_id_rms_error_at_vbs", "vt0_at_vbs_v",
+        "vt0_rms_error_at_vbs_v", "gmb_over_gm_at_vbs")}
+    for k, vbs in enumerate(VBS_V):
+        # Forward bias lowers VT0, so weak inversion reaches below VGS = 0 here; further down
+        # the model's channel current drops to exactly 0, which the rising tail leaves out.
+        sweep = read_sweep(run_dir / f"vbs{k}.dat", dev.polarity, VGS_START_V, rising_tail=True)
+        gmb = read_gmb(run_dir / f"gmb{k}.dat", sweep, dev.polarity)
+        lo, hi = sweep.id_a[0] / ic[0], sweep.id_a[-1] / ic[-1]
+        if not lo < hi:
+            raise ExtractError(f"{sweep.where}: too short a sweep for IC {ic[0]:g} .. {ic[-1]:g}")
+        grid = np.exp(np.linspace(math.log(lo * (1 + 1e-9)), math.log(hi * (1 - 1e-9)),
+                                  ISPEC_GRID_POINTS))
+        rms, ispec, n = _fit_fixed_lambda(sweep, u_t, lambda_c, grid)
+        if not rms <= GM_ID_RMS_LIMIT:
+            raise ExtractError(f"{where} VBS {vbs:g} V: gm/ID fit error {100 * rms:.2f}% RMS "
+                               f"exceeds {100 * GM_ID_RMS_LIMIT:g}%")
+        fit = GmIdFit(ispec, n, lambda_c, rms, rms, np.zeros(0), np.zeros(0))
+        vt0, vt0_err = fit_vt0(sweep, fit, u_t)
+        i_d = VBS_GMB_IC * ispec
+        ratio = float(sweep.at_current(i_d, gmb)[0] / sweep.at_current(i_d, sweep.gm_s)[0])
+        for key, value in (("ispec_sq_at_vbs_a", ispec / (dev.w_m / l_m)), ("n_at_vbs", n),
+                           ("gm_id_rms_error_at_vbs", rms), ("vt0_at_vbs_v", vt0),
+                           ("vt0_rms_error_at_vbs_v", vt0_err), ("gmb_over_gm_at_vbs", ratio)):
+            out[key].append(float(value))
+        check_bounds({"n": n, "vt0_v": vt0, "ispec_sq_a": ispec / (dev.w_m / l_m)},
+                     f"{where} VBS {vbs:g} V")
+    check_vbs(out["vt0_at_vbs_v"], where)
+    return out
 
 
 def ac_deck(dev: Device, corner: Corner, l_m: float, vgs_v: list[float]) -> str:
@@ -439,7 +558,9 @@ def extract_one(dev: Device, corner: Corner, l_m: float, run_dir: Path,
     # DC: gm/ID, VT0, gds
     dc_dir = run_dir / "dc"
     spice.run(dc_deck(dev, corner, l_m), dc_dir, [], timeout_s=timeout_s, kit=KIT)
-    sweeps = [read_sweep(dc_dir / f"sweep{k}.dat", dev.polarity) for k in range(len(GDS_VDS_V) + 1)]
+    # ff at 125 C reaches IC 0.01 only below VGS = 0
+    sweeps = [read_sweep(dc_dir / f"sweep{k}.dat", dev.polarity, VGS_START_V, rising_tail=True)
+              for k in range(len(GDS_VDS_V) + 1)]
     main = sweeps[0]
     fit = fit_gm_id(main, u_t)
     check_fit(fit, f"{res.where} ({main.where})")
@@ -491,6 +612,7 @@ def extract_one(dev: Device, corner: Corner, l_m: float, run_dir: Path,
         "gds_over_id_per_v": gds_over_id, "gm_over_gds": gm_over_gds,
     }
     check_bounds(res.entry, res.where)  # type: ignore[arg-type]
+    res.entry.update(fit_vbs(dev, corner, l_m, fit.lambda_c, run_dir / "vbs", timeout_s))
     res.curves = {"fit_ic": np.asarray(FIT_IC), "gm_id_measured": fit.measured,
                   "gm_id_model": fit.model, "ac_ic": ic, "cgs_f_per_m2": cgs_area,
                   "cgs_model_f_per_m2": cgs_model, "gamma": gamma, "gamma_model": gamma_model,
@@ -568,7 +690,8 @@ def render(results: list[Result], corners: list[str], command: str, made_on: str
            "# EKV parameters of the reference paper's Table 1 (section 3) for the kit's lv devices,\n",
            "# per corner and channel length, each fit with its error (relative unless in volts).\n",
            "# Junction capacitances and the gds tables are read off the runs, not fitted; the gds\n",
-           "# tables have a row for each of gds_ic and a column for each of gds_vds_v.\n",
+           "# tables have a row for each of gds_vds_v and a column for each of gds_ic. The *_at_vbs\n",
+           "# lists hold a value for each forward body bias of vbs_v (lambda_c kept from VBS = 0).\n",
            f'kit = "{KIT}"\n',
            f'made_on = "{made_on}"\n',
            f'commit = "{commit}"\n\n',
@@ -579,7 +702,7 @@ def render(results: list[Result], corners: list[str], command: str, made_on: str
             "vt0_at_vds_ic_max": VT0_VDS_IC_MAX, "ac_ic": list(AC_IC),
             "ac_frequency_hz": AC_FREQUENCY_HZ, "noise_frequency_hz": NOISE_FREQUENCY_HZ,
             "nf_frequency_hz": NF_FREQUENCY_HZ,
-            "junction_vds_v": JUNCTION_VDS_V}
+            "junction_vds_v": JUNCTION_VDS_V, "vbs_v": list(VBS_V), "vbs_gmb_ic": VBS_GMB_IC}
     out += [f"{k} = {_toml_value(v)}\n" for k, v in cond.items()]
     for c in corners:
         out.append("\n[[corner]]\n")
@@ -610,7 +733,8 @@ def write_plots(results: list[Result], folder: Path, run_name: str) -> list[Path
     import matplotlib.pyplot as plt
 
     folder.mkdir(parents=True, exist_ok=True)
-    colours = {"tt": "tab:green", "ss": "tab:red", "ff": "tab:blue"}
+    colours = {"tt": "tab:green", "ss": "tab:red", "ff": "tab:blue", "ss_cold": "tab:orange",
+               "ff_hot": "tab:purple"}
     kinds = (
         ("gm_id", "gm n UT / ID", "fit_ic", "gm_id_measured", "gm_id_model", 1.0),
         ("cgs", "Cgs per area (fF/um2)", "ac_ic", "cgs_f_per_m2", "cgs_model_f_per_m2", 1e3),

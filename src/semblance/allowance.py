@@ -1,0 +1,418 @@
+"""Layout allowances of uwb_lna per unit of device width and capacitance, fitted to the
+netlist that signoff extracts from the layout with wiring R and C."""
+
+from __future__ import annotations
+
+import hashlib
+import math
+import re
+from collections import defaultdict
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import extract
+from .oppoint import OperatingPoint
+
+ROOT = Path(__file__).resolve().parents[2]
+
+MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2}
+WELL_JUNCTION = "not in the extracted netlist, which holds no diode between BODY and the substrate"
+
+_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.I)
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+
+
+class AllowanceError(ValueError):
+    """An extracted netlist that cannot give the allowances: the message names the file and line,
+    or the device or net that is missing."""
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    nodes: tuple[str, ...]
+    model: str
+    w_m: float
+
+
+@dataclass(frozen=True)
+class Wire:
+    name: str
+    a: str
+    b: str
+    value: float  # ohm for Rw, F for Cw
+
+
+@dataclass(frozen=True)
+class Extracted:
+    path: Path
+    devices: tuple[Device, ...]
+    resistors: tuple[Wire, ...]
+    capacitors: tuple[Wire, ...]
+
+
+@dataclass(frozen=True)
+class CoreDevices:
+    mn: tuple[Device, ...]  # one device a finger
+    mp: tuple[Device, ...]
+    c1: Device
+    cc: Device
+    rb: Device
+
+
+def net_of(piece: str) -> str:
+    return piece.split("__")[0].lower()
+
+
+def _positive(text: str, where: str) -> float:
+    m = _NUMBER.fullmatch(text)
+    if not m:
+        raise AllowanceError(f"{where}: '{text}' is not a number")
+    value = float(m.group(1)) * _SCALE.get((m.group(2) or "").lower(), 1.0)
+    if not math.isfinite(value) or value <= 0:
+        raise AllowanceError(f"{where}: '{text}' is not a positive number")
+    return value
+
+
+def _device(tokens: list[str], where: str) -> Device:
+    positional = [t for t in tokens if "=" not in t]
+    params = [t for t in tokens if "=" in t]
+    if tokens[:len(positional)] != positional or len(positional) < 2:
+        raise AllowanceError(f"{where}: not a device line (X<k> nodes... model key=value...)")
+    model = positional[-1]
+    if model not in MODELS:
+        raise AllowanceError(f"{where}: unknown model '{model}'")
+    nodes = tuple(positional[1:-1])
+    if len(nodes) != MODELS[model]:
+        raise AllowanceError(f"{where}: {model} takes {MODELS[model]} nodes, not {len(nodes)}")
+    values: dict[str, str] = {}
+    for p in params:
+        key, _, value = p.partition("=")
+        if not key or not value:
+            raise AllowanceError(f"{where}: '{p}' is not key=value")
+        values[key.lower()] = value
+    for key in ("w", "l"):
+        if key not in values:
+            raise AllowanceError(f"{where}: {model} has no {key}=")
+        _positive(values[key], where)
+    return Device(tokens[0], nodes, model, _positive(values["w"], where))
+
+
+def read(path: str | Path) -> Extracted:
+    """The devices and wiring of an extracted netlist; any line it cannot place raises."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise AllowanceError(f"{path}: no such netlist") from None
+    devices: list[Device] = []
+    resistors: list[Wire] = []
+    capacitors: list[Wire] = []
+    state = "before"
+    for number, line in enumerate(lines, 1):
+        where = f"{path}:{number}"
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        head = tokens[0]
+        if head.lower() == ".subckt":
+            if state != "before" or len(tokens) < 2:
+                raise AllowanceError(f"{where}: a second or empty .subckt")
+            state = "inside"
+            continue
+        if head.lower() == ".ends":
+            if state != "inside":
+                raise AllowanceError(f"{where}: .ends without .subckt")
+            state = "after"
+            continue
+        if state != "inside":
+            raise AllowanceError(f"{where}: '{head}' outside .subckt ... .ends")
+
+        if re.fullmatch(r"Rfloat\d+", head) and len(tokens) == 4 and tokens[2] == "0":
+            _positive(tokens[3], where)
+        elif re.fullmatch(r"[RC]w\d+", head) and len(tokens) == 4:
+            wire = Wire(head, tokens[1], tokens[2], _positive(tokens[3], where))
+            (resistors if head[0] == "R" else capacitors).append(wire)
+        elif re.fullmatch(r"X\w+", head):
+            devices.append(_device(tokens, where))
+        else:
+            raise AllowanceError(f"{where}: a line of unknown form ('{head}')")
+
+    last = f"{path}:{max(len(lines), 1)}"
+    if state != "after":
+        raise AllowanceError(f"{last}: no .subckt ... .ends")
+    if not resistors or not capacitors:
+        raise AllowanceError(f"{last}: no wiring R or C (Rw, Cw): was it extracted with "
+                             "parasitics = \"rc\"?")
+    return Extracted(path, tuple(devices), tuple(resistors), tuple(capacitors))
+
+
+def node_capacitance(extracted: Extracted, net: str) -> tuple[float, dict[str, float]]:
+    """A net's wiring capacitance to other nets, in all and by the other net."""
+    net = net.lower()
+    split: dict[str, float] = defaultdict(float)
+    for c in extracted.capacitors:
+        a, b = net_of(c.a), net_of(c.b)
+        if a == b:
+            continue
+        if a == net:
+            split[b] += c.value
+        elif b == net:
+            split[a] += c.value
+    return sum(split.values()), dict(split)
+
+
+def resistance(extracted: Extracted, net: str, first: set[str], second: set[str]) -> float:
+    """Effective resistance of a net's Rw between two sets of its pieces, each set shorted."""
+    net = net.lower()
+    if not first or not second:
+        raise AllowanceError(f"{extracted.path}: an empty piece set on net {net}")
+    for piece in first | second:
+        if net_of(piece) != net:
+            raise AllowanceError(f"{extracted.path}: {piece} is not a piece of net {net}")
+    if first & second:
+        return 0.0
+
+    # node 0 is the first set, node 1 the second
+    index = {p: 0 for p in first} | {p: 1 for p in second}
+    nodes = 2
+    edges: list[tuple[int, int, float]] = []
+    for r in extracted.resistors:
+        if net_of(r.a) != net or net_of(r.b) != net:
+            continue
+        for p in (r.a, r.b):
+            if p not in index:
+                index[p] = nodes
+                nodes += 1
+        ends = index[r.a], index[r.b]
+        if ends[0] != ends[1]:
+            edges.append((ends[0], ends[1], 1.0 / r.value))
+
+    # only the part of the net that the first set reaches
+    neighbours: dict[int, set[int]] = defaultdict(set)
+    for a, b, _ in edges:
+        neighbours[a].add(b)
+        neighbours[b].add(a)
+    reached, frontier = {0}, [0]
+    while frontier:
+        for n in neighbours[frontier.pop()] - reached:
+            reached.add(n)
+            frontier.append(n)
+    if 1 not in reached:
+        raise AllowanceError(f"{extracted.path}: on net {net}, {', '.join(sorted(first))} is not "
+                             f"connected by Rw to {', '.join(sorted(second))}")
+
+    order = {n: k for k, n in enumerate(sorted(reached))}
+    g = np.zeros((len(order), len(order)))
+    for a, b, conductance in edges:
+        if a in reached:
+            i, j = order[a], order[b]
+            g[i, i] += conductance
+            g[j, j] += conductance
+            g[i, j] -= conductance
+            g[j, i] -= conductance
+    v = np.zeros(len(order))
+    v[0] = 1.0
+    inner = np.arange(2, len(order))
+    if inner.size:
+        v[inner] = np.linalg.solve(g[np.ix_(inner, inner)], -g[inner, 0])
+    return float(1.0 / (g[0] @ v))
+
+
+def _on(piece: str, net: str) -> bool:
+    return net_of(piece) == net
+
+
+def _find(found: list[Device], what: str, path: Path) -> list[Device]:
+    if not found:
+        raise AllowanceError(f"{path}: no {what}")
+    return found
+
+
+def core_devices(extracted: Extracted) -> CoreDevices:
+    """MN and MP (every finger), C_1, C_c and the body tie XRB, found by model and nets."""
+    devices, path = extracted.devices, extracted.path
+
+    def channel(d: Device, model: str, gate: str, one: str, other: str) -> bool:
+        if d.model != model:
+            return False
+        return _on(d.nodes[1], gate) and {net_of(d.nodes[0]), net_of(d.nodes[2])} == {one, other}
+
+    mn = _find([d for d in devices if channel(d, "sg13_lv_nmos", "gn", "out", "x")],
+               "sg13_lv_nmos with its gate on gn and drain and source on out and x (MN)", path)
+    mp = _find([d for d in devices if channel(d, "sg13_lv_pmos", "gp", "dp", "x")],
+               "sg13_lv_pmos with its gate on gp and drain and source on dp and x (MP)", path)
+
+    # C_1 and C_c must have their bottom plate (MINUS) on X and DP, as the plate rules assume
+    def cap(d: Device, plus: str, minus: str) -> bool:
+        return d.model == "cap_cmim" and _on(d.nodes[0], plus) and _on(d.nodes[1], minus)
+
+    c1 = _find([d for d in devices if cap(d, "rfin", "x")],
+               "cap_cmim with PLUS on rfin and MINUS on x (C_1)", path)
+    cc = _find([d for d in devices if cap(d, "out", "dp")],
+               "cap_cmim with PLUS on out and MINUS on dp (C_c)", path)
+    rb = _find([d for d in devices if d.model == "rppd"
+                and {net_of(d.nodes[0]), net_of(d.nodes[1])} == {"x", "body"}],
+               "rppd between x and body (XRB)", path)
+    for name, found in (("C_1", c1), ("C_c", cc), ("XRB", rb)):
+        if len(found) > 1:
+            raise AllowanceError(f"{path}: {len(found)} devices fit {name}: "
+                                 f"{', '.join(d.name for d in found)}")
+    return CoreDevices(tuple(mn), tuple(mp), c1[0], cc[0], rb[0])
+
+
+def _drive(extracted: Extracted, gate: str, model: str, rail: str, name: str) -> set[str]:
+    """Pieces of a gate net where its divider (rppd ends) and decap (gate) connect."""
+    divider = {p for d in extracted.devices if d.model == "rppd" for p in d.nodes[:2]
+               if _on(p, gate)}
+    decap = {d.nodes[1] for d in extracted.devices if d.model == model and _on(d.nodes[1], gate)
+             and _on(d.nodes[0], rail) and _on(d.nodes[2], rail)}
+    if not divider:
+        raise AllowanceError(f"{extracted.path}: no rppd with an end on {gate} ({name} divider)")
+    if not decap:
+        raise AllowanceError(f"{extracted.path}: no {model} with its gate on {gate} and drain and "
+                             f"source on {rail} ({name} decap)")
+    return divider | decap
+
+
+def _check_size(fingers: tuple[Device, ...], w_m: float, ng: int, name: str, path: Path) -> None:
+    width = sum(d.w_m for d in fingers)
+    if len(fingers) != ng or not math.isclose(width, w_m, rel_tol=1e-3):
+        raise AllowanceError(f"{path}: {name} is {len(fingers)} fingers, {width * 1e6:g} um, but "
+                             f"the operating point has ng = {ng}, {w_m * 1e6:g} um")
+
+
+def fit(extracted: Extracted, op: OperatingPoint) -> dict[str, dict[str, float | int | str]]:
+    """The allowances per unit, the extracted totals they came from, and the sizes they were
+    divided by. The operating point must be the one the layout was drawn from."""
+    core = core_devices(extracted)
+    size = op.core
+    path = extracted.path
+    _check_size(core.mn, size.w_n_m, size.ng_n, "MN", path)
+    _check_size(core.mp, size.w_p_m, size.ng_p, "MP", path)
+
+    x_total, x_split = node_capacitance(extracted, "x")
+    dp_total, dp_split = node_capacitance(extracted, "dp")
+    out_total, _ = node_capacitance(extracted, "out")
+    body_total, _ = node_capacitance(extracted, "body")
+    x_vss = x_split.get("vss", 0.0)
+    dp_vss = dp_split.get("vss", 0.0)
+
+    # series resistance of X, C_1 to the channels
+    c1_pieces = {core.c1.nodes[1]}
+    channel_pieces = {p for d in core.mn + core.mp for p in (d.nodes[0], d.nodes[2]) if _on(p, "x")}
+    x_series = resistance(extracted, "x", c1_pieces, channel_pieces)
+
+    # gate wiring
+    # Magic puts every finger's gate on one piece (mn_gate_pieces), so the PCell's own poly
+    # resistance is not in the wiring and must be added from the kit's poly sheet resistance.
+    mn_gates = {d.nodes[1] for d in core.mn}
+    mp_gates = {d.nodes[1] for d in core.mp}
+    gn_ohm = resistance(extracted, "gn", _drive(extracted, "gn", "sg13_lv_nmos", "vss", "GN"),
+                        mn_gates)
+    gp_ohm = resistance(extracted, "gp", _drive(extracted, "gp", "sg13_lv_pmos", "vdd", "GP"),
+                        mp_gates)
+
+    # well tie, XRB to the device bodies
+    rb_body = {p for p in core.rb.nodes[:2] if _on(p, "body")}
+    bodies = {d.nodes[3] for d in core.mn + core.mp}
+    for piece in bodies:
+        if not _on(piece, "body"):
+            raise AllowanceError(f"{path}: a body of MN or MP is on {net_of(piece)}, not body")
+    body_ohm = resistance(extracted, "body", rb_body, bodies)
+
+    allowance: dict[str, float | int | str] = {
+        # X: C(X, VSS) is C_1's bottom plate over the substrate that the VSS ring ties, the rest
+        # is device wiring shared by MN and MP
+        "x_wiring_f_per_m": (x_total - x_vss) / (size.w_n_m + size.w_p_m),
+        "c1_plate_f_per_f": x_vss / size.c_1_f,
+        # DP: the same with C_c's bottom plate
+        "dp_wiring_f_per_m": (dp_total - dp_vss) / size.w_p_m,
+        "cc_plate_f_per_f": dp_vss / size.c_c_f,
+        # OUT is wired to MN alone
+        "out_wiring_f_per_m": out_total / size.w_n_m,
+        # input to output, taken as read
+        "x_dp_coupling_f": x_split.get("dp", 0.0),
+        "x_out_coupling_f": x_split.get("out", 0.0),
+        "x_series_ohm": x_series,
+        # the fingers are in parallel, so one finger sees ng times the net's resistance
+        "gn_gate_ohm_per_finger": gn_ohm * size.ng_n,
+        "gp_gate_ohm_per_finger": gp_ohm * size.ng_p,
+        "body_well_ohm": body_ohm,
+        "body_wiring_f": body_total,
+        "well_junction": WELL_JUNCTION,
+    }
+    totals: dict[str, float | int | str] = {
+        "x_total_f": x_total,
+        "x_to_vss_f": x_vss,
+        "dp_total_f": dp_total,
+        "dp_to_vss_f": dp_vss,
+        "out_total_f": out_total,
+        "gn_gate_ohm": gn_ohm,
+        "gp_gate_ohm": gp_ohm,
+        "mn_gate_pieces": len(mn_gates),
+        "mp_gate_pieces": len(mp_gates),
+    }
+    sizes: dict[str, float | int | str] = {
+        "w_n_m": size.w_n_m, "ng_n": size.ng_n, "w_p_m": size.w_p_m, "ng_p": size.ng_p,
+        "c_1_f": size.c_1_f, "c_c_f": size.c_c_f,
+    }
+    return {"allowance": allowance, "extracted": totals, "op": sizes}
+
+
+def _shown(path: Path) -> str:
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def _toml(value: float | int | str) -> str:
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, int):
+        return str(value)
+    text = f"{value:.6g}"
+    return text + ".0" if re.fullmatch(r"-?\d+", text) else text
+
+
+def run_of(report: Path) -> dict[str, str]:
+    """The signoff run that extracted the netlist: its version, verdict and the layout it read."""
+    import json
+
+    try:
+        data = json.loads(Path(report).read_text())
+        gds = next(v for k, v in data["inputs"].items() if k.endswith(".gds"))
+        return {"signoff_version": str(data["version"]), "signoff_verdict": str(data["verdict"]),
+                "gds_sha256": str(gds)}
+    except FileNotFoundError:
+        raise AllowanceError(f"{report}: no signoff report beside the netlist") from None
+    except (ValueError, KeyError, StopIteration, AttributeError) as e:
+        raise AllowanceError(f"{report}: no version, verdict or GDS input in it ({e!r})") from None
+
+
+def render(allowances: dict[str, dict[str, float | int | str]], source: Path,
+           op_source: Path | None = None, run: dict[str, str] | None = None) -> str:
+    """params/allowances.toml from fit's tables and the netlist they were read from."""
+    source = Path(source)
+    digest = hashlib.sha256(source.read_bytes()).hexdigest()
+    made_on, commit = extract.today(), extract.git_commit(ROOT)
+    out = [f"# Generated by `semblance allowances` (make allowances) on {made_on} at commit "
+           f"{commit}; do not edit, rerun it.\n",
+           "# Layout allowances of uwb_lna per unit, fitted to the netlist that a signoff run\n",
+           "# extracted with wiring R and C. The rules are in src/semblance/allowance.py.\n",
+           f'netlist = "{_shown(source)}"\n',
+           f'netlist_sha256 = "{digest}"\n',
+           f'made_on = "{made_on}"\n',
+           f'commit = "{commit}"\n']
+    if op_source is not None:
+        out.append(f'op_file = "{_shown(Path(op_source))}"\n')
+    for key, value in (run or {}).items():
+        out.append(f"{key} = {_toml(value)}\n")
+    for table, values in allowances.items():
+        out.append(f"\n[{table}]\n")
+        out.extend(f"{key} = {_toml(value)}\n" for key, value in values.items())
+    return "".join(out)

@@ -1,0 +1,54 @@
+* uwb_lna core in small, in the line forms of the extracted netlist: MN 2 x 5 um, MP 4 x 5.5 um
+.subckt uwb_lna RFIN OUT EN VDD VSS
+X0 OUT__t0 gn__t2 x__s0 body__w1 sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
+X1 x__s1 gn__t2 OUT__t0 body__w1 sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
+X2 dp__t0 gp x__s2 body__w0 sg13_lv_pmos ad=1.045p pd=5.88u as=1.045p ps=5.88u w=5.5u l=0.13u pre_layout=0
+X3 x__s2 gp dp__t1 body__w0 sg13_lv_pmos ad=1.045p pd=5.88u as=1.045p ps=5.88u w=5.5u l=0.13u pre_layout=0
+X4 dp__t1 gp x__s3 body__w0 sg13_lv_pmos ad=1.045p pd=5.88u as=1.045p ps=5.88u w=5.5u l=0.13u pre_layout=0
+X5 x__s3 gp dp__t0 body__w0 sg13_lv_pmos ad=1.045p pd=5.88u as=1.045p ps=5.88u w=5.5u l=0.13u pre_layout=0
+X6 RFIN x__c1 cap_cmim l=63.19u w=63.19u
+X7 OUT__t1 dp cap_cmim l=18.205u w=18.205u
+X8 x__b body VSS__t0 rppd l=9.46u w=0.5u b=0 postsim=1
+X9 gnt gn__t1 VSS__t1 rppd l=0.935u w=0.5u b=0 postsim=1
+X10 net_1_7 gn__t0 VSS__t1 rppd l=18.765u w=0.5u b=0 postsim=1
+X11 VSS__t2 gn VSS__t2 VSS__t3 sg13_lv_nmos ad=1.9p pd=10.38u as=0 ps=0 w=10u l=4u pre_layout=0
+X12 net_2_3 gp__t0 VSS__t1 rppd l=18.655u w=0.5u b=0 postsim=1
+X13 gpb gp__t1 VSS__t1 rppd l=1.275u w=0.5u b=0 postsim=1
+X14 VDD__t0 gp__t2 VDD__t0 VDD__t1 sg13_lv_pmos ad=1.9p pd=10.38u as=0 ps=0 w=10u l=4u pre_layout=0
+Rw0 x__c1 x 2
+Rw1 x x__s0 4
+Rw2 x x__s1 4
+Rw3 x x__s2 8
+Rw4 x x__s3 8
+Rw5 x x__b 100
+Rw6 gn gn__n1 10
+Rw7 gn__n1 gn__t2 10
+Rw8 gn gn__t2 20
+Rw9 gn gn__t0 5
+Rw10 gn gn__t1 5
+Rw11 gp gp__t2 6
+Rw12 gp__t2 gp__t0 20
+Rw13 gp__t2 gp__t1 20
+Rw14 body body__w0 30
+Rw15 body body__w1 60
+Rw16 body__w0 body__w1 90
+Rw17 OUT OUT__t0 3
+Rw18 OUT__t0 OUT__t1 5
+Rw19 dp dp__t0 4
+Rw20 dp__t0 dp__t1 6
+Cw0 x__c1 VSS 1e-14
+Cw1 x__s2 dp__t0 4e-15
+Cw2 x__s0 OUT__t0 2e-15
+Cw3 x__s1 gn__n1 2e-14
+Cw4 x__s0 x__s1 1e-16
+Cw5 RFIN x__c1 1.5e-15
+Cw6 net_9 x 5e-16
+Cw7 dp__t1 VSS 3e-15
+Cw8 dp__t0 gp 5e-15
+Cw9 dp OUT__t1 1e-15
+Cw10 OUT__t0 VSS 4e-15
+Cw11 OUT__t0 OUT__t1 2e-16
+Cw12 body__w0 VSS 6e-15
+Cw13 body__w1 x__s1 1e-15
+Rfloat0 net_9 0 1e15
+.ends uwb_lna

@@ -5,9 +5,12 @@ reference paper's Table 1 (section 3): Ispec per square, n, VT0, X1 and X2 of th
 capacitance, CGD0, and gamma_w and alpha_n of the drain noise, with lambda_c kept where it
 helps. `make extract` fits them from ngspice runs of the kit's compiled PSP models
 (cornerMOSlv.lib, sections mos_tt, mos_ss and mos_ff) at tt 27 C, ss 125 C and ff -40 C,
-for L = 0.13, 0.18, 0.26, 0.36, 0.5, 0.72 and 1.0 um, and writes params/sg13g2_lv.toml.
-Every figure on this page comes from that file and the plots beside it, written by
-`make extract` on 2026-12-23 at commit c076e20 (42 fits, 27 s on 8 workers).
+and at the crossings ss -40 C (ss_cold) and ff 125 C (ff_hot), for L = 0.13, 0.18, 0.26,
+0.36, 0.5, 0.72 and 1.0 um, and writes params/sg13g2_lv.toml. Each fit also has a table
+over forward body bias (below). The three binding corners' figures on this page were
+written by `make extract` on 2026-12-23 at commit c076e20 (42 fits, 27 s on 8 workers);
+the crossings and the body-bias tables by the run named in params/sg13g2_lv.toml's header
+(70 fits), which left every figure of the three corners as it was.
 
 ## How the parameters are measured
 
@@ -23,6 +26,7 @@ ngspice held to one thread.
 | capacitance | .ac at 100 MHz, AC on the source or the drain | IC 0.01 to 30, 8 points | X1, X2 (eqs. 14-16), CGD0 (eq. 17) |
 | junctions | .ac at 100 MHz, device off | \|VDB\| = 0.3 V, VSB = 0 | drain and source junction capacitance per width |
 | noise | .noise at 1 GHz (and 4 GHz), drain current into a CCVS | IC 0.01 to 30 | gamma_w, alpha_n (eq. 18) |
+| body bias | the gm/ID sweep with the body at VBS 0 to 0.5 V forward, in 0.1 V steps | \|VDS\| = 0.6 V | VT0, n, Ispec per square and gmb/gm (at IC 3) at each VBS |
 
 The gm/ID method fits gm n UT / ID = 2 / (1 + sqrt(1 + 4 IC)) (eq. 7 with eq. 6) on 61
 points spaced evenly in log IC from 0.01 to 30. For a trial Ispec and lambda_c, n follows
@@ -120,6 +124,47 @@ The passives per corner are read from the kit's cards at run time into the same 
 260, 286 and 234 ohm/sq (res_typ, res_wcs, res_bcs) with tc1 170 ppm/K and tc2
 0.4 ppm/K2, and cmim 1.5, 1.65 and 1.35 fF/um2 (cap_typ, cap_wcs, cap_bcs).
 
+## The crossings
+
+At the crossings the same devices run cold and slow or hot and fast. At 0.13 um:
+
+| device | corner | Ispec/sq (uA) | n | lambda_c | VT0 (mV) | gm/ID RMS (%) | gm/gds (IC 3, 0.3 V) |
+|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | ss_cold (ss -40 C) | 0.309 | 1.300 | 0 | 506 | 3.5 | 16.1 |
+| sg13_lv_nmos | ff_hot (ff 125 C) | 0.906 | 1.360 | 0.08 | 328 | 2.1 | 9.7 |
+| sg13_lv_pmos | ss_cold | 0.200 | 1.322 | 0.14 | 529 | 2.1 | 12.8 |
+| sg13_lv_pmos | ff_hot | 0.593 | 1.460 | 0.18 | 320 | 1.2 | 8.8 |
+
+Cold and slow, VT0 is 72 mV (NMOS) and 96 mV (PMOS) above tt, which is the gate span that
+the first-cut dividers cannot give (DR15). Hot and fast, VT0 is about 110 mV below tt and
+Ispec per square 52% (NMOS) and 84% (PMOS) above, so held gates draw far more current
+(DR16). At ff 125 C
+the weak-inversion end of the fit lies below VGS = 0, so every sweep is now read from its
+start at -0.2 V, from the last point where the current stops rising. This left every
+figure of the three binding corners unchanged.
+
+## Forward body bias
+
+Each fit carries a table over VBS = 0 to 0.5 V forward (NMOS body above the source, PMOS
+below) for the body-bias option of the design map (DR20). lambda_c is kept at its VBS = 0
+value, because velocity saturation follows L and the lateral field, not the body; with it
+fixed, each table costs one more deck and six quick fits. VT0 must fall at every step, or
+the extraction fails. At 0.13 um:
+
+| device | corner | VT0 at VBS 0 / 0.3 / 0.5 V (mV) | n at 0 / 0.5 V | Ispec/sq at 0 / 0.5 V (uA) | gmb/gm at 0 / 0.5 V |
+|---|---|---|---|---|---|
+| sg13_lv_nmos | tt | 434 / 404 / 380 | 1.389 / 1.498 | 0.595 / 0.763 | 0.113 / 0.177 |
+| sg13_lv_nmos | ss_cold | 506 / 479 / 457 | 1.300 / 1.376 | 0.309 / 0.395 | 0.102 / 0.147 |
+| sg13_lv_pmos | tt | 433 / 387 / 351 | 1.402 / 1.538 | 0.322 / 0.408 | 0.154 / 0.236 |
+| sg13_lv_pmos | ss_cold | 529 / 486 / 453 | 1.322 / 1.409 | 0.200 / 0.236 | 0.139 / 0.194 |
+
+The tool's VGS at a forward bias comes from these tables, interpolated linearly in VBS, in
+eq. (13). tests/test_body_bias.py holds it to a kit .dc of the first point's devices at
+ss -40 C with VBS = 0.34 V, within 10 mV at 0.2, 0.537 and 1 mA. With the committed file it
+was 2.1 to 4.0 mV low for the NMOS and within 1.3 mV for the PMOS. The constant-n body term
+(n - 1) VBS of the EKV model is not used: at 0.537 mA it gives 102 mV of relief for the
+NMOS, where the kit gives 40 mV and the tables 39 mV (110 against 52 mV for the PMOS).
+
 ## Plots
 
 Points are the ngspice figures, lines the fits, at 0.13 um (solid) and 1.0 um (dashed), one
@@ -134,6 +179,8 @@ colour a corner.
 ## Checks
 
 The tests (`make test`) run these against the kit:
+
+- the tool's VGS under forward body bias against a kit .dc at ss -40 C (above);
 
 - a rerun at tt for 0.13 and 0.5 um against the committed file, each parameter within its
   own fit error (CI runs it with the tests);
