@@ -8,12 +8,13 @@ as the paper does after eq. (18); the extraction keeps it where it lowers the fi
 from __future__ import annotations
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Any
 
 import numpy as np
+
+from . import tomlfile
 
 K_B = 1.380649e-23
 Q_E = 1.602176634e-19
@@ -183,12 +184,7 @@ class Params:
 
 def load(path: str | Path) -> Params:
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise ParamsError(f"{path}: no such parameter file (make extract writes it)") from None
-    except tomllib.TOMLDecodeError as e:
-        raise ParamsError(f"{path}: not valid TOML: {e}") from None
+    data = tomlfile.read(path, ParamsError, "no such parameter file (make extract writes it)")
     entries = data.get("device")
     if not isinstance(entries, list) or not entries:
         raise ParamsError(f"{path}: no [[device]] entries")

@@ -9,10 +9,11 @@ from __future__ import annotations
 
 import dataclasses
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Any
+
+from . import tomlfile
 
 KITS = ("ihp-sg13g2",)
 BODY_CHOICES = ("source", "ac")
@@ -132,12 +133,7 @@ def _fields(cls: type, table: Any, where: str, path: Path) -> dict[str, Any]:
 def load(path: str | Path) -> OperatingPoint:
     """Reads an operating-point TOML; any fault names the file and the field."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise OpError(f"{path}: no such operating-point file") from None
-    except tomllib.TOMLDecodeError as e:
-        raise OpError(f"{path}: not valid TOML: {e}") from None
+    data = tomlfile.read(path, OpError, "no such operating-point file")
     unknown = sorted(set(data) - {"kit", "vdd_v", "core", "bias"})
     if unknown:
         raise OpError(f"{path}: unknown key(s) {', '.join(unknown)}")

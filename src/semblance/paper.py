@@ -4,13 +4,12 @@ constraint tables (2 and 4), with a plain FoM2 grid search beside its graphical 
 from __future__ import annotations
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import ekv, ratio, stage
+from . import ekv, ratio, stage, tomlfile
 
 ROOT = Path(__file__).resolve().parents[2]
 FIXTURE = ROOT / "tests" / "fixtures" / "paper_65nm.toml"
@@ -103,12 +102,7 @@ def _number(table: dict, key: str, where: str) -> float:
 
 
 def load(path: Path = FIXTURE) -> Paper:
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise PaperError(f"{path}: no such fixture (make paper-fixture writes it)") from None
-    except tomllib.TOMLDecodeError as e:
-        raise PaperError(f"{path}: not valid TOML: {e}") from None
+    data = tomlfile.read(Path(path), PaperError, "no such fixture (make paper-fixture writes it)")
 
     devices = {}
     for model in ("nmos", "pmos"):

@@ -2,12 +2,12 @@
 
 from __future__ import annotations
 
-import tomllib
 from pathlib import Path
 from typing import Any, Literal
 
 from pydantic import BaseModel, ConfigDict, Field, ValidationError, field_validator, model_validator
 
+from . import tomlfile
 from .kit import pdk_root
 
 
@@ -138,12 +138,7 @@ def _problem(error: dict[str, Any]) -> str:
 def load(path: str | Path) -> DesignRequest:
     """Reads a design request; any fault names the file and the field."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise RequestError(f"{path}: no such design request") from None
-    except tomllib.TOMLDecodeError as e:
-        raise RequestError(f"{path}: not valid TOML: {e}") from None
+    data = tomlfile.read(path, RequestError, "no such design request")
 
     try:
         return DesignRequest.model_validate(data)
