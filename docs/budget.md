@@ -55,17 +55,20 @@ the schematic) and `make study-c1` (one run, six cases) run outside CI.
 
 ## Extraction (make extract)
 
-All three corners, both devices and seven lengths (42 fits, 84 ngspice runs), measured on
-2026-12-23 at commit ea41400. The fits are Python and take most of the time, so two workers
-do about as well as eight.
+All five corners (the three binding ones and the crossings ss_cold and ff_hot), both
+devices and seven lengths, each fit with its table over forward body bias: 70 fits and 210
+ngspice runs, measured on 2026-12-23 at commit 17cdd2d. The fits are Python and take most
+of the time, so two workers do nearly as well as eight.
 
 | run | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| `make extract` (fits and the three plots) | 25.2 | 23.4 (`taskset -c 0,1 make extract JOBS=2`) |
-| `semblance extract --jobs 2`, no plots | | 18.9 |
-| CI's regression inside `make test`: tt, 0.13 and 0.5 um, two workers, and the checks of tests/test_extraction_runs.py | | 5.4 (that test file alone) |
+| `make extract` (fits and the three plots) | 57.1 | |
+| `semblance extract --jobs 8`, inside it | 52.0 | |
+| `semblance extract --jobs 2`, no plots, under `taskset -c 0,1` | | 60.4 |
+| CI's regression inside `make test`: tt, 0.13 and 0.5 um, with the body-bias tables, and the checks of tests/test_extraction_runs.py | 8.5 (that test file alone) | |
 
-The target of architecture section 8 is under 10 minutes on 2 cores for the three corners.
+Before the crossings and the body-bias tables (three corners, commit ea41400) `make
+extract` took 25.2 s on 8 cores and `semblance extract --jobs 2` 18.9 s pinned to two. The target of architecture section 8 is under 10 minutes on 2 cores.
 A first 2-worker run pinned to two cores took 205 s: ngspice built with OpenMP starts two
 threads whatever OMP_NUM_THREADS says, and two runs side by side then spin on two cores.
 Every run folder's .spiceinit now sets num_threads=1 (src/semblance/spice.py).
