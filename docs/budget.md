@@ -75,18 +75,18 @@ Every run folder's .spiceinit now sets num_threads=1 (src/semblance/spice.py).
 
 ## CI (.ci/run)
 
-Measured on a clean clone with an empty HOME on 2026-12-23, at commit "Parameter file
-header: which figures are read, not fitted", once pinned to two cores (`taskset -c 0,1`) and
-once on all eight. The fresh venv now takes numpy and matplotlib besides pytest from PyPI.
+Measured on a clean clone with an empty HOME on 2026-12-23 at commit 27a0486, once pinned
+to two cores (`taskset -c 0,1`) and once on all eight. The fresh venv takes numpy, sympy,
+pydantic, pytest and matplotlib from PyPI.
 
-| step | 2 cores (s) |
-|---|---|
-| make test (112 tests and one listed miss, with the extraction rerun at tt) | 27.4 |
-| **whole .ci/run** | **75** |
+| step | 2 cores (s) | 8 cores (s) |
+|---|---|---|
+| make test (268 tests and two listed misses, with the extraction rerun at tt) | 39.2 | 38.3 |
+| **whole .ci/run** | **112** | **91** |
 
-Inside that run signoff's checks took drc 14 s, pex 8 s, lvs 1 s and spec 21 s, side by
-side. The whole run on all 8 cores took 60 s. In minutes: about 1.3 on 2 cores, against the
-45-minute target of architecture section 8.
+Inside the 2-core run signoff's checks took drc 16 s, pex 8 s, lvs 1 s and spec 25 s, side
+by side. In minutes: about 1.9 on 2 cores, against the 45-minute target of architecture
+section 8.
 
 ## Not measured yet
 
