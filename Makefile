@@ -13,7 +13,7 @@ CELL_GDS   := build/gds/uwb_lna.gds
 SOURCES    := $(wildcard src/semblance/*.py)
 
 .PHONY: all views netlist gds test extract signoff first-point study-cs-stage study-parasitics \
-        study-noise-frequency study-crossings study-c1 paper-fixture paper ratio allowances clean
+        study-noise-frequency study-crossings study-c1 study-noise paper-fixture paper ratio design allowances clean
 
 all: views
 
@@ -122,6 +122,15 @@ study-c1: $(CELL_SPICE)
 	cp studies/c1/sparam_c1.sp $(C1_STUDY)/
 	cd $(C1_STUDY) && PDK=ihp-sg13g2 ngspice -b sparam_c1.sp > sparam_c1.log 2>&1
 	grep -E '^(case|s11_max_db|gain_min_db) = ' $(C1_STUDY)/sparam_c1.log
+
+# NF at 4 GHz on the schematic and on the last signoff run's extracted netlist, three corners.
+study-noise: $(CELL_SPICE)
+	$(PY) studies/noise/nf.py
+
+# The design map at every corner and crossing, and the pick (build/design). It exits non-zero
+# when no point meets every binding row, after writing the point of least shortfall.
+design: $(VENV)/.ok
+	$(PY) -m semblance design designs/uwb_tag.toml
 
 # The reference paper's 65 nm analytical columns, rerun, and the P/N ratio derivation.
 paper: $(VENV)/.ok

@@ -86,3 +86,12 @@ def test_a_time_out_fails_with_the_deck_named(tmp_path):
     deck = "long\nV1 a 0 sin(0 1 1g)\nR1 a 0 1k\n.control\ntran 1p 100u\n.endc\n.end\n"
     with pytest.raises(SpiceError, match="deck.sp: ngspice ran past 0.5 s"):
         run(deck, tmp_path, ["x"], timeout_s=0.5)
+
+
+def test_a_singular_matrix_warning_that_ngspice_steps_past_is_not_an_error():
+    log = "Warning: singular matrix:  check node n.x1.nr1#i2\nnf_db = 4.2\n"
+    assert parse(log, ["nf_db"], "case") == {"nf_db": 4.2}
+    for failed in ("singular matrix:  check node n.x1.nr1#i2\n",
+                   "doAnalyses: iteration limit reached\n", "Error: no convergence in op\n"):
+        with pytest.raises(SpiceError, match="ngspice error"):
+            parse(failed + "nf_db = 4.2\n", ["nf_db"], "case")

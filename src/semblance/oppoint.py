@@ -65,6 +65,7 @@ class OperatingPoint:
     vdd_v: float
     core: Core
     bias: Bias
+    prediction: dict = dataclasses.field(default_factory=dict, compare=False)  # the map's, if any
 
 
 # Bounds that catch a unit slip (um typed as m, pF as F): the kit's lv devices and a 1.2 V rail.
@@ -134,7 +135,7 @@ def load(path: str | Path) -> OperatingPoint:
     """Reads an operating-point TOML; any fault names the file and the field."""
     path = Path(path)
     data = tomlfile.read(path, OpError, "no such operating-point file")
-    unknown = sorted(set(data) - {"kit", "vdd_v", "core", "bias"})
+    unknown = sorted(set(data) - {"kit", "vdd_v", "core", "bias", "prediction"})
     if unknown:
         raise OpError(f"{path}: unknown key(s) {', '.join(unknown)}")
     for key in ("kit", "vdd_v", "core", "bias"):
@@ -150,5 +151,8 @@ def load(path: str | Path) -> OperatingPoint:
     bias = Bias(**_fields(Bias, data["bias"], "bias", path))
     if not bias.v_gp_v < bias.v_gn_v <= vdd:
         raise OpError(f"{path}: [bias] needs v_gp_v < v_gn_v <= vdd_v")
-    return OperatingPoint(kit=kit, vdd_v=vdd, core=core, bias=bias)
+    prediction = data.get("prediction", {})
+    if not isinstance(prediction, dict):
+        raise OpError(f"{path}: [prediction] must be a table")
+    return OperatingPoint(kit=kit, vdd_v=vdd, core=core, bias=bias, prediction=prediction)
 

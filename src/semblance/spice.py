@@ -17,8 +17,11 @@ from pathlib import Path
 from . import kit as kitcards
 
 _LINE = re.compile(r"^\s*([A-Za-z_][\w.\[\]()@#-]*)\s*=\s*(\S+)\s*$")
+# A singular matrix that ngspice reports as a warning and steps past (gmin or source stepping)
+# is not an error; one that stops the analysis is, and so is a run out of iterations.
 _ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|not found|unknown (subckt|model)|"
-                    r"singular matrix|timestep too small|no such vector", re.I)
+                    r"^(?!\s*(warning|note):).*(singular matrix|iteration limit|no convergence)|"
+                    r"timestep too small|no such vector", re.I)
 
 
 class SpiceError(RuntimeError):

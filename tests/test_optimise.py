@@ -1,0 +1,144 @@
+"""The design map: its constraints at their limits, its picks, an infeasible request, and its
+prediction at the first point against the schematic."""
+
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from conftest import FIRST_POINT, ROOT, run_case, write_cell
+from semblance import cli, ekv, optimise, oppoint, request
+from test_crossings import run_corner
+
+REQUEST = ROOT / "designs" / "uwb_tag.toml"
+
+
+@pytest.fixture(scope="module")
+def req():
+    return request.load(REQUEST)
+
+
+@pytest.fixture(scope="module")
+def corners(req):
+    return optimise.corners(ekv.load(optimise.PARAMS), req)
+
+
+def figures(**values):
+    base = {"s11_max_db": -12.0, "gain_min_db": 12.0, "nf_db": 4.0, "power_w": 1e-3, "compliant": 1.0}
+    base.update(values)
+    return {k: np.array([v]) for k, v in base.items()}
+
+
+RESIDUAL = {"s11_max_db": 0.5, "gain_min_db": -1.2, "nf_db": 2.0}
+
+
+@pytest.mark.parametrize("row, inside, outside", [
+    ("s11_max_db", -10.5 - 1e-6, -10.5 + 1e-6),
+    ("gain_min_db", 11.2 + 1e-6, 11.2 - 1e-6),
+    ("nf_db", 4.5 - 1e-6, 4.5 + 1e-6),
+    ("power_w", 2e-3 - 1e-9, 2e-3 + 1e-9),
+])
+def test_each_row_flips_just_past_its_limit_after_the_residual(req, row, inside, outside):
+    assert optimise.meets(figures(**{row: inside}), RESIDUAL, req.spec)[0]
+    assert not optimise.meets(figures(**{row: outside}), RESIDUAL, req.spec)[0]
+    # without the residual the same points fall on the other side for the margin rows
+    if row != "power_w":
+        assert optimise.meets(figures(**{row: outside}), {}, req.spec)[0]
+
+
+def test_a_stack_that_does_not_comply_is_never_feasible(req):
+    assert not optimise.meets(figures(compliant=0.0), {}, req.spec)[0]
+
+
+def test_shortfall_is_the_worst_rows_miss(req):
+    assert optimise.shortfall(figures(), RESIDUAL, req.spec)[0] == 0.0
+    got = optimise.shortfall(figures(gain_min_db=10.0, nf_db=4.7), RESIDUAL, req.spec)[0]
+    assert got == pytest.approx(1.2)  # gain 10 - 1.2 against 10, NF 6.7 against 6.5
+
+
+def test_worst_and_best_take_unequal_values_in_either_order():
+    assert optimise.worst(np.array([-9.0, -11.0]), larger_is_worse=True) == 0
+    assert optimise.worst(np.array([-11.0, -9.0]), larger_is_worse=True) == 1
+    assert optimise.worst(np.array([9.0, 11.0]), larger_is_worse=False) == 0
+    assert optimise.worst(np.array([11.0, 9.0]), larger_is_worse=False) == 1
+    assert optimise.best(np.array([2.0, 3.0]), np.array([True, True])) == 1
+    assert optimise.best(np.array([3.0, 2.0]), np.array([True, True])) == 0
+    assert optimise.best(np.array([5.0, 3.0]), np.array([False, True])) == 1
+    with pytest.raises(optimise.DesignError, match="usable"):
+        optimise.best(np.array([1.0]), np.array([False]))
+    with pytest.raises(optimise.DesignError, match="not finite"):
+        optimise.worst(np.array([np.nan, 1.0]), larger_is_worse=True)
+
+
+def test_residuals_are_measured_minus_predicted_and_need_every_binding_corner():
+    measured = {"tt": {"s11_max_db": -11.0, "gain_min_db": 9.0, "nf_db": 5.5}}
+    predicted = {"tt": {"s11_max_db": -12.0, "gain_min_db": 10.0, "nf_db": 4.0}}
+    assert optimise.residuals(measured, predicted, ("tt",)) == {
+        "tt": {"s11_max_db": 1.0, "gain_min_db": -1.0, "nf_db": 1.5}}
+    with pytest.raises(optimise.DesignError, match="ss_hot"):
+        optimise.residuals(measured, predicted, ("tt", "ss_hot"))
+
+
+def test_measured_file_refuses_garbled_figures(tmp_path):
+    text = optimise.MEASURED.read_text()
+    for old, new, message in (("nf_db = 5.56", 'nf_db = "5.56"', "not a number"),
+                              ('name = "ss_hot"', 'name = "tt"', "name of its own")):
+        assert old in text
+        broken = tmp_path / "m.toml"
+        broken.write_text(text.replace(old, new, 1))
+        with pytest.raises(optimise.DesignError, match=message):
+            optimise.load_measured(broken)
+
+
+def test_an_unknown_law_or_body_is_refused(req, corners):
+    points = optimise.built_points(oppoint.load(FIRST_POINT))
+    with pytest.raises(optimise.DesignError, match="bias law"):
+        optimise.evaluate(points, corners[0], "held_hope", req, optimise.Allowances.none())
+    with pytest.raises(optimise.DesignError, match="body"):
+        optimise.evaluate(replace(points, body="floating"), corners[0], "held_gates", req,
+                          optimise.Allowances.none())
+
+
+def test_prediction_at_the_first_point_meets_the_schematic_at_tt(tmp_path, req, corners):
+    # the map without allowances against ngspice on the first point's schematic
+    op, cell = write_cell(tmp_path)
+    got = optimise.evaluate(optimise.built_points(op), corners[0], "held_gates", req,
+                            optimise.Allowances.none())
+    schematic = run_case(tmp_path, "rin_gm_tt.sp", cell, ["gm_in_s", "i_stack_a", "r_in_ohm"])
+    sparam = run_corner(tmp_path, "tt", "typ", 27)
+    assert got["r_in_ohm"][0] == pytest.approx(schematic["r_in_ohm"], rel=0.15)
+    assert got["gm_in_s"][0] == pytest.approx(schematic["gm_in_s"], rel=0.15)
+    assert abs(got["gain_min_db"][0] - sparam["gain_min_db"]) <= 1.0, (got["gain_min_db"], sparam)
+
+
+def test_an_infeasible_request_exits_non_zero_with_each_rows_best(tmp_path, capsys):
+    text = REQUEST.read_text()
+    assert "gain_min_db = 10.0" in text
+    strict = tmp_path / "strict.toml"
+    strict.write_text(text.replace("gain_min_db = 10.0", "gain_min_db = 20.0"))
+    assert cli.main(["design", str(strict), "--out-dir", str(tmp_path / "design"), "--no-plot"]) == 1
+    out = capsys.readouterr()
+    assert "best figure of each row at each corner" in out.out
+    assert "no point meets every binding row" in out.err
+    made = oppoint.load(tmp_path / "design" / "op.toml")
+    assert made.prediction["met"] is False and made.prediction["shortfall_db"] > 0
+
+
+def _nf_pair(tmp_path, req, corners):
+    op, cell = write_cell(tmp_path)
+    got = optimise.evaluate(optimise.built_points(op), corners[0], "held_gates", req,
+                            optimise.Allowances.none())
+    return got["nf_db"][0], run_case(tmp_path, "nf_tt.sp", cell, ["nf_db"])["nf_db"]
+
+
+def test_nf_of_the_map_at_the_first_point_is_within_a_factor_of_1_5_of_ngspice(tmp_path, req, corners):
+    model, simulated = _nf_pair(tmp_path, req, corners)
+    assert 1 / 1.5 <= 10 ** ((model - simulated) / 10) <= 1.5, (model, simulated)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the map's NF at the first point is 3.5 dB "
+                   "against 5.0 dB from ngspice at tt (it leaves out induced gate noise and "
+                   "predicts 0.9 dB too much gain); the residual of the built point carries it")
+def test_nf_of_the_map_at_the_first_point_is_within_1_db_of_ngspice(tmp_path, req, corners):
+    model, simulated = _nf_pair(tmp_path, req, corners)
+    assert abs(model - simulated) <= 1.0
