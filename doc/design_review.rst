@@ -33,8 +33,9 @@ built (signoff/pending).
      - resistor-topped replica gate nodes; the generator's compliance a map constraint at
        every corner
      - ``make study-crossings`` prints the GN and GP margins of the first-cut dividers at
-       eight corner cases (28-31 mV and 34-35 mV, docs/first-layout.md). Not yet: the
-       generator and the map (uwb:bias-enable, uwb:optimiser)
+       eight corner cases (28-31 mV and 34-35 mV, docs/first-layout.md); ``make design``
+       holds every point's gates 25 mV inside the rails at every corner and prints the
+       margins (docs/design-map.md). Not yet: the generator (uwb:bias-enable)
    * - DR3
      - a constant-gm loop has a zero-current DC state; .op benches and mismatch samples
        may land on it and pass power falsely
@@ -69,7 +70,9 @@ built (signoff/pending).
      - model the built bias law with the rppd and cmim corners and VDS >= VDsat; map
        first with no margins; an empty set exits non-zero
      - signoff simulates the built netlist at each locked corner with the kit's res and
-       cap corners (CI). Not yet: uwb:optimiser
+       cap corners (CI); ``make design`` models three bias laws with rppd and cmim at each
+       corner, VDS - VDsat >= 50 mV, and exits 1 with the least shortfall (1.38 dB) when
+       nothing is feasible; tests/test_optimise.py runs an infeasible request (CI)
    * - DR8
      - at ss 125 C, res wcs, Wn 40 um, Wp 132 um the stack caps the current: Rin 110 ohm,
        S11 about -8.5 dB
@@ -77,8 +80,9 @@ built (signoff/pending).
      - Rin with ro and VDS constraints at ss 125 C; the map explores lower IC, wider Wn
        and the body connection
      - signoff's s11 and gain rows at ss_hot (CI): after extraction -9.63 dB and 8.72 dB,
-       listed on uwb_lna:spec:s11 and uwb_lna:spec:gain. Not yet: the map's ss column
-       (uwb:optimiser)
+       listed on uwb_lna:spec:s11 and uwb_lna:spec:gain; the map's ss_hot column: best
+       single-stage gain 10.34 dB without margins, 9.10 dB with the residual
+       (docs/design-map.md)
    * - DR9
      - generated views built before their inputs, or compared with their own committed
        copies
@@ -104,7 +108,9 @@ built (signoff/pending).
      - high
      - margins are the residual between the allowance-included prediction and the
        extracted result at the built point
-     - not yet: uwb:optimiser
+     - ``make design``: the residuals at the first layout's point (gain -1.18, -1.24,
+       -0.84 dB at tt, ss_hot, ff_cold; docs/design-map.md); tests/test_optimise.py flips
+       each row just past its limit after the residual (CI)
    * - DR13
      - fixed per-node allowances flatter wide devices: at ss 125 C, Wn 90 um, gain 6.11
        against 5.55 dB with width-scaled ones
@@ -113,8 +119,8 @@ built (signoff/pending).
        finger); C_1 a grid variable
      - params/allowances.toml: the allowances per unit fitted on the first layout's
        extraction (``make allowances``, rules in src/semblance/allowance.py,
-       tests/test_allowance.py in CI). Not yet: a layout at a second width
-       (uwb:agreement) and the map that uses them (uwb:optimiser)
+       tests/test_allowance.py in CI), used per unit by ``make design``. Not yet: a layout
+       at a second width (uwb:agreement)
    * - DR14
      - C_1 at 3-4 pF worsens S11 at every corner; the ideal bound that held C_1 at 4 pF
        was pessimistic
@@ -122,8 +128,8 @@ built (signoff/pending).
      - the series-LC hint withdrawn; C_1 chosen from S11(w) with its plate scaled
      - ``make study-c1`` at ss 125 C on the first point's schematic: S11 -9.68, -10.34,
        -10.57 dB at 3.5, 6, 8 pF, gain within 0.06 dB (docs/first-point.md section 9);
-       the withdrawn bound is no longer cited. Not yet: the bound rerun with C_1 free
-       (uwb:optimiser)
+       the bound rerun with C_1 free by ``make design``: 11.14 dB at ss_hot, at C_1 10 pF,
+       with the model's own 0.9 dB of optimism (docs/design-map.md)
    * - DR15
      - at ss -40 C no bias law restores Gm: the gate span needed is 60 mV above the rail;
        with gates on the rails 309 uA, S11 -8.5 dB, gain 7.9 dB
@@ -132,8 +138,9 @@ built (signoff/pending).
        otherwise the crossing listed
      - rows s11_crossing and gain_crossing at ss -40 C in signoff's run (CI): after
        extraction 255 uA, -6.51 dB, 6.36 dB, listed on uwb_lna:spec:s11_crossing and
-       :gain_crossing. ``make study-crossings`` prints the span (1137 mV). Not yet: the
-       map's span column (uwb:optimiser)
+       :gain_crossing. ``make study-crossings`` prints the span (1137 mV); the map's
+       ss_cold column gives the pick's required span, 1,216 against 1,150 mV of room
+       (docs/design-map.md)
    * - DR16
      - at ff 125 C, res bcs, a constant-gm law drives the stack into triode (839 uA, MP
        92 mV into triode, S11 -8.9 dB)
@@ -142,15 +149,18 @@ built (signoff/pending).
        passive corners
      - the crossing rows at ff 125 C (CI): after extraction 1078 uA, -5.58 dB, 6.16 dB,
        listed; ``make study-crossings`` on the schematic: MN 162 mV and MP 197 mV under
-       PSP's VDsat at 1109 uA. Not yet: uwb:optimiser
+       PSP's VDsat at 1109 uA; the map's ff_hot column: 21 mV over VDsat at the pick, 360 mV
+       into triode for held gates with the body tied (docs/design-map.md)
    * - DR17
      - the body-bias probe met ss 125 C by 0.02 dB with lean wiring; with the first
        layout's allowances it gives S11 -9.88 dB, gain 9.59 dB
      - high
      - body bias is a candidate until the map shows it with fitted allowances and
        DR12's margins; the gain row stays pending with its figure
-     - the gain row stays on uwb_lna:spec:gain with its extracted figures. Not yet: the
-       map's body-bias column (uwb:optimiser)
+     - the map's body-bias column at the first layout's allowances and DR12's residuals:
+       1.10 dB short at best (10.63 dB of gain at ss_hot without margins); the gain row
+       stays on uwb_lna:spec:gain. Not run: the sparam bench at that point, because the
+       generators do not draw biased wells yet
    * - DR18
      - a well fed through 100 kohm with a series well resistance is no AC ground: 1.9
        kohm gives S11 -9.10 dB at ss 125 C
@@ -169,7 +179,8 @@ built (signoff/pending).
        lower IC and wider devices evaluated; otherwise listed
      - ``make study-crossings`` at ss -40 C with res wcs and bcs prints GN and GP margins,
        i_core_ua, S11 and gain (docs/first-layout.md); the crossing rows list the miss.
-       Not yet: the body-bias option (uwb:optimiser)
+       The map's ss_cold column for each body: the body-bias pick keeps 25 and 29 mV to the
+       rails (docs/design-map.md)
    * - DR20
      - the constant-n EKV body term overstates the gate voltage saved by forward body
        bias: 174 against 76 mV at ss -40 C
@@ -187,14 +198,16 @@ built (signoff/pending).
      - low
      - the map's area figure includes the well decaps; a MOS decap weighed; otherwise the
        area row listed
-     - signoff's area row (CI): 9,023 um2 on the first layout, which has one well decap.
-       Not yet: the map's area column (uwb:optimiser)
+     - signoff's area row (CI): 9,023 um2 on the first layout, which has one well decap;
+       the map prints each point's MIM area with its well decaps (9,667 um2 at the
+       body-bias pick, docs/design-map.md)
    * - second review, case 1
      - the single stage misses the gain rows while over half the power is unused; a
        resistor-loaded CS stage is suggested
      - high
      - no CS stage: ``make study-cs-stage`` at ss 125 C gives 2.9-4.5 dB more gain but NF
        7.8-9.3 dB against the 6.5 dB row, trading one row for another
-     - ``make study-cs-stage`` (docs/first-point.md section 8); the gain row stays on
-       uwb_lna:spec:gain. Not yet: the noise bench that would judge a second stage
-       (uwb:bench:noise)
+     - ``make study-cs-stage`` (docs/first-point.md section 8) and the map's two-stage
+       column: 19.22 dB of gain at ss_hot but NF 6.35 dB before the residual, 8.35 dB with
+       it (docs/design-map.md); the gain row stays on uwb_lna:spec:gain. Not yet: the
+       noise bench that would judge a second stage (uwb:bench:noise)

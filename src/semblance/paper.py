@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ekv, ratio, stage, tomlfile
+from . import ekv, optimise, ratio, stage, tomlfile
 
 ROOT = Path(__file__).resolve().parents[2]
 FIXTURE = ROOT / "tests" / "fixtures" / "paper_65nm.toml"
@@ -203,13 +203,10 @@ def evaluate(paper: Paper, constraints: Constraints, ic, w_over_l_n) -> dict[str
 
 def pick_best(fom: np.ndarray, feasible: np.ndarray) -> int:
     """Index of the greatest FoM among feasible points (the first of equals)."""
-    fom, feasible = np.ravel(fom), np.ravel(feasible)
-    if fom.shape != feasible.shape:
-        raise PaperError(f"{fom.size} FoM values against {feasible.size} feasibility flags")
-    usable = feasible & np.isfinite(fom)
-    if not usable.any():
-        raise PaperError(f"no point of {fom.size} meets every constraint")
-    return int(np.argmax(np.where(usable, fom, -np.inf)))
+    try:
+        return optimise.best(fom, feasible)
+    except optimise.DesignError as e:
+        raise PaperError(str(e)) from None
 
 
 def search(paper: Paper, constraints: Constraints) -> dict[str, float]:

@@ -1,4 +1,7 @@
-uwb_lna at tt 27 C on the schematic: NF at 4 GHz with the source at 290 K
+uwb_lna noise figure at 4 GHz by .noise, tt, 27 C, schematic
+* The test fills in {netlist}. The source resistor's noise is taken at 290 K (temp = 16.85 C)
+* whatever the circuit temperature, as the specification's NF row asks. Prints the core
+* devices' gm beside NF so that the test can hold NF against eq. (46b).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -13,9 +16,11 @@ X1 rfin out en vdd 0 uwb_lna
 CL out 0 20f
 .control
 op
+let gm_n_s = @n.x1.xmn.nsg13_lv_nmos[gm]
+let gm_p_s = @n.x1.xmp.nsg13_lv_pmos[gm]
+print gm_n_s gm_p_s
 noise v(out) Vemf lin 1 4g 4g
-setplot noise1
-let nf_db = 10 * log10(inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+let nf_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
 print nf_db
 .endc
 .end

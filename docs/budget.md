@@ -73,6 +73,14 @@ A first 2-worker run pinned to two cores took 205 s: ngspice built with OpenMP s
 threads whatever OMP_NUM_THREADS says, and two runs side by side then spin on two cores.
 Every run folder's .spiceinit now sets num_threads=1 (src/semblance/spice.py).
 
+## Design map (make design)
+
+`semblance design designs/uwb_tag.toml`, 2026-12-23 at commit 7e63cdb: 125,280 points at 7
+corners, evaluated twice (with the fitted allowances and without them, for the ideal-element
+bound), 12.7 s inside the command and about 14 s in all on one core (numpy runs the map on
+one thread, so two cores take the same). The target of the map is under 30 s on 2 cores.
+tests/test_optimise.py runs the command once on an infeasible request besides the checks.
+
 ## CI (.ci/run)
 
 Measured on a clean clone with an empty HOME on 2026-12-23 at commit 27a0486, once pinned
