@@ -56,18 +56,46 @@ def test_shortfall_is_the_worst_rows_miss(req):
     assert got == pytest.approx(1.2)  # gain 10 - 1.2 against 10, NF 6.7 against 6.5
 
 
-def test_worst_and_best_take_unequal_values_in_either_order():
-    assert optimise.worst(np.array([-9.0, -11.0]), larger_is_worse=True) == 0
-    assert optimise.worst(np.array([-11.0, -9.0]), larger_is_worse=True) == 1
-    assert optimise.worst(np.array([9.0, 11.0]), larger_is_worse=False) == 0
-    assert optimise.worst(np.array([11.0, 9.0]), larger_is_worse=False) == 1
+def test_best_takes_unequal_values_in_either_order():
     assert optimise.best(np.array([2.0, 3.0]), np.array([True, True])) == 1
     assert optimise.best(np.array([3.0, 2.0]), np.array([True, True])) == 0
     assert optimise.best(np.array([5.0, 3.0]), np.array([False, True])) == 1
     with pytest.raises(optimise.DesignError, match="usable"):
         optimise.best(np.array([1.0]), np.array([False]))
-    with pytest.raises(optimise.DesignError, match="not finite"):
-        optimise.worst(np.array([np.nan, 1.0]), larger_is_worse=True)
+
+
+def tiny_map(gains: dict[str, list[float]]) -> optimise.Map:
+    """Two single-stage points at two binding corners with the given least gains."""
+    n = 2
+    meta = {"body": np.array(["ac"] * n, dtype=object), "pn_scale": np.ones(n),
+            "stages": np.ones(n), "w_n_m": np.full(n, 40e-6), "w_p_m": np.full(n, 80e-6),
+            "l_m": np.full(n, 0.13e-6)}
+    corner = lambda name: optimise.Corner(name, True, 27.0, {}, {}, 1.0, 1.0)
+    figures = {name: {"s11_max_db": np.full(n, -12.0), "gain_min_db": np.array(g),
+                      "nf_db": np.full(n, 5.0), "power_w": np.full(n, 1e-3),
+                      "compliant": np.ones(n), "f_high_hz": np.full(n, 8e9)}
+               for name, g in gains.items()}
+    return optimise.Map(meta, figures, tuple(corner(c) for c in gains),
+                        {c: {} for c in gains}, {}, {})
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_pick_judges_each_point_by_its_worst_corner(req, order):
+    # point a is better at tt but misses at ss_hot; point b meets both
+    a, b = {"tt": 12.0, "ss_hot": 9.5}, {"tt": 10.8, "ss_hot": 10.2}
+    points = [a, b] if order == (0, 1) else [b, a]
+    m = tiny_map({c: [p[c] for p in points] for c in ("tt", "ss_hot")})
+    k, met, miss = optimise.pick(m, req.spec)
+    assert met and miss == 0.0 and k == points.index(b)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_least_shortfall_is_the_least_worst_corner_miss(req, order):
+    a, b = {"tt": 12.0, "ss_hot": 9.5}, {"tt": 9.7, "ss_hot": 10.5}
+    points = [a, b] if order == (0, 1) else [b, a]
+    m = tiny_map({c: [p[c] for p in points] for c in ("tt", "ss_hot")})
+    k, met, miss = optimise.pick(m, req.spec)
+    assert not met and k == points.index(b) and miss == pytest.approx(0.3)
 
 
 def test_residuals_are_measured_minus_predicted_and_need_every_binding_corner():

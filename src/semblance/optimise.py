@@ -104,6 +104,8 @@ class Corner:
 def corners(params: ekv.Params, req: requests.DesignRequest) -> tuple[Corner, ...]:
     """The request's corners with the extracted devices of the same process and temperature."""
     raw = params.raw
+    if [float(v) for v in raw.get("conditions", {}).get("vbs_v", [])] != VBS_V:
+        raise DesignError(f"{params.path}: its body-bias grid is not the map's {VBS_V} V")
     passives = {c["res"]: c for c in raw["corner"]}
     passives_cap = {c["cap"]: c for c in raw["corner"]}
     sections = {(c["section"], float(c["temp_c"])): c["name"] for c in raw["corner"]}
@@ -483,14 +485,6 @@ def shortfall(figures: dict[str, np.ndarray], residual: dict[str, float],
               spec.gain_min_db - figures["gain_min_db"] - residual.get("gain_min_db", 0.0),
               figures["nf_db"] + residual.get("nf_db", 0.0) - spec.nf_max_db]
     return np.maximum(np.max(misses, axis=0), 0.0)
-
-
-def worst(values: np.ndarray, larger_is_worse: bool) -> int:
-    """Index of the worst value (the first of equals)."""
-    v = np.asarray(values, dtype=float)
-    if v.size == 0 or not np.all(np.isfinite(v)):
-        raise DesignError(f"no worst of {v!r}: empty or not finite")
-    return int(np.argmax(v) if larger_is_worse else np.argmin(v))
 
 
 def best(score: np.ndarray, usable: np.ndarray) -> int:
