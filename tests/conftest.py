@@ -22,3 +22,11 @@ def run_case(tmp_path: Path, case: str, cell: Path, names: list[str]) -> dict[st
     """A deck of tests/cases with {netlist} filled in, run in a folder of its own."""
     deck = (ROOT / "tests" / "cases" / case).read_text().replace("{netlist}", str(cell))
     return spice.run(deck, tmp_path / case.removesuffix(".sp"), names, timeout_s=120)
+
+
+def edited(tmp_path: Path, text: str, old: str, new: str, name: str = "broken.toml") -> Path:
+    """A copy of a file's text with one substring replaced, which must occur."""
+    assert old in text, old
+    path = tmp_path / name
+    path.write_text(text.replace(old, new, 1))
+    return path

@@ -6,7 +6,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from conftest import FIRST_POINT, ROOT, run_case, write_cell
+from conftest import FIRST_POINT, ROOT, edited, run_case, write_cell
 from semblance import cli, ekv, optimise, oppoint, request
 from test_crossings import run_corner
 
@@ -79,23 +79,24 @@ def tiny_map(gains: dict[str, list[float]]) -> optimise.Map:
                         {c: {} for c in gains}, {}, {})
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_the_pick_judges_each_point_by_its_worst_corner(req, order):
+def pick_of(req, a: dict, b: dict, b_first: bool) -> tuple[int, bool, float, int]:
+    """The pick among points a and b in the given order, and b's index."""
+    points = [b, a] if b_first else [a, b]
+    m = tiny_map({c: [p[c] for p in points] for c in ("tt", "ss_hot")})
+    return (*optimise.pick(m, req.spec), points.index(b))
+
+
+@pytest.mark.parametrize("b_first", [False, True])
+def test_the_pick_judges_each_point_by_its_worst_corner(req, b_first):
     # point a is better at tt but misses at ss_hot; point b meets both
-    a, b = {"tt": 12.0, "ss_hot": 9.5}, {"tt": 10.8, "ss_hot": 10.2}
-    points = [a, b] if order == (0, 1) else [b, a]
-    m = tiny_map({c: [p[c] for p in points] for c in ("tt", "ss_hot")})
-    k, met, miss = optimise.pick(m, req.spec)
-    assert met and miss == 0.0 and k == points.index(b)
+    k, met, miss, b = pick_of(req, {"tt": 12.0, "ss_hot": 9.5}, {"tt": 10.8, "ss_hot": 10.2}, b_first)
+    assert met and miss == 0.0 and k == b
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_the_least_shortfall_is_the_least_worst_corner_miss(req, order):
-    a, b = {"tt": 12.0, "ss_hot": 9.5}, {"tt": 9.7, "ss_hot": 10.5}
-    points = [a, b] if order == (0, 1) else [b, a]
-    m = tiny_map({c: [p[c] for p in points] for c in ("tt", "ss_hot")})
-    k, met, miss = optimise.pick(m, req.spec)
-    assert not met and k == points.index(b) and miss == pytest.approx(0.3)
+@pytest.mark.parametrize("b_first", [False, True])
+def test_the_least_shortfall_is_the_least_worst_corner_miss(req, b_first):
+    k, met, miss, b = pick_of(req, {"tt": 12.0, "ss_hot": 9.5}, {"tt": 9.7, "ss_hot": 10.5}, b_first)
+    assert not met and k == b and miss == pytest.approx(0.3)
 
 
 def test_residuals_are_measured_minus_predicted_and_need_every_binding_corner():
@@ -111,11 +112,8 @@ def test_measured_file_refuses_garbled_figures(tmp_path):
     text = optimise.MEASURED.read_text()
     for old, new, message in (("nf_db = 5.56", 'nf_db = "5.56"', "not a number"),
                               ('name = "ss_hot"', 'name = "tt"', "name of its own")):
-        assert old in text
-        broken = tmp_path / "m.toml"
-        broken.write_text(text.replace(old, new, 1))
         with pytest.raises(optimise.DesignError, match=message):
-            optimise.load_measured(broken)
+            optimise.load_measured(edited(tmp_path, text, old, new))
 
 
 def test_an_unknown_law_or_body_is_refused(req, corners):

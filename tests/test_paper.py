@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+from conftest import edited
 from semblance import cli, paper
 
 PAPER = paper.load()
@@ -68,11 +69,8 @@ def test_loader_names_what_is_missing_or_garbled(tmp_path):
                               ("vt0_v = 0.38", 'vt0_v = "0.38"', "not a number"),
                               ("[design.low_noise.results]", "[design.low_noise.other]",
                                "constraints and results")):
-        assert old in text
-        broken = tmp_path / "broken.toml"
-        broken.write_text(text.replace(old, new, 1))
         with pytest.raises(paper.PaperError, match=message):
-            paper.load(broken)
+            paper.load(edited(tmp_path, text, old, new))
 
 
 def test_cli_prints_both_columns_and_fails_on_a_missing_fixture(capsys, tmp_path):
