@@ -4,7 +4,8 @@ VENV     := build/venv
 PY       := $(VENV)/bin/python
 KLAYOUT  ?= klayout
 PDK_ROOT ?= /opt/pdk
-OP       ?= designs/first_point.toml
+POINT    := designs/uwb_lna.op.toml
+OP       ?= $(POINT)
 export PDK_ROOT
 export PYTHONPATH := $(CURDIR)/src
 
@@ -13,7 +14,8 @@ CELL_GDS   := build/gds/uwb_lna.gds
 SOURCES    := $(wildcard src/semblance/*.py)
 
 .PHONY: all views netlist gds test extract signoff first-point study-cs-stage study-parasitics \
-        study-noise-frequency study-crossings study-c1 study-noise paper-fixture paper ratio design allowances clean
+        study-noise-frequency study-crossings study-c1 study-noise paper-fixture paper ratio design allowances \
+        agreement clean FORCE
 
 all: views
 
@@ -29,11 +31,19 @@ $(VENV)/.ok: pyproject.toml
 	$(VENV)/bin/pip install -q -e ".[test,plot]"
 	touch $@
 
-$(CELL_SPICE): $(OP) $(SOURCES) $(VENV)/.ok
+# The point's name, rewritten only when it changes, so that `make views OP=...` rebuilds.
+OP_NAME := build/op.name
+$(OP_NAME): FORCE
+	@mkdir -p $(dir $@)
+	@echo '$(OP)' | cmp -s - $@ || echo '$(OP)' > $@
+
+FORCE:
+
+$(CELL_SPICE): $(OP) $(OP_NAME) $(SOURCES) $(VENV)/.ok
 	$(PY) -m semblance.netlist $(OP) -o $@
 
 # KLayout's own Python runs the generator, with the kit's SG13_dev PCells on KLAYOUT_PATH.
-$(CELL_GDS): $(OP) $(SOURCES)
+$(CELL_GDS): $(OP) $(OP_NAME) $(SOURCES)
 	@mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz \
 	  -rd op=$(OP) -rd out=$@ -r src/semblance/layout.py
@@ -59,10 +69,15 @@ spiceinit = cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(1)/ && \
 
 # The decks and calculator behind docs/first-point.md, in a run folder of their own.
 FP := build/first_point
-first-point: $(CELL_SPICE)
+FIRST_POINT := designs/first_point.toml
+FIRST_SPICE := $(FP)/uwb_lna.spice
+$(FIRST_SPICE): $(FIRST_POINT) $(SOURCES) $(VENV)/.ok
+	$(PY) -m semblance.netlist $(FIRST_POINT) -o $@
+
+first-point: $(FIRST_SPICE)
 	@mkdir -p $(FP)
 	$(call spiceinit,$(FP))
-	sed 's|../../build/cells|../cells|' studies/first_point/oppoint.sp > $(FP)/oppoint.sp
+	sed 's|../../build/cells/uwb_lna.spice|uwb_lna.spice|' studies/first_point/oppoint.sp > $(FP)/oppoint.sp
 	cp studies/first_point/ispec.sp $(FP)/
 	cd $(FP) && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ispec.sp > ispec.log 2>&1
 	cd $(FP) && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b oppoint.sp > oppoint.log 2>&1
@@ -108,17 +123,17 @@ study-crossings: $(CELL_SPICE)
 	  grep -E '^[a-z_0-9]+ = ' $(CROSS)/$$name.log || exit 1; \
 	done
 
-# C_1 against S11 at ss 125 C on the schematic: a copy of the netlist with C_1's side and
-# bottom plate as parameters.
+# C_1 against S11 at ss 125 C on the first point's schematic: a copy of its netlist with C_1's
+# side and bottom plate as parameters.
 C1_STUDY := build/study_c1
-study-c1: $(CELL_SPICE)
+study-c1: $(FIRST_SPICE)
 	@mkdir -p $(C1_STUDY)
 	$(call spiceinit,$(C1_STUDY))
 	sed -e 's/^\.subckt uwb_lna RFIN OUT EN VDD VSS$$/& c1_side=63.19u c1_plate=0/' \
 	    -e 's/^XC1 RFIN X cap_cmim w=63.19u l=63.19u$$/XC1 RFIN X cap_cmim w={c1_side} l={c1_side}\nCPLATE X VSS {c1_plate}/' \
-	    $(CELL_SPICE) > $(C1_STUDY)/uwb_lna_c1.spice
+	    $(FIRST_SPICE) > $(C1_STUDY)/uwb_lna_c1.spice
 	@test $$(grep -c 'c1_side' $(C1_STUDY)/uwb_lna_c1.spice) -eq 2 || \
-	  { echo "study-c1: C_1 of $(CELL_SPICE) is not the 6 pF square this study edits" >&2; exit 1; }
+	  { echo "study-c1: C_1 of $(FIRST_SPICE) is not the 6 pF square this study edits" >&2; exit 1; }
 	cp studies/c1/sparam_c1.sp $(C1_STUDY)/
 	cd $(C1_STUDY) && PDK=ihp-sg13g2 ngspice -b sparam_c1.sp > sparam_c1.log 2>&1
 	grep -E '^(case|s11_max_db|gain_min_db) = ' $(C1_STUDY)/sparam_c1.log
@@ -127,10 +142,15 @@ study-c1: $(CELL_SPICE)
 study-noise: $(CELL_SPICE)
 	$(PY) studies/noise/nf.py
 
-# The design map at every corner and crossing, and the pick (build/design). It exits non-zero
-# when no point meets every binding row, after writing the point of least shortfall.
+# The design map at every corner and crossing (build/design) and the pick, the block's point
+# (designs/uwb_lna.op.toml, committed). It exits non-zero when no point meets every binding
+# row, after writing the point of least shortfall.
 design: $(VENV)/.ok
-	$(PY) -m semblance design designs/uwb_tag.toml
+	$(PY) -m semblance design designs/uwb_tag.toml --op $(POINT)
+
+# The tool's Rin, Gm, Av and f_high at the point against ngspice on its netlist, tt 27 C.
+agreement: $(VENV)/.ok
+	$(PY) -m semblance agreement --op $(OP)
 
 # The reference paper's 65 nm analytical columns, rerun, and the P/N ratio derivation.
 paper: $(VENV)/.ok
@@ -146,7 +166,7 @@ paper-fixture: $(VENV)/.ok
 # params/allowances.toml (committed): wiring allowances per unit from the netlist that the
 # last signoff run extracted.
 allowances: $(VENV)/.ok
-	$(PY) -m semblance allowances
+	$(PY) -m semblance allowances --op $(OP)
 
 signoff: views
 	signoff run signoff/uwb_lna.toml

@@ -1,5 +1,5 @@
 """The layout generator under KLayout: a missing or garbled operating point stops it with a
-message that names the file or the field, and the first point gives the block with its pins."""
+message that names the file or the field, and both points give the block with its pins."""
 
 import os
 import shutil
@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "src" / "semblance" / "layout.py"
 POINT = ROOT / "designs" / "first_point.toml"
+SPLIT_C1_POINT = ROOT / "designs" / "uwb_lna.op.toml"  # C1 of 10 pF, drawn as C1A and C1B
 PINS = ("RFIN", "OUT", "EN", "VDD", "VSS")
 
 # Prints the top cell's name and each text on a label layer (datatype 25), as KLayout reads the GDS.
@@ -48,6 +49,21 @@ def _edit(tmp_path: Path, old: str, new: str) -> Path:
     return p
 
 
+def _draws_with_pins(tmp_path: Path, point: Path) -> None:
+    run, out = _generate(tmp_path, point)
+    assert run.returncode == 0, run.stderr
+    assert out.stat().st_size > 0
+    reader = tmp_path / "read_back.py"
+    reader.write_text(READ_BACK)
+    back = subprocess.run([_klayout(), "-zz", "-rd", f"gds={out}", "-r", str(reader)],
+                          capture_output=True, text=True, timeout=120)
+    assert back.returncode == 0, back.stderr
+    lines = back.stdout.split("\n")
+    assert "top uwb_lna" in lines
+    labels = {line.split()[1] for line in lines if line.startswith("label ")}
+    assert labels == set(PINS)
+
+
 def test_missing_point_fails_with_its_name(tmp_path):
     missing = tmp_path / "nowhere.toml"
     run, out = _generate(tmp_path, missing)
@@ -80,15 +96,8 @@ def test_no_point_given_fails(tmp_path):
 
 
 def test_first_point_draws_the_block_with_its_pins(tmp_path):
-    run, out = _generate(tmp_path, POINT)
-    assert run.returncode == 0, run.stderr
-    assert out.stat().st_size > 0
-    reader = tmp_path / "read_back.py"
-    reader.write_text(READ_BACK)
-    back = subprocess.run([_klayout(), "-zz", "-rd", f"gds={out}", "-r", str(reader)],
-                          capture_output=True, text=True, timeout=120)
-    assert back.returncode == 0, back.stderr
-    lines = back.stdout.split("\n")
-    assert "top uwb_lna" in lines
-    labels = {line.split()[1] for line in lines if line.startswith("label ")}
-    assert labels == set(PINS)
+    _draws_with_pins(tmp_path, POINT)
+
+
+def test_split_c1_point_draws_the_block_with_its_pins(tmp_path):
+    _draws_with_pins(tmp_path, SPLIT_C1_POINT)

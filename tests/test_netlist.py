@@ -95,5 +95,23 @@ def test_rppd_segments_add_up():
 
 
 def test_committed_netlist_is_the_generated_one():
-    text = netlist.spice(load(POINT), "designs/first_point.toml")
+    text = netlist.spice(load(ROOT / "designs" / "uwb_lna.op.toml"), "designs/uwb_lna.op.toml")
     assert (ROOT / "cells" / "uwb_lna.spice").read_text() == text
+
+
+def _cmim_f(d: netlist.Device, card) -> float:
+    w, l = d.params["w"] * 1e6, d.params["l"] * 1e6
+    return card.c_area_f_per_um2 * w * l + card.c_perim_f_per_um * 2 * (w + l)
+
+
+def test_a_cap_over_mim_g_is_split_into_equal_pieces_that_add_up():
+    card = netlist.kitcards.cmim()
+    one_max = netlist.MIM_AREA_MAX_M2 * 1e12
+    c_max = card.c_area_f_per_um2 * one_max + card.c_perim_f_per_um * 4 * one_max ** 0.5
+    for c_f, count in ((0.99 * c_max, 1), (1.01 * c_max, 2), (10e-12, 2), (20e-12, 3)):
+        pieces = netlist._cap("C1", "RFIN", "X", c_f, card, "test")
+        assert len(pieces) == count, (c_f, pieces)
+        assert [d.name for d in pieces] == (["C1"] if count == 1 else ["C1A", "C1B", "C1C"][:count])
+        for d in pieces:
+            assert d.params["w"] * d.params["l"] <= netlist.MIM_AREA_MAX_M2
+        assert sum(_cmim_f(d, card) for d in pieces) == pytest.approx(c_f, rel=2e-3)

@@ -67,7 +67,8 @@ def test_best_takes_unequal_values_in_either_order():
 def tiny_map(gains: dict[str, list[float]]) -> optimise.Map:
     """Two single-stage points at two binding corners with the given least gains."""
     n = 2
-    meta = {"body": np.array(["ac"] * n, dtype=object), "pn_scale": np.ones(n),
+    meta = {"body": np.array(["ac"] * n, dtype=object), "law": np.array(["held_gates"] * n, dtype=object),
+            "pn_scale": np.ones(n),
             "stages": np.ones(n), "w_n_m": np.full(n, 40e-6), "w_p_m": np.full(n, 80e-6),
             "l_m": np.full(n, 0.13e-6)}
     corner = lambda name: optimise.Corner(name, True, 27.0, {}, {}, 1.0, 1.0)
@@ -94,6 +95,17 @@ def test_the_pick_judges_each_point_by_its_worst_corner(req, b_first):
 
 
 @pytest.mark.parametrize("b_first", [False, True])
+def test_a_bias_law_that_is_not_built_is_never_picked(req, b_first):
+    points = [{"tt": 12.0, "ss_hot": 11.0}, {"tt": 10.8, "ss_hot": 10.2}]
+    m = tiny_map({c: [p[c] for p in points[::-1 if b_first else 1]] for c in ("tt", "ss_hot")})
+    better = 1 if b_first else 0
+    m.meta["law"][better] = "held_current"
+    k, met, _ = optimise.pick(m, req.spec)
+    assert met and k == 1 - better
+    assert optimise.pick(m, req.spec, laws=optimise.LAWS)[0] == better
+
+
+@pytest.mark.parametrize("b_first", [False, True])
 def test_the_least_shortfall_is_the_least_worst_corner_miss(req, b_first):
     k, met, miss, b = pick_of(req, {"tt": 12.0, "ss_hot": 9.5}, {"tt": 9.7, "ss_hot": 10.5}, b_first)
     assert not met and k == b and miss == pytest.approx(0.3)
@@ -110,7 +122,7 @@ def test_residuals_are_measured_minus_predicted_and_need_every_binding_corner():
 
 def test_measured_file_refuses_garbled_figures(tmp_path):
     text = optimise.MEASURED.read_text()
-    for old, new, message in (("nf_db = 5.56", 'nf_db = "5.56"', "not a number"),
+    for old, new, message in (("nf_db = 5.86", 'nf_db = "5.86"', "not a number"),
                               ('name = "ss_hot"', 'name = "tt"', "name of its own")):
         with pytest.raises(optimise.DesignError, match=message):
             optimise.load_measured(edited(tmp_path, text, old, new))

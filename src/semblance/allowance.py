@@ -58,7 +58,7 @@ class Extracted:
 class CoreDevices:
     mn: tuple[Device, ...]  # one device a finger
     mp: tuple[Device, ...]
-    c1: Device
+    c1: tuple[Device, ...]  # one or more in parallel (MIM.g bounds one plate's area)
     cc: Device
     rb: Device
 
@@ -257,11 +257,11 @@ def core_devices(extracted: Extracted) -> CoreDevices:
     rb = _find([d for d in devices if d.model == "rppd"
                 and {net_of(d.nodes[0]), net_of(d.nodes[1])} == {"x", "body"}],
                "rppd between x and body (XRB)", path)
-    for name, found in (("C_1", c1), ("C_c", cc), ("XRB", rb)):
+    for name, found in (("C_c", cc), ("XRB", rb)):
         if len(found) > 1:
             raise AllowanceError(f"{path}: {len(found)} devices fit {name}: "
                                  f"{', '.join(d.name for d in found)}")
-    return CoreDevices(tuple(mn), tuple(mp), c1[0], cc[0], rb[0])
+    return CoreDevices(tuple(mn), tuple(mp), tuple(c1), cc[0], rb[0])
 
 
 def _drive(extracted: Extracted, gate: str, model: str, rail: str, name: str) -> set[str]:
@@ -302,7 +302,7 @@ def fit(extracted: Extracted, op: OperatingPoint) -> dict[str, dict[str, float |
     dp_vss = dp_split.get("vss", 0.0)
 
     # series resistance of X, C_1 to the channels
-    c1_pieces = {core.c1.nodes[1]}
+    c1_pieces = {d.nodes[1] for d in core.c1}
     channel_pieces = {p for d in core.mn + core.mp for p in (d.nodes[0], d.nodes[2]) if _on(p, "x")}
     x_series = resistance(extracted, "x", c1_pieces, channel_pieces)
 

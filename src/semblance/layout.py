@@ -636,20 +636,59 @@ def draw_cluster(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um: 
 
 
 GAP_CAP_UM = 1.0  # between MIM bottom plates (wide Metal5)
+
 # The left edge, from x = 0: the enable path's VDD riser, the GPB and GNT risers over the bank's
 # left heads, then the enable path itself.
 X_VDD_LEFT_UM, X_GPB_UM, X_GNT_UM = 0.7, 1.8, 2.8
 X_BANK_UM, X_CLUSTER_UM = 1.6, 3.6
 
 
+def pieces(devs: dict[str, Device], name: str) -> list[Device]:
+    """The cap_cmim in parallel that make up one capacitor of the table: name alone, or name + A, B, ..."""
+    if name in devs:
+        found = [devs[name]]
+    else:
+        found = [d for k, d in sorted(devs.items()) if k[:-1] == name and "A" <= k[-1] <= "Z"]
+    if not found:
+        raise LayoutError(f"the device table has no {name} (nor {name}A, {name}B, ...)")
+    for d in found:
+        if d.model != "cap_cmim" or d.nets[:2] != found[0].nets[:2]:
+            raise LayoutError(f"{d.name}: the pieces of {name} must be cap_cmim between {found[0].nets[:2]}")
+    return found
+
+
+def single(devs: dict[str, Device], name: str) -> Device:
+    found = pieces(devs, name)
+    if len(found) > 1:
+        raise LayoutError(f"{name} is {len(found)} cap_cmim in parallel; this floorplan draws one")
+    return found[0]
+
+
+def draw_cap_stack(canvas: Canvas, top: pya.Cell, parts: list[Part], x_um: float, y_um: float) -> list[Placed]:
+    """Pieces of one capacitor, bottom plate left edges at x_um, stacked upwards from y_um. Across each
+    gap a Metal5 strap joins the bottom plates and a TopMetal1 strap the top plates, over their common width."""
+    placed: list[Placed] = []
+    y = y_um
+    for part in parts:
+        placed.append(put(canvas, top, part, x_um, y, anchor="P"))
+        y = placed[-1].pin("P").top + GAP_CAP_UM
+    for lo, hi in zip(placed, placed[1:]):
+        for pin, metal in (("P", "M5"), ("T", "TM1")):
+            a, b = lo.pin(pin), hi.pin(pin)
+            canvas.rect(top, metal, box(max(a.left, b.left), a.top, min(a.right, b.right), b.bottom))
+    return placed
+
+
 def build(canvas: Canvas, devs: dict[str, Device]) -> pya.Cell:
     """Rows from the bottom: the VDD rail; the divider bank and MDP (GP's gate capacitor) in their
     n-well; the GP bus, the VSS rail and the GN track; the enable path, MDN, RP, the input pair in its
-    guard ring, RN; then the MIM row: C1 on the left, CC over the pair and CB above CC."""
+    guard ring, RN; then the MIM row: C1 on the left (its pieces stacked upwards when MIM.g splits
+    it), CC over the pair and CB above CC."""
     top = canvas.ly.create_cell(CELL)
     vdd, vss = "VDD", "VSS"
-    c1, cc = cmim(canvas, devs["C1"]), cmim(canvas, devs["CC"])
-    cb = cmim(canvas, devs["CB"]) if "CB" in devs else None
+    c1 = [cmim(canvas, d) for d in pieces(devs, "C1")]
+    cc = cmim(canvas, single(devs, "CC"))
+    cb = cmim(canvas, single(devs, "CB")) if "CB" in devs or "CBA" in devs else None
 
     # Row B: the VDD rail on MDP's ntap, the bank on the left and MDP to its right.
     mdp = mos(canvas, devs["MDP"], tie_all=True)
@@ -695,7 +734,7 @@ def build(canvas: Canvas, devs: dict[str, Device]) -> pya.Cell:
     # for them, the MIM row and the pair move right.
     row_a = (cluster.bbox.right + 0.5 + 1.5 + mdn.pins["active"].width() + 0.5 + 1.0 + 0.45
              + rp.cell.dbbox().width() + 0.5)
-    c1b = c1.cell.dbbox()
+    c1b = union([part.cell.dbbox() for part in c1])
     natural = c1b.width() + GAP_CAP_UM + 1.2 - mp_w + core.ring.left  # the ring's left edge with C1 at x = 0
     x_c1 = snap(max(0.0, row_a - natural + 0.05)) if row_a > natural else 0.0
     cc_x = x_c1 + c1b.width() + GAP_CAP_UM  # CC's bottom plate starts here
@@ -756,7 +795,7 @@ def build(canvas: Canvas, devs: dict[str, Device]) -> pya.Cell:
     # The MIM row, clear of everything below it.
     below = union([ring, cluster.bbox, dl.bbox, dr.bbox, tdn.bbox, t_rp.bbox, t_rn.bbox])
     y_caps = below.top + 1.2
-    t_c1 = put(canvas, top, c1, x_c1, y_caps, anchor="P")
+    t_c1 = draw_cap_stack(canvas, top, c1, x_c1, y_caps)[0]  # the lowest piece, on X's tab
     t_cc = put(canvas, top, cc, cc_x, y_caps, anchor="P")
     t_cb = put(canvas, top, cb, cc_x, t_cc.pin("P").top + GAP_CAP_UM, anchor="P") if cb else None
     x_edge = max(t_cc.pin("P").right + 0.6, t_cb.pin("P").right + 0.6 if t_cb else 0.0,

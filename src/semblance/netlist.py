@@ -19,6 +19,7 @@ PINS = ("RFIN", "OUT", "EN", "VDD", "VSS")
 GRID_M = 5e-9  # layout grid; every drawn length is a multiple of it
 RPPD_SEGMENT_MAX_M = 20e-6  # longer rppd bodies are split into straight segments in series
 L_SWITCH_M = 0.13e-6  # enable switches: shortest channel, least on-resistance
+MIM_AREA_MAX_M2 = 5625e-12  # the kit's MIM.g: plate area of one cap_cmim
 
 
 @dataclass(frozen=True)
@@ -87,9 +88,14 @@ def _res(name: str, a: str, b: str, r_ohm: float, w_m: float, card: kitcards.Rpp
                    {"w": _snap(w_m), "l": l_m, "b": 0}, role) for i in range(n)]
 
 
-def _cap(name: str, top: str, bottom: str, c_f: float, card: kitcards.Cmim, role: str) -> Device:
-    s = cmim_side_m(c_f, card)
-    return Device(name, "cap_cmim", (top, bottom), {"w": s, "l": s}, role)
+def _cap(name: str, top: str, bottom: str, c_f: float, card: kitcards.Cmim, role: str) -> list[Device]:
+    """Equal square cap_cmim in parallel, as few as MIM.g's area allows: C1 alone, or C1A, C1B..."""
+    for n in range(1, 27):
+        s = cmim_side_m(c_f / n, card)
+        if s * s <= MIM_AREA_MAX_M2:
+            names = [name] if n == 1 else [name + chr(ord("A") + i) for i in range(n)]
+            return [Device(k, "cap_cmim", (top, bottom), {"w": s, "l": s}, role) for k in names]
+    raise OpError(f"{name}: {c_f:g} F needs more than 26 cap_cmim of MIM.g's area")
 
 
 def devices(op: OperatingPoint) -> list[Device]:
@@ -99,19 +105,19 @@ def devices(op: OperatingPoint) -> list[Device]:
     ccard = kitcards.cmim("cap_typ", op.kit)
     body_n = "BODY" if c.body == "ac" else "X"
     out: list[Device] = [
-        _cap("C1", "RFIN", "X", c.c_1_f, ccard, "input coupling"),
+        *_cap("C1", "RFIN", "X", c.c_1_f, ccard, "input coupling"),
         _mos("MN", "sg13_lv_nmos", "OUT", "GN", "X", body_n, c.w_n_m, c.l_m, c.ng_n,
              "core NMOS, isolated p-well"),
         _mos("MP", "sg13_lv_pmos", "DP", "GP", "X", body_n, c.w_p_m, c.l_m, c.ng_p,
              "core PMOS, own n-well"),
         *_res("RN", "VDD", "OUT", c.r_load_ohm, c.w_r_load_m, rcard, "load of MN"),
         *_res("RP", "DP", "VSS", c.r_load_ohm, c.w_r_load_m, rcard, "load of MP"),
-        _cap("CC", "OUT", "DP", c.c_c_f, ccard, "ties the drains for AC"),
+        *_cap("CC", "OUT", "DP", c.c_c_f, ccard, "ties the drains for AC"),
     ]
     if c.body == "ac":
         out += [
             *_res("RB", "X", "BODY", c.r_body_ohm, b.w_r_divider_m, rcard, "holds the wells at X's DC"),
-            _cap("CB", "BODY", "VSS", c.c_body_f, ccard, "AC-grounds the wells"),
+            *_cap("CB", "BODY", "VSS", c.c_body_f, ccard, "AC-grounds the wells"),
         ]
     # First-cut gate bias: two EN-gated rppd dividers. GN's has its switch at the head, GP's
     # at the foot, so that with EN low GN falls to VSS and GP rises to VDD with no DC path.

@@ -17,7 +17,7 @@ from .oppoint import OperatingPoint
 ROOT = Path(__file__).resolve().parents[2]
 PARAMS = ROOT / "params" / "sg13g2_lv.toml"
 ALLOWANCES = ROOT / "params" / "allowances.toml"
-MEASURED = ROOT / "designs" / "first_layout_measured.toml"
+MEASURED = ROOT / "designs" / "second_layout_measured.toml"
 
 K_B = ekv.K_B
 T_SOURCE_K = 290.0
@@ -37,6 +37,7 @@ VBS_V = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5]  # the extraction's body-bias grid (param
 BODIES = ("source", "ac", "fbb")
 BUILDABLE = ("source", "ac")  # what netlist.py and layout.py draw today
 LAWS = ("held_current", "held_gm_rppd", "held_gates")
+BUILT_LAWS = ("held_gates",)  # the first-cut dividers hold the gates
 ROWS = ("s11_max_db", "gain_min_db", "nf_db", "power_w")
 
 # grid (counts bound every loop)
@@ -407,7 +408,8 @@ def evaluate(points: Points, corner: Corner, law: str, req: requests.DesignReque
         "nf_db": 10 * np.log10(noise_factor[:, -1]).reshape(shape),
         "power_w": np.broadcast_to(power, shape),
         "r_in_ohm": r_in[:, 0].reshape(shape),
-        "gm_n_s": gm_n, "gm_p_s": gm_p, "gm_in_s": gm_n_in + gm_p_in,
+        "gm_n_s": gm_n, "gm_p_s": gm_p, "gm_in_s": gm_n_in + gm_p_in, "gds_s": gds,
+        "av_db": 20 * np.log10((gm_dc + 1 / ro) * z_out0)[:, 0].reshape(shape),
         "f_high_hz": (1 / (2 * np.pi * z_out0[:, 0] * c_l[:, -1])).reshape(shape),
         "c_x_f": c_x, "c_l_f": c_l[:, -1].reshape(shape),
         "v_x_v": v_x, "v_gn_v": v_gn, "v_gp_v": v_gp,
@@ -436,6 +438,16 @@ def built_points(op: OperatingPoint) -> Points:
     return Points(l_m=c.l_m, body=c.body, vbs_n_v=0.0, vbs_p_v=0.0, w_n_m=one(c.w_n_m),
                   w_p_m=one(c.w_p_m), i_tt_a=one(c.i_core_a), r_ohm=one(c.r_load_ohm),
                   c_1_f=one(c.c_1_f), v_gn_v=one(op.bias.v_gn_v), v_gp_v=one(op.bias.v_gp_v))
+
+
+def measured_op_file(path: Path = MEASURED) -> Path:
+    """The operating point that a measured file's figures belong to (its op_file, from the
+    project's root)."""
+    data = tomlfile.read(path, DesignError, "no measured figures of the built point")
+    name = data.get("op_file")
+    if not isinstance(name, str) or not name:
+        raise DesignError(f"{path}: op_file = {name!r} does not name the built point")
+    return ROOT / name
 
 
 def load_measured(path: Path = MEASURED) -> dict[str, dict[str, float]]:
@@ -620,11 +632,12 @@ def feasible(m: Map, spec: requests.Spec, margins: bool = True) -> np.ndarray:
     return keep
 
 
-def pick(m: Map, spec: requests.Spec, bodies: tuple[str, ...] = BUILDABLE) -> tuple[int, bool, float]:
+def pick(m: Map, spec: requests.Spec, bodies: tuple[str, ...] = BUILDABLE,
+         laws: tuple[str, ...] = BUILT_LAWS) -> tuple[int, bool, float]:
     """(index, met, shortfall in dB): the best FoM2 at tt among feasible single-stage points of
-    the given bodies, or else the one of least shortfall among those whose stack complies at
-    every binding corner."""
-    buildable = m.select(body=list(bodies), pn_scale=1.0, stages=1)
+    the given bodies and bias laws, or else the one of least shortfall among those whose stack
+    complies at every binding corner."""
+    buildable = m.select(body=list(bodies), law=list(laws), pn_scale=1.0, stages=1)
     ok = feasible(m, spec) & buildable
     if ok.any():
         score = fom2(m.figures["tt"], m.meta["w_n_m"], m.meta["w_p_m"], m.meta["l_m"])
@@ -721,9 +734,9 @@ def report(m: Map, req: requests.DesignRequest, chosen: tuple[int, bool, float])
                  + describe(m, k))
     lines += _point_lines(m, k, room_mv, m.corners)
     for body in BODIES:
-        kb, met_b, miss_b = pick(m, spec, (body,))
+        kb, met_b, miss_b = pick(m, spec, (body,), LAWS)
         state = "meets every binding row" if met_b else f"least shortfall {miss_b:.2f} dB"
-        lines.append(f"body {body}, its own pick ({state}): {describe(m, kb)}")
+        lines.append(f"body {body}, its own pick under any bias law ({state}): {describe(m, kb)}")
         lines += _point_lines(m, kb, room_mv, [c for c in m.corners if not c.binding
                                                 or c.name == "ss_hot"])
     return "\n".join(lines)
@@ -784,11 +797,14 @@ def write_op(m: Map, k: int, met: bool, miss: float, template: OperatingPoint,
     meta, tt = m.meta, m.figures["tt"]
     ng_n = max(int(round(meta["w_n_m"][k] / FINGER_N_M)), 1)
     ng_p = max(int(round(meta["w_p_m"][k] / FINGER_P_M)), 1)
+    # fingers near the drawn ones, in 10 nm steps, so the total width stays the map's
+    w_n = ng_n * round(meta["w_n_m"][k] / ng_n / 10e-9) * 10e-9
+    w_p = ng_p * round(meta["w_p_m"][k] / ng_p / 10e-9) * 10e-9
     i_tt = float(tt["i_core_a"][k])
     w_r = max(3e-6, math.ceil(i_tt / FINGER_RULE_A_PER_M / 0.5e-6) * 0.5e-6)
     body = str(meta["body"][k])
-    core = {"l_m": float(meta["l_m"][k]), "w_n_m": ng_n * FINGER_N_M, "ng_n": ng_n,
-            "w_p_m": ng_p * FINGER_P_M, "ng_p": ng_p, "r_load_ohm": float(meta["r_ohm"][k]),
+    core = {"l_m": float(meta["l_m"][k]), "w_n_m": w_n, "ng_n": ng_n,
+            "w_p_m": w_p, "ng_p": ng_p, "r_load_ohm": float(meta["r_ohm"][k]),
             "w_r_load_m": w_r, "c_1_f": float(meta["c_1_f"][k]), "c_c_f": C_C_F,
             "body": body if body in BUILDABLE else "ac", "r_body_ohm": template.core.r_body_ohm,
             "c_body_f": template.core.c_body_f, "i_core_a": i_tt}
@@ -806,7 +822,7 @@ def write_op(m: Map, k: int, met: bool, miss: float, template: OperatingPoint,
                   "fom2_tt_ghz_per_mw_um2": float(fom2(tt, meta["w_n_m"], meta["w_p_m"],
                                                        meta["l_m"])[k])}
     lines += ["", "# predictions of the design map (residuals of the built point added at the",
-              "# binding corners); the widths above are snapped to whole fingers", "[prediction]"]
+              "# binding corners); the widths above are whole fingers in 10 nm steps", "[prediction]"]
     lines += [f"{key} = {_toml(v)}" for key, v in prediction.items()]
     for c in m.corners:
         f, r = m.figures[c.name], m.residuals.get(c.name, {})
