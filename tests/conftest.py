@@ -8,11 +8,12 @@ from semblance import netlist, spice  # noqa: E402
 from semblance.oppoint import OperatingPoint, load  # noqa: E402
 
 FIRST_POINT = ROOT / "designs" / "first_point.toml"
+BLOCK_POINT = ROOT / "designs" / "uwb_lna.op.toml"
 
 
-def write_cell(tmp_path: Path) -> tuple[OperatingPoint, Path]:
-    """The first point's netlist, written into the test's own folder."""
-    op = load(FIRST_POINT)
+def write_cell(tmp_path: Path, point: Path = FIRST_POINT) -> tuple[OperatingPoint, Path]:
+    """A point's netlist (the first point's by default), written into the test's own folder."""
+    op = load(point)
     cell = tmp_path / "uwb_lna.spice"
     cell.write_text(netlist.spice(op, "test"))
     return op, cell

@@ -1,12 +1,12 @@
-"""The crossing study's deck (studies/crossings/sparam_corner.sp) on the first point's
-schematic: first against signoff's own schematic run at ss_hot, then at the passive
-crossings that signoff's rows cannot set (signoff/pending uwb_lna:spec:passives_crossing)."""
+"""The crossing study's deck (studies/crossings/sparam_corner.sp): on the first point's
+schematic against signoff's own schematic run at ss_hot, then on the block's point at the
+passive crossings that signoff's rows cannot set (signoff/pending uwb_lna:spec:passives_crossing)."""
 
 import tomllib
 
 import pytest
 
-from conftest import ROOT, write_cell
+from conftest import BLOCK_POINT, FIRST_POINT, ROOT, write_cell
 from semblance import spice
 
 TEMPLATE = ROOT / "studies" / "crossings" / "sparam_corner.sp"
@@ -16,8 +16,8 @@ NAMES = ["i_core_ua", "s11_max_db", "gain_min_db", "gate_span_mv", "mn_vds_margi
 
 
 def run_corner(tmp_path, mos: str, res_cap: str, temp_c: int,
-               template=TEMPLATE) -> dict[str, float]:
-    _, cell = write_cell(tmp_path)
+               template=TEMPLATE, point=FIRST_POINT) -> dict[str, float]:
+    _, cell = write_cell(tmp_path, point)
     deck = template.read_text()
     for key, value in {"@MOS@": mos, "@RES@": res_cap, "@CAP@": res_cap,
                        "@TEMP@": str(temp_c)}.items():
@@ -41,20 +41,23 @@ def test_deck_gives_signoffs_schematic_figures_at_ss_hot(tmp_path):
 
 
 def test_ff_transistors_with_wcs_passives_at_minus_40_c_meet_s11_and_gain(tmp_path):
-    got, lim = run_corner(tmp_path, "ff", "wcs", -40), spec_limits()
+    got, lim = run_corner(tmp_path, "ff", "wcs", -40, point=BLOCK_POINT), spec_limits()
     assert got["s11_max_db"] <= lim["s11_max_db"], got
     assert got["gain_min_db"] >= lim["gain_min_db"], got
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss (uwb_lna:spec:passives_crossing): ss with "
+                   "res and cap bcs at 125 C gives -9.97 dB on the block's schematic against -10 "
+                   "(the first point gave -11.15 dB)")
 def test_ss_transistors_with_bcs_passives_at_125_c_meet_s11(tmp_path):
-    got, lim = run_corner(tmp_path, "ss", "bcs", 125), spec_limits()
+    got, lim = run_corner(tmp_path, "ss", "bcs", 125, point=BLOCK_POINT), spec_limits()
     assert got["s11_max_db"] <= lim["s11_max_db"], got
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss (uwb_lna:spec:passives_crossing): ss with "
-                   "res and cap bcs at 125 C gives 9.45 dB on the schematic against 10")
+                   "res and cap bcs at 125 C gives 9.36 dB on the block's schematic against 10")
 def test_ss_transistors_with_bcs_passives_at_125_c_meet_gain(tmp_path):
-    got, lim = run_corner(tmp_path, "ss", "bcs", 125), spec_limits()
+    got, lim = run_corner(tmp_path, "ss", "bcs", 125, point=BLOCK_POINT), spec_limits()
     assert got["gain_min_db"] >= lim["gain_min_db"], got
 
 

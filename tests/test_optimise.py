@@ -128,6 +128,13 @@ def test_measured_file_refuses_garbled_figures(tmp_path):
             optimise.load_measured(edited(tmp_path, text, old, new))
 
 
+def test_the_measured_file_names_its_built_point(tmp_path):
+    assert optimise.measured_op_file() == ROOT / "designs" / "second_layout.op.toml"
+    text = optimise.MEASURED.read_text()
+    with pytest.raises(optimise.DesignError, match="op_file"):
+        optimise.measured_op_file(edited(tmp_path, text, 'op_file = "designs/second_layout.op.toml"', ""))
+
+
 def test_an_unknown_law_or_body_is_refused(req, corners):
     points = optimise.built_points(oppoint.load(FIRST_POINT))
     with pytest.raises(optimise.DesignError, match="bias law"):

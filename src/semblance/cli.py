@@ -83,7 +83,8 @@ def cmd_design(args: argparse.Namespace) -> int:
     req = request.load(args.request)
     params = ekv.load(Path(args.params))
     measured_path = Path(args.measured)
-    built = oppoint.load(args.built or optimise.measured_op_file(measured_path))
+    built_path = Path(args.built) if args.built else optimise.measured_op_file(measured_path)
+    built = oppoint.load(built_path)
     measured = optimise.load_measured(measured_path)
     allowances = optimise.load_allowances(Path(args.allowances))
     design_map = optimise.design_map(req, params, allowances, measured, built)
@@ -109,7 +110,7 @@ def cmd_design(args: argparse.Namespace) -> int:
     if not args.no_plot:
         optimise.plot(design_map, k, out / "map.png", run_name)
 
-    print(optimise.report(design_map, req, chosen))
+    print(optimise.report(design_map, req, chosen, _shown(built_path)))
     print("ideal-element bound (no allowances, no margins): best least gain with S11 at its "
           "limit, C_1 on the grid")
     for name, (value, kb) in bound.items():

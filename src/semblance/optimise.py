@@ -700,14 +700,15 @@ def _row(value: float, row: str) -> str:
     return f"{value * 1e3:.2f} mW" if row == "power_w" else f"{value:.2f} dB"
 
 
-def report(m: Map, req: requests.DesignRequest, chosen: tuple[int, bool, float]) -> str:
+def report(m: Map, req: requests.DesignRequest, chosen: tuple[int, bool, float],
+           built_name: str = "the built point") -> str:
     spec = req.spec
     room_mv = (req.supply.vdd_v - 2 * V_C_V) * 1e3
     lines = []
     binding = binding_names(m)
 
     # residuals at the built point (DR12)
-    lines.append("built point (designs/first_point.toml, held gates): prediction with the fitted "
+    lines.append(f"built point ({built_name}, held gates): prediction with the fitted "
                  "allowances, and the residual (measured - predicted) taken as the margin")
     for name in binding:
         b, r = m.built[name], m.residuals[name]
