@@ -24,8 +24,11 @@ built (signoff/pending).
        (40) in the design equations
      - tests/test_extraction_runs.py: the gds table at the first point against a 50 mV
        drain step of a fresh .op; tests/test_stage.py: at the review's case the full form
-       gives 83.8 ohm and the R << ro form misses by 19% (CI). Not yet: the agreement test
-       (uwb:agreement)
+       gives 83.8 ohm and the R << ro form misses by 19% (CI). ``make agreement`` at the
+       tool's point (docs/agreement.md): Rin 1.052 and Av -0.58 dB against ngspice with the
+       full forms, while 1/Gm misses Rin by 30% and Gm R overstates Av by 2.42 dB;
+       tests/test_agreement.py runs it in CI, and signoff's table1-swap fault shows the
+       check failing on each Gm
    * - DR2
      - gate bias leaves a current-source generator no headroom: GN 29 mV and GP 75 mV from
        the rails; the span needed is 1.025-1.154 V
@@ -119,8 +122,12 @@ built (signoff/pending).
        finger); C_1 a grid variable
      - params/allowances.toml: the allowances per unit fitted on the first layout's
        extraction (``make allowances``, rules in src/semblance/allowance.py,
-       tests/test_allowance.py in CI), used per unit by ``make design``. Not yet: a layout
-       at a second width (uwb:agreement)
+       tests/test_allowance.py in CI), used per unit by ``make design``. The second layout,
+       on the tool's point (docs/second-layout.md), was predicted before it was drawn: per
+       node X 93.5 against 95.4 fF extracted, DP 20.3 against 21.3 fF, OUT 13.5 against
+       13.5 fF; the gain residual is -1.18 dB at tt and ss_hot on both layouts. Refitted on
+       that run, the map picks the same point. The second layout keeps Wn at 40 um, so the
+       width terms were tested over an 11% change only
    * - DR14
      - C_1 at 3-4 pF worsens S11 at every corner; the ideal bound that held C_1 at 4 pF
        was pessimistic
@@ -190,8 +197,11 @@ built (signoff/pending).
      - ``make extract`` writes VT0, n, Ispec per square and gmb/gm on VBS 0-0.5 V at
        every corner and crossing; tests/test_body_bias.py holds VGS at VBS 0.34 V within
        10 mV of a kit .dc at ss -40 C (2.1-4.0 mV off), with a case just past the
-       tolerance, and shows the constant-n term 62 mV over (CI). Not yet: the same check
-       in the agreement step (uwb:agreement)
+       tolerance, and shows the constant-n term 62 mV over (CI). ``make agreement`` prints
+       each VGS at the block's point, which has no body bias (3.0 and 1.3 mV off). Not yet:
+       a point with forward-biased wells cannot be drawn, because the well voltages need
+       the bias block (uwb:bias-enable), so the agreement check has no 10 mV gate on VGS
+       yet
    * - DR21
      - two 2 pF well decaps bring the MIM area to 10,500 um2, over the 10,000 um2 stretch
        row

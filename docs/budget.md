@@ -75,11 +75,19 @@ Every run folder's .spiceinit now sets num_threads=1 (src/semblance/spice.py).
 
 ## Design map (make design)
 
-`semblance design designs/uwb_tag.toml`, 2026-12-23 at commit 7e63cdb: 125,280 points at 7
+`semblance design designs/uwb_tag.toml`, 2026-12-23 at commit f58d66b: 125,280 points at 7
 corners, evaluated twice (with the fitted allowances and without them, for the ideal-element
-bound), 12.7 s inside the command and about 14 s in all on one core (numpy runs the map on
+bound), 12.8 s inside the command and about 14 s in all on one core (numpy runs the map on
 one thread, so two cores take the same). The target of the map is under 30 s on 2 cores.
-tests/test_optimise.py runs the command once on an infeasible request besides the checks.
+tests/test_optimise.py runs the command once on an infeasible request, and
+tests/test_agreement.py once more to hold designs/uwb_lna.op.toml equal to a fresh run.
+
+## Agreement and the faults check
+
+`make agreement` at commit f58d66b takes about 1.1 s (one ngspice run of one .op and three
+.ac analyses, one thread). In `signoff run signoff/uwb_lna.toml` of 2026-12-23 on the second
+layout the faults check took 8 s for table1-swap (copy, patch, `make agreement`), and the
+whole run 15 s on 8 cores.
 
 ## CI (.ci/run)
 

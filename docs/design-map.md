@@ -6,9 +6,10 @@ row at tt 27 C, ss 125 C and ff -40 C. The grid covers IC at tt (1 to 12), Wn (2
 L (0.13 and 0.18 um), R (400 to 700 ohm), C_1 (3.5, 6 and 10 pF), the body connection
 (tied to X, AC-grounded, and forward-biased wells at 0.2 or 0.4 V each) and the bias law.
 Wp follows from the X = 0.5 ratio of src/semblance/ratio.py. The map has 125,280 points.
-Every figure on this page comes from the run of 2026-12-23 at commit 7e63cdb
-(build/design/map.toml, op.toml and map.png; 12.7 s for the map and its ideal-element
-rerun on one core).
+The pick goes to designs/uwb_lna.op.toml, the point the generators build, and the map to
+build/design (map.toml, map.png). Every figure on this page comes from the run of
+2026-12-23 at commit f58d66b (12.8 s for the map and its ideal-element rerun on one core),
+with the allowances and residuals of the second layout (docs/second-layout.md).
 
 ## How a point is evaluated
 
@@ -32,15 +33,15 @@ params/allowances.toml load X, OUT and DP and the gates. A point complies at a c
 each gate is at least 25 mV from its rail and each device's VDS is 50 mV above its VDsat.
 
 The margin of each row at each binding corner is the residual of the prediction at the
-built point, the first layout of designs/first_point.toml, against its extracted figures
-(designs/first_layout_measured.toml, DR12). The schematic-to-extracted drop is never added
-on top, because the allowances already hold the wiring.
+built point, the second layout of designs/second_layout.op.toml, against its extracted
+figures (designs/second_layout_measured.toml, DR12). The schematic-to-extracted drop is
+never added on top, because the allowances already hold the wiring.
 
 | corner | S11 predicted (residual) | gain predicted (residual) | NF predicted (residual) |
 |---|---|---|---|
-| tt | -12.33 dB (+0.47) | 10.48 dB (-1.18) | 3.65 dB (+1.91) |
-| ss_hot | -9.67 dB (+0.04) | 9.96 dB (-1.24) | 4.90 dB (+2.00) |
-| ff_cold | -11.63 dB (-2.53) | 10.48 dB (-0.84) | 1.81 dB (+2.62) |
+| tt | -11.48 dB (+0.92) | 10.38 dB (-1.14) | 4.22 dB (+1.64) |
+| ss_hot | -9.00 dB (+0.35) | 9.79 dB (-1.13) | 5.54 dB (+1.69) |
+| ff_cold | -14.15 dB (+0.66) | 11.00 dB (-1.19) | 2.70 dB (+1.91) |
 
 The residuals hold the model's own error as well as the layout's. At the first point on the
 schematic at tt, the map without allowances predicts Rin 77.1 ohm, Gm 17.2 mS, least gain
@@ -56,54 +57,60 @@ With no margins, among points whose stack complies at that corner:
 
 | corner | S11 | least gain | NF | gain, two stages | NF, two stages |
 |---|---|---|---|---|---|
-| tt | -18.83 dB | 11.00 dB | 2.94 dB | 22.31 dB | 4.42 dB |
-| ss_hot | -14.71 dB | 10.34 dB | 4.26 dB | 19.22 dB | 6.35 dB |
-| ff_cold | -22.27 dB | 11.65 dB | 1.94 dB | 22.46 dB | 3.38 dB |
-| ss_cold (crossing) | -13.57 dB | 9.14 dB | 2.63 dB | 18.02 dB | 5.49 dB |
-| ff_hot (crossing) | -17.34 dB | 10.26 dB | 4.12 dB | 19.60 dB | 6.01 dB |
-| ss, res and cap bcs (crossing) | -17.29 dB | 9.96 dB | 4.18 dB | 19.34 dB | 6.03 dB |
-| ff, res and cap wcs (crossing) | -19.93 dB | 11.96 dB | 1.98 dB | 22.91 dB | 3.27 dB |
+| tt | -18.67 dB | 10.96 dB | 2.96 dB | 22.27 dB | 4.45 dB |
+| ss_hot | -14.61 dB | 10.31 dB | 4.28 dB | 19.18 dB | 6.39 dB |
+| ff_cold | -22.08 dB | 11.62 dB | 1.96 dB | 22.42 dB | 3.40 dB |
+| ss_cold (crossing) | -13.39 dB | 9.04 dB | 2.65 dB | 17.96 dB | 5.52 dB |
+| ff_hot (crossing) | -17.20 dB | 10.22 dB | 4.14 dB | 19.57 dB | 6.04 dB |
+| ss, res and cap bcs (crossing) | -17.11 dB | 9.92 dB | 4.20 dB | 19.30 dB | 6.06 dB |
+| ff, res and cap wcs (crossing) | -19.74 dB | 11.93 dB | 2.00 dB | 22.88 dB | 3.29 dB |
 
 The single-stage columns are for the bodies that netlist.py and layout.py draw (tied and
-AC-grounded). Forward body bias reaches 10.63 dB of gain at ss_hot and 11.44 dB at ss_cold,
-and the points with the P/N ratio free (0.6 to 1.6 times that of X = 0.5, AC-grounded
-wells, held current) beat none of these figures. Each best
-figure is reached at a different point. With the residual of ss_hot the single stage's best
-gain there is 9.10 dB and its best NF 6.26 dB. The two-stage variant (a resistor-loaded CS
-stage of 20 to 60 um with an ideal gate bias) passes the gain row easily, but its best NF at
-ss_hot is 6.35 dB before the residual and 8.35 dB with it, against the 6.5 dB row.
+AC-grounded), under any bias law. Forward body bias reaches 10.60 dB of gain at ss_hot and
+11.39 dB at ss_cold, and the points with the P/N ratio free (0.6 to 1.6 times that of
+X = 0.5, AC-grounded wells, held current) beat none of these figures. Each best figure is
+reached at a different point. With the residual of ss_hot the single stage's best gain
+there is 9.18 dB and its best NF 5.97 dB. The two-stage variant (a resistor-loaded CS stage
+of 20 to 60 um with an ideal gate bias) passes the gain row easily, but its best NF at
+ss_hot is 6.39 dB before the residual and 8.08 dB with it, against the 6.5 dB row.
 
 ## The pick
 
-No point meets every binding row after the residuals, so `semblance design` exits 1 and
-writes the point of least shortfall, marked `met = false`:
+The pick is made among single-stage points with a body the generators draw and under the
+bias law the block has, the first-cut dividers that hold the gates (held_gates). The other
+laws stay in the map for the bias generator still to come. No point meets every binding row
+after the residuals, so `semblance design` exits 1 and writes the point of least shortfall,
+marked `met = false`:
 
 | | |
 |---|---|
-| point | L 0.13 um, Wn 45 um, Wp 83.0 um, IC 2.29 at tt, R 620 ohm, C_1 10 pF, body AC-grounded, held_gm_rppd |
-| shortfall | 1.38 dB (gain at ss_hot) |
-| tt | 471 uA, S11 -10.46 dB, gain 8.87 dB, NF 6.30 dB with the residuals |
-| ss_hot | 482 uA, S11 -8.88 dB, gain 8.62 dB, NF 7.25 dB |
-| ff_cold | 499 uA, S11 -15.69 dB, gain 9.40 dB, NF 6.17 dB |
+| point | L 0.13 um, Wn 40 um, Wp 73.7 um, IC 3.02 at tt, R 580 ohm, C_1 10 pF, body AC-grounded, held_gates |
+| shortfall | 1.35 dB (gain at ss_hot, and S11 there by the same amount) |
+| tt | 552 uA, S11 -10.56 dB, gain 9.24 dB, NF 5.86 dB with the residuals |
+| ss_hot | 492 uA, S11 -8.65 dB, gain 8.66 dB, NF 7.23 dB |
+| ff_cold | 743 uA, S11 -13.49 dB, gain 9.81 dB, NF 4.61 dB |
 
-Each body option's own least-shortfall point is 2.12 dB short when tied to X, 1.38 dB when
-AC-grounded and 1.10 dB with forward body bias (0.2 V on Mn's well, 0.4 V on Mp's, 9,667 um2
-of MIM with its two 2 pF well decaps). So on this map body bias narrows the gap but does not
-close it (DR17). The least-shortfall points sit at the largest C_1 of the grid (10 pF).
+This point is the built one, so its figures with the residuals equal the extracted ones.
+Under any bias law each body option's own least-shortfall point is 2.13 dB short when tied
+to X, 1.35 dB when AC-grounded (the same point) and 1.04 dB with forward body bias (0.2 V
+on Mn's well, 0.4 V on Mp's, held gm R, 9,667 um2 of MIM with its two 2 pF well decaps).
+So on this map body bias narrows the gap but does not close it (DR17). The least-shortfall
+points sit at the largest C_1 of the grid (10 pF).
 
 ## Crossings
 
-The crossing columns are reported and marked, never binding. For the pick:
+The crossing columns are reported and marked, never binding. For the pick, with its gates
+held:
 
 | corner | current | S11 | gain | gate span (room 1,150 mV) | GN, GP to rail | VDS - VDsat, Mn and Mp |
 |---|---|---|---|---|---|---|
-| ss_cold | 361 uA | -10.40 dB | 9.94 dB | 1,216 mV | -8, -8 mV | 211, 234 mV |
-| ff_hot | 659 uA | -10.64 dB | 10.21 dB | 894 mV | 145, 162 mV | 21, 21 mV |
+| ss_cold | 147 uA | -5.87 dB | 6.46 dB | 1,116 mV | 42, 41 mV | 384, 406 mV |
+| ff_hot | 1,345 uA | -6.14 dB | 8.59 dB | 1,116 mV | 42, 41 mV | -360, -374 mV |
 
-At ss -40 C the gates would have to sit 8 mV outside the rails to hold gm R (DR15, DR19),
-and at ff 125 C the drains keep only 21 mV over VDsat (DR16). With held gates and the body
-tied to X, ff_hot drives both devices 360 mV into triode. With forward body bias the ss_cold
-span is 1,146 mV, inside the room, with 25 and 29 mV to the rails.
+Held gates starve the stack at ss -40 C and drive both devices into triode at ff 125 C
+(DR15, DR16), as the second layout shows after extraction. The forward-body-bias point
+above, under held gm R, keeps ss_cold at 388 uA with a gate span of 1,146 mV (25 and 29 mV
+to the rails) and ff_hot 11 mV over VDsat.
 
 ## Ideal-element bound with C_1 free
 
