@@ -15,7 +15,7 @@ SOURCES    := $(wildcard src/semblance/*.py)
 
 .PHONY: all views netlist gds test extract signoff first-point study-cs-stage study-parasitics \
         study-noise-frequency study-crossings study-c1 study-noise paper-fixture paper ratio design allowances \
-        agreement clean FORCE
+        agreement study-pcell study-nodes clean FORCE
 
 all: views
 
@@ -96,6 +96,22 @@ study-cs-stage: $(CELL_SPICE)
 # Where the layout's loss comes from, on the netlist of the last signoff run.
 study-parasitics: $(VENV)/.ok
 	$(PY) studies/parasitics/split.py
+
+# The kit PCells' own drain-to-source coupling per um (studies/parasitics/pcell.toml, committed),
+# from signoff's extraction of single devices.
+PCELL_STUDY := build/study_pcell
+study-pcell: $(VENV)/.ok
+	@mkdir -p $(PCELL_STUDY)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd out=$(PCELL_STUDY) \
+	  -r studies/parasitics/pcell.py
+	signoff extract studies/parasitics/pcell_signoff.toml --out $(PCELL_STUDY)/signoff \
+	  --to $(PCELL_STUDY)/extracted
+	$(PY) studies/parasitics/pcell_share.py
+
+# Wiring capacitance and resistance of X, OUT, DP, GN and GP on the last signoff run, beside
+# the first layout's and against the layout targets.
+study-nodes: $(VENV)/.ok
+	$(PY) studies/parasitics/nodes.py
 
 # docs/extraction.md: the part of PSP's drain noise that rises with frequency.
 NF_STUDY := build/study_noise_frequency

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "src" / "semblance" / "layout.py"
 POINT = ROOT / "designs" / "first_point.toml"
-SPLIT_C1_POINT = ROOT / "designs" / "uwb_lna.op.toml"  # C1 of 10 pF, drawn as C1A and C1B
+SPLIT_C1_POINT = ROOT / "designs" / "uwb_lna.op.toml"  # the block's point: C1 of 10 pF, drawn as C1A and C1B
 PINS = ("RFIN", "OUT", "EN", "VDD", "VSS")
 
 # Prints the top cell's name and each text on a label layer (datatype 25), as KLayout reads the GDS.
@@ -101,3 +101,43 @@ def test_first_point_draws_the_block_with_its_pins(tmp_path):
 
 def test_split_c1_point_draws_the_block_with_its_pins(tmp_path):
     _draws_with_pins(tmp_path, SPLIT_C1_POINT)
+
+
+# Each gate finger of the input pair (poly over active) and the contacts on poly above and below
+# its active, as KLayout reads the GDS.
+GATE_ENDS = """
+import pya
+ly = pya.Layout()
+ly.read(gds)
+pair = ly.cell("input_pair")
+def region(layer):
+    r = pya.Region(pair.begin_shapes_rec(ly.layer(layer, 0)))
+    r.merge()
+    return r
+poly, active, cont = region(5), region(1), region(6)
+gates = poly & active
+on_poly = cont & poly
+for g in gates.each():
+    b = g.bbox()
+    below = pya.Region(pya.Box(b.left, b.bottom - 600, b.right, b.bottom)) & on_poly
+    above = pya.Region(pya.Box(b.left, b.top, b.right, b.top + 600)) & on_poly
+    print("finger", b.left, b.bottom, int(not below.is_empty()), int(not above.is_empty()))
+"""
+
+
+def _gate_ends(tmp_path: Path, point: Path) -> list[tuple[int, int]]:
+    run, out = _generate(tmp_path, point)
+    assert run.returncode == 0, run.stderr
+    reader = tmp_path / "gate_ends.py"
+    reader.write_text(GATE_ENDS)
+    back = subprocess.run([_klayout(), "-zz", "-rd", f"gds={out}", "-r", str(reader)],
+                          capture_output=True, text=True, timeout=120)
+    assert back.returncode == 0, back.stderr
+    return [tuple(int(v) for v in line.split()[3:]) for line in back.stdout.splitlines()
+            if line.startswith("finger ")]
+
+
+def test_every_gate_finger_of_the_pair_is_contacted_at_both_ends(tmp_path):
+    ends = _gate_ends(tmp_path, SPLIT_C1_POINT)
+    assert len(ends) == 8 + 13  # MN's and MP's fingers
+    assert set(ends) == {(1, 1)}

@@ -56,7 +56,6 @@ NWELL_SPACE_UM = 1.8  # NW.b1: wells on different nets
 NBL_SPACE_UM = 3.2  # NBL.c: nBuLay regions on different nets (the ntap1 PCell draws nBuLay too)
 ISO_NBL_IN_UM = 0.4  # the isolbox's nBuLay lies this far inside its outer edge (1.05 um well)
 NTAP_MIN_UM = 1.0  # the ntap1 PCell's nBuLay must be 1 um wide (NBL.a)
-X_STRAP_EXTRA_UM = 1.5  # the X strap's height above the source bars, inside the guard ring
 
 
 class LayoutError(RuntimeError):
@@ -304,13 +303,16 @@ def guard_ring(canvas: Canvas, cell: pya.Cell, inner: pya.DBox, width_um: float 
         c = s.center()
         for k in range(n):
             u = start + k * pitch
-            x, y = (c.x + u, c.y - CONT_UM / 2) if along_x else (c.x - CONT_UM / 2, c.y + u)
+            # the corner snapped first, so that every contact stays 0.16 um square (a longer one is a ContBar)
+            x, y = (snap(c.x + u), snap(c.y - CONT_UM / 2)) if along_x else (snap(c.x - CONT_UM / 2), snap(c.y + u))
             canvas.rect(cell, "Cont", box(x, y, x + CONT_UM, y + CONT_UM))
     return o
 
 
 # ---------------------------------------------------------------------------------------------
 # The input pair: MP in its own n-well, RB, MN in an isolbox, all inside one VSS guard ring.
+# Each device is a row of two-finger units with a well tap between each pair. Every finger's gate
+# is contacted at both ends; the sources leave upwards to X's bus, the drains downwards to their own.
 
 
 @dataclass
@@ -327,28 +329,129 @@ def union(boxes: list[pya.DBox]) -> pya.DBox:
     return out
 
 
-def via1_stub(canvas: Canvas, cell: pya.Cell, m1: pya.DBox, y_to: float, reach_um: float = 1.0) -> pya.DBox:
-    """A Metal2 stub from the lower (or upper) end of a Metal1 box to the height y_to, with Via1."""
-    if y_to < m1.bottom:
-        land = box(m1.left, m1.bottom, m1.right, min(m1.top, m1.bottom + reach_um))
-        stub = box(m1.left, y_to, m1.right, land.top)
-    else:
-        land = box(m1.left, max(m1.bottom, m1.top - reach_um), m1.right, m1.top)
-        stub = box(m1.left, land.bottom, m1.right, y_to)
-    if land.width() < 0.29:  # a single column of contacts has Metal1 too narrow for Via1
-        c = land.center().x
-        land = box(c - 0.145, land.bottom, c + 0.145, land.top)
-        canvas.rect(cell, "M1", land)
-        stub = box(min(stub.left, land.left), stub.bottom, max(stub.right, land.right), stub.top)
-    canvas.rect(cell, "M2", stub)
-    canvas.cuts(cell, CUTS[0], land.enlarged(-0.05, -0.05))
-    return stub
+UNIT_FINGERS = 2
+GATE_BAR_UM = 0.51  # Metal1 over each poly bar's contacts
+GATE_BAR_OFF_UM = 0.20  # from the active's edge to its gate bar
+STACK_LEN_UM = 0.8  # the drains' Via1 landing, at their lower end
+BODY_AT_UM = 1.5  # the wells' Metal3 strap, over the actives' bottom
+SOURCE_FROM_UM = 3.2  # the sources' Via1 and Via2 landing, from here to the top
+BUS_UM = 0.6  # each drain bus
+BUS_GAP_UM = 0.8  # from the bottom gate bar: the bus runs along it, and couples drain to gate
+ISO_BOTTOM_UM = GATE_BAR_OFF_UM + GATE_BAR_UM + BUS_GAP_UM + BUS_UM + 0.9  # MN's isolbox ring clear of OUT's bus
+X_BUS_UM = 2.4  # X's bus, Metal3 to Metal5
+X_BUS_GAP_UM = 1.5  # from the actives' top to X's bus, clear of the isolbox ring
+JOINER_UM = 1.5  # Metal2 joining a row's two gate bars, wide for several Via1 on each (9 ohm a cut)
+GATE_PAD_DROP_UM = 0.5  # the gate's Metal3 landing reaches this far under the bottom gate bar
+GATE_LAND_UM = 0.4  # each gate bar's landing under the joiner grows this much away from the actives
+GN_TRACK_UM = 1.5
+TAP_GAP_UM = 0.5  # tap to active: their Metal1 face the sources (X) along each finger
 
 
-def draw_core(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um: float, y0_um: float,
-              lane_um: float = 0.0) -> Core:
-    """MP's active has its lower left corner at (x0_um, y0_um). Returns the ring and the nets' exits.
-    lane_um leaves a free lane inside the ring, above its bottom side, for a track to pass."""
+def unit_fingers(ng: int) -> list[int]:
+    return [UNIT_FINGERS] * (ng // UNIT_FINGERS) + ([ng % UNIT_FINGERS] if ng % UNIT_FINGERS else [])
+
+
+@dataclass
+class Row:
+    taps: list[Placed]
+    actives: pya.DBox  # the units' actives together
+    span: pya.DBox  # units and taps
+    bus: pya.DBox  # the drains' Metal2
+    joiner: pya.DBox  # Metal2 between the gate bars, past the row's end
+    gate_pad: pya.DBox  # Metal2-Metal3 stack on the bottom gate bar at the joiner
+    body: pya.DBox  # Metal3 across the taps at mid-height
+    x_stubs: list[pya.DBox]  # Metal3 from each source's landing up to X's bus
+
+
+def core_row(canvas: Canvas, cell: pya.Cell, dev: Device, tap_kind: str, tap_w_um: float, gap_um: float,
+             x0_um: float, y0_um: float, joiner_left: bool, y_x_um: float) -> Row:
+    """One core device from x0_um: tap, unit, tap, ... tap, with the joiner past the left or right end.
+    The actives sit from y0_um up; the sources' Metal3 stubs reach y_x_um."""
+    kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}.get(dev.model)
+    if kind is None:
+        raise LayoutError(f"{dev.name}: model {dev.model} is not drawn by core_row()")
+    ng = int(dev.params["ng"])
+    wf_m = dev.params["w"] / ng
+    h = snap(wf_m * 1e6)
+    tap_part = tap(canvas, tap_kind, tap_w_um, h, dev.nets[3])
+    tap_span = tap_part.pins["active"].width()
+    x = x0_um + (JOINER_UM + 0.75 if joiner_left else 0.0)
+    taps = [put(canvas, cell, tap_part, x, y0_um, anchor="active")]
+    x += tap_span + gap_um
+    sources: list[pya.DBox] = []
+    drains: list[pya.DBox] = []
+    actives: list[pya.DBox] = []
+    for n in unit_fingers(ng):
+        pc = canvas.pcell(kind, {"w": um(wf_m * n), "l": um(dev.params["l"]), "ng": n})
+        t = canvas.place(cell, pc, x, y0_um)
+        stripes = [t * b for b in canvas.boxes(pc, "M1")]
+        gates = [t * b for b in canvas.boxes(pc, "GatPoly")]
+        act = t * union(canvas.boxes(pc, "Activ"))
+        if len(stripes) != n + 1 or len(gates) != n:
+            raise LayoutError(f"{dev.name}: the PCell drew {len(stripes)} contact columns for ng = {n}")
+        actives.append(act)
+        reach = CONT_UM / 2 + CONT_IN_POLY_UM  # the bars enclose the end fingers' contacts
+        lo = min(gates[0].left, gates[0].center().x - reach)
+        hi = max(gates[-1].right, gates[-1].center().x + reach)
+        yb, yt = min(g.bottom for g in gates), max(g.top for g in gates)
+        canvas.rect(cell, "GatPoly", box(lo, yb - 0.30, hi, yb))
+        canvas.rect(cell, "GatPoly", box(lo, yt, hi, yt + 0.30))
+        for g in gates:
+            xc = g.center().x
+            canvas.rect(cell, "Cont", box(xc - CONT_UM / 2, yb - 0.23, xc + CONT_UM / 2, yb - 0.07))
+            canvas.rect(cell, "Cont", box(xc - CONT_UM / 2, yt + 0.07, xc + CONT_UM / 2, yt + 0.23))
+        for i, st in enumerate(stripes):
+            if i % 2 == 0:  # a source: Via1 and Via2 along its upper part, for a short path to X
+                land = box(st.left - 0.05, act.bottom + SOURCE_FROM_UM, st.right + 0.05, act.top - 0.1)
+                for metal in ("M1", "M2"):
+                    canvas.rect(cell, metal, land)
+                cut = box(st.left - 0.03, land.bottom + 0.05, st.right + 0.03, land.top - 0.05)
+                canvas.cuts(cell, CUTS[0], cut)
+                canvas.cuts(cell, CUTS[1], cut)
+                sources.append(canvas.rect(cell, "M3", box(land.left, land.bottom, land.right, y_x_um + 0.5)))
+            else:  # a drain: Via1 at its bottom end
+                land = box(st.left - 0.05, act.bottom + 0.1, st.right + 0.05, act.bottom + 0.1 + STACK_LEN_UM)
+                canvas.rect(cell, "M1", land)
+                canvas.cuts(cell, CUTS[0], box(st.left - 0.03, land.bottom + 0.05, st.right + 0.03, land.top - 0.05))
+                drains.append(land)
+        x = act.right + gap_um
+        taps.append(put(canvas, cell, tap_part, x, y0_um, anchor="active"))
+        x += tap_span + gap_um
+    acts = union(actives)
+    span = union(actives + [t.pin("active") for t in taps])
+
+    # gate bars, both ends, across the whole row; the joiner past the end tap
+    y_gb = (acts.bottom - GATE_BAR_OFF_UM - GATE_BAR_UM, acts.bottom - GATE_BAR_OFF_UM)
+    y_gt = (acts.top + GATE_BAR_OFF_UM, acts.top + GATE_BAR_OFF_UM + GATE_BAR_UM)
+    jx = span.left - 0.35 - JOINER_UM if joiner_left else span.right + 0.35
+    joiner = canvas.rect(cell, "M2", box(jx, y_gb[0] - GATE_PAD_DROP_UM, jx + JOINER_UM, y_gt[1] + GATE_LAND_UM))
+    bar_l, bar_r = min(span.left, joiner.left - 0.1), max(span.right, joiner.right + 0.1)
+    bars = [canvas.rect(cell, "M1", box(bar_l, y0, bar_r, y1)) for y0, y1 in (y_gb, y_gt)]
+    # each bar grows into a landing under the joiner, for two rows of Via1
+    for b, grow in zip(bars, ((GATE_LAND_UM, 0.0), (0.0, GATE_LAND_UM))):
+        land = canvas.rect(cell, "M1", box(joiner.left, b.bottom - grow[0], joiner.right, b.top + grow[1]))
+        canvas.cuts(cell, CUTS[0], land.enlarged(-0.05, -0.05))
+    gate_pad = box(joiner.left, y_gb[0] - GATE_PAD_DROP_UM, joiner.right, y_gb[1])
+    canvas.cuts(cell, CUTS[1], gate_pad.enlarged(-0.05, -0.05))
+    canvas.rect(cell, "M3", gate_pad)
+
+    # drains: Metal2 down over the gate bar into the bus
+    y_bus = (y_gb[0] - BUS_GAP_UM - BUS_UM, y_gb[0] - BUS_GAP_UM)
+    for d in drains:
+        canvas.rect(cell, "M2", box(d.left, y_bus[1] - 0.1, d.right, d.top))
+    bus = canvas.rect(cell, "M2", box(drains[0].left, y_bus[0], drains[-1].right, y_bus[1]))
+
+    # wells: each tap stacked to Metal3 between the drains' and the sources' landings, one strap across
+    ym = acts.bottom + BODY_AT_UM
+    for t in taps:
+        tm = t.pin("T")
+        canvas.stack(cell, box(tm.left, ym - 0.3, tm.right, ym + 0.3), "M1", "M3")
+    body = canvas.rect(cell, "M3", box(taps[0].pin("T").left, ym - 0.3, taps[-1].pin("T").right, ym + 0.3))
+    return Row(taps, acts, span, bus, joiner, gate_pad, body, sources)
+
+
+def draw_core(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um: float, y0_um: float) -> Core:
+    """MP's row starts at x0_um, the actives' bottoms at y0_um. Returns the ring and the nets' exits."""
     mn, mp = devs["MN"], devs["MP"]
     if mn.nets[2] != mp.nets[2] or mn.nets[3] != mp.nets[3]:
         raise LayoutError("MN and MP must share their source (X) and their wells' net")
@@ -360,110 +463,79 @@ def draw_core(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um: flo
             raise LayoutError(f"the wells' resistor is split into {len(steps)} segments "
                               f"({', '.join(d.name for d, _, _ in steps)}); the input pair has room for one")
         rb = steps[0][0]
-    p_part, n_part = mos(canvas, mp), mos(canvas, mn)
-    pa = p_part.pins["active"]
-    tp = Placed(p_part, canvas.place(top, p_part.cell, x0_um - pa.left, y0_um - pa.bottom))
-    pa = tp.pin("active")
-    # MP's n-well, held at BODY by an ntap on each side.
-    ntap_p = tap(canvas, "ntap1", NTAP_MIN_UM, pa.height(), mp.nets[3])
-    gap = 0.5  # ntap to the PMOS active: pSD's 0.18 and the Metal1 space
-    ta = ntap_p.pins["active"]
-    taps = [Placed(ntap_p, canvas.place(top, ntap_p.cell, pa.left - gap - ta.right, pa.bottom - ta.bottom)),
-            Placed(ntap_p, canvas.place(top, ntap_p.cell, pa.right + gap - ta.left, pa.bottom - ta.bottom))]
-    well = canvas.rect(top, "NWell", box(taps[0].pin("active").left - 0.24, pa.bottom - 0.31,
-                                         taps[1].pin("active").right + 0.24, pa.top + 0.31))
-    # MN in the isolbox, with a ptap on each side for the isolated p-well.
-    na, nb = n_part.pins["active"], n_part.cell.dbbox()
-    ptap_p = tap(canvas, "ptap1", 0.8, na.height(), mn.nets[3])
-    pw = ptap_p.pins["active"]
-    pgap = 0.4  # ptap to the NMOS active: pSD.d's 0.18 and the Metal1 space
-    iso_in = 0.65  # nmosi.b: the nBuLay (0.65 um outside the inner edge) encloses p-well actives by 1.24
-    inner_w = 2 * (pw.width() + pgap + iso_in) + na.width()
-    nbl_right = (taps[1].trans * canvas.boxes(ntap_p.cell, "nBuLay")[0]).right
-    iso_x = max(well.right + NWELL_SPACE_UM, nbl_right + NBL_SPACE_UM - ISO_NBL_IN_UM + 0.05)
-    trb = None
+        if set(rb.nets[:2]) != {mn.nets[2], body}:
+            raise LayoutError(f"RB must join {mn.nets[2]} and {body}, not {rb.nets[:2]}")
+    h_max = max(snap(d.params["w"] / int(d.params["ng"]) * 1e6) for d in (mn, mp))
+    y_x = y0_um + h_max + X_BUS_GAP_UM
+
+    # MP's row, its joiner at the left end, in one n-well
+    rp = core_row(canvas, top, mp, "ntap1", NTAP_MIN_UM, TAP_GAP_UM, x0_um, y0_um, True, y_x)
+    ta = [t.pin("active") for t in rp.taps]
+    well = canvas.rect(top, "NWell", box(ta[0].left - 0.24, rp.actives.bottom - 0.31,
+                                         ta[-1].right + 0.24, rp.actives.top + 0.31))
+    # the ntaps' own nBuLay pieces lie closer than NBL.b allows: one piece under them all
+    nbl = union([t.trans * canvas.boxes(t.part.cell, "nBuLay")[0] for t in rp.taps])
+    canvas.rect(top, "nBuLay", nbl)
+    nbl_right = nbl.right
+
+    # RB between the wells, its X head up; with the wells on X, an empty gap of its width
+    cy = rp.actives.center().y
     if rb is not None:
         rb_part = rppd(canvas, rb)
         rbb = rb_part.cell.dbbox()
-        # RB stands in the gap between the wells, its X head up: mirrored when X is its first net (pin A).
-        if set(rb.nets[:2]) != {mn.nets[2], body}:
-            raise LayoutError(f"RB must join {mn.nets[2]} and {body}, not {rb.nets[:2]}")
         flip = rb.nets[0] == mn.nets[2]
-        cy = pa.bottom + (nb.center().y - na.bottom)
         trb = Placed(rb_part, canvas.place(top, rb_part.cell, well.right + 1.0 - rbb.left,
                                            cy + (rbb.center().y if flip else -rbb.center().y), mirror_y=flip))
         rb_x, rb_body = (trb.pin("A"), trb.pin("B")) if flip else (trb.pin("B"), trb.pin("A"))
-        iso_x = max(iso_x, trb.bbox.right + 1.0)
-    inner = box(iso_x + 1.05, pa.bottom + (nb.bottom - na.bottom) - iso_in,
-                iso_x + 1.05 + inner_w, pa.bottom + (nb.top - na.bottom) + iso_in)
-    ax = inner.left + iso_in + pw.width() + pgap
-    tn = Placed(n_part, canvas.place(top, n_part.cell, ax - na.left, pa.bottom - na.bottom))
-    nact = tn.pin("active")
-    ptaps = [Placed(ptap_p, canvas.place(top, ptap_p.cell, nact.left - pgap - pw.right, nact.bottom - pw.bottom)),
-             Placed(ptap_p, canvas.place(top, ptap_p.cell, nact.right + pgap - pw.left, nact.bottom - pw.bottom))]
+        if rb_x.center().y < rb_body.center().y:
+            raise LayoutError("RB's X head must be its upper one")
+        gap = trb.bbox
+    else:
+        gap = box(well.right + 1.0, cy - 0.5, well.right + 2.0, cy + 0.5)
+
+    # MN's row in an isolbox, its joiner at the right end
+    iso_in = 0.65  # nmosi.b: the nBuLay (0.65 um outside the inner edge) encloses p-well actives by 1.24
+    iso_x = max(well.right + NWELL_SPACE_UM, nbl_right + NBL_SPACE_UM - ISO_NBL_IN_UM + 0.05, gap.right + 1.0)
+    rn = core_row(canvas, top, mn, "ptap1", 0.8, TAP_GAP_UM, iso_x + 1.05 + iso_in, y0_um, False, y_x)
+    inner = box(iso_x + 1.05, rn.actives.bottom - ISO_BOTTOM_UM, rn.joiner.right + 0.1 + 0.6,
+                max(rn.actives.top + iso_in, rn.joiner.top + 0.2))
     iso = canvas.pcell("isolbox", {"l": f"{snap(inner.width() + 2.1):g}u", "w": f"{snap(inner.height() + 2.1):g}u",
                                    "cont_ring": "O"})
     ti = canvas.place(top, iso, inner.left, inner.bottom)
     iso_outer = inner.enlarged(1.05, 1.05)
-    iso_ring = ti * union(canvas.boxes(iso, "M1"))  # the outline of its Metal1 ring of contacts
-    iso_width = 0.28  # that ring's width (the PCell's contact plus 0.06 on each side)
+    iso_ring = ti * union(canvas.boxes(iso, "M1"))
+    iso_width = 0.28  # the ring's Metal1 (the PCell's contact plus 0.06 on each side)
     iso_right = box(iso_ring.right - iso_width, iso_ring.bottom, iso_ring.right, iso_ring.top)
 
     pins: dict[str, pya.DBox] = {}
-    # BODY: a Metal2 strap under the gate bars, fed by every tap and RB's lower head.
-    g_low = min(tp.pin("G").bottom, tn.pin("G").bottom)
-    strap = canvas.rect(top, "M2", box(taps[0].pin("T").left, g_low - 0.9, ptaps[1].pin("T").right, g_low - 0.3))
-    for t in taps + ptaps:
-        via1_stub(canvas, top, t.pin("T"), strap.bottom)
-    if trb is not None:
-        head = rb_body
-        canvas.rect(top, "M2", box(head.left, min(head.bottom, strap.bottom), head.right, strap.top))
-        canvas.cuts(top, CUTS[0], head.enlarged(-0.05, -0.05))
-    pins["BODY"] = strap
-    # X: both source bars and RB's upper head stacked to Metal4, joined by a Metal4 strap.
-    s_p, s_n = tp.pin("S"), tn.pin("S")
-    canvas.stack(top, s_p, "M1", "M4")
-    canvas.stack(top, s_n, "M1", "M4")
-    # The strap runs the pair's whole length, so it is widened upwards and doubled on Metal3: a
-    # source-bar-high strap put ~6 ohm between C1 and MN's sources, which adds to Rin.
-    xs = box(s_p.left, min(s_p.bottom, s_n.bottom), s_n.right, max(s_p.top, s_n.top) + X_STRAP_EXTRA_UM)
-    canvas.rect(top, "M3", xs)
-    canvas.rect(top, "M4", xs)
-    # Via3 only above the source bars, clear of the stacks' own arrays on them and on RB's head
-    band = box(xs.left, max(s_p.top, s_n.top) + 0.3, xs.right, xs.top)
-    spans = [(band.left, band.right)]
-    if trb is not None:
-        spans = [(band.left, rb_x.left - 0.4), (rb_x.right + 0.4, band.right)]
-    for x1, x2 in spans:
-        if x2 - x1 > 0.6:
-            canvas.cuts(top, CUTS[2], box(x1, band.bottom, x2, band.top).enlarged(-0.05, -0.05))
-    if trb is not None:
-        head = rb_x
-        canvas.stack(top, head, "M1", "M4")
-        canvas.rect(top, "M4", box(head.left, min(head.bottom, xs.bottom), head.right, max(head.top, xs.top)))
-    pins["X"] = xs
-    if trb is None:
-        # body = "source": the wells' strap joins the sources through the gap between the wells
-        xm = (well.right + iso_outer.left) / 2
-        canvas.stack(top, box(xm - 0.3, strap.bottom, xm + 0.3, strap.top), "M2", "M4")
-        canvas.rect(top, "M4", box(xm - 0.3, strap.bottom, xm + 0.3, xs.top))
-    # Gates: a Metal1-Metal3 stack on each gate bar, the nets leave downwards on Metal3.
-    for t, name in ((tp, "GP"), (tn, "GN")):
-        g = t.pin("G")
-        c = g.center()
-        pad = box(c.x - 0.5, g.bottom, c.x + 0.5, g.top)
-        canvas.stack(top, pad, "M1", "M3")
-        pins[name] = pad
-    # Drains: DP's bar runs left past the tap and well, OUT's right past the isolbox ring.
-    d_p, d_n = tp.pin("D"), tn.pin("D")
-    pins["DP"] = d_p
-    pins["OUT"] = d_n
+    # X: the stubs end in one bus of Metal3 to Metal5 over both rows and RB
+    xbus = box(rp.span.left, y_x, max(rn.joiner.right, rn.span.right), y_x + X_BUS_UM)
+    for metal in ("M3", "M4", "M5"):
+        canvas.rect(top, metal, xbus)
+    for k in (2, 3):
+        canvas.cuts(top, CUTS[k], xbus.enlarged(-0.1, -0.1))
+    pins["X"] = xbus
+
+    # BODY: both straps joined on Metal3 over the gap, down to RB's lower head or up into X's bus
+    ym = rp.body.center().y
+    canvas.rect(top, "M3", box(rp.body.right, ym - 0.3, rn.body.left, ym + 0.3))
+    xb = gap.center().x
+    if rb is not None:
+        # Metal3 only: the bus's own Via3 array lies over the head
+        canvas.stack(top, rb_x, "M1", "M3")
+        canvas.rect(top, "M3", box(rb_x.left, min(rb_x.bottom, xbus.bottom), rb_x.right, max(rb_x.top, xbus.bottom + 0.5)))
+        canvas.stack(top, rb_body, "M1", "M3")
+        canvas.rect(top, "M3", box(xb - 0.3, min(rb_body.bottom, ym - 0.3), xb + 0.3, max(rb_body.top, ym + 0.3)))
+    else:
+        canvas.rect(top, "M3", box(xb - 0.3, ym - 0.3, xb + 0.3, xbus.top))
+    pins["BODY"] = rn.body
+    pins["RB"] = gap
+
+    pins["GP"], pins["GN"] = rp.gate_pad, rn.gate_pad
+    pins["DP"], pins["OUT"] = rp.bus, rn.bus
     pins["VDD_iso"] = iso_right
-    pins["MP_active"] = pa
-    inside = union([well, tp.bbox, tn.bbox, iso_outer, strap] + ([trb.bbox] if trb else []))
-    inner = inside.enlarged(0.8, 0.8)
-    ring = guard_ring(canvas, top, box(inner.left, inner.bottom - lane_um, inner.right, inner.top))
-    pins["lane"] = box(inner.left, inner.bottom - lane_um, inner.right, inner.bottom)
+    inside = union([well, rp.span, rp.joiner, gap, iso_outer, rn.span, rn.joiner])
+    ring = guard_ring(canvas, top, inside.enlarged(0.8, 0.8))
     return Core(ring, pins)
 
 
@@ -664,33 +736,42 @@ def single(devs: dict[str, Device], name: str) -> Device:
     return found[0]
 
 
-def draw_cap_stack(canvas: Canvas, top: pya.Cell, parts: list[Part], x_um: float, y_um: float) -> list[Placed]:
-    """Pieces of one capacitor, bottom plate left edges at x_um, stacked upwards from y_um. Across each
-    gap a Metal5 strap joins the bottom plates and a TopMetal1 strap the top plates, over their common width."""
+def draw_cap_row(canvas: Canvas, top: pya.Cell, parts: list[Part], x_um: float, y_um: float) -> list[Placed]:
+    """Pieces of one capacitor side by side from x_um, bottom plates' lower edges at y_um. Across each
+    gap a Metal5 strap joins the bottom plates and a TopMetal1 strap the top plates, over their common height."""
     placed: list[Placed] = []
-    y = y_um
+    x = x_um
     for part in parts:
-        placed.append(put(canvas, top, part, x_um, y, anchor="P"))
-        y = placed[-1].pin("P").top + GAP_CAP_UM
+        placed.append(put(canvas, top, part, x, y_um, anchor="P"))
+        x = placed[-1].pin("P").right + GAP_CAP_UM
     for lo, hi in zip(placed, placed[1:]):
         for pin, metal in (("P", "M5"), ("T", "TM1")):
             a, b = lo.pin(pin), hi.pin(pin)
-            canvas.rect(top, metal, box(max(a.left, b.left), a.top, min(a.right, b.right), b.bottom))
+            canvas.rect(top, metal, box(a.right, max(a.bottom, b.bottom), b.left, min(a.top, b.top)))
     return placed
 
 
-def build(canvas: Canvas, devs: dict[str, Device]) -> pya.Cell:
-    """Rows from the bottom: the VDD rail; the divider bank and MDP (GP's gate capacitor) in their
-    n-well; the GP bus, the VSS rail and the GN track; the enable path, MDN, RP, the input pair in its
-    guard ring, RN; then the MIM row: C1 on the left (its pieces stacked upwards when MIM.g splits
-    it), CC over the pair and CB above CC."""
-    top = canvas.ly.create_cell(CELL)
-    vdd, vss = "VDD", "VSS"
-    c1 = [cmim(canvas, d) for d in pieces(devs, "C1")]
-    cc = cmim(canvas, single(devs, "CC"))
-    cb = cmim(canvas, single(devs, "CB")) if "CB" in devs or "CBA" in devs else None
+@dataclass
+class Below:
+    """The bias rows under the pair: row B (VDD rail, divider bank, MDP) and row A (enable path, MDN),
+    with the VSS rail's height band and the GN track's between them."""
+    tb: Placed  # MDP's ntap, under the VDD rail
+    tm: Placed  # MDP
+    bank: Bank
+    x_gp: float  # the bank taps' Metal3 risers
+    x_gn: float
+    gp_bus: pya.DBox
+    vss_band: pya.DBox
+    gn_y0: float
+    tdn: Placed  # MDN
+    ptaps: tuple[Placed, Placed]  # MDN's
+    cluster: Cluster
 
-    # Row B: the VDD rail on MDP's ntap, the bank on the left and MDP to its right.
+
+def draw_below(canvas: Canvas, top: pya.Cell, devs: dict[str, Device]) -> Below:
+    vdd, vss = "VDD", "VSS"
+
+    # row B: the VDD rail on MDP's ntap, the bank on the left and MDP to its right
     mdp = mos(canvas, devs["MDP"], tie_all=True)
     if set(devs["MDP"].nets) - {vdd} != {devs["MDP"].nets[1]}:
         raise LayoutError("MDP must have drain, source and body on VDD")
@@ -699,77 +780,31 @@ def build(canvas: Canvas, devs: dict[str, Device]) -> pya.Cell:
     gn_chain = chain(devs, devs["MSWN"].nets[0], vss)
     gp, gn = devs["MP"].nets[1], devs["MN"].nets[1]
     bank = draw_bank(canvas, top, [(gp_chain, gp), (gn_chain, gn)], X_BANK_UM, rail_y + 1.6)
-    x_gp, x_gn = bank.bbox.right + 0.6, bank.bbox.right + 1.6  # the taps' Metal3 risers
+    x_gp, x_gn = bank.bbox.right + 0.6, bank.bbox.right + 1.6
     ma = mdp.pins["active"]
     x_mdp = x_gn + 0.5 + 0.31 + 0.5
-    ntap_b = tap(canvas, "ntap1", ma.width(), NTAP_MIN_UM, vdd)
-    tb = put(canvas, top, ntap_b, x_mdp, rail_y, anchor="active")
+    tb = put(canvas, top, tap(canvas, "ntap1", ma.width(), NTAP_MIN_UM, vdd), x_mdp, rail_y, anchor="active")
     tm = put(canvas, top, mdp, x_mdp, tb.pin("active").top + 0.5, mirror_y=True, anchor="active")
     ma = tm.pin("active")
     canvas.rect(top, "NWell", box(ma.left - 0.31, tb.pin("active").bottom - 0.24, ma.right + 0.31, ma.top + 0.31))
-    for st in [tm.pin("S")]:  # MDP's source bar lies on the ntap's Metal1
-        canvas.rect(top, "M1", box(st.left, tb.pin("T").top - 0.2, st.right, st.top))
+    st = tm.pin("S")  # MDP's source bar lies on the ntap's Metal1
+    canvas.rect(top, "M1", box(st.left, tb.pin("T").top - 0.2, st.right, st.top))
     gp_bus = canvas.rect(top, "M2", tm.pin("G"))
     canvas.cuts(top, CUTS[0], tm.pin("G").enlarged(-0.1, -0.1))
 
-    # The channel: the VSS rail, then the GN track at the height of MDN's gate bar.
+    # the channel: the VSS rail, then the GN track at the height of MDN's gate bar
     # (clear of the bank's top row by EXTB.c's 0.31, as the enable path's ptap sits on it)
     y_vss = max(gp_bus.top + 0.4, bank.bbox.top + 0.35)
-    vss_rail = box(0.3, y_vss, 1.0, y_vss + 1.0)  # its height band; drawn full length once the ring is placed
-    gn_y0 = vss_rail.top + 0.3  # GN track bottom
+    vss_band = box(0.3, y_vss, 1.0, y_vss + 1.0)
+    gn_y0 = vss_band.top + 0.3
 
-    # Row A: MDN on the GN track, with a ptap on each side that reaches down to the VSS rail.
+    # row A: the enable path, then MDN on the GN track with a ptap on each side down to the VSS rail
+    cluster = draw_cluster(canvas, top, devs, X_CLUSTER_UM, vss_band.bottom + 0.1)
     mdn = mos(canvas, devs["MDN"], tie_all=True)
     if set(devs["MDN"].nets) - {vss} != {devs["MDN"].nets[1]}:
         raise LayoutError("MDN must have drain, source and body on VSS")
-    na = mdn.pins["active"]
-    g_off = na.bottom - mdn.pins["G"].bottom
-    cluster = draw_cluster(canvas, top, devs, X_CLUSTER_UM, vss_rail.bottom + 0.1)
-    # The input pair: MP's right end under CC's left edge, so that DP rises straight into CC's plate.
-    core_cell = canvas.ly.create_cell("input_pair")
-    core = draw_core(canvas, core_cell, devs, 0.0, 0.0, lane_um=1.35)
-    mp_w = core.pins["MP_active"].width()
-    rp = rppd(canvas, devs["RP"])
-    # Row A left of the ring: the enable path, MDN and its two ptaps, RP. Where C1 is too narrow
-    # for them, the MIM row and the pair move right.
-    row_a = (cluster.bbox.right + 0.5 + 1.5 + mdn.pins["active"].width() + 0.5 + 1.0 + 0.45
-             + rp.cell.dbbox().width() + 0.5)
-    c1b = union([part.cell.dbbox() for part in c1])
-    natural = c1b.width() + GAP_CAP_UM + 1.2 - mp_w + core.ring.left  # the ring's left edge with C1 at x = 0
-    x_c1 = snap(max(0.0, row_a - natural + 0.05)) if row_a > natural else 0.0
-    cc_x = x_c1 + c1b.width() + GAP_CAP_UM  # CC's bottom plate starts here
-    dp_riser = box(cc_x + 0.1, 0, cc_x + 1.1, 1)
-    # ring bottom side on the VSS rail; MP active right edge 0.1 past the DP riser
-    dx = dp_riser.right + 0.1 - mp_w
-    dy = vss_rail.bottom + 0.2 - core.ring.bottom
-    t_core = pya.DCplxTrans(pya.DVector(snap(dx), snap(dy)))
-    top.insert(pya.DCellInstArray(core_cell.cell_index(), t_core))
-    ring = t_core * core.ring
-    cp = {k: t_core * v for k, v in core.pins.items()}
-    rw = core.width_um
-    ring_top_side = box(ring.left, ring.top - rw, ring.right, ring.top)
-    ring_bottom_side = box(ring.left, ring.bottom, ring.right, ring.bottom + rw)
-    ring_left_side = box(ring.left, ring.bottom, ring.left + rw, ring.top)
-
-    # RP (DP to VSS) left of the ring, its DP head at the height of MP's drain bar.
-    d_p, d_n = cp["DP"], cp["OUT"]
-    if devs["RP"].nets[0] != devs["MP"].nets[0]:
-        raise LayoutError("RP's first net must be MP's drain")
-    # pin A (DP) at the bottom, level with the drain bar; a longer RP only pushes the MIM row up
-    t_rp = put_pin(canvas, top, rp, "A", right_um=ring.left - 0.5, yc_um=d_p.center().y)
-    a_rp, b_rp = t_rp.pin("A"), t_rp.pin("B")
-    yc = d_p.center().y  # the drain's exit is narrower than its bar: less capacitance on DP
-    canvas.rect(top, "M2", box(a_rp.left, yc - 0.4, d_p.left + 0.1, yc + 0.4))
-    canvas.cuts(top, CUTS[0], a_rp.enlarged(-0.05, -0.05))
-    canvas.rect(top, "M1", box(b_rp.left, b_rp.bottom, ring_left_side.right, b_rp.top))
-    if b_rp.bottom > ring_left_side.top - 0.3:  # its VSS head is above the ring: Metal1 down to the corner
-        canvas.rect(top, "M1", box(ring_left_side.left, ring_left_side.top - 0.6, ring_left_side.right, b_rp.top))
-
-    # MDN ends left of RP: its ptap's pSD keeps EXTB.c's 0.31 from RP's EXTBlock.
-    da_w = mdn.pins["active"].width()
-    x_mdn = t_rp.bbox.left - 0.45 - 1.0 - 0.5 - da_w
-    if x_mdn - 1.5 < cluster.bbox.right + 0.5 - 1e-6:
-        raise LayoutError(f"MDN ({da_w:.2f} um wide) does not fit between the enable path and RP")
+    g_off = mdn.pins["active"].bottom - mdn.pins["G"].bottom
+    x_mdn = cluster.bbox.right + 0.5 + 1.5
     tdn = put(canvas, top, mdn, x_mdn, gn_y0 + g_off, anchor="active")
     da = tdn.pin("active")
     ptap_d = tap(canvas, "ptap1", 1.0, da.height(), vss)
@@ -779,59 +814,179 @@ def build(canvas: Canvas, devs: dict[str, Device]) -> pya.Cell:
     canvas.rect(top, "M1", box(dl.pin("T").left, sd.bottom, dr.pin("T").right, sd.top))
     for t in (dl, dr):
         m = t.pin("T")
-        canvas.rect(top, "M1", box(m.left, vss_rail.bottom + 0.1, m.right, sd.top))
-        canvas.cuts(top, CUTS[0], box(m.left + 0.05, vss_rail.bottom + 0.15, m.right - 0.05, vss_rail.top - 0.05))
+        canvas.rect(top, "M1", box(m.left, vss_band.bottom + 0.1, m.right, sd.top))
+        canvas.cuts(top, CUTS[0], box(m.left + 0.05, vss_band.bottom + 0.15, m.right - 0.05, vss_band.top - 0.05))
+    return Below(tb, tm, bank, x_gp, x_gn, gp_bus, vss_band, gn_y0, tdn, (dl, dr), cluster)
 
-    # RN (VDD to OUT) right of the ring, OUT head down at the height of MN's drain bar.
-    rn = rppd(canvas, devs["RN"])
+
+@dataclass
+class Pair:
+    ring: pya.DBox
+    pins: dict[str, pya.DBox]
+    cc: Placed
+    rp: Placed
+    rn: Placed
+
+
+def place_pair(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], below: Below) -> Pair:
+    """The input pair in its ring, over C_c, with RP left of the ring and RN right of it."""
+    core_cell = canvas.ly.create_cell("input_pair")
+    core = draw_core(canvas, core_cell, devs, 0.0, 0.0)
+    cc = cmim(canvas, single(devs, "CC"))
+    rp = rppd(canvas, devs["RP"])
+    if devs["RP"].nets[0] != devs["MP"].nets[0]:
+        raise LayoutError("RP's first net must be MP's drain")
     if devs["RN"].nets[1] != devs["MN"].nets[0]:
         raise LayoutError("RN's second net must be MN's drain")
+    if single(devs, "CC").nets != (devs["MN"].nets[0], devs["MP"].nets[0]):
+        raise LayoutError("CC's top plate must be on MN's drain and its bottom plate on MP's")
+
+    # C_c straight under RB, clear of MDN's right ptap; RP fits left of the ring
+    ccb = cc.pins["P"]
+    rb = core.pins["RB"]
+    right_of_mdn = below.ptaps[1].bbox.right + 1.0
+    dx = max(right_of_mdn + ccb.width() / 2 - rb.center().x,
+             below.cluster.bbox.right + 0.5 + rp.cell.dbbox().width() + 0.5 - core.ring.left)
+    y_cc = below.gn_y0 + 0.5  # over the GN track, which only crosses it
+    dy = y_cc + ccb.height() + 1.0 - core.ring.bottom
+    t_core = pya.DCplxTrans(pya.DVector(snap(dx), snap(dy)))
+    top.insert(pya.DCellInstArray(core_cell.cell_index(), t_core))
+    ring = t_core * core.ring
+    cp = {k: t_core * v for k, v in core.pins.items()}
+    t_cc = put(canvas, top, cc, cp["RB"].center().x - ccb.width() / 2, y_cc, anchor="P")
+
+    # RP (DP to VSS) left of the ring, its DP head at the bottom, level with DP's bus
+    d_p, d_n = cp["DP"], cp["OUT"]
+    t_rp = put_pin(canvas, top, rp, "A", right_um=ring.left - 0.5, yc_um=d_p.center().y)
+    a_rp, b_rp = t_rp.pin("A"), t_rp.pin("B")
+    yc = d_p.center().y
+    canvas.rect(top, "M2", box(a_rp.left, yc - 0.3, d_p.left + 0.1, yc + 0.3))
+    canvas.cuts(top, CUTS[0], a_rp.enlarged(-0.05, -0.05))
+    ring_left = box(ring.left, ring.bottom, ring.left + core.width_um, ring.top)
+    canvas.rect(top, "M1", box(b_rp.left, b_rp.bottom, ring_left.right, b_rp.top))
+
+    # RN (VDD to OUT) right of the ring, its OUT head down, level with OUT's bus
+    rn = rppd(canvas, devs["RN"])
     t_rn = put_pin(canvas, top, rn, "B", left_um=ring.right + 0.8, yc_um=d_n.center().y, mirror_y=True)
-    a_rn, b_rn = t_rn.pin("A"), t_rn.pin("B")
+    b_rn = t_rn.pin("B")
     yc = d_n.center().y
-    out_m2 = canvas.rect(top, "M2", box(d_n.right - 0.1, yc - 0.4, b_rn.right, yc + 0.4))
+    canvas.rect(top, "M2", box(d_n.right - 0.1, yc - 0.3, b_rn.right, yc + 0.3))
     canvas.cuts(top, CUTS[0], b_rn.enlarged(-0.05, -0.05))
 
-    # The MIM row, clear of everything below it.
-    below = union([ring, cluster.bbox, dl.bbox, dr.bbox, tdn.bbox, t_rp.bbox, t_rn.bbox])
-    y_caps = below.top + 1.2
-    t_c1 = draw_cap_stack(canvas, top, c1, x_c1, y_caps)[0]  # the lowest piece, on X's tab
-    t_cc = put(canvas, top, cc, cc_x, y_caps, anchor="P")
-    t_cb = put(canvas, top, cb, cc_x, t_cc.pin("P").top + GAP_CAP_UM, anchor="P") if cb else None
-    x_edge = max(t_cc.pin("P").right + 0.6, t_cb.pin("P").right + 0.6 if t_cb else 0.0,
-                 t_rn.bbox.right + 0.6, tm.bbox.right - 1.6)
-    x_body = (x_edge, x_edge + 0.8)  # BODY's Metal4 riser
-    x_vdd = (x_edge + 1.2, x_edge + 2.4)  # VDD's Metal3 riser
-    width = x_edge + 2.7
+    # DP into C_c's bottom plate: a Metal2-Metal5 stack at its bus's right end, Metal5 down
+    ccp, cct = t_cc.pin("P"), t_cc.pin("T")
+    drop = box(d_p.right - 1.0, d_p.bottom, d_p.right, d_p.top)
+    if not (ccp.left < drop.left and drop.right < ccp.right):
+        raise LayoutError(f"DP's drop {drop} misses C_c's bottom plate {ccp}")
+    canvas.stack(top, drop, "M2", "M5")
+    canvas.rect(top, "M5", box(drop.left, ccp.top - 0.6, drop.right, drop.bottom + 0.2))
+    # OUT into C_c's top plate: at its bus's left end a small Metal2-Metal5 stack, one TopVia1
+    # and TopMetal1's least square, then TopMetal1 down; wide pads on every level add to OUT
+    c = pya.DPoint(d_n.left + TM1_MIN_UM / 2, d_n.center().y)
+    pad = square(c, TM1_MIN_UM)
+    if not (cct.left < pad.left and pad.right < cct.right):
+        raise LayoutError(f"OUT's drop {pad} misses C_c's top plate {cct}")
+    canvas.stack(top, box(c.x - 0.4, d_n.bottom, c.x + 0.4, d_n.top), "M2", "M5")
+    canvas.rect(top, "M5", square(c, 0.8))  # TopVia1's enclosure
+    canvas.rect(top, "TV1", square(c, CUTS[4].size_um))
+    canvas.rect(top, "TM1", pad)
+    canvas.rect(top, "TM1", box(pad.left, cct.top - 1.0, pad.right, pad.bottom + 0.2))
+    return Pair(ring, cp, t_cc, t_rp, t_rn)
 
-    # Rails: VDD on Metal2 and Metal3 along the bottom edge, VSS on Metal2 in the channel.
-    vdd_rail = box(0.3, 0.1, width - 0.3, tb.pin("T").top)
+
+def build(canvas: Canvas, devs: dict[str, Device]) -> pya.Cell:
+    """Rows from the bottom: the VDD rail; the divider bank and MDP (GP's gate capacitor) in their
+    n-well; the GP bus, the VSS rail and the GN track; the enable path and MDN; C_c under the input
+    pair in its guard ring, with RP left and RN right of it, CB right of RN; then C_1 over the pair
+    (its pieces side by side when MIM.g splits it)."""
+    top = canvas.ly.create_cell(CELL)
+    vdd, vss = "VDD", "VSS"
+    gp, gn = devs["MP"].nets[1], devs["MN"].nets[1]
+    below = draw_below(canvas, top, devs)
+    pair = place_pair(canvas, top, devs, below)
+    ring, cp = pair.ring, pair.pins
+    wire_pair(canvas, top, devs, below, pair)
+    c1_low, cb = draw_caps(canvas, top, devs, pair)
+
+    # width and the rails
+    x_edge = max(c1_low.bbox.right, cb.bbox.right if cb else 0.0, pair.rn.bbox.right + 2.4,
+                 below.tm.bbox.right - 1.6) + 0.6
+    vdd_rail = box(0.3, 0.1, x_edge, below.tb.pin("T").top)
     canvas.stack(top, vdd_rail, "M2", "M3")
-    canvas.cuts(top, CUTS[0], tb.pin("T").enlarged(-0.1, -0.1))
-    vss_rail = canvas.rect(top, "M2", box(0.3, vss_rail.bottom, ring.right, vss_rail.top))
-    canvas.cuts(top, CUTS[0], box(ring_bottom_side.left + 0.1, max(ring_bottom_side.bottom, vss_rail.bottom) + 0.05,
-                                  ring_bottom_side.right - 0.1, min(ring_bottom_side.top, vss_rail.top) - 0.05))
-    cv = cluster.pins["VSS"]
+    canvas.cuts(top, CUTS[0], below.tb.pin("T").enlarged(-0.1, -0.1))
+    vss_rail = canvas.rect(top, "M2", box(0.3, below.vss_band.bottom, ring.right, below.vss_band.top))
+    cv = below.cluster.pins["VSS"]
     canvas.cuts(top, CUTS[0], box(cv.left + 0.1, max(cv.bottom, vss_rail.bottom) + 0.05, cv.right - 0.1,
                                   min(cv.top, vss_rail.top) - 0.05))
+    # the ring, lifted over C_c, reaches the VSS rail on Metal3 at both bottom corners
+    for x, up in ((ring.left + 0.3, "M3"), (ring.right - 0.3, "M5" if cb else "M3")):
+        canvas.stack(top, box(x - 0.3, ring.bottom, x + 0.3, ring.bottom + 0.6), "M1", up)
+        vwire(canvas, top, "M3", x, vss_rail.center().y, ring.bottom + 0.3, 0.6)
+        canvas.stack(top, box(x - 0.3, vss_rail.bottom, x + 0.3, vss_rail.top), "M2", "M3")
 
-    # GN: the track from the bank's riser along MDN's gate bar into the ring's lane, up to MN's gate.
+    wire_bias(canvas, top, devs, below, pair, vdd_rail, vss_rail)
+
+    # VDD: a Metal3 riser right of RN from the rail to RN's head and the isolbox ring
+    a_rn = pair.rn.pin("A")
+    x_vdd = pair.rn.bbox.right + 1.2
+    y_v = a_rn.center().y
+    vwire(canvas, top, "M3", x_vdd, vdd_rail.center().y, y_v, 1.2)
+    hwire(canvas, top, "M3", a_rn.center().x, x_vdd, y_v, 1.0)
+    canvas.stack(top, box(a_rn.center().x - 0.5, a_rn.bottom, a_rn.center().x + 0.5, a_rn.top), "M1", "M3")
+    iso = cp["VDD_iso"]
+    y_i = cp["OUT"].top + 0.8
+    xi = iso.center().x  # the ring's Metal1 is 0.28 wide: widen it where Via1 lands
+    canvas.stack(top, box(xi - 0.2, y_i, xi + 0.2, y_i + 0.6), "M1", "M3")
+    hwire(canvas, top, "M3", iso.center().x, a_rn.center().x + 0.3, y_i + 0.3, 0.6)
+    vwire(canvas, top, "M3", a_rn.center().x, y_i, y_v, 0.6)
+
+    # pins, on metal in this cell
+    canvas.label(top, "TM1", "RFIN", c1_low.pin("T").center())
+    o = pair.rn.pin("B")
+    canvas.label(top, "M2", "OUT", pya.DPoint(o.center().x, cp["OUT"].center().y))
+    canvas.label(top, "M1", "EN", below.cluster.pins["EN"].center())
+    canvas.label(top, "M2", vdd, pya.DPoint(1.0, vdd_rail.center().y))
+    canvas.label(top, "M2", vss, pya.DPoint(1.0, vss_rail.center().y))
+    return top
+
+
+def wire_pair(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], below: Below, pair: Pair) -> None:
+    """GN and GP from the bias rows to the pair's joiners."""
+    cp = pair.pins
+    # GN: the track from the bank's riser along MDN's gate bar, under C_c, to MN's joiner; it is
+    # the decap's path to the gates, so it is wider than the gate bar it starts on
     gn_pad = cp["GN"]
-    lane = cp["lane"]
-    track = canvas.rect(top, "M2", box(x_gn - 0.3, gn_y0, gn_pad.right, gn_y0 + tdn.pin("G").height()))
-    if not (lane.bottom <= track.bottom and track.top <= lane.top):
-        raise LayoutError(f"the GN track {track} misses the ring's lane {lane}")
-    canvas.cuts(top, CUTS[0], (track & tdn.pin("G")).enlarged(-0.1, -0.1))
-    vwire(canvas, top, "M3", gn_pad.center().x, gn_pad.top, track.bottom, 1.0)
-    canvas.stack(top, box(gn_pad.center().x - 0.5, track.bottom, gn_pad.center().x + 0.5, track.top), "M2", "M3")
-    # GP: MP's gate straight down to the GP bus on MDP's gate bar.
+    g = below.tdn.pin("G")
+    track = canvas.rect(top, "M2", box(below.x_gn - 0.3, below.gn_y0, gn_pad.right, below.gn_y0 + GN_TRACK_UM))
+    canvas.cuts(top, CUTS[0], (track & g).enlarged(-0.1, -0.1))
+    x = gn_pad.center().x
+    vwire(canvas, top, "M3", x, gn_pad.top, track.bottom, 1.0)
+    canvas.stack(top, box(x - 0.5, track.bottom, x + 0.5, track.top), "M2", "M3")
+    # GP: MP's joiner straight down to the GP bus on MDP's gate bar
     gp_pad = cp["GP"]
-    gp_bus = canvas.rect(top, "M2", box(x_gp - 0.3, gp_bus.bottom, gp_bus.right, gp_bus.top))
-    vwire(canvas, top, "M3", gp_pad.center().x, gp_pad.top, gp_bus.bottom, 1.0)
-    canvas.stack(top, box(gp_pad.center().x - 0.5, gp_bus.bottom, gp_pad.center().x + 0.5, gp_bus.top), "M2", "M3")
+    gp_bus = canvas.rect(top, "M2", box(below.x_gp - 0.3, below.gp_bus.bottom, below.gp_bus.right,
+                                        below.gp_bus.top))
+    x = gp_pad.center().x
+    if not (gp_bus.left < x - 0.5 and x + 0.5 < gp_bus.right):
+        raise LayoutError(f"MP's gate at x = {x:.2f} um is not over the GP bus {gp_bus}")
+    vwire(canvas, top, "M3", x, gp_pad.top, gp_bus.bottom, 1.0)
+    canvas.stack(top, box(x - 0.5, gp_bus.bottom, x + 0.5, gp_bus.top), "M2", "M3")
+    # the GP bus doubled on Metal3 from past the GN riser to MP's drop: MDP's path to the gates
+    canvas.rect(top, "M3", box(below.x_gn + 1.0, gp_bus.bottom, x + 0.5, gp_bus.top))
+    canvas.cuts(top, CUTS[1], box(below.x_gn + 1.1, gp_bus.bottom + 0.05, x - 0.6, gp_bus.top - 0.05))
 
-    # The bank's ends: the taps rise on Metal3 to their buses, VDD and VSS drop to the rails.
-    for net, x, bus in ((gp, x_gp, gp_bus), (gn, x_gn, track)):
+
+def wire_bias(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], below: Below, pair: Pair,
+              vdd_rail: pya.DBox, vss_rail: pya.DBox) -> None:
+    """The bank's ends and taps, the switches' nets, and the enable path's VDD."""
+    vdd, vss = "VDD", "VSS"
+    gp, gn = devs["MP"].nets[1], devs["MN"].nets[1]
+    bank, cluster = below.bank, below.cluster
+    gp_bus = box(below.x_gp - 0.3, below.gp_bus.bottom, below.gp_bus.right, below.gp_bus.top)
+    g = below.tdn.pin("G")
+    track = box(below.x_gn - 0.3, below.gn_y0, below.x_gn + 0.3, below.gn_y0 + GN_TRACK_UM)
+    # the bank's taps rise on Metal3 to their buses, VDD and VSS drop to the rails
+    for net, x, bus in ((gp, below.x_gp, gp_bus), (gn, below.x_gn, track)):
         j = bank.ends[net]
         canvas.rect(top, "M1", box(j.left, j.center().y - 0.2, x + 0.3, j.center().y + 0.2))
         canvas.stack(top, box(x - 0.3, j.center().y - 0.25, x + 0.3, j.center().y + 0.25), "M1", "M3")
@@ -843,7 +998,7 @@ def build(canvas: Canvas, devs: dict[str, Device]) -> pya.Cell:
     h = bank.ends[vss]
     canvas.rect(top, "M1", box(h.left, h.bottom, h.right, vss_rail.top - 0.1))
     canvas.cuts(top, CUTS[0], box(h.left, vss_rail.bottom + 0.1, h.right, vss_rail.top - 0.15))
-    # GNT and GPB: along their rows to the left, then up on Metal3 to the switches' drains.
+    # GNT and GPB: along their rows to the left, then up on Metal3 to the switches' drains
     for net, x, pin in ((devs["MSWP"].nets[0], X_GPB_UM, "GPB"), (devs["MSWN"].nets[0], X_GNT_UM, "GNT")):
         h = bank.ends[net]
         canvas.rect(top, "M1", box(x - 0.3, h.center().y - 0.2, h.right, h.center().y + 0.2))
@@ -852,67 +1007,59 @@ def build(canvas: Canvas, devs: dict[str, Device]) -> pya.Cell:
         vwire(canvas, top, "M3", x, h.center().y, d.center().y, 0.6)
         canvas.rect(top, "M2", box(x - 0.3, d.bottom, d.left, d.top))
         canvas.stack(top, box(x - 0.3, d.bottom, x + 0.3, d.top), "M2", "M3")
-    # The enable path's VDD: a Metal3 riser on the left edge from the VDD rail.
+    # the enable path's VDD: a Metal3 riser on the left edge from the VDD rail
     cvdd = cluster.pins["VDD"]
     vwire(canvas, top, "M3", X_VDD_LEFT_UM, vdd_rail.center().y, cvdd.center().y, 0.8)
     hwire(canvas, top, "M3", 0.3, cvdd.left + 1.0, cvdd.center().y, 0.6)
     canvas.stack(top, box(cvdd.left + 0.2, cvdd.center().y - 0.3, cvdd.left + 1.0, cvdd.center().y + 0.3), "M1", "M3")
 
-    # X: the source strap (Metal4) into a tab of C1's bottom plate (Metal5).
-    xs = cp["X"]
-    c1p = t_c1.pin("P")
-    # 2 um wide at the strap's left end: a wider tab would only couple X to MP's drains below it
-    tab = canvas.rect(top, "M5", box(xs.left, xs.bottom, min(xs.left + 2.0, c1p.right - 0.6), c1p.bottom + 0.6))
-    canvas.cuts(top, CUTS[3], (tab & xs).enlarged(-0.05, -0.05))
-    # DP: a Metal2-Metal5 stack at the drain bar's right end, rising into CC's bottom plate.
-    riser = box(dp_riser.left, d_p.bottom, dp_riser.right, d_p.top)
-    canvas.stack(top, riser, "M2", "M5")
-    canvas.rect(top, "M5", box(riser.left, riser.bottom, riser.right, t_cc.pin("P").bottom + 0.6))
-    # OUT: a Metal2-TopMetal1 stack on MN's drains, rising into CC's top plate.
-    c = d_n.center()
-    pad = square(c, TM1_MIN_UM)
-    canvas.stack(top, pad, "M2", "TM1")
-    canvas.rect(top, "TM1", box(pad.left, pad.bottom, pad.right, t_cc.pin("T").bottom + 1.0))
 
-    # VDD: the right-edge Metal3 riser from the rail, to RN's head and the isolbox ring.
-    y_v = a_rn.center().y
-    vwire(canvas, top, "M3", sum(x_vdd) / 2, vdd_rail.center().y, y_v, x_vdd[1] - x_vdd[0])
-    hwire(canvas, top, "M3", a_rn.center().x, x_vdd[1], y_v, 1.0)
-    canvas.stack(top, box(a_rn.center().x - 0.5, a_rn.bottom, a_rn.center().x + 0.5, a_rn.top), "M1", "M3")
-    iso = cp["VDD_iso"]
-    y_i = d_n.top + 0.8
-    xi = iso.center().x  # the ring's Metal1 is 0.28 wide: widen it where Via1 lands
-    canvas.stack(top, box(xi - 0.2, y_i, xi + 0.2, y_i + 0.6), "M1", "M3")
-    hwire(canvas, top, "M3", iso.center().x, a_rn.center().x + 0.3, y_i + 0.3, 0.6)
-    vwire(canvas, top, "M3", a_rn.center().x, y_i, y_v, 0.6)
+def draw_caps(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], pair: Pair) -> tuple[Placed, Placed | None]:
+    """C_1 over the pair, X's bus rising into its lowest piece; CB right of RN on BODY and VSS."""
+    cp, ring = pair.pins, pair.ring
+    c1 = [cmim(canvas, d) for d in pieces(devs, "C1")]
+    if any(d.nets[1] != devs["MN"].nets[2] for d in pieces(devs, "C1")):
+        raise LayoutError("C1's bottom plate must be on X")
+    xbus = cp["X"]
+    width = sum(p.pins["P"].width() for p in c1) + GAP_CAP_UM * (len(c1) - 1)
+    x_c1 = snap(max(0.0, xbus.center().x - width / 2))
+    y_c1 = max(ring.top, xbus.top) + 1.2
+    row = draw_cap_row(canvas, top, c1, x_c1, y_c1)
+    low = row[0]
+    plates = union([piece.pin("P") for piece in row])
+    if not (plates.left <= xbus.left and xbus.right <= plates.right):
+        raise LayoutError(f"X's bus {xbus} is wider than C1's plates {plates}")
+    canvas.rect(top, "M5", box(xbus.left, xbus.bottom, xbus.right, plates.bottom + 0.6))
+    p = row[-1].pin("P")
 
-    # BODY: the strap leaves the ring to the right, rises on Metal4 to CB's top plate.
+    has_cb = "CB" in devs or "CBA" in devs
+    if not has_cb:
+        return low, None
+    cb_dev = single(devs, "CB")
+    cb = cmim(canvas, cb_dev)
+    if cb_dev.nets[1] != "VSS":
+        raise LayoutError("CB's bottom plate must be on VSS")
+    # right of RN and the VDD riser, from C_c's height up, under C1's plates
+    x_cb = pair.rn.bbox.right + 1.2 + 0.6 + 1.5 + TM1_MIN_UM
+    y_cb = min(ring.bottom, y_c1 - GAP_CAP_UM - cb.pins["P"].height())
+    t_cb = put(canvas, top, cb, x_cb, y_cb, anchor="P")
+    cbp, cbt = t_cb.pin("P"), t_cb.pin("T")
+    # VSS: a Metal5 tab from its bottom plate over RN to the ring's lower right corner, whose
+    # stack build() takes up to Metal5
+    tab = canvas.rect(top, "M5", box(ring.right - 0.6, ring.bottom, cbp.left + 0.6, ring.bottom + 0.6))
+    # BODY: MN's strap on, Metal4 past the ring, up to a TopMetal1 landing beside CB's top plate
     bs = cp["BODY"]
-    if t_cb is not None:
-        canvas.rect(top, "M2", box(bs.right, bs.bottom, x_body[1], bs.top))
-        canvas.stack(top, box(x_body[0], bs.bottom, x_body[1], bs.top), "M2", "M4")
-        cbt = t_cb.pin("T")
-        land = box(x_body[0], cbt.top - 3.0, x_body[0] + TM1_MIN_UM, cbt.top - 3.0 + TM1_MIN_UM)
-        canvas.stack(top, land, "M4", "TM1")
-        canvas.rect(top, "TM1", box(cbt.right - 1.0, land.bottom, land.right, land.top))
-        vwire(canvas, top, "M4", sum(x_body) / 2, bs.bottom, land.top, 0.8)
-        # CB's bottom plate: a Metal4 riser in the gap between C1 and CC, down to the ring's top side.
-        cbp = t_cb.pin("P")
-        xg = (c1p.right + cbp.left) / 2
-        y_tap = cbp.bottom + 1.0
-        canvas.rect(top, "M4", box(xg - 0.2, y_tap - 0.2, cbp.left + 0.45, y_tap + 0.2))
-        canvas.cuts(top, CUTS[3], box(cbp.left + 0.05, y_tap - 0.15, cbp.left + 0.45, y_tap + 0.15))
-        canvas.rect(top, "M5", box(cbp.left, y_tap - 0.25, cbp.left + 0.6, y_tap + 0.25))
-        vwire(canvas, top, "M4", xg, y_tap + 0.2, ring_top_side.bottom, 0.4)
-        canvas.stack(top, box(xg - 0.3, ring_top_side.bottom, xg + 0.3, ring_top_side.top), "M1", "M4")
-
-    # Pins, on metal in this cell.
-    canvas.label(top, "TM1", "RFIN", t_c1.pin("T").center())
-    canvas.label(top, "M2", "OUT", out_m2.center())
-    canvas.label(top, "M1", "EN", cluster.pins["EN"].center())
-    canvas.label(top, "M2", "VDD", pya.DPoint(1.0, vdd_rail.center().y))
-    canvas.label(top, "M2", "VSS", pya.DPoint(1.0, vss_rail.center().y))
-    return top
+    x_turn = ring.right - 1.4
+    canvas.rect(top, "M3", box(bs.right, bs.bottom, x_turn + 0.3, bs.top))
+    canvas.stack(top, box(x_turn - 0.3, bs.bottom, x_turn + 0.3, bs.top), "M3", "M4")
+    land = box(cbp.left - 0.6 - TM1_MIN_UM, bs.center().y - TM1_MIN_UM / 2, cbp.left - 0.6,
+               bs.center().y + TM1_MIN_UM / 2)
+    if land.bottom < tab.top + 0.5:
+        raise LayoutError("BODY's landing beside CB would touch its VSS tab")
+    canvas.rect(top, "M4", box(x_turn - 0.3, bs.bottom, land.left + 0.5, bs.top))
+    canvas.stack(top, land, "M4", "TM1")
+    canvas.rect(top, "TM1", box(land.left, land.bottom, cbt.left + 1.0, land.top))
+    return low, t_cb
 
 
 def main() -> int:
