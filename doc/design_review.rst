@@ -127,7 +127,9 @@ built (signoff/pending).
        node X 93.5 against 95.4 fF extracted, DP 20.3 against 21.3 fF, OUT 13.5 against
        13.5 fF; the gain residual is -1.18 dB at tt and ss_hot on both layouts. Refitted on
        that run, the map picks the same point. The second layout keeps Wn at 40 um, so the
-       width terms were tested over an 11% change only
+       width terms were tested over an 11% change only. The third layout redraws the core on
+       the same point (docs/core-layout.md); refitted on it, the map again picks the same
+       point
    * - DR14
      - C_1 at 3-4 pF worsens S11 at every corner; the ideal bound that held C_1 at 4 pF
        was pessimistic
@@ -174,10 +176,12 @@ built (signoff/pending).
      - high
      - well taps between finger pairs, decap beside them; well resistance and junction
        capacitance in the fitted allowances
-     - params/allowances.toml: BODY's resistance from XRB to the device bodies (26 ohm)
-       and its wiring capacitance (23.9 fF) on the first layout; the well junction
-       capacitance is not in signoff's extraction (uwb:allowance:well-junction). Not yet:
-       the chosen taps and their extraction (uwb:optimiser)
+     - params/allowances.toml: BODY's resistance from XRB to the device bodies (36 ohm on
+       the third layout) and its wiring capacitance; the core now has a well tap between
+       every two fingers (docs/core-layout.md), which tests/test_layout.py checks on the GDS
+       (CI). Not yet: signoff's extraction holds neither the wells' resistance nor their
+       junction, so the taps' effect cannot be run (uwb:layout:well-resistance,
+       uwb:allowance:well-junction)
    * - DR19
      - with body bias, the ss -40 C crossing still needs the gates within 4 mV of the
        rails; with rppd bcs it misses even at 0 mV

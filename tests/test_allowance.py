@@ -39,6 +39,15 @@ def test_case_reads_and_a_node_counts_other_nets_only():
     assert allowance.node_capacitance(extracted, "out")[0] == pytest.approx(7 * FF)
 
 
+def test_a_net_with_no_wiring_capacitance_fails():
+    with pytest.raises(allowance.AllowanceError, match="no wiring capacitance on nowhere"):
+        allowance.node_capacitance(allowance.read(CASE), "nowhere")
+
+
+def test_a_flag_renders_as_toml():
+    assert allowance._toml(True) == "true" and allowance._toml(False) == "false"
+
+
 @pytest.mark.parametrize("x_extra, dp_extra", [(20 * FF, 5 * FF), (5 * FF, 20 * FF)])
 def test_each_node_keeps_its_own_total(tmp_path, x_extra, dp_extra):
     path = variant(tmp_path, ("Cw3 x__s1 gn__n1 2e-14", f"Cw3 x__s1 gn__n1 {x_extra!r}"),
@@ -49,7 +58,9 @@ def test_each_node_keeps_its_own_total(tmp_path, x_extra, dp_extra):
     assert (totals["x_total_f"] > totals["dp_total_f"]) == (x_extra > dp_extra)
     assert totals["x_total_f"] == pytest.approx(x_total)
     assert totals["dp_total_f"] == pytest.approx(dp_total)
-    assert per_unit["x_wiring_f_per_m"] == pytest.approx((x_total - 10 * FF) / 32e-6)
+    # C(X, RFIN), 1.5 fF, is in parallel with C_1 and left out of the wiring on X
+    assert per_unit["x_wiring_f_per_m"] == pytest.approx((x_total - 10 * FF - 1.5 * FF) / 32e-6)
+    assert per_unit["x_rfin_coupling_f"] == pytest.approx(1.5 * FF)
     assert per_unit["dp_wiring_f_per_m"] == pytest.approx((dp_total - 3 * FF) / 22e-6)
     assert per_unit["c1_plate_f_per_f"] == pytest.approx(10 * FF / 6e-12)
     assert per_unit["cc_plate_f_per_f"] == pytest.approx(3 * FF / 0.5e-12)

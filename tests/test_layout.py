@@ -141,3 +141,39 @@ def test_every_gate_finger_of_the_pair_is_contacted_at_both_ends(tmp_path):
     ends = _gate_ends(tmp_path, SPLIT_C1_POINT)
     assert len(ends) == 8 + 13  # MN's and MP's fingers
     assert set(ends) == {(1, 1)}
+
+
+# Units of the pair (actives under gate poly) and, for each, whether a tap active stands within
+# 1.5 um on its left and on its right, level with it.
+UNIT_TAPS = """
+import pya
+ly = pya.Layout()
+ly.read(gds)
+pair = ly.cell("input_pair")
+def region(layer):
+    r = pya.Region(pair.begin_shapes_rec(ly.layer(layer, 0)))
+    r.merge()
+    return r
+active, poly = region(1), region(5)
+units = [p for p in active.each() if not (pya.Region(p) & poly).is_empty()]
+taps = [p.bbox() for p in active.each() if (pya.Region(p) & poly).is_empty()]
+for u in units:
+    b = u.bbox()
+    level = [t for t in taps if t.bottom <= b.bottom + 10 and t.top >= b.top - 10]
+    left = any(0 < b.left - t.right <= 1500 for t in level)
+    right = any(0 < t.left - b.right <= 1500 for t in level)
+    print("unit", b.width(), int(left), int(right))
+"""
+
+
+def test_a_well_tap_stands_beside_every_pair_of_fingers(tmp_path):
+    run, out = _generate(tmp_path, SPLIT_C1_POINT)
+    assert run.returncode == 0, run.stderr
+    reader = tmp_path / "unit_taps.py"
+    reader.write_text(UNIT_TAPS)
+    back = subprocess.run([_klayout(), "-zz", "-rd", f"gds={out}", "-r", str(reader)],
+                          capture_output=True, text=True, timeout=120)
+    assert back.returncode == 0, back.stderr
+    units = [line.split()[1:] for line in back.stdout.splitlines() if line.startswith("unit ")]
+    assert len(units) == 4 + 7  # MN's 8 fingers and MP's 13 in units of at most two
+    assert all(left == right == "1" for _, left, right in units), units

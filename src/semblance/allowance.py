@@ -162,6 +162,8 @@ def node_capacitance(extracted: Extracted, net: str) -> tuple[float, dict[str, f
             split[b] += c.value
         elif b == net:
             split[a] += c.value
+    if not split:
+        raise AllowanceError(f"{extracted.path}: no wiring capacitance on {net} (is the net there?)")
     return sum(split.values()), dict(split)
 
 
@@ -327,7 +329,8 @@ def fit(extracted: Extracted, op: OperatingPoint) -> dict[str, dict[str, float |
     allowance: dict[str, float | int | str] = {
         # X: C(X, VSS) is C_1's bottom plate over the substrate that the VSS ring ties, the rest
         # is device wiring shared by MN and MP
-        "x_wiring_f_per_m": (x_total - x_vss) / (size.w_n_m + size.w_p_m),
+        # C(X, RFIN) sits in parallel with C_1, so it loads nothing and is kept apart
+        "x_wiring_f_per_m": (x_total - x_vss - x_split.get("rfin", 0.0)) / (size.w_n_m + size.w_p_m),
         "c1_plate_f_per_f": x_vss / size.c_1_f,
         # DP: the same with C_c's bottom plate
         "dp_wiring_f_per_m": (dp_total - dp_vss) / size.w_p_m,
@@ -337,6 +340,7 @@ def fit(extracted: Extracted, op: OperatingPoint) -> dict[str, dict[str, float |
         # input to output, taken as read
         "x_dp_coupling_f": x_split.get("dp", 0.0),
         "x_out_coupling_f": x_split.get("out", 0.0),
+        "x_rfin_coupling_f": x_split.get("rfin", 0.0),
         "x_series_ohm": x_series,
         # the fingers are in parallel, so one finger sees ng times the net's resistance
         "gn_gate_ohm_per_finger": gn_ohm * size.ng_n,
@@ -371,6 +375,8 @@ def _shown(path: Path) -> str:
 
 
 def _toml(value: float | int | str) -> str:
+    if isinstance(value, bool):
+        return "true" if value else "false"
     if isinstance(value, str):
         return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
     if isinstance(value, int):

@@ -17,7 +17,7 @@ from .oppoint import OperatingPoint
 ROOT = Path(__file__).resolve().parents[2]
 PARAMS = ROOT / "params" / "sg13g2_lv.toml"
 ALLOWANCES = ROOT / "params" / "allowances.toml"
-MEASURED = ROOT / "designs" / "second_layout_measured.toml"
+MEASURED = ROOT / "designs" / "third_layout_measured.toml"
 
 K_B = ekv.K_B
 T_SOURCE_K = 290.0

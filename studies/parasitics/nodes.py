@@ -86,10 +86,11 @@ def _bottom_plate_on(extracted: allowance.Extracted, net: str) -> bool:
 
 
 def _node(extracted: allowance.Extracted, net: str) -> dict[str, float]:
-    total, split = allowance.node_capacitance(extracted, net)
-    if not split:
+    try:
+        total, split = allowance.node_capacitance(extracted, net)
+    except allowance.AllowanceError:
         raise NodesError(f"{extracted.path}: no wiring capacitor (Cw) on net {NAMES[net]}: "
-                         "the node is missing")
+                         "the node is missing") from None
     figures = {"total_f": total}
     for other in COLUMNS:
         if other != net and other in split:

@@ -55,7 +55,7 @@ re-derives the P/N ratio X = 0.5 with sympy (docs/design-equations.md).
 | path | what |
 |---|---|
 | designs/uwb_lna.op.toml | the block's operating point, written by `make design`; the generators read it |
-| designs/second_layout.op.toml, second_layout_measured.toml | the built point and its figures after extraction, whose residuals are the map's margins (the first layout's are kept beside them) |
+| designs/second_layout.op.toml, third_layout_measured.toml | the built point and its figures after extraction, whose residuals are the map's margins (the earlier layouts' are kept beside them) |
 | designs/uwb_tag.toml | the design request: source, bond wire, supply, band, the specification's rows and the corners with their crossings (src/semblance/request.py) |
 | designs/first_point.toml | the hand-sized first point (docs/first-point.md), kept for comparison |
 | src/semblance/ | the tool: request.py, oppoint.py, kit.py, spice.py, ekv.py, extract.py, allowance.py, stage.py, ratio.py, optimise.py, agreement.py, paper.py, netlist.py, layout.py, cli.py |
@@ -64,9 +64,9 @@ re-derives the P/N ratio X = 0.5 with sympy (docs/design-equations.md).
 | cells/uwb_lna.spice | committed copy of the generated netlist, held equal by signoff's [[rebuilt]] |
 | benches/ | ngspice benches: sparam.sp and power.sp (signoff runs them), agreement.sp (`make agreement`) |
 | signoff/ | uwb_lna.toml, the locked uwb_lna.limits.toml, and pending |
-| studies/ | the runs behind the docs: `make first-point`, `make study-cs-stage`, `make study-parasitics`, `make study-noise-frequency`, `make study-crossings`, `make study-c1` |
+| studies/ | the runs behind the docs: `make first-point`, `make study-cs-stage`, `make study-parasitics`, `make study-nodes` (per-node wiring against the layout targets), `make study-pcell` (the PCells' own coupling), `make study-noise-frequency`, `make study-crossings`, `make study-c1` |
 | doc/design_review.rst | the design-review record: every finding with its severity, fix and the test or run that covers it |
-| docs/ | extraction.md (EKV parameters beside the paper's Table 1), design-equations.md (stage equations, P/N ratio, the paper's 65 nm columns), design-map.md (the map and the pick), agreement.md (the tool against ngspice), first-point.md (hand calculation), first-layout.md and second-layout.md (after extraction, crossings), budget.md (seconds per check) |
+| docs/ | extraction.md (EKV parameters beside the paper's Table 1), design-equations.md (stage equations, P/N ratio, the paper's 65 nm columns), design-map.md (the map and the pick), agreement.md (the tool against ngspice), first-point.md (hand calculation), first-layout.md, second-layout.md and core-layout.md (after extraction, crossings, the per-node table), budget.md (seconds per check) |
 | tests/ | pytest; tests/cases/ own inputs, tests/fixtures/ files from elsewhere, tests/faults/ patches |
 
 CI is `.ci/run`: it installs what it uses, runs `make views`, `make test` and

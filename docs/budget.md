@@ -89,6 +89,13 @@ tests/test_agreement.py once more to hold designs/uwb_lna.op.toml equal to a fre
 layout the faults check took 8 s for table1-swap (copy, patch, `make agreement`), and the
 whole run 15 s on 8 cores.
 
+## Layout studies
+
+On 2026-12-23 at commit e64bbb2, on 8 cores: `make study-pcell` (13 test cells drawn by
+KLayout, `signoff extract` on them, the fit) took 4.8 s. `make study-nodes` takes about 1 s
+and `make study-parasitics` (16 variants, two corners) 8 s. The whole `signoff run` on the
+low-parasitic core took 15 s, as before.
+
 ## CI (.ci/run)
 
 Measured on a clean clone with an empty HOME on 2026-12-23 at commit 27a0486, once pinned

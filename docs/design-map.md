@@ -8,8 +8,9 @@ L (0.13 and 0.18 um), R (400 to 700 ohm), C_1 (3.5, 6 and 10 pF), the body conne
 Wp follows from the X = 0.5 ratio of src/semblance/ratio.py. The map has 125,280 points.
 The pick goes to designs/uwb_lna.op.toml, the point the generators build, and the map to
 build/design (map.toml, map.png). Every figure on this page comes from the run of
-2026-12-23 at commit f58d66b (12.8 s for the map and its ideal-element rerun on one core),
-with the allowances and residuals of the second layout (docs/second-layout.md).
+2026-12-23 on commit e64bbb2 with the allowances refitted on that commit's signoff run
+(11.1 s for the map and its ideal-element rerun on one core). The residuals are those of the
+third layout, the tool's point with the low-parasitic core (docs/core-layout.md).
 
 ## How a point is evaluated
 
@@ -33,15 +34,15 @@ params/allowances.toml load X, OUT and DP and the gates. A point complies at a c
 each gate is at least 25 mV from its rail and each device's VDS is 50 mV above its VDsat.
 
 The margin of each row at each binding corner is the residual of the prediction at the
-built point, the second layout of designs/second_layout.op.toml, against its extracted
-figures (designs/second_layout_measured.toml, DR12). The schematic-to-extracted drop is
+built point, the third layout of designs/second_layout.op.toml, against its extracted
+figures (designs/third_layout_measured.toml, DR12). The schematic-to-extracted drop is
 never added on top, because the allowances already hold the wiring.
 
 | corner | S11 predicted (residual) | gain predicted (residual) | NF predicted (residual) |
 |---|---|---|---|
-| tt | -11.48 dB (+0.92) | 10.38 dB (-1.14) | 4.22 dB (+1.64) |
-| ss_hot | -9.00 dB (+0.35) | 9.79 dB (-1.13) | 5.54 dB (+1.69) |
-| ff_cold | -14.15 dB (+0.66) | 11.00 dB (-1.19) | 2.70 dB (+1.91) |
+| tt | -11.67 dB (+0.90) | 10.43 dB (-1.03) | 4.14 dB (+1.54) |
+| ss_hot | -9.10 dB (+0.28) | 9.84 dB (-1.04) | 5.46 dB (+1.60) |
+| ff_cold | -14.46 dB (+0.84) | 11.08 dB (-1.09) | 2.62 dB (+1.81) |
 
 The residuals hold the model's own error as well as the layout's. At the first point on the
 schematic at tt, the map without allowances predicts Rin 77.1 ohm, Gm 17.2 mS, least gain
@@ -57,22 +58,22 @@ With no margins, among points whose stack complies at that corner:
 
 | corner | S11 | least gain | NF | gain, two stages | NF, two stages |
 |---|---|---|---|---|---|
-| tt | -18.67 dB | 10.96 dB | 2.96 dB | 22.27 dB | 4.45 dB |
-| ss_hot | -14.61 dB | 10.31 dB | 4.28 dB | 19.18 dB | 6.39 dB |
-| ff_cold | -22.08 dB | 11.62 dB | 1.96 dB | 22.42 dB | 3.40 dB |
-| ss_cold (crossing) | -13.39 dB | 9.04 dB | 2.65 dB | 17.96 dB | 5.52 dB |
-| ff_hot (crossing) | -17.20 dB | 10.22 dB | 4.14 dB | 19.57 dB | 6.04 dB |
-| ss, res and cap bcs (crossing) | -17.11 dB | 9.92 dB | 4.20 dB | 19.30 dB | 6.06 dB |
-| ff, res and cap wcs (crossing) | -19.74 dB | 11.93 dB | 2.00 dB | 22.88 dB | 3.29 dB |
+| tt | -18.86 dB | 11.01 dB | 2.85 dB | 22.35 dB | 4.35 dB |
+| ss_hot | -14.65 dB | 10.34 dB | 4.17 dB | 19.21 dB | 6.30 dB |
+| ff_cold | -22.01 dB | 11.69 dB | 1.86 dB | 22.51 dB | 3.31 dB |
+| ss_cold (crossing) | -13.21 dB | 9.08 dB | 2.55 dB | 18.03 dB | 5.44 dB |
+| ff_hot (crossing) | -17.47 dB | 10.27 dB | 4.02 dB | 19.63 dB | 5.95 dB |
+| ss, res and cap bcs (crossing) | -16.90 dB | 9.96 dB | 4.08 dB | 19.37 dB | 5.96 dB |
+| ff, res and cap wcs (crossing) | -19.10 dB | 11.98 dB | 1.91 dB | 22.95 dB | 3.20 dB |
 
 The single-stage columns are for the bodies that netlist.py and layout.py draw (tied and
-AC-grounded), under any bias law. Forward body bias reaches 10.60 dB of gain at ss_hot and
-11.39 dB at ss_cold, and the points with the P/N ratio free (0.6 to 1.6 times that of
+AC-grounded), under any bias law. Forward body bias reaches 10.63 dB of gain at ss_hot and
+11.44 dB at ss_cold, and the points with the P/N ratio free (0.6 to 1.6 times that of
 X = 0.5, AC-grounded wells, held current) beat none of these figures. Each best figure is
 reached at a different point. With the residual of ss_hot the single stage's best gain
-there is 9.18 dB and its best NF 5.97 dB. The two-stage variant (a resistor-loaded CS stage
+there is 9.30 dB and its best NF 5.77 dB. The two-stage variant (a resistor-loaded CS stage
 of 20 to 60 um with an ideal gate bias) passes the gain row easily, but its best NF at
-ss_hot is 6.39 dB before the residual and 8.08 dB with it, against the 6.5 dB row.
+ss_hot is 6.30 dB before the residual and 7.90 dB with it, against the 6.5 dB row.
 
 ## The pick
 
@@ -85,14 +86,14 @@ marked `met = false`:
 | | |
 |---|---|
 | point | L 0.13 um, Wn 40 um, Wp 73.7 um, IC 3.02 at tt, R 580 ohm, C_1 10 pF, body AC-grounded, held_gates |
-| shortfall | 1.35 dB (gain at ss_hot, and S11 there by the same amount) |
-| tt | 552 uA, S11 -10.56 dB, gain 9.24 dB, NF 5.86 dB with the residuals |
-| ss_hot | 492 uA, S11 -8.65 dB, gain 8.66 dB, NF 7.23 dB |
-| ff_cold | 743 uA, S11 -13.49 dB, gain 9.81 dB, NF 4.61 dB |
+| shortfall | 1.20 dB (gain at ss_hot; S11 there is 1.18 dB short) |
+| tt | 552 uA, S11 -10.77 dB, gain 9.40 dB, NF 5.68 dB with the residuals |
+| ss_hot | 492 uA, S11 -8.82 dB, gain 8.80 dB, NF 7.06 dB |
+| ff_cold | 743 uA, S11 -13.62 dB, gain 9.99 dB, NF 4.43 dB |
 
 This point is the built one, so its figures with the residuals equal the extracted ones.
-Under any bias law each body option's own least-shortfall point is 2.13 dB short when tied
-to X, 1.35 dB when AC-grounded (the same point) and 1.04 dB with forward body bias (0.2 V
+Under any bias law each body option's own least-shortfall point is 2.00 dB short when tied
+to X, 1.20 dB when AC-grounded (the same point) and 0.90 dB with forward body bias (0.2 V
 on Mn's well, 0.4 V on Mp's, held gm R, 9,667 um2 of MIM with its two 2 pF well decaps).
 So on this map body bias narrows the gap but does not close it (DR17). The least-shortfall
 points sit at the largest C_1 of the grid (10 pF).
@@ -104,8 +105,8 @@ held:
 
 | corner | current | S11 | gain | gate span (room 1,150 mV) | GN, GP to rail | VDS - VDsat, Mn and Mp |
 |---|---|---|---|---|---|---|
-| ss_cold | 147 uA | -5.87 dB | 6.46 dB | 1,116 mV | 42, 41 mV | 384, 406 mV |
-| ff_hot | 1,345 uA | -6.14 dB | 8.59 dB | 1,116 mV | 42, 41 mV | -360, -374 mV |
+| ss_cold | 147 uA | -5.90 dB | 6.47 dB | 1,116 mV | 42, 41 mV | 384, 406 mV |
+| ff_hot | 1,345 uA | -6.18 dB | 8.65 dB | 1,116 mV | 42, 41 mV | -360, -374 mV |
 
 Held gates starve the stack at ss -40 C and drive both devices into triode at ff 125 C
 (DR15, DR16), as the second layout shows after extraction. The forward-body-bias point

@@ -1,5 +1,8 @@
 # Second layout of uwb_lna: the tool's point
 
+This page records the second layout. The core has since been redrawn on the same point
+(docs/core-layout.md), and the block is now built that way.
+
 The block is now built on the point that `make design` picks and writes to
 designs/uwb_lna.op.toml. The netlist and layout generators read that file, and a test holds
 it equal to a fresh run of the design step. The first point (designs/first_point.toml,

@@ -1,0 +1,126 @@
+# Core layout of uwb_lna
+
+The input pair is now drawn for low wiring parasitics. Each device is a row of two-finger
+units of the kit's nmos or pmos PCell, with a well tap between every two units and at both
+ends. Every gate finger is contacted at both ends by a poly bar under Metal1, and a Metal2
+joiner at the row's outer end ties the two bars together. The sources leave upwards. Each
+source stripe carries Via1 and Via2 along its upper part and a Metal3 stub into X's bus, which
+is Metal3 to Metal5 over both rows and runs straight into the bottom plates of C_1 above the
+pair. The drains leave downwards. Each drain stripe has Via1 at its lower end and a Metal2 stub
+into its own bus (DP under MP, OUT under MN). C_c sits under the pair between the two buses.
+DP drops into its bottom plate on Metal5 and OUT into its top plate on TopMetal1, so neither
+net has to climb past the pair. RP stands left of the ring at DP's height and RN right of it at
+OUT's height. CB sits right of RN, and C_1's two 5 pF pieces lie side by side over everything.
+src/semblance/layout.py draws it in named steps: `draw_below` (bias rows), `place_pair` (the
+core, C_c and the loads), `wire_pair` (GN and GP), `draw_caps` (C_1 and CB) and `build` (rails
+and pins).
+
+Unless a line names another run, every figure here comes from `signoff run
+signoff/uwb_lna.toml` of 2026-12-23 on the views of commit e64bbb2. That run passed DRC and LVS
+(25 devices, 5 ports) and put 13,168 um2 in the bounding box. `make study-nodes`,
+`make study-parasitics` and `make study-noise` were then run on its extracted netlist.
+
+## Results after extraction
+
+| corner | first layout (first point) | second layout (tool's point, old core) | this layout | schematic |
+|---|---|---|---|---|
+| S11 tt | -11.86 | -10.56 | -10.77 | -11.69 |
+| S11 ss_hot | -9.63 | -8.65 | **-8.82** | -9.43 |
+| S11 ff_cold | -14.16 | -13.49 | -13.62 | -15.03 |
+| gain tt | 9.30 | 9.24 | **9.40** | 10.58 |
+| gain ss_hot | 8.72 | 8.66 | **8.80** | 10.16 |
+| gain ff_cold | 9.64 | 9.81 | **9.99** | 10.95 |
+| NF tt (`make study-noise`) | 5.56 | 5.86 | 5.68 | 5.33 |
+| NF ss_hot | 6.90 | 7.23 | **7.06** | 6.67 |
+| NF ff_cold | 4.43 | 4.61 | 4.43 | 4.11 |
+| power tt (mW) | 0.815 | 0.688 | 0.691 | |
+| power ss_hot | 0.736 | 0.626 | 0.629 | |
+| power ff_cold | 1.029 | 0.876 | 0.881 | |
+| area (um2) | 9,023 | 14,212 | 13,168 | |
+
+S11 and gain are in dB against the limits of -10 dB and 10 dB, NF against 6.5 dB. The 30
+mismatch samples at tt give S11 from -10.87 to -10.59 dB (met) and gain from 9.34 to 9.47 dB
+(missed). At the crossings the figures are S11 -5.36 dB and gain 5.61 dB at ss -40 C (208 uA),
+and -5.72 dB and 6.87 dB at ff 125 C (989 uA). On the same point the new core gains
+0.14-0.18 dB of gain and 0.13-0.21 dB of S11 over the second layout. No row that missed
+before is met now.
+
+`make study-parasitics` drops parts of the wiring from the extracted netlist. At tt all
+wiring resistance costs 0.34 dB of gain (0.49 dB on the second layout) and all wiring
+capacitance 0.92 dB (0.88 dB). By net, the capacitance on DP costs 0.52 dB, on OUT 0.40 dB
+and on X 0.29 dB. The couplings to GN and GP cost 0.17 dB. The resistance on GN and GP costs
+0.11 dB and on X 0.05 dB. Moving C_1's bottom plate from X to RFIN gains 0.02 dB, and moving
+C_c's from DP to OUT loses 0.05 dB, so both plates stay where they are.
+
+## Per-node table
+
+`make study-nodes` (studies/parasitics/nodes.py) reads signoff's extracted netlist. For X,
+OUT and DP it subtracts what the layout cannot change, namely the PCells' own drain-to-source
+coupling and the bottom plate of a MIM on the node, and compares the rest (the routing) with
+the targets. C(X, RFIN) sits in parallel with C_1, so it is shown but not counted.
+`make study-pcell` measured the PCells' own coupling: the kit's nmos and pmos, drawn alone
+with drains and sources strapped apart and extracted by `signoff extract`, give 0.108 and
+0.107 fF per um of width (the slope over 2, 4 and 8 fingers, with residuals under 0.4 aF).
+That is below the 0.14 fF/um assumed before. The first layout's row comes from the same
+tool on a rebuild of commit be1d7c7 (studies/parasitics/first_layout_nodes.toml).
+
+| node (fF) | first layout | second layout | this layout | target |
+|---|---|---|---|---|
+| X total | 69.2 | 95.4 | 107 | |
+| X to VSS (C_1's plate) | 41.1 | 64.0 | 66.7 | |
+| X to RFIN (parallel to C_1) | 4.9 | 10.6 | 11.6 | |
+| X to BODY | | 2.2 | 10.2 | |
+| X routing | 9.5 | 8.6 | **16.6** | at most 12 (0.3 fF/um of Wn) |
+| OUT total | 13.5 | 13.5 | 13.8 | |
+| OUT routing | 9.2 | 9.2 | **9.5** | at most 2 |
+| DP total | 22.9 | 21.3 | 22.5 | |
+| DP to VSS (C_c's plate) | 6.8 | 6.9 | 7.3 | |
+| DP routing | 6.6 | 6.5 | **7.3** | at most 2 |
+| R from C_1 to the sources (ohm) | 1.74 | 1.87 | 0.45 | under 0.5 |
+| R on GN, decap and divider to gates (ohm) | 23.7 | 23.4 | 11.7 | |
+| R on GP (ohm) | 16.7 | 16.9 | 8.8 | |
+
+The second layout's column comes from nodes.py's printout for that run's netlist, before
+the core was redrawn. That printout used 0.14 fF/um, so its routing figures are recomputed here
+by the tool's rule with the measured coupling. The resistance targets are met. The series resistance on X fell from
+1.87 to 0.45 ohm, because the Via1 and Via2 landings run along the upper 1.7 um (MN) and 2.4 um (MP) of every
+source stripe and X's bus joins C_1's plates over its full width. The gate resistance halved once
+each joiner got a 1.5 um landing with several cuts, since a single Via1 is 9 ohm in the
+kit's extraction table. Every gate finger is contacted at both ends, and tests/test_layout.py
+checks that on the GDS.
+
+The three capacitance targets are missed, and the geometry that holds each one is as follows.
+
+- **OUT, 9.5 fF against 2 fF.** The largest part is 4.0 fF to VSS. C_c's top plate is a
+  TopMetal1 square of about 18 um, and the kit's extraction table gives TopMetal1 37 aF per
+  um of edge to the substrate, so its perimeter alone accounts for about 2.7 fF. That estimate
+  comes from the table, not from a run. OUT's stack and its short TopMetal1 drop account for
+  the rest. Next come 1.6 fF to GN (the bottom gate bar and the joiner, which the
+  double-ended gate adds beside the drains), 1.4 fF to DP (C_c's rim, in parallel with C_c),
+  1.2 fF to BODY (the isolbox's p-well under OUT's bus) and 0.5 fF to VDD (the isolbox ring).
+- **DP, 7.3 fF against 2 fF.** It has 2.6 fF to GP, against 1.1 fF on the first layout. The
+  bottom gate bar runs the whole row beside DP's bus and stubs. It also has 1.4 fF to OUT
+  (C_c's rim), 1.4 fF to BODY (MP's n-well under the stubs) and 0.7 fF to GN, where C_c's
+  plate crosses the GN track.
+- **X, 16.6 fF against 12 fF.** It has 10.2 fF to BODY, against 2.2 fF with taps only at
+  the ends of each row. Every two-finger unit puts its two outer source stripes beside a
+  well, and a stripe's edge couples to the well along the whole finger. It also has 2.5 fF
+  to GP and 1.5 fF to GN (the gate bars under the source stubs).
+
+A run with taps only at the rows' ends showed what the taps between finger pairs cost. On the
+same commit, with `UNIT_FINGERS` set to 100 and not committed, the extraction gave 0.05 dB more
+gain at tt (9.45 dB) and 0.06 dB more at ss_hot (8.86 dB), with X's routing at 7 fF. Their
+benefit is a lower well resistance, which the extraction does not hold. Signoff's extracted netlist
+holds no well resistance and no well junction, so the wells with their taps could not be extracted
+and run in the sparam bench at ss_hot. This stays open as the 'tool:' row
+uwb:layout:well-resistance. In its place tests/test_layout.py checks on the GDS that a tap
+stands within 1.5 um on both sides of every unit.
+
+## Allowances and the map
+
+`make allowances` refitted params/allowances.toml on this run. It no longer counts
+C(X, RFIN) as wiring on X, and it now fails on a net with no wiring capacitance rather than
+reading a zero. The residual basis moved to this layout (designs/third_layout_measured.toml,
+on the point frozen in designs/second_layout.op.toml). With the same code, `make design` then
+picks the same point again. Its least shortfall is 1.20 dB (gain at ss_hot), against 1.35 dB
+before, and the residuals are -1.03, -1.04 and -1.09 dB of gain at tt, ss_hot and ff_cold.
