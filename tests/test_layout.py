@@ -49,16 +49,34 @@ def _edit(tmp_path: Path, old: str, new: str) -> Path:
     return p
 
 
-def _draws_with_pins(tmp_path: Path, point: Path) -> None:
+def _read_back(tmp_path: Path, point: Path, script: str) -> list[str]:
+    """The lines a KLayout script prints about the GDS that the generator draws for a point."""
     run, out = _generate(tmp_path, point)
     assert run.returncode == 0, run.stderr
     assert out.stat().st_size > 0
     reader = tmp_path / "read_back.py"
-    reader.write_text(READ_BACK)
+    reader.write_text(script)
     back = subprocess.run([_klayout(), "-zz", "-rd", f"gds={out}", "-r", str(reader)],
                           capture_output=True, text=True, timeout=120)
     assert back.returncode == 0, back.stderr
-    lines = back.stdout.split("\n")
+    return back.stdout.split("\n")
+
+
+# The input pair's shapes on one layer, merged.
+PAIR_REGION = """
+import pya
+ly = pya.Layout()
+ly.read(gds)
+pair = ly.cell("input_pair")
+def region(layer):
+    r = pya.Region(pair.begin_shapes_rec(ly.layer(layer, 0)))
+    r.merge()
+    return r
+"""
+
+
+def _draws_with_pins(tmp_path: Path, point: Path) -> None:
+    lines = _read_back(tmp_path, point, READ_BACK)
     assert "top uwb_lna" in lines
     labels = {line.split()[1] for line in lines if line.startswith("label ")}
     assert labels == set(PINS)
@@ -105,15 +123,7 @@ def test_split_c1_point_draws_the_block_with_its_pins(tmp_path):
 
 # Each gate finger of the input pair (poly over active) and the contacts on poly above and below
 # its active, as KLayout reads the GDS.
-GATE_ENDS = """
-import pya
-ly = pya.Layout()
-ly.read(gds)
-pair = ly.cell("input_pair")
-def region(layer):
-    r = pya.Region(pair.begin_shapes_rec(ly.layer(layer, 0)))
-    r.merge()
-    return r
+GATE_ENDS = PAIR_REGION + """
 poly, active, cont = region(5), region(1), region(6)
 gates = poly & active
 on_poly = cont & poly
@@ -125,35 +135,16 @@ for g in gates.each():
 """
 
 
-def _gate_ends(tmp_path: Path, point: Path) -> list[tuple[int, int]]:
-    run, out = _generate(tmp_path, point)
-    assert run.returncode == 0, run.stderr
-    reader = tmp_path / "gate_ends.py"
-    reader.write_text(GATE_ENDS)
-    back = subprocess.run([_klayout(), "-zz", "-rd", f"gds={out}", "-r", str(reader)],
-                          capture_output=True, text=True, timeout=120)
-    assert back.returncode == 0, back.stderr
-    return [tuple(int(v) for v in line.split()[3:]) for line in back.stdout.splitlines()
-            if line.startswith("finger ")]
-
-
 def test_every_gate_finger_of_the_pair_is_contacted_at_both_ends(tmp_path):
-    ends = _gate_ends(tmp_path, SPLIT_C1_POINT)
+    ends = [tuple(int(v) for v in line.split()[3:])
+            for line in _read_back(tmp_path, SPLIT_C1_POINT, GATE_ENDS) if line.startswith("finger ")]
     assert len(ends) == 8 + 13  # MN's and MP's fingers
     assert set(ends) == {(1, 1)}
 
 
 # Units of the pair (actives under gate poly) and, for each, whether a tap active stands within
 # 1.5 um on its left and on its right, level with it.
-UNIT_TAPS = """
-import pya
-ly = pya.Layout()
-ly.read(gds)
-pair = ly.cell("input_pair")
-def region(layer):
-    r = pya.Region(pair.begin_shapes_rec(ly.layer(layer, 0)))
-    r.merge()
-    return r
+UNIT_TAPS = PAIR_REGION + """
 active, poly = region(1), region(5)
 units = [p for p in active.each() if not (pya.Region(p) & poly).is_empty()]
 taps = [p.bbox() for p in active.each() if (pya.Region(p) & poly).is_empty()]
@@ -167,13 +158,7 @@ for u in units:
 
 
 def test_a_well_tap_stands_beside_every_pair_of_fingers(tmp_path):
-    run, out = _generate(tmp_path, SPLIT_C1_POINT)
-    assert run.returncode == 0, run.stderr
-    reader = tmp_path / "unit_taps.py"
-    reader.write_text(UNIT_TAPS)
-    back = subprocess.run([_klayout(), "-zz", "-rd", f"gds={out}", "-r", str(reader)],
-                          capture_output=True, text=True, timeout=120)
-    assert back.returncode == 0, back.stderr
-    units = [line.split()[1:] for line in back.stdout.splitlines() if line.startswith("unit ")]
+    units = [line.split()[1:] for line in _read_back(tmp_path, SPLIT_C1_POINT, UNIT_TAPS)
+             if line.startswith("unit ")]
     assert len(units) == 4 + 7  # MN's 8 fingers and MP's 13 in units of at most two
     assert all(left == right == "1" for _, left, right in units), units
