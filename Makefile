@@ -15,7 +15,7 @@ SOURCES    := $(wildcard src/semblance/*.py)
 
 .PHONY: all views netlist gds test extract signoff first-point study-cs-stage study-parasitics \
         study-noise-frequency study-crossings study-c1 study-noise paper-fixture paper ratio design allowances \
-        agreement study-pcell study-nodes clean FORCE
+        agreement study-pcell study-nodes layout-sweep guard-ring clean FORCE
 
 all: views
 
@@ -43,9 +43,11 @@ $(CELL_SPICE): $(OP) $(OP_NAME) $(SOURCES) $(VENV)/.ok
 	$(PY) -m semblance.netlist $(OP) -o $@
 
 # KLayout's own Python runs the generator, with the kit's SG13_dev PCells on KLAYOUT_PATH.
+# The kit's PCell library writes its preprocessed modules into TMPDIR and removes them again,
+# so two generators that share /tmp can break each other: each build gets its own.
 $(CELL_GDS): $(OP) $(OP_NAME) $(SOURCES)
-	@mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz \
+	@mkdir -p $(dir $@) build/tmp/gds
+	TMPDIR=$(CURDIR)/build/tmp/gds KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz \
 	  -rd op=$(OP) -rd out=$@ -r src/semblance/layout.py
 
 # The committed copy of the schematic, held equal to the built one by [[rebuilt]].
@@ -101,12 +103,22 @@ study-parasitics: $(VENV)/.ok
 # from signoff's extraction of single devices.
 PCELL_STUDY := build/study_pcell
 study-pcell: $(VENV)/.ok
-	@mkdir -p $(PCELL_STUDY)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd out=$(PCELL_STUDY) \
+	@mkdir -p $(PCELL_STUDY)/tmp
+	TMPDIR=$(CURDIR)/$(PCELL_STUDY)/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd out=$(PCELL_STUDY) \
 	  -r studies/parasitics/pcell.py
 	signoff extract studies/parasitics/pcell_signoff.toml --out $(PCELL_STUDY)/signoff \
 	  --to $(PCELL_STUDY)/extracted
 	$(PY) studies/parasitics/pcell_share.py
+
+# The substrate guard ring round the input pair, checked on the built GDS (CI runs it).
+guard-ring: $(CELL_GDS) $(VENV)/.ok
+	$(PY) -m semblance.guard_ring $(CELL_GDS)
+
+# The layout generator over a fixed list of points (the block's, the first, the map's extremes
+# and a 20 uA divider), each through signoff's DRC and LVS; not run in CI. It leaves the views
+# on the block's point.
+layout-sweep: $(VENV)/.ok
+	$(PY) studies/layout_sweep/sweep.py
 
 # Wiring capacitance and resistance of X, OUT, DP, GN and GP on the last signoff run, beside
 # the first layout's and against the layout targets.

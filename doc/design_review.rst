@@ -65,7 +65,11 @@ built (signoff/pending).
        S11 stays near -24 dB, the fault is not caught
      - medium
      - halve the core MN instance only, with its S11 predicted first
-     - not yet: uwb:fault:input-nmos-halved
+     - tests/faults/input_nmos_halved.patch halves MN alone in the netlist and layout
+       generators; the map predicted S11 -8.13 dB at tt and signoff's run gave -8.49 to
+       -8.21 dB over the mismatch samples, so the fault is caught (docs/faults.md, CI).
+       Not yet: it is judged on spec:s11_mismatch, because spec:s11 itself fails at ss_hot
+       without it (uwb:fault:input-nmos-halved)
    * - DR7
      - the optimiser models MOS corners only with a fixed bias; at ss 125 C with rppd wcs
        a constant-gm law drives both devices into triode, and margins empty the set

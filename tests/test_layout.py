@@ -35,7 +35,9 @@ def _klayout() -> str:
 
 def _generate(tmp_path: Path, op: Path | None) -> tuple[subprocess.CompletedProcess, Path]:
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    env = dict(os.environ, PDK_ROOT=str(pdk), KLAYOUT_PATH=str(pdk / "ihp-sg13g2" / "libs.tech" / "klayout"))
+    # the kit's PCell library keeps scratch files in TMPDIR: one of the test's own
+    env = dict(os.environ, PDK_ROOT=str(pdk), KLAYOUT_PATH=str(pdk / "ihp-sg13g2" / "libs.tech" / "klayout"),
+               TMPDIR=str(tmp_path))
     out = tmp_path / "gds" / "uwb_lna.gds"
     args = [_klayout(), "-zz", *(["-rd", f"op={op}"] if op else []), "-rd", f"out={out}", "-r", str(SCRIPT)]
     return subprocess.run(args, capture_output=True, text=True, env=env, timeout=300), out

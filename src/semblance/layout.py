@@ -780,9 +780,10 @@ def draw_below(canvas: Canvas, top: pya.Cell, devs: dict[str, Device]) -> Below:
     gn_chain = chain(devs, devs["MSWN"].nets[0], vss)
     gp, gn = devs["MP"].nets[1], devs["MN"].nets[1]
     bank = draw_bank(canvas, top, [(gp_chain, gp), (gn_chain, gn)], X_BANK_UM, rail_y + 1.6)
-    x_gp, x_gn = bank.bbox.right + 0.6, bank.bbox.right + 1.6
+    # GN's riser nearer the bank: the GP bus then starts right of it, clear of its landing
+    x_gn, x_gp = bank.bbox.right + 0.6, bank.bbox.right + 1.6
     ma = mdp.pins["active"]
-    x_mdp = x_gn + 0.5 + 0.31 + 0.5
+    x_mdp = x_gp + 0.5 + 0.31 + 0.5
     tb = put(canvas, top, tap(canvas, "ntap1", ma.width(), NTAP_MIN_UM, vdd), x_mdp, rail_y, anchor="active")
     tm = put(canvas, top, mdp, x_mdp, tb.pin("active").top + 0.5, mirror_y=True, anchor="active")
     ma = tm.pin("active")
@@ -846,7 +847,8 @@ def place_pair(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], below: Be
     rb = core.pins["RB"]
     right_of_mdn = below.ptaps[1].bbox.right + 1.0
     dx = max(right_of_mdn + ccb.width() / 2 - rb.center().x,
-             below.cluster.bbox.right + 0.5 + rp.cell.dbbox().width() + 0.5 - core.ring.left)
+             below.cluster.bbox.right + 0.5 + rp.cell.dbbox().width() + 0.5 - core.ring.left,
+             below.x_gp + 1.5 - core.pins["GP"].left)  # MP's gate drops onto the GP bus
     y_cc = below.gn_y0 + 0.5  # over the GN track, which only crosses it
     dy = y_cc + ccb.height() + 1.0 - core.ring.bottom
     t_core = pya.DCplxTrans(pya.DVector(snap(dx), snap(dy)))
@@ -971,9 +973,9 @@ def wire_pair(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], below: Bel
         raise LayoutError(f"MP's gate at x = {x:.2f} um is not over the GP bus {gp_bus}")
     vwire(canvas, top, "M3", x, gp_pad.top, gp_bus.bottom, 1.0)
     canvas.stack(top, box(x - 0.5, gp_bus.bottom, x + 0.5, gp_bus.top), "M2", "M3")
-    # the GP bus doubled on Metal3 from past the GN riser to MP's drop: MDP's path to the gates
-    canvas.rect(top, "M3", box(below.x_gn + 1.0, gp_bus.bottom, x + 0.5, gp_bus.top))
-    canvas.cuts(top, CUTS[1], box(below.x_gn + 1.1, gp_bus.bottom + 0.05, x - 0.6, gp_bus.top - 0.05))
+    # the GP bus doubled on Metal3 from its riser to MP's drop: MDP's path to the gates
+    canvas.rect(top, "M3", box(below.x_gp + 0.3, gp_bus.bottom, x + 0.5, gp_bus.top))
+    canvas.cuts(top, CUTS[1], box(below.x_gp + 0.9, gp_bus.bottom + 0.05, x - 0.6, gp_bus.top - 0.05))
 
 
 def wire_bias(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], below: Below, pair: Pair,

@@ -64,10 +64,12 @@ re-derives the P/N ratio X = 0.5 with sympy (docs/design-equations.md).
 | cells/uwb_lna.spice | committed copy of the generated netlist, held equal by signoff's [[rebuilt]] |
 | benches/ | ngspice benches: sparam.sp and power.sp (signoff runs them), agreement.sp (`make agreement`) |
 | signoff/ | uwb_lna.toml, the locked uwb_lna.limits.toml, and pending |
-| studies/ | the runs behind the docs: `make first-point`, `make study-cs-stage`, `make study-parasitics`, `make study-nodes` (per-node wiring against the layout targets), `make study-pcell` (the PCells' own coupling), `make study-noise-frequency`, `make study-crossings`, `make study-c1` |
+| tests/faults/ | the planted faults (docs/faults.md), each a patch that signoff's [[fault]] entries apply to a copy |
+| studies/ | the runs behind the docs: `make layout-sweep` (the generator over the map's extremes through DRC and LVS), `make first-point`, `make study-cs-stage`, `make study-parasitics`, `make study-nodes` (per-node wiring against the layout targets), `make study-pcell` (the PCells' own coupling), `make study-noise-frequency`, `make study-crossings`, `make study-c1` |
 | doc/design_review.rst | the design-review record: every finding with its severity, fix and the test or run that covers it |
 | docs/ | extraction.md (EKV parameters beside the paper's Table 1), design-equations.md (stage equations, P/N ratio, the paper's 65 nm columns), design-map.md (the map and the pick), agreement.md (the tool against ngspice), first-point.md (hand calculation), first-layout.md, second-layout.md and core-layout.md (after extraction, crossings, the per-node table), budget.md (seconds per check) |
 | tests/ | pytest; tests/cases/ own inputs, tests/fixtures/ files from elsewhere, tests/faults/ patches |
 
-CI is `.ci/run`: it installs what it uses, runs `make views`, `make test` and
+CI is `.ci/run`: it installs what it uses, runs `make views`, `make guard-ring` (the
+substrate ring round the input pair, src/semblance/guard_ring.py), `make test` and
 `signoff run signoff/uwb_lna.toml`, prints signoff/pending and fails when signoff fails.

@@ -1,0 +1,69 @@
+# Planted faults and the layout checks
+
+Each fault is a patch in tests/faults/ and a `[[fault]]` entry in signoff/uwb_lna.toml.
+Signoff applies the patch to a copy of the project, rebuilds what the entry names, and must
+see the named item fail where it passed before. Each patch opens with lines that call it a
+deliberate test bug. In `signoff run signoff/uwb_lna.toml` of 2026-12-23 on the block of commit
+2ee8d29 with these entries, all four were caught:
+
+| fault | patch | judged by | result |
+|---|---|---|---|
+| table1-swap | Ispec per square exchanged between NMOS and PMOS where the tool reads its parameters | `make agreement` prints `agreement: FAIL: gm_n_s, gm_p_s outside tolerance` | caught (docs/agreement.md) |
+| out-short-vdd | the layout generator draws Metal1 over RN from its OUT head to its VDD head | lvs | caught: "the ports OUT and VDD are shorted" |
+| metal-spacing | the GN track is drawn 0.1 um from the VSS rail, both Metal2, under M2.b's 0.21 um | drc | caught: M2.b |
+| input-nmos-halved | the netlist writer, and so the layout, draw the core MN alone with 4 of its 8 fingers | spec:s11_mismatch | caught: S11 from -8.49 to -8.21 dB over the 30 samples at tt |
+
+The three layout-side faults rebuild the views in their copy (`build = "make views"`). The
+faults check took 15 s of that 20 s run, on 8 cores.
+
+## input-nmos-halved
+
+Halving MN alone leaves its gate where the first-cut divider holds it, so the stack current
+falls and Rin rises. Before the fault was run, the design map predicted its effect at the
+built point with the third layout's residuals and the gates held:
+
+| corner | S11 built | S11 with MN halved | current built | current with MN halved |
+|---|---|---|---|---|
+| tt | -10.77 dB | -8.13 dB | 552 uA | 411 uA |
+| ss_hot | -8.82 dB | -6.94 dB | 492 uA | 367 uA |
+| ff_cold | -13.62 dB | -11.18 dB | 743 uA | 552 uA |
+
+Rin goes from 84 to 104 ohm at tt. So the S11 row fails at tt and ss_hot, and ff_cold
+still meets it. The extracted run gave -8.21 dB for its worst sample at tt, 0.08 dB from the
+prediction for the nominal. The specification names spec:s11 as the item that must catch this
+fault. That item already fails at ss_hot without the fault (uwb_lna:spec:s11), and signoff
+refused it with "spec:s11 fails without the fault too, so it can catch nothing". The entry
+therefore names the same row over the mismatch samples at tt, which passes without the fault.
+It moves back to spec:s11 once that row passes, and signoff/pending keeps
+uwb:fault:input-nmos-halved open until then.
+
+## Guard-ring check
+
+`make guard-ring` (src/semblance/guard_ring.py, run by .ci/run on the GDS it has just built)
+reads the GDS with klayout.db. It takes the input pair's wells from the `input_pair` cell
+(MP's n-well and MN's isolbox). The ring is Activ, pSD and Metal1 together, outside any
+n-well, merged on the flat top cell. It passes when such a ring has a hole that holds the
+pair's wells, is nowhere under 0.30 um wide, carries contacts on each of its four sides, and
+has its Metal1 on the VSS pin's net through the metal and via stack. The 0.30 um width is
+Cnt.a (0.16 um) plus twice Cnt.c (0.07 um), the narrowest Activ strip that carries one row of
+contacts. On the block it prints `guard ring: pass, 0.600 um wide at least, closed around
+input_pair within (32.500,35.355;82.600,50.390) and tied to VSS`. tests/test_guard_ring.py
+builds its cases with klayout.db. It covers a closed ring, a gap of one 5 nm grid step, a
+floating ring, widths of 0.295 and 0.30 um, the narrow side named in both orders, no ring, a
+side without contacts, no pair cell, no VSS label, and a missing and a garbled GDS.
+
+## Generator sweep
+
+`make layout-sweep` (studies/layout_sweep/sweep.py, not run in CI) builds a fixed list of points
+and runs `signoff run signoff/uwb_lna.toml --only drc,lvs` on each. The list holds the block's
+point and the first point. It also holds the map's extremes: Wn 25 and 80 um with Wp at the
+X = 0.5 ratio, C_1 of 3.5 pF (the block's 10 pF is the largest), and R of 400 and 700 ohm. The
+last point has 20 uA dividers. The first run on 2026-12-23 found two failures, which were
+mended at their cause in src/semblance/layout.py:
+
+| point | failure | mend |
+|---|---|---|
+| widest (Wn 80 um) | the generator stopped: MP's gate joiner fell left of the GP bus | the pair is moved right until MP's joiner is over the GP bus |
+| 20 uA dividers | M2.b: the GN riser's Metal2 landing beside the GP bus, now that the longer bank reaches its height | GN's riser is placed nearer the bank, so the GP bus starts right of it |
+
+After the mends all eight points passed DRC and LVS (60 s on 8 cores).
