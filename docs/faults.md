@@ -3,8 +3,8 @@
 Each fault is a patch in tests/faults/ and a `[[fault]]` entry in signoff/uwb_lna.toml.
 Signoff applies the patch to a copy of the project, rebuilds what the entry names, and must
 see the named item fail where it passed before. Each patch opens with lines that call it a
-deliberate test bug. In `signoff run signoff/uwb_lna.toml` of 2026-12-23 on the block of commit
-2ee8d29 with these entries, all four were caught:
+deliberate test bug. In `signoff run signoff/uwb_lna.toml` of 2026-12-23 at commit b0095e8, all
+four were caught:
 
 | fault | patch | judged by | result |
 |---|---|---|---|
@@ -13,8 +13,9 @@ deliberate test bug. In `signoff run signoff/uwb_lna.toml` of 2026-12-23 on the 
 | metal-spacing | the GN track is drawn 0.1 um from the VSS rail, both Metal2, under M2.b's 0.21 um | drc | caught: M2.b |
 | input-nmos-halved | the netlist writer, and so the layout, draw the core MN alone with 4 of its 8 fingers | spec:s11_mismatch | caught: S11 from -8.49 to -8.21 dB over the 30 samples at tt |
 
-The three layout-side faults rebuild the views in their copy (`build = "make views"`). The
-faults check took 15 s of that 20 s run, on 8 cores.
+The three layout-side faults rebuild the views in their copy (`build = "make views"`). Their
+check ran alongside the others and took 15 to 19 s in the runs of that commit, whose wall time
+was about 20 s on 8 cores.
 
 ## input-nmos-halved
 
