@@ -88,8 +88,8 @@ tests/test_agreement.py once more to hold designs/uwb_lna.op.toml equal to a fre
 .ac analyses, one thread). In `signoff run signoff/uwb_lna.toml` of 2026-12-23 on the second
 layout the faults check took 8 s for table1-swap (copy, patch, `make agreement`), and the
 whole run 15 s on 8 cores. With the three layout-side faults added (each rebuilds the views in
-its copy before signoff judges it), the faults check took 15 to 19 s and the whole run about
-20 s on 8 cores (2026-12-23, commit b0095e8, docs/faults.md): the faults add about 5 s of wall
+its copy before signoff judges it), the faults check took 15 to 19 s and the whole run 20 to 26 s
+on 8 cores (2026-12-23, commit b0095e8, docs/faults.md): the faults add 5 to 10 s of wall
 time there. On 2 cores
 the four copies run two at a time; that has not been measured. `make guard-ring` takes about
 1 s, and `make layout-sweep` (eight points, not in CI) 60 s.

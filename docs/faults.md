@@ -15,7 +15,7 @@ four were caught:
 
 The three layout-side faults rebuild the views in their copy (`build = "make views"`). Their
 check ran alongside the others and took 15 to 19 s in the runs of that commit, whose wall time
-was about 20 s on 8 cores.
+was 20 to 26 s on 8 cores.
 
 ## input-nmos-halved
 
