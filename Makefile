@@ -15,7 +15,7 @@ SOURCES    := $(wildcard src/semblance/*.py)
 
 .PHONY: all views netlist gds test extract signoff first-point study-cs-stage study-parasitics \
         study-noise-frequency study-crossings study-c1 study-noise paper-fixture paper ratio design allowances \
-        agreement study-pcell study-nodes layout-sweep guard-ring clean FORCE
+        agreement turn-on study-halved study-pcell study-nodes layout-sweep guard-ring clean FORCE
 
 all: views
 
@@ -136,8 +136,9 @@ study-noise-frequency:
 
 # The crossings on the schematic: transistors at the other extreme's temperature, and the
 # passives at the other extreme's corner (MOS:RES:CAP:TEMP; the first and last are ss_hot, ff_cold).
+# ss -40 C is also run with typ passives, so the review's cold case has all three passive corners.
 CROSS := build/study_crossings
-CROSS_CASES := ss:wcs:wcs:125 ss:wcs:wcs:-40 ss:bcs:bcs:125 ss:bcs:bcs:-40 \
+CROSS_CASES := ss:wcs:wcs:125 ss:typ:typ:-40 ss:wcs:wcs:-40 ss:bcs:bcs:125 ss:bcs:bcs:-40 \
                ff:bcs:bcs:125 ff:wcs:wcs:-40 ff:wcs:wcs:125 ff:bcs:bcs:-40
 study-crossings: $(CELL_SPICE)
 	@mkdir -p $(CROSS)
@@ -179,6 +180,15 @@ design: $(VENV)/.ok
 # The tool's Rin, Gm, Av and f_high at the point against ngspice on its netlist, tt 27 C.
 agreement: $(VENV)/.ok
 	$(PY) -m semblance agreement --op $(OP)
+
+# The bias generator's turn-on after EN rises, by C_dec dV / I_ch and the loop's tail, at every
+# corner of the request.
+turn-on: $(VENV)/.ok
+	$(PY) -m semblance.turn_on $(OP)
+
+# The input-nmos-halved fault's S11, predicted at the point before signoff runs it.
+study-halved: $(VENV)/.ok
+	$(PY) studies/faults/halved.py --op $(OP)
 
 # The reference paper's 65 nm analytical columns, rerun, and the P/N ratio derivation.
 paper: $(VENV)/.ok

@@ -10,11 +10,11 @@ CL out 0 20f
 
 .control
 op
-* i_core_ua: all that the block draws from VDD, stack and bias dividers; a dead bias shows
+* i_core_ua: all that the block draws from VDD, stack and bias; a dead bias shows
 let i_core_ua = -i(VDD)*1e6
 let power_mw = v(vdd)*(-i(VDD))*1e3
 print i_core_ua power_mw
-* EN low: the dividers are cut and both core gates are pulled off
+* EN low: the bias is cut and both core gates are pulled off
 alter VEN dc = 0
 op
 let idd_off_ua = -i(VDD)*1e6

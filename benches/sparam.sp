@@ -12,7 +12,7 @@ CL out 0 20f
 
 .control
 op
-* i_core_ua: all that the block draws from VDD, stack and bias dividers; a dead bias shows
+* i_core_ua: all that the block draws from VDD, stack and bias; a dead bias shows
 let i_core_ua = -i(VDD)*1e6
 print i_core_ua
 * 3.1 to 5 GHz in 50 MHz steps: point 18 is 4 GHz

@@ -38,36 +38,49 @@ built (signoff/pending).
      - ``make study-crossings`` prints the GN and GP margins of the first-cut dividers at
        eight corner cases (28-31 mV and 34-35 mV, docs/first-layout.md); ``make design``
        holds every point's gates 25 mV inside the rails at every corner and prints the
-       margins (docs/design-map.md). Not yet: the generator (uwb:bias-enable)
+       margins (docs/design-map.md). The drawn generator tops both gates with 2 kohm;
+       signoff's run of 2026-12-23 gives its figures after extraction at the three corners
+       (docs/enable.md), and ``make study-crossings`` prints the GN and GP margins with it
+       (30.7-145 mV at the hot and fast cases, 0.2-5 mV at ss -40 C, docs/crossings.md)
    * - DR3
      - a constant-gm loop has a zero-current DC state; .op benches and mismatch samples
        may land on it and pass power falsely
      - high
      - a level-sensitive static start-up; every bench prints i_core_ua
-     - benches/sparam.sp and benches/power.sp print i_core_ua at every corner and sample
-       of signoff's run (CI); the first-cut dividers have one DC state. Not yet: the
-       start-up and the VDD-ramp case (uwb:bias-enable, uwb:bench:enable)
+     - the generator's start-up MU1-MU4 (docs/enable.md); signoff's rows i_core (power
+       bench, three corners: 610-700 uA) and i_core_mismatch (sparam bench, 30 samples at
+       tt: 583-665 uA) hold the current in 450-900 uA, and the enable bench's supply ramp
+       with EN high settles 103.75-109.5 ns from the ramp's start (run of 2026-12-23, CI)
    * - DR4
      - t_on is set by the bias current charging C_dec, while the hand check used R_on
        C_dec; shrinking a pull switch does not slow t_on
      - medium
      - the enable switch named in the charging path; t_on = C_dec dV / I_ch in tool,
        bench and fault
-     - not yet: uwb:bench:enable, uwb:fault:enable-shrunk
+     - ``make turn-on`` (src/semblance/turn_on.py) gives 38.91, 44.87 and 32.54 ns at tt,
+       ss_hot and ff_cold against the bench's 31.25, 33.75 and 26.75 ns after extraction;
+       tests/test_turn_on.py holds the bench at tt on the schematic within 1.5x of the
+       estimate (CI); the enable-shrunk fault (MSWP 0.3/0.5 um) was predicted at 109, 176
+       and 74 ns and measured at 123.75, 188.75 and 85.75 ns, so spec:enable catches it
+       (docs/enable.md, CI)
    * - DR5
      - the enable bench judged against its own final value passes an LNA that never
        starts
      - high
      - judge against the settled .ac gain; a run that never enters the band fails
-     - not yet: uwb:bench:enable
+     - benches/enable.sp judges the envelope against the .ac gain and prints no figure
+       when the gain never enters the band, ends outside it or is in it before the edge;
+       tests/test_enable_bench.py runs a stand-in whose bias never starts and one that EN
+       does not switch, and both void the run (CI)
    * - DR6
      - halving Wn in the operating point also halves a tracking replica: Rin moves 13%,
        S11 stays near -24 dB, the fault is not caught
      - medium
      - halve the core MN instance only, with its S11 predicted first
      - tests/faults/input_nmos_halved.patch halves MN alone in the netlist and layout
-       generators; the map predicted S11 -8.13 dB at tt and signoff's run gave -8.49 to
-       -8.21 dB over the mismatch samples, so the fault is caught (docs/faults.md, CI).
+       generators (4 of 9 fingers), while the generator's replica keeps its width;
+       ``make study-halved`` predicted S11 -7.14 dB at tt and signoff's run gave -8.80 to
+       -7.49 dB over the mismatch samples, so the fault is caught (docs/faults.md, CI).
        Not yet: it is judged on spec:s11_mismatch, because spec:s11 itself fails at ss_hot
        without it (uwb:fault:input-nmos-halved)
    * - DR7
@@ -150,18 +163,23 @@ built (signoff/pending).
      - the span at ss -40 C a map constraint; a cold forward body bias evaluated;
        otherwise the crossing listed
      - rows s11_crossing and gain_crossing at ss -40 C in signoff's run (CI): after
-       extraction 255 uA, -6.51 dB, 6.36 dB, listed on uwb_lna:spec:s11_crossing and
-       :gain_crossing. ``make study-crossings`` prints the span (1137 mV); the map's
-       ss_cold column gives the pick's required span, 1,216 against 1,150 mV of room
-       (docs/design-map.md)
+       extraction with the bias generator S11 -8.74 dB and gain 8.45 dB (with the
+       dividers -6.51 and 6.36 dB), listed on uwb_lna:spec:s11_crossing and
+       :gain_crossing. ``make study-crossings`` with the generator at ss -40 C: 334-363 uA
+       and a span of 1,191-1,200 mV at the three passive corners, the gates on their
+       rails (docs/crossings.md); the map's ss_cold column gives the pick's required span,
+       1,216 against 1,150 mV of room (docs/design-map.md)
    * - DR16
      - at ff 125 C, res bcs, a constant-gm law drives the stack into triode (839 uA, MP
        92 mV into triode, S11 -8.9 dB)
      - medium
      - each device's VDS - VDsat a map constraint at ss 125 C and ff 125 C with both
        passive corners
-     - the crossing rows at ff 125 C (CI): after extraction 1078 uA, -5.58 dB, 6.16 dB,
-       listed; ``make study-crossings`` on the schematic: MN 162 mV and MP 197 mV under
+     - the crossing rows at ff 125 C (CI): after extraction with the bias generator
+       S11 -8.22 dB and gain 8.47 dB (with the dividers 1078 uA, -5.58 dB, 6.16 dB),
+       listed; ``make study-crossings`` with the generator and rppd bcs: MN 45.8 mV and MP
+       100.9 mV under VDsat at 1,050 uA (docs/crossings.md); with the dividers on the
+       first point's schematic: MN 162 mV and MP 197 mV under
        PSP's VDsat at 1109 uA; the map's ff_hot column: 21 mV over VDsat at the pick, 360 mV
        into triode for held gates with the body tied (docs/design-map.md)
    * - DR17
@@ -192,8 +210,11 @@ built (signoff/pending).
      - medium
      - the gate-span constraint kept for the body-bias option; a larger cold offset with
        lower IC and wider devices evaluated; otherwise listed
-     - ``make study-crossings`` at ss -40 C with res wcs and bcs prints GN and GP margins,
-       i_core_ua, S11 and gain (docs/first-layout.md); the crossing rows list the miss.
+     - ``make study-crossings`` at ss -40 C with res typ, wcs and bcs and the drawn
+       generator (no body bias): the gates come within 0.2-5 mV of the rails, and S11 is
+       -9.94, -9.51 and -10.25 dB, gain 9.78, 9.998 and 9.42 dB (docs/crossings.md; the
+       four misses are strict xfails in tests/test_crossings.py); the crossing rows list
+       the miss.
        The map's ss_cold column for each body: the body-bias pick keeps 25 and 29 mV to the
        rails (docs/design-map.md)
    * - DR20
@@ -207,9 +228,9 @@ built (signoff/pending).
        10 mV of a kit .dc at ss -40 C (2.1-4.0 mV off), with a case just past the
        tolerance, and shows the constant-n term 62 mV over (CI). ``make agreement`` prints
        each VGS at the block's point, which has no body bias (3.0 and 1.3 mV off). Not yet:
-       a point with forward-biased wells cannot be drawn, because the well voltages need
-       the bias block (uwb:bias-enable), so the agreement check has no 10 mV gate on VGS
-       yet
+       a point with forward-biased wells cannot be drawn, because the generator makes no
+       well voltages (the pick has AC-grounded wells, docs/design-map.md), so the agreement
+       check has no 10 mV gate on VGS yet
    * - DR21
      - two 2 pF well decaps bring the MIM area to 10,500 um2, over the 10,000 um2 stretch
        row

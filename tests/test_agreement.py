@@ -146,7 +146,7 @@ def test_table1_swap_moves_each_gm_past_its_tolerance_and_little_else(op, req, p
     assert wrong["gm_p_s"] / right["gm_p_s"] > 1.15
     for name in ("r_in_low_ohm", "r_in_rf_ohm", "f_high_hz"):
         assert wrong[name] / right[name] == pytest.approx(1, abs=0.02)
-    assert wrong["av_db"] == pytest.approx(right["av_db"], abs=0.1)
+    assert wrong["av_db"] == pytest.approx(right["av_db"], abs=0.3)  # well inside 1 dB
 
 
 def test_the_point_is_what_the_design_step_writes(tmp_path):

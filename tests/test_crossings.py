@@ -1,6 +1,7 @@
 """The crossing study's deck (studies/crossings/sparam_corner.sp): on the first point's
 schematic against signoff's own schematic run at ss_hot, then on the block's point at the
-passive crossings that signoff's rows cannot set (signoff/pending uwb_lna:spec:passives_crossing)."""
+passive crossings that signoff's rows cannot set (signoff/pending uwb_lna:spec:passives_crossing)
+and at the review's cases with the bias generator drawn."""
 
 import tomllib
 
@@ -11,8 +12,8 @@ from semblance import spice
 
 TEMPLATE = ROOT / "studies" / "crossings" / "sparam_corner.sp"
 LIMITS = ROOT / "signoff" / "uwb_lna.limits.toml"
-NAMES = ["i_core_ua", "s11_max_db", "gain_min_db", "gate_span_mv", "mn_vds_margin_mv",
-         "mp_vds_margin_mv"]
+NAMES = ["i_core_ua", "s11_max_db", "gain_min_db", "gate_span_mv", "gn_margin_mv",
+         "gp_margin_mv", "mn_vds_margin_mv", "mp_vds_margin_mv"]
 
 
 def run_corner(tmp_path, mos: str, res_cap: str, temp_c: int,
@@ -46,16 +47,11 @@ def test_ff_transistors_with_wcs_passives_at_minus_40_c_meet_s11_and_gain(tmp_pa
     assert got["gain_min_db"] >= lim["gain_min_db"], got
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (uwb_lna:spec:passives_crossing): ss with "
-                   "res and cap bcs at 125 C gives -9.97 dB on the block's schematic against -10 "
-                   "(the first point gave -11.15 dB)")
 def test_ss_transistors_with_bcs_passives_at_125_c_meet_s11(tmp_path):
     got, lim = run_corner(tmp_path, "ss", "bcs", 125, point=BLOCK_POINT), spec_limits()
     assert got["s11_max_db"] <= lim["s11_max_db"], got
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (uwb_lna:spec:passives_crossing): ss with "
-                   "res and cap bcs at 125 C gives 9.36 dB on the block's schematic against 10")
 def test_ss_transistors_with_bcs_passives_at_125_c_meet_gain(tmp_path):
     got, lim = run_corner(tmp_path, "ss", "bcs", 125, point=BLOCK_POINT), spec_limits()
     assert got["gain_min_db"] >= lim["gain_min_db"], got
@@ -66,6 +62,51 @@ def test_ff_125_c_crossing_drives_both_devices_under_vdsat(tmp_path):
     got = run_corner(tmp_path, "ff", "bcs", 125)
     assert got["mn_vds_margin_mv"] < 0 and got["mp_vds_margin_mv"] < 0, got
     assert got["i_core_ua"] > 1000, got
+
+
+# The review's cases on the block's point with the bias generator drawn (make study-crossings,
+# 2026-12-23, docs/crossings.md)
+@pytest.mark.parametrize("res_cap, bound_mv", [("typ", 2.0), ("wcs", 6.0), ("bcs", 0.5)])
+def test_ss_minus_40_c_drives_both_gates_into_their_rails(tmp_path, res_cap, bound_mv):
+    # GN, GP to rail: typ 1.65, 1.31 mV; wcs 5.00, 3.92 mV; bcs 0.20, 0.16 mV
+    got = run_corner(tmp_path, "ss", res_cap, -40, point=BLOCK_POINT)
+    assert 0 < got["gn_margin_mv"] < bound_mv, got
+    assert 0 < got["gp_margin_mv"] < bound_mv, got
+
+
+def test_ff_125_c_bcs_drives_both_core_devices_under_vdsat_on_the_block(tmp_path):
+    # MN -45.8 mV, MP -100.9 mV at 1049 uA from VDD
+    got = run_corner(tmp_path, "ff", "bcs", 125, point=BLOCK_POINT)
+    assert got["mn_vds_margin_mv"] < 0 and got["mp_vds_margin_mv"] < 0, got
+
+
+def miss(row: str, text: str):
+    return pytest.mark.xfail(strict=True, reason=f"listed miss (uwb_lna:spec:{row}): {text}")
+
+
+@pytest.mark.parametrize("mos, res_cap, temp_c, name", [
+    pytest.param("ss", "typ", -40, "s11_max_db", marks=miss(
+        "passives_crossing", "ss, res and cap typ, -40 C gives S11 -9.94 dB against -10")),
+    pytest.param("ss", "typ", -40, "gain_min_db", marks=miss(
+        "passives_crossing", "ss, res and cap typ, -40 C gives gain 9.78 dB against 10")),
+    pytest.param("ss", "wcs", -40, "s11_max_db", marks=miss(
+        "s11_crossing", "ss, res and cap wcs, -40 C gives S11 -9.51 dB on the schematic")),
+    pytest.param("ss", "wcs", -40, "gain_min_db", marks=miss(
+        "gain_crossing", "ss, res and cap wcs, -40 C gives gain 9.998 dB on the schematic")),
+    pytest.param("ss", "bcs", -40, "s11_max_db"),
+    pytest.param("ss", "bcs", -40, "gain_min_db", marks=miss(
+        "passives_crossing", "ss, res and cap bcs, -40 C gives gain 9.42 dB against 10")),
+    pytest.param("ff", "bcs", 125, "s11_max_db", marks=miss(
+        "s11_crossing", "ff, res and cap bcs, 125 C gives S11 -9.04 dB on the schematic")),
+    pytest.param("ff", "bcs", 125, "gain_min_db", marks=miss(
+        "gain_crossing", "ff, res and cap bcs, 125 C gives gain 9.49 dB on the schematic")),
+])
+def test_review_crossing_on_the_block_meets_the_spec(tmp_path, mos, res_cap, temp_c, name):
+    got, lim = run_corner(tmp_path, mos, res_cap, temp_c, point=BLOCK_POINT), spec_limits()
+    if name == "s11_max_db":
+        assert got[name] <= lim[name], got
+    else:
+        assert got[name] >= lim[name], got
 
 
 def test_a_template_without_its_corner_field_fails(tmp_path):

@@ -6,6 +6,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from semblance import oppoint
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "src" / "semblance" / "layout.py"
 POINT = ROOT / "designs" / "first_point.toml"
@@ -140,7 +142,8 @@ for g in gates.each():
 def test_every_gate_finger_of_the_pair_is_contacted_at_both_ends(tmp_path):
     ends = [tuple(int(v) for v in line.split()[3:])
             for line in _read_back(tmp_path, SPLIT_C1_POINT, GATE_ENDS) if line.startswith("finger ")]
-    assert len(ends) == 8 + 13  # MN's and MP's fingers
+    core = oppoint.load(SPLIT_C1_POINT).core
+    assert len(ends) == core.ng_n + core.ng_p  # MN's and MP's fingers
     assert set(ends) == {(1, 1)}
 
 
@@ -162,5 +165,26 @@ for u in units:
 def test_a_well_tap_stands_beside_every_pair_of_fingers(tmp_path):
     units = [line.split()[1:] for line in _read_back(tmp_path, SPLIT_C1_POINT, UNIT_TAPS)
              if line.startswith("unit ")]
-    assert len(units) == 4 + 7  # MN's 8 fingers and MP's 13 in units of at most two
+    core = oppoint.load(SPLIT_C1_POINT).core
+    assert len(units) == (core.ng_n + 1) // 2 + (core.ng_p + 1) // 2  # units of at most two fingers
     assert all(left == right == "1" for _, left, right in units), units
+
+
+def _block_with_switch(tmp_path: Path, w_um: str) -> tuple[subprocess.CompletedProcess, Path]:
+    text = SPLIT_C1_POINT.read_text()
+    assert "w_switch_n_m = 1e-05\n" in text
+    point = tmp_path / "op.toml"
+    point.write_text(text.replace("w_switch_n_m = 1e-05\n", f"w_switch_n_m = {w_um}e-06\n", 1))
+    return _generate(tmp_path, point)
+
+
+def test_an_enable_switch_too_narrow_for_its_drain_landing_is_refused(tmp_path):
+    run, _ = _block_with_switch(tmp_path, "0.15")
+    assert run.returncode != 0
+    assert "MSWP: no room for a drain landing between its gate and source bars" in run.stderr + run.stdout
+
+
+def test_an_enable_switch_of_0_3_um_is_drawn(tmp_path):
+    run, out = _block_with_switch(tmp_path, "0.3")
+    assert run.returncode == 0, run.stderr
+    assert out.stat().st_size > 0

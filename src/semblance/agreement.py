@@ -89,12 +89,13 @@ def compare(predicted: dict[str, float], simulated: dict[str, float],
 
 # prediction
 def predict(op: OperatingPoint, req: requests.DesignRequest, params: ekv.Params) -> dict[str, float]:
-    """The design map's figures at the built point, tt, held gates, no wiring allowances."""
+    """The design map's figures at the built point, tt, under its bias's law, no wiring allowances."""
     tt = next((c for c in optimise.corners(params, req) if c.name == CORNER), None)
     if tt is None:
         raise AgreementError(f"the request has no {CORNER} corner")
     got = {k: float(v[0]) for k, v in optimise.evaluate(
-        optimise.built_points(op), tt, "held_gates", req, optimise.Allowances.none()).items()}
+        optimise.built_points(op), tt, optimise.BIAS_LAW[op.bias.kind], req,
+        optimise.Allowances.none()).items()}
     z_x = 1 / (1 / got["r_in_ohm"] + 2j * math.pi * F_RF_HZ * got["c_x_f"])
     gm_in, r = got["gm_in_s"], op.core.r_load_ohm
     return {
@@ -145,7 +146,7 @@ def simulate(text: str, req: requests.DesignRequest, run_dir: Path) -> dict[str,
 # report
 def report(op_name: str, figures: list[Figure], predicted: dict[str, float],
            simulated: dict[str, float]) -> str:
-    lines = [f"agreement: {op_name} at {CORNER} 27 C, the tool (held gates, no wiring) against "
+    lines = [f"agreement: {op_name} at {CORNER} 27 C, the tool (its bias's law, no wiring) against "
              f"ngspice .op and .ac of the written netlist",
              f"Rin and Av at {F_LOW_HZ / 1e6:g} MHz (low), Rin also at {F_RF_HZ / 1e9:g} GHz (rf); "
              "Rin is the real part of Z(X)"]

@@ -48,6 +48,8 @@ CUTS = (
     Cut("V1", 0.19, 0.29, 0.05, 0.05), Cut("V2", 0.19, 0.29, 0.05, 0.05), Cut("V3", 0.19, 0.29, 0.05, 0.05),
     Cut("V4", 0.19, 0.29, 0.05, 0.05), Cut("TV1", 0.42, 0.42, 0.10, 0.42),
 )
+M2_MIN_UM = 0.2  # M2.a
+NARROW_LANDING_UM = 0.36  # one Via1 with its endcaps, over M1.d's area
 CONT_UM, CONT_SPACE_UM, CONT_IN_ACTIV_UM, CONT_IN_POLY_UM = 0.16, 0.18, 0.07, 0.07
 M1_ENDCAP_UM = 0.05
 TM1_MIN_UM = 1.64  # TM1.a and TM1.b
@@ -232,8 +234,17 @@ def mos(canvas: Canvas, dev: Device, tie_all: bool = False) -> Part:
     nets = {"G": g, "S": s, "B": b}
     drains = [st for i, st in enumerate(stripes) if i % 2 == 1]
     if drains and not tie_all:
-        h = min(1.2, act.height() - 0.4)  # a few vias a stripe; a taller bar only adds capacitance
+        # a few vias a stripe, as a taller bar only adds capacitance
+        h = min(1.2, act.height() - 0.4)
         y1, y2 = act.center().y - h / 2, act.center().y + h / 2
+        if h < NARROW_LANDING_UM:
+            # a narrow device: the landing overhangs its active, clear of the gate bar (and a
+            # 0.4 um Metal2 wire along it) and of the source bar
+            low, high = gate.top + 0.19, src.bottom - 0.18
+            if high - low < NARROW_LANDING_UM:
+                raise LayoutError(f"{dev.name}: no room for a drain landing between its gate and source bars")
+            y1 = max(low, min(act.center().y - NARROW_LANDING_UM / 2, high - NARROW_LANDING_UM))
+            y2 = y1 + NARROW_LANDING_UM
         for st in drains:
             # The PCell's stripes are as narrow as the contacts: widen them where Via1 lands.
             canvas.rect(cell, "M1", box(st.left - 0.05, y1, st.right + 0.05, y2))
@@ -626,6 +637,18 @@ def draw_bank(canvas: Canvas, top: pya.Cell, chains: list[tuple[list[tuple[Devic
     return Bank(ends, union(boxes))
 
 
+def active_width_um(dev: Device) -> float:
+    """The kit PCell's active width for a device's fingers: 0.51 um a finger at L = 0.13 um."""
+    return int(dev.params["ng"]) * (dev.params["l"] * 1e6 + 0.38) + 0.30
+
+
+def cluster_width(devs: dict[str, Device]) -> float:
+    """The enable path's width, as draw_cluster() lays its columns."""
+    cols = [("MSWN", "MSWP"), ("MI2P", "MI2N"), ("MI1P", "MI1N")]
+    return 0.5 + sum(max(active_width_um(devs[a]), active_width_um(devs[b])) for a, b in cols) \
+        + 1.4 * (len(cols) - 1) + 0.5
+
+
 @dataclass
 class Cluster:
     pins: dict[str, pya.DBox]
@@ -685,7 +708,7 @@ def draw_cluster(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um: 
     g = sw_n.pin("G")
     y_enb = g.center().y
     d1 = placed["MI1P"].pin("D")
-    hwire(canvas, top, "M3", g.center().x, d1.center().x, y_enb, 0.4)
+    enb_wire = hwire(canvas, top, "M3", g.center().x, d1.center().x, y_enb, 0.4)
     canvas.stack(top, box(g.center().x - 0.3, g.bottom, g.center().x + 0.3, g.top), "M1", "M3")
     gx = placed["MI2P"].pin("active").left - 0.3
     canvas.stack(top, box(gx - 0.3, y_enb - 0.25, gx + 0.3, y_enb + 0.25), "M1", "M3")
@@ -693,14 +716,200 @@ def draw_cluster(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um: 
     # ENP on Metal2 at the height of MSWP's gate bar: MI2's drains to MSWP's gate.
     gs = sw_p.pin("G")
     d2 = placed["MI2P"].pin("D")
-    hwire(canvas, top, "M2", gs.left, d2.right, gs.center().y, 0.4)
+    enp_wire = hwire(canvas, top, "M2", gs.left, d2.right, gs.center().y, 0.4)
     canvas.cuts(top, CUTS[0], box(gs.left + 0.05, gs.center().y - 0.15, gs.right - 0.05, gs.center().y + 0.15))
     e1 = placed["MI1P"].pin("G")
     pins["EN"] = box(e1.left, placed["MI1N"].pin("G").top, e1.right, e1.bottom)
     pins["GNT"] = sw_n.pin("D")
     pins["GPB"] = sw_p.pin("D")
+    pins["ENB"], pins["ENP"] = enb_wire, enp_wire
     bb = union([pl.bbox for pl in placed.values()] + [ptap.bbox, ntap.bbox])
     return Cluster(pins, bb)
+
+
+# ---------------------------------------------------------------------------------------------
+# The bias generator: its NMOS on a ptap strip with the replica (in wells of its own) and the
+# resistors beside them, a routing channel, then its PMOS under an ntap strip. Every pin rises
+# (from below: Metal3) or falls (from above: Metal5) to its net's Metal4 track in the channel;
+# nets that leave the block drop from their track on Metal5, left of the PMOS row.
+
+GEN_NMOS = ("MR1", "MR2", "MU2", "MU3", "MU4", "ME2", "MK", "MD", "MC1", "MC2", "MPN")
+GEN_PMOS = ("MR3", "MR4", "MU1", "ME1", "MST", "MM1", "MM2", "MPP")
+TRACK_PITCH_UM = 0.7
+TRACK_UM = 0.3
+COLUMN_UM = 0.6  # a pin's landing
+GATE_REACH_UM = 0.9  # each device's gate bar runs this far past its left edge, for its own stub
+
+
+@dataclass
+class Gen:
+    bbox: pya.DBox
+    tracks: dict[str, pya.DBox]  # Metal4 of each net in the channel
+
+
+def _pins_of(dev: Device, placed: Placed, rail: str, right: bool = False) -> list[tuple[str, pya.DBox, str]]:
+    """(net, landing, metal) of each terminal that leaves a device: the gate at its bar's reach
+    (left, or right where a tap stands on the left), the drain at its bar's right end, the
+    source (off the rail) at its bar's left end."""
+    d, g, s, _ = dev.nets
+    gate = placed.pin("G")
+    x = gate.right + GATE_REACH_UM - COLUMN_UM if right else gate.left - GATE_REACH_UM
+    out = [(g, box(x, gate.bottom, x + COLUMN_UM, gate.top), "M1")]
+    if "D" in placed.part.pins:
+        dr = placed.pin("D")
+        out.append((d, box(dr.right - COLUMN_UM, dr.bottom, dr.right, dr.top), "M2"))
+    if s != rail:
+        sb = placed.pin("S")
+        out.append((s, box(sb.left, sb.bottom, sb.left + COLUMN_UM, sb.top), "M1"))
+    return out
+
+
+def _reach_gate(canvas: Canvas, top: pya.Cell, placed: Placed, right: bool = False) -> None:
+    g = placed.pin("G")
+    canvas.rect(top, "M1", box(g.right, g.bottom, g.right + GATE_REACH_UM, g.top) if right
+                else box(g.left - GATE_REACH_UM, g.bottom, g.left, g.top))
+
+
+def draw_generator(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um: float,
+                   y0_um: float, x_pmos_um: float) -> Gen:
+    """The block from (x0_um, y0_um); its PMOS row starts at x_pmos_um, so that the drops to
+    the rest of the block can pass down left of it."""
+    vdd, vss = "VDD", "VSS"
+    for name in GEN_NMOS + GEN_PMOS + ("MQN", "MQP"):
+        if name not in devs:
+            raise LayoutError(f"the bias generator needs device {name}")
+    pins: list[tuple[str, pya.DBox, str, bool]] = []  # net, landing, metal, from below the channel
+
+    # NMOS row, mirrored, its source bars clear of the ptap strip below: only the sources on
+    # VSS reach down to it
+    tap_h = 0.8
+    y_n = y0_um + tap_h + 1.2
+    x = x0_um + GATE_REACH_UM + 1.2  # the strip's own stub stands left of the first gate's
+    n_boxes = []
+    for name in GEN_NMOS:
+        dev = devs[name]
+        if dev.nets[3] != vss:
+            raise LayoutError(f"{name} must have its body on {vss}")
+        placed = put(canvas, top, mos(canvas, dev), x, y_n, mirror_y=True, anchor="active")
+        n_boxes.append(placed.bbox)
+        _reach_gate(canvas, top, placed)
+        if dev.nets[2] == vss:
+            sb = placed.pin("S")
+            canvas.rect(top, "M1", box(sb.left, y0_um + tap_h - 0.2, sb.right, sb.top))
+        pins += [(net, b, metal, True) for net, b, metal in _pins_of(dev, placed, vss)]
+        x = placed.bbox.right + GATE_REACH_UM + 0.5
+    strip = box(x0_um, y0_um, x - GATE_REACH_UM - 0.5, y0_um + tap_h)
+    ptap = put(canvas, top, tap(canvas, "ptap1", strip.width(), tap_h, vss), x0_um, y0_um, anchor="active")
+    pins.append((vss, box(strip.left, y0_um, strip.left + COLUMN_UM, y0_um + tap_h), "M1", True))
+
+    # the replica: MQN in an isolbox, MQP in an n-well, both on XQ through their own taps
+    xq = devs["MQN"].nets[2]
+    x += NBL_SPACE_UM
+    for name, kind in (("MQN", "ptap1"), ("MQP", "ntap1")):
+        dev = devs[name]
+        if dev.nets[2] != xq or dev.nets[3] != xq:
+            raise LayoutError(f"{name} must have source and body on the replica's {xq}")
+        part = mos(canvas, dev)
+        t = tap(canvas, kind, 0.8, part.pins["active"].height(), xq)
+        margin = 0.65 + 1.05 if kind == "ptap1" else 0.5
+        placed = put(canvas, top, part, x + margin + t.pins["active"].width() + 0.5, y_n, mirror_y=True,
+                     anchor="active")
+        pa = placed.pin("active")
+        pt = put(canvas, top, t, pa.left - 0.5 - t.pins["active"].width(), pa.bottom, anchor="active")
+        sb, tm = placed.pin("S"), pt.pin("T")
+        canvas.rect(top, "M1", box(tm.left, sb.bottom, sb.right, sb.top))
+        canvas.rect(top, "M1", box(tm.left, sb.bottom, tm.right, tm.top))
+        _reach_gate(canvas, top, placed, right=True)
+        pins += [(net, b, metal, True) for net, b, metal in _pins_of(dev, placed, xq, right=True)]
+        pins.append((xq, box(tm.left, tm.center().y - 0.3, tm.right, tm.center().y + 0.3), "M1", True))
+        if kind == "ptap1":
+            g = placed.pin("G")
+            inner = union([pa, pt.pin("active"), box(g.left, g.bottom, g.right + GATE_REACH_UM, g.top)]).enlarged(0.65, 0.65)
+            iso = canvas.pcell("isolbox", {"l": f"{snap(inner.width() + 2.1):g}u",
+                                           "w": f"{snap(inner.height() + 2.1):g}u", "cont_ring": "O"})
+            ring = canvas.place(top, iso, inner.left, inner.bottom) * union(canvas.boxes(iso, "M1"))
+            # the ring's Metal1 is 0.28 wide: its landing grows outwards
+            land = canvas.rect(top, "M1", box(ring.right - 0.28, ring.top - 0.8, ring.right + 0.3, ring.top - 0.2))
+            pins.append((vdd, land, "M1", True))
+            n_boxes.append(inner.enlarged(1.05, 1.05))
+            x = inner.right + 1.05 + NBL_SPACE_UM
+        else:
+            well = canvas.rect(top, "NWell", union([pa, pt.pin("active")]).enlarged(0.5, 0.5))
+            n_boxes += [placed.bbox, well]
+            x = max(well.right, placed.pin("G").right + GATE_REACH_UM) + 1.0
+
+    # the resistors, lying along x one after the other, so that no two heads share a column
+    for name in [d for d in devs if d.startswith("RREF") or d.startswith("RQ")]:
+        part = rppd(canvas, devs[name])
+        t0 = pya.DCplxTrans(1.0, 90.0, False, pya.DVector())
+        b = t0 * part.cell.dbbox()
+        placed = Placed(part, canvas.place(top, part.cell, x - b.left, y_n - b.bottom, False, 1))
+        n_boxes.append(placed.bbox)
+        for pin in ("A", "B"):
+            h = placed.pin(pin)
+            c = h.center()
+            pins.append((part.nets[pin], box(c.x - 0.3, h.bottom, c.x + 0.3, h.top), "M1", True))
+        x = placed.bbox.right + 1.0
+
+    # the channel: a track a net
+    n_top = max(b.top for b in n_boxes)
+    nets = sorted({net for net, *_ in pins} | {vdd} | {devs[name].nets[k] for name in GEN_PMOS for k in (0, 1)})
+    y_c0 = n_top + 1.0
+    tracks_y = {net: y_c0 + k * TRACK_PITCH_UM for k, net in enumerate(nets)}
+    y_c1 = y_c0 + len(nets) * TRACK_PITCH_UM
+
+    # PMOS row above the channel, sources up to the ntap strip
+    y_p = y_c1 + 1.2
+    x = x_pmos_um + GATE_REACH_UM + 0.3
+    p_placed = []
+    for name in GEN_PMOS:
+        dev = devs[name]
+        if dev.nets[2] != vdd or dev.nets[3] != vdd:
+            raise LayoutError(f"{name} must have source and body on {vdd}")
+        placed = put(canvas, top, mos(canvas, dev), x, y_p, anchor="active")
+        p_placed.append(placed)
+        _reach_gate(canvas, top, placed)
+        pins += [(net, b, metal, False) for net, b, metal in _pins_of(dev, placed, vdd)]
+        x = placed.bbox.right + GATE_REACH_UM + 0.5
+    p_top = max(p.bbox.top for p in p_placed)
+    nt = tap(canvas, "ntap1", x - x_pmos_um, NTAP_MIN_UM, vdd)
+    ntap = put(canvas, top, nt, x_pmos_um, p_top + 0.5, anchor="active")
+    for p in p_placed:
+        sb = p.pin("S")
+        canvas.rect(top, "M1", box(sb.left, sb.bottom, sb.right, ntap.pin("T").bottom + 0.2))
+    canvas.rect(top, "NWell", box(x_pmos_um - 0.31, y_p - 1.2, x - 0.3, ntap.pin("active").top + 0.24))
+    nm = ntap.pin("T")  # its stub falls past the last PMOS, clear of their columns
+    pins.append((vdd, box(nm.right - COLUMN_UM, nm.bottom, nm.right, nm.top), "M1", False))
+
+    # stubs, Metal3 from below and Metal5 from above, each with one cut onto its track
+    tracks: dict[str, pya.DBox] = {}
+    for net, land, metal, below in pins:
+        y_t = tracks_y[net]
+        c = land.center()
+        stub_metal, cut = ("M3", CUTS[2]) if below else ("M5", CUTS[3])
+        canvas.stack(top, land, metal, stub_metal)
+        canvas.rect(top, stub_metal, box(c.x - 0.15, min(land.bottom, y_t - TRACK_UM / 2), c.x + 0.15,
+                                        max(land.top, y_t + TRACK_UM / 2)))
+        canvas.cuts(top, cut, box(c.x - 0.2, y_t - 0.2, c.x + 0.2, y_t + 0.2))
+        span = box(c.x - 0.25, y_t - TRACK_UM / 2, c.x + 0.25, y_t + TRACK_UM / 2)
+        tracks[net] = span if net not in tracks else tracks[net] + span
+    for net, t in tracks.items():
+        tracks[net] = canvas.rect(top, "M4", t)
+    bbox = union(n_boxes + [p.bbox for p in p_placed] + [ptap.bbox, ntap.bbox])
+    return Gen(bbox, tracks)
+
+
+DROP_PITCH_UM = 1.0  # Metal5 drops 0.6 um wide, 0.4 um apart
+
+
+def drop(canvas: Canvas, top: pya.Cell, gen: Gen, net: str, land: pya.DBox, metal: str) -> None:
+    """A net from its track down (or up) on Metal5 to a landing on metal below."""
+    t = gen.tracks[net]
+    c = land.center()
+    canvas.rect(top, "M4", box(min(t.left, c.x - 0.3), t.bottom, max(t.right, c.x + 0.3), t.top))
+    canvas.cuts(top, CUTS[3], box(c.x - 0.2, t.bottom + 0.05, c.x + 0.2, t.top - 0.05).enlarged(0.0, 0.05))
+    canvas.rect(top, "M5", box(c.x - 0.3, min(land.bottom, t.bottom), c.x + 0.3, max(land.top, t.top)))
+    canvas.stack(top, land, metal, "M5")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -776,10 +985,21 @@ def draw_below(canvas: Canvas, top: pya.Cell, devs: dict[str, Device]) -> Below:
     if set(devs["MDP"].nets) - {vdd} != {devs["MDP"].nets[1]}:
         raise LayoutError("MDP must have drain, source and body on VDD")
     rail_y = 0.5  # ntap active bottom
-    gp_chain = chain(devs, vdd, devs["MSWP"].nets[0])
-    gn_chain = chain(devs, devs["MSWN"].nets[0], vss)
     gp, gn = devs["MP"].nets[1], devs["MN"].nets[1]
-    bank = draw_bank(canvas, top, [(gp_chain, gp), (gn_chain, gn)], X_BANK_UM, rail_y + 1.6)
+    if "MR1" in devs:  # the generator: only the gate tops lie in the bank
+        gp_chain = chain(devs, devs["MSWP"].nets[0], gp)
+        gn_chain = chain(devs, devs["MSWN"].nets[0], gn)
+    else:
+        gp_chain = chain(devs, vdd, devs["MSWP"].nets[0])
+        gn_chain = chain(devs, devs["MSWN"].nets[0], vss)
+    # the bank ends right of the enable path, so that GN's track along row A passes under neither
+    length = 0.0
+    for d in [d for steps in (gp_chain, gn_chain) for d, _, _ in steps]:
+        probe = rppd(canvas, d).cell  # measured, then dropped: draw_bank draws its own
+        length = max(length, probe.dbbox().height())
+        canvas.ly.delete_cell(probe.cell_index())
+    x_bank = max(X_BANK_UM, X_CLUSTER_UM + cluster_width(devs) - length)
+    bank = draw_bank(canvas, top, [(gp_chain, gp), (gn_chain, gn)], x_bank, rail_y + 1.6)
     # GN's riser nearer the bank: the GP bus then starts right of it, clear of its landing
     x_gn, x_gp = bank.bbox.right + 0.6, bank.bbox.right + 1.6
     ma = mdp.pins["active"]
@@ -829,7 +1049,44 @@ class Pair:
     rn: Placed
 
 
-def place_pair(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], below: Below) -> Pair:
+def place_generator(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], below: Below) -> Gen:
+    """The bias generator over row A, and the Metal5 drops of the nets it shares: EN's two
+    buffered forms from the enable path, GN onto its track, GP onto its bus, and the rails."""
+    cl = below.cluster
+    row_a_top = max(cl.bbox.top, below.tdn.bbox.top, *(t.bbox.top for t in below.ptaps))
+    enb, enp = cl.pins["ENB"], cl.pins["ENP"]
+    g = below.tdn.pin("G")
+    vdd_t, vss_t = cl.pins["VDD"], cl.pins["VSS"]
+    x_enb = enb.left + 0.6
+    x_enp = x_enb + DROP_PITCH_UM + 0.2
+    x_vdd = vdd_t.right - 0.6
+    x_vss = x_vdd - DROP_PITCH_UM - 0.1
+    landings = {
+        "ENB": (box(x_enb - 0.3, enb.bottom, x_enb + 0.3, enb.top), "M3"),
+        "ENP": (box(x_enp - 0.3, enp.bottom, x_enp + 0.3, enp.top), "M2"),
+        "VDD": (box(x_vdd - 0.3, vdd_t.bottom, x_vdd + 0.3, vdd_t.top), "M1"),
+        "VSS": (box(x_vss - 0.3, vss_t.bottom, x_vss + 0.3, vss_t.top), "M2"),  # the VSS rail's Metal2
+        devs["MN"].nets[1]: (box(below.x_gn + 0.9, below.gn_y0, below.x_gn + 1.5, below.gn_y0 + GN_TRACK_UM), "M2"),
+        # onto the GP bus's Metal3 double, clear of its Via2 row
+        devs["MP"].nets[1]: (box(below.x_gp + 0.9, below.gp_bus.bottom, below.x_gp + 1.5, below.gp_bus.top), "M3"),
+    }
+    if x_enp + 0.3 > enp.right:
+        raise LayoutError("the ENP wire is too short for its drop")
+    columns = sorted(b.center().x for b, _ in landings.values())
+    for a, b in zip(columns, columns[1:]):
+        if b - a < DROP_PITCH_UM:
+            raise LayoutError(f"two Metal5 drops at x = {a:.2f} and {b:.2f} um would touch")
+    x_pmos = max(b.right for b, _ in landings.values()) + 1.5
+    gen = draw_generator(canvas, top, devs, 0.3, row_a_top + 1.5, x_pmos)
+    for net, (land, metal) in landings.items():
+        if net not in gen.tracks:
+            raise LayoutError(f"the bias generator has no track for {net}")
+        drop(canvas, top, gen, net, land, metal)
+    return gen
+
+
+def place_pair(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], below: Below,
+               clear_of: pya.DBox | None = None) -> Pair:
     """The input pair in its ring, over C_c, with RP left of the ring and RN right of it."""
     core_cell = canvas.ly.create_cell("input_pair")
     core = draw_core(canvas, core_cell, devs, 0.0, 0.0)
@@ -848,7 +1105,8 @@ def place_pair(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], below: Be
     right_of_mdn = below.ptaps[1].bbox.right + 1.0
     dx = max(right_of_mdn + ccb.width() / 2 - rb.center().x,
              below.cluster.bbox.right + 0.5 + rp.cell.dbbox().width() + 0.5 - core.ring.left,
-             below.x_gp + 1.5 - core.pins["GP"].left)  # MP's gate drops onto the GP bus
+             below.x_gp + 1.5 - core.pins["GP"].left,  # MP's gate drops onto the GP bus
+             (clear_of.right + 1.0 + rp.cell.dbbox().width() - core.ring.left) if clear_of else 0.0)
     y_cc = below.gn_y0 + 0.5  # over the GN track, which only crosses it
     dy = y_cc + ccb.height() + 1.0 - core.ring.bottom
     t_core = pya.DCplxTrans(pya.DVector(snap(dx), snap(dy)))
@@ -905,10 +1163,11 @@ def build(canvas: Canvas, devs: dict[str, Device]) -> pya.Cell:
     vdd, vss = "VDD", "VSS"
     gp, gn = devs["MP"].nets[1], devs["MN"].nets[1]
     below = draw_below(canvas, top, devs)
-    pair = place_pair(canvas, top, devs, below)
+    gen = place_generator(canvas, top, devs, below) if "MR1" in devs else None
+    pair = place_pair(canvas, top, devs, below, gen.bbox if gen else None)
     ring, cp = pair.ring, pair.pins
     wire_pair(canvas, top, devs, below, pair)
-    c1_low, cb = draw_caps(canvas, top, devs, pair)
+    c1_low, cb = draw_caps(canvas, top, devs, pair, gen.bbox.top if gen else 0.0)
 
     # width and the rails
     x_edge = max(c1_low.bbox.right, cb.bbox.right if cb else 0.0, pair.rn.bbox.right + 2.4,
@@ -966,11 +1225,12 @@ def wire_pair(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], below: Bel
     canvas.stack(top, box(x - 0.5, track.bottom, x + 0.5, track.top), "M2", "M3")
     # GP: MP's joiner straight down to the GP bus on MDP's gate bar
     gp_pad = cp["GP"]
-    gp_bus = canvas.rect(top, "M2", box(below.x_gp - 0.3, below.gp_bus.bottom, below.gp_bus.right,
-                                        below.gp_bus.top))
     x = gp_pad.center().x
-    if not (gp_bus.left < x - 0.5 and x + 0.5 < gp_bus.right):
-        raise LayoutError(f"MP's gate at x = {x:.2f} um is not over the GP bus {gp_bus}")
+    # past MDP's end the bus runs on alone, on to MP's drop
+    gp_bus = canvas.rect(top, "M2", box(below.x_gp - 0.3, below.gp_bus.bottom, max(below.gp_bus.right, x + 0.6),
+                                        below.gp_bus.top))
+    if not gp_bus.left < x - 0.5:
+        raise LayoutError(f"MP's gate at x = {x:.2f} um is left of the GP bus {gp_bus}")
     vwire(canvas, top, "M3", x, gp_pad.top, gp_bus.bottom, 1.0)
     canvas.stack(top, box(x - 0.5, gp_bus.bottom, x + 0.5, gp_bus.top), "M2", "M3")
     # the GP bus doubled on Metal3 from its riser to MP's drop: MDP's path to the gates
@@ -994,12 +1254,13 @@ def wire_bias(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], below: Bel
         canvas.stack(top, box(x - 0.3, j.center().y - 0.25, x + 0.3, j.center().y + 0.25), "M1", "M3")
         vwire(canvas, top, "M3", x, j.center().y, bus.center().y, 0.6)
         canvas.stack(top, box(x - 0.3, bus.bottom, x + 0.3, bus.top), "M2", "M3")
-    h = bank.ends[vdd]
-    canvas.rect(top, "M1", box(h.left, vdd_rail.bottom + 0.1, h.right, h.top))
-    canvas.cuts(top, CUTS[0], box(h.left, vdd_rail.bottom + 0.15, h.right, vdd_rail.top - 0.1))
-    h = bank.ends[vss]
-    canvas.rect(top, "M1", box(h.left, h.bottom, h.right, vss_rail.top - 0.1))
-    canvas.cuts(top, CUTS[0], box(h.left, vss_rail.bottom + 0.1, h.right, vss_rail.top - 0.15))
+    if vdd in bank.ends:  # the dividers' heads and feet
+        h = bank.ends[vdd]
+        canvas.rect(top, "M1", box(h.left, vdd_rail.bottom + 0.1, h.right, h.top))
+        canvas.cuts(top, CUTS[0], box(h.left, vdd_rail.bottom + 0.15, h.right, vdd_rail.top - 0.1))
+        h = bank.ends[vss]
+        canvas.rect(top, "M1", box(h.left, h.bottom, h.right, vss_rail.top - 0.1))
+        canvas.cuts(top, CUTS[0], box(h.left, vss_rail.bottom + 0.1, h.right, vss_rail.top - 0.15))
     # GNT and GPB: along their rows to the left, then up on Metal3 to the switches' drains
     for net, x, pin in ((devs["MSWP"].nets[0], X_GPB_UM, "GPB"), (devs["MSWN"].nets[0], X_GNT_UM, "GNT")):
         h = bank.ends[net]
@@ -1007,7 +1268,8 @@ def wire_bias(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], below: Bel
         canvas.stack(top, box(x - 0.3, h.center().y - 0.25, x + 0.3, h.center().y + 0.25), "M1", "M3")
         d = cluster.pins[pin]
         vwire(canvas, top, "M3", x, h.center().y, d.center().y, 0.6)
-        canvas.rect(top, "M2", box(x - 0.3, d.bottom, d.left, d.top))
+        half = max(d.height(), M2_MIN_UM) / 2  # a one-finger switch's drain bar is narrower
+        canvas.rect(top, "M2", box(x - 0.3, d.center().y - half, d.left, d.center().y + half))
         canvas.stack(top, box(x - 0.3, d.bottom, x + 0.3, d.top), "M2", "M3")
     # the enable path's VDD: a Metal3 riser on the left edge from the VDD rail
     cvdd = cluster.pins["VDD"]
@@ -1016,7 +1278,8 @@ def wire_bias(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], below: Bel
     canvas.stack(top, box(cvdd.left + 0.2, cvdd.center().y - 0.3, cvdd.left + 1.0, cvdd.center().y + 0.3), "M1", "M3")
 
 
-def draw_caps(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], pair: Pair) -> tuple[Placed, Placed | None]:
+def draw_caps(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], pair: Pair,
+              y_clear_um: float = 0.0) -> tuple[Placed, Placed | None]:
     """C_1 over the pair, X's bus rising into its lowest piece; CB right of RN on BODY and VSS."""
     cp, ring = pair.pins, pair.ring
     c1 = [cmim(canvas, d) for d in pieces(devs, "C1")]
@@ -1025,7 +1288,7 @@ def draw_caps(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], pair: Pair
     xbus = cp["X"]
     width = sum(p.pins["P"].width() for p in c1) + GAP_CAP_UM * (len(c1) - 1)
     x_c1 = snap(max(0.0, xbus.center().x - width / 2))
-    y_c1 = max(ring.top, xbus.top) + 1.2
+    y_c1 = max(ring.top, xbus.top, y_clear_um) + 1.2
     row = draw_cap_row(canvas, top, c1, x_c1, y_c1)
     low = row[0]
     plates = union([piece.pin("P") for piece in row])

@@ -119,25 +119,8 @@ def devices(op: OperatingPoint) -> list[Device]:
             *_res("RB", "X", "BODY", c.r_body_ohm, b.w_r_divider_m, rcard, "holds the wells at X's DC"),
             *_cap("CB", "BODY", "VSS", c.c_body_f, ccard, "AC-grounds the wells"),
         ]
-    # First-cut gate bias: two EN-gated rppd dividers. GN's has its switch at the head, GP's
-    # at the foot, so that with EN low GN falls to VSS and GP rises to VDD with no DC path.
-    r_div = op.vdd_v / b.i_divider_a
-    r_gn_foot = b.v_gn_v / b.i_divider_a
-    r_gn_head = r_div - r_gn_foot - b.r_on_switch_ohm
-    r_gp_foot = b.v_gp_v / b.i_divider_a - b.r_on_switch_ohm
-    r_gp_head = r_div - b.v_gp_v / b.i_divider_a
-    for name, r in (("RGNT", r_gn_head), ("RGPB", r_gp_foot)):
-        if r <= 0:
-            raise OpError(f"{name}: the divider leg ({r:g} ohm) is smaller than the switch's r_on_switch_ohm")
+    out += bias_dividers(op, rcard) if b.kind == "dividers" else bias_generator(op, rcard)
     out += [
-        _mos("MSWN", "sg13_lv_pmos", "GNT", "ENB", "VDD", "VDD", b.w_switch_p_m, L_SWITCH_M,
-             _fingers(b.w_switch_p_m), "GN divider switch (on with EN high)"),
-        *_res("RGNT", "GNT", "GN", r_gn_head, b.w_r_divider_m, rcard, "GN divider head"),
-        *_res("RGNB", "GN", "VSS", r_gn_foot, b.w_r_divider_m, rcard, "GN divider foot"),
-        *_res("RGPT", "VDD", "GP", r_gp_head, b.w_r_divider_m, rcard, "GP divider head"),
-        *_res("RGPB", "GP", "GPB", r_gp_foot, b.w_r_divider_m, rcard, "GP divider foot"),
-        _mos("MSWP", "sg13_lv_nmos", "GPB", "ENP", "VSS", "VSS", b.w_switch_n_m, L_SWITCH_M,
-             _fingers(b.w_switch_n_m), "GP divider switch (on with EN high)"),
         _mos("MDN", "sg13_lv_nmos", "VSS", "GN", "VSS", "VSS", b.w_dec_n_m, b.l_dec_m, b.ng_dec_n,
              "GN decoupling, gate capacitor"),
         _mos("MDP", "sg13_lv_pmos", "VDD", "GP", "VDD", "VDD", b.w_dec_p_m, b.l_dec_m, b.ng_dec_p,
@@ -150,9 +133,105 @@ def devices(op: OperatingPoint) -> list[Device]:
     return out
 
 
+def bias_dividers(op: OperatingPoint, rcard: kitcards.Rppd) -> list[Device]:
+    """First-cut gate bias: two EN-gated rppd dividers. GN's has its switch at the head, GP's
+    at the foot, so that with EN low GN falls to VSS and GP rises to VDD with no DC path."""
+    b = op.bias
+    r_div = op.vdd_v / b.i_divider_a
+    r_gn_foot = b.v_gn_v / b.i_divider_a
+    r_gn_head = r_div - r_gn_foot - b.r_on_switch_ohm
+    r_gp_foot = b.v_gp_v / b.i_divider_a - b.r_on_switch_ohm
+    r_gp_head = r_div - b.v_gp_v / b.i_divider_a
+    for name, r in (("RGNT", r_gn_head), ("RGPB", r_gp_foot)):
+        if r <= 0:
+            raise OpError(f"{name}: the divider leg ({r:g} ohm) is smaller than the switch's r_on_switch_ohm")
+    return [
+        _mos("MSWN", "sg13_lv_pmos", "GNT", "ENB", "VDD", "VDD", b.w_switch_p_m, L_SWITCH_M,
+             _fingers(b.w_switch_p_m), "GN divider switch (on with EN high)"),
+        *_res("RGNT", "GNT", "GN", r_gn_head, b.w_r_divider_m, rcard, "GN divider head"),
+        *_res("RGNB", "GN", "VSS", r_gn_foot, b.w_r_divider_m, rcard, "GN divider foot"),
+        *_res("RGPT", "VDD", "GP", r_gp_head, b.w_r_divider_m, rcard, "GP divider head"),
+        *_res("RGPB", "GP", "GPB", r_gp_foot, b.w_r_divider_m, rcard, "GP divider foot"),
+        _mos("MSWP", "sg13_lv_nmos", "GPB", "ENP", "VSS", "VSS", b.w_switch_n_m, L_SWITCH_M,
+             _fingers(b.w_switch_n_m), "GP divider switch (on with EN high)"),
+    ]
+
+
+# The generator's own devices, drawn at these sizes for every point: (width, length, fingers)
+GEN_L_M = 0.5e-6  # reference, mirrors and loop: long enough that DIBL leaves the mirrors alone
+GEN_R_REF_OHM = 6000.0  # beta multiplier: about 14 uA at tt
+GEN_I_REF_A = 13.86e-6  # the reference's current at tt on the schematic (a test holds it)
+GEN_MIRROR = 2  # MK copies the reference at 2:1 into the replica
+
+
+def bias_generator(op: OperatingPoint, rcard: kitcards.Rppd) -> list[Device]:
+    """The gate bias that holds the core's gm against rppd over process and temperature.
+
+    A beta multiplier on rppd (MR1..MR4, RREF) sets a current; a replica of the stack (MQN, MQP,
+    RQ) carries its copy, and the difference at DQP drives MC1 and MC2, which pull current
+    through RTOP from VDD to make GN and, mirrored by MM1 and MM2, through RBOT to VSS to make GP.
+    So both gates come within tens of mV of their rails and move together when the replica
+    needs a smaller span. MU1..MU4 start the reference from its zero state; with EN low the
+    reference, the loop and the tops are cut, GN is pulled to VSS and GP to VDD."""
+    b, c = op.bias, op.core
+    L = GEN_L_M
+    # the replica, in wells of its own on its X, carries GEN_MIRROR x the reference: 1:ratio
+    ratio = c.i_core_a / (GEN_MIRROR * GEN_I_REF_A)
+    w_qn = round(c.w_n_m / ratio / 10e-9) * 10e-9
+    w_qp = round(c.w_p_m / ratio / 10e-9) * 10e-9
+    n, p = "sg13_lv_nmos", "sg13_lv_pmos"
+    return [
+        # reference
+        _mos("MR1", n, "NR", "NR", "VSS", "VSS", 4e-6, L, 1, "reference, beta multiplier"),
+        _mos("MR2", n, "PR", "NR", "NS", "VSS", 16e-6, L, 4, "reference, beta multiplier"),
+        *_res("RREF", "NS", "VSS", GEN_R_REF_OHM, b.w_r_divider_m, rcard, "reference resistor"),
+        _mos("MR3", p, "NR", "PR", "VDD", "VDD", 8e-6, L, 2, "reference, beta multiplier"),
+        _mos("MR4", p, "PR", "PR", "VDD", "VDD", 8e-6, L, 2, "reference, beta multiplier"),
+        # start-up, static
+        _mos("MU1", p, "SU", "ENB", "VDD", "VDD", 1e-6, 10e-6, 1, "start-up: weak pull-up"),
+        _mos("MU2", n, "SU", "NR", "VSS", "VSS", 4e-6, L, 1, "start-up: off once running"),
+        _mos("MU3", n, "PR", "SU", "VSS", "VSS", 1e-6, L, 1, "start-up: injects into PR"),
+        _mos("MU4", n, "SU", "ENB", "VSS", "VSS", 1e-6, L_SWITCH_M, 1, "start-up: held off"),
+        # reference cut with EN low
+        _mos("ME1", p, "PR", "ENP", "VDD", "VDD", 1e-6, L_SWITCH_M, 1, "reference enable"),
+        _mos("ME2", n, "NR", "ENB", "VSS", "VSS", 1e-6, L_SWITCH_M, 1, "reference enable"),
+        # replica of the stack
+        *_res("RQ", "VDD", "DQN", c.r_load_ohm * ratio, b.w_r_divider_m, rcard, "replica load"),
+        _mos("MQN", n, "DQN", "GN", "XQ", "XQ", w_qn, c.l_m, 1, "replica of the stack"),
+        _mos("MQP", p, "DQP", "GP", "XQ", "XQ", w_qp, c.l_m, 1, "replica of the stack"),
+        # error node and the loop
+        _mos("MK", n, "DQP", "NR", "VSS", "VSS", 8e-6, L, 2, "loop: the reference's copy"),
+        _mos("MST", p, "DQP", "PR", "VDD", "VDD", 2.4e-6, L, 1, "loop: standing current"),
+        _mos("MD", n, "DQP", "DQP", "VSS", "VSS", 2e-6, L, 1, "loop: error diode"),
+        _mos("MC1", n, "GN", "DQP", "VSS", "VSS", 10e-6, L, 5, "loop: GN's pull"),
+        _mos("MC2", n, "PM", "DQP", "VSS", "VSS", 10e-6, L, 5, "loop: GP's pull"),
+        _mos("MM1", p, "PM", "PM", "VDD", "VDD", 4e-6, L, 1, "loop: GP's mirror"),
+        _mos("MM2", p, "GP", "PM", "VDD", "VDD", 4e-6, L, 1, "loop: GP's mirror"),
+        # gate tops and the enable switches
+        _mos("MSWN", p, "GNT", "ENB", "VDD", "VDD", b.w_switch_p_m, L_SWITCH_M,
+             _fingers(b.w_switch_p_m), "GN top switch (on with EN high)"),
+        *_res("RTOP", "GNT", "GN", b.r_top_ohm, b.w_r_divider_m, rcard, "GN top"),
+        *_res("RBOT", "GP", "GPB", b.r_top_ohm, b.w_r_divider_m, rcard, "GP foot"),
+        _mos("MSWP", n, "GPB", "ENP", "VSS", "VSS", b.w_switch_n_m, L_SWITCH_M,
+             _fingers(b.w_switch_n_m), "GP foot switch, the enable switch (on with EN high)"),
+        # EN low: GN to VSS, GP to VDD
+        _mos("MPN", n, "GN", "ENB", "VSS", "VSS", 1e-6, L_SWITCH_M, 1, "GN pull-down with EN low"),
+        _mos("MPP", p, "GP", "ENP", "VDD", "VDD", 2e-6, L_SWITCH_M, 1, "GP pull-up with EN low"),
+    ]
+
+
 def _fingers(w_m: float) -> int:
     # switches: fingers of at most 5 um
     return max(1, math.ceil(w_m / 5e-6 - 1e-9))
+
+
+BIAS_NOTE = {
+    "dividers": ["* Bias: first cut, two EN-gated rppd dividers for GN and GP with their own switches",
+                 "* and inverters."],
+    "generator": ["* Bias: a beta multiplier on rppd and a replica of the stack set GN and GP through",
+                  "* their top resistors; static start-up; EN through two inverters, MSWP the",
+                  "* enable switch."],
+}
 
 
 def spice(op: OperatingPoint, source: str) -> str:
@@ -161,9 +240,7 @@ def spice(op: OperatingPoint, source: str) -> str:
         "* uwb_lna: duty-cycled stacked common-gate LNA, IHP SG13G2 lv devices, 1.2 V",
         f"* Generated by src/semblance/netlist.py from {source}; do not edit: edit the",
         "* operating point and run `make views`.",
-        "* Bias: first cut, two EN-gated rppd dividers for GN and GP with their own switches",
-        "* and inverters. The corner-holding bias generator with start-up is to replace it",
-        "* (signoff/pending uwb:bias-enable).",
+        *BIAS_NOTE[op.bias.kind],
         f"* Pins: {' '.join(PINS)}",
         f".subckt uwb_lna {' '.join(PINS)}",
     ]

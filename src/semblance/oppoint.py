@@ -42,13 +42,12 @@ class Core:
 
 @dataclass(frozen=True)
 class Bias:
-    v_gn_v: float  # gate of Mn
+    kind: str  # "dividers": the first cut, two EN-gated rppd dividers; "generator": the replica loop
+    v_gn_v: float  # gate of Mn at tt (the dividers set it; for the generator the map's prediction)
     v_gp_v: float  # gate of Mp
-    i_divider_a: float  # current of each EN-gated divider
-    w_r_divider_m: float  # rppd width of the divider resistors
-    w_switch_n_m: float  # NMOS switch at the foot of the GP divider
-    w_switch_p_m: float  # PMOS switch at the head of the GN divider
-    r_on_switch_ohm: float  # on-resistance taken off the divider leg that holds the switch
+    w_r_divider_m: float  # rppd width of the bias resistors (and RB)
+    w_switch_n_m: float  # NMOS enable switch at the foot of GP's resistor
+    w_switch_p_m: float  # PMOS enable switch at the head of GN's resistor
     w_dec_n_m: float  # NMOS gate capacitor on GN (S/D/B at VSS)
     ng_dec_n: int
     w_dec_p_m: float  # PMOS gate capacitor on GP (S/D/B at VDD)
@@ -57,6 +56,13 @@ class Bias:
     w_inv_n_m: float  # EN inverters
     w_inv_p_m: float
     l_inv_m: float
+    i_divider_a: float | None = None  # dividers: current of each divider
+    r_on_switch_ohm: float | None = None  # dividers: on-resistance taken off the switch's leg
+    r_top_ohm: float | None = None  # generator: GN's resistor from VDD, and GP's to VSS
+
+
+# the fields that only one bias kind has
+KIND_FIELDS = {"dividers": ("i_divider_a", "r_on_switch_ohm"), "generator": ("r_top_ohm",)}
 
 
 @dataclass(frozen=True)
@@ -83,6 +89,7 @@ _BOUNDS: dict[str, tuple[float, float]] = {
     "v_gn_v": (0.0, 1.5),
     "v_gp_v": (0.0, 1.5),
     "i_divider_a": (1e-6, 1e-3),
+    "r_top_ohm": (100.0, 1e5),
     "w_r_divider_m": (0.5e-6, 20e-6),
     "w_switch_n_m": (0.15e-6, 1e-3),
     "w_switch_p_m": (0.15e-6, 1e-3),
@@ -116,10 +123,14 @@ def _fields(cls: type, table: Any, where: str, path: Path) -> dict[str, Any]:
     out: dict[str, Any] = {}
     for f in dataclasses.fields(cls):
         if f.name not in table:
+            if f.default is not dataclasses.MISSING:
+                continue
             raise OpError(f"{path}: [{where}] is missing field '{f.name}'")
         v = table[f.name]
         key = f"[{where}] {f.name}"
-        if f.type in ("int", int):
+        if f.type in ("float | None",):
+            v = _bounded(f.name, v, key, path)
+        elif f.type in ("int", int):
             if isinstance(v, bool) or not isinstance(v, int) or v < 1:
                 raise OpError(f"{path}: {key} = {v!r} is not a whole number >= 1")
         elif f.type in ("float", float):
@@ -149,6 +160,14 @@ def load(path: str | Path) -> OperatingPoint:
     if core.body not in BODY_CHOICES:
         raise OpError(f"{path}: [core] body = '{core.body}' is not one of {', '.join(BODY_CHOICES)}")
     bias = Bias(**_fields(Bias, data["bias"], "bias", path))
+    if bias.kind not in KIND_FIELDS:
+        raise OpError(f"{path}: [bias] kind = '{bias.kind}' is not one of {', '.join(KIND_FIELDS)}")
+    for kind, names in KIND_FIELDS.items():
+        for name in names:
+            given = getattr(bias, name) is not None
+            if given != (kind == bias.kind):
+                raise OpError(f"{path}: [bias] {name} {'belongs to' if given else 'is needed by'} "
+                              f"kind '{kind}'" + ("" if given else f", which this point is"))
     if not bias.v_gp_v < bias.v_gn_v <= vdd:
         raise OpError(f"{path}: [bias] needs v_gp_v < v_gn_v <= vdd_v")
     prediction = data.get("prediction", {})

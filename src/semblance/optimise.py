@@ -27,7 +27,7 @@ FINGER_N_M = 5.0e-6
 FINGER_P_M = 5.5e-6
 C_C_F = 0.5e-12
 I_BIAS_A = 80e-6  # the two EN-gated dividers of 40 uA
-V_C_V = 0.025  # how close a gate may come to its rail (the first-cut GN sits 26 mV under VDD)
+V_C_V = 0.025  # a gate's least distance from its rail: the loop then pulls 12.5 uA through R_TOP_OHM
 VDS_MARGIN_V = 0.05  # each device's VDS above its VDsat
 FBB_DECAP_F = 2e-12  # one well decap a well with forward body bias (DR21)
 C_BODY_F = 1e-12  # the first layout's well decap for AC-grounded wells
@@ -37,7 +37,8 @@ VBS_V = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5]  # the extraction's body-bias grid (param
 BODIES = ("source", "ac", "fbb")
 BUILDABLE = ("source", "ac")  # what netlist.py and layout.py draw today
 LAWS = ("held_current", "held_gm_rppd", "held_gates")
-BUILT_LAWS = ("held_gates",)  # the first-cut dividers hold the gates
+BUILT_LAWS = ("held_gm_rppd",)  # the bias generator: a beta multiplier on rppd holds gm R
+BIAS_LAW = {"dividers": "held_gates", "generator": "held_gm_rppd"}  # the law each drawn bias has
 ROWS = ("s11_max_db", "gain_min_db", "nf_db", "power_w")
 
 # grid (counts bound every loop)
@@ -430,7 +431,8 @@ def evaluate(points: Points, corner: Corner, law: str, req: requests.DesignReque
 
 # the built point and its residuals
 def built_points(op: OperatingPoint) -> Points:
-    """The operating point as built: its own widths and its divider gates."""
+    """The operating point as built: its own widths, current and gates (the dividers hold the
+    gates; the generator holds gm R from the current and gm at tt, which evaluate() sets)."""
     c = op.core
     if c.body not in BUILDABLE:
         raise DesignError(f"body '{c.body}' of the built point is not one of {', '.join(BUILDABLE)}")
@@ -576,11 +578,14 @@ def design_map(req: requests.DesignRequest, params: ekv.Params, allowances: Allo
     binding = tuple(c.name for c in cs if c.binding)
     f = frequencies(req)
 
-    # the built point, with and without the allowances
+    # the built point, with and without the allowances, under the law of its own bias
     built, ideal = {}, {}
+    law = BIAS_LAW[op.bias.kind]
     for target, allow in ((built, allowances), (ideal, Allowances.none())):
+        points = built_points(op)
+        points = replace(points, gm_n_tt_s=evaluate(points, tt, law, req, allow)["gm_n_s"])
         for c in cs:
-            got = evaluate(built_points(op), c, "held_gates", req, allow)
+            got = evaluate(points, c, law, req, allow)
             target[c.name] = {k: float(v[0]) for k, v in got.items()}
     res = residuals(measured, built, binding)
 
@@ -776,6 +781,7 @@ def ideal_bound(m: Map, spec: requests.Spec) -> dict[str, tuple[float, int]]:
 
 # outputs
 FINGER_RULE_A_PER_M = 0.2e-3 / 1e-6  # rppd current per width, as the first point keeps it
+R_TOP_OHM = 2000.0  # the generator's gate tops: 21 uA for a 42 mV margin, 8 ns on GN's 4 pF
 
 
 def _toml(value) -> str:
@@ -810,7 +816,9 @@ def write_op(m: Map, k: int, met: bool, miss: float, template: OperatingPoint,
             "body": body if body in BUILDABLE else "ac", "r_body_ohm": template.core.r_body_ohm,
             "c_body_f": template.core.c_body_f, "i_core_a": i_tt}
     bias = {f: getattr(template.bias, f) for f in template.bias.__dataclass_fields__}
+    bias.update(kind="generator", i_divider_a=None, r_on_switch_ohm=None, r_top_ohm=R_TOP_OHM)
     bias["v_gn_v"], bias["v_gp_v"] = float(tt["v_gn_v"][k]), float(tt["v_gp_v"][k])
+    bias = {key: v for key, v in bias.items() if v is not None}
     lines = [header, f'kit = "{req.kit}"', f"vdd_v = {_toml(req.supply.vdd_v)}", "", "[core]"]
     lines += [f"{key} = {_toml(v)}" for key, v in core.items()]
     lines += ["", "[bias]"] + [f"{key} = {_toml(v)}" for key, v in bias.items()]

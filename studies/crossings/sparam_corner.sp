@@ -19,7 +19,7 @@ CL out 0 20f
 .control
 op
 let i_core_ua = -i(VDD)*1e6
-let gn_margin_mv = (1.2 - v(xdut.gn))*1e3
+let gn_margin_mv = (v(vdd) - v(xdut.gn))*1e3
 let gp_margin_mv = v(xdut.gp)*1e3
 let gate_span_mv = (v(xdut.gn) - v(xdut.gp))*1e3
 * VDS - VDsat: MN from X to OUT, MP from DP to X

@@ -1,0 +1,189 @@
+"""Turn-on time of the bias generator after EN rises, at every corner.
+
+With EN low GN sits at VSS and GP at VDD. When EN rises, each gate's top switch (MSWN for GN,
+MSWP for GP) and its top resistor carry the current that charges the gate's decoupling. While
+the switch limits that current, the gate slews at I_ch / C_dec; then the loop, which holds the
+gate at I R_top, settles it with the time constant R_top C_dec. t_on is the later gate's time
+to come within the gate error that costs 1 dB of gain. The reference's own start is left out.
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from semblance import ekv, netlist, oppoint, optimise, request
+from semblance.netlist import Device
+from semblance.oppoint import OperatingPoint
+
+ROOT = Path(__file__).resolve().parents[2]
+ENABLE_SWITCH = "MSWP"  # the named enable switch: GP's, the slower gate
+GATES = {"GN": ("MSWN", "MDN"), "GP": ("MSWP", "MDP")}  # gate: top switch, decoupling
+BAND_DB = 1.0
+BISECTIONS = 40
+
+
+class TurnOnError(ValueError):
+    """A point or device table the estimate cannot read."""
+
+
+def t_on_s(c_dec_f: float, dv_v: float, rest_v: float, i_sat_a: float, r_top_ohm: float,
+           band_v: float) -> float:
+    """C_dec dV / I_ch while the switch's saturation current limits the charge, then the
+    R_top C_dec tail into the band. Until the gate nears its place the loop holds its own pull
+    off, so the gate runs towards the far rail: dV is the swing to the gate's place, rest_v the
+    place's distance from that rail."""
+    for name, value in (("C_dec", c_dec_f), ("dV", dv_v), ("I_sat", i_sat_a), ("R_top", r_top_ohm),
+                        ("band", band_v)):
+        if not math.isfinite(value) or value <= 0:
+            raise TurnOnError(f"{name} = {value!r} must be a positive number")
+    if not math.isfinite(rest_v) or rest_v < 0:
+        raise TurnOnError(f"rest = {rest_v!r} must be a number at least 0")
+    start, end = dv_v + rest_v, rest_v + band_v  # from the far rail
+    if end >= start:
+        return 0.0
+    # the switch limits while the resistor could pass more than it
+    knee = min(start, i_sat_a * r_top_ohm)
+    slew = c_dec_f * (start - knee) / i_sat_a
+    tail = r_top_ohm * c_dec_f * math.log(knee / end) if knee > end else 0.0
+    return slew + tail
+
+
+def c_gate_f_per_m2(corner: optimise.Corner, model: str) -> float:
+    """A gate capacitor's capacitance per area, channel tied at both ends and strongly inverted:
+    the fitted Cgs line (x1 + x2 cint) at cint = 1, at the longest extracted length."""
+    table = corner.nmos if model == "sg13_lv_nmos" else corner.pmos
+    if not table:
+        raise TurnOnError(f"no {model} at {corner.name} in the parameters")
+    e = table[max(table)]
+    return float(e["x1_f_per_m2"]) + float(e["x2_f_per_m2"])
+
+
+def i_sat_a(dev: Device, corner: optimise.Corner, vdd_v: float) -> float:
+    """A switch's saturation current with its gate at the rail, by EKV at its own length."""
+    w, l_m = float(dev.params["w"]), float(dev.params["l"])
+    e = optimise._entry(corner, dev.model, l_m)
+    u_t = ekv.thermal_voltage_v(corner.temp_c)
+    vt0 = float(e["vt0_at_vds_v"][-1])
+    ic = float(ekv.ic_of_vgs(vdd_v - vt0, 0.0, float(e["n"]), u_t, float(e["lambda_c"])))
+    return ic * ekv.ispec_a(w, l_m, float(e["ispec_sq_a"]))
+
+
+def band_v(points: optimise.Points, corner: optimise.Corner, req, allowances: optimise.Allowances,
+           gate: str, gates_v: tuple[float, float]) -> float:
+    """The error of one gate, towards its off rail, that costs BAND_DB of least gain with the
+    other gate in place (the gates held, as the replica holds them)."""
+    def gain(offset: float) -> float:
+        v_gn, v_gp = gates_v
+        if gate == "GN":
+            v_gn -= offset
+        else:
+            v_gp += offset
+        held = replace(points, v_gn_v=np.array([v_gn]), v_gp_v=np.array([v_gp]))
+        return float(optimise.evaluate(held, corner, "held_gates", req, allowances)["gain_min_db"][0])
+
+    target = gain(0.0) - BAND_DB
+    lo, hi = 0.0, 0.3
+    if gain(hi) > target:
+        raise TurnOnError(f"{gate} 0.3 V off its place costs under {BAND_DB} dB at {corner.name}")
+    for _ in range(BISECTIONS):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if gain(mid) > target else (lo, mid)
+    return (lo + hi) / 2
+
+
+@dataclass(frozen=True)
+class GateTurnOn:
+    gate: str
+    switch: str
+    c_dec_f: float
+    dv_v: float
+    rest_v: float
+    i_sat_a: float
+    i_ch_a: float  # the current at the start of the swing
+    r_top_ohm: float
+    band_v: float
+    t_on_s: float
+
+
+def _device(devs: dict[str, Device], name: str) -> Device:
+    if name not in devs:
+        raise TurnOnError(f"the device table has no {name}: only the bias generator has top switches")
+    return devs[name]
+
+
+def at_corner(op: OperatingPoint, corner: optimise.Corner, req, allowances: optimise.Allowances,
+              points: optimise.Points) -> list[GateTurnOn]:
+    """Both gates' turn-on at one corner, gates where the built law puts them there."""
+    if op.bias.kind != "generator" or op.bias.r_top_ohm is None:
+        raise TurnOnError(f"bias kind '{op.bias.kind}' has no top resistors to estimate")
+    devs = {d.name: d for d in netlist.devices(op)}
+    vdd = req.supply.vdd_v
+    got = optimise.evaluate(points, corner, optimise.BIAS_LAW[op.bias.kind], req, allowances)
+    gates_v = (float(got["v_gn_v"][0]), float(got["v_gp_v"][0]))
+    r_top = op.bias.r_top_ohm * corner.r_scale
+    out = []
+    for gate, (switch_name, decap_name) in GATES.items():
+        switch, decap = _device(devs, switch_name), _device(devs, decap_name)
+        area = float(decap.params["w"]) * float(decap.params["l"])
+        c_dec = c_gate_f_per_m2(corner, decap.model) * area
+        # a gate the law wants past its rail stops at the rail
+        dv = min(gates_v[0], vdd) if gate == "GN" else vdd - max(gates_v[1], 0.0)
+        rest = vdd - dv
+        i_sat = i_sat_a(switch, corner, vdd)
+        band = band_v(points, corner, req, allowances, gate, gates_v)
+        out.append(GateTurnOn(gate, switch_name, c_dec, dv, rest, i_sat, min(i_sat, vdd / r_top),
+                              r_top, band, t_on_s(c_dec, dv, rest, i_sat, r_top, band)))
+    return out
+
+
+def estimate(op: OperatingPoint, req, params: ekv.Params,
+             allowances: optimise.Allowances) -> dict[str, list[GateTurnOn]]:
+    """Each corner of the request (crossings included) to its two gates' turn-on."""
+    cs = optimise.corners(params, req)
+    tt = next((c for c in cs if c.name == "tt"), None)
+    if tt is None:
+        raise TurnOnError("the request has no tt corner")
+    law = optimise.BIAS_LAW[op.bias.kind]
+    points = optimise.built_points(op)
+    points = replace(points, gm_n_tt_s=optimise.evaluate(points, tt, law, req, allowances)["gm_n_s"])
+    return {c.name: at_corner(op, c, req, allowances, points) for c in cs}
+
+
+def report(found: dict[str, list[GateTurnOn]]) -> str:
+    lines = [f"{'corner':<20} {'gate':<4} {'switch':<6} {'C_dec pF':>8} {'dV V':>6} {'I_sat uA':>9} "
+             f"{'I_ch uA':>8} {'R_top':>6} {'band mV':>7} {'t_on ns':>7}"]
+    for name, gates in found.items():
+        for g in gates:
+            lines.append(f"{name:<20} {g.gate:<4} {g.switch:<6} {g.c_dec_f * 1e12:8.3f} {g.dv_v:6.3f} "
+                         f"{g.i_sat_a * 1e6:9.1f} {g.i_ch_a * 1e6:8.1f} {g.r_top_ohm:6.0f} "
+                         f"{g.band_v * 1e3:7.1f} {g.t_on_s * 1e9:7.2f}")
+    for name, gates in found.items():
+        print_name = f"t_on_{name}_ns"
+        lines.append(f"{print_name} = {max(g.t_on_s for g in gates) * 1e9:.2f}")
+    return "\n".join(lines)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="semblance-turn-on", description=__doc__.split("\n")[0])
+    ap.add_argument("op", nargs="?", default=str(ROOT / "designs" / "uwb_lna.op.toml"))
+    ap.add_argument("--request", default=str(ROOT / "designs" / "uwb_tag.toml"))
+    a = ap.parse_args(argv)
+    try:
+        op = oppoint.load(a.op)
+        found = estimate(op, request.load(a.request), ekv.load(optimise.PARAMS),
+                         optimise.load_allowances())
+    except (TurnOnError, oppoint.OpError, optimise.DesignError, ekv.ParamsError) as e:
+        print(f"turn-on: {e}", file=sys.stderr)
+        return 1
+    print(report(found))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

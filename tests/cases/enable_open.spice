@@ -1,0 +1,6 @@
+* uwb_lna stand-in: OUT is not driven, so the .ac gain is exactly zero
+.subckt uwb_lna RFIN OUT EN VDD VSS
+Rin RFIN VSS 50
+Rout OUT VSS 1k
+Rsupply VDD VSS 12k
+.ends

@@ -31,10 +31,10 @@ Sum of the spec runs for 2 cores: (3 x 0.49 + 30 x 0.61 + 3 x 0.36) s / 2 = 10.4
 these single-run figures, against 15.7 s measured pinned to two cores (signoff's own
 start-up of each run is in the latter).
 
-The noise, iip3 and enable benches, the 5 planted faults and the schematic hold are not
-built yet, so their minutes are not here; architecture section 8 plans 3 corners x 5
-benches + 30 samples + 5 faults + DRC/LVS/PEX under 45 minutes on 2 cores, and what is
-built so far takes a quarter of a minute.
+The noise and iip3 benches and the schematic hold are not built yet, so their minutes are
+not here (the enable bench's are in its own section); architecture section 8 plans 3 corners x 5
+benches + 30 samples + 5 faults + DRC/LVS/PEX under 45 minutes on 2 cores. Before the
+enable bench, what was built took a quarter of a minute.
 
 ## The crossing rows (s11_crossing, gain_crossing)
 
@@ -115,6 +115,26 @@ pydantic, pytest and matplotlib from PyPI.
 Inside the 2-core run signoff's checks took drc 16 s, pex 8 s, lvs 1 s and spec 25 s, side
 by side. In minutes: about 1.9 on 2 cores, against the 45-minute target of architecture
 section 8.
+
+## The enable bench and the bias generator
+
+The enable bench runs an .op, a one-point .ac and two transients of 300 ns at a 10 ps step.
+On the extracted netlist of the generator point, one run took 113 s at tt run by signoff
+beside the other two corners (8 cores, 2026-12-23). With a 5 ps step the same run took
+265 s alone and gave t_on within 0.25 ns of the 10 ps figures, so the step was doubled.
+In `signoff run signoff/uwb_lna.toml` of 2026-12-23 on 8 cores:
+
+| check | seconds | what it runs |
+|---|---|---|
+| spec | 116 | sparam, power and enable at 3 corners, the crossings, 30 sparam samples |
+| faults | 352 | five faults; enable-shrunk runs its three enable corners one after another |
+| **whole run, wall** | **469** | |
+
+So the enable bench adds about 2 minutes to the spec check and 6 minutes to the faults,
+which now set the run's wall time. Not measured on 2 cores. By the single-run figures, the
+spec check's three enable runs take 3 x 113 s / 2 = 170 s there, and enable-shrunk keeps its
+340 s in series, so we expect a 2-core run of about 7 to 8 minutes. tests/test_turn_on.py
+runs the EN step once on the schematic, about 12 s.
 
 ## Not measured yet
 

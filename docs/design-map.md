@@ -78,30 +78,39 @@ ss_hot is 6.30 dB before the residual and 7.90 dB with it, against the 6.5 dB ro
 ## The pick
 
 The pick is made among single-stage points with a body the generators draw and under the
-bias law the block has, the first-cut dividers that hold the gates (held_gates). The other
-laws stay in the map for the bias generator still to come. No point meets every binding row
-after the residuals, so `semblance design` exits 1 and writes the point of least shortfall,
-marked `met = false`:
+bias law the block now has, the generator's held gm R (held_gm_rppd, docs/enable.md). The
+law was chosen from the map's columns: held gm R keeps the stack's current where the held
+gates starve or overdrive it at the crossings (the table below), and it is the law a beta
+multiplier on rppd gives without trimming. The built point is still the third layout's
+dividers, so its residuals are taken under held gates and added to every point of the map.
+No point meets every binding row after the residuals, so `semblance design` exits 1 and
+writes the point of least shortfall, marked `met = false` (`make design`, 2026-12-23):
 
 | | |
 |---|---|
-| point | L 0.13 um, Wn 40 um, Wp 73.7 um, IC 3.02 at tt, R 580 ohm, C_1 10 pF, body AC-grounded, held_gates |
-| shortfall | 1.20 dB (gain at ss_hot; S11 there is 1.18 dB short) |
-| tt | 552 uA, S11 -10.77 dB, gain 9.40 dB, NF 5.68 dB with the residuals |
-| ss_hot | 492 uA, S11 -8.82 dB, gain 8.80 dB, NF 7.06 dB |
-| ff_cold | 743 uA, S11 -13.62 dB, gain 9.99 dB, NF 4.43 dB |
+| point | L 0.13 um, Wn 45 um, Wp 83.0 um, IC 2.29 at tt, R 620 ohm, C_1 10 pF, body AC-grounded, held_gm_rppd |
+| shortfall | 1.28 dB (S11 at ss_hot) |
+| tt | 471 uA, S11 -10.18 dB, gain 9.02 dB, NF 5.87 dB with the residuals |
+| ss_hot | 482 uA, S11 -8.72 dB, gain 8.81 dB, NF 6.77 dB |
+| ff_cold | 499 uA, S11 -12.52 dB, gain 9.17 dB, NF 5.29 dB |
 
-This point is the built one, so its figures with the residuals equal the extracted ones.
+After extraction the built generator point gave S11 -10.73, -9.11 and -12.62 dB and gain
+9.33, 8.87 and 9.65 dB at tt, ss_hot and ff_cold (docs/enable.md). Those figures are not yet
+the map's residuals, because the map still takes them from designs/third_layout_measured.toml.
+The map's power figure carries 80 uA for the bias, while the generator draws about 150 uA
+at tt, so the predicted power is 0.66 mW against the 0.75 mW measured. The power row has
+ample room, so the pick does not change.
+
 Under any bias law each body option's own least-shortfall point is 2.00 dB short when tied
-to X, 1.20 dB when AC-grounded (the same point) and 0.90 dB with forward body bias (0.2 V
+to X, 1.20 dB when AC-grounded (the first-cut point, under held gates) and 0.90 dB with forward body bias (0.2 V
 on Mn's well, 0.4 V on Mp's, held gm R, 9,667 um2 of MIM with its two 2 pF well decaps).
 So on this map body bias narrows the gap but does not close it (DR17). The least-shortfall
 points sit at the largest C_1 of the grid (10 pF).
 
 ## Crossings
 
-The crossing columns are reported and marked, never binding. For the pick, with its gates
-held:
+The crossing columns are reported and marked, never binding. For the first-cut point
+(Wn 40 um, R 580 ohm) with its gates held:
 
 | corner | current | S11 | gain | gate span (room 1,150 mV) | GN, GP to rail | VDS - VDsat, Mn and Mp |
 |---|---|---|---|---|---|---|

@@ -3,40 +3,49 @@
 Each fault is a patch in tests/faults/ and a `[[fault]]` entry in signoff/uwb_lna.toml.
 Signoff applies the patch to a copy of the project, rebuilds what the entry names, and must
 see the named item fail where it passed before. Each patch opens with lines that call it a
-deliberate test bug. In `signoff run signoff/uwb_lna.toml` of 2026-12-23 at commit b0095e8, all
-four were caught:
+deliberate test bug. In `signoff run signoff/uwb_lna.toml` of 2026-12-23 on the views with
+the bias generator, all five were caught:
 
 | fault | patch | judged by | result |
 |---|---|---|---|
 | table1-swap | Ispec per square exchanged between NMOS and PMOS where the tool reads its parameters | `make agreement` prints `agreement: FAIL: gm_n_s, gm_p_s outside tolerance` | caught (docs/agreement.md) |
 | out-short-vdd | the layout generator draws Metal1 over RN from its OUT head to its VDD head | lvs | caught: "the ports OUT and VDD are shorted" |
 | metal-spacing | the GN track is drawn 0.1 um from the VSS rail, both Metal2, under M2.b's 0.21 um | drc | caught: M2.b |
-| input-nmos-halved | the netlist writer, and so the layout, draw the core MN alone with 4 of its 8 fingers | spec:s11_mismatch | caught: S11 from -8.49 to -8.21 dB over the 30 samples at tt |
+| input-nmos-halved | the netlist writer, and so the layout, draw the core MN alone with 4 of its 9 fingers | spec:s11_mismatch | caught: S11 from -8.80 to -7.49 dB over the 30 samples at tt |
+| enable-shrunk | the netlist writer, and so the layout, draw the enable switch MSWP at 0.3 um by 0.5 um | spec:enable | caught: t_on 123.75, 188.75 and 85.75 ns at tt, ss_hot and ff_cold |
 
-The three layout-side faults rebuild the views in their copy (`build = "make views"`). Their
-check ran alongside the others and took 15 to 19 s in the runs of that commit, whose wall time
-was 20 to 26 s on 8 cores.
+The four generator-side faults rebuild the views in their copy (`build = "make views"`).
+The faults check took 352 s in that run. Most of it is enable-shrunk, whose three enable
+runs on the extracted netlist go one after the other (about 2 minutes each).
 
 ## input-nmos-halved
 
-Halving MN alone leaves its gate where the first-cut divider holds it, so the stack current
-falls and Rin rises. Before the fault was run, the design map predicted its effect at the
-built point with the third layout's residuals and the gates held:
+Halving MN alone leaves the generator's replica as it is, so the gates stay where the replica
+holds them, the stack current falls and Rin rises. Before the fault was run, `make
+study-halved` (studies/faults/halved.py) predicted its effect at the built point by the
+design map's equations, with the wiring allowances and the map's residuals, gates held:
 
 | corner | S11 built | S11 with MN halved | current built | current with MN halved |
 |---|---|---|---|---|
-| tt | -10.77 dB | -8.13 dB | 552 uA | 411 uA |
-| ss_hot | -8.82 dB | -6.94 dB | 492 uA | 367 uA |
-| ff_cold | -13.62 dB | -11.18 dB | 743 uA | 552 uA |
+| tt | -10.18 dB | -7.14 dB | 471 uA | 331 uA |
+| ss_hot | -8.72 dB | -6.72 dB | 482 uA | 343 uA |
+| ff_cold | -12.52 dB | -8.49 dB | 499 uA | 345 uA |
 
-Rin goes from 84 to 104 ohm at tt. So the S11 row fails at tt and ss_hot, and ff_cold
-still meets it. The extracted run gave -8.21 dB for its worst sample at tt, 0.08 dB from the
-prediction for the nominal. The specification names spec:s11 as the item that must catch this
-fault. That item already fails at ss_hot without the fault (uwb_lna:spec:s11), and signoff
-refused it with "spec:s11 fails without the fault too, so it can catch nothing". The entry
-therefore names the same row over the mismatch samples at tt, which passes without the fault.
-It moves back to spec:s11 once that row passes, and signoff/pending keeps
-uwb:fault:input-nmos-halved open until then.
+Rin goes from 87 to 115 ohm at tt, so the S11 row fails at all three corners. The extracted
+run gave -8.80 to -7.49 dB over the samples at tt. The prediction's built figure at tt is
+0.55 dB worse than the extracted -10.73 dB, because the map's residuals are still the
+dividers' (docs/design-map.md), and the faulted samples lie 0.35 to 1.66 dB better than the
+prediction for the nominal. The
+specification names spec:s11 as the item that must catch this fault. That item already
+fails at ss_hot without the fault (uwb_lna:spec:s11), and signoff refuses such an item with
+"spec:s11 fails without the fault too, so it can catch nothing". The entry therefore names
+the same row over the mismatch samples at tt, which passes without the fault. It moves back
+to spec:s11 once that row passes, and signoff/pending keeps uwb:fault:input-nmos-halved open
+until then.
+
+## enable-shrunk
+
+docs/enable.md gives the turn-on estimate and the fault's prediction against its run.
 
 ## Guard-ring check
 
