@@ -248,5 +248,5 @@ built (signoff/pending).
        7.8-9.3 dB against the 6.5 dB row, trading one row for another
      - ``make study-cs-stage`` (docs/first-point.md section 8) and the map's two-stage
        column: 19.22 dB of gain at ss_hot but NF 6.35 dB before the residual, 8.35 dB with
-       it (docs/design-map.md); the gain row stays on uwb_lna:spec:gain. Not yet: the
-       noise bench that would judge a second stage (uwb:bench:noise)
+       it (docs/design-map.md); the gain row stays on uwb_lna:spec:gain. benches/noise.sp
+       now judges NF (docs/noise.md); no second stage is drawn for it to judge

@@ -442,6 +442,13 @@ def built_points(op: OperatingPoint) -> Points:
                   c_1_f=one(c.c_1_f), v_gn_v=one(op.bias.v_gn_v), v_gp_v=one(op.bias.v_gp_v))
 
 
+def built_at(op: OperatingPoint, tt: Corner, req: requests.DesignRequest,
+             allowances: Allowances) -> Points:
+    """The built point with its law's anchor at tt set (the generator holds tt's gm R)."""
+    points = built_points(op)
+    return replace(points, gm_n_tt_s=evaluate(points, tt, BIAS_LAW[op.bias.kind], req, allowances)["gm_n_s"])
+
+
 def measured_op_file(path: Path = MEASURED) -> Path:
     """The operating point that a measured file's figures belong to (its op_file, from the
     project's root)."""
@@ -582,8 +589,7 @@ def design_map(req: requests.DesignRequest, params: ekv.Params, allowances: Allo
     built, ideal = {}, {}
     law = BIAS_LAW[op.bias.kind]
     for target, allow in ((built, allowances), (ideal, Allowances.none())):
-        points = built_points(op)
-        points = replace(points, gm_n_tt_s=evaluate(points, tt, law, req, allow)["gm_n_s"])
+        points = built_at(op, tt, req, allow)
         for c in cs:
             got = evaluate(points, c, law, req, allow)
             target[c.name] = {k: float(v[0]) for k, v in got.items()}

@@ -149,9 +149,7 @@ def estimate(op: OperatingPoint, req, params: ekv.Params,
     tt = next((c for c in cs if c.name == "tt"), None)
     if tt is None:
         raise TurnOnError("the request has no tt corner")
-    law = optimise.BIAS_LAW[op.bias.kind]
-    points = optimise.built_points(op)
-    points = replace(points, gm_n_tt_s=optimise.evaluate(points, tt, law, req, allowances)["gm_n_s"])
+    points = optimise.built_at(op, tt, req, allowances)
     return {c.name: at_corner(op, c, req, allowances, points) for c in cs}
 
 

@@ -22,8 +22,7 @@ def predict(op: oppoint.OperatingPoint, req, params: ekv.Params, allowances: opt
     cs = optimise.corners(params, req)
     tt = next(c for c in cs if c.name == "tt")
     law = optimise.BIAS_LAW[op.bias.kind]
-    points = optimise.built_points(op)
-    points = replace(points, gm_n_tt_s=optimise.evaluate(points, tt, law, req, allowances)["gm_n_s"])
+    points = optimise.built_at(op, tt, req, allowances)
     kept = op.core.ng_n // 2
     out = []
     for c in cs:
@@ -57,8 +56,7 @@ def main(argv: list[str] | None = None) -> int:
     cs = optimise.corners(params, req)
     tt = next(c for c in cs if c.name == "tt")
     law = optimise.BIAS_LAW[built_op.bias.kind]
-    pts = optimise.built_points(built_op)
-    pts = replace(pts, gm_n_tt_s=optimise.evaluate(pts, tt, law, req, allowances)["gm_n_s"])
+    pts = optimise.built_at(built_op, tt, req, allowances)
     predicted = {c.name: {k: float(v[0]) for k, v in optimise.evaluate(pts, c, law, req, allowances).items()}
                  for c in cs}
     res = optimise.residuals(measured, predicted, tuple(c.name for c in cs if c.binding))

@@ -25,8 +25,9 @@ DECK = """NF of uwb_lna at 4 GHz, {corner}, {view}
 VDD vdd 0 1.2
 VEN en 0 1.2
 Vemf emf 0 dc 0 ac 1
-* the source's own noise at 290 K, whatever the circuit's temperature
-Rs emf port 50 temp=16.85
+* the source's own noise at 290 K, whatever the circuit's temperature (ngspice-45 reads
+* a resistor's instance temp in .noise as 27 C plus the value, as benches/noise.sp notes)
+Rs emf port 50 temp=-10.15
 Lp port rfin 0.5n
 Xdut rfin out en vdd 0 uwb_lna
 CL out 0 20f

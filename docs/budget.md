@@ -103,6 +103,11 @@ low-parasitic core took 15 s, as before.
 
 ## CI (.ci/run)
 
+On a clean clone with an empty HOME at commit 3f1a187 (the enable bench and the bias
+generator), on 8 cores shared with other simulation jobs, the whole `.ci/run` took 741 s:
+`make test` 86 s (405 tests and 9 listed misses), signoff's spec check 131 s and its faults
+500 s. The earlier figures below are from before the enable bench.
+
 Measured on a clean clone with an empty HOME on 2026-12-23 at commit 27a0486, once pinned
 to two cores (`taskset -c 0,1`) and once on all eight. The fresh venv takes numpy, sympy,
 pydantic, pytest and matplotlib from PyPI.
@@ -135,6 +140,20 @@ which now set the run's wall time. Not measured on 2 cores. By the single-run fi
 spec check's three enable runs take 3 x 113 s / 2 = 170 s there, and enable-shrunk keeps its
 340 s in series, so we expect a 2-core run of about 7 to 8 minutes. tests/test_turn_on.py
 runs the EN step once on the schematic, about 12 s.
+
+## The noise bench
+
+One .op and a 39-point .noise from 3.1 to 5 GHz. Each run of `signoff sim signoff/uwb_lna.toml
+noise` on the extracted netlist took about a second at each corner and crossing (8 cores,
+2026-12-23), so the bench adds five runs of about a second to the spec check.
+
+## The IIP3 bench
+
+Two transients of 20 ns at a 5 ps step and the post script. On the extracted netlist one run
+took 20.5 to 21.0 s at each corner with `signoff sim` (8 cores, 2026-12-23), of which the
+script takes about 0.3 s. At a 2.5 ps step the same runs took 46 to 59 s. The three corners
+run side by side in the spec check, so the bench adds about 21 s there on 8 cores and, by
+these single-run figures, about 42 s on 2 cores.
 
 ## Not measured yet
 

@@ -30,8 +30,9 @@ nf and enable have no bench yet; iip3 (stretch) neither. The schematic column is
 
 A .noise deck run by the review of the first block on signoff's extracted netlists (source
 at 290 K, 4 GHz) gave NF 5.56 dB at tt, **6.90 dB** at ss_hot and 4.43 dB at ff_cold,
-against the 6.5 dB row. The project has no noise bench yet (uwb:bench:noise), so these are
-not a figure of this project's runs, and the nf row stays pending until that bench lands.
+against the 6.5 dB row. These are not a figure of this project's runs. That deck, like
+`make study-noise` then, set the port's instance temperature to 16.85 C, which ngspice-45
+reads as 317 K in .noise, so they read about 0.1 dB high (docs/noise.md).
 
 ## The crossings
 
