@@ -106,7 +106,9 @@ low-parasitic core took 15 s, as before.
 On a clean clone with an empty HOME at commit 3f1a187 (the enable bench and the bias
 generator), on 8 cores shared with other simulation jobs, the whole `.ci/run` took 741 s:
 `make test` 86 s (405 tests and 9 listed misses), signoff's spec check 131 s and its faults
-500 s. The earlier figures below are from before the enable bench.
+500 s. At commit 91ee8ee, with the noise and IIP3 benches, the same run took 616 s: `make
+test` 103 s (424 tests and 9 listed misses), the spec check 122 s and the faults 363 s. The
+earlier figures below are from before the enable bench.
 
 Measured on a clean clone with an empty HOME on 2026-12-23 at commit 27a0486, once pinned
 to two cores (`taskset -c 0,1`) and once on all eight. The fresh venv takes numpy, sympy,

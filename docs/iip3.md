@@ -20,14 +20,17 @@ synthetic cubic record against the hand figure, and the whole bench on a cubic s
 
 ## Results
 
-`signoff sim` of 2026-12-23 on the tool's point with the bias generator (the stretch row asks
-for at least -10 dBm):
+The stretch row asks for at least -10 dBm. `signoff run signoff/uwb_lna.toml` of 2026-12-23
+judged it after extraction. The other columns are `signoff sim` runs of the same day:
 
-| corner | schematic (dBm) | extracted (dBm) | extracted, -30 dBm level | seconds a run, extracted |
-|---|---|---|---|---|
-| tt | 1.11 | 1.78 | 1.45 | 20.6 |
-| ss_hot | -1.82 | -0.87 | -1.16 | 20.5 |
-| ff_cold | 1.90 | 2.21 | 1.94 | 21.0 |
+| corner | signoff run (dBm) | sim, extracted (dBm) | sim, extracted, -30 dBm level | sim, schematic (dBm) | seconds a sim run, extracted |
+|---|---|---|---|---|---|
+| tt | 1.70 | 1.78 | 1.45 | 1.11 | 20.6 |
+| ss_hot | -0.87 | -0.87 | -1.16 | -1.82 | 20.5 |
+| ff_cold | 2.33 | 2.21 | 1.94 | 1.90 | 21.0 |
+
+The signoff run and the sim runs differ by up to 0.12 dB at tt and ff_cold. We have not
+found why.
 
 The step was chosen from tt on the schematic: 0.98 dBm at 1.25 ps, 1.02 dBm at 2.5 ps and
 1.11 dBm at 5 ps.
