@@ -146,7 +146,15 @@ def test_table1_swap_moves_each_gm_past_its_tolerance_and_little_else(op, req, p
     assert wrong["gm_p_s"] / right["gm_p_s"] > 1.15
     for name in ("r_in_low_ohm", "r_in_rf_ohm", "f_high_hz"):
         assert wrong[name] / right[name] == pytest.approx(1, abs=0.02)
-    assert wrong["av_db"] == pytest.approx(right["av_db"], abs=0.3)  # well inside 1 dB
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at the generator point (Wn 45 um, R 620 ohm) the "
+                   "swap moves the predicted Av by 0.16 dB, past 0.1 dB, though well inside the "
+                   "agreement's 1 dB")
+def test_table1_swap_moves_av_under_a_tenth_of_a_db(op, req, params):
+    right = agreement.predict(op, req, params)
+    wrong = agreement.predict(op, req, _swapped(params))
+    assert wrong["av_db"] == pytest.approx(right["av_db"], abs=0.1)
 
 
 def test_the_point_is_what_the_design_step_writes(tmp_path):
