@@ -115,3 +115,35 @@ def test_a_cap_over_mim_g_is_split_into_equal_pieces_that_add_up():
         for d in pieces:
             assert d.params["w"] * d.params["l"] <= netlist.MIM_AREA_MAX_M2
         assert sum(_cmim_f(d, card) for d in pieces) == pytest.approx(c_f, rel=2e-3)
+
+
+GENERATOR_OP = """reference current at tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include {cell}
+.temp 27
+VDD vdd 0 1.2
+VEN en 0 1.2
+Xdut rfin out en vdd 0 uwb_lna
+Rdc rfin 0 1g
+CL out 0 20f
+
+.control
+op
+let i_ref_ua = @n.xdut.xmr1.nsg13_lv_nmos[ids]*1e6
+print i_ref_ua
+.endc
+.end
+"""
+
+
+def test_the_generator_reference_runs_at_its_named_current(tmp_path):
+    # MK copies MR1's current into the replica, which is sized from GEN_I_REF_A (13.86 uA);
+    # 2026-12-23: MR1 carries 14.05 uA
+    from conftest import BLOCK_POINT, write_cell
+    from semblance import spice
+    _, cell = write_cell(tmp_path, BLOCK_POINT)
+    deck = GENERATOR_OP.format(cell=cell)
+    got = spice.run(deck, tmp_path / "op", ["i_ref_ua"], timeout_s=60)
+    assert got["i_ref_ua"] == pytest.approx(netlist.GEN_I_REF_A * 1e6, rel=0.03)

@@ -884,14 +884,7 @@ def draw_generator(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um
     # stubs, Metal3 from below and Metal5 from above, each with one cut onto its track
     tracks: dict[str, pya.DBox] = {}
     for net, land, metal, below in pins:
-        y_t = tracks_y[net]
-        c = land.center()
-        stub_metal, cut = ("M3", CUTS[2]) if below else ("M5", CUTS[3])
-        canvas.stack(top, land, metal, stub_metal)
-        canvas.rect(top, stub_metal, box(c.x - 0.15, min(land.bottom, y_t - TRACK_UM / 2), c.x + 0.15,
-                                        max(land.top, y_t + TRACK_UM / 2)))
-        canvas.cuts(top, cut, box(c.x - 0.2, y_t - 0.2, c.x + 0.2, y_t + 0.2))
-        span = box(c.x - 0.25, y_t - TRACK_UM / 2, c.x + 0.25, y_t + TRACK_UM / 2)
+        span = stub(canvas, top, land, metal, tracks_y[net], below)
         tracks[net] = span if net not in tracks else tracks[net] + span
     for net, t in tracks.items():
         tracks[net] = canvas.rect(top, "M4", t)
@@ -899,17 +892,27 @@ def draw_generator(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um
     return Gen(bbox, tracks)
 
 
-DROP_PITCH_UM = 1.0  # Metal5 drops 0.6 um wide, 0.4 um apart
+DROP_PITCH_UM = 1.0  # Metal5 drops, landings 0.6 um wide, 0.4 um apart
+
+
+def stub(canvas: Canvas, top: pya.Cell, land: pya.DBox, metal: str, y_track_um: float, below: bool) -> pya.DBox:
+    """A landing's stub to its Metal4 track at y_track_um, on Metal3 from below or Metal5 from
+    above, with one cut onto the track; returns the track's span over the stub."""
+    c = land.center()
+    stub_metal, cut = ("M3", CUTS[2]) if below else ("M5", CUTS[3])
+    canvas.stack(top, land, metal, stub_metal)
+    canvas.rect(top, stub_metal, box(c.x - 0.15, min(land.bottom, y_track_um - TRACK_UM / 2), c.x + 0.15,
+                                    max(land.top, y_track_um + TRACK_UM / 2)))
+    canvas.cuts(top, cut, box(c.x - 0.2, y_track_um - 0.2, c.x + 0.2, y_track_um + 0.2))
+    return box(c.x - 0.25, y_track_um - TRACK_UM / 2, c.x + 0.25, y_track_um + TRACK_UM / 2)
 
 
 def drop(canvas: Canvas, top: pya.Cell, gen: Gen, net: str, land: pya.DBox, metal: str) -> None:
-    """A net from its track down (or up) on Metal5 to a landing on metal below."""
+    """A net from its track down on Metal5 to a landing outside the generator, the track
+    stretched over it."""
     t = gen.tracks[net]
-    c = land.center()
-    canvas.rect(top, "M4", box(min(t.left, c.x - 0.3), t.bottom, max(t.right, c.x + 0.3), t.top))
-    canvas.cuts(top, CUTS[3], box(c.x - 0.2, t.bottom + 0.05, c.x + 0.2, t.top - 0.05).enlarged(0.0, 0.05))
-    canvas.rect(top, "M5", box(c.x - 0.3, min(land.bottom, t.bottom), c.x + 0.3, max(land.top, t.top)))
-    canvas.stack(top, land, metal, "M5")
+    span = stub(canvas, top, land, metal, t.center().y, below=False)
+    canvas.rect(top, "M4", t + span)
 
 
 # ---------------------------------------------------------------------------------------------

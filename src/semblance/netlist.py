@@ -157,10 +157,10 @@ def bias_dividers(op: OperatingPoint, rcard: kitcards.Rppd) -> list[Device]:
     ]
 
 
-# The generator's own devices, drawn at these sizes for every point: (width, length, fingers)
+# the bias generator
 GEN_L_M = 0.5e-6  # reference, mirrors and loop: long enough that DIBL leaves the mirrors alone
 GEN_R_REF_OHM = 6000.0  # beta multiplier: about 14 uA at tt
-GEN_I_REF_A = 13.86e-6  # the reference's current at tt on the schematic (a test holds it)
+GEN_I_REF_A = 13.86e-6  # MR1's current at tt on the schematic (tests/test_netlist.py holds it within 3%)
 GEN_MIRROR = 2  # MK copies the reference at 2:1 into the replica
 
 

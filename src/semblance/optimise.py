@@ -449,6 +449,15 @@ def built_at(op: OperatingPoint, tt: Corner, req: requests.DesignRequest,
     return replace(points, gm_n_tt_s=evaluate(points, tt, BIAS_LAW[op.bias.kind], req, allowances)["gm_n_s"])
 
 
+def built_figures(op: OperatingPoint, cs: tuple[Corner, ...], tt: Corner, req: requests.DesignRequest,
+                  allowances: Allowances) -> dict[str, dict[str, float]]:
+    """The built point's figures at each corner under the law of its own bias."""
+    points = built_at(op, tt, req, allowances)
+    law = BIAS_LAW[op.bias.kind]
+    return {c.name: {k: float(v[0]) for k, v in evaluate(points, c, law, req, allowances).items()}
+            for c in cs}
+
+
 def measured_op_file(path: Path = MEASURED) -> Path:
     """The operating point that a measured file's figures belong to (its op_file, from the
     project's root)."""
@@ -586,13 +595,8 @@ def design_map(req: requests.DesignRequest, params: ekv.Params, allowances: Allo
     f = frequencies(req)
 
     # the built point, with and without the allowances, under the law of its own bias
-    built, ideal = {}, {}
-    law = BIAS_LAW[op.bias.kind]
-    for target, allow in ((built, allowances), (ideal, Allowances.none())):
-        points = built_at(op, tt, req, allow)
-        for c in cs:
-            got = evaluate(points, c, law, req, allow)
-            target[c.name] = {k: float(v[0]) for k, v in got.items()}
+    built = built_figures(op, cs, tt, req, allowances)
+    ideal = built_figures(op, cs, tt, req, Allowances.none())
     res = residuals(measured, built, binding)
 
     meta: dict[str, list] = {k: [] for k in ("l_m", "body", "vbs_n_v", "vbs_p_v", "pn_scale", "law",

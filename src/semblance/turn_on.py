@@ -23,7 +23,7 @@ from semblance.oppoint import OperatingPoint
 
 ROOT = Path(__file__).resolve().parents[2]
 ENABLE_SWITCH = "MSWP"  # the named enable switch: GP's, the slower gate
-GATES = {"GN": ("MSWN", "MDN"), "GP": ("MSWP", "MDP")}  # gate: top switch, decoupling
+GATES = {"GN": ("MSWN", "MDN"), "GP": (ENABLE_SWITCH, "MDP")}  # gate: top switch, decoupling
 BAND_DB = 1.0
 BISECTIONS = 40
 

@@ -55,10 +55,7 @@ def main(argv: list[str] | None = None) -> int:
     # the map's residuals: measured minus predicted at the point the measured file names
     cs = optimise.corners(params, req)
     tt = next(c for c in cs if c.name == "tt")
-    law = optimise.BIAS_LAW[built_op.bias.kind]
-    pts = optimise.built_at(built_op, tt, req, allowances)
-    predicted = {c.name: {k: float(v[0]) for k, v in optimise.evaluate(pts, c, law, req, allowances).items()}
-                 for c in cs}
+    predicted = optimise.built_figures(built_op, cs, tt, req, allowances)
     res = optimise.residuals(measured, predicted, tuple(c.name for c in cs if c.binding))
     print(f"MN with {op.core.ng_n // 2} of its {op.core.ng_n} fingers, bias {op.bias.kind}")
     for name, built, halved in predict(op, req, params, allowances, res):
