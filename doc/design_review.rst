@@ -1,8 +1,8 @@
 Design review record of uwb_lna
 ===============================
 
-One row for each finding of the design review of the plan (DR1-DR21, with its two later rounds)
-and for case 1 of the second review of the plan. Severity is taken from the failing case
+One row for each finding of the design review of the plan (DR1-DR26, with its three later
+rounds) and for case 1 of the second review of the plan. Severity is taken from the failing case
 (the review's own where it gives one). "Covered by" names the test or run that shows the
 finding, and says what was run; "not yet" carries the pending key of the part still to be
 built (signoff/pending).
@@ -91,8 +91,9 @@ built (signoff/pending).
        first with no margins; an empty set exits non-zero
      - signoff simulates the built netlist at each locked corner with the kit's res and
        cap corners (CI); ``make design`` models three bias laws with rppd and cmim at each
-       corner, VDS - VDsat >= 50 mV, and exits 1 with the least shortfall (1.38 dB) when
-       nothing is feasible; tests/test_optimise.py runs an infeasible request (CI)
+       corner, VDS - VDsat >= 50 mV, and exits 1 with the least shortfall when nothing is
+       feasible (1.28 dB, S11 at ss_hot, in the run of 2026-12-23 at commit b3d8416);
+       tests/test_optimise.py runs an infeasible request (CI)
    * - DR8
      - at ss 125 C, res wcs, Wn 40 um, Wp 132 um the stack caps the current: Rin 110 ohm,
        S11 about -8.5 dB
@@ -101,8 +102,8 @@ built (signoff/pending).
        and the body connection
      - signoff's s11 and gain rows at ss_hot (CI): after extraction -9.63 dB and 8.72 dB,
        listed on uwb_lna:spec:s11 and uwb_lna:spec:gain; the map's ss_hot column: best
-       single-stage gain 10.34 dB without margins, 9.10 dB with the residual
-       (docs/design-map.md)
+       single-stage gain 10.34 dB without margins, 9.30 dB with the third layout's residual
+       of -1.04 dB (``make design`` of 2026-12-23 at commit b3d8416, docs/design-map.md)
    * - DR9
      - generated views built before their inputs, or compared with their own committed
        copies
@@ -128,9 +129,10 @@ built (signoff/pending).
      - high
      - margins are the residual between the allowance-included prediction and the
        extracted result at the built point
-     - ``make design``: the residuals at the first layout's point (gain -1.18, -1.24,
-       -0.84 dB at tt, ss_hot, ff_cold; docs/design-map.md); tests/test_optimise.py flips
-       each row just past its limit after the residual (CI)
+     - ``make design``: the residuals at the built point, now taken from the third layout
+       (gain -1.03, -1.04, -1.09 dB at tt, ss_hot, ff_cold in the run of 2026-12-23 at
+       commit b3d8416, docs/design-map.md); tests/test_optimise.py flips each row just past
+       its limit after the residual (CI)
    * - DR13
      - fixed per-node allowances flatter wide devices: at ss 125 C, Wn 90 um, gain 6.11
        against 5.55 dB with width-scaled ones
@@ -188,8 +190,9 @@ built (signoff/pending).
      - high
      - body bias is a candidate until the map shows it with fitted allowances and
        DR12's margins; the gain row stays pending with its figure
-     - the map's body-bias column at the first layout's allowances and DR12's residuals:
-       1.10 dB short at best (10.63 dB of gain at ss_hot without margins); the gain row
+     - the map's body-bias column at the third layout's allowances and DR12's residuals:
+       0.90 dB short at best (10.63 dB of gain at ss_hot without margins; ``make design`` of
+       2026-12-23 at commit b3d8416); the gain row
        stays on uwb_lna:spec:gain. Not run: the sparam bench at that point, because the
        generators do not draw biased wells yet
    * - DR18
@@ -240,6 +243,61 @@ built (signoff/pending).
      - signoff's area row (CI): 9,023 um2 on the first layout, which has one well decap;
        the map prints each point's MIM area with its well decaps (9,667 um2 at the
        body-bias pick, docs/design-map.md)
+   * - DR22
+     - the least-shortfall pick trades S11 and NF for gain: with forward body bias it gives
+       S11 -9.37 dB, NF 6.47 dB, gain 9.10 dB at ss_hot, while with S11 and NF held the
+       best least gain is 8.81 dB
+     - high
+     - attempt 4's pick holds S11, NF, power and compliance at every binding corner, then
+       takes the greatest least gain; the expected figure comes from the corrected map
+       before the layout
+     - ``make design`` of 2026-12-23 at commit b3d8416 shows the case: the body-bias pick
+       under the least-shortfall rule gives S11 -9.37 dB, NF 6.47 dB and gain 9.10 dB at
+       ss_hot with the residuals (docs/design-map.md). Not yet: the held pick and its
+       two-point test in both orders are attempt 4's first part (uwb:optimiser)
+   * - DR23
+     - with forward body bias, t_on leaves out the wells' recharge: at ss 125 C the gain
+       enters the 1 dB band at about 0.56 R_w C_w, 113 ns for 2 pF behind 100 kohm
+     - high
+     - the well feed sized so that 0.56 R_w C_w stays well under 100 ns at ss_hot; the
+       well charge in the tool's t_on, the bench's hand check and the enable-shrunk
+       prediction
+     - not yet: no well is forward-biased in the drawn block (its wells are AC-grounded
+       at X's DC through RB), so the enable bench has no well to recharge. The well feed,
+       the extended t_on and the bench printing both well voltages at t_on are attempt 4's
+       second part, on the gain rows (uwb_lna:spec:gain)
+   * - DR24
+     - the model-accuracy target could pass by construction at the point its terms were
+       found, leaves out S11, and cannot see the wiring's noise on the schematic
+     - medium
+     - two accuracy points that are not the built point, S11 within 0.2 dB beside gain and
+       NF within 0.1 dB, and the wiring-noise term held against the extracted noise bench at
+       ss_hot
+     - tests/test_optimise.py holds the map's NF at the first point within a factor of 1.5
+       of ngspice and keeps the 1 dB case as a strict xfail (CI). Not yet: the corrected
+       model and its two-point tests are the model-accuracy part of the design map
+       (uwb:optimiser)
+   * - DR25
+     - the crossings are neither in the pick nor in the out-of-reach route; s11_crossing
+       misses at ff 125 C after extraction (-8.22 dB) with both devices under VDsat
+     - medium
+     - compliance and S11 at ff 125 C and at the passives corners as pick constraints; the
+       map's law at the passives corners held against the schematic's current; otherwise a
+       record of its own for s11_crossing
+     - the passives crossings are corners of signoff/uwb_lna.toml (ss_hot_bcs and
+       ff_cold_wcs), so every row without its own corners runs there and the crossing rows
+       run them at -40 C and 125 C (CI); their misses stand on uwb_lna:spec:s11_crossing,
+       uwb_lna:spec:gain_crossing and the rows of the locked corners (docs/crossings.md).
+       Not yet: the pick's constraints at those corners (uwb:optimiser) and the law held
+       against the schematic's current
+   * - DR26
+     - nothing checks that the out-of-reach records exist: ``signoff validate`` accepts
+       ``out_of_reach = ["a"]``
+     - low
+     - doc/attempts.md with a dated record per attempt naming its run; a project test holds
+       three records for every out_of_reach row
+     - not yet: no row carries out_of_reach, and doc/attempts.md with its test is attempt
+       4's fifth part, on the gain rows (uwb_lna:spec:gain)
    * - second review, case 1
      - the single stage misses the gain rows while over half the power is unused; a
        resistor-loaded CS stage is suggested
@@ -247,6 +305,6 @@ built (signoff/pending).
      - no CS stage: ``make study-cs-stage`` at ss 125 C gives 2.9-4.5 dB more gain but NF
        7.8-9.3 dB against the 6.5 dB row, trading one row for another
      - ``make study-cs-stage`` (docs/first-point.md section 8) and the map's two-stage
-       column: 19.22 dB of gain at ss_hot but NF 6.35 dB before the residual, 8.35 dB with
-       it (docs/design-map.md); the gain row stays on uwb_lna:spec:gain. benches/noise.sp
+       column: 19.21 dB of gain at ss_hot but NF 6.30 dB before the residual, 7.90 dB with
+       it (``make design`` of 2026-12-23 at commit b3d8416, docs/design-map.md); the gain row stays on uwb_lna:spec:gain. benches/noise.sp
        now judges NF (docs/noise.md); no second stage is drawn for it to judge

@@ -7,7 +7,7 @@ from conftest import ROOT
 
 RECORD = ROOT / "doc" / "design_review.rst"
 PENDING = ROOT / "signoff" / "pending"
-IDS = [f"DR{k}" for k in range(1, 22)] + ["second review, case 1"]
+IDS = [f"DR{k}" for k in range(1, 27)] + ["second review, case 1"]
 
 
 def rows(text: str) -> list[list[str]]:

@@ -7,12 +7,45 @@ and the loop pulls it down with MC1. GP hangs from VSS through XRBOT and the loo
 through the mirror MM1, MM2. The loop can therefore move a gate only as far as its rail, and
 the crossings are where we find out whether that is far enough.
 
-A crossing puts one extreme's transistors at the other extreme's temperature. Signoff's rows
-run them with the locked corners' passives (ss with wcs, ff with bcs). `make
-study-crossings` also runs the passives (res and cap together) at the other corners, which a
-signoff row cannot set, and prints the bias margins beside S11 and gain.
+A crossing puts one extreme's transistors at the other extreme's temperature, or with the
+other extreme's passives. Beside the three locked corners, signoff/uwb_lna.toml adds two
+corners of its own with the passives crossed: ss_hot_bcs (ss at 125 C with rppd and MIM at
+bcs) and ff_cold_wcs (ff at -40 C with both at wcs). Every row without its own corner list
+runs at all five, and the crossing rows run ss and ff with either passive corner at both
+-40 C and 125 C. `make study-crossings` runs the same cases on the schematic and prints the
+bias margins beside S11 and gain.
 
-## Results
+## After extraction
+
+`signoff run signoff/uwb_lna.toml` of 2026-12-23 on the views of commit b3d8416 with the two
+corners added (the commit that adds them), on the tool's point with the bias generator. The
+first five lines are the corners of the configuration, the rest the crossing rows at the other
+temperature. Misses are in bold.
+
+| transistors, passives, temperature | corner | S11 (dB) | gain (dB) | NF (dB) | i_core_ua |
+|---|---|---|---|---|---|
+| tt, typ, 27 C | tt | -10.73 | **9.33** | 5.44 | 621.9 |
+| ss, wcs, 125 C | ss_hot | **-9.11** | **8.87** | **6.63** | 609.8 |
+| ff, bcs, -40 C | ff_cold | -12.62 | **9.65** | 4.46 | 700.2 |
+| ss, bcs, 125 C | ss_hot_bcs | -10.17 | **8.76** | **6.57** | 698.5 |
+| ff, wcs, -40 C | ff_cold_wcs | -11.11 | **9.78** | 4.51 | 604.4 |
+| ss, wcs, -40 C | ss_hot at -40 C | **-8.74** | **8.45** | 5.41 | 327.7 |
+| ss, bcs, -40 C | ss_hot_bcs at -40 C | **-9.40** | **8.13** | 5.50 | 356.6 |
+| ff, bcs, 125 C | ff_cold at 125 C | **-8.21** | **8.46** | 6.00 | 1,014.6 |
+| ff, wcs, 125 C | ff_cold_wcs at 125 C | **-7.44** | **8.69** | 6.06 | 874.1 |
+
+The currents of the first five lines are the power bench's (the i_core row). The sparam bench
+prints its own, which `signoff sim signoff/uwb_lna.toml sparam --samples 200 --seed 40417`
+gave for the last four lines on the same views (the sparam bench's current at the five corners
+equals the power bench's to 0.01 uA). Power is
+0.73-0.84 mW and t_on 26.75-33.75 ns at all five. Gain misses everywhere, which the gain rows
+already list. The new corners add one more NF miss (6.57 dB at ss_hot_bcs, so NF at ss 125 C
+misses with either passive corner) and two more S11 misses in the crossing rows (ss -40 C and
+ff 125 C with the other passive corner). The worst case of all is ff at 125 C with wcs
+passives, where S11 is -7.44 dB. On the schematic that case has both core devices under VDsat
+(the table below).
+
+## On the schematic
 
 Every figure in this section comes from schematic runs of `make study-crossings`
 (studies/crossings/sparam_corner.sp) on the tool's point, designs/uwb_lna.op.toml, with the
