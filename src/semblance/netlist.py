@@ -162,6 +162,7 @@ GEN_L_M = 0.5e-6  # reference, mirrors and loop: long enough that DIBL leaves th
 GEN_R_REF_OHM = 6000.0  # beta multiplier: about 14 uA at tt
 GEN_I_REF_A = 13.86e-6  # MR1's current at tt on the schematic (tests/test_netlist.py holds it within 3%)
 GEN_MIRROR = 2  # MK copies the reference at 2:1 into the replica
+GEN_PULL_OVER_ERROR = 5  # MC1 and MC2 are each 5 x the error diode MD
 
 
 def bias_generator(op: OperatingPoint, rcard: kitcards.Rppd) -> list[Device]:
@@ -203,8 +204,8 @@ def bias_generator(op: OperatingPoint, rcard: kitcards.Rppd) -> list[Device]:
         _mos("MK", n, "DQP", "NR", "VSS", "VSS", 8e-6, L, 2, "loop: the reference's copy"),
         _mos("MST", p, "DQP", "PR", "VDD", "VDD", 2.4e-6, L, 1, "loop: standing current"),
         _mos("MD", n, "DQP", "DQP", "VSS", "VSS", 2e-6, L, 1, "loop: error diode"),
-        _mos("MC1", n, "GN", "DQP", "VSS", "VSS", 10e-6, L, 5, "loop: GN's pull"),
-        _mos("MC2", n, "PM", "DQP", "VSS", "VSS", 10e-6, L, 5, "loop: GP's pull"),
+        _mos("MC1", n, "GN", "DQP", "VSS", "VSS", GEN_PULL_OVER_ERROR * 2e-6, L, 5, "loop: GN's pull"),
+        _mos("MC2", n, "PM", "DQP", "VSS", "VSS", GEN_PULL_OVER_ERROR * 2e-6, L, 5, "loop: GP's pull"),
         _mos("MM1", p, "PM", "PM", "VDD", "VDD", 4e-6, L, 1, "loop: GP's mirror"),
         _mos("MM2", p, "GP", "PM", "VDD", "VDD", 4e-6, L, 1, "loop: GP's mirror"),
         # gate tops and the enable switches

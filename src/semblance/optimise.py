@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ekv, ratio, request as requests, stage, tomlfile
+from . import ekv, netlist, ratio, request as requests, stage, tomlfile
 from .oppoint import OperatingPoint
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -26,8 +26,10 @@ T_SOURCE_K = 290.0
 FINGER_N_M = 5.0e-6
 FINGER_P_M = 5.5e-6
 C_C_F = 0.5e-12
-I_BIAS_A = 80e-6  # the two EN-gated dividers of 40 uA
+I_DIVIDERS_A = 80e-6  # the first cut's two EN-gated dividers of 40 uA at typ
 V_C_V = 0.025  # a gate's least distance from its rail: the loop then pulls 12.5 uA through R_TOP_OHM
+R_TOP_OHM = 2000.0  # the generator's gate tops: 21 uA for a 42 mV margin, 8 ns on GN's 4 pF
+GEN_START_A = 3e-6  # MU1 stays on against MU2: 2.3 to 3.9 uA at the binding corners (schematic .op)
 VDS_MARGIN_V = 0.05  # each device's VDS above its VDsat
 FBB_DECAP_F = 2e-12  # one well decap a well with forward body bias (DR21)
 C_BODY_F = 1e-12  # the first layout's well decap for AC-grounded wells
@@ -273,6 +275,34 @@ def second_stage(corner: Corner, req: requests.DesignRequest, w_m: float, r_ohm:
                        float(vds - vdsat_v(np.asarray(ic), u_t)))
 
 
+# the bias generator's supply current
+def reference_a(corner: Corner) -> float:
+    """The beta multiplier's current at a corner, taken as PTAT over rppd (its weak-inversion
+    law) from GEN_I_REF_A at tt."""
+    t_ratio = (corner.temp_c + ekv.T_ZERO_K) / (27.0 + ekv.T_ZERO_K)
+    return netlist.GEN_I_REF_A * t_ratio / corner.r_scale
+
+
+def generator_current_a(i_ref_a: float, gn_margin_v: np.ndarray, gp_margin_v: np.ndarray,
+                        r_top_ohm: float) -> np.ndarray:
+    """What the bias generator draws from VDD beside the stack.
+
+    The reference draws i_ref twice (MR3, MR4) and MU1 stays on. The replica and MST together
+    carry what MK and the error diode MD sink, so MST's standing current adds nothing of its
+    own. MC1 pulls GN's margin through RTOP, MM2 pushes GP's margin through RBOT, and MM1
+    carries the same again into MC2, of which MD takes 1 / GEN_PULL_OVER_ERROR. The enable
+    switches' on-resistance (about 100 and 60 ohm) is left out."""
+    for name, v in (("i_ref_a", i_ref_a), ("r_top_ohm", r_top_ohm)):
+        if not (math.isfinite(v) and v > 0):
+            raise DesignError(f"generator: {name} = {v!r} is not a number > 0")
+    top = np.maximum(gn_margin_v, 0.0) / r_top_ohm
+    foot = np.maximum(gp_margin_v, 0.0) / r_top_ohm
+
+    reference = 2 * i_ref_a + GEN_START_A
+    loop = netlist.GEN_MIRROR * i_ref_a + foot / netlist.GEN_PULL_OVER_ERROR
+    return reference + loop + top + 2 * foot
+
+
 def frequencies(req: requests.DesignRequest) -> np.ndarray:
     """The band in BAND_POINTS steps, then the NF frequency."""
     return np.concatenate([np.linspace(req.band.f_lo_hz, req.band.f_hi_hz, BAND_POINTS),
@@ -391,7 +421,14 @@ def evaluate(points: Points, corner: Corner, law: str, req: requests.DesignReque
     v2_out = v2_out + 4 * K_B * t_k * a.x_series_ohm * np.abs(h) ** 2
     v2_source = 4 * K_B * T_SOURCE_K * req.source.r_s_ohm * np.abs(h) ** 2
     gain = 2 * np.abs(h)
-    power = (i + I_BIAS_A) * vdd
+
+    # bias beside the stack: the dividers under held gates, else the generator
+    if law == "held_gates":
+        i_bias = np.full_like(r, I_DIVIDERS_A / corner.r_scale)
+    else:
+        i_ref = reference_a(corner) if law == "held_gm_rppd" else netlist.GEN_I_REF_A
+        i_bias = generator_current_a(i_ref, vdd - v_gn, v_gp, R_TOP_OHM * corner.r_scale)
+    power = (i + i_bias) * vdd
     if stage_2 is not None:
         a2 = np.abs(stage_2.gain)[None, :]
         gain = gain * a2
@@ -408,6 +445,7 @@ def evaluate(points: Points, corner: Corner, law: str, req: requests.DesignReque
         "gain_min_db": 20 * np.log10(np.min(gain[:, band], axis=1)).reshape(shape),
         "nf_db": 10 * np.log10(noise_factor[:, -1]).reshape(shape),
         "power_w": np.broadcast_to(power, shape),
+        "i_bias_a": i_bias,
         "r_in_ohm": r_in[:, 0].reshape(shape),
         "gm_n_s": gm_n, "gm_p_s": gm_p, "gm_in_s": gm_n_in + gm_p_in, "gds_s": gds,
         "av_db": 20 * np.log10((gm_dc + 1 / ro) * z_out0)[:, 0].reshape(shape),
@@ -791,7 +829,6 @@ def ideal_bound(m: Map, spec: requests.Spec) -> dict[str, tuple[float, int]]:
 
 # outputs
 FINGER_RULE_A_PER_M = 0.2e-3 / 1e-6  # rppd current per width, as the first point keeps it
-R_TOP_OHM = 2000.0  # the generator's gate tops: 21 uA for a 42 mV margin, 8 ns on GN's 4 pF
 
 
 def _toml(value) -> str:
