@@ -182,8 +182,13 @@ def test_nf_of_the_map_at_the_first_point_is_within_a_factor_of_1_5_of_ngspice(t
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the map's NF at the first point is 3.5 dB "
-                   "against 5.0 dB from ngspice at tt (it leaves out induced gate noise and "
-                   "predicts 0.9 dB too much gain); the residual of the built point carries it")
+                   "against 5.0 dB from ngspice at tt. Induced gate noise net of its correlation "
+                   "is under 0.002 of F at 4 GHz (PSP's igig row mostly holds the correlated part "
+                   "of the drain noise). The map leaves out Rin over the band with the output "
+                   "pole, gm/ID and gamma at the design's VDS, the drain capacitance, the channel "
+                   "noise returning through ro and the loads against the stage's own output "
+                   "impedance, and rppd's capacitance with the body and gate networks, and "
+                   "predicts 0.9 dB too much gain; the residual of the built point carries it")
 def test_nf_of_the_map_at_the_first_point_is_within_1_db_of_ngspice(tmp_path, req, corners):
     model, simulated = _nf_pair(tmp_path, req, corners)
     assert abs(model - simulated) <= 1.0

@@ -9,7 +9,9 @@ Wp follows from the X = 0.5 ratio of src/semblance/ratio.py. The map has 125,280
 The pick goes to designs/uwb_lna.op.toml, the point the generators build, and the map to
 build/design (map.toml, map.png). Every figure on this page comes from the run of
 2026-12-23 on commit e64bbb2 with the allowances refitted on that commit's signoff run
-(11.1 s for the map and its ideal-element rerun on one core). The residuals are those of the
+(11.1 s for the map and its ideal-element rerun on one core), except the power figures,
+which come from `make design` of 2026-12-23 on commit f2b3eb1 (14.3 s). That run moved
+only the power figures and FoM2 of designs/uwb_lna.op.toml. The residuals are those of the
 third layout, the tool's point with the low-parasitic core (docs/core-layout.md).
 
 ## How a point is evaluated
@@ -48,9 +50,17 @@ The residuals hold the model's own error as well as the layout's. At the first p
 schematic at tt, the map without allowances predicts Rin 77.1 ohm, Gm 17.2 mS, least gain
 11.47 dB and NF 3.52 dB, against 79.5 ohm, 15.9 mS (.op, gm + gmb), 10.57 dB and 5.00 dB
 from ngspice (tests/test_optimise.py). The current under the held gates is 8% high (673
-against 622 uA), which accounts for most of the gain error, and the NF leaves out induced
-gate noise. Because the residuals are taken at one point, they are less reliable far from
-it, for example at other widths or with a second stage.
+against 622 uA), which accounts for most of the gain error. Induced gate noise is not what
+the NF misses. A probe of the built point found it, net of its correlation with the drain
+noise, under 0.002 of F at 4 GHz. ngspice's igig row in PSP looks larger because it mostly
+holds the correlated part of the drain noise. The terms the map does leave out are those
+that the same probe found (architecture section 1, after the third layout): Rin over the
+band with the output pole, gm/ID and gamma at the design's VDS rather than at 0.6 V, the
+drain capacitance, the channel noise returning through ro and the loads against the stage's
+own output impedance, and rppd's own capacitance with the body and gate networks. After
+extraction the wiring's noise adds to them, of which the allowances carry little. These
+terms are not in the map yet. Because the residuals are taken at one point, they are less
+reliable far from it, for example at other widths or with a second stage.
 
 ## Best figure of each row at each corner
 
@@ -95,17 +105,52 @@ writes the point of least shortfall, marked `met = false` (`make design`, 2026-1
 | ff_cold | 499 uA, S11 -12.52 dB, gain 9.17 dB, NF 5.29 dB |
 
 After extraction the built generator point gave S11 -10.73, -9.11 and -12.62 dB and gain
-9.33, 8.87 and 9.65 dB at tt, ss_hot and ff_cold (docs/enable.md). Those figures are not yet
-the map's residuals, because the map still takes them from designs/third_layout_measured.toml.
-The map's power figure carries 80 uA for the bias, while the generator draws about 150 uA
-at tt, so the predicted power is 0.66 mW against the 0.75 mW measured. The power row has
-ample room, so the pick does not change.
+9.33, 8.87 and 9.65 dB at tt, ss_hot and ff_cold (`signoff run signoff/uwb_lna.toml` of
+2026-12-23, docs/enable.md). Those figures are not yet the map's residuals, because the map
+still takes them from designs/third_layout_measured.toml. The pick's predicted power is
+0.76, 0.75 and 0.85 mW at tt, ss_hot and ff_cold, against 0.746, 0.732 and 0.840 mW from
+the same signoff run. The power row has ample room.
 
 Under any bias law each body option's own least-shortfall point is 2.00 dB short when tied
 to X, 1.20 dB when AC-grounded (the first-cut point, under held gates) and 0.90 dB with forward body bias (0.2 V
 on Mn's well, 0.4 V on Mp's, held gm R, 9,667 um2 of MIM with its two 2 pF well decaps).
 So on this map body bias narrows the gap but does not close it (DR17). The least-shortfall
 points sit at the largest C_1 of the grid (10 pF).
+
+## Power
+
+A point's power is VDD times the stack's current and the bias's. Under held gates the bias
+is the first cut's two dividers, 80 uA at typ over rppd's corner. Under the other laws it
+is the bias generator (docs/enable.md), whose supply current the map adds up branch by
+branch (generator_current_a in src/semblance/optimise.py):
+
+| branch | current |
+|---|---|
+| reference, MR3 and MR4 | 2 I_ref |
+| start-up, MU1 left on against MU2 | 3 uA |
+| replica and MST, what MK and MD sink | 2 I_ref + I_foot / 5 |
+| GN's pull, MC1 through RTOP | GN's margin / R_top |
+| GP's pull, MM2 through RBOT, and MM1 into MC2 | 2 I_foot, with I_foot = GP's margin / R_top |
+
+MST's standing current does not add, because it leaves the replica's share by as much. The
+reference is taken as PTAT over rppd from 13.86 uA at tt (held there under held_current),
+and R_top follows rppd's corner. We checked the model against an ngspice .op of the block's
+schematic at each binding corner (tests/cases/op_generator.sp, the deck that
+tests/test_op_current.py runs, on 2026-12-23 at commit f2b3eb1). The generator's share
+there is the whole supply current less the stack's.
+
+| corner | .op, whole - stack | map | branches with the .op's reference and gates | I_ref, .op / map |
+|---|---|---|---|---|
+| tt | 137.9 uA | 163.9 uA (+19%) | 143.0 uA (+4%) | 14.05 / 13.86 uA |
+| ss_hot | 120.3 uA | 141.5 uA (+18%) | 125.4 uA (+4%) | 16.21 / 16.38 uA |
+| ff_cold | 179.7 uA | 213.0 uA (+19%) | 186.8 uA (+4%) | 13.43 / 12.08 uA |
+
+Fed the .op's own reference and gates, the branches come within 4%, about what the enable
+switches' on-resistance (left out) accounts for. The rest of the map's excess comes from its
+gates. Its gate span is 22 to 27 mV short of the schematic's, so its margins are too large
+(GP's 66 mV against 48 mV at tt) and the pulls with them. The test holds the map's figure
+within 20% of the .op's (within() of tests/test_op_current.py, measured over predicted,
+which is 0.84 to 0.85 here) and the branches within 10%.
 
 ## Crossings
 
