@@ -15,7 +15,8 @@ SOURCES    := $(wildcard src/semblance/*.py)
 
 .PHONY: all views netlist gds test extract signoff first-point study-cs-stage study-parasitics \
         study-noise-frequency study-crossings study-c1 study-noise paper-fixture paper ratio design allowances \
-        agreement turn-on study-halved study-pcell study-nodes layout-sweep guard-ring clean FORCE
+        agreement turn-on study-halved study-pcell study-nodes layout-sweep guard-ring clean FORCE \
+        third-layout study-well-taps
 
 all: views
 
@@ -167,6 +168,24 @@ study-c1: $(FIRST_SPICE)
 	cd $(C1_STUDY) && PDK=ihp-sg13g2 ngspice -b sparam_c1.sp > sparam_c1.log 2>&1
 	grep -E '^(case|s11_max_db|gain_min_db) = ' $(C1_STUDY)/sparam_c1.log
 
+# The pair's well taps between every two fingers (the layout) against taps only at the rows'
+# ends (a variant drawn into build/ by studies/well_taps/ends.py, never the product): DRC and
+# LVS of the variant, then both extracted by signoff with MN's p-well resistance in and run in
+# the sparam and noise benches at tt and ss_hot, two ngspice runs at a time (docs/core-layout.md).
+# signoff sim exits non-zero on a missed row; compare.py then reads every figure it needs.
+WELL_TAPS := build/study_well_taps
+WELL_TAPS_CONFIG := studies/well_taps/uwb_lna_taps.toml
+study-well-taps: $(CELL_GDS) $(CELL_SPICE)
+	@mkdir -p $(WELL_TAPS)/tmp $(WELL_TAPS)/ends
+	TMPDIR=$(CURDIR)/$(WELL_TAPS)/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz \
+	  -rd op=$(OP) -rd out=$(WELL_TAPS)/ends/uwb_lna.gds -r studies/well_taps/ends.py
+	signoff run $(WELL_TAPS_CONFIG) -D gds=$(WELL_TAPS)/ends --only drc,lvs --out $(WELL_TAPS)/ends/checks
+	signoff sim $(WELL_TAPS_CONFIG) sparam noise --corner tt,ss_hot --samples 0 -j 2 \
+	  -D gds=build/gds --out $(WELL_TAPS)/committed/sim || test -s $(WELL_TAPS)/committed/sim/spec/values.csv
+	signoff sim $(WELL_TAPS_CONFIG) sparam noise --corner tt,ss_hot --samples 0 -j 2 \
+	  -D gds=$(WELL_TAPS)/ends --out $(WELL_TAPS)/ends/sim || test -s $(WELL_TAPS)/ends/sim/spec/values.csv
+	$(PY) studies/well_taps/compare.py $(WELL_TAPS)
+
 # NF at 4 GHz on the schematic and on the last signoff run's extracted netlist, three corners.
 study-noise: $(CELL_SPICE)
 	$(PY) studies/noise/nf.py
@@ -201,10 +220,30 @@ ratio: $(VENV)/.ok
 paper-fixture: $(VENV)/.ok
 	$(PY) tests/paper_tables.py
 
-# params/allowances.toml (committed): wiring allowances per unit from the netlist that the
-# last signoff run extracted.
+# params/allowances.toml (committed): wiring allowances per unit from the netlist that a
+# signoff run extracted (PEX, the last run's by default), and the wells' junction on BODY by
+# hand on the GDS that run read (src/semblance/junction.py). OP must be the point it was drawn
+# from. The committed file is fitted to the third layout, the residual basis of the design map:
+#   make third-layout
+#   make allowances OP=designs/second_layout.op.toml PEX=$(THIRD)/build/signoff/uwb_lna/netlists/uwb_lna.spice
+PEX ?= build/signoff/uwb_lna/netlists/uwb_lna.spice
 allowances: $(VENV)/.ok
-	$(PY) -m semblance allowances --op $(OP)
+	$(PY) -m semblance allowances --op $(OP) --netlist $(PEX)
+
+# The third layout (commit e64bbb2, the point of designs/second_layout.op.toml) rebuilt from
+# git and extracted by signoff in a tree of its own under build/: the layout that
+# designs/third_layout_measured.toml measured and params/allowances.toml is fitted to.
+THIRD := build/third_layout
+THIRD_COMMIT := e64bbb2
+third-layout: $(VENV)/.ok
+	rm -rf $(THIRD)
+	@mkdir -p $(THIRD)/build/cells $(THIRD)/build/tmp/gds
+	git archive $(THIRD_COMMIT) | tar -x -C $(THIRD)
+	cd $(THIRD) && PYTHONPATH=$(CURDIR)/$(THIRD)/src $(CURDIR)/$(PY) -m semblance.netlist \
+	  designs/uwb_lna.op.toml -o build/cells/uwb_lna.spice
+	cd $(THIRD) && TMPDIR=$(CURDIR)/$(THIRD)/build/tmp/gds KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  $(KLAYOUT) -zz -rd op=designs/uwb_lna.op.toml -rd out=build/gds/uwb_lna.gds -r src/semblance/layout.py
+	cd $(THIRD) && signoff run signoff/uwb_lna.toml --only drc,lvs,pex
 
 signoff: views
 	signoff run signoff/uwb_lna.toml

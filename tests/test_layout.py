@@ -148,7 +148,10 @@ def test_every_gate_finger_of_the_pair_is_contacted_at_both_ends(tmp_path):
 
 
 # Units of the pair (actives under gate poly) and, for each, whether a tap active stands within
-# 1.5 um on its left and on its right, level with it.
+# 1.5 um on its left and on its right, level with it. This stands in for MP's n-well alone:
+# signoff's extraction gives MN's p-well its resistance, so MN's taps are judged in the benches
+# (make study-well-taps), but MP's n-well has none there, its fingers on one bulk node
+# (pending uwb:layout:well-resistance, docs/core-layout.md). Both rows are drawn alike and checked.
 UNIT_TAPS = PAIR_REGION + """
 active, poly = region(1), region(5)
 units = [p for p in active.each() if not (pya.Region(p) & poly).is_empty()]

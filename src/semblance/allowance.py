@@ -18,7 +18,6 @@ from .oppoint import OperatingPoint
 ROOT = Path(__file__).resolve().parents[2]
 
 MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2}
-WELL_JUNCTION = "not in the extracted netlist, which holds no diode between BODY and the substrate"
 
 _NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.I)
 _SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -325,6 +324,10 @@ def fit(extracted: Extracted, op: OperatingPoint) -> dict[str, dict[str, float |
         if not _on(piece, "body"):
             raise AllowanceError(f"{path}: a body of MN or MP is on {net_of(piece)}, not body")
     body_ohm = resistance(extracted, "body", rb_body, bodies)
+    # Magic gives MN's p-well a sheet resistance, so each finger's bulk is a node of its own;
+    # MP's n-well has none, and its fingers share one node
+    mn_well_ohm = resistance(extracted, "body", rb_body, {d.nodes[3] for d in core.mn})
+    mp_well_ohm = resistance(extracted, "body", rb_body, {d.nodes[3] for d in core.mp})
 
     allowance: dict[str, float | int | str] = {
         # X: C(X, VSS) is C_1's bottom plate over the substrate that the VSS ring ties, the rest
@@ -347,7 +350,6 @@ def fit(extracted: Extracted, op: OperatingPoint) -> dict[str, dict[str, float |
         "gp_gate_ohm_per_finger": gp_ohm * size.ng_p,
         "body_well_ohm": body_ohm,
         "body_wiring_f": body_total,
-        "well_junction": WELL_JUNCTION,
     }
     totals: dict[str, float | int | str] = {
         "x_total_f": x_total,
@@ -357,6 +359,11 @@ def fit(extracted: Extracted, op: OperatingPoint) -> dict[str, dict[str, float |
         "out_total_f": out_total,
         "gn_gate_ohm": gn_ohm,
         "gp_gate_ohm": gp_ohm,
+        # XRB's body end to MN's finger bulks (shorted), through the p-well; and to MP's
+        "mn_well_ohm": mn_well_ohm,
+        "mp_well_ohm": mp_well_ohm,
+        "mn_bulk_nodes": len({d.nodes[3] for d in core.mn}),
+        "mp_bulk_nodes": len({d.nodes[3] for d in core.mp}),
         "mn_gate_pieces": len(mn_gates),
         "mp_gate_pieces": len(mp_gates),
     }
@@ -385,6 +392,30 @@ def _toml(value: float | int | str) -> str:
     return text + ".0" if re.fullmatch(r"-?\d+", text) else text
 
 
+def extracted_gds(report: Path) -> Path:
+    """The GDS that the signoff run of report read, found beside the project it ran in (the
+    report lies in ROOT/build/signoff/NAME/) and held to the digest the report gives."""
+    import json
+
+    from . import junction
+
+    report = Path(report)
+    try:
+        data = json.loads(report.read_text())
+        name, digest = next((k, v) for k, v in data["inputs"].items() if k.endswith(".gds"))
+    except FileNotFoundError:
+        raise AllowanceError(f"{report}: no signoff report beside the netlist") from None
+    except (ValueError, KeyError, StopIteration, AttributeError) as e:
+        raise AllowanceError(f"{report}: no GDS input in it ({e!r})") from None
+    gds = report.resolve().parents[3] / name
+    if not gds.is_file():
+        raise AllowanceError(f"{report}: the GDS it read, {gds}, is not there any more")
+    if junction.sha256(gds) != digest:
+        raise AllowanceError(f"{gds}: not the GDS that the run of {report} extracted (its digest "
+                             "differs): rebuild the views and rerun signoff")
+    return gds
+
+
 def run_of(report: Path) -> dict[str, str]:
     """The signoff run that extracted the netlist: its version, verdict and the layout it read."""
     import json
@@ -401,8 +432,10 @@ def run_of(report: Path) -> dict[str, str]:
 
 
 def render(allowances: dict[str, dict[str, float | int | str]], source: Path,
-           op_source: Path | None = None, run: dict[str, str] | None = None) -> str:
-    """params/allowances.toml from fit's tables and the netlist they were read from."""
+           op_source: Path | None = None, run: dict[str, str] | None = None,
+           notes: dict[str, list[str]] | None = None) -> str:
+    """params/allowances.toml from fit's tables and the netlist they were read from; notes are
+    comment lines under a table's head."""
     source = Path(source)
     digest = hashlib.sha256(source.read_bytes()).hexdigest()
     made_on, commit = extract.today(), extract.git_commit(ROOT)
@@ -420,5 +453,6 @@ def render(allowances: dict[str, dict[str, float | int | str]], source: Path,
         out.append(f"{key} = {_toml(value)}\n")
     for table, values in allowances.items():
         out.append(f"\n[{table}]\n")
+        out.extend(f"# {line}\n" for line in (notes or {}).get(table, []))
         out.extend(f"{key} = {_toml(value)}\n" for key, value in values.items())
     return "".join(out)

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import agreement, allowance, ekv, extract, oppoint, optimise, paper, ratio, request, stage
+from . import agreement, allowance, ekv, extract, junction, oppoint, optimise, paper, ratio, request, stage
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -69,11 +69,20 @@ def cmd_allowances(args: argparse.Namespace) -> int:
     if not netlist.is_file():
         raise allowance.AllowanceError(f"{netlist}: no extracted netlist, run signoff first "
                                        "(make signoff)")
-    values = allowance.fit(allowance.read(netlist), oppoint.load(args.op))
+    op = oppoint.load(args.op)
+    values = allowance.fit(allowance.read(netlist), op)
+    report = netlist.parent.parent / "report.json"
+    run = allowance.run_of(report)
+    # the wells' junction, by hand on the GDS that run extracted, at BODY's DC (X's) at tt
+    gds = allowance.extracted_gds(report)
+    req = request.load(args.request)
+    v_body = agreement.predict(op, req, ekv.load(Path(args.params)))["v_x_v"]
+    values["well_junction"], notes = junction.table(
+        junction.pair_wells(gds), _shown(gds), junction.sha256(gds), v_body, req.supply.vdd_v,
+        op.core.w_n_m, op.core.w_p_m, req.kit)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    run = allowance.run_of(netlist.parent.parent / "report.json")
-    out.write_text(allowance.render(values, netlist, Path(args.op), run))
+    out.write_text(allowance.render(values, netlist, Path(args.op), run, {"well_junction": notes}))
     print(f"allowances: {netlist} over {args.op} -> {out}")
     return 0
 
@@ -182,6 +191,8 @@ def main(argv: list[str] | None = None) -> int:
     al.add_argument("--op", default="designs/uwb_lna.op.toml",
                     help="the point the extracted layout was drawn from")
     al.add_argument("--out", default="params/allowances.toml")
+    al.add_argument("--request", default="designs/uwb_tag.toml")
+    al.add_argument("--params", default=str(optimise.PARAMS))
     al.set_defaults(run=cmd_allowances)
 
     args = parser.parse_args(argv)
@@ -190,7 +201,7 @@ def main(argv: list[str] | None = None) -> int:
         return args.run(args)
     except (agreement.AgreementError, extract.ExtractError, extract.spice.SpiceError, extract.kitcards.KitError,
             ekv.ParamsError, paper.PaperError, ratio.RatioError, stage.StageError,
-            allowance.AllowanceError, oppoint.OpError, optimise.DesignError,
+            allowance.AllowanceError, junction.JunctionError, oppoint.OpError, optimise.DesignError,
             request.RequestError) as e:
         print(f"semblance {args.step}: {e}", file=sys.stderr)
         return 1

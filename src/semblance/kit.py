@@ -7,6 +7,9 @@ coefficients, capacitors_mod.lib the MIM perimeter term and its own.
 
 from __future__ import annotations
 
+import ast
+import math
+import operator
 import os
 import re
 from dataclasses import dataclass
@@ -123,3 +126,172 @@ def cmim(corner: str = "cap_typ", kit: str = "ihp-sg13g2") -> Cmim:
         found[name] = float(mj.group(1))
     return Cmim(c_area_f_per_um2=carea, c_perim_f_per_um=found["CJSW"],
                 tc1_per_k=found["TC1"], tc2_per_k2=found["TC2"])
+
+
+# ---------------------------------------------------------------------------------------------
+# Junction capacitance of the wells: the depletion terms of the kit's diode cards (diodes.lib).
+# The isolbox card holds both junctions of an isolbox: dpwdnw, its p-well (isosub) against its
+# n-region, and ddnwpsub, that n-region (NWell on nBuLay) against the p-substrate (bn).
+
+DIODES = "diodes.lib"
+
+
+@dataclass(frozen=True)
+class DiodeCard:
+    """C(V) = cj A (1 + V/vj)^-mj + cjsw P (1 + V/php)^-mjsw at reverse bias V, A in um2 and P in
+    um as the card's instances count them; at its tnom (27 C), so at tt with no temperature term."""
+    model: str
+    cj_f_per_um2: float
+    mj: float
+    vj_v: float
+    cjsw_f_per_um: float
+    mjsw: float
+    php_v: float
+
+    def capacitance_f(self, area_um2: float, perimeter_um: float, reverse_v: float) -> float:
+        if reverse_v <= -min(self.vj_v, self.php_v) / 2:
+            raise KitError(f"{self.model}: {reverse_v:g} V is forward bias, past the depletion form")
+        area = self.cj_f_per_um2 * area_um2 * (1 + reverse_v / self.vj_v) ** -self.mj if area_um2 else 0.0
+        side = (self.cjsw_f_per_um * perimeter_um * (1 + reverse_v / self.php_v) ** -self.mjsw
+                if perimeter_um else 0.0)
+        return area + side
+
+
+_OPS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+        ast.Div: operator.truediv, ast.Pow: operator.pow}
+_FUNCS = {"sqrt": math.sqrt, "ln": math.log, "exp": math.exp}
+
+
+def _expression(text: str, names: dict[str, float], card: Path, what: str) -> float:
+    """A card's value: a number or a quoted expression of numbers, names, + - * / ** and
+    sqrt, ln, exp (the ddnwpsub cards write cjsw as a polynomial of xds)."""
+    src = text.strip().strip("'\"").replace("^", "**")
+
+    def value(node: ast.AST) -> float:
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id in names:
+            return names[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in _OPS:
+            return _OPS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            return -value(node.operand) if isinstance(node.op, ast.USub) else value(node.operand)
+        if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in _FUNCS
+                and len(node.args) == 1):
+            return _FUNCS[node.func.id](value(node.args[0]))
+        raise ValueError(ast.dump(node))
+
+    try:
+        result = value(ast.parse(src, mode="eval").body)
+    except (SyntaxError, ValueError, ZeroDivisionError, OverflowError, TypeError):
+        raise KitError(f"{card}: {what} = {text} is not a number this reader knows") from None
+    if isinstance(result, complex) or not math.isfinite(result):
+        raise KitError(f"{card}: {what} = {text} is not a finite number")
+    return result
+
+
+def _model_block(text: str, model: str, card: Path) -> str:
+    m = re.search(rf"^\.model\s+{re.escape(model)}\s+d\b([^\n]*\n(?:\s*\+[^\n]*\n?)*)", text, re.M | re.I)
+    if not m:
+        raise KitError(f"{card}: no .model {model}")
+    return m.group(1)
+
+
+def _card_value(block: str, name: str, model: str, card: Path, names: dict[str, float],
+                default: float | None = None) -> float:
+    # a value is a bare token or a quoted expression with no spaces
+    m = re.search(rf"(?:^|[\s+(]){re.escape(name)}\s*=\s*('[^']*'|\S+)", block, re.I)
+    if not m:
+        if default is not None:
+            return default
+        raise KitError(f"{card}: {model} has no {name}")
+    return _expression(m.group(1).rstrip(")"), names, card, f"{model} {name}")
+
+
+def _diodes(kit: str) -> tuple[Path, str]:
+    card = models_dir(kit) / DIODES
+    if not card.is_file():
+        raise KitError(f"no {DIODES} for {kit} at {card}")
+    return card, card.read_text()
+
+
+def diode_card(model: str, terms: tuple[str, ...] = ("cj", "cjsw"), xd_m: float = 0.0,
+               kit: str = "ihp-sg13g2") -> DiodeCard:
+    """The depletion capacitance terms of one diode model of diodes.lib; each of terms (cj, cjsw)
+    must be on the card, and one left out counts as SPICE's default, 0. The ddnwpsub models write
+    cjsw, mjsw and php as functions of xds, the distance xd in um (the card's default is 0)."""
+    card, text = _diodes(kit)
+    block = _model_block(text, model, card)
+    names = {"xds": xd_m / 1e-6}
+    # a term the card leaves out is SPICE's default, 0; a term it gives needs its grading
+    cj = _card_value(block, "cj", model, card, names, default=None if "cj" in terms else 0.0)
+    cjsw = _card_value(block, "cjsw", model, card, names, default=None if "cjsw" in terms else 0.0)
+    found = DiodeCard(
+        model=model, cj_f_per_um2=cj, mj=_card_value(block, "mj", model, card, names) if cj else 0.0,
+        vj_v=_card_value(block, "vj", model, card, names) if cj else 1.0,
+        cjsw_f_per_um=cjsw,
+        mjsw=_card_value(block, "mjsw", model, card, names) if cjsw else 0.0,
+        php_v=_card_value(block, "php", model, card, names) if cjsw else 1.0)
+    for what, v in (("cj", found.cj_f_per_um2), ("cjsw", found.cjsw_f_per_um), ("mj", found.mj),
+                    ("mjsw", found.mjsw)):
+        if v < 0:
+            raise KitError(f"{card}: {model} {what} = {v:g} is negative")
+    if found.vj_v <= 0 or found.php_v <= 0:
+        raise KitError(f"{card}: {model} vj or php is not positive")
+    if found.cj_f_per_um2 == 0 and found.cjsw_f_per_um == 0:
+        raise KitError(f"{card}: {model} has no junction capacitance (cj and cjsw are 0)")
+    return found
+
+
+@dataclass(frozen=True)
+class Instance:
+    """How a card's subcircuit places one capacitance model: its perimeter is the drawn one plus
+    perimeter_add_um, or fixed_perimeter_um whatever the size (a corner term)."""
+    card: DiodeCard
+    area: bool
+    perimeter_add_um: float = 0.0
+    fixed_perimeter_um: float | None = None
+
+
+def _instance_line(text: str, device: str, model: str, card: Path) -> str:
+    m = re.search(rf"^{re.escape(device)}\s+\S+\s+\S+\s+{re.escape(model)}\s+([^\n]*)$", text, re.M | re.I)
+    if not m:
+        raise KitError(f"{card}: no instance {device} of {model}")
+    return m.group(1)
+
+
+def isolbox_pwell(kit: str = "ihp-sg13g2") -> list[Instance]:
+    """An isolbox's p-well against its n-region: dpwdnw's dincaparea, area aws and perimeter
+    pws less the card's offset (pj=mf*pws-3)."""
+    card, text = _diodes(kit)
+    line = _instance_line(text, "dincaparea", "dincaparea_mod", card)
+    m = re.search(r"\bpj\s*=\s*mf\*pws\s*([+-]\s*[0-9.]+)?(?:\s|$)", line)
+    if not m or not re.search(r"\barea\s*=\s*mf\*aws\b", line):
+        raise KitError(f"{card}: dincaparea is not area=mf*aws pj=mf*pws[-N] ({line.strip()})")
+    add = float(m.group(1).replace(" ", "")) if m.group(1) else 0.0
+    return [Instance(diode_card("dincaparea_mod", kit=kit), area=True, perimeter_add_um=add)]
+
+
+def nwell_psub(kit: str = "ihp-sg13g2") -> list[Instance]:
+    """An n-well on nBuLay against the p-substrate, as ddnwpsub at xd = 0: doutcaparea (area
+    abus, perimeter pbs) and doutcapcorner, whose perimeter is fixed (pj=mf*14.4)."""
+    card, text = _diodes(kit)
+    area_line = _instance_line(text, "doutcaparea", "doutcaparea_mod", card)
+    if not re.search(r"\barea\s*=\s*mf\*abus\b", area_line) or not re.search(r"\bpj\s*=\s*mf\*pbs\b", area_line):
+        raise KitError(f"{card}: doutcaparea is not area=mf*abus pj=mf*pbs ({area_line.strip()})")
+    corner_line = _instance_line(text, "doutcapcorner", "doutcapcorner_mod", card)
+    m = re.search(r"\bpj\s*=\s*mf\*([0-9.]+)(?:\s|$)", corner_line)
+    if not m:
+        raise KitError(f"{card}: doutcapcorner has no fixed pj=mf*N ({corner_line.strip()})")
+    return [Instance(diode_card("doutcaparea_mod", kit=kit), area=True),
+            Instance(diode_card("doutcapcorner_mod", ("cjsw",), kit=kit), area=False,
+                     fixed_perimeter_um=float(m.group(1)))]
+
+
+def junction_f(instances: list[Instance], area_um2: float, perimeter_um: float, reverse_v: float) -> float:
+    """The capacitance of a well of area_um2 and perimeter_um, reverse-biased, by a card's instances."""
+    total = 0.0
+    for i in instances:
+        p = i.fixed_perimeter_um if i.fixed_perimeter_um is not None else perimeter_um + i.perimeter_add_um
+        total += i.card.capacitance_f(area_um2 if i.area else 0.0, p, reverse_v)
+    return total

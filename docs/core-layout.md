@@ -103,18 +103,59 @@ The three capacitance targets are missed, and the geometry that holds each one i
   (C_c's rim), 1.4 fF to BODY (MP's n-well under the stubs) and 0.7 fF to GN, where C_c's
   plate crosses the GN track.
 - **X, 16.6 fF against 12 fF.** It has 10.2 fF to BODY, against 2.2 fF with taps only at
-  the ends of each row. Every two-finger unit puts its two outer source stripes beside a
+  the ends of each row (a run of commit e64bbb2 with `UNIT_FINGERS` at 100, not committed).
+  Every two-finger unit puts its two outer source stripes beside a
   well, and a stripe's edge couples to the well along the whole finger. It also has 2.5 fF
   to GP and 1.5 fF to GN (the gate bars under the source stubs).
 
-A run with taps only at the rows' ends showed what the taps between finger pairs cost. On the
-same commit, with `UNIT_FINGERS` set to 100 and not committed, the extraction gave 0.05 dB more
-gain at tt (9.45 dB) and 0.06 dB more at ss_hot (8.86 dB), with X's routing at 7 fF. Their
-benefit is a lower well resistance, which the extraction does not hold. Signoff's extracted netlist
-holds no well resistance and no well junction, so the wells with their taps could not be extracted
-and run in the sparam bench at ss_hot. This stays open as the 'tool:' row
-uwb:layout:well-resistance. In its place tests/test_layout.py checks on the GDS that a tap
-stands within 1.5 um on both sides of every unit.
+### The wells' taps, with MN's well resistance in
+
+Signoff's extracted netlist holds MN's p-well resistance. Magic's tech file gives pwell a sheet
+resistance, so each of MN's 9 finger bulks is a node of its own. On the block's layout (the views of
+commit b3d8416, extracted by signoff 1.6c on 2026-12-23) two bulks in one unit are joined by
+164 ohm and two bulks on either side of a tap by 7.3 to 7.9 kohm. BODY's metal over the taps
+reaches the bulks through 214 to 809 ohm of well. The bulks lie 135 to 454 ohm from the node that carries the net's
+name (`body`, itself one finger's bulk), 207 to 242 ohm from CB's plate, which AC-grounds the wells,
+and 229 to 262 ohm from RB's end. MP's n-well has no resistance in the extraction: its 15 fingers
+share one bulk node, 36 ohm of metal from RB's end. Neither well's junction is in the netlist
+(see the Allowances section below).
+
+`make study-well-taps` reruns the taps-at-the-ends comparison with MN's well in. The variant comes
+from studies/well_taps/ends.py, which runs the generator with `UNIT_FINGERS` at 100 and writes into
+build/ only, so the product never changes. It passes signoff's DRC and LVS. Signoff extracts both
+layouts through studies/well_taps/uwb_lna_taps.toml (the locked limits and this project's benches,
+with the layout's folder as a variable) and runs them in the sparam and noise benches at tt and
+ss_hot. The run below was made on 2026-12-23 on the views of commit b3d8416 with signoff 1.6c; the
+layout generator is the same at the commit that adds the study.
+
+| | taps between every two fingers (the layout) | taps at the rows' ends | ends minus layout |
+|---|---|---|---|
+| S11 tt (dB) | -10.73 | -10.81 | -0.07 |
+| S11 ss_hot | -9.11 | -9.17 | -0.05 |
+| gain tt (dB) | 9.33 | 9.39 | +0.06 |
+| gain ss_hot | 8.87 | 8.95 | +0.08 |
+| NF tt (dB) | 5.44 | 5.43 | -0.02 |
+| NF ss_hot | 6.63 | 6.60 | -0.03 |
+| MN's bulks from CB's plate (ohm) | 207-242 | 328-535 | |
+| MN's bulks together from RB's end (ohm) | 75 | 227 | |
+| C(X, BODY) (fF) | 11.9 | 2.1 | |
+| BODY's wiring C (fF) | 34.6 | 19.9 | |
+| wells' junction on BODY, by hand (fF) | 198.0 | 113.1 | |
+
+The layout column matches the pending figures of this point (S11 -9.11 dB, gain 8.87 dB and NF 6.63 dB
+at ss_hot). With taps only at the ends MN's bulks lie 1.5 to 2.2 times farther from CB's plate. The
+variant still comes out ahead: 0.06 to 0.08 dB of gain, 0.05 to 0.07 dB of S11 and 0.02 to 0.03 dB
+of NF. The taps between finger pairs add 9.8 fF between X and BODY, and with MN's well resistance in,
+that coupling costs more than the lower well resistance gains. The study leaves out the wells'
+junctions, which the extraction lacks. By hand they come to 198 fF on BODY with the taps and 113 fF
+with the taps at the ends. They reach VDD and VSS, so they sit beside CB's 1 pF. Spread over MN's 9
+fingers, about 18 fF each is 2.2 kohm at 4 GHz, against 207 to 242 ohm to CB's plate. That is an
+estimate, not a run. This study does not change the layout.
+
+The extraction gives MP's n-well no resistance, so the benches cannot show what MP's taps do. For
+MP's n-well alone, tests/test_layout.py stands in with a check on the GDS that a tap stands within
+1.5 um on both sides of every two-finger unit. This stays open as the 'tool:' row
+uwb:layout:well-resistance. The extraction above judges MN's taps.
 
 ## Allowances and the map
 
@@ -124,3 +165,49 @@ reading a zero. The residual basis moved to this layout (designs/third_layout_me
 on the point frozen in designs/second_layout.op.toml). With the same code, `make design` then
 picks the same point again. Its least shortfall is 1.20 dB (gain at ss_hot), against 1.35 dB
 before, and the residuals are -1.03, -1.04 and -1.09 dB of gain at tt, ss_hot and ff_cold.
+
+### The wells' junction on BODY
+
+Magic's extraction holds no diode between a well and what lies around it. `make allowances` now adds
+a hand figure for the junction capacitance on BODY to params/allowances.toml ([well_junction],
+src/semblance/junction.py). It comes from the kit's isolbox card in
+$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib, read at run time by src/semblance/kit.py:
+
+- MN's p-well faces the isolbox's n-region, which is tied to VDD, not the substrate. Its card is
+  dpwdnw's dincaparea_mod: cj 967.2 aF/um2, mj 0.3436, vj 0.7312 V, cjsw 436 aF/um, mjsw 0.3234,
+  php 0.7036 V. It applies over the isolbox's hole, with the perimeter less the 3 um the card takes
+  off, at a reverse bias of VDD - V(BODY).
+- MP's n-well, 98% of it on nBuLay, faces the p-substrate at VSS. Its card is ddnwpsub at
+  xd = 0. doutcaparea_mod (cj 70.13 aF/um2, mj 0.3874, vj 0.3357 V, cjsw 471.3 aF/um, mjsw 0.2843,
+  php 0.6372 V) applies over the drawn n-well, and doutcapcorner_mod gives 389.8 aF/um over a
+  fixed 14.4 um. The reverse bias is V(BODY).
+
+BODY sits at X's DC through RB. At tt the design map puts it at 0.600 V, and ngspice on the schematic
+gives 0.594 V (`make agreement`), so each junction sees 0.6 V of reverse bias. The areas and
+perimeters come from the pair's NWell in the GDS that the signoff run read, which is held to the
+digest in the run's report.
+
+| | block's layout (b3d8416; Wn 45, Wp 83 um) | third layout (e64bbb2; Wn 40, Wp 73.7 um) | taps at the ends (study) |
+|---|---|---|---|
+| MN's p-well: area, perimeter | 177.9 um2, 56.8 um | 153.6 um2, 51.6 um | 99.6 um2, 40.0 um |
+| MN's junction (fF) | 159.3 | 138.3 | 91.7 |
+| MP's n-well: area, perimeter | 169.3 um2, 67.4 um | 152.3 um2, 61.0 um | 70.3 um2, 35.2 um |
+| MP's junction (fF) | 38.7 | 35.4 | 21.5 |
+| on BODY (fF) | 198.0 | 173.7 | 113.1 |
+
+The file stays fitted to the third layout, the design map's residual basis. `make third-layout`
+rebuilds the views of commit e64bbb2 from git into build/third_layout and extracts them with signoff.
+`make allowances OP=designs/second_layout.op.toml PEX=build/third_layout/build/signoff/uwb_lna/netlists/uwb_lna.spice`
+then refits the file. The wiring allowances come out as before, to every printed digit, so `make
+design` picks the same point and writes the same designs/uwb_lna.op.toml. The file now names that
+netlist, its digests and the run's verdict, PARTIAL, since only DRC, LVS and PEX were run. Its
+junction is 173.7 fF: 3.46 fF per um of MN's width and 0.48 fF per um of MP's. The figure is
+stored but not used by the design map, which reads [allowance] only; the body network comes into
+the map in a later issue. Its [extracted] table now also gives MN's well from RB's end (84.5 ohm to
+its 8 bulks together) and MP's (35.9 ohm, one node).
+
+tests/test_junction.py holds the stored figure against ngspice on the kit's own subcircuits at the
+same l, w and bias (tests/cases/well_junction.sp, with C taken from the .ac current at 1 MHz). The run
+gives 138.27 and 35.42 fF, equal to the hand figure to four digits, against a tolerance of 10%,
+which a factor of 2 exceeds. It also checks the hand figure, cards that are garbled or missing, and
+a case just past the tolerance.
