@@ -1,6 +1,7 @@
 """The design map: its constraints at their limits, its picks, an infeasible request, and its
 prediction at the first point against the schematic."""
 
+import re
 from dataclasses import replace
 
 import numpy as np
@@ -187,3 +188,152 @@ def test_nf_of_the_map_at_the_first_point_is_within_a_factor_of_1_5_of_ngspice(t
 def test_nf_of_the_map_at_the_first_point_is_within_1_db_of_ngspice(tmp_path, req, corners):
     model, simulated = _nf_pair(tmp_path, req, corners)
     assert abs(model - simulated) <= 1.0
+
+
+# a small grid around the pick, so a whole run takes about a second
+SMALL_GRID = {"IC_GRID": (1.5, 2.3, 4.0), "W_N_GRID_M": (45e-6,), "R_GRID_OHM": (620.0,),
+              "C_1_GRID_F": (10e-12,), "FBB_GRID_V": ((0.2, 0.4),), "PN_FREE": (0.8,),
+              "CS_W_M": (40e-6,), "CS_R_OHM": (450.0,), "CS_IC": (3.0,)}
+
+
+@pytest.fixture
+def small_grid(monkeypatch):
+    for name, value in SMALL_GRID.items():
+        monkeypatch.setattr(optimise, name, value)
+
+
+def small_map(req) -> optimise.Map:
+    return optimise.design_map(req, ekv.load(optimise.PARAMS), optimise.load_allowances(),
+                               optimise.load_measured(), oppoint.load(optimise.measured_op_file()))
+
+
+def with_l_min(tmp_path, l_min_m: float) -> request.DesignRequest:
+    return request.load(edited(tmp_path, REQUEST.read_text(), "l_min_m = 0.13e-6",
+                               f"l_min_m = {l_min_m!r}"))
+
+
+@pytest.mark.parametrize("l_min_m, kept", [
+    (0.13e-6, (0.13e-6, 0.18e-6)),
+    (0.131e-6, (0.18e-6,)),
+    (0.18e-6, (0.18e-6,)),
+    (0.181e-6, ()),
+])
+def test_the_grid_keeps_the_lengths_at_or_above_the_least(tmp_path, l_min_m, kept):
+    assert optimise.L_GRID_M == (0.13e-6, 0.18e-6)
+    req = with_l_min(tmp_path, l_min_m)
+    if kept:
+        assert optimise.lengths(req) == kept
+    else:
+        with pytest.raises(request.RequestError, match="transistor.l_min_m: 0.181 um leaves no "
+                           r"length of the map's grid \(0.13, 0.18 um\)"):
+            optimise.lengths(req)
+
+
+def test_the_shortest_kept_length_comes_first_in_either_grid_order(tmp_path, monkeypatch):
+    req = with_l_min(tmp_path, 0.13e-6)
+    monkeypatch.setattr(optimise, "L_GRID_M", (0.18e-6, 0.13e-6))
+    assert optimise.lengths(req) == (0.13e-6, 0.18e-6)
+
+
+def test_a_least_length_past_the_grid_stops_the_design_step(tmp_path, capsys):
+    path = edited(tmp_path, REQUEST.read_text(), "l_min_m = 0.13e-6", "l_min_m = 0.181e-6")
+    assert cli.main(["design", str(path), "--out-dir", str(tmp_path / "design"), "--no-plot"]) == 1
+    assert f"semblance design: {path}: transistor.l_min_m: 0.181 um" in capsys.readouterr().err
+    assert not (tmp_path / "design").exists()
+
+
+def test_a_least_length_of_0_18_um_gives_a_pick_at_0_18_um(tmp_path, small_grid):
+    full = small_map(request.load(REQUEST))
+    assert set(full.meta["l_m"]) == {0.13e-6, 0.18e-6}
+    assert full.meta["l_m"][optimise.pick(full, request.load(REQUEST).spec)[0]] == 0.13e-6
+
+    req = with_l_min(tmp_path, 0.18e-6)
+    m = small_map(req)
+    assert set(m.meta["l_m"]) == {0.18e-6}
+    k, met, miss = optimise.pick(m, req.spec)
+    assert m.meta["l_m"][k] == 0.18e-6
+    optimise.write_op(m, k, met, miss, oppoint.load(optimise.measured_op_file()), req,
+                      tmp_path / "op.toml", "# test")
+    assert oppoint.load(tmp_path / "op.toml").core.l_m == pytest.approx(0.18e-6)
+
+
+# printed figures: a name, a number and then its unit
+FIGURE = re.compile(r"\b(s11|gain|nf|power) (-?\d+\.\d+)(.{0,3})")
+
+
+@pytest.mark.parametrize("no_plot", [False, True])
+def test_the_design_step_prints_every_figure_with_its_unit(tmp_path, capsys, small_grid, no_plot):
+    out_dir = tmp_path / "design"
+    argv = ["design", str(REQUEST), "--out-dir", str(out_dir), "--op", str(tmp_path / "op.toml")]
+    assert cli.main(argv + (["--no-plot"] if no_plot else [])) == 1
+    out = capsys.readouterr().out
+    shown = FIGURE.findall(out)
+    assert {name for name, _, _ in shown} == {"s11", "gain", "nf", "power"}
+    for name, value, unit in shown:
+        assert unit == (" mW" if name == "power" else " dB"), (name, value, unit)
+    assert "power_w" not in out and "_db" not in out
+    assert "each row's best from its own point (a line is not one point)" in out
+
+    closing = out.rstrip().splitlines()[-1]
+    assert closing.startswith("design: ")
+    assert closing.endswith(f"{out_dir / 'map.toml'}" if no_plot else f"{out_dir / 'map.png'}")
+    assert (out_dir / "map.png").exists() != no_plot
+
+
+def plot_map() -> optimise.Map:
+    """Three points of one size at ICs 4, 1 and 2: the first meets every row at every corner,
+    the second misses gain at the binding corners (after the residual), the third has a stack
+    that does not comply at tt and too much power at ff_hot."""
+    n = 3
+    meta = {"l_m": np.full(n, 0.13e-6), "body": np.array(["ac"] * n, dtype=object),
+            "vbs_n_v": np.zeros(n), "vbs_p_v": np.zeros(n), "pn_scale": np.ones(n),
+            "law": np.array(["held_gm_rppd"] * n, dtype=object), "stages": np.ones(n),
+            "cs_w_m": np.zeros(n), "cs_r_ohm": np.zeros(n), "cs_ic": np.zeros(n),
+            "ic_tt": np.array([4.0, 1.0, 2.0]), "w_n_m": np.full(n, 45e-6),
+            "w_p_m": np.full(n, 83e-6), "r_ohm": np.full(n, 620.0), "c_1_f": np.full(n, 10e-12)}
+
+    def at(gain, compliant, power):
+        return {"s11_max_db": np.full(n, -14.0), "gain_min_db": np.array(gain),
+                "nf_db": np.full(n, 3.0), "power_w": np.array(power),
+                "compliant": np.array(compliant)}
+
+    figures = {"tt": at([14.0, 12.5, 14.0], [1.0, 1.0, 0.0], [1e-3] * 3),
+               "ss_hot": at([13.5, 12.8, 13.5], [1.0, 1.0, 1.0], [1e-3] * 3),
+               "ff_hot": at([14.0, 12.5, 14.0], [1.0, 1.0, 1.0], [1e-3, 1e-3, 2e-3])}
+    residual = {"s11_max_db": 0.5, "gain_min_db": -1.0, "nf_db": 1.0}
+    corners = (optimise.Corner("tt", True, 27.0, {}, {}, 1.0, 1.0),
+               optimise.Corner("ss_hot", True, 125.0, {}, {}, 1.0, 1.0),
+               optimise.Corner("ff_hot", False, 125.0, {}, {}, 1.0, 1.0))
+    return optimise.Map(meta, figures, corners, {"tt": residual, "ss_hot": residual}, {}, {})
+
+
+def test_the_map_plot_draws_the_limits_the_pick_and_which_points_meet_the_rows():
+    req = request.load(ROOT / "tests" / "cases" / "request_6_8ghz.toml")
+    m = plot_map()
+    assert optimise.feasible(m, req.spec).tolist() == [True, False, False]
+    fig = optimise.figure(m, req, (0, True, 0.0), "test")
+    try:
+        axes = fig.axes
+        assert [ax.get_ylabel() for ax in axes] == [
+            "least gain, 6-8 GHz (dB)", "worst S11, 6-8 GHz (dB)", "NF at 7 GHz (dB)", "power (mW)"]
+        drawn = [{line.get_gid(): line for line in ax.get_lines()} for ax in axes]
+        for ax, lines, limit in zip(axes, drawn, (12.0, -12.0, 5.0, 1.5)):
+            assert list(lines["limit"].get_ydata()) == [limit, limit]
+            for corner in ("tt", "ss_hot", "ff_hot"):
+                assert list(lines[f"pick:{corner}"].get_xdata()) == [4.0]
+            assert list(lines["meets:tt"].get_xdata()) == [4.0]
+            assert list(lines["misses:tt"].get_xdata()) == [1.0, 2.0]
+            assert list(lines["meets:ss_hot"].get_xdata()) == [2.0, 4.0]
+            assert list(lines["meets:ff_hot"].get_xdata()) == [1.0, 4.0]
+            assert lines["misses:tt"].get_markerfacecolor() == "none"
+            assert lines["meets:tt"].get_markerfacecolor() != "none"
+            feasible = [line for line in ax.get_lines() if line.get_gid() == "feasible"]
+            assert [list(line.get_xdata()) for line in feasible] == [[4.0, 4.0]]
+        # the residual is added at a binding corner and not at a crossing
+        assert list(drawn[0]["pick:tt"].get_ydata()) == [13.0]
+        assert list(drawn[0]["pick:ff_hot"].get_ydata()) == [14.0]
+        assert list(drawn[3]["pick:tt"].get_ydata()) == [1.0]
+        assert "3.1-5 GHz" not in " ".join(ax.get_ylabel() for ax in axes)
+    finally:
+        import matplotlib.pyplot as plt
+        plt.close(fig)

@@ -5,6 +5,7 @@ import re
 import pytest
 
 from conftest import ROOT
+from semblance.kit import pdk_root
 from semblance.request import RequestError, load
 
 UWB_TAG = ROOT / "designs" / "uwb_tag.toml"
@@ -96,20 +97,45 @@ def test_bad_field_is_named(tmp_path, edits, field):
         load(path)
 
 
-def test_missing_kit_is_named(tmp_path):
-    path = with_value(tmp_path, "kit", "nokit")
-    with pytest.raises(RequestError, match=re.escape(f"{path}: kit: 'nokit' is not installed")):
+@pytest.mark.parametrize("kit", ["nokit", "sky130A"])
+def test_every_kit_but_sg13g2_is_refused(tmp_path, kit):
+    # sky130A is installed on this machine, so only the kit check can refuse it
+    assert (pdk_root() / "sky130A").is_dir()
+    path = with_value(tmp_path, "kit", kit)
+    with pytest.raises(RequestError, match=re.escape(f"{path}: kit: '{kit}' is not supported")):
         load(path)
 
 
 def test_kit_is_looked_for_under_pdk_root(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    path = with_value(tmp_path, "kit", "nokit")
-    with pytest.raises(RequestError, match=re.escape(str(tmp_path / "pdk" / "nokit"))):
-        load(path)
+    with pytest.raises(RequestError, match=re.escape(str(tmp_path / "pdk" / "ihp-sg13g2"))):
+        load(UWB_TAG)
 
-    (tmp_path / "pdk" / "nokit").mkdir(parents=True)
-    assert load(path).kit == "nokit"
+    (tmp_path / "pdk" / "ihp-sg13g2").mkdir(parents=True)
+    assert load(UWB_TAG).kit == "ihp-sg13g2"
+
+
+@pytest.mark.parametrize("vdd_v, rated", [
+    (1.08, True), (1.32, True), (1.0799, False), (1.3201, False), (3.3, False)])
+def test_supply_is_held_to_the_lv_devices_rating(tmp_path, vdd_v, rated):
+    path = with_value(tmp_path, "vdd_v", vdd_v)
+    if rated:
+        assert load(path).supply.vdd_v == vdd_v
+    else:
+        with pytest.raises(RequestError, match=re.escape(
+                f"{path}: supply.vdd_v: {vdd_v:g} V lies outside 1.08 .. 1.32 V")):
+            load(path)
+
+
+@pytest.mark.parametrize("l_min_m, drawable", [(0.13e-6, True), (0.129e-6, False), (0.0, False)])
+def test_least_length_is_the_kits_least_lv_length(tmp_path, l_min_m, drawable):
+    path = with_value(tmp_path, "l_min_m", l_min_m)
+    if drawable:
+        assert load(path).transistor.l_min_m == l_min_m
+    else:
+        with pytest.raises(RequestError, match=re.escape(
+                f"{path}: transistor.l_min_m: {l_min_m * 1e6:g} um is below 0.13 um")):
+            load(path)
 
 
 # field, dotted path, bound, side of the bound that is allowed
@@ -118,9 +144,6 @@ BOUNDS = [
     ("r_s_ohm", "source.r_s_ohm", 1000.0, "below"),
     ("l_p_h", "source.l_p_h", 1e-12, "above"),
     ("l_p_h", "source.l_p_h", 1e-7, "below"),
-    ("vdd_v", "supply.vdd_v", 0.5, "above"),
-    ("vdd_v", "supply.vdd_v", 5.0, "below"),
-    ("l_min_m", "transistor.l_min_m", 10e-9, "above"),
     ("l_min_m", "transistor.l_min_m", 10e-6, "below"),
     ("f_lo_hz", "band.f_lo_hz", 1e6, "above"),
     ("f_hi_hz", "band.f_hi_hz", 1e12, "below"),

@@ -254,7 +254,7 @@ def second_stage(corner: Corner, req: requests.DesignRequest, w_m: float, r_ohm:
                  ic: float, f_hz: np.ndarray) -> SecondStage:
     u_t = ekv.thermal_voltage_v(corner.temp_c)
     t_k = corner.temp_c + ekv.T_ZERO_K
-    l_m = L_GRID_M[0]
+    l_m = lengths(req)[0]
     m3 = Device(_entry(corner, "sg13_lv_nmos", l_m), 0.0, u_t)
     ispec = ekv.ispec_a(w_m, l_m, m3.ispec_sq_a)
     i = ic * ispec
@@ -572,21 +572,33 @@ def _grid(tt: Corner, l_m: float, body: str, vbs_n: float, vbs_p: float,
                   w_p_m=w_n * wp_over_wn, i_tt_a=i_tt, r_ohm=r, c_1_f=c_1)
 
 
-def _blocks():
+def lengths(req: requests.DesignRequest) -> tuple[float, ...]:
+    """The grid's lengths at or above the request's least length, shortest first."""
+    l_min = req.transistor.l_min_m
+    kept = tuple(l for l in sorted(L_GRID_M) if l >= l_min)
+    if not kept:
+        grid = ", ".join(f"{l * 1e6:g}" for l in sorted(L_GRID_M))
+        raise requests.RequestError(f"transistor.l_min_m: {l_min * 1e6:g} um leaves no length "
+                                    f"of the map's grid ({grid} um)")
+    return kept
+
+
+def _blocks(grid_lengths: tuple[float, ...]):
     """(L, body, VBS n, VBS p, P/N scale, law, second stage) of every part of the grid."""
     bodies = [("source", 0.0, 0.0), ("ac", 0.0, 0.0)] + [("fbb", n, p) for n, p in FBB_GRID_V]
-    for l_m in L_GRID_M:
+    for l_m in grid_lengths:
         for body, n, p in bodies:
             for law in LAWS:
                 yield l_m, body, n, p, 1.0, law, None
     for scale in PN_FREE:
-        yield L_GRID_M[0], "ac", 0.0, 0.0, scale, "held_current", None
+        yield grid_lengths[0], "ac", 0.0, 0.0, scale, "held_current", None
     for stage_2 in itertools.product(CS_W_M, CS_R_OHM, CS_IC):
-        yield L_GRID_M[0], "ac", 0.0, 0.0, 1.0, "held_current", stage_2
+        yield grid_lengths[0], "ac", 0.0, 0.0, 1.0, "held_current", stage_2
 
 
 def design_map(req: requests.DesignRequest, params: ekv.Params, allowances: Allowances,
                measured: dict[str, dict[str, float]], op: OperatingPoint) -> Map:
+    grid_lengths = lengths(req)
     cs = corners(params, req)
     tt = next((c for c in cs if c.name == "tt"), None)
     if tt is None:
@@ -603,7 +615,7 @@ def design_map(req: requests.DesignRequest, params: ekv.Params, allowances: Allo
                                                "stages", "cs_w_m", "cs_r_ohm", "cs_ic", "ic_tt",
                                                "w_n_m", "w_p_m", "r_ohm", "c_1_f")}
     figures: dict[str, dict[str, list]] = {c.name: {} for c in cs}
-    for l_m, body, vbs_n, vbs_p, scale, law, cs_point in _blocks():
+    for l_m, body, vbs_n, vbs_p, scale, law, cs_point in _blocks(grid_lengths):
         points = _grid(tt, l_m, body, vbs_n, vbs_p, scale)
         stages = {c.name: second_stage(c, req, *cs_point, f) for c in cs} if cs_point else {}
         at_tt = evaluate(points, tt, law, req, allowances, stages.get("tt"))
@@ -711,8 +723,13 @@ def describe(m: Map, k: int) -> str:
     return text + f", MIM {mim_area_um2(m, k):.0f} um2"
 
 
+ROW_LABEL = {"s11_max_db": "s11", "gain_min_db": "gain", "nf_db": "nf", "power_w": "power"}
+
+
 def _row(value: float, row: str) -> str:
-    return f"{value * 1e3:.2f} mW" if row == "power_w" else f"{value:.2f} dB"
+    """A row's figure with its name and unit, as the report prints it."""
+    shown = f"{value * 1e3:.2f} mW" if row == "power_w" else f"{value:.2f} dB"
+    return f"{ROW_LABEL[row]} {shown}"
 
 
 def report(m: Map, req: requests.DesignRequest, chosen: tuple[int, bool, float],
@@ -727,7 +744,7 @@ def report(m: Map, req: requests.DesignRequest, chosen: tuple[int, bool, float],
                  "allowances, and the residual (measured - predicted) taken as the margin")
     for name in binding:
         b, r = m.built[name], m.residuals[name]
-        lines.append(f"  {name:<8} " + ", ".join(f"{row} {b[row]:.2f} ({r[row]:+.2f})"
+        lines.append(f"  {name:<8} " + ", ".join(f"{_row(b[row], row)} ({r[row]:+.2f} dB)"
                                                   for row in ("s11_max_db", "gain_min_db", "nf_db")))
 
     # best figures
@@ -736,11 +753,12 @@ def report(m: Map, req: requests.DesignRequest, chosen: tuple[int, bool, float],
               ("two stages (CS after OUT)", m.select(stages=2)),
               ("P/N ratio free (information)", m.select(stages=1)))
     for title, keep in groups:
-        lines.append(f"best figure of each row at each corner, no margins: {title}")
+        lines.append(f"best figure of each row at each corner, no margins, each row's best from "
+                     f"its own point (a line is not one point): {title}")
         table = best_figures(m, keep)
         for c in m.corners:
             mark = "" if c.binding else " (crossing, not binding)"
-            cells = ", ".join(f"{row} {_row(v, row)}" for row, (v, _) in table[c.name].items())
+            cells = ", ".join(_row(v, row) for row, (v, _) in table[c.name].items())
             lines.append(f"  {c.name:<16} {cells}{mark}")
 
     # the pick, and the best of each body option at the crossings (DR15, DR16, DR19)
@@ -763,10 +781,11 @@ def _point_lines(m: Map, k: int, room_mv: float, corners_shown) -> list[str]:
     for c in corners_shown:
         f = m.figures[c.name]
         r = m.residuals.get(c.name, {})
+        rows = ", ".join(_row(f[row][k] + r.get(row, 0.0), row)
+                         for row in ("s11_max_db", "gain_min_db", "nf_db"))
         lines.append(
-            f"  {c.name:<16} i_core {f['i_core_a'][k] * 1e6:.0f} uA, s11 {f['s11_max_db'][k] + r.get('s11_max_db', 0):.2f}"
-            f", gain {f['gain_min_db'][k] + r.get('gain_min_db', 0):.2f}, nf {f['nf_db'][k] + r.get('nf_db', 0):.2f} dB"
-            f" (residuals {'added' if r else 'none'}), power {f['power_w'][k] * 1e3:.2f} mW, "
+            f"  {c.name:<16} i_core {f['i_core_a'][k] * 1e6:.0f} uA, {rows} "
+            f"(residuals {'added' if r else 'none'}), {_row(f['power_w'][k], 'power_w')}, "
             f"gate span {f['gate_span_v'][k] * 1e3:.0f} of {room_mv:.0f} mV, "
             f"GN/GP margins {f['gn_margin_v'][k] * 1e3:.0f}/{f['gp_margin_v'][k] * 1e3:.0f} mV, "
             f"VDS-VDsat {f['vds_margin_n_v'][k] * 1e3:.0f}/{f['vds_margin_p_v'][k] * 1e3:.0f} mV")
@@ -880,33 +899,79 @@ def write_map(m: Map, req: requests.DesignRequest, chosen: tuple[int, bool, floa
     path.write_text("\n".join(lines))
 
 
-def plot(m: Map, k: int, path: Path, run_name: str) -> None:
-    """Least gain and worst S11 against IC at every corner for the pick's sizes, as the
-    reference paper's design graphs (Figures 8 and 12)."""
+def figure(m: Map, req: requests.DesignRequest, chosen: tuple[int, bool, float], run_name: str):
+    """Each row against IC at every corner for the pick's sizes, as the reference paper's design
+    graphs (Figures 8 and 12), with the request's limits, the pick, and each point filled where
+    it meets every row at that corner."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.lines import Line2D
 
+    k, met, miss = chosen
+    spec, band = req.spec, req.band
     same = np.ones(m.size, dtype=bool)
     for key in ("l_m", "body", "vbs_n_v", "vbs_p_v", "pn_scale", "law", "stages", "w_n_m",
                 "r_ohm", "c_1_f"):
         same &= m.meta[key] == m.meta[key][k]
-    order = np.argsort(m.meta["ic_tt"][same])
-    ic = m.meta["ic_tt"][same][order]
-    fig, axes = plt.subplots(1, 2, figsize=(10, 4))
-    for c in m.corners:
-        style = "-" if c.binding else ":"
-        for ax, row in zip(axes, ("gain_min_db", "s11_max_db")):
-            ax.plot(ic, m.figures[c.name][row][same][order], style, marker="o", ms=3, label=c.name)
-    axes[0].set_ylabel("least gain, 3.1-5 GHz (dB)")
-    axes[1].set_ylabel("worst S11, 3.1-5 GHz (dB)")
-    for ax in axes:
+    index = np.flatnonzero(same)
+    index = index[np.argsort(m.meta["ic_tt"][index])]
+    ic = m.meta["ic_tt"][index]
+    feasible_here = feasible(m, spec)[index]
+
+    # the figures as the pick judges them: residuals added at the binding corners
+    band_text = f"{band.f_lo_hz / 1e9:g}-{band.f_hi_hz / 1e9:g} GHz"
+    panels = (("gain_min_db", f"least gain, {band_text} (dB)", spec.gain_min_db, 1.0),
+              ("s11_max_db", f"worst S11, {band_text} (dB)", spec.s11_max_db, 1.0),
+              ("nf_db", f"NF at {spec.nf_frequency_hz / 1e9:g} GHz (dB)", spec.nf_max_db, 1.0),
+              ("power_w", "power (mW)", spec.power_max_w, 1e3))
+    fig, axes = plt.subplots(2, 2, figsize=(10, 7))
+    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    for ax, (row, label, limit, scale) in zip(axes.flat, panels):
+        for n, c in enumerate(m.corners):
+            colour = colours[n % len(colours)]
+            residual = m.residuals.get(c.name, {})
+            values = (m.figures[c.name][row][index] + residual.get(row, 0.0)) * scale
+            meets_here = meets(m.figures[c.name], residual, spec)[index]
+            ax.plot(ic, values, "-" if c.binding else ":", color=colour, label=c.name)
+            ax.plot(ic[meets_here], values[meets_here], "o", ms=4, color=colour,
+                    gid=f"meets:{c.name}")
+            ax.plot(ic[~meets_here], values[~meets_here], "o", ms=4, color=colour,
+                    markerfacecolor="none", gid=f"misses:{c.name}")
+            pick_value = (m.figures[c.name][row][k] + residual.get(row, 0.0)) * scale
+            ax.plot([m.meta["ic_tt"][k]], [pick_value], "*", ms=11, color="black",
+                    markerfacecolor="none", gid=f"pick:{c.name}")
+        ax.axhline(limit * scale, color="red", ls="--", lw=1, gid="limit")
+        for x in ic[feasible_here]:
+            ax.axvline(x, color="green", alpha=0.3, lw=4, gid="feasible")
+        ax.set_ylabel(label)
         ax.set_xscale("log")
         ax.set_xlabel("IC at tt")
         ax.grid(True, which="both", alpha=0.3)
-    axes[0].legend(fontsize=7)
-    fig.suptitle(f"{describe(m, k)}\nno margins. Run: {run_name}", fontsize=7)
-    fig.tight_layout()
+
+    keys = [Line2D([], [], color="red", ls="--", label="limit of the request"),
+            Line2D([], [], ls="none", marker="*", ms=9, color="black", markerfacecolor="none",
+                   label="pick"),
+            Line2D([], [], ls="none", marker="o", color="gray", label="meets every row there"),
+            Line2D([], [], ls="none", marker="o", color="gray", markerfacecolor="none",
+                   label="misses a row, or the stack does not comply"),
+            Line2D([], [], color="green", alpha=0.3, lw=4,
+                   label="meets every binding row (none)" if not feasible_here.any()
+                   else "meets every binding row")]
+    corner_keys = axes[0, 0].get_legend_handles_labels()[0]
+    fig.legend(handles=corner_keys + keys, loc="lower center", ncol=4, fontsize=7)
+    state = "pick" if met else f"least shortfall {miss:.2f} dB"
+    fig.suptitle(f"{state}: {describe(m, k)}\nresiduals of the built point added at the binding "
+                 f"corners. Run: {run_name}", fontsize=7)
+    fig.tight_layout(rect=(0, 0.1, 1, 1))
+    return fig
+
+
+def plot(m: Map, req: requests.DesignRequest, chosen: tuple[int, bool, float], path: Path,
+         run_name: str) -> None:
+    fig = figure(m, req, chosen, run_name)
+    import matplotlib.pyplot as plt
+
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=80)
     plt.close(fig)

@@ -15,6 +15,19 @@ class RequestError(ValueError):
     """A bad design request: the message names the file and the field."""
 
 
+# The one kit the tool knows until the sky130 port.
+KITS = ("ihp-sg13g2",)
+
+# Least drawn length of the lv devices, rules Gat.a1 and Gat.a2 of the kit's DRC deck
+# (libs.tech/klayout/tech/drc/docs/main_rules.md), also the low end of the models' valid range.
+LV_L_MIN_M = 0.13e-6
+
+# The lv devices' rated supply: the thin oxide's 1.2 V (the kit's README) within the +-10 %
+# that the kit's own standard cells are characterised over (sg13g2_stdcell_slow_1p08V_125C.lib
+# and fast_1p32V_m40C.lib). The lv model cards give 1.5 V as the largest drain-source voltage.
+LV_VDD_V = (1.08, 1.32)
+
+
 class _Table(BaseModel):
     # Strict so that a quoted number or a bool is refused rather than converted.
     model_config = ConfigDict(frozen=True, extra="forbid", strict=True, allow_inf_nan=False)
@@ -26,11 +39,28 @@ class Source(_Table):
 
 
 class Supply(_Table):
-    vdd_v: float = Field(ge=0.5, le=5.0)
+    vdd_v: float
+
+    @field_validator("vdd_v")
+    @classmethod
+    def _rated(cls, vdd_v: float) -> float:
+        low, high = LV_VDD_V
+        if not low <= vdd_v <= high:
+            raise ValueError(f"{vdd_v:g} V lies outside {low:g} .. {high:g} V, the rated supply "
+                             "of the kit's lv devices")
+        return vdd_v
 
 
 class Transistor(_Table):
-    l_min_m: float = Field(ge=10e-9, le=10e-6)
+    l_min_m: float = Field(le=10e-6)
+
+    @field_validator("l_min_m")
+    @classmethod
+    def _drawable(cls, l_min_m: float) -> float:
+        if l_min_m < LV_L_MIN_M:
+            raise ValueError(f"{l_min_m * 1e6:g} um is below {LV_L_MIN_M * 1e6:g} um, the least "
+                             "length of the kit's lv devices")
+        return l_min_m
 
 
 class Band(_Table):
@@ -80,8 +110,11 @@ class DesignRequest(_Table):
     @field_validator("kit")
     @classmethod
     def _installed(cls, kit: str) -> str:
+        if kit not in KITS:
+            raise ValueError(f"'{kit}' is not supported, this release designs on "
+                             f"{', '.join(KITS)} only")
         folder = pdk_root() / kit
-        if not kit or not folder.is_dir():
+        if not folder.is_dir():
             raise ValueError(f"'{kit}' is not installed (no folder {folder})")
         return kit
 

@@ -18,6 +18,22 @@ environment (numpy, pytest, matplotlib from PyPI). `make signoff` builds the vie
 the sign-off. After a change of the point, `make cells/uwb_lna.spice` renews the committed
 netlist, which signoff's [[rebuilt]] check and a test hold equal to the built one.
 
+The tool is installed into the venv only, so `semblance` is not on the shell's PATH. Run it as
+`build/venv/bin/semblance design designs/uwb_tag.toml` (after `make` or `make test` has built
+the venv), or through the make targets below, which call it.
+
+`make test` ends with a count such as "10 xfailed". These are the listed misses: tests of a
+figure that is known to fail today, kept as strict xfails, so each one fails the run if it
+starts to pass. `build/venv/bin/python -m pytest -rx tests` prints every miss with its reason,
+which gives the figure and names where it is described:
+
+| listed misses | described in |
+|---|---|
+| tests/test_crossings.py, the block's S11 and gain at the ss -40 C and ff 125 C crossings | docs/crossings.md and the rows of signoff/pending that the reason names |
+| tests/test_agreement.py, the table1 swap's move of the predicted Av | docs/agreement.md |
+| tests/test_extraction_runs.py, the flipped PMOS sweep that passes the pair check | docs/extraction.md |
+| tests/test_optimise.py, the map's NF at the first point against ngspice | docs/design-map.md |
+
 `make extract` (`semblance extract`) fits the EKV parameters of sg13_lv_nmos and
 sg13_lv_pmos at the three corners, the two crossings and seven lengths, each with a table
 over forward body bias, from ngspice runs of the kit's models, and rewrites
@@ -29,7 +45,10 @@ corner and crossing with the extracted parameters and the fitted allowances, pic
 FoM2 point that meets the binding rows after the built point's residuals under the bias law
 the block has, and writes it to designs/uwb_lna.op.toml (committed, and held equal to a fresh
 run by a test) with build/design/map.toml and map.png (docs/design-map.md). It exits 1 when
-no point meets every row, after writing the point of least shortfall. `make agreement`
+no point meets every row, after writing the point of least shortfall. The request is refused,
+with the field named, for any kit but ihp-sg13g2, a supply outside 1.08 to 1.32 V (the rating
+of the kit's lv devices), or an l_min_m below 0.13 um or above the map's longest length
+(0.18 um). The map takes only the lengths at or above l_min_m. `make agreement`
 (`semblance agreement`) compares the tool's Rin, Gm, Av and f_high at that point with
 ngspice on the netlist it writes (docs/agreement.md). After a new layout has been signed
 off, `make allowances` refits the wiring allowances on its extraction. `make study-noise` gives NF at 4 GHz on the schematic and on the last

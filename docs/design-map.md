@@ -129,3 +129,22 @@ The same map without allowances and without margins, best least gain with S11 at
 The old bound of architecture section 1 (9.96 dB at ss 125 C) held C_1 at 4 pF. This
 bound is optimistic by the model's own error at the first point (0.9 dB of gain at tt on
 the schematic), so it does not by itself show the row in reach.
+
+## What the step prints and draws
+
+`semblance design` prints the built point's prediction and residual at each binding corner,
+then the best figure of each row at each corner for four groups of points, then the pick (or
+the point of least shortfall) with its figures at every corner, each body option's own pick,
+and the ideal-element bound. In the best-figure lines each row's best comes from its own
+point, so one line does not describe one point. Every figure is printed with its unit (S11,
+gain and NF in dB, power in mW), and the closing line names the files written, the point,
+map.toml and map.png.
+
+map.png has four panels, least gain and worst S11 over the request's band, NF at its NF
+frequency, and power, each against IC at tt for the pick's sizes, as Figures 8 and 12 of the
+reference paper draw them. There is one curve per corner, dotted for the crossings, and the
+binding corners carry the residuals of the built point, as the pick judges them. The dashed
+red line is the request's limit and the open star is the pick. A filled circle is a point
+that meets every row at that corner with its stack in compliance, an open circle one that
+does not, and a green band marks an IC whose point meets every binding row at every binding
+corner.
