@@ -204,9 +204,13 @@ built (signoff/pending).
      - params/allowances.toml: BODY's resistance from XRB to the device bodies (36 ohm on
        the third layout) and its wiring capacitance; the core now has a well tap between
        every two fingers (docs/core-layout.md), which tests/test_layout.py checks on the GDS
-       (CI). Not yet: signoff's extraction holds neither the wells' resistance nor their
-       junction, so the taps' effect cannot be run (uwb:layout:well-resistance,
-       uwb:allowance:well-junction)
+       (CI). ``make study-well-taps`` runs the taps on MN's p-well, whose resistance
+       signoff's extraction holds: taps only at the rows' ends give 0.06 and 0.08 dB more
+       gain at tt and ss_hot, because the taps between finger pairs add 9.8 fF between X
+       and BODY (docs/core-layout.md). Not yet: MP's n-well has no resistance in the
+       extraction (uwb:layout:well-resistance), and neither well's junction is extracted, so
+       a hand figure from the kit's isolbox card stands in (173.7 fF on the third layout,
+       params/allowances.toml, uwb:allowance:well-junction)
    * - DR19
      - with body bias, the ss -40 C crossing still needs the gates within 4 mV of the
        rails; with rppd bcs it misses even at 0 mV

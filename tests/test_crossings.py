@@ -1,7 +1,6 @@
 """The crossing study's deck (studies/crossings/sparam_corner.sp): on the first point's
 schematic against signoff's own schematic run at ss_hot, then on the block's point at the
-passive crossings that signoff's rows cannot set (signoff/pending uwb_lna:spec:passives_crossing)
-and at the review's cases with the bias generator drawn."""
+passive crossings and at the review's cases with the bias generator drawn."""
 
 import tomllib
 
@@ -86,16 +85,16 @@ def miss(row: str, text: str):
 
 @pytest.mark.parametrize("mos, res_cap, temp_c, name", [
     pytest.param("ss", "typ", -40, "s11_max_db", marks=miss(
-        "passives_crossing", "ss, res and cap typ, -40 C gives S11 -9.94 dB against -10")),
+        "s11_crossing", "ss, res and cap typ, -40 C gives S11 -9.94 dB against -10")),
     pytest.param("ss", "typ", -40, "gain_min_db", marks=miss(
-        "passives_crossing", "ss, res and cap typ, -40 C gives gain 9.78 dB against 10")),
+        "gain_crossing", "ss, res and cap typ, -40 C gives gain 9.78 dB against 10")),
     pytest.param("ss", "wcs", -40, "s11_max_db", marks=miss(
         "s11_crossing", "ss, res and cap wcs, -40 C gives S11 -9.51 dB on the schematic")),
     pytest.param("ss", "wcs", -40, "gain_min_db", marks=miss(
         "gain_crossing", "ss, res and cap wcs, -40 C gives gain 9.998 dB on the schematic")),
     pytest.param("ss", "bcs", -40, "s11_max_db"),
     pytest.param("ss", "bcs", -40, "gain_min_db", marks=miss(
-        "passives_crossing", "ss, res and cap bcs, -40 C gives gain 9.42 dB against 10")),
+        "gain_crossing", "ss, res and cap bcs, -40 C gives gain 9.42 dB on the schematic")),
     pytest.param("ff", "bcs", 125, "s11_max_db", marks=miss(
         "s11_crossing", "ff, res and cap bcs, 125 C gives S11 -9.04 dB on the schematic")),
     pytest.param("ff", "bcs", 125, "gain_min_db", marks=miss(

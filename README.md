@@ -70,8 +70,9 @@ re-derives the P/N ratio X = 0.5 with sympy (docs/design-equations.md).
 - the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice, KLayout, Magic,
   Netgen and Python 3.11 or newer with venv and pip (PyPI reachable on first use);
 - `signoff`, the project's sign-off command: `signoff run signoff/uwb_lna.toml` runs
-  DRC, LVS, extraction and every specification bench at the three corners and over
-  mismatch, and compares the locked specification. **Only a last line `SIGNOFF PASS`
+  DRC, LVS, extraction and every specification bench at five corners (the locked tt,
+  ss_hot and ff_cold, and our own ss_hot_bcs and ff_cold_wcs with the passives crossed,
+  docs/crossings.md) and over mismatch, and compares the locked specification. **Only a last line `SIGNOFF PASS`
   is signed off.** `SIGNOFF OPEN` means every failing item is on signoff/pending,
   which lists what is not met yet.
 

@@ -99,7 +99,8 @@ the four copies run two at a time; that has not been measured. `make guard-ring`
 On 2026-12-23 at commit e64bbb2, on 8 cores: `make study-pcell` (13 test cells drawn by
 KLayout, `signoff extract` on them, the fit) took 4.8 s. `make study-nodes` takes about 1 s
 and `make study-parasitics` (16 variants, two corners) 8 s. The whole `signoff run` on the
-low-parasitic core took 15 s, as before.
+low-parasitic core took 15 s, as before. `make study-well-taps` (the variant's DRC and LVS, and
+the sparam and noise benches at tt and ss_hot on both layouts) took about 20 s on 2026-12-23.
 
 ## CI (.ci/run)
 
@@ -156,6 +157,23 @@ took 20.5 to 21.0 s at each corner with `signoff sim` (8 cores, 2026-12-23), of 
 script takes about 0.3 s. At a 2.5 ps step the same runs took 46 to 59 s. The three corners
 run side by side in the spec check, so the bench adds about 21 s there on 8 cores and, by
 these single-run figures, about 42 s on 2 cores.
+
+## Five corners
+
+signoff/uwb_lna.toml adds the passives crossings ss_hot_bcs and ff_cold_wcs beside the three
+locked corners (docs/crossings.md), so every bench without its own corner list runs five times,
+and the crossing rows run eight sparam cases and four noise cases. Measured on 2026-12-23:
+
+| run | spec (s) | faults (s) | whole (s) |
+|---|---|---|---|
+| `signoff run signoff/uwb_lna.toml`, 8 cores shared with three other engineers' runs, commit 94e1ee6's configuration | 130 | 674 | 805 (signoff alone) |
+| clean-clone `.ci/run` with an empty HOME at commit 94e1ee6, pinned to two cores (`taskset -c 6,7`) | 387 | 613 | 1,153 (the whole CI, `make test` 119 s of it) |
+
+The faults set the wall time in both. enable-shrunk now runs the enable bench at five corners one
+after another (84 to 199 ns, so it still fails spec:enable). The two-core CI took 19.2 minutes,
+within the 45-minute target and the 60-minute limit. Before the two corners the CI took 646 s on
+8 cores (commit b3d8416, the closing note of that stop); the two-core figure of that commit was
+not measured.
 
 ## Not measured yet
 

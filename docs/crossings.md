@@ -17,8 +17,8 @@ bias margins beside S11 and gain.
 
 ## After extraction
 
-`signoff run signoff/uwb_lna.toml` of 2026-12-23 on the views of commit b3d8416 with the two
-corners added (the commit that adds them), on the tool's point with the bias generator. The
+`signoff run signoff/uwb_lna.toml` of 2026-12-23 with the configuration of commit 94e1ee6 (its
+views are those of b3d8416), on the tool's point with the bias generator. The
 first five lines are the corners of the configuration, the rest the crossing rows at the other
 temperature. Misses are in bold.
 
@@ -90,7 +90,7 @@ goes into the generator.
 ## Against the divider bias
 
 With the first-cut dividers the same deck on the tool's point gave S11 -5.75 dB and gain
-6.08 dB at ss -40 C with bcs passives (signoff/pending, uwb_lna:spec:passives_crossing),
+6.08 dB at ss -40 C with bcs passives (the figures of the pending row that stood for the passives crossings before they became corners),
 against -10.25 and 9.42 dB now. After extraction, signoff's run on the views of commit
 e64bbb2 gave -5.36 dB and 5.61 dB at 208 uA at ss -40 C, and -5.72 dB and 6.87 dB at 989 uA
 at ff 125 C (docs/core-layout.md). On the first point's schematic the dividers kept GN and
