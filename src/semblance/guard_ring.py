@@ -36,18 +36,19 @@ class Result:
     width_um: float = 0.0  # and its least width
 
 
-def read(path: Path) -> db.Layout:
+def read(path: Path, error: type[Exception] = GuardRingError, step: str = "guard ring") -> db.Layout:
+    """The GDS as KLayout reads it; a missing or garbled file raises error, named by step."""
     if not path.is_file():
-        raise GuardRingError(f"guard ring: no GDS at {path}")
+        raise error(f"{step}: no GDS at {path}")
     with path.open("rb") as f:
         head = f.read(len(GDS_HEADER))
     if head != GDS_HEADER:
-        raise GuardRingError(f"guard ring: {path} is not a GDS file (no GDSII header)")
+        raise error(f"{step}: {path} is not a GDS file (no GDSII header)")
     layout = db.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as e:
-        raise GuardRingError(f"guard ring: klayout cannot read {path}: {e}") from e
+        raise error(f"{step}: klayout cannot read {path}: {e}") from e
     return layout
 
 

@@ -19,12 +19,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import kit as kitcards
+from . import guard_ring, kit as kitcards
 
 PAIR_CELL = "input_pair"
 NWELL = (31, 0)
 NBULAY = (32, 0)
-GDS_HEADER = b"\x00\x06\x00\x02"
 TOLERANCE = 0.10  # the hand figure against ngspice on the same card: a factor of 2 is far outside
 
 
@@ -52,18 +51,7 @@ def sha256(path: Path) -> str:
 
 
 def _layout(path: Path) -> db.Layout:
-    path = Path(path)
-    if not path.is_file():
-        raise JunctionError(f"{path}: no GDS")
-    with path.open("rb") as f:
-        if f.read(len(GDS_HEADER)) != GDS_HEADER:
-            raise JunctionError(f"{path}: not a GDS file (no GDSII header)")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as e:
-        raise JunctionError(f"{path}: klayout cannot read it: {e}") from None
-    return layout
+    return guard_ring.read(Path(path), JunctionError, "well junction")
 
 
 def _region(layout: db.Layout, cell: db.Cell, layer: tuple[int, int]) -> db.Region:
