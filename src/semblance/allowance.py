@@ -392,22 +392,27 @@ def _toml(value: float | int | str) -> str:
     return text + ".0" if re.fullmatch(r"-?\d+", text) else text
 
 
-def extracted_gds(report: Path) -> Path:
-    """The GDS that the signoff run of report read, found beside the project it ran in (the
-    report lies in ROOT/build/signoff/NAME/) and held to the digest the report gives."""
+def _report(report: Path, missing: str) -> tuple[dict, str, str]:
+    """A signoff run's report.json, with the name and digest of the GDS it read."""
     import json
 
-    from . import junction
-
-    report = Path(report)
     try:
-        data = json.loads(report.read_text())
+        data = json.loads(Path(report).read_text())
         name, digest = next((k, v) for k, v in data["inputs"].items() if k.endswith(".gds"))
     except FileNotFoundError:
         raise AllowanceError(f"{report}: no signoff report beside the netlist") from None
     except (ValueError, KeyError, StopIteration, AttributeError) as e:
-        raise AllowanceError(f"{report}: no GDS input in it ({e!r})") from None
-    gds = report.resolve().parents[3] / name
+        raise AllowanceError(f"{report}: {missing} in it ({e!r})") from None
+    return data, name, str(digest)
+
+
+def extracted_gds(report: Path) -> Path:
+    """The GDS that the signoff run of report read, found beside the project it ran in (the
+    report lies in ROOT/build/signoff/NAME/) and held to the digest the report gives."""
+    from . import junction
+
+    _, name, digest = _report(report, "no GDS input")
+    gds = Path(report).resolve().parents[3] / name
     if not gds.is_file():
         raise AllowanceError(f"{report}: the GDS it read, {gds}, is not there any more")
     if junction.sha256(gds) != digest:
@@ -418,16 +423,11 @@ def extracted_gds(report: Path) -> Path:
 
 def run_of(report: Path) -> dict[str, str]:
     """The signoff run that extracted the netlist: its version, verdict and the layout it read."""
-    import json
-
+    data, _, digest = _report(report, "no version, verdict or GDS input")
     try:
-        data = json.loads(Path(report).read_text())
-        gds = next(v for k, v in data["inputs"].items() if k.endswith(".gds"))
         return {"signoff_version": str(data["version"]), "signoff_verdict": str(data["verdict"]),
-                "gds_sha256": str(gds)}
-    except FileNotFoundError:
-        raise AllowanceError(f"{report}: no signoff report beside the netlist") from None
-    except (ValueError, KeyError, StopIteration, AttributeError) as e:
+                "gds_sha256": digest}
+    except (KeyError, TypeError) as e:
         raise AllowanceError(f"{report}: no version, verdict or GDS input in it ({e!r})") from None
 
 

@@ -59,13 +59,8 @@ def _param(text: str, name: str, card: Path) -> str:
 
 
 def _number(expr: str, card: Path, name: str) -> float:
-    # The cards write plain numbers or a product such as 1.1*1.5E-15.
-    if not re.fullmatch(r"[0-9eE.+\-*]+", expr):
-        raise KitError(f"{card}: {name} = {expr} is not a number this reader knows")
-    value = 1.0
-    for part in expr.split("*"):
-        value *= float(part)
-    return value
+    # plain numbers or a product such as 1.1*1.5E-15, through the diode cards' reader
+    return _expression(expr, {}, card, name)
 
 
 def _corner_value(kit: str, library: str, corner: str, name: str) -> float:
