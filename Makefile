@@ -16,7 +16,7 @@ SOURCES    := $(wildcard src/semblance/*.py)
 .PHONY: all views netlist gds test extract signoff first-point study-cs-stage study-parasitics \
         study-noise-frequency study-crossings study-c1 study-noise paper-fixture paper ratio design allowances \
         agreement turn-on study-halved study-pcell study-nodes layout-sweep guard-ring clean FORCE \
-        third-layout study-well-taps
+        third-layout study-well-taps gate-networks
 
 all: views
 
@@ -208,6 +208,12 @@ turn-on: $(VENV)/.ok
 # The input-nmos-halved fault's S11, predicted at the point before signoff runs it.
 study-halved: $(VENV)/.ok
 	$(PY) studies/faults/halved.py --op $(OP)
+
+# params/gate_networks.toml (committed, read by the design map): the impedance into GN and GP
+# with the core's gates taken off them, their noise at 4 GHz and the stack current, at every
+# corner of the request, on the schematic and with the decaps in rfmode=1.
+gate-networks: $(VENV)/.ok
+	$(PY) -m semblance.gate_network $(OP) --out params/gate_networks.toml --run-dir build/gate_networks
 
 # The reference paper's 65 nm analytical columns, rerun, and the P/N ratio derivation.
 paper: $(VENV)/.ok
