@@ -117,3 +117,59 @@ fault's run in `signoff run` of 2026-12-23 measured 123.75, 188.75 and 85.75 ns,
 row fails at tt and ss_hot and the fault is caught. A narrower switch (0.15 um) cannot be
 drawn, because its drain landing would not fit between its gate and source bars, and the
 layout generator refuses it with that message.
+
+## Gate networks
+
+At 3-5 GHz each core gate sees the generator, not an AC ground. GN is held by the decap MDN,
+RTOP and the loop's pull MC1, and GP by MDP, RBOT and MM2. `make gate-networks`
+(src/semblance/gate_network.py, deck studies/gate_networks/gate_networks.sp) runs every corner
+of designs/uwb_tag.toml on the block's schematic and writes params/gate_networks.toml, which
+the design map reads through z_gn_ohm() and z_gp_ohm(). In the deck's copy of the netlist MN
+and MP take their gates from VCVS copies of GN and GP, so they keep their bias but do not load
+the gate under test. A 1 A AC current into GN (then GP) gives the impedance over 1-6 GHz in
+26 points, and `.noise` on the same node gives the open-circuit noise at 4 GHz. Every corner
+is run twice, once as the schematic is written and once with MDN and MDP in the kit's
+rfmode=1 (PSP's NQS channel and its gate resistance).
+
+The figures below are from `make gate-networks` of 2026-12-23 at commit 013f96d (3.5 s for
+seven corners, two runs each). Impedances are at 4 GHz, noise is the open-circuit density.
+
+| corner | Z_GN (ohm) | Z_GN, rfmode=1 (ohm) | noise on GN, rfmode=1 (nV/rtHz) | Z_GP (ohm) | I_stack (uA) | I_stack / 471 uA |
+|---|---|---|---|---|---|---|
+| tt | 0.093 - j9.86 | 47.7 - j12.5 | 0.289, 0.930 | 0.015 - j5.08 | 498.5 | 1.058 |
+| ss_hot | 0.092 - j10.36 | 51.3 - j16.4 | 0.320, 1.132 | 0.014 - j5.30 | 503.3 | 1.068 |
+| ff_cold | 0.095 - j9.41 | 45.2 - j10.5 | 0.245, 0.789 | 0.015 - j4.89 | 537.7 | 1.141 |
+| ss_cold | 0.089 - j10.07 | 45.6 - j11.3 | 0.250, 0.783 | 0.014 - j5.16 | 289.8 | 0.615 |
+| ff_hot | 0.097 - j9.69 | 50.5 - j15.4 | 0.309, 1.128 | 0.015 - j5.02 | 773.8 | 1.642 |
+| ss_hot_res_bcs | 0.100 - j10.34 | 51.0 - j16.1 | 0.321, 1.127 | 0.017 - j5.30 | 594.2 | 1.261 |
+| ff_cold_res_wcs | 0.088 - j9.42 | 45.4 - j10.6 | 0.245, 0.791 | 0.013 - j4.89 | 450.2 | 0.955 |
+
+On the schematic as written the decaps are quasi-static PSP, so each gate sees a near-ideal
+capacitor (4.0 pF on GN, 7.8 pF on GP) with well under 1 ohm in series. The noise is another
+matter: MDN's induced gate noise (PSP's igig row) gives 0.289 nV/rtHz on GN at tt, which is
+54 times 4kT Re(Z_GN), because the quasi-static model carries that noise without the channel
+resistance that goes with it (115 times on GP). With rfmode=1 the network is close to thermal
+(v^2 / 4kT Re(Z) is 1.09 on GN and 1.37 on GP at tt), and Re(Z_GN) is 47.7 ohm. About 40 ohm of
+that is the rf model's fixed gate resistance rgo, which a lone MDN shows whatever its finger
+count (49.2 ohm at 8 fingers, 49.3 at 16, 53.1 at one). The benches and signoff use rfmode=0,
+so the map should take the schematic's keys to match them and the _nqs keys as the bound on
+what the silicon may add.
+
+As a hand check, MDN as a MOS capacitor at tt is Cox W L = 4.93 pF (the kit's toxo of
+2.2404 nm, epsilon 3.9, drawn 80 um by 4 um) in series with R_ch / 12 = 12.0 ohm, where R_ch is
+1/gds of MDN at VDS = 0 from the same .op (144 ohm). That gives 12.0 - j8.07 ohm at 4 GHz. The
+schematic's reactance is 1.22 times the hand figure and tests/test_gate_network.py holds it
+within 35%. The schematic's resistance (0.093 ohm) misses R_ch / 12 by two orders and stays in
+the tests as a listed miss. Note that at 4 GHz the channel's omega R_ch C is about 14, so the
+R_ch / 12 limit is only approximate (the exact distributed line gives 11.2 - j12.6 ohm with the
+.op's 3.95 pF), which the rfmode=1 reactance of -j12.5 ohm follows.
+
+The generator sets 498.5 uA in the stack at tt against the design's 471 uA. Two steps make
+it. The replica carries 2 x 13.49 uA rather than 2 x 13.86 uA, which scaled by the replica ratio
+(17.0) is 458.6 uA. The core then runs 8.7% above its replica, because MQN is a single 2.65 um
+finger against MN's nine 5 um fingers. A device of MQN's size at MN's own voltages carries only
+418.5 uA scaled, so MQN needs more VGS, XQ sits 4.4 mV below X, and MP gets more VSG than MQP
+(MP's VSD is also 31 mV larger, 0.286 V against 0.255 V). A device of MQP's size at MP's
+voltages reproduces the stack current within 0.4% at every corner, so the P side's scaling is
+exact and the error lies in the N replica's geometry and in the voltages it leaves on MP.
+params/gate_networks.toml keeps i_stack_a and these figures per corner.
