@@ -134,7 +134,7 @@ rfmode=1 (PSP's NQS channel and its gate resistance).
 The figures below are from `make gate-networks` of 2026-12-23 at commit 013f96d (3.5 s for
 seven corners, two runs each). Impedances are at 4 GHz, noise is the open-circuit density.
 
-| corner | Z_GN (ohm) | Z_GN, rfmode=1 (ohm) | noise on GN, rfmode=1 (nV/rtHz) | Z_GP (ohm) | I_stack (uA) | I_stack / 471 uA |
+| corner | Z_GN (ohm) | Z_GN, rfmode=1 (ohm) | noise on GN, schematic and rfmode=1 (nV/rtHz) | Z_GP (ohm) | I_stack (uA) | I_stack / 471 uA |
 |---|---|---|---|---|---|---|
 | tt | 0.093 - j9.86 | 47.7 - j12.5 | 0.289, 0.930 | 0.015 - j5.08 | 498.5 | 1.058 |
 | ss_hot | 0.092 - j10.36 | 51.3 - j16.4 | 0.320, 1.132 | 0.014 - j5.30 | 503.3 | 1.068 |
@@ -150,8 +150,9 @@ matter: MDN's induced gate noise (PSP's igig row) gives 0.289 nV/rtHz on GN at t
 54 times 4kT Re(Z_GN), because the quasi-static model carries that noise without the channel
 resistance that goes with it (115 times on GP). With rfmode=1 the network is close to thermal
 (v^2 / 4kT Re(Z) is 1.09 on GN and 1.37 on GP at tt), and Re(Z_GN) is 47.7 ohm. About 40 ohm of
-that is the rf model's fixed gate resistance rgo, which a lone MDN shows whatever its finger
-count (49.2 ohm at 8 fingers, 49.3 at 16, 53.1 at one). The benches and signoff use rfmode=0,
+that is the rf model's fixed gate resistance rgo. A one-off ngspice run of a lone MDN at tt
+(2026-12-23, not kept in the tree) shows it whatever the finger count: 49.2 ohm at 8 fingers,
+49.3 at 16 and 53.1 at one. The benches and signoff use rfmode=0,
 so the map should take the schematic's keys to match them and the _nqs keys as the bound on
 what the silicon may add.
 
@@ -161,8 +162,8 @@ As a hand check, MDN as a MOS capacitor at tt is Cox W L = 4.93 pF (the kit's to
 schematic's reactance is 1.22 times the hand figure and tests/test_gate_network.py holds it
 within 35%. The schematic's resistance (0.093 ohm) misses R_ch / 12 by two orders and stays in
 the tests as a listed miss. Note that at 4 GHz the channel's omega R_ch C is about 14, so the
-R_ch / 12 limit is only approximate (the exact distributed line gives 11.2 - j12.6 ohm with the
-.op's 3.95 pF), which the rfmode=1 reactance of -j12.5 ohm follows.
+R_ch / 12 limit is only approximate (the exact distributed line gives 11.2 - j12.6 ohm by hand with
+the .op's Cgg of 3.95 pF), which the rfmode=1 reactance of -j12.5 ohm follows.
 
 The generator sets 498.5 uA in the stack at tt against the design's 471 uA. Two steps make
 it. The replica carries 2 x 13.49 uA rather than 2 x 13.86 uA, which scaled by the replica ratio
