@@ -16,7 +16,7 @@ SOURCES    := $(wildcard src/semblance/*.py)
 .PHONY: all views netlist gds test extract signoff first-point study-cs-stage study-parasitics \
         study-noise-frequency study-crossings study-c1 study-noise paper-fixture paper ratio design allowances \
         agreement turn-on study-halved study-pcell study-nodes layout-sweep guard-ring clean FORCE \
-        third-layout study-well-taps
+        third-layout study-well-taps study-wiring-noise study-wiring-widths
 
 all: views
 
@@ -244,6 +244,17 @@ third-layout: $(VENV)/.ok
 	cd $(THIRD) && TMPDIR=$(CURDIR)/$(THIRD)/build/tmp/gds KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 	  $(KLAYOUT) -zz -rd op=designs/uwb_lna.op.toml -rd out=build/gds/uwb_lna.gds -r src/semblance/layout.py
 	cd $(THIRD) && signoff run signoff/uwb_lna.toml --only drc,lvs,pex
+
+# Wiring noise of the third layout (run make third-layout first): each wiring path of the
+# allowances by a second method (ngspice .op, 1 A in), then NF at 4 GHz at ss_hot and tt with
+# the wiring resistors as extracted, all at 1 mohm, and one net's back at a time.
+study-wiring-noise: $(VENV)/.ok
+	$(PY) studies/wiring_noise/r_by_spice.py
+	$(PY) studies/wiring_noise/nf_wiring.py
+
+# The same paths with the third layout redrawn at Wn 20, 40 and 60 um (build/wiring_widths).
+study-wiring-widths: $(VENV)/.ok
+	$(PY) studies/wiring_noise/widths.py
 
 signoff: views
 	signoff run signoff/uwb_lna.toml

@@ -33,7 +33,7 @@ def variant(tmp_path, *edits: tuple[str, str]):
 
 def test_case_reads_and_a_node_counts_other_nets_only():
     extracted = allowance.read(CASE)
-    assert len(extracted.devices) == 15
+    assert len(extracted.devices) == 18
     total, split = allowance.node_capacitance(extracted, "X")
     assert total == pytest.approx(39 * FF)  # not Cw4, between two pieces of x
     assert split["vss"] == pytest.approx(10 * FF)
@@ -176,3 +176,67 @@ def test_the_gds_is_the_one_the_run_extracted(tmp_path):
     report.write_text('{"inputs": {}}')
     with pytest.raises(allowance.AllowanceError, match="no GDS input"):
         allowance.extracted_gds(report)
+
+
+# gates from their decaps, rails from their pins, drains to their loads (pex_small.spice)
+WIRING_BY_HAND = {
+    "gn_ohm": 10, "gp_ohm": 6,
+    "vss_rp_ohm": 2 * 12 / 14,  # 2 ohm, or 4 + 8 round by CB
+    "vss_gn_decap_ohm": 3, "vss_body_ohm": 4 * 10 / 14, "vdd_rn_ohm": 5, "vdd_gp_decap_ohm": 1.5,
+    "out_ohm": 7, "out_pin_ohm": 3, "dp_ohm": 9,
+}
+
+
+def test_wiring_noise_paths_by_hand_and_read_back():
+    assert set(WIRING_BY_HAND) == set(allowance.WIRING_NOISE)
+    result = allowance.fit(allowance.read(CASE), small_op())
+    read_back = tomllib.loads(allowance.render(result, CASE, FIRST_POINT))["allowance"]
+    for key, ohm in WIRING_BY_HAND.items():
+        assert result["allowance"][key] == pytest.approx(ohm), key
+        assert read_back[key] == pytest.approx(ohm, rel=1e-5), key
+    assert read_back["gn_gate_ohm_per_finger"] == pytest.approx(20, rel=1e-5)
+
+
+@pytest.mark.parametrize("to_rp, to_cb", [(2, 4), (4, 2)])
+def test_each_rail_path_keeps_its_own_end(tmp_path, to_rp, to_cb):
+    path = variant(tmp_path, ("Rw21 VSS VSS__t4 2", f"Rw21 VSS VSS__t4 {to_rp}"),
+                   ("Rw24 VSS VSS__t6 4", f"Rw24 VSS VSS__t6 {to_cb}"))
+    paths = allowance.wiring_paths(allowance.read(path))
+    assert paths["vss_rp_ohm"] == pytest.approx(to_rp * (to_cb + 8) / (to_rp + to_cb + 8))
+    assert paths["vss_body_ohm"] == pytest.approx(to_cb * (to_rp + 8) / (to_rp + to_cb + 8))
+    assert (paths["vss_rp_ohm"] < paths["vss_body_ohm"]) == (to_rp < to_cb)
+
+
+def test_the_gate_return_is_the_decap_not_the_divider(tmp_path):
+    # a strap from the divider's end to the fingers: 10 ohm || (5 + 10) from the decap, while
+    # the divider's end shorted to the decap would give 5 ohm
+    path = variant(tmp_path, ("Rw31 body body__w2 11\n", "Rw31 body body__w2 11\nRw32 gn__t1 gn__t2 10\n"))
+    result = allowance.fit(allowance.read(path), small_op())
+    assert result["allowance"]["gn_ohm"] == pytest.approx(6)
+    assert result["extracted"]["gn_gate_ohm"] == pytest.approx(5)
+
+
+@pytest.mark.parametrize("edits, what", [
+    ((("Rw29 OUT__t0 OUT__t2 7\n", ""),), "on net out, OUT__t0 is not connected"),
+    ((("Rw30 dp__t1 dp__t2 9\n", ""),), "on net dp, dp__t0, dp__t1 is not connected"),
+    ((("Rw24 VSS VSS__t6 4\n", ""), ("Rw25 VSS__t4 VSS__t6 8\n", "")),
+     "on net vss, VSS is not connected by Rw to VSS__t6"),
+    ((("Rw26 VDD VDD__t2", "Rw26 VDD__t3 VDD__t2"), ("Rw27 VDD VDD__t0", "Rw27 VDD__t3 VDD__t0")),
+     "no pin piece of net vdd"),
+    ((("Rw17 OUT OUT__t0", "Rw17 OUT__t3 OUT__t0"),), "no pin piece of net out"),
+    ((("X15 VSS__t4 dp__t2 VSS__t5 rppd l=6.435u w=3u b=0 postsim=1\n", ""),), "(RP)"),
+    ((("X16 VDD__t2 OUT__t2 VSS__t5 rppd l=6.435u w=3u b=0 postsim=1\n", ""),), "(RN)"),
+    ((("X17 body__w2 VSS__t6 cap_cmim", "X17 body__w2 VDD__t0 cap_cmim"),), "(CB)"),
+    ((("X14 VDD__t0 gp__t2 VDD__t0", "X14 VDD__t0 gp__t2 VSS__t2"),), "(GP decap)"),
+])
+def test_a_missing_path_or_device_is_named(tmp_path, edits, what):
+    path = variant(tmp_path, *edits)
+    with pytest.raises(allowance.AllowanceError, match=re.escape(what)):
+        allowance.fit(allowance.read(path), small_op())
+
+
+def test_two_loads_on_one_rail_are_refused(tmp_path):
+    rp = "X15 VSS__t4 dp__t2 VSS__t5 rppd l=6.435u w=3u b=0 postsim=1\n"
+    path = variant(tmp_path, (rp, rp + rp.replace("X15", "X18")))
+    with pytest.raises(allowance.AllowanceError, match=r"2 devices fit .*\(RP\): X15, X18"):
+        allowance.wiring_paths(allowance.read(path))

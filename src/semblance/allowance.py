@@ -24,6 +24,11 @@ _SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
           "p": 1e-12, "f": 1e-15}
 
 
+# wiring paths whose thermal noise the design map adds; X and BODY have theirs already
+WIRING_NOISE = ("gn_ohm", "gp_ohm", "vss_rp_ohm", "vss_gn_decap_ohm", "vss_body_ohm", "vdd_rn_ohm",
+                "vdd_gp_decap_ohm", "out_ohm", "out_pin_ohm", "dp_ohm")
+
+
 class AllowanceError(ValueError):
     """An extracted netlist that cannot give the allowances: the message names the file and line,
     or the device or net that is missing."""
@@ -265,6 +270,106 @@ def core_devices(extracted: Extracted) -> CoreDevices:
     return CoreDevices(tuple(mn), tuple(mp), tuple(c1), cc[0], rb[0])
 
 
+@dataclass(frozen=True)
+class Returns:
+    rp: Device  # load of MP, DP to VSS
+    rn: Device  # load of MN, VDD to OUT
+    cb: Device  # well decap, BODY to VSS
+    mdn: tuple[Device, ...]  # GN decap, one device a finger
+    mdp: tuple[Device, ...]
+
+
+def _one(found: list[Device], what: str, path: Path) -> Device:
+    _find(found, what, path)
+    if len(found) > 1:
+        raise AllowanceError(f"{path}: {len(found)} devices fit {what}: "
+                             f"{', '.join(d.name for d in found)}")
+    return found[0]
+
+
+def return_devices(extracted: Extracted) -> Returns:
+    """The loads, the gate decaps and the well decap, through which the core's signal and
+    noise currents return to the rails."""
+    devices, path = extracted.devices, extracted.path
+
+    def rppd(one: str, other: str) -> list[Device]:
+        return [d for d in devices if d.model == "rppd"
+                and {net_of(d.nodes[0]), net_of(d.nodes[1])} == {one, other}]
+
+    def decap(model: str, gate: str, rail: str) -> list[Device]:
+        return [d for d in devices if d.model == model and _on(d.nodes[1], gate)
+                and _on(d.nodes[0], rail) and _on(d.nodes[2], rail)]
+
+    return Returns(
+        rp=_one(rppd("dp", "vss"), "rppd between dp and vss (RP)", path),
+        rn=_one(rppd("vdd", "out"), "rppd between vdd and out (RN)", path),
+        cb=_one([d for d in devices if d.model == "cap_cmim" and _on(d.nodes[0], "body")
+                 and _on(d.nodes[1], "vss")], "cap_cmim with PLUS on body and MINUS on vss (CB)",
+                path),
+        mdn=tuple(_find(decap("sg13_lv_nmos", "gn", "vss"), "sg13_lv_nmos with its gate on gn and "
+                        "drain and source on vss (GN decap)", path)),
+        mdp=tuple(_find(decap("sg13_lv_pmos", "gp", "vdd"), "sg13_lv_pmos with its gate on gp and "
+                        "drain and source on vdd (GP decap)", path)))
+
+
+def pin(extracted: Extracted, net: str) -> str:
+    """The piece of a net that carries the port's own name, as Magic writes it."""
+    for r in extracted.resistors:
+        for piece in (r.a, r.b):
+            if "__" not in piece and piece.lower() == net.lower():
+                return piece
+    raise AllowanceError(f"{extracted.path}: no pin piece of net {net.lower()} among the Rw")
+
+
+def _ends(device: Device, net: str, count: int) -> set[str]:
+    return {p for p in device.nodes[:count] if _on(p, net)}
+
+
+def path_ends(extracted: Extracted) -> dict[str, tuple[str, set[str], set[str]]]:
+    """The net and the two piece sets of each wiring path whose thermal noise reaches the core:
+    the gates from their decaps, the rails from their pins to the loads and decaps, the drains
+    to their loads and the pin, X from C_1 to the sources and the wells from RB to the bodies."""
+    core = core_devices(extracted)
+    returns = return_devices(extracted)
+
+    # at 4 GHz the gate's return is its decap alone, the divider sits behind a kilohm or more
+    mn_gates = {d.nodes[1] for d in core.mn}
+    mp_gates = {d.nodes[1] for d in core.mp}
+    mn_drains = {p for d in core.mn for p in (d.nodes[0], d.nodes[2]) if _on(p, "out")}
+    mp_drains = {p for d in core.mp for p in (d.nodes[0], d.nodes[2]) if _on(p, "dp")}
+    c1_pieces = {d.nodes[1] for d in core.c1}
+    sources = {p for d in core.mn + core.mp for p in (d.nodes[0], d.nodes[2]) if _on(p, "x")}
+    vss, vdd = {pin(extracted, "vss")}, {pin(extracted, "vdd")}
+    mdn_return = {p for d in returns.mdn for p in (d.nodes[0], d.nodes[2], d.nodes[3])}
+    mdp_return = {p for d in returns.mdp for p in (d.nodes[0], d.nodes[2], d.nodes[3])}
+    for piece in mdn_return | mdp_return:
+        if net_of(piece) not in ("vss", "vdd"):
+            raise AllowanceError(f"{extracted.path}: a decap's bulk is on {net_of(piece)}, "
+                                 "not on its rail")
+    rb_body = {p for p in core.rb.nodes[:2] if _on(p, "body")}
+
+    return {
+        "gn_ohm": ("gn", {d.nodes[1] for d in returns.mdn}, mn_gates),
+        "gp_ohm": ("gp", {d.nodes[1] for d in returns.mdp}, mp_gates),
+        "vss_rp_ohm": ("vss", vss, _ends(returns.rp, "vss", 2)),
+        "vss_gn_decap_ohm": ("vss", vss, {p for p in mdn_return if _on(p, "vss")}),
+        "vss_body_ohm": ("vss", vss, {returns.cb.nodes[1]}),
+        "vdd_rn_ohm": ("vdd", vdd, _ends(returns.rn, "vdd", 2)),
+        "vdd_gp_decap_ohm": ("vdd", vdd, {p for p in mdp_return if _on(p, "vdd")}),
+        "out_ohm": ("out", mn_drains, _ends(returns.rn, "out", 2)),
+        "out_pin_ohm": ("out", mn_drains, {pin(extracted, "out")}),
+        "dp_ohm": ("dp", mp_drains, _ends(returns.rp, "dp", 2)),
+        "x_ohm": ("x", c1_pieces, sources),
+        "body_ohm": ("body", rb_body, {d.nodes[3] for d in core.mn + core.mp}),
+    }
+
+
+def wiring_paths(extracted: Extracted) -> dict[str, float]:
+    """Each path of path_ends in ohm."""
+    return {key: resistance(extracted, net, first, second)
+            for key, (net, first, second) in path_ends(extracted).items()}
+
+
 def _drive(extracted: Extracted, gate: str, model: str, rail: str, name: str) -> set[str]:
     """Pieces of a gate net where its divider (rppd ends) and decap (gate) connect."""
     divider = {p for d in extracted.devices if d.model == "rppd" for p in d.nodes[:2]
@@ -351,6 +456,10 @@ def fit(extracted: Extracted, op: OperatingPoint) -> dict[str, dict[str, float |
         "body_well_ohm": body_ohm,
         "body_wiring_f": body_total,
     }
+    # Ohm at every point, not per unit: redrawn at Wn 20 and 60 um the rails and GN moved 6% at
+    # most and OUT and DP 30%, where per finger or per width would be off by up to 2 times.
+    paths = wiring_paths(extracted)
+    allowance |= {key: paths[key] for key in WIRING_NOISE}
     totals: dict[str, float | int | str] = {
         "x_total_f": x_total,
         "x_to_vss_f": x_vss,

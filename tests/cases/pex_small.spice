@@ -1,4 +1,5 @@
-* uwb_lna core in small, in the line forms of the extracted netlist: MN 2 x 5 um, MP 4 x 5.5 um
+* uwb_lna core in small, in the line forms of the extracted netlist: MN 2 x 5 um, MP 4 x 5.5 um,
+* with the loads, CB and the rails' pins
 .subckt uwb_lna RFIN OUT EN VDD VSS
 X0 OUT__t0 gn__t2 x__s0 body__w1 sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
 X1 x__s1 gn__t2 OUT__t0 body__w1 sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
@@ -15,6 +16,9 @@ X11 VSS__t2 gn VSS__t2 VSS__t3 sg13_lv_nmos ad=1.9p pd=10.38u as=0 ps=0 w=10u l=
 X12 net_2_3 gp__t0 VSS__t1 rppd l=18.655u w=0.5u b=0 postsim=1
 X13 gpb gp__t1 VSS__t1 rppd l=1.275u w=0.5u b=0 postsim=1
 X14 VDD__t0 gp__t2 VDD__t0 VDD__t1 sg13_lv_pmos ad=1.9p pd=10.38u as=0 ps=0 w=10u l=4u pre_layout=0
+X15 VSS__t4 dp__t2 VSS__t5 rppd l=6.435u w=3u b=0 postsim=1
+X16 VDD__t2 OUT__t2 VSS__t5 rppd l=6.435u w=3u b=0 postsim=1
+X17 body__w2 VSS__t6 cap_cmim l=25.765u w=25.765u
 Rw0 x__c1 x 2
 Rw1 x x__s0 4
 Rw2 x x__s1 4
@@ -36,6 +40,17 @@ Rw17 OUT OUT__t0 3
 Rw18 OUT__t0 OUT__t1 5
 Rw19 dp dp__t0 4
 Rw20 dp__t0 dp__t1 6
+Rw21 VSS VSS__t4 2
+Rw22 VSS VSS__t2 3
+Rw23 VSS__t2 VSS__t3 1
+Rw24 VSS VSS__t6 4
+Rw25 VSS__t4 VSS__t6 8
+Rw26 VDD VDD__t2 5
+Rw27 VDD VDD__t0 1.5
+Rw28 VDD__t0 VDD__t1 0.5
+Rw29 OUT__t0 OUT__t2 7
+Rw30 dp__t1 dp__t2 9
+Rw31 body body__w2 11
 Cw0 x__c1 VSS 1e-14
 Cw1 x__s2 dp__t0 4e-15
 Cw2 x__s0 OUT__t0 2e-15
