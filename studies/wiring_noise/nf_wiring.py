@@ -18,8 +18,10 @@ from semblance import spice  # noqa: E402
 PEX = ROOT / "build" / "third_layout" / "build" / "signoff" / "uwb_lna" / "netlists" / "uwb_lna.spice"
 RUN = ROOT / "build" / "study_wiring_noise"
 SHORT_OHM = 1e-3
-# the nets the probe split, the rest of the block's wiring together
+# the nets the probe split, then the divider heads' feeds where they have wiring, then the
+# rest of the block's wiring together
 NETS = ("gn", "vss", "out", "gp", "dp", "vdd", "body", "x")
+FEEDS = ("gnt", "gpb")
 REST = "rest"
 WORKERS = 2
 
@@ -33,7 +35,7 @@ class StudyError(ValueError):
 
 
 def _group(net: str) -> str:
-    return net if net in NETS else REST
+    return net if net in NETS + FEEDS else REST
 
 
 def wiring_nets(text: str, path: Path) -> set[str]:
@@ -77,7 +79,8 @@ def study(pex: Path, corners: tuple[str, ...], run: Path) -> dict[str, dict[str,
         raise StudyError(f"{pex}: no extracted netlist (make third-layout)") from None
     groups = wiring_nets(text, pex)
     variants = {"as_extracted": text, "no_wiring_r": variant(text, None)}
-    variants |= {f"only_{net}": variant(text, net) for net in (*NETS, REST) if net in groups}
+    variants |= {f"only_{net}": variant(text, net) for net in (*NETS, *FEEDS, REST)
+                 if net in groups}
     run.mkdir(parents=True, exist_ok=True)
     for name, body in variants.items():
         (run / f"{name}.spice").write_text(body)
