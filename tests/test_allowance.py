@@ -228,6 +228,8 @@ def test_the_gate_return_is_the_decap_not_the_divider(tmp_path):
     ((("X16 VDD__t2 OUT__t2 VSS__t5 rppd l=6.435u w=3u b=0 postsim=1\n", ""),), "(RN)"),
     ((("X17 body__w2 VSS__t6 cap_cmim", "X17 body__w2 VDD__t0 cap_cmim"),), "(CB)"),
     ((("X14 VDD__t0 gp__t2 VDD__t0", "X14 VDD__t0 gp__t2 VSS__t2"),), "(GP decap)"),
+    ((("X11 VSS__t2 gn VSS__t2 VSS__t3", "X11 VSS__t2 gn VSS__t2 x__s0"),),
+     "a bulk of the GN decap is on x, not vss"),
 ])
 def test_a_missing_path_or_device_is_named(tmp_path, edits, what):
     path = variant(tmp_path, *edits)

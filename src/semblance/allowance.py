@@ -342,20 +342,21 @@ def path_ends(extracted: Extracted) -> dict[str, tuple[str, set[str], set[str]]]
     vss, vdd = {pin(extracted, "vss")}, {pin(extracted, "vdd")}
     mdn_return = {p for d in returns.mdn for p in (d.nodes[0], d.nodes[2], d.nodes[3])}
     mdp_return = {p for d in returns.mdp for p in (d.nodes[0], d.nodes[2], d.nodes[3])}
-    for piece in mdn_return | mdp_return:
-        if net_of(piece) not in ("vss", "vdd"):
-            raise AllowanceError(f"{extracted.path}: a decap's bulk is on {net_of(piece)}, "
-                                 "not on its rail")
+    for pieces, rail, name in ((mdn_return, "vss", "GN"), (mdp_return, "vdd", "GP")):
+        for piece in pieces:
+            if not _on(piece, rail):
+                raise AllowanceError(f"{extracted.path}: a bulk of the {name} decap is on "
+                                     f"{net_of(piece)}, not {rail}")
     rb_body = {p for p in core.rb.nodes[:2] if _on(p, "body")}
 
     return {
         "gn_ohm": ("gn", {d.nodes[1] for d in returns.mdn}, mn_gates),
         "gp_ohm": ("gp", {d.nodes[1] for d in returns.mdp}, mp_gates),
         "vss_rp_ohm": ("vss", vss, _ends(returns.rp, "vss", 2)),
-        "vss_gn_decap_ohm": ("vss", vss, {p for p in mdn_return if _on(p, "vss")}),
+        "vss_gn_decap_ohm": ("vss", vss, mdn_return),
         "vss_body_ohm": ("vss", vss, {returns.cb.nodes[1]}),
         "vdd_rn_ohm": ("vdd", vdd, _ends(returns.rn, "vdd", 2)),
-        "vdd_gp_decap_ohm": ("vdd", vdd, {p for p in mdp_return if _on(p, "vdd")}),
+        "vdd_gp_decap_ohm": ("vdd", vdd, mdp_return),
         "out_ohm": ("out", mn_drains, _ends(returns.rn, "out", 2)),
         "out_pin_ohm": ("out", mn_drains, {pin(extracted, "out")}),
         "dp_ohm": ("dp", mp_drains, _ends(returns.rp, "dp", 2)),
