@@ -457,8 +457,8 @@ def fit(extracted: Extracted, op: OperatingPoint) -> dict[str, dict[str, float |
         "body_well_ohm": body_ohm,
         "body_wiring_f": body_total,
     }
-    # Ohm at every point, not per unit: redrawn at Wn 20 and 60 um the rails and GN moved 6% at
-    # most and OUT and DP 30%, where per finger or per width would be off by up to 2 times.
+    # Ohm at every point, not per unit: on redraws at Wn 20 and 60 um these miss the rails and GN
+    # by 6% at most and OUT and DP by 30%, where per finger or per width miss by up to 2 times.
     paths = wiring_paths(extracted)
     allowance |= {key: paths[key] for key in WIRING_NOISE}
     totals: dict[str, float | int | str] = {

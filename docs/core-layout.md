@@ -166,6 +166,86 @@ on the point frozen in designs/second_layout.op.toml). With the same code, `make
 picks the same point again. Its least shortfall is 1.20 dB (gain at ss_hot), against 1.35 dB
 before, and the residuals are -1.03, -1.04 and -1.09 dB of gain at tt, ss_hot and ff_cold.
 
+### Wiring resistance and its noise
+
+After extraction the wiring resistance adds noise that the design map does not yet hold. We
+measured it on the third layout with `make third-layout` followed by `make study-wiring-noise`,
+run on 2026-12-23 at commit aef1f32 with signoff 1.6c (netlist sha256 18d78150...b77d). The
+study runs the noise deck of studies/noise/nf.py (NF at 4 GHz) on the extracted netlist as it is,
+with every wiring resistor (Rw) set to 1 mohm, and with all at 1 mohm except one net's. In a
+one-off run, 10 mohm or 0.1 mohm instead of 1 mohm moved NF by under 0.001 dB.
+
+| | ss 125 C | tt 27 C |
+|---|---|---|
+| NF as extracted (dB) | 6.979 (F 4.987) | 5.571 (F 3.607) |
+| NF, wiring R at 1 mohm (dB) | 6.597 (F 4.568) | 5.221 (F 3.327) |
+| F added by the wiring R | 0.419 | 0.280 |
+| of which VSS | 0.114 | 0.067 |
+| GN | 0.086 | 0.067 |
+| BODY | 0.050 | 0.026 |
+| GP | 0.042 | 0.030 |
+| X | 0.041 | 0.031 |
+| OUT | 0.036 | 0.022 |
+| GNT and GPB (the divider heads' feeds) | 0.017 each | 0.014 each |
+| DP | 0.010 | 0.006 |
+| VDD | -0.006 | -0.005 |
+| every other net | -0.001 | -0.001 |
+
+The nets' shares add up to within 0.02 of the whole, so they barely interact. The map's
+wiring-noise term will be held against the first two rows at ss 125 C, within 0.1 dB. Note that
+an earlier extraction of the same views gave 5.68 and 7.06 dB (the table at the top); we have
+not looked into the difference.
+
+params/allowances.toml now holds the resistance of each path whose noise reaches the core, in
+ohm. A path is the effective resistance of the net's Rw between two sets of pieces, each set
+shorted (allowance.resistance).
+
+| key | from | to | ohm |
+|---|---|---|---|
+| gn_ohm | MDN's gates | MN's gates | 11.86 |
+| gp_ohm | MDP's gates | MP's gates | 8.90 |
+| vss_rp_ohm | the VSS pin | RP's VSS end | 11.08 |
+| vss_gn_decap_ohm | the VSS pin | MDN's drains, sources and bulks | 3.65 |
+| vss_body_ohm | the VSS pin | CB's bottom plate | 29.88 |
+| vdd_rn_ohm | the VDD pin | RN's VDD end | 15.97 |
+| vdd_gp_decap_ohm | the VDD pin | MDP's drains, sources and bulks | 1.24 |
+| out_ohm | MN's drains | RN's OUT end | 6.89 |
+| out_pin_ohm | MN's drains | the OUT pin | 3.49 |
+| dp_ohm | MP's drains | RP's DP end | 6.21 |
+
+X (x_series_ohm, 0.45 ohm) and the wells (body_well_ohm, 35.8 ohm) were there before. The
+gate paths start at the decap alone, because at 4 GHz the divider sits behind a kilohm or more.
+The older gn_gate_ohm_per_finger and gp_gate_ohm_per_finger short the divider's ends to the
+decap, which makes them about 1% lower, and they are kept unchanged for the current map.
+
+Every new key is an absolute figure, used as it is at any point of the map. `make
+study-wiring-widths` (run on 2026-12-23 at commit 4e93fb9) redrew the third layout at Wn 20
+and 60 um (4 and 12 fingers of MN, 6 and 20 of MP) and extracted both. The wide one fails two
+DRC rules (M3.b and V2.a) at the GP bus near (23, 13) um, while LVS and PEX pass.
+
+| path (ohm) | Wn 20 um | Wn 40 um (the layout) | Wn 60 um |
+|---|---|---|---|
+| GN | 12.25 | 11.86 | 12.06 |
+| GP | 8.74 | 8.90 | 13.49 |
+| VSS to RP, to MDN, to CB | 11.09, 3.75, 29.70 | 11.08, 3.65, 29.88 | 10.49, 3.59, 29.93 |
+| VDD to RN, to MDP | 15.92, 1.24 | 15.97, 1.24 | 16.08, 1.24 |
+| OUT to RN, to the pin | 8.37, 4.97 | 6.89, 3.49 | 6.53, 3.13 |
+| DP to RP | 7.06 | 6.21 | 6.14 |
+| X, C_1 to the sources | 0.81 | 0.45 | 0.25 |
+
+The gates and rails hold within 6%, apart from GP on the wide layout with its DRC errors. The
+gate resistance comes from the route from the decap to the row and not from the fingers, so the
+per-finger keys would be off by about 2 times at 4 and 12 fingers. The drawn figures miss OUT
+and DP by 30% at most over the range (OUT to the pin at 20 um), since part of each path lies in
+the drain stubs in parallel. X is the one path
+that scales with the design, falling a little faster than 1/Wn, while x_series_ohm is still an
+absolute figure.
+
+studies/wiring_noise/r_by_spice.py checks every path a second time with ngspice's .op on the
+net's resistors, 1 A driven in, and fails on a difference above 1%. On this netlist the two agree
+to 0.01%. That check covers the solver, not the choice of the pieces at either end, and no hand
+figure from the drawn straps was made.
+
 ### The wells' junction on BODY
 
 Magic's extraction holds no diode between a well and what lies around it. `make allowances` now adds
