@@ -1,9 +1,11 @@
 """Extraction of the reference paper's Table-1 set (section 3) for sg13_lv_nmos and
 sg13_lv_pmos from ngspice runs of the kit's compiled models, per corner and channel length.
 
-Each (device, corner, L) job runs two decks in its own folder: a DC deck (gm/ID and VT0 in
+Each (device, corner, L) job runs its decks in its own folder: a DC deck (gm/ID and VT0 in
 saturation, gds over VDS) and, biased at the inversion coefficients the DC fit gives, an AC
-and noise deck (Cgs, Cgd and junction capacitance at 100 MHz, drain noise at 1 GHz).
+and noise deck (Cgs, Cgd and junction capacitance at 100 MHz, drain noise at 1 GHz) and a
+deck on the gds grid (Cgd and drain noise at 4 GHz at each VDS, the drain junction of two
+geometries).
 """
 
 from __future__ import annotations
@@ -76,6 +78,9 @@ AC_FREQUENCY_HZ = 100e6
 NOISE_FREQUENCY_HZ = 1e9
 NF_FREQUENCY_HZ = 4e9  # the specification's NF frequency, for the f-rising part of S_id
 JUNCTION_VDS_V = 0.3  # the design's drain-body voltage with the body at X
+# The second junction geometry keeps the fingers and narrows them, so that the area over
+# perimeter differs enough from the drawn device's to split the two.
+JUNCTION_FINGER_M = 1.0e-6
 VBS_V = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5)  # forward body bias, in the device's sense
 VBS_GMB_IC = 3.0
 
@@ -281,6 +286,77 @@ def check_vgs(tool_v: float, kit_v: float, where: str) -> None:
                            f"{1e3 * VGS_TOLERANCE_V:g} mV apart")
 
 
+# the tables over VDS, as the design map reads them
+VDS_TABLES = ("gm_over_id_at_vds_per_v", "gamma_4ghz_at_vds", "cgd_at_vds_f_per_m")
+
+
+@dataclass(frozen=True)
+class AtVds:
+    """One entry's tables on the gds grid and its drain junction split."""
+    vds_v: np.ndarray
+    ic: np.ndarray
+    gm_over_id_per_v: np.ndarray
+    gamma_4ghz: np.ndarray
+    cgd_f_per_m: np.ndarray
+    cjd_area_f_per_m2: float
+    cjd_perimeter_f_per_m: float
+    model: str
+
+    def at(self, table: np.ndarray, vds_v: float, ic: float) -> float:
+        """A table read linearly in VDS and in log IC, inside the grid only."""
+        if not (self.vds_v[0] - 1e-9 <= vds_v <= self.vds_v[-1] + 1e-9
+                and self.ic[0] * (1 - 1e-9) <= ic <= self.ic[-1] * (1 + 1e-9)):
+            raise ekv.ParamsError(f"VDS {vds_v:g} V, IC {ic:g} lies outside the grid "
+                                  f"{list(self.vds_v)} V by {list(self.ic)}")
+        by_vds = [float(np.interp(math.log(ic), np.log(self.ic), row)) for row in table]
+        return float(np.interp(vds_v, self.vds_v, by_vds))
+
+    def drain_junction_f(self, w_m: float, ng: int) -> float:
+        """The drain junction at junction_vds_v for w_m drawn as ng fingers."""
+        d = kitcards.mos_diffusion(self.model, w_m, ng, KIT)
+        return self.cjd_area_f_per_m2 * d.ad_m2 + self.cjd_perimeter_f_per_m * d.pd_m
+
+
+def read_at_vds(raw: dict, entry: dict, where: str) -> AtVds:
+    """The VDS tables of one [[device]] entry of a parameter file read as TOML; a table that is
+    missing, of the wrong shape or not positive and finite fails."""
+    conditions = raw.get("conditions", {})
+    grid = {}
+    for name in ("gds_vds_v", "gds_ic"):
+        v = conditions.get(name)
+        if (not isinstance(v, list) or len(v) < 2 or not all(isinstance(x, (int, float))
+                and not isinstance(x, bool) for x in v) or not all(b > a for a, b in zip(v, v[1:]))):
+            raise ekv.ParamsError(f"{where}: [conditions] {name} = {v!r} is not a rising list")
+        grid[name] = np.asarray(v, dtype=float)
+    shape = (len(grid["gds_vds_v"]), len(grid["gds_ic"]))
+    tables = {}
+    for name in VDS_TABLES:
+        v = entry.get(name)
+        if v is None:
+            raise ekv.ParamsError(f"{where}: no {name} (rerun make extract)")
+        ok = (isinstance(v, list) and len(v) == shape[0] and all(
+            isinstance(row, list) and len(row) == shape[1] and all(
+                isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x) and x > 0
+                for x in row) for row in v))
+        if not ok:
+            raise ekv.ParamsError(f"{where}: {name} is not {shape[0]} rows (gds_vds_v) of "
+                                  f"{shape[1]} positive numbers (gds_ic)")
+        tables[name] = np.asarray(v, dtype=float)
+    split = {}
+    for name in ("cjd_area_f_per_m2", "cjd_perimeter_f_per_m"):
+        v = entry.get(name)
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
+            raise ekv.ParamsError(f"{where}: {name} = {v!r} is not a positive number")
+        split[name] = float(v)
+    model = entry.get("model")
+    if model not in (d.model for d in DEVICES):
+        raise ekv.ParamsError(f"{where}: model = {model!r} is not one of the extracted devices")
+    return AtVds(vds_v=grid["gds_vds_v"], ic=grid["gds_ic"],
+                 gm_over_id_per_v=tables["gm_over_id_at_vds_per_v"],
+                 gamma_4ghz=tables["gamma_4ghz_at_vds"], cgd_f_per_m=tables["cgd_at_vds_f_per_m"],
+                 model=model, **split)
+
+
 # regression against a committed file
 MEASURED_REL_TOLERANCE = 1e-3  # read off a sweep, not fitted: only print rounding may differ
 LAMBDA_C_TOLERANCE = 0.02  # one step of LAMBDA_C_GRID
@@ -334,7 +410,15 @@ def regressions(new: dict, old: dict) -> list[str]:
     vt0_vbs_tol = max(max(float(x) for x in old["vt0_rms_error_at_vbs_v"]), 1e-4)
     if a.shape != b.shape or not np.all(np.abs(a - b) <= vt0_vbs_tol):
         moved.append(f"vt0_at_vbs_v: {list(a)} against {list(b)} (tolerance {vt0_vbs_tol:.3g} V)")
-    for name in ("gds_over_id_per_v", "gm_over_gds"):
+    for name in ("cjd_area_f_per_m2", "cjd_perimeter_f_per_m"):
+        if name not in old:
+            moved.append(f"{name}: not in the committed entry")
+        else:
+            rel(name, MEASURED_REL_TOLERANCE)
+    for name in ("gds_over_id_per_v", "gm_over_gds") + VDS_TABLES:
+        if name not in old:
+            moved.append(f"{name}: not in the committed entry")
+            continue
         a, b = np.asarray(new[name], dtype=float), np.asarray(old[name], dtype=float)
         if a.shape != b.shape:
             moved.append(f"{name}: shape {a.shape} against {b.shape}")
@@ -508,6 +592,88 @@ def ac_deck(dev: Device, corner: Corner, l_m: float, vgs_v: list[float]) -> str:
     return "".join(lines)
 
 
+def _junction_lines(tag: str, dev: Device, l_m: float, w_m: float) -> list[str]:
+    """An off instance of w_m on the device's fingers, AC on its drain at JUNCTION_VDS_V."""
+    p = dev.polarity
+    return [f"VG{tag} g{tag} 0 0\n", f"VD{tag} d{tag} 0 {p * JUNCTION_VDS_V:g} ac 1\n",
+            f"VS{tag} s{tag} 0 0\n", f"VB{tag} b{tag} 0 0\n",
+            f"X{tag} d{tag} g{tag} s{tag} b{tag} {dev.model} w={w_m * 1e6:.6g}u "
+            f"l={l_m * 1e6:.6g}u ng={dev.ng}\n"]
+
+
+def vds_deck(dev: Device, corner: Corner, l_m: float, vgs_v: list[list[float]]) -> str:
+    """Two instances a point of the gds grid (AC on the drain; drain noise into a CCVS), at
+    |VGS| vgs_v[row][column], and the drain junction of the drawn device and of a narrow one."""
+    p = dev.polarity
+    w = 2 * math.pi * AC_FREQUENCY_HZ
+    lines = [f"Cgd and 4 GHz drain noise over VDS of {dev.model}, L = {l_m * 1e6:g} um, "
+             f"{corner.name} {corner.temp_c:g} C\n", _header(corner)]
+    points = [(i, j) for i in range(len(GDS_VDS_V)) for j in range(len(GDS_IC))]
+    for i, j in points:
+        for kind in ("c", "q"):
+            tag = f"{kind}{i}_{j}"
+            # the noise input must carry an AC value; sources keep each instance apart
+            lines.append(f"VG{tag} g{tag} 0 {p * vgs_v[i][j]:.6g}{' ac 1' if kind == 'q' else ''}\n")
+            lines.append(f"VD{tag} d{tag} 0 {p * GDS_VDS_V[i]:g}{' ac 1' if kind == 'c' else ''}\n")
+            lines.append(f"VS{tag} s{tag} 0 0\n")
+            lines.append(f"VB{tag} b{tag} 0 0\n")
+            lines.append(_instance(f"m{tag}", dev, l_m, f"d{tag}", f"g{tag}", f"s{tag}", f"b{tag}"))
+        lines.append(f"H{i}_{j} out{i}_{j} 0 VDq{i}_{j} 1\n")
+    lines += _junction_lines("ja", dev, l_m, dev.w_m)
+    lines += _junction_lines("jb", dev, l_m, JUNCTION_FINGER_M * dev.ng)
+
+    lines.append(".control\nop\n")
+    printed = []
+    for i, j in points:
+        lines.append(f"let id_{i}_{j} = abs({_opvar(f'mq{i}_{j}', dev, 'ids')})\n")
+        lines.append(f"let gm_{i}_{j} = abs({_opvar(f'mq{i}_{j}', dev, 'gm')})\n")
+        printed += [f"id_{i}_{j}", f"gm_{i}_{j}"]
+    lines.append(f"print {' '.join(printed)}\n")
+    lines.append(f"ac lin 1 {AC_FREQUENCY_HZ:g} {AC_FREQUENCY_HZ:g}\n")
+    printed = []
+    for i, j in points:
+        lines.append(f"let cgd_{i}_{j} = imag(i(VGc{i}_{j})) / {w:.9g}\n")
+        printed.append(f"cgd_{i}_{j}")
+    for tag in ("ja", "jb"):
+        lines.append(f"let c{tag} = imag(i(VB{tag})) / {w:.9g}\n")
+        printed.append(f"c{tag}")
+    lines.append(f"print {' '.join(printed)}\n")
+    for i, j in points:
+        lines.append(f"noise v(out{i}_{j}) VGq{i}_{j} lin 1 {NF_FREQUENCY_HZ:g} {NF_FREQUENCY_HZ:g}\n")
+        lines.append(f"let sid_{i}_{j} = onoise_spectrum * onoise_spectrum\n")
+        lines.append(f"print sid_{i}_{j}\n")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def vds_names() -> list[str]:
+    names = []
+    for i in range(len(GDS_VDS_V)):
+        for j in range(len(GDS_IC)):
+            names += [f"id_{i}_{j}", f"gm_{i}_{j}", f"cgd_{i}_{j}", f"sid_{i}_{j}"]
+    return names + ["cja", "cjb"]
+
+
+BIAS_TOLERANCE = 0.02  # the .op's drain current against IC Ispec, read off a 5 mV sweep
+
+
+def junction_split(dev: Device, c_drawn_f: float, c_narrow_f: float,
+                   where: str) -> tuple[float, float]:
+    """(per area, per perimeter) of the drain junction from the drawn device and the narrow one,
+    with ad and pd as the kit's subcircuit computes them."""
+    if not (c_drawn_f > 0 and c_narrow_f > 0):
+        raise ExtractError(f"{where}: drain junction {c_drawn_f:.4g} F (drawn), "
+                           f"{c_narrow_f:.4g} F (narrow) is not positive")
+    geometry = [kitcards.mos_diffusion(dev.model, w, dev.ng, KIT)
+                for w in (dev.w_m, JUNCTION_FINGER_M * dev.ng)]
+    a = np.array([[g.ad_m2, g.pd_m] for g in geometry])
+    area, perimeter = np.linalg.solve(a, np.array([c_drawn_f, c_narrow_f]))
+    if not (area > 0 and perimeter > 0):
+        raise ExtractError(f"{where}: drain junction splits into {area:.4g} F/m2 and "
+                           f"{perimeter:.4g} F/m, not both positive")
+    return float(area), float(perimeter)
+
+
 def ac_names(points: int) -> list[str]:
     names = []
     for k in range(points):
@@ -565,7 +731,7 @@ def extract_one(dev: Device, corner: Corner, l_m: float, run_dir: Path,
     fit = fit_gm_id(main, u_t)
     check_fit(fit, f"{res.where} ({main.where})")
     vt0, vt0_err = fit_vt0(main, fit, u_t)
-    gds_over_id, gm_over_gds, vt0_at_vds = [], [], []
+    gds_over_id, gm_over_gds, vt0_at_vds, gm_over_id, vgs_at_vds = [], [], [], [], []
     for sw in sweeps[1:]:
         i_d = np.asarray(GDS_IC) * fit.ispec_a
         gds = sw.at_current(i_d, sw.gds_s)
@@ -573,6 +739,8 @@ def extract_one(dev: Device, corner: Corner, l_m: float, run_dir: Path,
         gds_over_id.append([float(x) for x in gds / i_d])
         gm_over_gds.append([float(x) for x in gm / gds])
         vt0_at_vds.append(fit_vt0(sw, fit, u_t, VT0_VDS_IC_MAX)[0])
+        gm_over_id.append([float(x) for x in gm / i_d])
+        vgs_at_vds.append([float(x) for x in sw.at_current(i_d, sw.vgs_v)])
 
     # AC and noise at AC_IC
     vgs = [float(v) for v in main.at_current(np.asarray(AC_IC) * fit.ispec_a, main.vgs_v)]
@@ -597,6 +765,29 @@ def extract_one(dev: Device, corner: Corner, l_m: float, run_dir: Path,
                                                                  corner.temp_c)
     gamma4_w, alpha4_n, gamma4_err, gamma4, _ = _gamma_fit(column("sid4"), gm, ic, corner.temp_c)
 
+    # Cgd, gamma at 4 GHz and the drain junction on the gds grid
+    at = spice.run(vds_deck(dev, corner, l_m, vgs_at_vds), run_dir / "vds", vds_names(),
+                   timeout_s=timeout_s, kit=KIT)
+    four_kt = 4 * ekv.K_B * (corner.temp_c + ekv.T_ZERO_K)
+    cgd_at_vds, gamma_at_vds = [], []
+    for i, vds in enumerate(GDS_VDS_V):
+        cgd_row, gamma_row = [], []
+        for j, ic_target in enumerate(GDS_IC):
+            key = f"{i}_{j}"
+            target_a = ic_target * fit.ispec_a
+            if not abs(at[f"id_{key}"] / target_a - 1) <= BIAS_TOLERANCE:
+                raise ExtractError(f"{res.where}: at VDS {vds:g} V the .op gives "
+                                   f"{at[f'id_{key}']:.4g} A for IC {ic_target:g} "
+                                   f"({target_a:.4g} A) ({run_dir / 'vds'})")
+            if not (at[f"cgd_{key}"] > 0 and at[f"gm_{key}"] > 0 and at[f"sid_{key}"] > 0):
+                raise ExtractError(f"{res.where}: Cgd, gm or S_id at VDS {vds:g} V, IC "
+                                   f"{ic_target:g} is not positive ({run_dir / 'vds'})")
+            cgd_row.append(at[f"cgd_{key}"] / dev.w_m)
+            gamma_row.append(at[f"sid_{key}"] / (four_kt * at[f"gm_{key}"]))
+        cgd_at_vds.append(cgd_row)
+        gamma_at_vds.append(gamma_row)
+    cjd_area, cjd_perimeter = junction_split(dev, at["cja"], at["cjb"], res.where)
+
     res.entry = {
         "model": dev.model, "corner": corner.name, "temp_c": corner.temp_c, "l_m": l_m,
         "w_m": dev.w_m, "ng": dev.ng,
@@ -610,6 +801,9 @@ def extract_one(dev: Device, corner: Corner, l_m: float, run_dir: Path,
         "gamma_w_4ghz": gamma4_w, "alpha_n_4ghz": alpha4_n, "gamma_4ghz_rms_error": gamma4_err,
         "vt0_at_vds_v": vt0_at_vds,
         "gds_over_id_per_v": gds_over_id, "gm_over_gds": gm_over_gds,
+        "gm_over_id_at_vds_per_v": gm_over_id, "gamma_4ghz_at_vds": gamma_at_vds,
+        "cgd_at_vds_f_per_m": cgd_at_vds,
+        "cjd_area_f_per_m2": cjd_area, "cjd_perimeter_f_per_m": cjd_perimeter,
     }
     check_bounds(res.entry, res.where)  # type: ignore[arg-type]
     res.entry.update(fit_vbs(dev, corner, l_m, fit.lambda_c, run_dir / "vbs", timeout_s))
@@ -690,8 +884,11 @@ def render(results: list[Result], corners: list[str], command: str, made_on: str
            "# EKV parameters of the reference paper's Table 1 (section 3) for the kit's lv devices,\n",
            "# per corner and channel length, each fit with its error (relative unless in volts).\n",
            "# Junction capacitances and the gds tables are read off the runs, not fitted; the gds\n",
-           "# tables have a row for each of gds_vds_v and a column for each of gds_ic. The *_at_vbs\n",
-           "# lists hold a value for each forward body bias of vbs_v (lambda_c kept from VBS = 0).\n",
+           "# tables and the *_at_vds tables have a row for each of gds_vds_v and a column for each\n",
+           "# of gds_ic (gamma_4ghz_at_vds at nf_frequency_hz). The drain junction at junction_vds_v\n",
+           "# is cjd_area_f_per_m2 ad + cjd_perimeter_f_per_m pd, with ad and pd from the kit's\n",
+           "# subcircuit for the fingers drawn. The *_at_vbs lists hold a value for each forward\n",
+           "# body bias of vbs_v (lambda_c kept from VBS = 0).\n",
            f'kit = "{KIT}"\n',
            f'made_on = "{made_on}"\n',
            f'commit = "{commit}"\n\n',

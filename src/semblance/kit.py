@@ -154,12 +154,16 @@ class DiodeCard:
 
 _OPS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
         ast.Div: operator.truediv, ast.Pow: operator.pow}
-_FUNCS = {"sqrt": math.sqrt, "ln": math.log, "exp": math.exp}
+_COMPARE = {ast.Eq: operator.eq, ast.NotEq: operator.ne, ast.Lt: operator.lt, ast.LtE: operator.le,
+            ast.Gt: operator.gt, ast.GtE: operator.ge}
+_FUNCS = {"sqrt": (math.sqrt, 1), "ln": (math.log, 1), "exp": (math.exp, 1),
+          "floor": (math.floor, 1), "max": (max, 2), "min": (min, 2)}
 
 
 def _expression(text: str, names: dict[str, float], card: Path, what: str) -> float:
-    """A card's value: a number or a quoted expression of numbers, names, + - * / ** and
-    sqrt, ln, exp (the ddnwpsub cards write cjsw as a polynomial of xds)."""
+    """A card's value: a number or a quoted expression of numbers, names, + - * / **, the
+    comparisons (1 or 0, as in (postsim>0)*w) and sqrt, ln, exp, floor, max, min (the ddnwpsub
+    cards write cjsw as a polynomial of xds, the MOS subcircuits their diffusions with max)."""
     src = text.strip().strip("'\"").replace("^", "**")
 
     def value(node: ast.AST) -> float:
@@ -171,9 +175,11 @@ def _expression(text: str, names: dict[str, float], card: Path, what: str) -> fl
             return _OPS[type(node.op)](value(node.left), value(node.right))
         if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
             return -value(node.operand) if isinstance(node.op, ast.USub) else value(node.operand)
+        if (isinstance(node, ast.Compare) and len(node.ops) == 1 and type(node.ops[0]) in _COMPARE):
+            return float(_COMPARE[type(node.ops[0])](value(node.left), value(node.comparators[0])))
         if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in _FUNCS
-                and len(node.args) == 1):
-            return _FUNCS[node.func.id](value(node.args[0]))
+                and len(node.args) == _FUNCS[node.func.id][1] and not node.keywords):
+            return float(_FUNCS[node.func.id][0](*(value(a) for a in node.args)))
         raise ValueError(ast.dump(node))
 
     try:
@@ -290,3 +296,108 @@ def junction_f(instances: list[Instance], area_um2: float, perimeter_um: float, 
         p = i.fixed_perimeter_um if i.fixed_perimeter_um is not None else perimeter_um + i.perimeter_add_um
         total += i.card.capacitance_f(area_um2 if i.area else 0.0, p, reverse_v)
     return total
+
+
+# Diffusion of the lv MOS subcircuits
+MOS_CARD = "sg13g2_moslv_mod.lib"
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def _subckt(text: str, name: str, card: Path) -> str:
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise KitError(f"{card}: no subckt {name}")
+    return m.group(1)
+
+
+@dataclass(frozen=True)
+class Diffusion:
+    ad_m2: float
+    pd_m: float
+    as_m2: float
+    ps_m: float
+
+
+def mos_diffusion(model: str, w_m: float, ng: int, kit: str = "ihp-sg13g2") -> Diffusion:
+    """Drain and source area and perimeter that the kit's subcircuit gives PSP when the netlist
+    leaves as, ad, ps and pd out (rfmode 0): the odd or even finger branch, as the card writes it."""
+    card = models_dir(kit) / MOS_CARD
+    if model not in MOS_MODELS:
+        raise KitError(f"{model} is not one of {', '.join(MOS_MODELS)}")
+    if ng < 1 or w_m <= 0:
+        raise KitError(f"{model}: w = {w_m:g} m, ng = {ng} is no device")
+    if not card.is_file():
+        raise KitError(f"no {MOS_CARD} for {kit} at {card}")
+    body = _subckt(card.read_text(), model, card)
+
+    # z1, z2 and wmin from the defaults, before the first .include or .if
+    head = re.split(r"^\s*\.(?:include|if)\b", body, maxsplit=1, flags=re.M | re.I)[0]
+    names: dict[str, float] = {"w": w_m, "ng": float(ng)}
+    for name in ("z1", "z2", "wmin"):
+        m = re.search(rf"(?:^|\s){name}\s*=\s*(\S+)", head, re.I)
+        if not m:
+            raise KitError(f"{card}: {model} has no default {name}")
+        names[name] = _expression(m.group(1), {}, card, f"{model} {name}")
+
+    branch = re.search(r"^\s*\.if\s*\(\s*rfmode\s*==\s*0\s*\)\s*\n\s*\.if\s*\(\s*as\s*<=\s*1e-50\s*\)\s*\n"
+                       r"\s*\.if\s*\((?P<odd>[^\n]*)\)\s*\n(?P<first>.*?)^\s*\.else\s*\n(?P<second>.*?)"
+                       r"^\s*\.endif", body, re.M | re.S | re.I)
+    if not branch:
+        raise KitError(f"{card}: {model} has no rfmode 0 branch that computes as, ad, ps and pd")
+    odd = _expression(branch.group("odd"), names, card, f"{model} finger parity")
+    chosen = branch.group("first") if odd else branch.group("second")
+    found = {}
+    for key in ("ad", "pd", "as", "ps"):
+        m = re.search(rf"(?:^|\s){key}\s*=\s*'([^']*)'", chosen, re.M | re.I)
+        if not m:
+            raise KitError(f"{card}: {model} {'odd' if odd else 'even'} finger branch has no {key}")
+        found[key] = _expression(m.group(1), names, card, f"{model} {key}")
+        if not found[key] > 0:
+            raise KitError(f"{card}: {model} {key} = {found[key]:g} at w = {w_m:g} m, ng = {ng}")
+    return Diffusion(ad_m2=found["ad"], pd_m=found["pd"], as_m2=found["as"], ps_m=found["ps"])
+
+
+# rppd's own capacitance
+def _subckt_params(body: str, card: Path, given: dict[str, float]) -> dict[str, float]:
+    """The .param block at the head of a subcircuit, evaluated in order, given names kept."""
+    m = re.search(r"^\.param\b([^\n]*\n(?:\+[^\n]*\n)*)", body, re.M | re.I)
+    if not m:
+        raise KitError(f"{card}: rppd has no .param block")
+    names = dict(given)
+    for token in m.group(1).replace("\n+", " ").split():
+        name, eq, expr = token.partition("=")
+        if not eq:
+            raise KitError(f"{card}: rppd .param token {token!r} is not name=value")
+        if name.lower() not in names:
+            names[name.lower()] = _expression(expr, names, card, f"rppd {name}")
+    return names
+
+
+def rppd_end_capacitance_f(w_m: float, l_m: float, b: int = 0, kit: str = "ihp-sg13g2") -> float:
+    """rppd's fixed capacitance from each end to the substrate (bn): ca a + cp p of res_rppd
+    (r3_cmc takes ca per um2 and cp per um), with a and p as the subcircuit computes them."""
+    if w_m <= 0 or l_m <= 0 or b < 0:
+        raise KitError(f"rppd w = {w_m:g} m, l = {l_m:g} m, b = {b} is no resistor")
+    card = models_dir(kit) / "resistors_mod.lib"
+    text = card.read_text()
+    body = _subckt(text, "rppd", card)
+    names = _subckt_params(body, card, {"w": w_m, "l": l_m, "b": float(b)})
+    line = re.search(r"^NR1\s+1\s+bn\s+2\s+\S+\s+res_rppd\b(.*?)(?=^\s*$)", body, re.M | re.S | re.I)
+    if not line:
+        raise KitError(f"{card}: rppd has no NR1 1 bn 2 of res_rppd")
+    ends = {k: v.lower() for k, v in re.findall(r"\b([ap][12])\s*=\s*(\w+)", line.group(1), re.I)}
+    if ends != {"a1": "a", "a2": "a", "p1": "p", "p2": "p"}:
+        raise KitError(f"{card}: rppd ends are not a1=a a2=a p1=p p2=p ({ends})")
+    mm = re.search(r"^\.model\s+res_rppd\s+r3_cmc[^\n]*\n((?:\+[^\n]*\n?)*)", text, re.M | re.I)
+    if not mm:
+        raise KitError(f"{card}: no .model res_rppd")
+    model = re.sub(r";[^\n]*", "", mm.group(1))
+    # r3_cmc's bias-dependent end junction and geometry scaling are not read here
+    for name in ("cja", "cjp", "scale", "shrink"):
+        if re.search(rf"^\+\s*{name}\s*=", model, re.M | re.I):
+            raise KitError(f"{card}: res_rppd sets {name}, which this reader does not handle")
+    ca, cp = (_expression(_param(model, n, card), names, card, f"res_rppd {n}") for n in ("ca", "cp"))
+    a_m2, p_m = names["a"], names["p"]
+    if ca < 0 or cp < 0 or a_m2 <= 0 or p_m <= 0:
+        raise KitError(f"{card}: rppd ca = {ca:g}, cp = {cp:g}, a = {a_m2:g}, p = {p_m:g}")
+    return ca * a_m2 * 1e12 + cp * p_m * 1e6
