@@ -8,6 +8,7 @@ import pytest
 
 from conftest import FIRST_POINT
 from semblance import ekv, extract
+from semblance import kit as kitcards
 from semblance.extract import ExtractError, GmIdFit
 from semblance.oppoint import load
 
@@ -171,7 +172,11 @@ ENTRY = {"ispec_sq_a": 6e-7, "n": 1.39, "lambda_c": 0.0, "gm_id_rms_error": 0.02
          "gm_over_gds": [[10.0, 12.0], [14.0, 16.0]],
          "ispec_sq_at_vbs_a": [6e-7, 7e-7], "n_at_vbs": [1.39, 1.45],
          "gm_id_rms_error_at_vbs": [0.02, 0.03], "vt0_at_vbs_v": [0.434, 0.38],
-         "vt0_rms_error_at_vbs_v": [0.001, 0.002], "gmb_over_gm_at_vbs": [0.11, 0.18]}
+         "vt0_rms_error_at_vbs_v": [0.001, 0.002], "gmb_over_gm_at_vbs": [0.11, 0.18],
+         "gm_over_id_at_vds_per_v": [[16.0, 12.0], [17.0, 13.0]],
+         "gamma_4ghz_at_vds": [[0.76, 0.80], [0.78, 0.82]],
+         "cgd_at_vds_f_per_m": [[4.4e-10, 4.5e-10], [4.3e-10, 4.4e-10]],
+         "cjd_area_f_per_m2": 9.1e-4, "cjd_perimeter_f_per_m": 2.4e-11}
 
 
 @pytest.mark.parametrize("name, inside, past", [
@@ -183,6 +188,8 @@ ENTRY = {"ispec_sq_a": 6e-7, "n": 1.39, "lambda_c": 0.0, "gm_id_rms_error": 0.02
     ("lambda_c", 0.0199, 0.0201),
     ("cgd0_f_per_m", 4.2e-10 * 1.0399, 4.2e-10 * 1.0401),
     ("cjd_f_per_m", 2e-10 * 1.00099, 2e-10 * 1.00101),
+    ("cjd_area_f_per_m2", 9.1e-4 * 1.00099, 9.1e-4 * 1.00101),
+    ("cjd_perimeter_f_per_m", 2.4e-11 * 0.99901, 2.4e-11 * 0.99899),
 ])
 def test_regression_tolerance_just_past(name, inside, past):
     assert extract.regressions(dict(ENTRY, **{name: inside}), ENTRY) == []
@@ -218,3 +225,105 @@ def test_regression_of_the_body_bias_tables_just_past():
     assert len(moved) == 1 and moved[0].startswith("vt0_at_vbs_v")
     moved = extract.regressions(dict(ENTRY, gmb_over_gm_at_vbs=[0.18, 0.11]), ENTRY)
     assert len(moved) == 1 and moved[0].startswith("gmb_over_gm_at_vbs")
+
+
+@pytest.mark.parametrize("name", extract.VDS_TABLES)
+def test_regression_of_the_vds_tables_just_past(name):
+    table = ENTRY[name]
+    inside = [[table[0][0], table[0][1]], [table[1][0], table[1][1] * 1.00099]]
+    past = [[table[0][0], table[0][1]], [table[1][0], table[1][1] * 0.99899]]
+    assert extract.regressions(dict(ENTRY, **{name: inside}), ENTRY) == []
+    moved = extract.regressions(dict(ENTRY, **{name: past}), ENTRY)
+    assert len(moved) == 1 and moved[0].startswith(name)
+    assert "shape" in extract.regressions(dict(ENTRY, **{name: [table[0]]}), ENTRY)[0]
+
+
+def test_regression_against_a_file_without_the_vds_tables():
+    old = {k: v for k, v in ENTRY.items() if k not in ("gamma_4ghz_at_vds", "cjd_area_f_per_m2")}
+    moved = extract.regressions(ENTRY, old)
+    assert sorted(moved) == ["cjd_area_f_per_m2: not in the committed entry",
+                             "gamma_4ghz_at_vds: not in the committed entry"]
+
+
+# the VDS tables as the design map reads them
+GRID = {"conditions": {"gds_vds_v": [0.1, 0.3, 0.6], "gds_ic": [1.0, 3.0, 10.0]}}
+AT_VDS = {"model": "sg13_lv_nmos",
+          "gm_over_id_at_vds_per_v": [[15.7, 10.3, 5.0], [16.5, 12.0, 7.6], [16.3, 11.8, 7.8]],
+          "gamma_4ghz_at_vds": [[0.92, 1.24, 2.27], [0.76, 0.80, 0.89], [0.81, 0.84, 0.84]],
+          "cgd_at_vds_f_per_m": [[4.9e-10, 5.6e-10, 6.7e-10], [4.4e-10, 4.5e-10, 4.8e-10],
+                                 [4.2e-10, 4.3e-10, 4.4e-10]],
+          "cjd_area_f_per_m2": 9.1e-4, "cjd_perimeter_f_per_m": 2.4e-11}
+
+
+def test_vds_tables_read_and_interpolate():
+    t = extract.read_at_vds(GRID, AT_VDS, "case")
+    assert t.gm_over_id_per_v.shape == t.gamma_4ghz.shape == t.cgd_f_per_m.shape == (3, 3)
+    assert t.at(t.gamma_4ghz, 0.3, 3.0) == pytest.approx(0.80)
+    assert t.at(t.gamma_4ghz, 0.2, 3.0) == pytest.approx((1.24 + 0.80) / 2)
+    assert t.at(t.gamma_4ghz, 0.3, math.sqrt(3.0)) == pytest.approx((0.76 + 0.80) / 2)
+    assert t.at(t.gamma_4ghz, 0.6, 10.0) == pytest.approx(0.84)
+    for vds, ic in ((0.0999, 3.0), (0.6001, 3.0), (0.3, 0.999), (0.3, 10.01)):
+        with pytest.raises(ekv.ParamsError, match="outside the grid"):
+            t.at(t.gamma_4ghz, vds, ic)
+
+
+def test_drain_junction_by_area_and_perimeter():
+    # MN as the block draws it: 45 um in 9 fingers, ad 9.3 um2 and pd 53.72 um by the kit
+    t = extract.read_at_vds(GRID, AT_VDS, "case")
+    assert t.drain_junction_f(45e-6, 9) == pytest.approx(9.1e-4 * 9.3e-12 + 2.4e-11 * 53.72e-6)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("gamma_4ghz_at_vds", None, "no gamma_4ghz_at_vds"),
+    ("cgd_at_vds_f_per_m", [[4.4e-10, 4.5e-10, 4.8e-10]] * 2, "is not 3 rows"),
+    ("gm_over_id_at_vds_per_v", [[15.7, 10.3], [16.5, 12.0], [16.3, 11.8]], "of 3 positive"),
+    ("gamma_4ghz_at_vds", [[0.92, 1.24, 2.27], [0.76, "0.80", 0.89], [0.81, 0.84, 0.84]], "positive"),
+    ("gamma_4ghz_at_vds", [[0.92, 1.24, 2.27], [0.76, -0.80, 0.89], [0.81, 0.84, 0.84]], "positive"),
+    ("cgd_at_vds_f_per_m", [[4.9e-10, 5.6e-10, math.nan]] + [[4.4e-10] * 3] * 2, "positive"),
+    ("gamma_4ghz_at_vds", 0.8, "is not 3 rows"),
+    ("cjd_area_f_per_m2", None, "cjd_area_f_per_m2 = None"),
+    ("cjd_perimeter_f_per_m", -2.4e-11, "is not a positive number"),
+    ("cjd_perimeter_f_per_m", True, "is not a positive number"),
+    ("model", "sg13_hv_nmos", "not one of the extracted devices"),
+])
+def test_garbled_or_missing_vds_table_fails(name, value, message):
+    entry = {k: v for k, v in AT_VDS.items() if not (k == name and value is None)}
+    if value is not None:
+        entry[name] = value
+    with pytest.raises(ekv.ParamsError, match=message):
+        extract.read_at_vds(GRID, entry, "case")
+
+
+@pytest.mark.parametrize("grid", [[0.1, 0.6, 0.3], [0.3], "0.1 .. 0.6", [0.1, True]])
+def test_garbled_grid_fails(grid):
+    raw = {"conditions": dict(GRID["conditions"], gds_vds_v=grid)}
+    with pytest.raises(ekv.ParamsError, match="gds_vds_v = .* is not a rising list"):
+        extract.read_at_vds(raw, AT_VDS, "case")
+
+
+def test_junction_split_recovers_area_and_perimeter():
+    # two synthetic junctions of known per-area and per-perimeter capacitance
+    dev = extract.DEVICES[0]
+    area, perimeter = 9.1e-4, 2.4e-11
+    drawn = kitcards.mos_diffusion(dev.model, dev.w_m, dev.ng)
+    narrow = kitcards.mos_diffusion(dev.model, extract.JUNCTION_FINGER_M * dev.ng, dev.ng)
+    got = extract.junction_split(dev, area * drawn.ad_m2 + perimeter * drawn.pd_m,
+                                 area * narrow.ad_m2 + perimeter * narrow.pd_m, "case")
+    assert got == pytest.approx((area, perimeter), rel=1e-9)
+    # a perimeter term that the drawn device does not show splits into a negative area
+    with pytest.raises(ExtractError, match="not both positive"):
+        extract.junction_split(dev, perimeter * drawn.pd_m, area * narrow.ad_m2 + perimeter * narrow.pd_m,
+                               "case")
+    with pytest.raises(ExtractError, match="is not positive"):
+        extract.junction_split(dev, 0.0, 1e-15, "case")
+    with pytest.raises(ExtractError, match="is not positive"):
+        extract.junction_split(dev, 1e-15, -1e-15, "case")
+
+
+def test_bias_check_just_past_two_percent():
+    extract.check_bias(1.0199e-3, 1e-3, "inside")
+    extract.check_bias(0.9801e-3, 1e-3, "inside")
+    with pytest.raises(ExtractError, match="more than 2% apart"):
+        extract.check_bias(1.0201e-3, 1e-3, "past")
+    with pytest.raises(ExtractError, match="more than 2% apart"):
+        extract.check_bias(0.9799e-3, 1e-3, "past")

@@ -199,3 +199,77 @@ def test_second_simulation_of_capacitances_noise_and_gds(tmp_path, committed):
         table = float(np.interp(math.log(ic_03), np.log(extract.GDS_IC), row))
         assert within(at_03["gds_step_s"] / at_03["id_step_a"], table, GDS_TOLERANCE), (
             dev.model, ic_03, table, at_03)
+
+
+# the tables on the gds grid
+def test_committed_vds_tables_hold_their_shape_and_range(committed):
+    for e in committed.raw["device"]:
+        where = f"{e['model']} {e['corner']} L = {e['l_m'] * 1e6:g} um"
+        t = extract.read_at_vds(committed.raw, e, where)
+        assert t.gm_over_id_per_v.shape == (len(extract.GDS_VDS_V), len(extract.GDS_IC)), where
+        assert np.all((t.gm_over_id_per_v > 1) & (t.gm_over_id_per_v < 40)), where
+        # Near triode (0.1 V) gm falls while the channel's noise does not, so gamma reaches 18
+        # there; Cgd takes up to half the channel, about Cox L / 2.
+        assert np.all((t.gamma_4ghz > 0.3) & (t.gamma_4ghz < 30)), where
+        assert np.all((t.cgd_f_per_m > 1e-10) & (t.cgd_f_per_m < 1e-9 + 1e-2 * e["l_m"])), where
+        assert 3e-4 < t.cjd_area_f_per_m2 < 3e-3 and 0 < t.cjd_perimeter_f_per_m < 1e-10, where
+        # gm/ID is the product of the two gds tables, each printed to six figures
+        product = np.asarray(e["gm_over_gds"]) * np.asarray(e["gds_over_id_per_v"])
+        assert np.allclose(t.gm_over_id_per_v, product, rtol=2e-5, atol=0), where
+
+
+# MN and MP as the block draws them, at its VDS and current (designs/uwb_lna.op.toml)
+BLOCK_DEVICES = (("sg13_lv_nmos", 45e-6, 9), ("sg13_lv_pmos", 82.95e-6, 15))
+BLOCK_VDS_V = 0.3
+BLOCK_IC = 2.3
+DRAIN_TOLERANCE = 0.03
+GAMMA_AT_VDS_TOLERANCE = 0.03
+
+
+def _block_op(tmp_path: Path, model: str, w_m: float, ng: int, entry: dict) -> dict[str, float]:
+    dev = next(d for d in extract.DEVICES if d.model == model)
+    row = extract.GDS_VDS_V.index(BLOCK_VDS_V)
+    u_t = ekv.thermal_voltage_v(27.0)
+    vgs = float(ekv.vgs_v(BLOCK_IC, entry["vt0_at_vds_v"][row], entry["n"], u_t, entry["lambda_c"]))
+    p = dev.polarity
+    fill = {"{model}": model, "{w}": f"{w_m * 1e6:.6g}u", "{l}": "0.13u", "{ng}": str(ng),
+            "{vgs}": f"{p * vgs:.6f}", "{vds}": f"{p * BLOCK_VDS_V:g}"}
+    deck = (ROOT / "tests" / "cases" / "op_drain_tt.sp").read_text()
+    for k, v in fill.items():
+        deck = deck.replace(k, v)
+    names = ["id_a", "gm_s", "sid_op_a2_per_hz", "cdd_f", "cgdol_f", "cjd_f", "cgd_f",
+             "sid_4ghz_a2_per_hz"]
+    return spice.run(deck, tmp_path / dev.prefix, names, timeout_s=120)
+
+
+def test_drain_capacitance_and_gamma_at_the_drawn_fingers(tmp_path, committed):
+    # The .op's own drain capacitance with gate, source and body held is cdd (intrinsic, which
+    # holds the channel's cgd, csd and cbd) plus the gate overlap cgdol and the junction cjd;
+    # the table's Cgd is the gate's share only, and csd + cbd is under 0.3% of the sum here.
+    four_kt = 4 * ekv.K_B * (27.0 + ekv.T_ZERO_K)
+    for model, w_m, ng in BLOCK_DEVICES:
+        entry = _entry(committed, model, "tt", 0.13e-6)
+        t = extract.read_at_vds(committed.raw, entry, model)
+        got = _block_op(tmp_path, model, w_m, ng, entry)
+        ic = got["id_a"] / (entry["ispec_sq_a"] * w_m / 0.13e-6)
+        assert abs(ic / BLOCK_IC - 1) < 0.15, (model, ic)
+
+        ours = t.at(t.cgd_f_per_m, BLOCK_VDS_V, ic) * w_m + t.drain_junction_f(w_m, ng)
+        op = got["cdd_f"] + got["cgdol_f"] + got["cjd_f"]
+        assert within(op, ours, DRAIN_TOLERANCE), (model, ours, op)
+        # the 0.6 V figures at the extraction's fingers miss
+        before = (entry["cgd0_f_per_m"] + entry["cjd_f_per_m"]) * w_m
+        assert not within(op, before, DRAIN_TOLERANCE), (model, before, op)
+
+        gamma = got["sid_4ghz_a2_per_hz"] / (four_kt * got["gm_s"])
+        assert within(gamma, t.at(t.gamma_4ghz, BLOCK_VDS_V, ic), GAMMA_AT_VDS_TOLERANCE), (
+            model, gamma)
+        line = float(ekv.gamma_n(ic, entry["gamma_w_4ghz"], entry["alpha_n_4ghz"]))
+        assert not within(gamma, line, GAMMA_AT_VDS_TOLERANCE), (model, line, gamma)
+        assert within(got["gm_s"] / got["id_a"], t.at(t.gm_over_id_per_v, BLOCK_VDS_V, ic),
+                      GAMMA_AT_VDS_TOLERANCE), model
+
+
+def test_drain_tolerance_just_past():
+    assert within(1.0, 1.0299, DRAIN_TOLERANCE) and within(1.0, 0.9701, DRAIN_TOLERANCE)
+    assert not within(1.0, 1.0301, DRAIN_TOLERANCE) and not within(1.0, 0.9699, DRAIN_TOLERANCE)

@@ -657,6 +657,12 @@ def vds_names() -> list[str]:
 BIAS_TOLERANCE = 0.02  # the .op's drain current against IC Ispec, read off a 5 mV sweep
 
 
+def check_bias(id_a: float, target_a: float, where: str) -> None:
+    if not abs(id_a / target_a - 1) <= BIAS_TOLERANCE:
+        raise ExtractError(f"{where}: the .op gives {id_a:.4g} A against {target_a:.4g} A, more "
+                           f"than {100 * BIAS_TOLERANCE:g}% apart")
+
+
 def junction_split(dev: Device, c_drawn_f: float, c_narrow_f: float,
                    where: str) -> tuple[float, float]:
     """(per area, per perimeter) of the drain junction from the drawn device and the narrow one,
@@ -774,11 +780,8 @@ def extract_one(dev: Device, corner: Corner, l_m: float, run_dir: Path,
         cgd_row, gamma_row = [], []
         for j, ic_target in enumerate(GDS_IC):
             key = f"{i}_{j}"
-            target_a = ic_target * fit.ispec_a
-            if not abs(at[f"id_{key}"] / target_a - 1) <= BIAS_TOLERANCE:
-                raise ExtractError(f"{res.where}: at VDS {vds:g} V the .op gives "
-                                   f"{at[f'id_{key}']:.4g} A for IC {ic_target:g} "
-                                   f"({target_a:.4g} A) ({run_dir / 'vds'})")
+            check_bias(at[f"id_{key}"], ic_target * fit.ispec_a,
+                       f"{res.where} VDS {vds:g} V IC {ic_target:g} ({run_dir / 'vds'})")
             if not (at[f"cgd_{key}"] > 0 and at[f"gm_{key}"] > 0 and at[f"sid_{key}"] > 0):
                 raise ExtractError(f"{res.where}: Cgd, gm or S_id at VDS {vds:g} V, IC "
                                    f"{ic_target:g} is not positive ({run_dir / 'vds'})")
