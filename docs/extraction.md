@@ -9,8 +9,9 @@ and at the crossings ss -40 C (ss_cold) and ff 125 C (ff_hot), for L = 0.13, 0.1
 0.36, 0.5, 0.72 and 1.0 um, and writes params/sg13g2_lv.toml. Each fit also has a table
 over forward body bias (below). The three binding corners' figures on this page were
 written by `make extract` on 2026-12-23 at commit c076e20 (42 fits, 27 s on 8 workers);
-the crossings and the body-bias tables by the run named in params/sg13g2_lv.toml's header
-(70 fits), which left every figure of the three corners as it was.
+the crossings and the body-bias tables by a run at commit 17cdd2d (70 fits), and the tables
+over VDS and the drain junction split by the run named in params/sg13g2_lv.toml's header,
+each of which left every earlier figure as it was.
 
 ## How the parameters are measured
 
@@ -26,6 +27,8 @@ ngspice held to one thread.
 | capacitance | .ac at 100 MHz, AC on the source or the drain | IC 0.01 to 30, 8 points | X1, X2 (eqs. 14-16), CGD0 (eq. 17) |
 | junctions | .ac at 100 MHz, device off | \|VDB\| = 0.3 V, VSB = 0 | drain and source junction capacitance per width |
 | noise | .noise at 1 GHz (and 4 GHz), drain current into a CCVS | IC 0.01 to 30 | gamma_w, alpha_n (eq. 18) |
+| at the design's VDS | .op, .ac at 100 MHz and .noise at 4 GHz on the gds grid | \|VDS\| = 0.1 to 0.6 V, IC 1, 3 and 10 | gm/ID, gamma at 4 GHz and Cgd per width at each point |
+| drain junction split | .ac at 100 MHz of the device and of one with 1 um fingers, both off | \|VDB\| = 0.3 V | drain junction per area and per perimeter |
 | body bias | the gm/ID sweep with the body at VBS 0 to 0.5 V forward, in 0.1 V steps | \|VDS\| = 0.6 V | VT0, n, Ispec per square and gmb/gm (at IC 3) at each VBS |
 
 The gm/ID method fits gm n UT / ID = 2 / (1 + sqrt(1 + 4 IC)) (eq. 7 with eq. 6) on 61
@@ -123,6 +126,80 @@ A few things the sizing steps must keep in mind:
 The passives per corner are read from the kit's cards at run time into the same file: rppd
 260, 286 and 234 ohm/sq (res_typ, res_wcs, res_bcs) with tc1 170 ppm/K and tc2
 0.4 ppm/K2, and cmim 1.5, 1.65 and 1.35 fF/um2 (cap_typ, cap_wcs, cap_bcs).
+rppd's own capacitance to the substrate is not in the file, because it depends on w and l
+only: kit.rppd_end_capacitance_f evaluates the subcircuit's a and p and res_rppd's ca and cp
+(r3_cmc takes them per um2 and per um). For the block's RN (w 3 um, l 6.9 um) it gives
+1.317 fF at each end, equal to an ngspice .ac of the subcircuit to four figures
+(tests/test_kit.py holds it within 10%).
+
+## At the design's VDS
+
+The stacked stage's devices sit at |VDS| 0.25 to 0.3 V, where the 0.6 V fits are optimistic.
+Each entry therefore carries three tables on the gds grid (rows gds_vds_v, columns gds_ic),
+taken with source and body at 0 and the drain current at IC Ispec:
+
+| key | unit | what |
+|---|---|---|
+| gm_over_id_at_vds_per_v | 1/V | gm/ID off the DC sweep at that VDS (equal to gm_over_gds times gds_over_id_per_v) |
+| gamma_4ghz_at_vds | | S_id at 4 GHz over 4 k T gm, gate and source AC-grounded, gm from the same instance's .op |
+| cgd_at_vds_f_per_m | F/m | gate current per width with the AC source on the drain, as CGD0 is found |
+| cjd_area_f_per_m2, cjd_perimeter_f_per_m | F/m2, F/m | drain junction at \|VDB\| = 0.3 V = area ad + perimeter pd |
+
+The gate voltage for each point is read off the sweep at that VDS, and the deck fails if the
+.op's current is more than 2% from IC Ispec. The junction split comes from two off devices
+on the same finger count: the drawn one and one with 1 um fingers. ad and pd are those the
+kit's subcircuit gives PSP when the netlist leaves them out (src/semblance/kit.py reads the
+odd and even finger branches of sg13g2_moslv_mod.lib). PSP's gate-edge junction, which
+scales with W, is folded into the perimeter term, which is close enough for fingers of a
+few um.
+
+At tt and 0.13 um the NMOS's gm/ID at IC 3 is 11.97 /V at 0.3 V against 11.79 /V at 0.6 V,
+and its gamma at 4 GHz is 0.80 against 0.84. The PMOS's gamma is 1.44 against 1.37.
+Most of what the map missed in gamma is the line of eq. (18), not VDS: at 0.6 V the NMOS's
+4 GHz line gives 0.70 at IC 3, 17% under the run's own 0.84.
+The NMOS's Cgd per width at IC 3 is 0.450 fF/um at 0.3 V against 0.428 fF/um at 0.6 V
+(CGD0, the mean over IC 0.01 to 30 at 0.6 V, is 0.425 fF/um).
+
+tests/test_extraction_runs.py checks the tables on the block's devices, MN (45 um, 9
+fingers) and MP (82.95 um, 15 fingers) at 0.13 um, tt, |VDS| 0.3 V and IC near 2.3. It
+compares Cgd from the table plus the split junction against the .op's drain capacitance,
+cdd + cgdol + cjd. That sum is the capacitance the drain sees with gate, source and body
+held: cdd is PSP's intrinsic drain charge derivative, which holds the channel's Cgd, Csd
+and Cbd. Our Cgd is only the gate's share, and Csd + Cbd is under 0.3% of the sum here.
+Run on 2026-12-23 at commit f021ee2 (the probe of the test, IC 2.15 for both):
+
+| device | table Cgd + junction (fF) | .op cdd + cgdol + cjd (fF) | 0.6 V map (fF) | table gamma, 4 GHz | .noise gamma, 4 GHz | .op gamma |
+|---|---|---|---|---|---|---|
+| MN | 29.89 (+0.7%) | 29.68 | 28.08 (-5.4%) | 0.786 | 0.787 | 0.772 |
+| MP | 48.98 (-0.4%) | 49.19 | 45.98 (-6.5%) | 1.402 | 1.396 | 1.390 |
+
+The test holds both within 3% and also checks that the 0.6 V figures (CGD0 plus Cjd per
+width of the extraction's fingers, and the 4 GHz line of eq. 18) miss by more than that.
+The .op gamma uses PSP's sid, which leaves out the part that rises with frequency.
+
+## lambda_c at 0.13 um
+
+lambda_c is fitted at every length, on a grid from 0 to 1 in steps of 0.02. Nothing holds it
+at 0. At 0.13 um the NMOS's error rises with lambda_c from 0 on at tt, ff and ss_cold (2.79%
+at 0, 2.83% at 0.02 and 3.75% at 0.1 at tt), because its gm/ID rises above the EKV curve
+near IC 10, where velocity saturation would lower it. So the fit keeps 0 there and Ispec is
+unchanged. The PMOS gains from it at every corner. From the DC sweeps of the run below:
+
+| device | corner | lambda_c | Ispec/sq (uA) | n | RMS (%) | Ispec/sq at lambda_c = 0 (uA) | n at 0 | RMS at 0 (%) |
+|---|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | tt | 0 | 0.595 | 1.389 | 2.79 | 0.595 | 1.389 | 2.79 |
+| sg13_lv_pmos | tt | 0.14 | 0.322 | 1.402 | 0.99 | 0.257 | 1.380 | 2.48 |
+| sg13_lv_nmos | ss | 0.12 | 0.704 | 1.228 | 1.88 | 0.587 | 1.211 | 2.22 |
+| sg13_lv_pmos | ss | 0.22 | 0.428 | 1.315 | 1.02 | 0.285 | 1.274 | 3.69 |
+| sg13_lv_nmos | ff | 0 | 0.470 | 1.522 | 4.35 | 0.470 | 1.522 | 4.35 |
+| sg13_lv_pmos | ff | 0.10 | 0.276 | 1.536 | 1.50 | 0.241 | 1.524 | 2.17 |
+| sg13_lv_nmos | ss_cold | 0 | 0.309 | 1.300 | 3.54 | 0.309 | 1.300 | 3.54 |
+| sg13_lv_pmos | ss_cold | 0.14 | 0.200 | 1.322 | 2.14 | 0.161 | 1.304 | 3.46 |
+| sg13_lv_nmos | ff_hot | 0.08 | 0.906 | 1.360 | 2.09 | 0.822 | 1.352 | 2.12 |
+| sg13_lv_pmos | ff_hot | 0.18 | 0.593 | 1.460 | 1.18 | 0.432 | 1.425 | 2.77 |
+
+The map's gm/ID at the design's VDS now comes from gm_over_id_at_vds_per_v, so the NMOS's
+shape error at 0.6 V no longer reaches Gm there.
 
 ## The crossings
 
@@ -192,7 +269,8 @@ The tests (`make test`) run these against the kit:
   Cgs (cgs + cgsol), Cgd (cgd + cgdol) and Cjd within 15%, gamma from sid within 25% (the
   NMOS's line of eq. 18 is 14% under the .op's 0.82 there), and gds/ID at 0.3 V from a
   50 mV step of the drain within 10%;
-- a PMOS model put in the NMOS's deck fails the pair check (ratio 1.00).
+- a PMOS model put in the NMOS's deck fails the pair check (ratio 1.00);
+- the tables over VDS and the drain junction on the block's devices (above).
 
 One case is a listed miss (an expected failure in tests/test_extraction_runs.py): the PMOS's
 own sweep with its signs flipped, read as the NMOS's and divided by the NMOS's squares,
