@@ -69,6 +69,11 @@ of the time, so two workers do nearly as well as eight.
 
 Before the crossings and the body-bias tables (three corners, commit ea41400) `make
 extract` took 25.2 s on 8 cores and `semblance extract --jobs 2` 18.9 s pinned to two. The target of architecture section 8 is under 10 minutes on 2 cores.
+With the tables over VDS and the drain junction split (one more deck a fit, 18 bias points
+with a .noise each, and two junction devices), `make extract JOBS=2` under `taskset -c 0,1`
+took 51.0 s (47.1 s inside `semblance extract`) on 2026-12-23 at commit 8c314a7, the run
+named in params/sg13g2_lv.toml's header. tests/test_extraction_runs.py alone now takes 9.6 s
+and the whole of `make test` 134 s on 8 cores (commit f021ee2).
 A first 2-worker run pinned to two cores took 205 s: ngspice built with OpenMP starts two
 threads whatever OMP_NUM_THREADS says, and two runs side by side then spin on two cores.
 Every run folder's .spiceinit now sets num_threads=1 (src/semblance/spice.py).
