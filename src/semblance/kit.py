@@ -1,8 +1,9 @@
 """Facts of the kit read at run time from its model cards, never retyped.
 
 Only ihp-sg13g2 is known. The corner libraries name the sheet resistance of rppd and the
-MIM density; resistors_mod.lib gives the rppd end resistance, width offset and temperature
-coefficients, capacitors_mod.lib the MIM perimeter term and its own.
+MIM density; resistors_mod.lib gives the rppd end resistance, width offset, temperature
+coefficients and end capacitance, capacitors_mod.lib the MIM perimeter term and its own, and
+sg13g2_moslv_mod.lib the lv MOS drain and source diffusions.
 """
 
 from __future__ import annotations
