@@ -51,9 +51,9 @@ def test_each_ratio_flips_just_past_its_limit(name, sign):
 
 
 @pytest.mark.parametrize("sign", [+1, -1])
-def test_av_flips_just_past_1_db(sign):
-    assert all(_passes(_moved("av_db", step=sign * (1.0 - 1e-6))))
-    assert not all(_passes(_moved("av_db", step=sign * (1.0 + 1e-6))))
+def test_av_flips_just_past_0_3_db(sign):
+    assert all(_passes(_moved("av_db", step=sign * (0.3 - 1e-6))))
+    assert not all(_passes(_moved("av_db", step=sign * (0.3 + 1e-6))))
 
 
 @pytest.mark.parametrize("side", ["predicted", "simulated"])
@@ -144,8 +144,10 @@ def test_table1_swap_moves_each_gm_past_its_tolerance_and_little_else(op, req, p
     wrong = agreement.predict(op, req, _swapped(params))
     assert right["gm_n_s"] / wrong["gm_n_s"] > 1.15
     assert wrong["gm_p_s"] / right["gm_p_s"] > 1.15
+    # the others move, but each by less than its own tolerance, so only the gm lines fail
     for name in ("r_in_low_ohm", "r_in_rf_ohm", "f_high_hz"):
-        assert wrong[name] / right[name] == pytest.approx(1, abs=0.02)
+        assert abs(wrong[name] / right[name] - 1) < agreement.TOLERANCES[name].limit, name
+    assert abs(wrong["av_db"] - right["av_db"]) < agreement.TOLERANCES["av_db"].limit
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: at the generator point (Wn 45 um, R 620 ohm) the "

@@ -176,6 +176,7 @@ ENTRY = {"ispec_sq_a": 6e-7, "n": 1.39, "lambda_c": 0.0, "gm_id_rms_error": 0.02
          "gm_over_id_at_vds_per_v": [[16.0, 12.0], [17.0, 13.0]],
          "gamma_4ghz_at_vds": [[0.76, 0.80], [0.78, 0.82]],
          "cgd_at_vds_f_per_m": [[4.4e-10, 4.5e-10], [4.3e-10, 4.4e-10]],
+         "vgs_at_vds_v": [[0.50, 0.56], [0.49, 0.55]],
          "cjd_area_f_per_m2": 9.1e-4, "cjd_perimeter_f_per_m": 2.4e-11}
 
 
@@ -252,6 +253,7 @@ AT_VDS = {"model": "sg13_lv_nmos",
           "gamma_4ghz_at_vds": [[0.92, 1.24, 2.27], [0.76, 0.80, 0.89], [0.81, 0.84, 0.84]],
           "cgd_at_vds_f_per_m": [[4.9e-10, 5.6e-10, 6.7e-10], [4.4e-10, 4.5e-10, 4.8e-10],
                                  [4.2e-10, 4.3e-10, 4.4e-10]],
+          "vgs_at_vds_v": [[0.48, 0.53, 0.62], [0.46, 0.51, 0.60], [0.45, 0.50, 0.59]],
           "cjd_area_f_per_m2": 9.1e-4, "cjd_perimeter_f_per_m": 2.4e-11}
 
 

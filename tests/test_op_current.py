@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from conftest import BLOCK_POINT, ROOT, run_case, write_cell
 
-from semblance import ekv, netlist, optimise, request, spice
+from semblance import ekv, model, netlist, optimise, request, spice
 from semblance.oppoint import load
 
 TOLERANCE = 0.20  # docs/first-point.md: the hand calculation's core current within 20%
@@ -75,7 +75,7 @@ def test_a_gate_past_its_rail_draws_no_pull(gn, gp, pulls_a):
                                                 (math.nan, 2000.0), (14e-6, 0.0),
                                                 (14e-6, math.inf)])
 def test_a_garbled_generator_input_fails(i_ref_a, r_top_ohm):
-    with pytest.raises(optimise.DesignError, match="generator"):
+    with pytest.raises(model.ModelError, match="generator"):
         optimise.generator_current_a(i_ref_a, np.array(0.05), np.array(0.05), r_top_ohm)
 
 

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import FIRST_POINT, ROOT, edited, run_case, write_cell
-from semblance import cli, ekv, optimise, oppoint, request
+from semblance import cli, ekv, model, optimise, oppoint, request
 from test_crossings import run_corner
 
 REQUEST = ROOT / "designs" / "uwb_tag.toml"
@@ -138,9 +138,9 @@ def test_the_measured_file_names_its_built_point(tmp_path):
 
 def test_an_unknown_law_or_body_is_refused(req, corners):
     points = optimise.built_points(oppoint.load(FIRST_POINT))
-    with pytest.raises(optimise.DesignError, match="bias law"):
+    with pytest.raises(model.ModelError, match="bias law"):
         optimise.evaluate(points, corners[0], "held_hope", req, optimise.Allowances.none())
-    with pytest.raises(optimise.DesignError, match="body"):
+    with pytest.raises(model.ModelError, match="body"):
         optimise.evaluate(replace(points, body="floating"), corners[0], "held_gates", req,
                           optimise.Allowances.none())
 
@@ -178,21 +178,13 @@ def _nf_pair(tmp_path, req, corners):
 
 
 def test_nf_of_the_map_at_the_first_point_is_within_a_factor_of_1_5_of_ngspice(tmp_path, req, corners):
-    model, simulated = _nf_pair(tmp_path, req, corners)
-    assert 1 / 1.5 <= 10 ** ((model - simulated) / 10) <= 1.5, (model, simulated)
+    predicted, simulated = _nf_pair(tmp_path, req, corners)
+    assert 1 / 1.5 <= 10 ** ((predicted - simulated) / 10) <= 1.5, (predicted, simulated)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the map's NF at the first point is 3.5 dB "
-                   "against 5.0 dB from ngspice at tt. Induced gate noise net of its correlation "
-                   "is under 0.002 of F at 4 GHz (PSP's igig row mostly holds the correlated part "
-                   "of the drain noise). The map leaves out Rin over the band with the output "
-                   "pole, gm/ID and gamma at the design's VDS, the drain capacitance, the channel "
-                   "noise returning through ro and the loads against the stage's own output "
-                   "impedance, and rppd's capacitance with the body and gate networks, and "
-                   "predicts 0.9 dB too much gain; the residual of the built point carries it")
 def test_nf_of_the_map_at_the_first_point_is_within_1_db_of_ngspice(tmp_path, req, corners):
-    model, simulated = _nf_pair(tmp_path, req, corners)
-    assert abs(model - simulated) <= 1.0
+    predicted, simulated = _nf_pair(tmp_path, req, corners)
+    assert abs(predicted - simulated) <= 1.0, (predicted, simulated)
 
 
 # a small grid around the pick, so a whole run takes about a second

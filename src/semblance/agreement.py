@@ -9,12 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ekv, netlist, optimise, request as requests, spice
+from . import ekv, model, netlist, optimise, request as requests, spice
 from .oppoint import OperatingPoint
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "agreement.sp"
-F_LOW_HZ = 500e6  # the well decap's corner is 32 MHz, the output pole 5 GHz
+F_LOW_HZ = model.F_LOW_HZ
 F_RF_HZ = 4e9
 CORNER = "tt"
 
@@ -31,12 +31,12 @@ class Tolerance:
 
 
 TOLERANCES = {
-    "gm_n_s": Tolerance("rel", 0.15, "S"),
-    "gm_p_s": Tolerance("rel", 0.15, "S"),
-    "r_in_low_ohm": Tolerance("rel", 0.15, "ohm"),
-    "r_in_rf_ohm": Tolerance("rel", 0.15, "ohm"),
-    "av_db": Tolerance("db", 1.0, "dB"),
-    "f_high_hz": Tolerance("rel", 0.20, "Hz"),
+    "gm_n_s": Tolerance("rel", 0.05, "S"),
+    "gm_p_s": Tolerance("rel", 0.05, "S"),
+    "r_in_low_ohm": Tolerance("rel", 0.05, "ohm"),
+    "r_in_rf_ohm": Tolerance("rel", 0.05, "ohm"),
+    "av_db": Tolerance("db", 0.3, "dB"),
+    "f_high_hz": Tolerance("rel", 0.10, "Hz"),
 }
 SHOWN = ("i_stack_a", "v_x_v", "vgs_n_v", "vsg_p_v")
 SIMULATED = tuple(TOLERANCES) + SHOWN
@@ -89,19 +89,23 @@ def compare(predicted: dict[str, float], simulated: dict[str, float],
 
 # prediction
 def predict(op: OperatingPoint, req: requests.DesignRequest, params: ekv.Params) -> dict[str, float]:
-    """The design map's figures at the built point, tt, under its bias's law, no wiring allowances."""
-    tt = next((c for c in optimise.corners(params, req) if c.name == CORNER), None)
+    """The stage model at the point, tt, under its bias's law, with the generator's gate
+    networks and no wiring allowances."""
+    cs = optimise.corners(params, req)
+    tt = next((c for c in cs if c.name == CORNER), None)
     if tt is None:
         raise AgreementError(f"the request has no {CORNER} corner")
-    got = {k: float(v[0]) for k, v in optimise.evaluate(
-        optimise.built_points(op), tt, optimise.BIAS_LAW[op.bias.kind], req,
-        optimise.Allowances.none()).items()}
-    z_x = 1 / (1 / got["r_in_ohm"] + 2j * math.pi * F_RF_HZ * got["c_x_f"])
+    none = model.Allowances.none()
+    gates = optimise.gate_networks(cs, req, none)[CORNER]
+    law = model.BIAS_LAW[op.bias.kind]
+    points = optimise.built_at(op, tt, req, none, {CORNER: gates})
+    got = {k: float(v[0]) for k, v in model.evaluate(points, tt, law, req, none, gates=gates).items()}
     gm_in, r = got["gm_in_s"], op.core.r_load_ohm
     return {
         "gm_n_s": got["gm_n_s"], "gm_p_s": got["gm_p_s"],
-        "r_in_low_ohm": got["r_in_ohm"], "r_in_rf_ohm": float(z_x.real),
-        "av_db": got["av_db"], "f_high_hz": got["f_high_hz"],
+        "r_in_low_ohm": got["r_in_ohm"], "r_in_rf_ohm": got["r_in_rf_ohm"],
+        "av_db": got["av_db"],
+        "f_high_hz": float(model.f_high_hz(points, tt, law, req, none, gates)[0]),
         "i_stack_a": got["i_core_a"], "v_x_v": got["v_x_v"],
         "vgs_n_v": got["v_gn_v"] - got["v_x_v"], "vsg_p_v": got["v_x_v"] - got["v_gp_v"],
         # the R << ro forms of eqs. (37) and (40), printed beside

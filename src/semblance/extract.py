@@ -69,8 +69,8 @@ VDS_SAT_V = 0.6  # above VDsat at IC 30 everywhere (at most 0.53 V, PMOS at ss, 
 VGS_START_V = -0.2
 VGS_STOP_V = 1.2
 VGS_STEP_V = 0.005
-GDS_VDS_V = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
-GDS_IC = (1.0, 3.0, 10.0)  # design current densities
+GDS_VDS_V = (0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6)  # finer where the stack sits
+GDS_IC = (1.0, 1.5, 2.0, 3.0, 5.0, 10.0)  # design current densities
 FIT_IC = tuple(float(x) for x in np.logspace(-2, math.log10(30.0), 61))
 VT0_VDS_IC_MAX = 1.0  # VT0 at each VDS from weak and moderate inversion only
 AC_IC = (0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0)
@@ -287,7 +287,7 @@ def check_vgs(tool_v: float, kit_v: float, where: str) -> None:
 
 
 # the tables over VDS, as the design map reads them
-VDS_TABLES = ("gm_over_id_at_vds_per_v", "gamma_4ghz_at_vds", "cgd_at_vds_f_per_m")
+VDS_TABLES = ("gm_over_id_at_vds_per_v", "gamma_4ghz_at_vds", "cgd_at_vds_f_per_m", "vgs_at_vds_v")
 
 
 @dataclass(frozen=True)
@@ -805,7 +805,7 @@ def extract_one(dev: Device, corner: Corner, l_m: float, run_dir: Path,
         "vt0_at_vds_v": vt0_at_vds,
         "gds_over_id_per_v": gds_over_id, "gm_over_gds": gm_over_gds,
         "gm_over_id_at_vds_per_v": gm_over_id, "gamma_4ghz_at_vds": gamma_at_vds,
-        "cgd_at_vds_f_per_m": cgd_at_vds,
+        "cgd_at_vds_f_per_m": cgd_at_vds, "vgs_at_vds_v": vgs_at_vds,
         "cjd_area_f_per_m2": cjd_area, "cjd_perimeter_f_per_m": cjd_perimeter,
     }
     check_bounds(res.entry, res.where)  # type: ignore[arg-type]

@@ -1,0 +1,86 @@
+"""The stage model against ngspice on the schematic of operating points, corner by corner
+(make study-accuracy)."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "src"))
+
+from semblance import ekv, model, netlist, oppoint, optimise, request, spice  # noqa: E402
+
+DECK = ROOT / "tests" / "cases" / "accuracy.sp"
+NAMES = ["i_stack_a", "gm_n_s", "gm_p_s", "gmb_n_s", "gmb_p_s", "gds_n_s", "gds_p_s", "vds_n_v",
+         "vds_p_v", "v_x_v", "v_gn_v", "v_gp_v", "s11_max_db", "gain_min_db", "gain_4g_db",
+         "r_in_ohm", "av_db", "r_in_rf_ohm", "nf_db"]
+GATES: dict = {}  # filled by main from params/gate_networks.toml when it exists
+COMPARED = ("i_core_a", "gm_n_s", "gm_p_s", "gm_in_s", "gds_s", "vds_n_v", "vds_p_v", "r_in_ohm", "r_in_rf_ohm", "av_db", "s11_max_db",
+            "gain_min_db", "nf_db")
+
+
+def simulate(op_path: Path, corner: request.Corner, run_dir: Path) -> dict[str, float]:
+    op = oppoint.load(op_path)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cell = run_dir / "uwb_lna.spice"
+    cell.write_text(netlist.spice(op, op_path.name))
+    deck = DECK.read_text()
+    for key, value in {"@MOS@": corner.process, "@RES@": corner.res, "@CAP@": corner.cap,
+                       "@TEMP@": f"{corner.temp_c:g}", "@NETLIST@": cell.name}.items():
+        deck = deck.replace(key, value)
+    got = spice.run(deck, run_dir, NAMES, timeout_s=120)
+    got["i_core_a"] = got["i_stack_a"]
+    got["gds_s"] = got["gds_n_s"] + got["gds_p_s"]
+    got["gm_in_s"] = got["gm_n_s"] + got["gm_p_s"] + got["gmb_n_s"] + got["gmb_p_s"]
+    return got
+
+
+def predict(op_path: Path, names: list[str], req: request.DesignRequest,
+            allowances: model.Allowances | None = None) -> dict[str, dict[str, float]]:
+    op = oppoint.load(op_path)
+    cs = {c.name: c for c in optimise.corners(ekv.load(optimise.PARAMS), req)}
+    allowances = allowances or model.Allowances.none()
+    law = model.BIAS_LAW[op.bias.kind]
+    points = model.points_of(op)
+    tt = model.evaluate(points, cs["tt"], law, req, allowances, gates=GATES.get("tt"))
+    points = replace(points, gm_n_tt_s=tt["gm_law_s"])
+    out = {}
+    for name in names:
+        got = model.evaluate(points, cs[name], law, req, allowances,
+                             gates=GATES.get(name), shares=True)
+        out[name] = {k: float(v[0]) for k, v in got.items()}
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("ops", nargs="+", type=Path)
+    parser.add_argument("--corners", default="tt,ss_hot")
+    parser.add_argument("--request", type=Path, default=ROOT / "designs" / "uwb_tag.toml")
+    args = parser.parse_args(argv)
+    req = request.load(args.request)
+    names = args.corners.split(",")
+    params = ekv.load(optimise.PARAMS)
+    GATES.update(optimise.gate_networks(optimise.corners(params, req), req, model.Allowances.none()))
+    by_name = {c.name: c for c in req.corner}
+    for op_path in args.ops:
+        predicted = predict(op_path, names, req)
+        for name in names:
+            got = simulate(op_path, by_name[name], ROOT / "build" / "study_accuracy" / op_path.stem / name)
+            p = predicted[name]
+            print(f"{op_path.name} {name}")
+            for key in COMPARED:
+                if key.endswith("_db"):
+                    print(f"  {key:<14} model {p[key]:9.3f}  ngspice {got[key]:9.3f}  diff {got[key] - p[key]:+.3f} dB")
+                else:
+                    print(f"  {key:<14} model {p[key]:9.4g}  ngspice {got[key]:9.4g}  ratio {got[key] / p[key]:.3f}")
+            shares = {k.removeprefix("f_share_"): v for k, v in p.items() if k.startswith("f_share_")}
+            print("  F - 1 shares: " + ", ".join(f"{k} {v:.3f}" for k, v in shares.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
