@@ -435,27 +435,37 @@ def fit(extracted: Extracted, op: OperatingPoint) -> dict[str, dict[str, float |
     mn_well_ohm = resistance(extracted, "body", rb_body, {d.nodes[3] for d in core.mn})
     mp_well_ohm = resistance(extracted, "body", rb_body, {d.nodes[3] for d in core.mp})
 
+    x_split_of = lambda net: x_split.get(net, 0.0)
+    out_split = node_capacitance(extracted, "out")[1]
+    body_split = node_capacitance(extracted, "body")[1]
+    signal = ("x", "out", "dp", "body", "rfin")
     allowance: dict[str, float | int | str] = {
+        # to ground: every net but the stage's own signal nodes, which the couplings below hold
         # X: C(X, VSS) is C_1's bottom plate over the substrate that the VSS ring ties, the rest
         # is device wiring shared by MN and MP
-        # C(X, RFIN) sits in parallel with C_1, so it loads nothing and is kept apart
-        "x_wiring_f_per_m": (x_total - x_vss - x_split.get("rfin", 0.0)) / (size.w_n_m + size.w_p_m),
+        "x_wiring_f_per_m": (x_total - x_vss - sum(x_split_of(n) for n in signal))
+                            / (size.w_n_m + size.w_p_m),
         "c1_plate_f_per_f": x_vss / size.c_1_f,
         # DP: the same with C_c's bottom plate
-        "dp_wiring_f_per_m": (dp_total - dp_vss) / size.w_p_m,
+        "dp_wiring_f_per_m": (dp_total - dp_vss - sum(dp_split.get(n, 0.0) for n in signal))
+                             / size.w_p_m,
         "cc_plate_f_per_f": dp_vss / size.c_c_f,
         # OUT is wired to MN alone
-        "out_wiring_f_per_m": out_total / size.w_n_m,
-        # input to output, taken as read
-        "x_dp_coupling_f": x_split.get("dp", 0.0),
-        "x_out_coupling_f": x_split.get("out", 0.0),
-        "x_rfin_coupling_f": x_split.get("rfin", 0.0),
+        "out_wiring_f_per_m": (out_total - sum(out_split.get(n, 0.0) for n in signal)) / size.w_n_m,
+        # between the signal nodes, taken as read
+        "x_dp_coupling_f": x_split_of("dp"),
+        "x_out_coupling_f": x_split_of("out"),
+        "x_rfin_coupling_f": x_split_of("rfin"),
+        "x_body_coupling_f": x_split_of("body"),
+        "out_dp_coupling_f": out_split.get("dp", 0.0),
+        "out_body_coupling_f": out_split.get("body", 0.0),
+        "dp_body_coupling_f": dp_split.get("body", 0.0),
         "x_series_ohm": x_series,
         # the fingers are in parallel, so one finger sees ng times the net's resistance
         "gn_gate_ohm_per_finger": gn_ohm * size.ng_n,
         "gp_gate_ohm_per_finger": gp_ohm * size.ng_p,
         "body_well_ohm": body_ohm,
-        "body_wiring_f": body_total,
+        "body_wiring_f": body_total - sum(body_split.get(n, 0.0) for n in signal),
     }
     # Ohm at every point, not per unit: on redraws at Wn 20 and 60 um these miss the rails and GN
     # by 6% at most and OUT and DP by 30%, where per finger or per width miss by up to 2 times.

@@ -287,6 +287,10 @@ class Allowances:
     x_dp_coupling_f: float
     x_out_coupling_f: float
     x_rfin_coupling_f: float
+    x_body_coupling_f: float
+    out_dp_coupling_f: float
+    out_body_coupling_f: float
+    dp_body_coupling_f: float
     x_series_ohm: float
     body_well_ohm: float
     body_wiring_f: float
@@ -548,8 +552,7 @@ class Nodes:
     c_out_f: np.ndarray  # OUT to ground, beside the load and the gate-drain capacitances
     c_dp_f: np.ndarray
     c_c_f: float
-    c_x_out_f: float
-    c_x_dp_f: float
+    couplings: tuple[tuple[int, int, float], ...]  # between the stage's own nodes
     c_1_f: np.ndarray  # RFIN to X, with the plates' coupling
     r_n_ohm: np.ndarray  # the loads with their rails and straps in series
     r_p_ohm: np.ndarray
@@ -578,8 +581,10 @@ def node_capacitances(points: Points, corner: Corner, a: Allowances) -> Nodes:
     c_out = a.out_wiring_f_per_m * points.w_n_m + r_end + a.cc_plate_f_per_f * c_c
     c_dp = a.dp_wiring_f_per_m * points.w_p_m + r_end
     body_c = points.c_body_f * corner.c_scale if points.body == "ac" else FBB_DECAP_F * corner.c_scale
-    return Nodes(c_x, c_out, c_dp, c_c, a.x_out_coupling_f, a.x_dp_coupling_f,
-                 c_1 + a.x_rfin_coupling_f,
+    couplings = ((X, OUT, a.x_out_coupling_f), (X, DP, a.x_dp_coupling_f),
+                 (X, BN, a.x_body_coupling_f), (OUT, DP, a.out_dp_coupling_f),
+                 (OUT, BN, a.out_body_coupling_f), (DP, BN, a.dp_body_coupling_f))
+    return Nodes(c_x, c_out, c_dp, c_c, couplings, c_1 + a.x_rfin_coupling_f,
                  r + a.vdd_rn_ohm + a.out_ohm, r + a.vss_rp_ohm + a.dp_ohm,
                  a.gn_ohm + a.vss_gn_decap_ohm, a.gp_ohm + a.vdd_gp_decap_ohm,
                  body_c, a.body_well_ohm + a.vss_body_ohm, a.body_wiring_f,
@@ -709,8 +714,8 @@ def network(points: Points, ss: SmallSignal, nodes: Nodes, req: requests.DesignR
     _stamp(OUT, None, s * c_next)
     _stamp(X, None, s * col(nodes.c_x_f))
     _stamp(OUT, DP, s * nodes.c_c_f)
-    _stamp(X, OUT, s * nodes.c_x_out_f)
-    _stamp(X, DP, s * nodes.c_x_dp_f)
+    for a, b, c in nodes.couplings:
+        _stamp(a, b, s * c)
 
     # the wells
     if points.body != "source":
