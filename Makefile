@@ -191,11 +191,19 @@ study-well-taps: $(CELL_GDS) $(CELL_SPICE)
 study-noise: $(CELL_SPICE)
 	$(PY) studies/noise/nf.py
 
-# The design map at every corner and crossing (build/design) and the pick, the block's point
-# (designs/uwb_lna.op.toml, committed). It exits non-zero when no point meets every binding
-# row, after writing the point of least shortfall.
+# The design map at every corner and crossing (build/design) and its pick (designs/pick.op.toml,
+# committed). The block is built on designs/uwb_lna.op.toml, an earlier pick, until a layout is
+# drawn on the new one (`make views OP=designs/pick.op.toml`). It exits non-zero when no point
+# meets every binding row, after writing the pick.
+PICK := designs/pick.op.toml
 design: $(VENV)/.ok
-	$(PY) -m semblance design designs/uwb_tag.toml --op $(POINT)
+	$(PY) -m semblance design designs/uwb_tag.toml --op $(PICK)
+
+# The stage model against ngspice on the schematic of the two accuracy points and the block's,
+# at tt and ss_hot (DR24).
+study-accuracy: $(VENV)/.ok
+	$(PY) studies/accuracy/compare.py tests/cases/accuracy_pick.op.toml \
+	  tests/cases/accuracy_away.op.toml $(POINT)
 
 # The tool's Rin, Gm, Av and f_high at the point against ngspice on its netlist, tt 27 C.
 agreement: $(VENV)/.ok

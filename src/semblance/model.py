@@ -425,6 +425,7 @@ class Bias:
     v_gp_v: np.ndarray
     gate_span_v: np.ndarray
     gm_law_s: np.ndarray  # what the law holds: EKV gm at its own current, before the generator's error
+    i_law_a: np.ndarray  # the law's current, before the generator's error
 
 
 def devices(points: Points, corner: Corner) -> tuple[Device, Device]:
@@ -470,6 +471,7 @@ def bias(points: Points, corner: Corner, law: str, req: requests.DesignRequest,
         vds_n, vds_p = vdd - i * r - v_x, v_x - i * r
         ic_n, ic_p = i / ispec_n, i / ispec_p
         gm_law = ekv.gm_s(i, ispec_n, mn.n, u_t, mn.lambda_c)
+        i_law = i
     else:
         i = points.i_tt_a
         if law in GENERATOR_LAWS and points.gm_n_tt_s is not None:
@@ -482,6 +484,7 @@ def bias(points: Points, corner: Corner, law: str, req: requests.DesignRequest,
             # no more drop across the loads than at tt (DR16)
             i = np.minimum(i, points.i_tt_a * points.r_ohm / r)
         gm_law = ekv.gm_s(i, ispec_n, mn.n, u_t, mn.lambda_c)
+        i_law = i
         if law in GENERATOR_LAWS:
             i = i * current_ratio
         ic_n, ic_p = i / ispec_n, i / ispec_p
@@ -496,7 +499,7 @@ def bias(points: Points, corner: Corner, law: str, req: requests.DesignRequest,
             vds_n, vds_p = vdd - i * r - v_x, v_x - i * r
     vgs_n, vsg_p = mn.vgs_v(ic_n, vds_n), mp.vgs_v(ic_p, vds_p)
     return Bias(i, v_x, vds_n, vds_p, ic_n, ic_p, ispec_n, ispec_p, v_x + vgs_n, v_x - vsg_p,
-                vgs_n + vsg_p, gm_law)
+                vgs_n + vsg_p, gm_law, i_law)
 
 
 # step 2: small signal
@@ -862,6 +865,7 @@ def evaluate(points: Points, corner: Corner, law: str, req: requests.DesignReque
         "vds_margin_n_v": b.vds_n_v - vdsat_v(b.ic_n, devices(points, corner)[0].u_t_v),
         "vds_margin_p_v": b.vds_p_v - vdsat_v(b.ic_p, devices(points, corner)[0].u_t_v),
         "vds_n_v": b.vds_n_v, "vds_p_v": b.vds_p_v, "gm_law_s": b.gm_law_s,
+        "i_law_a": b.i_law_a,
         "ic_n": b.ic_n, "ic_p": b.ic_p,
     }
     if shares:

@@ -558,7 +558,7 @@ def write_op(m: Map, k: int, met: bool, miss: float, template: OperatingPoint,
     # fingers near the drawn ones, in 10 nm steps, so the total width stays the map's
     w_n = ng_n * round(meta["w_n_m"][k] / ng_n / 10e-9) * 10e-9
     w_p = ng_p * round(meta["w_p_m"][k] / ng_p / 10e-9) * 10e-9
-    i_tt = float(tt["i_core_a"][k])
+    i_tt = float(tt["i_law_a"][k])  # what the generator's replica is sized for
     w_r = float(model.load_width_m(np.array(i_tt)))
     body = str(meta["body"][k])
     core = {"l_m": float(meta["l_m"][k]), "w_n_m": w_n, "ng_n": ng_n,

@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -20,6 +21,31 @@ NAMES = ["i_stack_a", "gm_n_s", "gm_p_s", "gmb_n_s", "gmb_p_s", "gds_n_s", "gds_
 GATES: dict = {}  # filled by main from params/gate_networks.toml when it exists
 COMPARED = ("i_core_a", "gm_n_s", "gm_p_s", "gm_in_s", "gds_s", "vds_n_v", "vds_p_v", "r_in_ohm", "r_in_rf_ohm", "av_db", "s11_max_db",
             "gain_min_db", "nf_db")
+
+
+# DR24's targets: (kind, limit), kind "db" on the difference and "rel" on the ratio
+TARGETS = {"gain_min_db": ("db", 0.1), "nf_db": ("db", 0.1), "s11_max_db": ("db", 0.2),
+           "r_in_ohm": ("rel", 0.03)}
+
+
+class AccuracyError(ValueError):
+    """A figure missing or not finite on either side."""
+
+
+def misses(predicted: dict[str, float], simulated: dict[str, float]) -> dict[str, float]:
+    """Each target's error (ngspice - model in dB, or ngspice / model - 1) where it passes its
+    limit."""
+    out = {}
+    for name, (kind, limit) in TARGETS.items():
+        for side, values in (("model", predicted), ("ngspice", simulated)):
+            v = values.get(name)
+            if v is None or isinstance(v, bool) or not math.isfinite(v):
+                raise AccuracyError(f"no {side} {name} ({v!r})")
+        error = (simulated[name] - predicted[name] if kind == "db"
+                 else simulated[name] / predicted[name] - 1)
+        if abs(error) > limit:
+            out[name] = error
+    return out
 
 
 def simulate(op_path: Path, corner: request.Corner, run_dir: Path) -> dict[str, float]:

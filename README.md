@@ -12,8 +12,7 @@ judged after R/C extraction over corners and mismatch.
 
 `make` writes build/cells/uwb_lna.spice (netlist generator) and build/gds/uwb_lna.gds
 (layout generator, KLayout with the kit's SG13_dev PCells) from the operating point
-designs/uwb_lna.op.toml, which `make design` writes (`make views OP=...` builds another
-point). Both commands first make build/venv, the project's own Python
+designs/uwb_lna.op.toml, the block's point (`make views OP=...` builds another point). Both commands first make build/venv, the project's own Python
 environment (numpy, pytest, matplotlib from PyPI). `make signoff` builds the views and runs
 the sign-off. After a change of the point, `make cells/uwb_lna.spice` renews the committed
 netlist, which signoff's [[rebuilt]] check and a test hold equal to the built one.
@@ -43,9 +42,11 @@ The tests rerun it at tt on two lengths and compare with the committed file.
 `make design` (`semblance design designs/uwb_tag.toml`) evaluates the design map at every
 corner and crossing with the extracted parameters and the fitted allowances, picks the best
 FoM2 point that meets the binding rows after the built point's residuals under the bias law
-the block has, and writes it to designs/uwb_lna.op.toml (committed, and held equal to a fresh
-run by a test) with build/design/map.toml and map.png (docs/design-map.md). It exits 1 when
-no point meets every row, after writing the point of least shortfall. The request is refused,
+the block has, and writes it to designs/pick.op.toml (committed, and held equal to a fresh
+run by a test) with build/design/map.toml and map.png (docs/design-map.md). When no point
+meets every row, the pick holds S11, NF, power and compliance and takes the greatest least
+gain, and the command exits 1 after writing it. The block stays on designs/uwb_lna.op.toml,
+an earlier pick, until a layout is drawn on the new one. The request is refused,
 with the field named, for any kit but ihp-sg13g2, a supply outside 1.08 to 1.32 V (the rating
 of the kit's lv devices), or an l_min_m below 0.13 um or above the map's longest length
 (0.18 um). The map takes only the lengths at or above l_min_m. `make agreement`
@@ -80,7 +81,8 @@ re-derives the P/N ratio X = 0.5 with sympy (docs/design-equations.md).
 
 | path | what |
 |---|---|
-| designs/uwb_lna.op.toml | the block's operating point, written by `make design`; the generators read it |
+| designs/uwb_lna.op.toml | the block's operating point, an earlier pick of `make design`; the generators read it |
+| designs/pick.op.toml | the design map's current pick, written by `make design` |
 | designs/second_layout.op.toml, third_layout_measured.toml | the built point and its figures after extraction, whose residuals are the map's margins (the earlier layouts' are kept beside them) |
 | designs/uwb_tag.toml | the design request: source, bond wire, supply, band, the specification's rows and the corners with their crossings (src/semblance/request.py) |
 | designs/first_point.toml | the hand-sized first point (docs/first-point.md), kept for comparison |
