@@ -138,3 +138,36 @@ def test_a_garbled_noise_output_fails(tmp_path):
         spice.parse("i_stack_a = 5e-4\nnf_db = nan\n", ["i_stack_a", "nf_db"], "case")
     with pytest.raises(spice.SpiceError, match="no line for nf_db"):
         spice.parse("i_stack_a = 5e-4\n", ["i_stack_a", "nf_db"], "case")
+
+
+@pytest.fixture(scope="module")
+def passives(req, tmp_path_factory):
+    """The stack current at the passives corners, model and schematic, at the block's point
+    and the pick (DR25). At the block's point the generator's error is read from
+    params/gate_networks.toml at each corner, so it agrees there by construction; the pick is
+    the case that tests the law."""
+    cs = optimise.corners(ekv.load(optimise.PARAMS), req)
+    compare.GATES.clear()
+    compare.GATES.update(optimise.gate_networks(cs, req, model.Allowances.none()))
+    by_name = {c.name: c for c in req.corner}
+    names = [c.name for c in req.corner if not c.binding and c.res != {"ss": "wcs", "ff": "bcs"}[c.process]]
+    out = {}
+    for point in (ROOT / "designs" / "uwb_lna.op.toml", PICK):
+        predicted = compare.predict(point, names, req)
+        for name in names:
+            got = compare.simulate(point, by_name[name], tmp_path_factory.mktemp(name))
+            out[point.name.split(".")[0], name] = (predicted[name]["i_core_a"], got["i_core_a"])
+    return out
+
+
+@pytest.mark.parametrize("point, corner", [
+    ("uwb_lna", "ss_hot_res_bcs"), ("uwb_lna", "ff_cold_res_wcs"),
+    pytest.param("accuracy_pick", "ss_hot_res_bcs", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the generator's error at the pick, the model's 693 uA "
+        "against the schematic's 778 uA (12%)")),
+    pytest.param("accuracy_pick", "ff_cold_res_wcs", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the generator's error at the pick, the model's 532 uA "
+        "against the schematic's 573 uA (8%)"))])
+def test_the_bias_law_at_the_passives_corners_holds_the_schematics_current(passives, point, corner):
+    predicted, simulated = passives[point, corner]
+    assert simulated / predicted == pytest.approx(1, abs=0.03), (predicted, simulated)

@@ -112,6 +112,28 @@ def test_the_least_shortfall_is_the_least_worst_corner_miss(req, b_first):
     assert not met and k == b and miss == pytest.approx(0.3)
 
 
+@pytest.mark.parametrize("b_first", [False, True])
+def test_the_held_pick_takes_s11_met_with_less_gain(req, b_first):
+    # a misses S11 at ss_hot with more gain, b meets it with less; neither meets the gain row
+    a, b = {"tt": 9.8, "ss_hot": 9.6}, {"tt": 9.0, "ss_hot": 8.8}
+    points = [b, a] if b_first else [a, b]
+    m = tiny_map({c: [p[c] for p in points] for c in ("tt", "ss_hot")})
+    m.figures["ss_hot"]["s11_max_db"][points.index(a)] = -9.5
+    k, met, miss = optimise.pick(m, req.spec)
+    assert k == points.index(b) and not met and miss == pytest.approx(1.2)
+    assert optimise.holds(m, req.spec).tolist() == [p is b for p in points]
+
+
+@pytest.mark.parametrize("b_first", [False, True])
+def test_the_held_pick_takes_the_greater_least_gain(req, b_first):
+    # both hold S11 and NF; b's least gain (9.3 at ss_hot) beats a's (9.1 at tt)
+    a, b = {"tt": 9.1, "ss_hot": 9.9}, {"tt": 9.5, "ss_hot": 9.3}
+    points = [b, a] if b_first else [a, b]
+    k, met, miss = optimise.pick(tiny_map({c: [p[c] for p in points] for c in ("tt", "ss_hot")}),
+                                 req.spec)
+    assert k == points.index(b) and not met and miss == pytest.approx(0.7)
+
+
 def test_residuals_are_measured_minus_predicted_and_need_every_binding_corner():
     measured = {"tt": {"s11_max_db": -11.0, "gain_min_db": 9.0, "nf_db": 5.5}}
     predicted = {"tt": {"s11_max_db": -12.0, "gain_min_db": 10.0, "nf_db": 4.0}}
