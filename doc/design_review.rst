@@ -255,10 +255,14 @@ built (signoff/pending).
      - attempt 4's pick holds S11, NF, power and compliance at every binding corner, then
        takes the greatest least gain; the expected figure comes from the corrected map
        before the layout
-     - ``make design`` of 2026-12-23 at commit b3d8416 shows the case: the body-bias pick
-       under the least-shortfall rule gives S11 -9.37 dB, NF 6.47 dB and gain 9.10 dB at
-       ss_hot with the residuals (docs/design-map.md). Not yet: the held pick and its
-       two-point test in both orders are attempt 4's first part (uwb:optimiser)
+     - the pick holds S11, NF, power and compliance at every binding corner with the
+       residuals and S11 and compliance at ff_hot and the passives corners, then takes the
+       greatest least gain; tests/test_optimise.py holds it with two points in both orders
+       (S11 met with less gain, S11 missed with more; the greater least gain) (CI). ``make
+       design`` of 2026-12-23 at commit 561d9f8 prints the best least gain with S11 and NF
+       held per body option: 7.21 dB AC-grounded and 8.77 dB with forward body bias under
+       the built law at ss_hot (docs/design-map.md). Not yet: the gain row itself
+       (uwb:optimiser)
    * - DR23
      - with forward body bias, t_on leaves out the wells' recharge: at ss 125 C the gain
        enters the 1 dB band at about 0.56 R_w C_w, 113 ns for 2 pF behind 100 kohm
@@ -277,10 +281,13 @@ built (signoff/pending).
      - two accuracy points that are not the built point, S11 within 0.2 dB beside gain and
        NF within 0.1 dB, and the wiring-noise term held against the extracted noise bench at
        ss_hot
-     - tests/test_optimise.py holds the map's NF at the first point within a factor of 1.5
-       of ngspice and keeps the 1 dB case as a strict xfail (CI). Not yet: the corrected
-       model and its two-point tests are the model-accuracy part of the design map
-       (uwb:optimiser)
+     - tests/test_accuracy.py runs the stage model against the schematic's sparam and noise
+       benches at the map's pick (Wn 70 um, R 400 ohm) and at Wn 50 um, R 500 ohm, at tt and
+       ss_hot, with gain and NF within 0.1 dB, S11 within 0.2 dB and Rin within 3% (CI). 13
+       of the 16 cases miss as listed misses, by the generator's stack current (9-12% over
+       the model there); with the schematic's current the model meets every target but S11
+       at the pick (0.30-0.37 dB). Not yet: the generator's current per point and the
+       wiring-noise term (0.22 against 0.38 dB at ss_hot) (uwb:optimiser)
    * - DR25
      - the crossings are neither in the pick nor in the out-of-reach route; s11_crossing
        misses at ff 125 C after extraction (-8.22 dB) with both devices under VDsat
@@ -292,8 +299,11 @@ built (signoff/pending).
        ff_cold_wcs), so every row without its own corners runs there and the crossing rows
        run them at -40 C and 125 C (CI); their misses stand on uwb_lna:spec:s11_crossing,
        uwb_lna:spec:gain_crossing and the rows of the locked corners (docs/crossings.md).
-       Not yet: the pick's constraints at those corners (uwb:optimiser) and the law held
-       against the schematic's current
+       The pick holds S11 and compliance at ff_hot and the passives corners
+       (tests/test_optimise.py), and tests/test_accuracy.py holds the law at the passives
+       corners against the schematic's current: at the block's point by construction, at the
+       pick as listed misses (693 against 778 uA and 532 against 573 uA). Not yet: the
+       generator's current per point (uwb:optimiser)
    * - DR26
      - nothing checks that the out-of-reach records exist: ``signoff validate`` accepts
        ``out_of_reach = ["a"]``

@@ -152,8 +152,8 @@ def test_table1_swap_moves_each_gm_past_its_tolerance_and_little_else(op, req, p
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: at the generator point (Wn 45 um, R 620 ohm) the "
-                   "swap moves the predicted Av by 0.16 dB, past 0.1 dB, though well inside the "
-                   "agreement's 1 dB")
+                   "swap moves the predicted Av by 0.24 dB, past 0.1 dB, though inside the "
+                   "agreement's 0.3 dB")
 def test_table1_swap_moves_av_under_a_tenth_of_a_db(op, req, params):
     right = agreement.predict(op, req, params)
     wrong = agreement.predict(op, req, _swapped(params))

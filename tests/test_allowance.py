@@ -60,14 +60,20 @@ def test_each_node_keeps_its_own_total(tmp_path, x_extra, dp_extra):
     assert (totals["x_total_f"] > totals["dp_total_f"]) == (x_extra > dp_extra)
     assert totals["x_total_f"] == pytest.approx(x_total)
     assert totals["dp_total_f"] == pytest.approx(dp_total)
-    # C(X, RFIN), 1.5 fF, is in parallel with C_1 and left out of the wiring on X
-    assert per_unit["x_wiring_f_per_m"] == pytest.approx((x_total - 10 * FF - 1.5 * FF) / 32e-6)
+    # the couplings between X, OUT, DP, BODY and RFIN are left out of each node's wiring to
+    # ground and kept as couplings: X to DP 4 fF, to OUT 2 fF, to BODY 1 fF, to RFIN 1.5 fF,
+    # OUT to DP 1 fF
+    assert per_unit["x_wiring_f_per_m"] == pytest.approx((x_total - 10 * FF - 8.5 * FF) / 32e-6)
     assert per_unit["x_rfin_coupling_f"] == pytest.approx(1.5 * FF)
-    assert per_unit["dp_wiring_f_per_m"] == pytest.approx((dp_total - 3 * FF) / 22e-6)
+    assert per_unit["dp_wiring_f_per_m"] == pytest.approx((dp_total - 3 * FF - 5 * FF) / 22e-6)
     assert per_unit["c1_plate_f_per_f"] == pytest.approx(10 * FF / 6e-12)
     assert per_unit["cc_plate_f_per_f"] == pytest.approx(3 * FF / 0.5e-12)
-    assert per_unit["out_wiring_f_per_m"] == pytest.approx(7 * FF / 10e-6)
+    assert per_unit["out_wiring_f_per_m"] == pytest.approx(4 * FF / 10e-6)
     assert per_unit["x_dp_coupling_f"] == pytest.approx(4 * FF)
+    assert per_unit["x_out_coupling_f"] == pytest.approx(2 * FF)
+    assert per_unit["x_body_coupling_f"] == pytest.approx(1 * FF)
+    assert per_unit["out_dp_coupling_f"] == pytest.approx(1 * FF)
+    assert per_unit["body_wiring_f"] == pytest.approx(6 * FF)
 
 
 def test_resistances_and_the_rendered_file():

@@ -145,7 +145,7 @@ def test_residuals_are_measured_minus_predicted_and_need_every_binding_corner():
 
 def test_measured_file_refuses_garbled_figures(tmp_path):
     text = optimise.MEASURED.read_text()
-    for old, new, message in (("nf_db = 5.68", 'nf_db = "5.68"', "not a number"),
+    for old, new, message in (("nf_db = 5.57", 'nf_db = "5.57"', "not a number"),
                               ('name = "ss_hot"', 'name = "tt"', "name of its own")):
         with pytest.raises(optimise.DesignError, match=message):
             optimise.load_measured(edited(tmp_path, text, old, new))

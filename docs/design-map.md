@@ -1,121 +1,151 @@
 # Design map of uwb_lna
 
 `semblance design designs/uwb_tag.toml` (`make design`) evaluates the stacked common-gate
-stage over a grid and picks the point with the best FoM2 (eq. 57) that meets every binding
-row at tt 27 C, ss 125 C and ff -40 C. The grid covers IC at tt (1 to 12), Wn (25 to 80 um),
-L (0.13 and 0.18 um), R (400 to 700 ohm), C_1 (3.5, 6 and 10 pF), the body connection
-(tied to X, AC-grounded, and forward-biased wells at 0.2 or 0.4 V each) and the bias law.
-Wp follows from the X = 0.5 ratio of src/semblance/ratio.py. The map has 125,280 points.
-The pick goes to designs/uwb_lna.op.toml, the point the generators build, and the map to
-build/design (map.toml, map.png). Every figure on this page comes from the run of
-2026-12-23 on commit e64bbb2 with the allowances refitted on that commit's signoff run
-(11.1 s for the map and its ideal-element rerun on one core), except the power figures,
-which come from `make design` of 2026-12-23 on commit f2b3eb1 (14.3 s). That run moved
-only the power figures and FoM2 of designs/uwb_lna.op.toml. The residuals are those of the
-third layout, the tool's point with the low-parasitic core (docs/core-layout.md).
+stage over a grid and picks a point. The grid covers IC at tt (1 to 12), Wn (25 to 80 um),
+L (0.13 and 0.18 um), R (400 to 700 ohm), C_1 (3.5, 6 and 10 pF), the body connection (tied
+to X, AC-grounded, and forward-biased wells at 0.2 or 0.4 V each) and the bias law, with Wp
+from the X = 0.5 ratio of src/semblance/ratio.py, 151,200 points in all. The pick goes to
+designs/pick.op.toml and the map to build/design (map.toml, map.png). The block itself stays
+on designs/uwb_lna.op.toml, an earlier pick, until a layout is drawn on the new one. Every
+figure on this page comes from `make design` of 2026-12-23 at commit 561d9f8 (27.7 s for the
+map and its ideal-element rerun on one core), unless a line names another run.
 
 ## How a point is evaluated
 
-Each corner takes its own extracted devices (params/sg13g2_lv.toml, including the crossings
-and the body-bias tables), and rppd and cmim at their corner and temperature. The current at
-each corner follows the bias law:
+src/semblance/model.py holds the stage model that the map, the agreement check
+(docs/agreement.md) and the accuracy study read. It runs five steps on the grid's points at
+one corner:
+
+| step | what it computes |
+|---|---|
+| bias | the stack current under the bias law, X where the drains have equal room inside the window the gates allow, and the gates; VGS from the extraction's VGS at each VDS and IC |
+| small signal | gm from EKV scaled by the measured gm/ID at the device's VDS, gds, gamma at 4 GHz and Cgd from the tables over VDS (0.1 to 0.6 V) and IC (1 to 10), gmb where the wells are not tied, Cgs from eqs. 14-16, the drain and source junctions at the drawn fingers from the kit's AD/PD rules |
+| node capacitances | the wiring allowances on X, OUT, DP and the wells, the couplings between those nodes, rppd's own capacitance at its ends, C_1 and C_c at their corner, the wiring resistance of the loads, gates and wells |
+| band | a nodal solve of X, OUT, DP and the wells over the band, the NF frequency and 500 MHz, with each gate folded in through its network (Cgs, Cgd and the generator's impedance behind it), so Rin, S11 and gain come with the output pole and ro in full |
+| noise | the transposed network with the source in place, so one solve gives every source's path to OUT: both channels, both loads, RB, the well's series resistance, each gate's network noise and wiring, and the series resistance of X |
+
+The bias laws are:
 
 | law | what it holds across corners |
 |---|---|
 | held_current | the tt current |
-| held_gm_rppd | gm R, as a constant-gm reference built on rppd would |
+| held_gm_rppd | gm R, as the generator's beta multiplier on rppd does |
+| held_gm_rppd_clamped | the same, with I R at most its tt value (DR16's clamp, not built) |
 | held_gates | the tt gate voltages, as the first-cut dividers do |
 
-X sits where both drains have equal room, moved into the window the gates allow when a law
-leaves X free. The small-signal model has Rin and gain with output conductance (the full
-forms of eqs. 37 and 40), gmb where the wells are AC-grounded, the bond wire, C_1 and X's
-capacitance in S11(w), and the output pole over the band. NF at 4 GHz has the channel noise
-of both devices (gamma from the 4 GHz fit, at the corner's temperature), both loads and the
-series resistance of X, with the source at 290 K. The wiring allowances of
-params/allowances.toml load X, OUT and DP and the gates. A point complies at a corner when
+Under the generator's laws the stack current is the law's current times the generator's own
+error at that corner, which `make gate-networks` reads off the block's schematic
+(params/gate_networks.toml, docs/enable.md): 498.5 uA in the stack for a law of 471 uA at tt.
+The same file gives each gate's network impedance and noise. A point complies at a corner when
 each gate is at least 25 mV from its rail and each device's VDS is 50 mV above its VDsat.
 
-The margin of each row at each binding corner is the residual of the prediction at the
-built point, the third layout of designs/second_layout.op.toml, against its extracted
-figures (designs/third_layout_measured.toml, DR12). The schematic-to-extracted drop is
-never added on top, because the allowances already hold the wiring.
+### Against ngspice on the schematic
+
+`make study-accuracy` (studies/accuracy/compare.py, tests/cases/accuracy.sp) runs the sparam
+and noise benches' source and load and the agreement bench's drive on a point's schematic.
+Run of 2026-12-23 at commit 561d9f8, model minus ngspice (gain and NF in dB, Rin as a ratio
+ngspice over model):
+
+| point | corner | gain | NF | S11 | Rin | stack current |
+|---|---|---|---|---|---|---|
+| block (Wn 45 um, R 620 ohm) | tt | -0.01 | +0.02 | +0.12 | 1.005 | 1.000 |
+| block | ss_hot | -0.01 | +0.03 | +0.18 | 0.996 | 1.000 |
+| third layout's point, held gates | tt | +0.04 | -0.01 | +0.01 | 1.010 | 0.981 |
+| third layout's point, held gates | ss_hot | +0.05 | 0.00 | +0.07 | 1.002 | 0.989 |
+| pick (Wn 70 um, R 400 ohm) | tt | -0.24 | +0.18 | +1.23 | 0.973 | 1.088 |
+| pick | ss_hot | -0.23 | +0.22 | +1.04 | 0.966 | 1.103 |
+| pick at Wn 50 um, R 500 ohm | tt | -0.30 | +0.23 | +0.86 | 0.959 | 1.103 |
+| pick at Wn 50 um, R 500 ohm | ss_hot | -0.32 | +0.29 | +0.78 | 0.952 | 1.119 |
+
+Before this model the map was optimistic by 0.73 dB (tt) and 0.89 dB (ss_hot) of gain and
+0.77 and 1.05 dB of NF at the block's point (architecture section 1). At the pick and the
+point 20% away from it (DR24) the remaining error is the generator's stack current, which
+the map carries as the block's error (5.8% at tt) while the schematic draws 9 to 12% more
+there. With the schematic's current the same model lands within 0.05 dB of gain and NF at
+both points, and S11 within 0.1 dB at the far point but 0.30 to 0.37 dB at the pick, whose
+match is deep (S11 -15 to -18 dB, tests/test_accuracy.py). The generator's replica holds MQP's
+VSD at the loop's node rather than at X - I R, so its error moves with I R: at the pick MP
+sits at 0.336 V against MQP's 0.236 V (the gate-network deck on the pick at tt). The map does
+not model that yet.
+
+## Residuals of the built point
+
+The margin of each row at each binding corner is the residual of the prediction at the built
+point, the third layout of designs/second_layout.op.toml, against its extracted figures
+(designs/third_layout_measured.toml, DR12). The allowances are fitted on that layout's
+extraction (`make allowances`, params/allowances.toml), each node's wiring to ground apart
+from the couplings between the stage's own nodes.
 
 | corner | S11 predicted (residual) | gain predicted (residual) | NF predicted (residual) |
 |---|---|---|---|
-| tt | -11.67 dB (+0.90) | 10.43 dB (-1.03) | 4.14 dB (+1.54) |
-| ss_hot | -9.10 dB (+0.28) | 9.84 dB (-1.04) | 5.46 dB (+1.60) |
-| ff_cold | -14.46 dB (+0.84) | 11.08 dB (-1.09) | 2.62 dB (+1.81) |
+| tt | -11.21 dB (+0.44) | 9.49 dB (-0.09) | 5.41 dB (+0.16) |
+| ss_hot | -9.05 dB (+0.23) | 8.87 dB (-0.07) | 6.81 dB (+0.17) |
+| ff_cold | -14.14 dB (+0.52) | 10.02 dB (-0.03) | 4.15 dB (+0.13) |
 
-The residuals hold the model's own error as well as the layout's. At the first point on the
-schematic at tt, the map without allowances predicts Rin 77.1 ohm, Gm 17.2 mS, least gain
-11.47 dB and NF 3.52 dB, against 79.5 ohm, 15.9 mS (.op, gm + gmb), 10.57 dB and 5.00 dB
-from ngspice (tests/test_optimise.py). The current under the held gates is 8% high (673
-against 622 uA), which accounts for most of the gain error. Induced gate noise is not what
-the NF misses. A probe of the built point found it, net of its correlation with the drain
-noise, under 0.002 of F at 4 GHz. ngspice's igig row in PSP looks larger because it mostly
-holds the correlated part of the drain noise. The terms the map does leave out are those
-that the same probe found (architecture section 1, after the third layout): Rin over the
-band with the output pole, gm/ID and gamma at the design's VDS rather than at 0.6 V, the
-drain capacitance, the channel noise returning through ro and the loads against the stage's
-own output impedance, and rppd's own capacitance with the body and gate networks. After
-extraction the wiring's noise adds to them, of which the allowances carry little. These
-terms are not in the map yet. Because the residuals are taken at one point, they are less
-reliable far from it, for example at other widths or with a second stage.
+The residuals were about 1.0 dB of gain and 1.5 dB of NF with the earlier model. Of the NF
+residual the wiring's noise is the larger part. The map holds the noise of every wiring
+resistance the allowances carry, which at ss_hot adds 0.22 dB of NF at the third layout's
+point, where the extracted netlist shows 0.38 dB (6.98 dB as extracted, 6.60 dB with every
+wiring resistor at 1 mohm, docs/core-layout.md). The shared VSS return (0.114 of F in the
+extraction, 0.058 in the map) and the divider feeds GNT and GPB (0.017 each) make most of
+the difference. S11's residual is the largest; the extraction moves S11 by 0.92 dB at tt,
+the allowances by 0.47 dB.
 
 ## Best figure of each row at each corner
 
 With no margins, among points whose stack complies at that corner:
 
-| corner | S11 | least gain | NF | gain, two stages | NF, two stages |
-|---|---|---|---|---|---|
-| tt | -18.86 dB | 11.01 dB | 2.85 dB | 22.35 dB | 4.35 dB |
-| ss_hot | -14.65 dB | 10.34 dB | 4.17 dB | 19.21 dB | 6.30 dB |
-| ff_cold | -22.01 dB | 11.69 dB | 1.86 dB | 22.51 dB | 3.31 dB |
-| ss_cold (crossing) | -13.21 dB | 9.08 dB | 2.55 dB | 18.03 dB | 5.44 dB |
-| ff_hot (crossing) | -17.47 dB | 10.27 dB | 4.02 dB | 19.63 dB | 5.95 dB |
-| ss, res and cap bcs (crossing) | -16.90 dB | 9.96 dB | 4.08 dB | 19.37 dB | 5.96 dB |
-| ff, res and cap wcs (crossing) | -19.10 dB | 11.98 dB | 1.91 dB | 22.95 dB | 3.20 dB |
+| corner | S11 | least gain | NF | gain, body bias | gain, two stages | NF, two stages |
+|---|---|---|---|---|---|---|
+| tt | -17.92 dB | 10.06 dB | 4.44 dB | 10.88 dB | 20.17 dB | 6.20 dB |
+| ss_hot | -15.14 dB | 9.24 dB | 5.70 dB | 10.08 dB | 18.14 dB | 7.91 dB |
+| ff_cold | -21.09 dB | 10.50 dB | 3.56 dB | 11.19 dB | 20.04 dB | 5.16 dB |
+| ss_cold (crossing) | -14.52 dB | 8.60 dB | 4.08 dB | 10.52 dB | 16.47 dB | 7.03 dB |
+| ff_hot (crossing) | -17.09 dB | 9.50 dB | 5.65 dB | 10.30 dB | 18.69 dB | 7.56 dB |
+| ss, res and cap bcs (crossing) | -16.86 dB | 9.09 dB | 5.73 dB | 9.94 dB | 17.89 dB | 7.75 dB |
+| ff, res and cap wcs (crossing) | -18.39 dB | 10.77 dB | 3.51 dB | 11.49 dB | 20.69 dB | 5.18 dB |
 
 The single-stage columns are for the bodies that netlist.py and layout.py draw (tied and
-AC-grounded), under any bias law. Forward body bias reaches 10.63 dB of gain at ss_hot and
-11.44 dB at ss_cold, and the points with the P/N ratio free (0.6 to 1.6 times that of
-X = 0.5, AC-grounded wells, held current) beat none of these figures. Each best figure is
-reached at a different point. With the residual of ss_hot the single stage's best gain
-there is 9.30 dB and its best NF 5.77 dB. The two-stage variant (a resistor-loaded CS stage
-of 20 to 60 um with an ideal gate bias) passes the gain row easily, but its best NF at
-ss_hot is 6.30 dB before the residual and 7.90 dB with it, against the 6.5 dB row.
+AC-grounded), under any bias law. Each best figure is reached at a different point. The
+two-stage variant (a resistor-loaded CS stage of 20 to 60 um with an ideal gate bias, its
+Miller capacitance on OUT and its noise referred through the first stage's gain at 4 GHz)
+passes the gain row easily, but its best NF at ss_hot is 7.91 dB before the residual,
+against the 6.5 dB row.
 
 ## The pick
 
 The pick is made among single-stage points with a body the generators draw and under the
-bias law the block now has, the generator's held gm R (held_gm_rppd, docs/enable.md). The
-law was chosen from the map's columns: held gm R keeps the stack's current where the held
-gates starve or overdrive it at the crossings (the table below), and it is the law a beta
-multiplier on rppd gives without trimming. The built point is still the third layout's
-dividers, so its residuals are taken under held gates and added to every point of the map.
-No point meets every binding row after the residuals, so `semblance design` exits 1 and
-writes the point of least shortfall, marked `met = false` (`make design`, 2026-12-23):
+bias law the block has (held_gm_rppd). A point that meets every binding row would be picked
+by its FoM2 at tt. No point does, so the pick holds S11, NF, power and compliance at every
+binding corner with the residuals in, and S11 and compliance at ff_hot and the two passives
+corners with the residual of the binding corner of the same process, then takes the greatest
+least gain (DR22, DR25). ss_cold is left out of the held set, because the built loop lets
+its gates rest on their rails there; the report prints it.
 
 | | |
 |---|---|
-| point | L 0.13 um, Wn 45 um, Wp 83.0 um, IC 2.29 at tt, R 620 ohm, C_1 10 pF, body AC-grounded, held_gm_rppd |
-| shortfall | 1.28 dB (S11 at ss_hot) |
-| tt | 471 uA, S11 -10.18 dB, gain 9.02 dB, NF 5.87 dB with the residuals |
-| ss_hot | 482 uA, S11 -8.72 dB, gain 8.81 dB, NF 6.77 dB |
-| ff_cold | 499 uA, S11 -12.52 dB, gain 9.17 dB, NF 5.29 dB |
+| point | L 0.13 um, Wn 70 um, Wp 129.1 um, IC 1.74 at tt, R 400 ohm, C_1 10 pF, body AC-grounded, held_gm_rppd |
+| gain short by | 2.79 dB (least gain 7.21 dB at ss_hot) |
+| tt | 588 uA, S11 -15.46 dB, gain 7.43 dB, NF 5.41 dB with the residuals, 0.93 mW |
+| ss_hot | 594 uA, S11 -13.26 dB, gain 7.21 dB, NF 6.49 dB, 0.92 mW |
+| ff_cold | 629 uA, S11 -18.32 dB, gain 7.65 dB, NF 4.49 dB, 1.04 mW |
+| ff_hot | 913 uA, S11 -17.09 dB, VDS - VDsat 66 mV, 1.54 mW |
 
-After extraction the built generator point gave S11 -10.73, -9.11 and -12.62 dB and gain
-9.33, 8.87 and 9.65 dB at tt, ss_hot and ff_cold (`signoff run signoff/uwb_lna.toml` of
-2026-12-23, docs/enable.md). Those figures are not yet the map's residuals, because the map
-still takes them from designs/third_layout_measured.toml. The pick's predicted power is
-0.76, 0.75 and 0.85 mW at tt, ss_hot and ff_cold, against 0.746, 0.732 and 0.840 mW from
-the same signoff run. The power row has ample room.
+What costs the gain is compliance at ff 125 C. Held gm R raises I R there, and the points of
+more gain put both drains under VDsat (by 16 to 45 mV at the next best points). With the
+binding corners alone the best least gain for this body and law is 8.62 dB. The best least
+gain with S11 and NF held, per body option:
 
-Under any bias law each body option's own least-shortfall point is 2.00 dB short when tied
-to X, 1.20 dB when AC-grounded (the first-cut point, under held gates) and 0.90 dB with forward body bias (0.2 V
-on Mn's well, 0.4 V on Mp's, held gm R, 9,667 um2 of MIM with its two 2 pF well decaps).
-So on this map body bias narrows the gap but does not close it (DR17). The least-shortfall
-points sit at the largest C_1 of the grid (10 pF).
+| body | under held gm R (built) | under any law |
+|---|---|---|
+| tied to X | no point holds the rows | 8.00 dB (held current, Wn 70 um, R 400 ohm) |
+| AC-grounded | 7.21 dB (the pick) | 8.24 dB (held current, Wn 50 um, R 400 ohm) |
+| forward body bias, 0.4 V on each well | 8.77 dB (Wn 45 um, R 500 ohm, IC 1.74) | 9.58 dB (held current, Wn 35 um, R 500 ohm, IC 3.02) |
+| two stages | no point holds NF | |
+
+The clamp on I R (held_gm_rppd_clamped) does not beat held current for any body. Forward
+body bias under the built law, 8.77 dB at ss_hot after the residuals, is the candidate that
+attempt 4 builds on. The pick of designs/pick.op.toml is its buildable counterpart.
 
 ## Power
 
@@ -148,14 +178,16 @@ there is the whole supply current less the stack's.
 Fed the .op's own reference and gates, the branches come within 4%, about what the enable
 switches' on-resistance (left out) accounts for. The rest of the map's excess comes from its
 gates. Its gate span is 22 to 27 mV short of the schematic's, so its margins are too large
-(GP's 66 mV against 48 mV at tt) and the pulls with them. The test holds the map's figure
-within 20% of the .op's (within() of tests/test_op_current.py, measured over predicted,
+(GP's 66 mV against 48 mV at tt) and the pulls with them. These figures are from
+`make design` of 2026-12-23 at commit f2b3eb1; the generator's model has not changed since.
+The test holds the map's figure within 20% of the .op's (within() of tests/test_op_current.py, measured over predicted,
 which is 0.84 to 0.85 here) and the branches within 10%.
 
 ## Crossings
 
-The crossing columns are reported and marked, never binding. For the first-cut point
-(Wn 40 um, R 580 ohm) with its gates held:
+The crossing columns are reported and marked. ff_hot and the passives corners hold S11 and
+compliance in the pick; ss_cold is only reported. For the first-cut point (Wn 40 um,
+R 580 ohm) with its gates held (an earlier run of the map, commit b3d8416):
 
 | corner | current | S11 | gain | gate span (room 1,150 mV) | GN, GP to rail | VDS - VDsat, Mn and Mp |
 |---|---|---|---|---|---|---|
@@ -163,24 +195,21 @@ The crossing columns are reported and marked, never binding. For the first-cut p
 | ff_hot | 1,345 uA | -6.18 dB | 8.65 dB | 1,116 mV | 42, 41 mV | -360, -374 mV |
 
 Held gates starve the stack at ss -40 C and drive both devices into triode at ff 125 C
-(DR15, DR16), as the second layout shows after extraction. The forward-body-bias point
-above, under held gm R, keeps ss_cold at 388 uA with a gate span of 1,146 mV (25 and 29 mV
-to the rails) and ff_hot 11 mV over VDsat.
+(DR15, DR16), as the second layout shows after extraction. The pick, under held gm R, keeps
+ss_cold at 338 uA with its gates 24 mV from their rails and ff_hot 66 mV over VDsat.
 
 ## Ideal-element bound with C_1 free
 
-The same map without allowances and without margins, best least gain with S11 at most
--10 dB: 12.19 dB at tt, 11.14 dB at ss_hot and 12.59 dB at ff_cold, all at C_1 = 10 pF.
-The old bound of architecture section 1 (9.96 dB at ss 125 C) held C_1 at 4 pF. This
-bound is optimistic by the model's own error at the first point (0.9 dB of gain at tt on
-the schematic), so it does not by itself show the row in reach.
+The same map without allowances and without margins, buildable single stages only, best least
+gain with S11 at most -10 dB: 11.29 dB at tt, 10.27 dB at ss_hot and 11.50 dB at ff_cold, all
+at C_1 = 10 pF.
 
 ## What the step prints and draws
 
 `semblance design` prints the built point's prediction and residual at each binding corner,
-then the best figure of each row at each corner for four groups of points, then the pick (or
-the point of least shortfall) with its figures at every corner, each body option's own pick,
-and the ideal-element bound. In the best-figure lines each row's best comes from its own
+then the best figure of each row at each corner for four groups of points, then the pick
+with its figures at every corner, each body option's best least gain with S11 and NF held
+under the built law and under any law, the two stages' best, and the ideal-element bound. In the best-figure lines each row's best comes from its own
 point, so one line does not describe one point. Every figure is printed with its unit (S11,
 gain and NF in dB, power in mW), and the closing line names the files written, the point,
 map.toml and map.png.
