@@ -128,7 +128,7 @@ def test_solve_matches_numpy_on_diagonally_dominant_systems(size):
 def test_solve_without_a_first_pivot_fails():
     entries = {(i, j): np.full((1, 1), 4.0 if i == j else 1.0) for i in range(4) for j in range(4)}
     del entries[(0, 0)]
-    with pytest.raises(KeyError):
+    with pytest.raises(model.ModelError, match="node 0"):
         model.solve(entries, 4, {0: np.ones((1, 1))})
 
 
@@ -141,9 +141,6 @@ def test_solve_takes_a_missing_later_diagonal_as_zero():
     assert np.allclose([got[k][0, 0] for k in range(4)], np.linalg.solve(a, [1, 0, 0, 0]))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a missing first pivot raises KeyError (0, 0) "
-                   "and a zero one returns inf and nan with a numpy warning; neither raises "
-                   "ModelError naming the node")
 @pytest.mark.parametrize("pivot", ["missing", "zero"])
 def test_solve_without_a_usable_pivot_raises_model_error(pivot):
     entries = {(0, 1): np.ones((1, 1)), (1, 0): np.ones((1, 1)), (1, 1): np.ones((1, 1))}

@@ -645,6 +645,8 @@ def solve(entries: dict[tuple[int, int], np.ndarray], size: int,
     a = dict(entries)
     b = dict(rhs)
     for k in range(size):
+        if (k, k) not in a:
+            raise ModelError(f"node {k} of the network has no diagonal entry")
         for i in range(k + 1, size):
             if (i, k) not in a:
                 continue
@@ -660,7 +662,10 @@ def solve(entries: dict[tuple[int, int], np.ndarray], size: int,
         for j in range(k + 1, size):
             if (k, j) in a:
                 acc = acc - a[(k, j)] * x[j]
-        x[k] = acc / a[(k, k)]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            x[k] = acc / a[(k, k)]
+        if not np.all(np.isfinite(x[k])):
+            raise ModelError(f"node {k} of the network has a zero pivot")
     return x
 
 
