@@ -72,7 +72,9 @@ extract` took 25.2 s on 8 cores and `semblance extract --jobs 2` 18.9 s pinned t
 With the tables over VDS and the drain junction split (one more deck a fit, 18 bias points
 with a .noise each, and two junction devices), `make extract JOBS=2` under `taskset -c 0,1`
 took 51.0 s (47.1 s inside `semblance extract`) on 2026-12-23 at commit 8c314a7, the run
-named in params/sg13g2_lv.toml's header. tests/test_extraction_runs.py alone now takes 9.6 s
+named in params/sg13g2_lv.toml's header. With the grid refined to nine VDS and six IC (54 bias
+points a fit, and VGS kept at each), `make extract JOBS=6` took 54.8 s on 8 cores on
+2026-12-23 at commit 49daa7d (2 cores not timed). tests/test_extraction_runs.py alone took 9.6 s
 and the whole of `make test` 134 s on 8 cores (commit f021ee2).
 A first 2-worker run pinned to two cores took 205 s: ngspice built with OpenMP starts two
 threads whatever OMP_NUM_THREADS says, and two runs side by side then spin on two cores.
@@ -80,12 +82,16 @@ Every run folder's .spiceinit now sets num_threads=1 (src/semblance/spice.py).
 
 ## Design map (make design)
 
-`semblance design designs/uwb_tag.toml`, 2026-12-23 at commit f58d66b: 125,280 points at 7
-corners, evaluated twice (with the fitted allowances and without them, for the ideal-element
-bound), 12.8 s inside the command and about 14 s in all on one core (numpy runs the map on
-one thread, so two cores take the same). The target of the map is under 30 s on 2 cores.
-tests/test_optimise.py runs the command once on an infeasible request, and
-tests/test_agreement.py once more to hold designs/uwb_lna.op.toml equal to a fresh run.
+`semblance design designs/uwb_tag.toml` of 2026-12-23 at commit 561d9f8: 151,200 points at 7
+corners with the fitted allowances, and the 34,560 buildable single-stage points again without
+them for the ideal-element bound, 27.7 s inside the command on one core of the 8-core machine
+(numpy runs the map on one thread, so two cores take the same). The stage model's nodal solve
+is Gaussian elimination on entry arrays (src/semblance/model.py), about half the time of
+numpy.linalg.solve on the same systems; with numpy's solver the map took 48 s. The target of
+the map is under 30 s on 2 cores. tests/test_optimise.py runs the command once on an
+infeasible request, and tests/test_agreement.py once more to hold designs/pick.op.toml equal to
+a fresh run. tests/test_accuracy.py (8 ngspice runs) and tests/test_model.py (about 12 small
+runs) took 2.9 s and 3.1 s.
 
 ## Agreement and the faults check
 

@@ -23,11 +23,11 @@ ngspice held to one thread.
 | step | analysis | bias | gives |
 |---|---|---|---|
 | gm/ID | .dc of VGS, -0.2 to 1.2 V in 5 mV steps | \|VDS\| = 0.6 V | Ispec per square, n, lambda_c, VT0 |
-| output conductance | the same sweep at \|VDS\| = 0.1 to 0.6 V | IC 1, 3 and 10 | gds/ID and gm/gds tables, VT0 at each VDS |
+| output conductance | the same sweep at \|VDS\| = 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5 and 0.6 V | IC 1, 1.5, 2, 3, 5 and 10 | gds/ID and gm/gds tables, VGS and VT0 at each VDS |
 | capacitance | .ac at 100 MHz, AC on the source or the drain | IC 0.01 to 30, 8 points | X1, X2 (eqs. 14-16), CGD0 (eq. 17) |
 | junctions | .ac at 100 MHz, device off | \|VDB\| = 0.3 V, VSB = 0 | drain and source junction capacitance per width |
 | noise | .noise at 1 GHz (and 4 GHz), drain current into a CCVS | IC 0.01 to 30 | gamma_w, alpha_n (eq. 18) |
-| at the design's VDS | .op, .ac at 100 MHz and .noise at 4 GHz on the gds grid | \|VDS\| = 0.1 to 0.6 V, IC 1, 3 and 10 | gm/ID, gamma at 4 GHz and Cgd per width at each point |
+| at the design's VDS | .op, .ac at 100 MHz and .noise at 4 GHz on the gds grid | the same grid | gm/ID, gamma at 4 GHz and Cgd per width at each point |
 | drain junction split | .ac at 100 MHz of the device and of one with 1 um fingers, both off | \|VDB\| = 0.3 V | drain junction per area and per perimeter |
 | body bias | the gm/ID sweep with the body at VBS 0 to 0.5 V forward, in 0.1 V steps | \|VDS\| = 0.6 V | VT0, n, Ispec per square and gmb/gm (at IC 3) at each VBS |
 
@@ -135,7 +135,7 @@ only: kit.rppd_end_capacitance_f evaluates the subcircuit's a and p and res_rppd
 ## At the design's VDS
 
 The stacked stage's devices sit at |VDS| 0.25 to 0.3 V, where the 0.6 V fits are optimistic.
-Each entry therefore carries three tables on the gds grid (rows gds_vds_v, columns gds_ic),
+Each entry therefore carries four tables on the gds grid (rows gds_vds_v, columns gds_ic; VGS, `vgs_at_vds_v`, was added with the finer grid, because the design map sets VGS on it),
 taken with source and body at 0 and the drain current at IC Ispec:
 
 | key | unit | what |
