@@ -12,8 +12,8 @@ judged after R/C extraction over corners and mismatch.
 
 `make` writes build/cells/uwb_lna.spice (netlist generator) and build/gds/uwb_lna.gds
 (layout generator, KLayout with the kit's SG13_dev PCells) from the operating point
-designs/uwb_lna.op.toml, the block's point (`make views OP=...` builds another point). Both commands first make build/venv, the project's own Python
-environment (numpy, pytest, matplotlib from PyPI). `make signoff` builds the views and runs
+designs/uwb_lna.op.toml, the block's point (`make views OP=...` builds another point). Both
+commands first make build/venv, the project's own Python environment (numpy, pytest, matplotlib from PyPI). `make signoff` builds the views and runs
 the sign-off. After a change of the point, `make cells/uwb_lna.spice` renews the committed
 netlist, which signoff's [[rebuilt]] check and a test hold equal to the built one.
 
@@ -50,7 +50,7 @@ an earlier pick, until a layout is drawn on the new one. The request is refused,
 with the field named, for any kit but ihp-sg13g2, a supply outside 1.08 to 1.32 V (the rating
 of the kit's lv devices), or an l_min_m below 0.13 um or above the map's longest length
 (0.18 um). The map takes only the lengths at or above l_min_m. `make agreement`
-(`semblance agreement`) compares the tool's Rin, Gm, Av and f_high at that point with
+(`semblance agreement`) compares the stage model's Rin, Gm, Av and f_high at the block's point with
 ngspice on the netlist it writes (docs/agreement.md). After a new layout has been signed
 off, `make allowances` refits the wiring allowances on its extraction and adds the wells'
 junction on BODY by hand from the kit's isolbox card (src/semblance/junction.py); the committed
@@ -93,7 +93,7 @@ re-derives the P/N ratio X = 0.5 with sympy (docs/design-equations.md).
 | benches/ | ngspice benches: sparam.sp, power.sp, enable.sp, noise.sp and iip3.sp with its post script iip3_post.py (signoff runs them), agreement.sp (`make agreement`) |
 | signoff/ | uwb_lna.toml, the locked uwb_lna.limits.toml, and pending |
 | tests/faults/ | the planted faults (docs/faults.md), each a patch that signoff's [[fault]] entries apply to a copy |
-| studies/ | the runs behind the docs: `make layout-sweep` (the generator over the map's extremes through DRC and LVS), `make first-point`, `make study-cs-stage`, `make study-parasitics`, `make study-nodes` (per-node wiring against the layout targets), `make study-pcell` (the PCells' own coupling), `make study-noise-frequency`, `make study-crossings`, `make study-c1`, `make study-halved` (a fault's prediction), `make study-well-taps` (taps between finger pairs against taps at the rows' ends, extracted with MN's well resistance) |
+| studies/ | the runs behind the docs: `make layout-sweep` (the generator over the map's extremes through DRC and LVS), `make first-point`, `make study-cs-stage`, `make study-parasitics`, `make study-nodes` (per-node wiring against the layout targets), `make study-pcell` (the PCells' own coupling), `make study-noise-frequency`, `make study-crossings`, `make study-c1`, `make study-halved` (a fault's prediction), `make study-well-taps` (taps between finger pairs against taps at the rows' ends, extracted with MN's well resistance), `make study-accuracy` (the stage model against the schematic at the accuracy points, docs/design-map.md), `make gate-networks` (the generator's gate networks and stack current, params/gate_networks.toml), `make study-wiring-noise` (NF with and without the wiring resistance on the third layout) |
 | doc/design_review.rst | the design-review record: every finding with its severity, fix and the test or run that covers it |
 | docs/ | extraction.md (EKV parameters beside the paper's Table 1), design-equations.md (stage equations, P/N ratio, the paper's 65 nm columns), design-map.md (the map and the pick), agreement.md (the tool against ngspice), first-point.md (hand calculation), first-layout.md, second-layout.md and core-layout.md (after extraction, crossings, the per-node table), enable.md (the bias generator, its turn-on and the enable bench), noise.md (the noise bench and its cross-checks), iip3.md (the two-tone bench), crossings.md (the crossings with the generator), faults.md (the planted faults and the guard-ring check), budget.md (seconds per check) |
 | tests/ | pytest; tests/cases/ own inputs, tests/fixtures/ files from elsewhere, tests/faults/ patches |
