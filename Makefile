@@ -17,7 +17,7 @@ SOURCES    := $(wildcard src/semblance/*.py)
         study-noise-frequency study-crossings study-c1 study-noise paper-fixture paper ratio design allowances \
         agreement turn-on study-halved study-pcell study-nodes layout-sweep guard-ring clean FORCE \
         third-layout study-well-taps gate-networks study-wiring-noise study-wiring-widths \
-        study-accuracy
+        study-accuracy generator-current
 
 all: views
 
@@ -223,6 +223,11 @@ study-halved: $(VENV)/.ok
 # corner of the request, on the schematic and with the decaps in rfmode=1.
 gate-networks: $(VENV)/.ok
 	$(PY) -m semblance.gate_network $(OP) --out params/gate_networks.toml --run-dir build/gate_networks
+
+# params/generator_current.toml (committed, read by the design map): the stack current the bias
+# generator sets on the schematic over a grid of points around OP's, at every corner.
+generator-current: $(VENV)/.ok
+	$(PY) -m semblance.generator_current $(OP) --jobs 4 --run-dir build/generator_current
 
 # The reference paper's 65 nm analytical columns, rerun, and the P/N ratio derivation.
 paper: $(VENV)/.ok

@@ -2,7 +2,6 @@
 terms were found on (DR24): the design map's pick and the pick at Wn 50 um and R 500 ohm."""
 
 import sys
-from dataclasses import replace
 
 import pytest
 
@@ -18,12 +17,9 @@ AWAY = ROOT / "tests" / "cases" / "accuracy_away.op.toml"
 CORNERS = ("tt", "ss_hot")
 FIGURES = tuple(compare.TARGETS)
 
-# Model minus ngspice at these points is set by the generator's stack current: its replica
-# holds MQP's VSD at the loop's node, not at X - I R, so the replica error moves with I R
-# (5.8% at the block's point, 15 to 17% here). With the schematic's current the same model
-# comes within 0.05 dB of gain and NF (test_..._with_the_schematics_current).
-GENERATOR = ("listed miss: the generator's stack current, which the map carries as its error "
-             "at the block's point (5.8%), is {:.1%} higher on the schematic here")
+DEEP_MATCH = ("listed miss: the pick's match is deep (S11 near -15 dB at tt, -14 dB at ss_hot), "
+              "where 1-2% of Rin moves S11 by 0.2-0.3 dB; the model is 0.31 dB (tt) and 0.24 dB "
+              "(ss_hot) under ngspice there, past 0.2 dB")
 
 
 @pytest.fixture(scope="module")
@@ -49,20 +45,14 @@ def runs(req, tmp_path_factory):
     return out, gates
 
 
-# measured on 2026-12-23: (ngspice / model current, and which targets miss at the map's current)
-SCHEMATIC_CURRENT = {("accuracy_pick", "tt"): 1.088, ("accuracy_pick", "ss_hot"): 1.103,
-                     ("accuracy_away", "tt"): 1.103, ("accuracy_away", "ss_hot"): 1.119}
-MISSED = {("accuracy_pick", "tt"): ("gain_min_db", "nf_db", "s11_max_db"),
-          ("accuracy_pick", "ss_hot"): ("gain_min_db", "nf_db", "s11_max_db", "r_in_ohm"),
-          ("accuracy_away", "tt"): ("gain_min_db", "nf_db", "s11_max_db", "r_in_ohm"),
-          ("accuracy_away", "ss_hot"): ("gain_min_db", "nf_db", "s11_max_db", "r_in_ohm")}
+MISSED = {("accuracy_pick", "tt"): ("s11_max_db",), ("accuracy_pick", "ss_hot"): ("s11_max_db",),
+          ("accuracy_away", "tt"): (), ("accuracy_away", "ss_hot"): ()}
 
 
 def _cases():
-    for (point, corner), ratio in SCHEMATIC_CURRENT.items():
+    for (point, corner), missed in MISSED.items():
         for figure in FIGURES:
-            marks = ([pytest.mark.xfail(strict=True, reason=GENERATOR.format(ratio - 1))]
-                     if figure in MISSED[point, corner] else [])
+            marks = [pytest.mark.xfail(strict=True, reason=DEEP_MATCH)] if figure in missed else []
             yield pytest.param(point, corner, figure, marks=marks, id=f"{point}-{corner}-{figure}")
 
 
@@ -72,39 +62,11 @@ def test_the_map_meets_each_target_at_both_points(runs, point, corner, figure):
     assert figure not in compare.misses(predicted, simulated), (predicted[figure], simulated[figure])
 
 
-@pytest.mark.parametrize("point, corner", list(SCHEMATIC_CURRENT))
-def test_the_generators_current_is_what_the_model_misses(runs, point, corner):
+@pytest.mark.parametrize("point, corner", list(MISSED))
+def test_the_generators_stack_current_is_the_schematics(runs, point, corner):
+    # the generator's error fitted on params/generator_current.toml's grid (DR25's law)
     predicted, simulated = runs[0][point, corner]
-    assert simulated["i_core_a"] / predicted["i_core_a"] == pytest.approx(
-        SCHEMATIC_CURRENT[point, corner], abs=0.01)
-
-
-def _with_current(runs, req, point, corner):
-    """The model at a point with the generator's error set to the schematic's current."""
-    predicted, simulated = runs[0][point, corner]
-    gates = runs[1]
-    ratio = simulated["i_core_a"] / predicted["i_core_a"]
-    compare.GATES.clear()
-    compare.GATES.update({k: replace(v, current_ratio=v.current_ratio * (ratio if k == corner else 1.0))
-                          for k, v in gates.items()})
-    try:
-        again = compare.predict(PICK if point == "accuracy_pick" else AWAY, [corner], req)[corner]
-    finally:
-        compare.GATES.clear()
-        compare.GATES.update(gates)
-    return again, simulated
-
-
-@pytest.mark.parametrize("point, corner", [
-    pytest.param("accuracy_pick", "tt", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: S11 -17.77 dB against -18.14 dB, 0.37 dB at a deep "
-        "match (Rin 62 ohm), past 0.2 dB")),
-    pytest.param("accuracy_pick", "ss_hot", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: S11 -14.95 dB against -15.25 dB, 0.30 dB, past 0.2 dB")),
-    ("accuracy_away", "tt"), ("accuracy_away", "ss_hot")])
-def test_with_the_schematics_current_every_target_is_met(runs, req, point, corner):
-    again, simulated = _with_current(runs, req, point, corner)
-    assert compare.misses(again, simulated) == {}
+    assert simulated["i_core_a"] / predicted["i_core_a"] == pytest.approx(1, abs=0.01)
 
 
 @pytest.mark.parametrize("name, kind, limit", [(k, *v) for k, v in compare.TARGETS.items()])
@@ -143,9 +105,8 @@ def test_a_garbled_noise_output_fails(tmp_path):
 @pytest.fixture(scope="module")
 def passives(req, tmp_path_factory):
     """The stack current at the passives corners, model and schematic, at the block's point
-    and the pick (DR25). At the block's point the generator's error is read from
-    params/gate_networks.toml at each corner, so it agrees there by construction; the pick is
-    the case that tests the law."""
+    and the pick (DR25). The generator's error is a fit on a grid around the block's point
+    (params/generator_current.toml); the pick lies past the grid's widest Wn."""
     cs = optimise.corners(ekv.load(optimise.PARAMS), req)
     compare.GATES.clear()
     compare.GATES.update(optimise.gate_networks(cs, req, model.Allowances.none()))
@@ -162,12 +123,7 @@ def passives(req, tmp_path_factory):
 
 @pytest.mark.parametrize("point, corner", [
     ("uwb_lna", "ss_hot_res_bcs"), ("uwb_lna", "ff_cold_res_wcs"),
-    pytest.param("accuracy_pick", "ss_hot_res_bcs", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: the generator's error at the pick, the model's 693 uA "
-        "against the schematic's 778 uA (12%)")),
-    pytest.param("accuracy_pick", "ff_cold_res_wcs", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: the generator's error at the pick, the model's 532 uA "
-        "against the schematic's 573 uA (8%)"))])
+    ("accuracy_pick", "ss_hot_res_bcs"), ("accuracy_pick", "ff_cold_res_wcs")])
 def test_the_bias_law_at_the_passives_corners_holds_the_schematics_current(passives, point, corner):
     predicted, simulated = passives[point, corner]
     assert simulated / predicted == pytest.approx(1, abs=0.03), (predicted, simulated)

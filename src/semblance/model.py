@@ -309,6 +309,20 @@ class Allowances:
         return Allowances(**{name: 0.0 for name in Allowances.__dataclass_fields__})
 
 
+def current_terms(i_tt_a, w_n_m, r_ohm) -> np.ndarray:
+    """What the generator's error follows: ln(I / Wn) (the current density, which sizes the
+    replica's fingers), I R at tt (the drop the replica must copy) and ln Wn."""
+    i_tt_a, w_n_m, r_ohm = np.broadcast_arrays(np.asarray(i_tt_a, float), np.asarray(w_n_m, float),
+                                               np.asarray(r_ohm, float))
+    return np.stack([np.log(i_tt_a / w_n_m), i_tt_a * r_ohm, np.log(w_n_m)], axis=-1)
+
+
+def current_features(terms: np.ndarray) -> np.ndarray:
+    """The fit's features: 1, the three terms, and the squares and product of the first two."""
+    d, ir, lw = terms[..., 0], terms[..., 1], terms[..., 2]
+    return np.stack([np.ones_like(d), d, ir, lw, ir * ir, d * d, d * ir], axis=-1)
+
+
 @dataclass(frozen=True)
 class GateNetworks:
     """What the bias generator puts behind GN and GP at one corner, and its stack current over
@@ -318,7 +332,19 @@ class GateNetworks:
     z_gp_ohm: np.ndarray
     v2_gn_v2_per_hz: float
     v2_gp_v2_per_hz: float
-    current_ratio: float = 1.0
+    current_ratio: float = 1.0  # a factor on the fit's, 1 unless a test moves it
+    current_fit: tuple[float, ...] = ()  # ln(stack / law current) on current_features
+    current_bounds: tuple[tuple[float, float], ...] = ()  # each term's range on the fit's grid
+
+    def ratio(self, points: Points) -> np.ndarray:
+        """The generator's stack current over its law's at each point; outside the fit's grid
+        each term is held at the grid's edge."""
+        if not self.current_fit:
+            return np.full(np.shape(points.r_ohm), self.current_ratio)
+        terms = current_terms(points.i_tt_a, points.w_n_m, points.r_ohm)
+        low, high = np.array(self.current_bounds).T
+        x = current_features(np.clip(terms, low, high))
+        return self.current_ratio * np.exp(x @ np.asarray(self.current_fit))
 
     def at(self, f_hz: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
         def interp(z):
@@ -437,9 +463,9 @@ def devices(points: Points, corner: Corner) -> tuple[Device, Device]:
 
 
 def bias(points: Points, corner: Corner, law: str, req: requests.DesignRequest,
-         current_ratio: float = 1.0) -> Bias:
-    """Stack current, X and the gates under a bias law; current_ratio is the generator's stack
-    current over its law's (the generator's laws only)."""
+         gates: GateNetworks | None = None) -> Bias:
+    """Stack current, X and the gates under a bias law, with the generator's stack current over
+    its law's from gates (the generator's laws only)."""
     if law not in LAWS:
         raise ModelError(f"bias law '{law}' is not one of {', '.join(LAWS)}")
     if points.body not in BODIES:
@@ -485,8 +511,8 @@ def bias(points: Points, corner: Corner, law: str, req: requests.DesignRequest,
             i = np.minimum(i, points.i_tt_a * points.r_ohm / r)
         gm_law = ekv.gm_s(i, ispec_n, mn.n, u_t, mn.lambda_c)
         i_law = i
-        if law in GENERATOR_LAWS:
-            i = i * current_ratio
+        if law in GENERATOR_LAWS and gates is not None:
+            i = i * gates.ratio(points)
         ic_n, ic_p = i / ispec_n, i / ispec_p
 
         # X where the drains have equal room, moved into the window the gates allow
@@ -816,7 +842,7 @@ def evaluate(points: Points, corner: Corner, law: str, req: requests.DesignReque
              gates: GateNetworks | None = None, shares: bool = False) -> dict[str, np.ndarray]:
     """Every row's figure and every constraint's margin at one corner under one bias law."""
     f = frequencies(req)
-    b = bias(points, corner, law, req, gates.current_ratio if gates else 1.0)
+    b = bias(points, corner, law, req, gates)
     ss = small_signal(points, corner, b)
     nodes = node_capacitances(points, corner, allowances)
     net = network(points, ss, nodes, req, f, gates, stage_2)
@@ -908,7 +934,7 @@ def f_high_hz(points: Points, corner: Corner, law: str, req: requests.DesignRequ
     """Where V(OUT)/V(X) falls 3 dB under its F_LOW_HZ value, on a sweep of 100 points a
     decade to 200 GHz (nan where it never does)."""
     f = np.geomspace(F_LOW_HZ, 200e9, 261)
-    b = bias(points, corner, law, req, gates.current_ratio if gates else 1.0)
+    b = bias(points, corner, law, req, gates)
     ss = small_signal(points, corner, b)
     nodes = node_capacitances(points, corner, allowances)
     result = band(network(points, ss, nodes, req, f, gates), req)

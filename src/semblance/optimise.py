@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ekv, gate_network, model, oppoint, ratio, request as requests, stage, tomlfile
+from . import (ekv, gate_network, generator_current, model, oppoint, ratio, request as requests,
+               stage, tomlfile)
 from .model import (BIAS_LAW, BODIES, BUILDABLE, C_BODY_F, C_C_F, FBB_DECAP_F, FINGER_N_M,
                     FINGER_P_M, GEN_START_A, I_DIVIDERS_A, LAWS, R_TOP_OHM, V_C_V, VBS_V,
                     VDS_MARGIN_V, Allowances, Corner, Device, Points, SecondStage, corners,
@@ -65,19 +66,29 @@ def load_allowances(path: Path = ALLOWANCES) -> Allowances:
 
 
 def gate_networks(cs: tuple[Corner, ...], req: requests.DesignRequest, allowances: Allowances,
-                  path: Path = GATE_NETWORKS) -> dict[str, model.GateNetworks]:
+                  path: Path = GATE_NETWORKS,
+                  currents: Path = generator_current.PARAMS) -> dict[str, model.GateNetworks]:
     """The generator's gate networks at each corner (params/gate_networks.toml), each with the
-    generator's stack current over the law's at the point the file was run on."""
+    fit of the generator's stack current over its law's on the grid of
+    params/generator_current.toml."""
     data = gate_network.load(path, tuple(c.name for c in cs))
-    op = oppoint.load(ROOT / data.op_file)
+    grid = generator_current.load(currents, tuple(c.name for c in cs))
     tt = next(c for c in cs if c.name == "tt")
-    points = built_at(op, tt, req, allowances)
+    anchored = [built_at(g.op, tt, req, allowances) for g in grid]
+    terms = np.concatenate([model.current_terms(p.i_tt_a, p.w_n_m, p.r_ohm) for p in anchored])
+    x = model.current_features(terms)
+    bounds = tuple((float(lo), float(hi)) for lo, hi in zip(terms.min(axis=0), terms.max(axis=0)))
     out = {}
     for c in cs:
+        law = [float(evaluate(p, c, BIAS_LAW[g.op.bias.kind], req, allowances)["i_core_a"][0])
+               for p, g in zip(anchored, grid)]
+        ratio = np.array([g.i_stack_a[c.name] for g in grid]) / np.array(law)
+        coefficients, _ = generator_current.fit(ratio, x)
         row = data.corner(c.name)
-        law_a = float(evaluate(points, c, BIAS_LAW[op.bias.kind], req, allowances)["i_core_a"][0])
         out[c.name] = model.GateNetworks(row.f_hz, row.z_gn_ohm, row.z_gp_ohm, row.v2_gn_v2_per_hz,
-                                         row.v2_gp_v2_per_hz, row.i_stack_a / law_a)
+                                         row.v2_gp_v2_per_hz,
+                                         current_fit=tuple(float(v) for v in coefficients),
+                                         current_bounds=bounds)
     return out
 
 
