@@ -259,8 +259,8 @@ built (signoff/pending).
        residuals and S11 and compliance at ff_hot and the passives corners, then takes the
        greatest least gain; tests/test_optimise.py holds it with two points in both orders
        (S11 met with less gain, S11 missed with more; the greater least gain) (CI). ``make
-       design`` of 2026-12-23 at commit 561d9f8 prints the best least gain with S11 and NF
-       held per body option: 7.21 dB AC-grounded and 8.77 dB with forward body bias under
+       design`` of 2026-12-23 at commit 73d5ef8 prints the best least gain with S11 and NF
+       held per body option: 6.85 dB AC-grounded and 8.51 dB with forward body bias under
        the built law at ss_hot (docs/design-map.md). Not yet: the gain row itself
        (uwb:optimiser)
    * - DR23
@@ -282,12 +282,12 @@ built (signoff/pending).
        NF within 0.1 dB, and the wiring-noise term held against the extracted noise bench at
        ss_hot
      - tests/test_accuracy.py runs the stage model against the schematic's sparam and noise
-       benches at the map's pick (Wn 70 um, R 400 ohm) and at Wn 50 um, R 500 ohm, at tt and
-       ss_hot, with gain and NF within 0.1 dB, S11 within 0.2 dB and Rin within 3% (CI). 13
-       of the 16 cases miss as listed misses, by the generator's stack current (9-12% over
-       the model there); with the schematic's current the model meets every target but S11
-       at the pick (0.30-0.37 dB). Not yet: the generator's current per point and the
-       wiring-noise term (0.22 against 0.38 dB at ss_hot) (uwb:optimiser)
+       benches at the map's pick (Wn 80 um, R 400 ohm, IC 1.32) and at Wn 50 um, R 500 ohm,
+       at tt and ss_hot, with gain and NF within 0.1 dB, S11 within 0.2 dB and Rin within 3%
+       (CI). 14 of the 16 cases pass; S11 at the pick misses by 0.31 and 0.24 dB (listed
+       misses). tests/test_model.py holds the wiring-noise term against the extracted noise
+       bench at ss_hot, a listed miss (0.22 against 0.38 dB). Not yet: those two
+       (uwb:optimiser)
    * - DR25
      - the crossings are neither in the pick nor in the out-of-reach route; s11_crossing
        misses at ff 125 C after extraction (-8.22 dB) with both devices under VDsat
@@ -301,9 +301,9 @@ built (signoff/pending).
        uwb_lna:spec:gain_crossing and the rows of the locked corners (docs/crossings.md).
        The pick holds S11 and compliance at ff_hot and the passives corners
        (tests/test_optimise.py), and tests/test_accuracy.py holds the law at the passives
-       corners against the schematic's current: at the block's point by construction, at the
-       pick as listed misses (693 against 778 uA and 532 against 573 uA). Not yet: the
-       generator's current per point (uwb:optimiser)
+       corners against the schematic's current within 3% at the block's point and at the
+       pick, with the generator's error fitted on a grid of schematic runs
+       (params/generator_current.toml) (CI)
    * - DR26
      - nothing checks that the out-of-reach records exist: ``signoff validate`` accepts
        ``out_of_reach = ["a"]``

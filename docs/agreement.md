@@ -31,21 +31,21 @@ Av = Gm R) beside the model's figures.
 
 ## Result at the block's point
 
-Run of 2026-12-23 at commit 561d9f8 (`make agreement`, about 1 s):
+Run of 2026-12-23 at commit 73d5ef8 (`make agreement`, about 1 s):
 
 | figure | predicted | ngspice | ratio or difference |
 |---|---|---|---|
-| gm_n_s | 6.384 mS | 6.384 mS | 1.000 |
-| gm_p_s | 5.850 mS | 5.843 mS | 0.999 |
-| r_in_low_ohm | 88.38 ohm | 88.82 ohm | 1.005 |
-| r_in_rf_ohm | 72.52 ohm | 72.81 ohm | 1.004 |
+| gm_n_s | 6.393 mS | 6.384 mS | 0.999 |
+| gm_p_s | 5.855 mS | 5.843 mS | 0.998 |
+| r_in_low_ohm | 88.34 ohm | 88.82 ohm | 1.005 |
+| r_in_rf_ohm | 72.46 ohm | 72.81 ohm | 1.005 |
 | av_db | 10.75 dB | 10.70 dB | -0.05 dB |
-| f_high_hz | 6.63 GHz | 6.77 GHz | 1.022 |
-| stack current (shown) | 498.5 uA | 498.5 uA | 1.000 |
+| f_high_hz | 6.63 GHz | 6.77 GHz | 1.021 |
+| stack current (shown) | 499.5 uA | 498.5 uA | 0.998 |
 
-Every figure passes with most of its tolerance to spare. The stack current agrees exactly
-because the generator's error is read from params/gate_networks.toml, which was run on this
-same point; at other points that error is not the block's (docs/design-map.md). The map's
+Every figure passes with most of its tolerance to spare. The stack current comes from the
+fit of the generator's error on the grid of params/generator_current.toml, which holds this
+point among others (docs/design-map.md). The map's
 earlier closed forms, with the fits at VDS 0.6 V, missed Gm by 6-10% and Av by 0.58 dB here
 (run at commit f58d66b, under the earlier 15% and 1 dB tolerances). The R << ro
 forms fail the same run: 1/Gm gives 72.2 ohm for Rin (ngspice 23% higher) and Gm R gives

@@ -82,7 +82,7 @@ Every run folder's .spiceinit now sets num_threads=1 (src/semblance/spice.py).
 
 ## Design map (make design)
 
-`semblance design designs/uwb_tag.toml` of 2026-12-23 at commit 561d9f8: 151,200 points at 7
+`semblance design designs/uwb_tag.toml` of 2026-12-23 at commit 561d9f8 (before the generator fit): 151,200 points at 7
 corners with the fitted allowances, and the 34,560 buildable single-stage points again without
 them for the ideal-element bound, 27.7 s inside the command on one core of the 8-core machine
 (numpy runs the map on one thread, so two cores take the same). The stage model's nodal solve
@@ -90,8 +90,10 @@ is Gaussian elimination on entry arrays (src/semblance/model.py), about half the
 numpy.linalg.solve on the same systems; with numpy's solver the map took 48 s. The target of
 the map is under 30 s on 2 cores. tests/test_optimise.py runs the command once on an
 infeasible request, and tests/test_agreement.py once more to hold designs/pick.op.toml equal to
-a fresh run. tests/test_accuracy.py (8 ngspice runs) and tests/test_model.py (about 12 small
-runs) took 2.9 s and 3.1 s.
+a fresh run. tests/test_accuracy.py (12 ngspice runs) and tests/test_model.py (about 12 small
+runs) took 7.3 s and 3.1 s. At commit 73d5ef8 the map also fits the generator's error on
+params/generator_current.toml; the command then took 36.8 s while a CI run shared the machine
+(not timed alone). `make generator-current` (252 .op runs, 2 workers) took 27.4 s on 8 cores.
 
 ## Agreement and the faults check
 

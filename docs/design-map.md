@@ -7,8 +7,9 @@ to X, AC-grounded, and forward-biased wells at 0.2 or 0.4 V each) and the bias l
 from the X = 0.5 ratio of src/semblance/ratio.py, 151,200 points in all. The pick goes to
 designs/pick.op.toml and the map to build/design (map.toml, map.png). The block itself stays
 on designs/uwb_lna.op.toml, an earlier pick, until a layout is drawn on the new one. Every
-figure on this page comes from `make design` of 2026-12-23 at commit 561d9f8 (27.7 s for the
-map and its ideal-element rerun on one core), unless a line names another run.
+figure on this page comes from `make design` of 2026-12-23 at commit 73d5ef8 (27.7 to 36.8 s
+for the map and its ideal-element rerun on one core, depending on the machine's load), unless
+a line names another run.
 
 ## How a point is evaluated
 
@@ -34,39 +35,42 @@ The bias laws are:
 | held_gates | the tt gate voltages, as the first-cut dividers do |
 
 Under the generator's laws the stack current is the law's current times the generator's own
-error at that corner, which `make gate-networks` reads off the block's schematic
-(params/gate_networks.toml, docs/enable.md): 498.5 uA in the stack for a law of 471 uA at tt.
-The same file gives each gate's network impedance and noise. A point complies at a corner when
+error, which is far from constant: over the grid of `make generator-current` (IC 1.3 to 3.0,
+R 400 to 700 ohm, Wn 35 to 70 um around the block's point, 36 schematic .op runs a corner,
+params/generator_current.toml) the stack draws 0.77 to 1.30 times the law's current at tt.
+The replica holds MQP's VSD at the loop's node rather than at X - I R, and its fingers are
+sized by the current density, so the error follows I R and the density. The map fits, corner
+by corner, the logarithm of the error on ln(I/Wn), I R, ln Wn, their squares and the
+product of the first two (within 0.6% of every grid point at the binding corners, 2.3% at
+ff_hot), and holds each term at the grid's edge outside it. params/gate_networks.toml
+(`make gate-networks`, docs/enable.md) gives each gate's network impedance and noise. A point complies at a corner when
 each gate is at least 25 mV from its rail and each device's VDS is 50 mV above its VDsat.
 
 ### Against ngspice on the schematic
 
 `make study-accuracy` (studies/accuracy/compare.py, tests/cases/accuracy.sp) runs the sparam
 and noise benches' source and load and the agreement bench's drive on a point's schematic.
-Run of 2026-12-23 at commit 561d9f8, model minus ngspice (gain and NF in dB, Rin as a ratio
-ngspice over model):
+Run of 2026-12-23 at commit 73d5ef8, model minus ngspice (gain, NF and S11 in dB, Rin and the
+stack current as ratios ngspice over model):
 
 | point | corner | gain | NF | S11 | Rin | stack current |
 |---|---|---|---|---|---|---|
-| block (Wn 45 um, R 620 ohm) | tt | -0.01 | +0.02 | +0.12 | 1.005 | 1.000 |
-| block | ss_hot | -0.01 | +0.03 | +0.18 | 0.996 | 1.000 |
-| third layout's point, held gates | tt | +0.04 | -0.01 | +0.01 | 1.010 | 0.981 |
-| third layout's point, held gates | ss_hot | +0.05 | 0.00 | +0.07 | 1.002 | 0.989 |
-| pick (Wn 70 um, R 400 ohm) | tt | -0.24 | +0.18 | +1.23 | 0.973 | 1.088 |
-| pick | ss_hot | -0.23 | +0.22 | +1.04 | 0.966 | 1.103 |
-| pick at Wn 50 um, R 500 ohm | tt | -0.30 | +0.23 | +0.86 | 0.959 | 1.103 |
-| pick at Wn 50 um, R 500 ohm | ss_hot | -0.32 | +0.29 | +0.78 | 0.952 | 1.119 |
+| block (Wn 45 um, R 620 ohm) | tt | 0.00 | +0.02 | +0.11 | 1.005 | 0.998 |
+| block | ss_hot | +0.01 | +0.03 | +0.18 | 0.996 | 1.000 |
+| pick (Wn 80 um, R 400 ohm, IC 1.32) | tt | -0.04 | +0.01 | +0.31 | 1.016 | 0.998 |
+| pick | ss_hot | -0.01 | 0.00 | +0.24 | 1.009 | 0.998 |
+| pick at Wn 50 um, R 500 ohm | tt | -0.02 | 0.00 | +0.03 | 1.009 | 0.998 |
+| pick at Wn 50 um, R 500 ohm | ss_hot | +0.01 | -0.01 | +0.05 | 1.005 | 0.998 |
 
-Before this model the map was optimistic by 0.73 dB (tt) and 0.89 dB (ss_hot) of gain and
-0.77 and 1.05 dB of NF at the block's point (architecture section 1). At the pick and the
-point 20% away from it (DR24) the remaining error is the generator's stack current, which
-the map carries as the block's error (5.8% at tt) while the schematic draws 9 to 12% more
-there. With the schematic's current the same model lands within 0.05 dB of gain and NF at
-both points, and S11 within 0.1 dB at the far point but 0.30 to 0.37 dB at the pick, whose
-match is deep (S11 -15 to -18 dB, tests/test_accuracy.py). The generator's replica holds MQP's
-VSD at the loop's node rather than at X - I R, so its error moves with I R: at the pick MP
-sits at 0.336 V against MQP's 0.236 V (the gate-network deck on the pick at tt). The map does
-not model that yet.
+The third layout's point under its held gates (the residuals' basis) lands within 0.05 dB of
+gain and NF and 2% of current as well. The map's earlier closed forms, run at commit c0efd95 on
+the same points, were optimistic by 0.73 dB (tt) and 0.89 dB (ss_hot) of gain and 0.77 and
+1.05 dB of NF at the block's point, and at the pick's earlier candidate (Wn 70 um, R 400 ohm)
+by 0.27 and 0.33 dB of gain with NF 0.55 and 0.59 dB low. The pick and the point away from it
+are not the point the terms were found on (DR24). The pick lies past the generator grid's
+widest Wn (80 against 70 um). The one target left is S11 at the pick, 0.31 and 0.24 dB against
+0.2 dB, where the match is deep (S11 near -15 dB) and 1.6% of Rin moves S11 that much
+(tests/test_accuracy.py, listed misses).
 
 ## Residuals of the built point
 
@@ -97,13 +101,13 @@ With no margins, among points whose stack complies at that corner:
 
 | corner | S11 | least gain | NF | gain, body bias | gain, two stages | NF, two stages |
 |---|---|---|---|---|---|---|
-| tt | -17.92 dB | 10.06 dB | 4.44 dB | 10.88 dB | 20.17 dB | 6.20 dB |
-| ss_hot | -15.14 dB | 9.24 dB | 5.70 dB | 10.08 dB | 18.14 dB | 7.91 dB |
-| ff_cold | -21.09 dB | 10.50 dB | 3.56 dB | 11.19 dB | 20.04 dB | 5.16 dB |
-| ss_cold (crossing) | -14.52 dB | 8.60 dB | 4.08 dB | 10.52 dB | 16.47 dB | 7.03 dB |
-| ff_hot (crossing) | -17.09 dB | 9.50 dB | 5.65 dB | 10.30 dB | 18.69 dB | 7.56 dB |
-| ss, res and cap bcs (crossing) | -16.86 dB | 9.09 dB | 5.73 dB | 9.94 dB | 17.89 dB | 7.75 dB |
-| ff, res and cap wcs (crossing) | -18.39 dB | 10.77 dB | 3.51 dB | 11.49 dB | 20.69 dB | 5.18 dB |
+| tt | -17.92 dB | 9.98 dB | 4.44 dB | 10.86 dB | 20.17 dB | 6.20 dB |
+| ss_hot | -15.14 dB | 9.24 dB | 5.73 dB | 10.08 dB | 18.14 dB | 7.91 dB |
+| ff_cold | -21.09 dB | 10.54 dB | 3.54 dB | 11.20 dB | 20.04 dB | 5.16 dB |
+| ss_cold (crossing) | -14.52 dB | 8.56 dB | 4.08 dB | 10.52 dB | 16.47 dB | 7.03 dB |
+| ff_hot (crossing) | -17.09 dB | 9.47 dB | 5.61 dB | 10.35 dB | 18.69 dB | 7.56 dB |
+| ss, res and cap bcs (crossing) | -16.90 dB | 9.09 dB | 5.73 dB | 9.94 dB | 17.89 dB | 7.75 dB |
+| ff, res and cap wcs (crossing) | -18.38 dB | 10.77 dB | 3.51 dB | 11.48 dB | 20.69 dB | 5.18 dB |
 
 The single-stage columns are for the bodies that netlist.py and layout.py draw (tied and
 AC-grounded), under any bias law. Each best figure is reached at a different point. The
@@ -124,28 +128,29 @@ its gates rest on their rails there; the report prints it.
 
 | | |
 |---|---|
-| point | L 0.13 um, Wn 70 um, Wp 129.1 um, IC 1.74 at tt, R 400 ohm, C_1 10 pF, body AC-grounded, held_gm_rppd |
-| gain short by | 2.79 dB (least gain 7.21 dB at ss_hot) |
-| tt | 588 uA, S11 -15.46 dB, gain 7.43 dB, NF 5.41 dB with the residuals, 0.93 mW |
-| ss_hot | 594 uA, S11 -13.26 dB, gain 7.21 dB, NF 6.49 dB, 0.92 mW |
-| ff_cold | 629 uA, S11 -18.32 dB, gain 7.65 dB, NF 4.49 dB, 1.04 mW |
-| ff_hot | 913 uA, S11 -17.09 dB, VDS - VDsat 66 mV, 1.54 mW |
+| point | L 0.13 um, Wn 80 um, Wp 147.5 um, IC 1.32 at tt, R 400 ohm, C_1 6 pF, body AC-grounded, held_gm_rppd |
+| gain short by | 3.15 dB (least gain 6.85 dB at ss_hot) |
+| tt | 586 uA, S11 -14.71 dB, gain 7.05 dB, NF 5.38 dB with the residuals, 0.95 mW |
+| ss_hot | 604 uA, S11 -13.18 dB, gain 6.85 dB, NF 6.39 dB, 0.95 mW |
+| ff_cold | 626 uA, S11 -16.39 dB, gain 7.31 dB, NF 4.47 dB, 1.06 mW |
+| ff_hot | 957 uA, S11 -15.43 dB, VDS - VDsat 53 mV, 1.60 mW |
 
 What costs the gain is compliance at ff 125 C. Held gm R raises I R there, and the points of
-more gain put both drains under VDsat (by 16 to 45 mV at the next best points). With the
-binding corners alone the best least gain for this body and law is 8.62 dB. The best least
-gain with S11 and NF held, per body option:
+more gain put both drains under VDsat (by 41 mV at the next best points). With the binding
+corners alone the best least gain for this body and law is 8.63 dB. The best least gain with
+S11 and NF held, per body option:
 
 | body | under held gm R (built) | under any law |
 |---|---|---|
 | tied to X | no point holds the rows | 8.00 dB (held current, Wn 70 um, R 400 ohm) |
-| AC-grounded | 7.21 dB (the pick) | 8.24 dB (held current, Wn 50 um, R 400 ohm) |
-| forward body bias, 0.4 V on each well | 8.77 dB (Wn 45 um, R 500 ohm, IC 1.74) | 9.58 dB (held current, Wn 35 um, R 500 ohm, IC 3.02) |
+| AC-grounded | 6.85 dB (the pick) | 8.24 dB (held current, Wn 50 um, R 400 ohm) |
+| forward body bias, 0.4 V on each well | 8.51 dB (Wn 50 um, R 500 ohm, IC 1.32) | 9.58 dB (held current, Wn 35 um, R 500 ohm, IC 3.02) |
 | two stages | no point holds NF | |
 
 The clamp on I R (held_gm_rppd_clamped) does not beat held current for any body. Forward
-body bias under the built law, 8.77 dB at ss_hot after the residuals, is the candidate that
-attempt 4 builds on. The pick of designs/pick.op.toml is its buildable counterpart.
+body bias under the built law, 8.51 dB at ss_hot after the residuals, is the candidate that
+attempt 4 builds on; a bias that holds the current at ff 125 C instead of gm R would add
+about 1 dB on either body. The pick of designs/pick.op.toml is the buildable counterpart.
 
 ## Power
 
@@ -196,7 +201,7 @@ R 580 ohm) with its gates held (an earlier run of the map, commit b3d8416):
 
 Held gates starve the stack at ss -40 C and drive both devices into triode at ff 125 C
 (DR15, DR16), as the second layout shows after extraction. The pick, under held gm R, keeps
-ss_cold at 338 uA with its gates 24 mV from their rails and ff_hot 66 mV over VDsat.
+ss_cold at 343 uA with its gates 34 and 25 mV from their rails and ff_hot 53 mV over VDsat.
 
 ## Ideal-element bound with C_1 free
 
