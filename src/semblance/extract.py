@@ -287,7 +287,8 @@ def check_vgs(tool_v: float, kit_v: float, where: str) -> None:
 
 
 # the tables over VDS, as the design map reads them
-VDS_TABLES = ("gm_over_id_at_vds_per_v", "gamma_4ghz_at_vds", "cgd_at_vds_f_per_m", "vgs_at_vds_v")
+VDS_TABLES = ("gm_over_id_at_vds_per_v", "gamma_4ghz_at_vds", "cgd_at_vds_f_per_m", "vgs_at_vds_v",
+              "vdsat_at_vds_v")
 
 
 @dataclass(frozen=True)
@@ -627,7 +628,8 @@ def vds_deck(dev: Device, corner: Corner, l_m: float, vgs_v: list[list[float]]) 
     for i, j in points:
         lines.append(f"let id_{i}_{j} = abs({_opvar(f'mq{i}_{j}', dev, 'ids')})\n")
         lines.append(f"let gm_{i}_{j} = abs({_opvar(f'mq{i}_{j}', dev, 'gm')})\n")
-        printed += [f"id_{i}_{j}", f"gm_{i}_{j}"]
+        lines.append(f"let vdss_{i}_{j} = abs({_opvar(f'mq{i}_{j}', dev, 'vdss')})\n")
+        printed += [f"id_{i}_{j}", f"gm_{i}_{j}", f"vdss_{i}_{j}"]
     lines.append(f"print {' '.join(printed)}\n")
     lines.append(f"ac lin 1 {AC_FREQUENCY_HZ:g} {AC_FREQUENCY_HZ:g}\n")
     printed = []
@@ -650,7 +652,7 @@ def vds_names() -> list[str]:
     names = []
     for i in range(len(GDS_VDS_V)):
         for j in range(len(GDS_IC)):
-            names += [f"id_{i}_{j}", f"gm_{i}_{j}", f"cgd_{i}_{j}", f"sid_{i}_{j}"]
+            names += [f"id_{i}_{j}", f"gm_{i}_{j}", f"cgd_{i}_{j}", f"sid_{i}_{j}", f"vdss_{i}_{j}"]
     return names + ["cja", "cjb"]
 
 
@@ -775,9 +777,9 @@ def extract_one(dev: Device, corner: Corner, l_m: float, run_dir: Path,
     at = spice.run(vds_deck(dev, corner, l_m, vgs_at_vds), run_dir / "vds", vds_names(),
                    timeout_s=timeout_s, kit=KIT)
     four_kt = 4 * ekv.K_B * (corner.temp_c + ekv.T_ZERO_K)
-    cgd_at_vds, gamma_at_vds = [], []
+    cgd_at_vds, gamma_at_vds, vdsat_at_vds = [], [], []
     for i, vds in enumerate(GDS_VDS_V):
-        cgd_row, gamma_row = [], []
+        cgd_row, gamma_row, vdsat_row = [], [], []
         for j, ic_target in enumerate(GDS_IC):
             key = f"{i}_{j}"
             check_bias(at[f"id_{key}"], ic_target * fit.ispec_a,
@@ -787,8 +789,10 @@ def extract_one(dev: Device, corner: Corner, l_m: float, run_dir: Path,
                                    f"{ic_target:g} is not positive ({run_dir / 'vds'})")
             cgd_row.append(at[f"cgd_{key}"] / dev.w_m)
             gamma_row.append(at[f"sid_{key}"] / (four_kt * at[f"gm_{key}"]))
+            vdsat_row.append(at[f"vdss_{key}"])
         cgd_at_vds.append(cgd_row)
         gamma_at_vds.append(gamma_row)
+        vdsat_at_vds.append(vdsat_row)
     cjd_area, cjd_perimeter = junction_split(dev, at["cja"], at["cjb"], res.where)
 
     res.entry = {
@@ -806,6 +810,7 @@ def extract_one(dev: Device, corner: Corner, l_m: float, run_dir: Path,
         "gds_over_id_per_v": gds_over_id, "gm_over_gds": gm_over_gds,
         "gm_over_id_at_vds_per_v": gm_over_id, "gamma_4ghz_at_vds": gamma_at_vds,
         "cgd_at_vds_f_per_m": cgd_at_vds, "vgs_at_vds_v": vgs_at_vds,
+        "vdsat_at_vds_v": vdsat_at_vds,
         "cjd_area_f_per_m2": cjd_area, "cjd_perimeter_f_per_m": cjd_perimeter,
     }
     check_bounds(res.entry, res.where)  # type: ignore[arg-type]

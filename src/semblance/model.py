@@ -204,6 +204,10 @@ class Device:
         ratio = self.grid.at(measured / ekv_columns[None, :], vds_v, i_a / ispec_a)
         return ekv.gm_s(i_a, ispec_a, self.n, self.u_t_v, self.lambda_c) * ratio
 
+    def vdsat_v(self, vds_v: np.ndarray, ic: np.ndarray) -> np.ndarray:
+        """The kit's own VDsat (PSP's vdss) at the bias."""
+        return self.table("vdsat_at_vds_v", vds_v, ic)
+
     def gamma(self, vds_v: np.ndarray, ic: np.ndarray) -> np.ndarray:
         """Drain noise at 4 GHz over 4 k T gm, at the drain voltage."""
         return self.table("gamma_4ghz_at_vds", vds_v, ic)
@@ -386,7 +390,7 @@ def second_stage(corner: Corner, req: requests.DesignRequest, l_m: float, w_m: f
     c_in = cgs + cgd * (1 + np.abs(gain))
     noise = (4 * K_B * t_k * (float(m3.gamma(vds, np.asarray(ic))) * gm + 1 / r)) * np.abs(z) ** 2
     return SecondStage(w_m, r_ohm, ic, float(i), c_in, gain, noise,
-                       float(vds - vdsat_v(np.asarray(ic), u_t)))
+                       float(vds - m3.vdsat_v(vds, np.asarray(ic))))
 
 
 # the bias generator's supply current
@@ -850,6 +854,7 @@ def evaluate(points: Points, corner: Corner, law: str, req: requests.DesignReque
     noise, parts = noise_factor(net, result, ss, nodes, points, req, corner.temp_c, gates)
 
     vdd = req.supply.vdd_v
+    mn, mp = devices(points, corner)
     gain = 2 * np.abs(result.h)
     if law == "held_gates":
         i_bias = np.full_like(b.i_a, I_DIVIDERS_A / corner.r_scale)
@@ -893,8 +898,8 @@ def evaluate(points: Points, corner: Corner, law: str, req: requests.DesignReque
         "v_x_v": b.v_x_v, "v_gn_v": b.v_gn_v, "v_gp_v": b.v_gp_v,
         "gate_span_v": b.gate_span_v,
         "gn_margin_v": vdd - b.v_gn_v, "gp_margin_v": b.v_gp_v,
-        "vds_margin_n_v": b.vds_n_v - vdsat_v(b.ic_n, devices(points, corner)[0].u_t_v),
-        "vds_margin_p_v": b.vds_p_v - vdsat_v(b.ic_p, devices(points, corner)[0].u_t_v),
+        "vds_margin_n_v": b.vds_n_v - mn.vdsat_v(b.vds_n_v, b.ic_n),
+        "vds_margin_p_v": b.vds_p_v - mp.vdsat_v(b.vds_p_v, b.ic_p),
         "vds_n_v": b.vds_n_v, "vds_p_v": b.vds_p_v, "gm_law_s": b.gm_law_s,
         "i_law_a": b.i_law_a,
         "ic_n": b.ic_n, "ic_p": b.ic_p,
