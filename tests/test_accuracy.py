@@ -1,5 +1,6 @@
 """The stage model against ngspice on the schematic at two points that are not the one its
-terms were found on (DR24): the design map's pick and the pick at Wn 50 um and R 500 ohm."""
+terms were found on (DR24): the design map's pick (Wn 70 um, R 450 ohm) and the pick at Wn 50 um
+and R 500 ohm."""
 
 import sys
 
@@ -17,9 +18,9 @@ AWAY = ROOT / "tests" / "cases" / "accuracy_away.op.toml"
 CORNERS = ("tt", "ss_hot")
 FIGURES = tuple(compare.TARGETS)
 
-DEEP_MATCH = ("listed miss: the pick's match is deep (S11 near -15 dB at tt, -14 dB at ss_hot), "
-              "where 1-2% of Rin moves S11 by 0.2-0.3 dB; the model is 0.31 dB (tt) and 0.24 dB "
-              "(ss_hot) under ngspice there, past 0.2 dB")
+DEEP_MATCH = ("listed miss: the pick's match is deep (S11 near -17 dB at tt, -14 dB at ss_hot), "
+              "where 1-2% of Rin moves S11 by 0.2-0.3 dB; the model is 0.31 dB above ngspice at "
+              "both corners, past 0.2 dB")
 
 
 @pytest.fixture(scope="module")
@@ -127,3 +128,19 @@ def passives(req, tmp_path_factory):
 def test_the_bias_law_at_the_passives_corners_holds_the_schematics_current(passives, point, corner):
     predicted, simulated = passives[point, corner]
     assert simulated / predicted == pytest.approx(1, abs=0.03), (predicted, simulated)
+
+
+@pytest.mark.parametrize("corner, mos, res_cap, temp_c", [
+    ("tt", "tt", "typ", 27), ("ss_hot", "ss", "wcs", 125), ("ff_cold", "ff", "bcs", -40)])
+def test_each_devices_room_over_vdsat_is_the_kits(req, tmp_path, corner, mos, res_cap, temp_c):
+    # the model's VDS - VDsat at the block's point against VDS - vdss of PSP on its schematic
+    from test_crossings import run_corner
+    got = run_corner(tmp_path, mos, res_cap, temp_c, point=ROOT / "designs" / "uwb_lna.op.toml")
+    cs = {c.name: c for c in optimise.corners(ekv.load(optimise.PARAMS), req)}
+    gates = optimise.gate_networks(tuple(cs.values()), req, model.Allowances.none())
+    op = compare.oppoint.load(ROOT / "designs" / "uwb_lna.op.toml")
+    points = optimise.built_at(op, cs["tt"], req, model.Allowances.none(), gates)
+    f = model.evaluate(points, cs[corner], "held_gm_rppd", req, model.Allowances.none(),
+                       gates=gates[corner])
+    assert f["vds_margin_n_v"][0] * 1e3 == pytest.approx(got["mn_vds_margin_mv"], abs=15)
+    assert f["vds_margin_p_v"][0] * 1e3 == pytest.approx(got["mp_vds_margin_mv"], abs=15)

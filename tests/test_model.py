@@ -212,13 +212,9 @@ def stack_current_a(run_dir: Path, point: Path, corner: request.Corner) -> float
     return spice.run(deck, run_dir / "op", ["i_stack_a"], timeout_s=60)["i_stack_a"]
 
 
-WIDE_SS_HOT = pytest.mark.xfail(strict=True, reason="listed miss: Wn 54 um at ss 125 C, model "
-                                "604.0 uA against the schematic's 583.1 uA (+3.6%)")
-
-
 @pytest.mark.parametrize("point, name, tolerance", [
     (BLOCK_POINT, "ss_hot", 0.01), (BLOCK_POINT, "ff_cold", 0.01),
-    pytest.param(WIDE_POINT, "ss_hot", 0.03, marks=WIDE_SS_HOT), (WIDE_POINT, "ff_cold", 0.03)])
+    (WIDE_POINT, "ss_hot", 0.03), (WIDE_POINT, "ff_cold", 0.03)])
 def test_stack_current_with_the_generator(tmp_path, req, corners, gates, point, name, tolerance):
     op = oppoint.load(point)
     figures = optimise.built_figures(op, corners, corners[0], req, model.Allowances.none(), gates)

@@ -68,7 +68,7 @@ def test_best_takes_unequal_values_in_either_order():
 def tiny_map(gains: dict[str, list[float]]) -> optimise.Map:
     """Two single-stage points at two binding corners with the given least gains."""
     n = 2
-    meta = {"body": np.array(["ac"] * n, dtype=object), "law": np.array([optimise.BUILT_LAWS[0]] * n, dtype=object),
+    meta = {"body": np.array(["ac"] * n, dtype=object), "law": np.array([optimise.PICK_LAWS[0]] * n, dtype=object),
             "pn_scale": np.ones(n),
             "stages": np.ones(n), "w_n_m": np.full(n, 40e-6), "w_p_m": np.full(n, 80e-6),
             "l_m": np.full(n, 0.13e-6)}

@@ -30,7 +30,9 @@ MEASURED = ROOT / "designs" / "third_layout_measured.toml"
 K_B = ekv.K_B
 MIM_F_PER_UM2 = 1.5e-15
 
-BUILT_LAWS = ("held_gm_rppd",)  # the bias generator: a beta multiplier on rppd holds gm R
+# the pick's laws: the bias generator (a beta multiplier on rppd holds gm R), and the same with
+# DR16's clamp on I R, which is not built yet
+PICK_LAWS = model.GENERATOR_LAWS
 ROWS = ("s11_max_db", "gain_min_db", "nf_db", "power_w")
 
 # grid (counts bound every loop)
@@ -371,7 +373,7 @@ def least_gain_db(m: Map) -> np.ndarray:
 
 
 def pick(m: Map, spec: requests.Spec, bodies: tuple[str, ...] = BUILDABLE,
-         laws: tuple[str, ...] = BUILT_LAWS) -> tuple[int, bool, float]:
+         laws: tuple[str, ...] = PICK_LAWS) -> tuple[int, bool, float]:
     """(index, met, gain shortfall in dB) among single-stage points of the given bodies and
     bias laws: the best FoM2 at tt among those that meet every binding row; else the greatest
     least gain among those that hold every other row (holds()); else the least shortfall of
@@ -493,7 +495,7 @@ def report(m: Map, req: requests.DesignRequest, chosen: tuple[int, bool, float],
     gain = least_gain_db(m)
     for body in BODIES:
         kb = -1
-        for laws, law_text in ((BUILT_LAWS, "the built law"), (LAWS, "any bias law")):
+        for laws, law_text in ((PICK_LAWS, "the generator's laws"), (LAWS, "any bias law")):
             keep = m.select(body=body, law=list(laws), pn_scale=1.0, stages=1) & held
             if not keep.any():
                 lines.append(f"body {body}, {law_text}: no point holds S11, NF, power and compliance")
