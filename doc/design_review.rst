@@ -259,9 +259,9 @@ built (signoff/pending).
        residuals and S11 and compliance at ff_hot and the passives corners, then takes the
        greatest least gain; tests/test_optimise.py holds it with two points in both orders
        (S11 met with less gain, S11 missed with more; the greater least gain) (CI). ``make
-       design`` of 2026-12-23 at commit 73d5ef8 prints the best least gain with S11 and NF
-       held per body option: 6.85 dB AC-grounded and 8.51 dB with forward body bias under
-       the built law at ss_hot (docs/design-map.md). Not yet: the gain row itself
+       design`` of 2026-12-23 at commit d2a608b prints the best least gain with S11 and NF
+       held per body option: 7.36 dB AC-grounded and 8.97 dB with forward body bias under
+       the generator's laws (held gm R with DR16's clamp) at ss_hot (docs/design-map.md). Not yet: the gain row itself
        (uwb:optimiser)
    * - DR23
      - with forward body bias, t_on leaves out the wells' recharge: at ss 125 C the gain
@@ -282,10 +282,10 @@ built (signoff/pending).
        NF within 0.1 dB, and the wiring-noise term held against the extracted noise bench at
        ss_hot
      - tests/test_accuracy.py runs the stage model against the schematic's sparam and noise
-       benches at the map's pick (Wn 80 um, R 400 ohm, IC 1.32) and at Wn 50 um, R 500 ohm,
+       benches at the map's pick (Wn 70 um, R 450 ohm, IC 1.74) and at Wn 50 um, R 500 ohm,
        at tt and ss_hot, with gain and NF within 0.1 dB, S11 within 0.2 dB and Rin within 3%
-       (CI). 14 of the 16 cases pass; S11 at the pick misses by 0.31 and 0.24 dB (listed
-       misses). tests/test_model.py holds the wiring-noise term against the extracted noise
+       (CI). 14 of the 16 cases pass; S11 at the pick misses by 0.31 dB at both corners
+       (listed misses). tests/test_model.py holds the wiring-noise term against the extracted noise
        bench at ss_hot, a listed miss (0.22 against 0.38 dB). Not yet: those two
        (uwb:optimiser)
    * - DR25

@@ -73,7 +73,7 @@ With the tables over VDS and the drain junction split (one more deck a fit, 18 b
 with a .noise each, and two junction devices), `make extract JOBS=2` under `taskset -c 0,1`
 took 51.0 s (47.1 s inside `semblance extract`) on 2026-12-23 at commit 8c314a7, the run
 named in params/sg13g2_lv.toml's header. With the grid refined to nine VDS and six IC (54 bias
-points a fit, and VGS kept at each), `make extract JOBS=6` took 54.8 s on 8 cores on
+points a fit, VGS and the kit's vdss kept at each), `make extract JOBS=6` took 54.1 to 54.8 s on 8 cores on
 2026-12-23 at commit 49daa7d (2 cores not timed). tests/test_extraction_runs.py alone took 9.6 s
 and the whole of `make test` 134 s on 8 cores (commit f021ee2).
 A first 2-worker run pinned to two cores took 205 s: ngspice built with OpenMP starts two

@@ -7,7 +7,7 @@ to X, AC-grounded, and forward-biased wells at 0.2 or 0.4 V each) and the bias l
 from the X = 0.5 ratio of src/semblance/ratio.py, 151,200 points in all. The pick goes to
 designs/pick.op.toml and the map to build/design (map.toml, map.png). The block itself stays
 on designs/uwb_lna.op.toml, an earlier pick, until a layout is drawn on the new one. Every
-figure on this page comes from `make design` of 2026-12-23 at commit 73d5ef8 (27.7 to 36.8 s
+figure on this page comes from `make design` of 2026-12-23 at commit d2a608b (27.7 to 36.8 s
 for the map and its ideal-element rerun on one core, depending on the machine's load), unless
 a line names another run.
 
@@ -20,7 +20,7 @@ one corner:
 | step | what it computes |
 |---|---|
 | bias | the stack current under the bias law, X where the drains have equal room inside the window the gates allow, and the gates; VGS from the extraction's VGS at each VDS and IC |
-| small signal | gm from EKV scaled by the measured gm/ID at the device's VDS, gds, gamma at 4 GHz and Cgd from the tables over VDS (0.1 to 0.6 V) and IC (1 to 10), gmb where the wells are not tied, Cgs from eqs. 14-16, the drain and source junctions at the drawn fingers from the kit's AD/PD rules |
+| small signal | gm from EKV scaled by the measured gm/ID at the device's VDS, gds, gamma at 4 GHz and Cgd from the tables over VDS (0.1 to 0.6 V) and IC (1 to 10), gmb where the wells are not tied, Cgs from eqs. 14-16, the drain and source junctions at the drawn fingers from the kit's AD/PD rules, and each device's VDsat as the kit's PSP gives it (vdss, on the same grid) |
 | node capacitances | the wiring allowances on X, OUT, DP and the wells, the couplings between those nodes, rppd's own capacitance at its ends, C_1 and C_c at their corner, the wiring resistance of the loads, gates and wells |
 | band | a nodal solve of X, OUT, DP and the wells over the band, the NF frequency and 500 MHz, with each gate folded in through its network (Cgs, Cgd and the generator's impedance behind it), so Rin, S11 and gain come with the output pole and ro in full |
 | noise | the transposed network with the source in place, so one solve gives every source's path to OUT: both channels, both loads, RB, the well's series resistance, each gate's network noise and wiring, and the series resistance of X |
@@ -50,27 +50,28 @@ each gate is at least 25 mV from its rail and each device's VDS is 50 mV above i
 
 `make study-accuracy` (studies/accuracy/compare.py, tests/cases/accuracy.sp) runs the sparam
 and noise benches' source and load and the agreement bench's drive on a point's schematic.
-Run of 2026-12-23 at commit 73d5ef8, model minus ngspice (gain, NF and S11 in dB, Rin and the
+Run of 2026-12-23 at commit d2a608b, model minus ngspice (gain, NF and S11 in dB, Rin and the
 stack current as ratios ngspice over model):
 
 | point | corner | gain | NF | S11 | Rin | stack current |
 |---|---|---|---|---|---|---|
 | block (Wn 45 um, R 620 ohm) | tt | 0.00 | +0.02 | +0.11 | 1.005 | 0.998 |
 | block | ss_hot | +0.01 | +0.03 | +0.18 | 0.996 | 1.000 |
-| pick (Wn 80 um, R 400 ohm, IC 1.32) | tt | -0.04 | +0.01 | +0.31 | 1.016 | 0.998 |
-| pick | ss_hot | -0.01 | 0.00 | +0.24 | 1.009 | 0.998 |
-| pick at Wn 50 um, R 500 ohm | tt | -0.02 | 0.00 | +0.03 | 1.009 | 0.998 |
-| pick at Wn 50 um, R 500 ohm | ss_hot | +0.01 | -0.01 | +0.05 | 1.005 | 0.998 |
+| pick (Wn 70 um, R 450 ohm, IC 1.74) | tt | -0.03 | +0.01 | +0.31 | 1.013 | 0.998 |
+| pick | ss_hot | -0.01 | +0.02 | +0.31 | 1.003 | 0.999 |
+| pick at Wn 50 um, R 500 ohm | tt | -0.01 | +0.01 | +0.06 | 1.008 | 0.998 |
+| pick at Wn 50 um, R 500 ohm | ss_hot | +0.01 | +0.01 | +0.09 | 1.003 | 0.998 |
 
 The third layout's point under its held gates (the residuals' basis) lands within 0.05 dB of
 gain and NF and 2% of current as well. The map's earlier closed forms, run at commit c0efd95 on
 the same points, were optimistic by 0.73 dB (tt) and 0.89 dB (ss_hot) of gain and 0.77 and
 1.05 dB of NF at the block's point, and at the pick's earlier candidate (Wn 70 um, R 400 ohm)
 by 0.27 and 0.33 dB of gain with NF 0.55 and 0.59 dB low. The pick and the point away from it
-are not the point the terms were found on (DR24). The pick lies past the generator grid's
-widest Wn (80 against 70 um). The one target left is S11 at the pick, 0.31 and 0.24 dB against
-0.2 dB, where the match is deep (S11 near -15 dB) and 1.6% of Rin moves S11 that much
-(tests/test_accuracy.py, listed misses).
+are not the point the terms were found on (DR24), though the pick's Wn and IC are on the
+generator grid (its R is not). The one target left is S11 at the pick, 0.31 dB against 0.2 dB
+at both corners, where the match is deep (S11 -17 and -14 dB) and 1.3% of Rin moves S11 that
+much (tests/test_accuracy.py, listed misses). Each device's VDS - VDsat is within 15 mV of
+the schematic's VDS - vdss at the block's point at tt, ss_hot and ff_cold.
 
 ## Residuals of the built point
 
@@ -101,13 +102,13 @@ With no margins, among points whose stack complies at that corner:
 
 | corner | S11 | least gain | NF | gain, body bias | gain, two stages | NF, two stages |
 |---|---|---|---|---|---|---|
-| tt | -17.92 dB | 9.98 dB | 4.44 dB | 10.86 dB | 20.17 dB | 6.20 dB |
-| ss_hot | -15.14 dB | 9.24 dB | 5.73 dB | 10.08 dB | 18.14 dB | 7.91 dB |
-| ff_cold | -21.09 dB | 10.54 dB | 3.54 dB | 11.20 dB | 20.04 dB | 5.16 dB |
+| tt | -17.92 dB | 9.98 dB | 4.53 dB | 10.85 dB | 20.13 dB | 6.25 dB |
+| ss_hot | -15.14 dB | 9.24 dB | 5.73 dB | 10.09 dB | 18.44 dB | 7.91 dB |
+| ff_cold | -21.09 dB | 10.54 dB | 3.62 dB | 11.20 dB | 20.00 dB | 5.22 dB |
 | ss_cold (crossing) | -14.52 dB | 8.56 dB | 4.08 dB | 10.52 dB | 16.47 dB | 7.03 dB |
-| ff_hot (crossing) | -17.09 dB | 9.47 dB | 5.61 dB | 10.35 dB | 18.69 dB | 7.56 dB |
-| ss, res and cap bcs (crossing) | -16.90 dB | 9.09 dB | 5.73 dB | 9.94 dB | 17.89 dB | 7.75 dB |
-| ff, res and cap wcs (crossing) | -18.38 dB | 10.77 dB | 3.51 dB | 11.48 dB | 20.69 dB | 5.18 dB |
+| ff_hot (crossing) | -17.09 dB | 9.31 dB | 5.74 dB | 10.30 dB | 18.41 dB | 7.74 dB |
+| ss, res and cap bcs (crossing) | -16.90 dB | 9.09 dB | 5.79 dB | 9.94 dB | 17.89 dB | 7.82 dB |
+| ff, res and cap wcs (crossing) | -18.38 dB | 10.77 dB | 3.57 dB | 11.46 dB | 20.65 dB | 5.27 dB |
 
 The single-stage columns are for the bodies that netlist.py and layout.py draw (tied and
 AC-grounded), under any bias law. Each best figure is reached at a different point. The
@@ -119,38 +120,41 @@ against the 6.5 dB row.
 ## The pick
 
 The pick is made among single-stage points with a body the generators draw and under the
-bias law the block has (held_gm_rppd). A point that meets every binding row would be picked
-by its FoM2 at tt. No point does, so the pick holds S11, NF, power and compliance at every
-binding corner with the residuals in, and S11 and compliance at ff_hot and the two passives
-corners with the residual of the binding corner of the same process, then takes the greatest
-least gain (DR22, DR25). ss_cold is left out of the held set, because the built loop lets
-its gates rest on their rails there; the report prints it.
+generator's laws: held gm R as built, and the same with DR16's clamp on I R (I R at most its
+tt value), which the generator does not have yet. A point that meets every binding row would
+be picked by its FoM2 at tt. No point does, so the pick holds S11, NF, power and compliance at
+every binding corner with the residuals in, and S11 and compliance at ff_hot and the two
+passives corners with the residual of the binding corner of the same process, then takes the
+greatest least gain (DR22, DR25). ss_cold is left out of the held set, because the built loop
+lets its gates rest on their rails there; the report prints it.
 
 | | |
 |---|---|
-| point | L 0.13 um, Wn 80 um, Wp 147.5 um, IC 1.32 at tt, R 400 ohm, C_1 6 pF, body AC-grounded, held_gm_rppd |
-| gain short by | 3.15 dB (least gain 6.85 dB at ss_hot) |
-| tt | 586 uA, S11 -14.71 dB, gain 7.05 dB, NF 5.38 dB with the residuals, 0.95 mW |
-| ss_hot | 604 uA, S11 -13.18 dB, gain 6.85 dB, NF 6.39 dB, 0.95 mW |
-| ff_cold | 626 uA, S11 -16.39 dB, gain 7.31 dB, NF 4.47 dB, 1.06 mW |
-| ff_hot | 957 uA, S11 -15.43 dB, VDS - VDsat 53 mV, 1.60 mW |
+| point | L 0.13 um, Wn 70 um, Wp 129.1 um, IC 1.74 at tt, R 450 ohm, C_1 10 pF, body AC-grounded, held gm R with the clamp on I R |
+| gain short by | 2.64 dB (least gain 7.36 dB at ss_hot) |
+| tt | 631 uA, S11 -15.42 dB, gain 7.96 dB, NF 5.11 dB with the residuals, 0.97 mW |
+| ss_hot | 561 uA, S11 -12.41 dB, gain 7.36 dB, NF 6.43 dB, 0.88 mW |
+| ff_cold | 677 uA, S11 -18.00 dB, gain 8.22 dB, NF 4.22 dB, 1.08 mW |
+| ff_hot | 775 uA, S11 -15.55 dB, VDS - VDsat 85 and 60 mV, 1.41 mW |
 
-What costs the gain is compliance at ff 125 C. Held gm R raises I R there, and the points of
-more gain put both drains under VDsat (by 41 mV at the next best points). With the binding
-corners alone the best least gain for this body and law is 8.63 dB. The best least gain with
-S11 and NF held, per body option:
+What costs the gain is compliance at ff 125 C. Held gm R raises I R there, and with the kit's
+own VDsat no AC-grounded point under held gm R alone keeps both drains 50 mV above it while
+holding S11 and NF at the binding corners: the best of those puts MN 26 mV and MP 55 mV under
+VDsat at ff_hot. With the binding corners alone the best least gain under held gm R is 8.16 dB.
+The best least gain with S11 and NF held, per body option:
 
-| body | under held gm R (built) | under any law |
+| body | under the generator's laws | under any law |
 |---|---|---|
 | tied to X | no point holds the rows | 8.00 dB (held current, Wn 70 um, R 400 ohm) |
-| AC-grounded | 6.85 dB (the pick) | 8.24 dB (held current, Wn 50 um, R 400 ohm) |
-| forward body bias, 0.4 V on each well | 8.51 dB (Wn 50 um, R 500 ohm, IC 1.32) | 9.58 dB (held current, Wn 35 um, R 500 ohm, IC 3.02) |
+| AC-grounded | 7.36 dB (the pick, with the clamp) | 8.24 dB (held current, Wn 50 um, R 400 ohm) |
+| forward body bias, 0.4 V on each well | 8.97 dB (Wn 45 um, R 500 ohm, IC 2.29, with the clamp) | 9.42 dB (held current, Wn 40 um, R 540 ohm, IC 2.29) |
 | two stages | no point holds NF | |
 
-The clamp on I R (held_gm_rppd_clamped) does not beat held current for any body. Forward
-body bias under the built law, 8.51 dB at ss_hot after the residuals, is the candidate that
-attempt 4 builds on; a bias that holds the current at ff 125 C instead of gm R would add
-about 1 dB on either body. The pick of designs/pick.op.toml is the buildable counterpart.
+Under held gm R without the clamp, forward body bias gives 7.87 dB and the AC-grounded body
+no point at all. Forward body bias with the clamp, 8.97 dB at ss_hot after the residuals, is
+the candidate that attempt 4 builds on; it needs the clamp added to the generator. The pick of
+designs/pick.op.toml is its buildable counterpart, and it too needs the clamp: the netlist
+generator draws the plain generator from it.
 
 ## Power
 
@@ -200,13 +204,13 @@ R 580 ohm) with its gates held (an earlier run of the map, commit b3d8416):
 | ff_hot | 1,345 uA | -6.18 dB | 8.65 dB | 1,116 mV | 42, 41 mV | -360, -374 mV |
 
 Held gates starve the stack at ss -40 C and drive both devices into triode at ff 125 C
-(DR15, DR16), as the second layout shows after extraction. The pick, under held gm R, keeps
-ss_cold at 343 uA with its gates 34 and 25 mV from their rails and ff_hot 53 mV over VDsat.
+(DR15, DR16), as the second layout shows after extraction. The pick, under held gm R with the clamp, keeps
+ss_cold at 376 uA with its gates 16 mV from their rails and ff_hot 85 and 60 mV over VDsat.
 
 ## Ideal-element bound with C_1 free
 
 The same map without allowances and without margins, buildable single stages only, best least
-gain with S11 at most -10 dB: 11.29 dB at tt, 10.27 dB at ss_hot and 11.50 dB at ff_cold, all
+gain with S11 at most -10 dB: 11.29 dB at tt, 10.27 dB at ss_hot and 11.49 dB at ff_cold, all
 at C_1 = 10 pF.
 
 ## What the step prints and draws
