@@ -177,6 +177,7 @@ ENTRY = {"ispec_sq_a": 6e-7, "n": 1.39, "lambda_c": 0.0, "gm_id_rms_error": 0.02
          "gamma_4ghz_at_vds": [[0.76, 0.80], [0.78, 0.82]],
          "cgd_at_vds_f_per_m": [[4.4e-10, 4.5e-10], [4.3e-10, 4.4e-10]],
          "vgs_at_vds_v": [[0.50, 0.56], [0.49, 0.55]],
+         "vdsat_at_vds_v": [[0.11, 0.14], [0.12, 0.15]],
          "cjd_area_f_per_m2": 9.1e-4, "cjd_perimeter_f_per_m": 2.4e-11}
 
 
@@ -254,6 +255,7 @@ AT_VDS = {"model": "sg13_lv_nmos",
           "cgd_at_vds_f_per_m": [[4.9e-10, 5.6e-10, 6.7e-10], [4.4e-10, 4.5e-10, 4.8e-10],
                                  [4.2e-10, 4.3e-10, 4.4e-10]],
           "vgs_at_vds_v": [[0.48, 0.53, 0.62], [0.46, 0.51, 0.60], [0.45, 0.50, 0.59]],
+          "vdsat_at_vds_v": [[0.10, 0.13, 0.19], [0.11, 0.14, 0.20], [0.11, 0.14, 0.21]],
           "cjd_area_f_per_m2": 9.1e-4, "cjd_perimeter_f_per_m": 2.4e-11}
 
 

@@ -174,3 +174,11 @@ finger against MN's nine 5 um fingers. A device of MQN's size at MN's own voltag
 voltages reproduces the stack current within 0.4% at every corner, so the P side's scaling is
 exact and the error lies in the N replica's geometry and in the voltages it leaves on MP.
 params/gate_networks.toml keeps i_stack_a and these figures per corner.
+
+The error is not the same at other points. `make generator-current` runs the schematic's
+.op over 36 points around the block's (IC 1.3 to 3.0, R 400 to 700 ohm, Wn 35 to 70 um) at
+every corner (params/generator_current.toml, 27.4 s with 2 workers on 2026-12-23). At tt the
+stack draws 0.77 to 1.30 times the current the generator's law asks for: the replica's MQP
+sits at the loop's node, so its VSD does not follow X - I R, and the replica's fingers are
+sized by the current density. At the map's pick (Wn 70 um, R 450 ohm) MP's VSD is 0.336 V
+against MQP's 0.236 V. The design map fits this error per corner (docs/design-map.md).
