@@ -4,7 +4,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from semblance import netlist, spice  # noqa: E402
+import pytest  # noqa: E402
+
+from semblance import ekv, netlist, optimise, request, spice  # noqa: E402
 from semblance.oppoint import OperatingPoint, load  # noqa: E402
 
 FIRST_POINT = ROOT / "designs" / "first_point.toml"
@@ -31,3 +33,15 @@ def edited(tmp_path: Path, text: str, old: str, new: str, name: str = "broken.to
     path = tmp_path / name
     path.write_text(text.replace(old, new, 1))
     return path
+
+
+@pytest.fixture(scope="module")
+def req():
+    """The block's design request."""
+    return request.load(ROOT / "designs" / "uwb_tag.toml")
+
+
+@pytest.fixture(scope="module")
+def corners(req):
+    """The request's corners with the extracted devices."""
+    return optimise.corners(ekv.load(optimise.PARAMS), req)

@@ -11,7 +11,7 @@ from conftest import ROOT
 sys.path.insert(0, str(ROOT / "studies" / "accuracy"))
 
 import compare  # noqa: E402
-from semblance import ekv, model, optimise, request  # noqa: E402
+from semblance import ekv, model, optimise  # noqa: E402
 
 PICK = ROOT / "tests" / "cases" / "accuracy_pick.op.toml"
 AWAY = ROOT / "tests" / "cases" / "accuracy_away.op.toml"
@@ -21,11 +21,6 @@ FIGURES = tuple(compare.TARGETS)
 DEEP_MATCH = ("listed miss: the pick's match is deep (S11 near -17 dB at tt, -14 dB at ss_hot), "
               "where 1-2% of Rin moves S11 by 0.2-0.3 dB; the model is 0.31 dB above ngspice at "
               "both corners, past 0.2 dB")
-
-
-@pytest.fixture(scope="module")
-def req():
-    return request.load(ROOT / "designs" / "uwb_tag.toml")
 
 
 @pytest.fixture(scope="module")

@@ -11,12 +11,11 @@ import numpy as np
 import pytest
 from conftest import BLOCK_POINT, ROOT
 
-from semblance import ekv, model, netlist, oppoint, optimise, request, spice, stage
+from semblance import model, netlist, oppoint, optimise, request, spice, stage
 
 sys.path.insert(0, str(ROOT / "studies" / "accuracy"))
 import compare  # noqa: E402
 
-REQUEST = ROOT / "designs" / "uwb_tag.toml"
 WIDE_POINT = ROOT / "tests" / "cases" / "op_wide_n.toml"
 WIRING = ROOT / "tests" / "cases" / "wiring_noise_ss_hot.toml"
 F_HZ = np.array([0.5e9, 3.1e9, 4e9, 5e9])
@@ -26,16 +25,6 @@ BODY_NETWORK = re.compile(r"CB[A-Z]?|RB\d*")
 NOISE_NAMES = {"mn_channel": ["onoise_n.xcore.xmn.nsg13_lv_nmos"],
                "mp_channel": ["onoise_n.xcore.xmp.nsg13_lv_pmos"],
                "loads": ["onoise_n.xcore.xrn.nr1", "onoise_n.xcore.xrp.nr1"]}
-
-
-@pytest.fixture(scope="module")
-def req():
-    return request.load(REQUEST)
-
-
-@pytest.fixture(scope="module")
-def corners(req):
-    return optimise.corners(ekv.load(optimise.PARAMS), req)
 
 
 @pytest.fixture(scope="module")

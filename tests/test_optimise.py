@@ -14,16 +14,6 @@ from test_crossings import run_corner
 REQUEST = ROOT / "designs" / "uwb_tag.toml"
 
 
-@pytest.fixture(scope="module")
-def req():
-    return request.load(REQUEST)
-
-
-@pytest.fixture(scope="module")
-def corners(req):
-    return optimise.corners(ekv.load(optimise.PARAMS), req)
-
-
 def figures(**values):
     base = {"s11_max_db": -12.0, "gain_min_db": 12.0, "nf_db": 4.0, "power_w": 1e-3, "compliant": 1.0}
     base.update(values)
