@@ -79,6 +79,8 @@ def test_each_node_keeps_its_own_total(tmp_path, x_extra, dp_extra):
 def test_resistances_and_the_rendered_file():
     result = allowance.fit(allowance.read(CASE), small_op())
     per_unit = result["allowance"]
+    # C_c's OUT plate to MN's drains (Rw18) and its DP plate to MP's (Rw19, the drains shorted)
+    assert per_unit["cc_series_ohm"] == pytest.approx(5 + 4)
     assert per_unit["x_series_ohm"] == pytest.approx(2 + 4 / 3)
     assert per_unit["gn_gate_ohm_per_finger"] == pytest.approx(2 * 10)
     assert per_unit["gp_gate_ohm_per_finger"] == pytest.approx(4 * 6)

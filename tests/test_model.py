@@ -213,7 +213,10 @@ def test_stack_current_with_the_generator(tmp_path, req, corners, gates, point, 
 
 # 7. the wiring resistance's noise
 @pytest.mark.xfail(strict=True, reason="listed miss: at ss 125 C the model's wiring noise is "
-                   "0.221 dB (6.745 against 6.524 dB) against the extraction's 0.382 dB")
+                   "0.251 dB (6.775 against 6.524 dB) against the extraction's 0.382 dB; the "
+                   "extraction's own noise of C_c's two straps alone is 0.066 of F, the model's "
+                   "0.031, and the loads' straps add noise there where the model, which puts "
+                   "them in series with the loads, takes a little away")
 def test_wiring_noise_against_the_extraction(req, corners):
     case = tomllib.loads(WIRING.read_text())
     op = oppoint.load(ROOT / case["op_file"])

@@ -413,6 +413,14 @@ def fit(extracted: Extracted, op: OperatingPoint) -> dict[str, dict[str, float |
     channel_pieces = {p for d in core.mn + core.mp for p in (d.nodes[0], d.nodes[2]) if _on(p, "x")}
     x_series = resistance(extracted, "x", c1_pieces, channel_pieces)
 
+    # C_c's plates to the drains; C_c's current runs through it, and so does its noise
+    cc_out = {p for p in core.cc.nodes if _on(p, "out")}
+    cc_dp = {p for p in core.cc.nodes if _on(p, "dp")}
+    mn_drains = {d.nodes[0] for d in core.mn if _on(d.nodes[0], "out")}
+    mp_drains = {d.nodes[0] for d in core.mp if _on(d.nodes[0], "dp")}
+    cc_series = (resistance(extracted, "out", cc_out, mn_drains)
+                 + resistance(extracted, "dp", cc_dp, mp_drains))
+
     # gate wiring
     # Magic puts every finger's gate on one piece (mn_gate_pieces), so the PCell's own poly
     # resistance is not in the wiring and must be added from the kit's poly sheet resistance.
@@ -461,6 +469,7 @@ def fit(extracted: Extracted, op: OperatingPoint) -> dict[str, dict[str, float |
         "out_body_coupling_f": out_split.get("body", 0.0),
         "dp_body_coupling_f": dp_split.get("body", 0.0),
         "x_series_ohm": x_series,
+        "cc_series_ohm": cc_series,
         # the fingers are in parallel, so one finger sees ng times the net's resistance
         "gn_gate_ohm_per_finger": gn_ohm * size.ng_n,
         "gp_gate_ohm_per_finger": gp_ohm * size.ng_p,

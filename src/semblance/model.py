@@ -296,6 +296,7 @@ class Allowances:
     out_body_coupling_f: float
     dp_body_coupling_f: float
     x_series_ohm: float
+    cc_series_ohm: float
     body_well_ohm: float
     body_wiring_f: float
     gn_ohm: float
@@ -585,6 +586,7 @@ class Nodes:
     c_out_f: np.ndarray  # OUT to ground, beside the load and the gate-drain capacitances
     c_dp_f: np.ndarray
     c_c_f: float
+    r_c_ohm: float  # C_c's plates to the drains
     couplings: tuple[tuple[int, int, float], ...]  # between the stage's own nodes
     c_1_f: np.ndarray  # RFIN to X, with the plates' coupling
     r_n_ohm: np.ndarray  # the loads with their rails and straps in series
@@ -617,7 +619,7 @@ def node_capacitances(points: Points, corner: Corner, a: Allowances) -> Nodes:
     couplings = ((X, OUT, a.x_out_coupling_f), (X, DP, a.x_dp_coupling_f),
                  (X, BN, a.x_body_coupling_f), (OUT, DP, a.out_dp_coupling_f),
                  (OUT, BN, a.out_body_coupling_f), (DP, BN, a.dp_body_coupling_f))
-    return Nodes(c_x, c_out, c_dp, c_c, couplings, c_1 + a.x_rfin_coupling_f,
+    return Nodes(c_x, c_out, c_dp, c_c, a.cc_series_ohm, couplings, c_1 + a.x_rfin_coupling_f,
                  r + a.vdd_rn_ohm + a.out_ohm, r + a.vss_rp_ohm + a.dp_ohm,
                  a.gn_ohm + a.vss_gn_decap_ohm, a.gp_ohm + a.vdd_gp_decap_ohm,
                  body_c, a.body_well_ohm + a.vss_body_ohm, a.body_wiring_f,
@@ -751,7 +753,7 @@ def network(points: Points, ss: SmallSignal, nodes: Nodes, req: requests.DesignR
     c_next = req.load.c_load_f if stage_2 is None else stage_2.c_in_f[None, :]
     _stamp(OUT, None, s * c_next)
     _stamp(X, None, s * col(nodes.c_x_f))
-    _stamp(OUT, DP, s * nodes.c_c_f)
+    _stamp(OUT, DP, 1 / (nodes.r_c_ohm + 1 / (s * nodes.c_c_f)))
     for a, b, c in nodes.couplings:
         _stamp(a, b, s * c)
 
@@ -826,6 +828,8 @@ def noise_factor(net: Network, b_: Band, ss: SmallSignal, nodes: Nodes, points: 
                             + np.abs(u[..., DP]) ** 2 / col(nodes.r_p_ohm)),
         "gates": gate("n", OUT, v2_gn) + gate("p", DP, v2_gp),
         "x_series": four_kt * nodes.x_series_ohm * h2,
+        "c_c_series": four_kt * nodes.r_c_ohm * np.abs((u[..., OUT] - u[..., DP])
+                                                     / (nodes.r_c_ohm + 1 / (net.s * nodes.c_c_f))) ** 2,
     }
     if points.body != "source":
         z_branch = nodes.r_body_series_ohm + 1 / (net.s * nodes.c_body_f)
