@@ -286,7 +286,7 @@ built (signoff/pending).
        at tt and ss_hot, with gain and NF within 0.1 dB, S11 within 0.2 dB and Rin within 3%
        (CI). 14 of the 16 cases pass; S11 at the pick misses by 0.31 dB at both corners
        (listed misses). tests/test_model.py holds the wiring-noise term against the extracted noise
-       bench at ss_hot, a listed miss (0.22 against 0.38 dB). Not yet: those two
+       bench at ss_hot, a listed miss (0.25 against 0.38 dB). Not yet: those two
        (uwb:optimiser)
    * - DR25
      - the crossings are neither in the pick nor in the out-of-reach route; s11_crossing

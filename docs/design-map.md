@@ -7,7 +7,7 @@ to X, AC-grounded, and forward-biased wells at 0.2 or 0.4 V each) and the bias l
 from the X = 0.5 ratio of src/semblance/ratio.py, 151,200 points in all. The pick goes to
 designs/pick.op.toml and the map to build/design (map.toml, map.png). The block itself stays
 on designs/uwb_lna.op.toml, an earlier pick, until a layout is drawn on the new one. Every
-figure on this page comes from `make design` of 2026-12-23 at commit d2a608b (27.7 to 36.8 s
+figure on this page comes from `make design` of 2026-12-23 at commit 726c0a7 (27.7 to 36.8 s
 for the map and its ideal-element rerun on one core, depending on the machine's load), unless
 a line names another run.
 
@@ -83,17 +83,21 @@ from the couplings between the stage's own nodes.
 
 | corner | S11 predicted (residual) | gain predicted (residual) | NF predicted (residual) |
 |---|---|---|---|
-| tt | -11.21 dB (+0.44) | 9.49 dB (-0.09) | 5.41 dB (+0.16) |
-| ss_hot | -9.05 dB (+0.23) | 8.87 dB (-0.07) | 6.81 dB (+0.17) |
-| ff_cold | -14.14 dB (+0.52) | 10.02 dB (-0.03) | 4.15 dB (+0.13) |
+| tt | -11.21 dB (+0.44) | 9.50 dB (-0.10) | 5.43 dB (+0.14) |
+| ss_hot | -9.05 dB (+0.23) | 8.88 dB (-0.08) | 6.84 dB (+0.14) |
+| ff_cold | -14.14 dB (+0.52) | 10.04 dB (-0.05) | 4.18 dB (+0.10) |
 
-The residuals were about 1.0 dB of gain and 1.5 dB of NF with the earlier model. Of the NF
-residual the wiring's noise is the larger part. The map holds the noise of every wiring
-resistance the allowances carry, which at ss_hot adds 0.22 dB of NF at the third layout's
-point, where the extracted netlist shows 0.38 dB (6.98 dB as extracted, 6.60 dB with every
-wiring resistor at 1 mohm, docs/core-layout.md). The shared VSS return (0.114 of F in the
-extraction, 0.058 in the map) and the divider feeds GNT and GPB (0.017 each) make most of
-the difference. S11's residual is the largest; the extraction moves S11 by 0.92 dB at tt,
+The residuals were about 1.0 dB of gain and 1.5 dB of NF with the earlier model. The map
+holds the noise of every wiring resistance the allowances carry, C_c's straps among them
+(33.4 ohm from its plates to the drains). At the third layout's point at ss_hot that noise adds
+0.25 dB of NF in the map, where the extracted netlist shows 0.38 dB (6.98 dB as extracted,
+6.60 dB with every wiring resistor at 1 mohm, docs/core-layout.md). A probe of that netlist's
+own noise contributions at ss_hot (ngspice's per-device noise at 4 GHz, not committed) puts
+0.325 of F on the wiring resistors themselves: GN 0.079, OUT 0.065 (0.045 of it on C_c's strap
+alone), VSS 0.055, DP 0.036, GP 0.031, VDD 0.022, BODY 0.021 and X 0.016. The map matches
+GN and GP and gives C_c's straps 0.031, but it puts the loads' straps in series with the loads,
+where they take a little noise away, and it keeps each VSS path apart where the extraction's
+VSS is one network. S11's residual is the largest; the extraction moves S11 by 0.92 dB at tt,
 the allowances by 0.47 dB.
 
 ## Best figure of each row at each corner
@@ -102,19 +106,19 @@ With no margins, among points whose stack complies at that corner:
 
 | corner | S11 | least gain | NF | gain, body bias | gain, two stages | NF, two stages |
 |---|---|---|---|---|---|---|
-| tt | -17.92 dB | 9.98 dB | 4.53 dB | 10.85 dB | 20.13 dB | 6.25 dB |
-| ss_hot | -15.14 dB | 9.24 dB | 5.73 dB | 10.09 dB | 18.44 dB | 7.91 dB |
-| ff_cold | -21.09 dB | 10.54 dB | 3.62 dB | 11.20 dB | 20.00 dB | 5.22 dB |
-| ss_cold (crossing) | -14.52 dB | 8.56 dB | 4.08 dB | 10.52 dB | 16.47 dB | 7.03 dB |
-| ff_hot (crossing) | -17.09 dB | 9.31 dB | 5.74 dB | 10.30 dB | 18.41 dB | 7.74 dB |
-| ss, res and cap bcs (crossing) | -16.90 dB | 9.09 dB | 5.79 dB | 9.94 dB | 17.89 dB | 7.82 dB |
-| ff, res and cap wcs (crossing) | -18.38 dB | 10.77 dB | 3.57 dB | 11.46 dB | 20.65 dB | 5.27 dB |
+| tt | -17.92 dB | 9.99 dB | 4.59 dB | 10.86 dB | 20.11 dB | 6.29 dB |
+| ss_hot | -15.14 dB | 9.25 dB | 5.81 dB | 10.10 dB | 18.43 dB | 7.95 dB |
+| ff_cold | -21.08 dB | 10.56 dB | 3.67 dB | 11.21 dB | 19.97 dB | 5.25 dB |
+| ss_cold (crossing) | -14.51 dB | 8.57 dB | 4.18 dB | 10.53 dB | 16.45 dB | 7.09 dB |
+| ff_hot (crossing) | -17.09 dB | 9.32 dB | 5.82 dB | 10.30 dB | 18.41 dB | 7.79 dB |
+| ss, res and cap bcs (crossing) | -16.90 dB | 9.10 dB | 5.86 dB | 9.95 dB | 17.88 dB | 7.86 dB |
+| ff, res and cap wcs (crossing) | -18.38 dB | 10.78 dB | 3.62 dB | 11.47 dB | 20.63 dB | 5.30 dB |
 
 The single-stage columns are for the bodies that netlist.py and layout.py draw (tied and
 AC-grounded), under any bias law. Each best figure is reached at a different point. The
 two-stage variant (a resistor-loaded CS stage of 20 to 60 um with an ideal gate bias, its
 Miller capacitance on OUT and its noise referred through the first stage's gain at 4 GHz)
-passes the gain row easily, but its best NF at ss_hot is 7.91 dB before the residual,
+passes the gain row easily, but its best NF at ss_hot is 7.95 dB before the residual,
 against the 6.5 dB row.
 
 ## The pick
@@ -132,9 +136,9 @@ lets its gates rest on their rails there; the report prints it.
 |---|---|
 | point | L 0.13 um, Wn 70 um, Wp 129.1 um, IC 1.74 at tt, R 450 ohm, C_1 10 pF, body AC-grounded, held gm R with the clamp on I R |
 | gain short by | 2.64 dB (least gain 7.36 dB at ss_hot) |
-| tt | 631 uA, S11 -15.42 dB, gain 7.96 dB, NF 5.11 dB with the residuals, 0.97 mW |
-| ss_hot | 561 uA, S11 -12.41 dB, gain 7.36 dB, NF 6.43 dB, 0.88 mW |
-| ff_cold | 677 uA, S11 -18.00 dB, gain 8.22 dB, NF 4.22 dB, 1.08 mW |
+| tt | 631 uA, S11 -15.41 dB, gain 7.95 dB, NF 5.14 dB with the residuals, 0.97 mW |
+| ss_hot | 561 uA, S11 -12.41 dB, gain 7.36 dB, NF 6.47 dB, 0.88 mW |
+| ff_cold | 677 uA, S11 -17.99 dB, gain 8.21 dB, NF 4.24 dB, 1.08 mW |
 | ff_hot | 775 uA, S11 -15.55 dB, VDS - VDsat 85 and 60 mV, 1.41 mW |
 
 What costs the gain is compliance at ff 125 C. Held gm R raises I R there, and with the kit's
@@ -145,13 +149,13 @@ The best least gain with S11 and NF held, per body option:
 
 | body | under the generator's laws | under any law |
 |---|---|---|
-| tied to X | no point holds the rows | 8.00 dB (held current, Wn 70 um, R 400 ohm) |
-| AC-grounded | 7.36 dB (the pick, with the clamp) | 8.24 dB (held current, Wn 50 um, R 400 ohm) |
-| forward body bias, 0.4 V on each well | 8.97 dB (Wn 45 um, R 500 ohm, IC 2.29, with the clamp) | 9.42 dB (held current, Wn 40 um, R 540 ohm, IC 2.29) |
+| tied to X | no point holds the rows | 8.01 dB (held current, Wn 70 um, R 400 ohm) |
+| AC-grounded | 7.36 dB (the pick, with the clamp) | 8.25 dB (held current, Wn 50 um, R 400 ohm) |
+| forward body bias, 0.4 V on each well | 8.96 dB (Wn 45 um, R 500 ohm, IC 2.29, with the clamp) | 9.41 dB (held current, Wn 40 um, R 540 ohm, IC 2.29) |
 | two stages | no point holds NF | |
 
 Under held gm R without the clamp, forward body bias gives 7.87 dB and the AC-grounded body
-no point at all. Forward body bias with the clamp, 8.97 dB at ss_hot after the residuals, is
+no point at all. Forward body bias with the clamp, 8.96 dB at ss_hot after the residuals, is
 the candidate that attempt 4 builds on; it needs the clamp added to the generator. The pick of
 designs/pick.op.toml is its buildable counterpart, and it too needs the clamp: the netlist
 generator draws the plain generator from it.
