@@ -151,6 +151,16 @@ def test_table1_swap_moves_each_gm_past_its_tolerance_and_little_else(op, req, p
     assert abs(wrong["av_db"] - right["av_db"]) < agreement.TOLERANCES["av_db"].limit
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with the stage model the swap moves f_high by "
+                   "7.8% and Rin at 500 MHz by 2.5%, past 2%; the closed forms it replaced moved "
+                   "them under 2%")
+def test_table1_swap_moves_rin_and_f_high_under_2_percent(op, req, params):
+    right = agreement.predict(op, req, params)
+    wrong = agreement.predict(op, req, _swapped(params))
+    for name in ("r_in_low_ohm", "r_in_rf_ohm", "f_high_hz"):
+        assert wrong[name] / right[name] == pytest.approx(1, abs=0.02), name
+
+
 @pytest.mark.xfail(strict=True, reason="listed miss: at the generator point (Wn 45 um, R 620 ohm) the "
                    "swap moves the predicted Av by 0.24 dB, past 0.1 dB, though inside the "
                    "agreement's 0.3 dB")

@@ -98,8 +98,22 @@ def test_a_bias_law_that_is_not_built_is_never_picked(req, b_first):
 
 @pytest.mark.parametrize("b_first", [False, True])
 def test_the_least_shortfall_is_the_least_worst_corner_miss(req, b_first):
+    # both points hold S11 and NF, so the held rule picks the greater least gain
     k, met, miss, b = pick_of(req, {"tt": 12.0, "ss_hot": 9.5}, {"tt": 9.7, "ss_hot": 10.5}, b_first)
     assert not met and k == b and miss == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("b_first", [False, True])
+def test_without_a_held_point_the_pick_is_the_least_worst_row_miss(req, b_first):
+    # S11 at tt misses by 0.1 dB on both, so neither holds; a's worst row misses by 0.5 dB
+    # (gain at ss_hot), b's by 0.3 dB
+    a, b = {"tt": 12.0, "ss_hot": 9.5}, {"tt": 9.7, "ss_hot": 10.5}
+    points = [b, a] if b_first else [a, b]
+    m = tiny_map({c: [p[c] for p in points] for c in ("tt", "ss_hot")})
+    m.figures["tt"]["s11_max_db"][:] = -9.9
+    assert not optimise.holds(m, req.spec).any()
+    k, met, miss = optimise.pick(m, req.spec)
+    assert not met and k == points.index(b) and miss == pytest.approx(0.3)
 
 
 @pytest.mark.parametrize("b_first", [False, True])
