@@ -97,7 +97,7 @@ def test_a_bias_law_that_is_not_built_is_never_picked(req, b_first):
 
 
 @pytest.mark.parametrize("b_first", [False, True])
-def test_the_least_shortfall_is_the_least_worst_corner_miss(req, b_first):
+def test_two_held_points_are_judged_by_their_worst_corner(req, b_first):
     # both points hold S11 and NF, so the held rule picks the greater least gain
     k, met, miss, b = pick_of(req, {"tt": 12.0, "ss_hot": 9.5}, {"tt": 9.7, "ss_hot": 10.5}, b_first)
     assert not met and k == b and miss == pytest.approx(0.3)
