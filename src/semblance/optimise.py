@@ -12,13 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import (ekv, gate_network, generator_current, model, oppoint, ratio, request as requests,
-               stage, tomlfile)
+from . import (ekv, gate_network, generator_current, model, ratio, request as requests, stage,
+               tomlfile)
 from .model import (BIAS_LAW, BODIES, BUILDABLE, C_BODY_F, C_C_F, FBB_DECAP_F, FINGER_N_M,
-                    FINGER_P_M, GEN_START_A, I_DIVIDERS_A, LAWS, R_TOP_OHM, V_C_V, VBS_V,
-                    VDS_MARGIN_V, Allowances, Corner, Device, Points, SecondStage, corners,
-                    evaluate, frequencies, generator_current_a, reference_a, second_stage,
-                    vdsat_v)
+                    FINGER_P_M, GEN_START_A, I_DIVIDERS_A, LAWS, R_TOP_OHM, V_C_V, Allowances,
+                    Corner, Device, Points, corners, evaluate, frequencies, generator_current_a,
+                    reference_a, second_stage)
 from .oppoint import OperatingPoint
 
 ROOT = Path(__file__).resolve().parents[2]
