@@ -41,8 +41,8 @@ The tests rerun it at tt on two lengths and compare with the committed file.
 
 `make design` (`semblance design designs/uwb_tag.toml`) evaluates the design map at every
 corner and crossing with the extracted parameters and the fitted allowances, picks the best
-FoM2 point that meets the binding rows after the built point's residuals under the bias law
-the block has, and writes it to designs/pick.op.toml (committed, and held equal to a fresh
+FoM2 point that meets the binding rows after the built point's residuals under the generator's
+laws (held gm R, and the same with a clamp on I R that is not built yet), and writes it to designs/pick.op.toml (committed, and held equal to a fresh
 run by a test) with build/design/map.toml and map.png (docs/design-map.md). When no point
 meets every row, the pick holds S11, NF, power and compliance and takes the greatest least
 gain, and the command exits 1 after writing it. The block stays on designs/uwb_lna.op.toml,

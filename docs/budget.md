@@ -122,7 +122,10 @@ generator), on 8 cores shared with other simulation jobs, the whole `.ci/run` to
 `make test` 86 s (405 tests and 9 listed misses), signoff's spec check 131 s and its faults
 500 s. At commit 91ee8ee, with the noise and IIP3 benches, the same run took 616 s: `make
 test` 103 s (424 tests and 9 listed misses), the spec check 122 s and the faults 363 s. The
-earlier figures below are from before the enable bench.
+earlier figures below are from before the enable bench. At commit e63c37a (the stage model,
+the finer extraction grid and the generator fit) the run took 1,057 s on 8 cores shared with
+other jobs: `make test` 252 s (638 tests and 13 listed misses), the spec check 126 s and the
+faults 646 s.
 
 Measured on a clean clone with an empty HOME on 2026-12-23 at commit 27a0486, once pinned
 to two cores (`taskset -c 0,1`) and once on all eight. The fresh venv takes numpy, sympy,

@@ -222,7 +222,7 @@ at C_1 = 10 pF.
 `semblance design` prints the built point's prediction and residual at each binding corner,
 then the best figure of each row at each corner for four groups of points, then the pick
 with its figures at every corner, each body option's best least gain with S11 and NF held
-under the built law and under any law, the two stages' best, and the ideal-element bound. In the best-figure lines each row's best comes from its own
+under the generator's laws and under any law, the two stages' best, and the ideal-element bound. In the best-figure lines each row's best comes from its own
 point, so one line does not describe one point. Every figure is printed with its unit (S11,
 gain and NF in dB, power in mW), and the closing line names the files written, the point,
 map.toml and map.png.
