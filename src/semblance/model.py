@@ -337,19 +337,18 @@ class GateNetworks:
     z_gp_ohm: np.ndarray
     v2_gn_v2_per_hz: float
     v2_gp_v2_per_hz: float
-    current_ratio: float = 1.0  # a factor on the fit's, 1 unless a test moves it
     current_fit: tuple[float, ...] = ()  # ln(stack / law current) on current_features
     current_bounds: tuple[tuple[float, float], ...] = ()  # each term's range on the fit's grid
 
     def ratio(self, points: Points) -> np.ndarray:
         """The generator's stack current over its law's at each point; outside the fit's grid
-        each term is held at the grid's edge."""
+        each term is held at the grid's edge; without a fit, 1."""
         if not self.current_fit:
-            return np.full(np.shape(points.r_ohm), self.current_ratio)
+            return np.ones(np.shape(points.r_ohm))
         terms = current_terms(points.i_tt_a, points.w_n_m, points.r_ohm)
         low, high = np.array(self.current_bounds).T
         x = current_features(np.clip(terms, low, high))
-        return self.current_ratio * np.exp(x @ np.asarray(self.current_fit))
+        return np.exp(x @ np.asarray(self.current_fit))
 
     def at(self, f_hz: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
         def interp(z):
@@ -661,12 +660,6 @@ class _Matrix:
     @property
     def size(self) -> int:
         return max(self.node) + 1
-
-    def array(self, shape: tuple[int, int]) -> np.ndarray:
-        y = np.zeros(shape + (self.size, self.size), dtype=complex)
-        for (a, b), value in self.entries.items():
-            y[..., a, b] = value
-        return y
 
 
 def solve(entries: dict[tuple[int, int], np.ndarray], size: int,
