@@ -82,8 +82,9 @@ def test_resistances_and_the_rendered_file():
     # C_c's OUT plate to MN's drains (Rw18) and its DP plate to MP's (Rw19, the drains shorted)
     assert per_unit["cc_series_ohm"] == pytest.approx(5 + 4)
     assert per_unit["x_series_ohm"] == pytest.approx(2 + 4 / 3)
-    assert per_unit["gn_gate_ohm_per_finger"] == pytest.approx(2 * 10)
-    assert per_unit["gp_gate_ohm_per_finger"] == pytest.approx(4 * 6)
+    # the gate nets from divider and decap to the fingers, kept as a record
+    assert result["extracted"]["gn_gate_ohm"] == pytest.approx(10)
+    assert result["extracted"]["gp_gate_ohm"] == pytest.approx(6)
     assert per_unit["body_well_ohm"] == pytest.approx(20)
     assert per_unit["body_wiring_f"] == pytest.approx(7 * FF)
     # XRB's end to MN's bulk (60 ohm, or 30 + 90) and to MP's (30, or 60 + 90)
@@ -202,7 +203,7 @@ def test_wiring_noise_paths_by_hand_and_read_back():
     for key, ohm in WIRING_BY_HAND.items():
         assert result["allowance"][key] == pytest.approx(ohm), key
         assert read_back[key] == pytest.approx(ohm, rel=1e-5), key
-    assert read_back["gn_gate_ohm_per_finger"] == pytest.approx(20, rel=1e-5)
+    assert "gn_gate_ohm_per_finger" not in read_back
 
 
 @pytest.mark.parametrize("to_rp, to_cb", [(2, 4), (4, 2)])

@@ -414,8 +414,7 @@ def fit(extracted: Extracted, op: OperatingPoint) -> dict[str, dict[str, float |
     x_series = resistance(extracted, "x", c1_pieces, channel_pieces)
 
     # C_c's plates to the drains; C_c's current runs through it, and so does its noise
-    cc_out = {p for p in core.cc.nodes if _on(p, "out")}
-    cc_dp = {p for p in core.cc.nodes if _on(p, "dp")}
+    cc_out, cc_dp = _ends(core.cc, "out", 2), _ends(core.cc, "dp", 2)
     mn_drains = {d.nodes[0] for d in core.mn if _on(d.nodes[0], "out")}
     mp_drains = {d.nodes[0] for d in core.mp if _on(d.nodes[0], "dp")}
     cc_series = (resistance(extracted, "out", cc_out, mn_drains)
@@ -470,9 +469,6 @@ def fit(extracted: Extracted, op: OperatingPoint) -> dict[str, dict[str, float |
         "dp_body_coupling_f": dp_split.get("body", 0.0),
         "x_series_ohm": x_series,
         "cc_series_ohm": cc_series,
-        # the fingers are in parallel, so one finger sees ng times the net's resistance
-        "gn_gate_ohm_per_finger": gn_ohm * size.ng_n,
-        "gp_gate_ohm_per_finger": gp_ohm * size.ng_p,
         "body_well_ohm": body_ohm,
         "body_wiring_f": body_total - sum(body_split.get(n, 0.0) for n in signal),
     }

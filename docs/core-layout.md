@@ -215,8 +215,10 @@ shorted (allowance.resistance).
 
 X (x_series_ohm, 0.45 ohm) and the wells (body_well_ohm, 35.8 ohm) were there before. The
 gate paths start at the decap alone, because at 4 GHz the divider sits behind a kilohm or more.
-The older gn_gate_ohm_per_finger and gp_gate_ohm_per_finger short the divider's ends to the
-decap, which makes them about 1% lower, and they are kept unchanged for the current map.
+The older per-finger gate keys (gn_gate_ohm_per_finger, gp_gate_ohm_per_finger) shorted the
+divider's ends to the decap and scaled with the fingers, which the redraws below do not bear
+out; the design map reads gn_ohm and gp_ohm, so the per-finger keys are no longer written.
+[extracted] keeps the divider-and-decap figures (gn_gate_ohm, gp_gate_ohm) as a record.
 
 Every new key is an absolute figure, used as it is at any point of the map. `make
 study-wiring-widths` (run on 2026-12-23 at commit 4e93fb9) redrew the third layout at Wn 20
