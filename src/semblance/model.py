@@ -34,6 +34,7 @@ R_BODY_OHM = 5000.0  # RB, X to the wells
 RB_W_M = 0.5e-6
 C_BODY_F = 1e-12  # CB, the wells' decap when AC-grounded
 FBB_DECAP_F = 2e-12  # one well decap a well with forward body bias (DR21)
+FBB_FEED_W_M = 0.5e-6  # rppd width of the well feeds
 I_DIVIDERS_A = 80e-6  # the first cut's two EN-gated dividers of 40 uA at typ
 V_C_V = 0.025  # a gate's least distance from its rail
 R_TOP_OHM = 2000.0  # the generator's gate tops
@@ -458,11 +459,25 @@ class Bias:
     i_law_a: np.ndarray  # the law's current, before the generator's error
 
 
+def well_offset_v(v_tt_v: float, corner: Corner) -> float:
+    """A well's forward bias at a corner: the reference's copy through the well's rppd feed,
+    so PTAT from its tt value (rppd's corner cancels)."""
+    return v_tt_v * reference_a(corner) * corner.r_scale / netlist.GEN_I_REF_A
+
+
+def well_feed_ohm(v_tt_v: float) -> float:
+    """The rppd feed from X that carries the reference's copy to give a well its offset at tt."""
+    return v_tt_v / netlist.GEN_I_REF_A
+
+
 def devices(points: Points, corner: Corner) -> tuple[Device, Device]:
     u_t = ekv.thermal_voltage_v(corner.temp_c)
-    return (Device(entry(corner, "sg13_lv_nmos", points.l_m), points.vbs_n_v, u_t, "sg13_lv_nmos",
+    vbs_n, vbs_p = points.vbs_n_v, points.vbs_p_v
+    if points.body == "fbb":
+        vbs_n, vbs_p = well_offset_v(vbs_n, corner), well_offset_v(vbs_p, corner)
+    return (Device(entry(corner, "sg13_lv_nmos", points.l_m), vbs_n, u_t, "sg13_lv_nmos",
                    corner.grid),
-            Device(entry(corner, "sg13_lv_pmos", points.l_m), points.vbs_p_v, u_t, "sg13_lv_pmos",
+            Device(entry(corner, "sg13_lv_pmos", points.l_m), vbs_p, u_t, "sg13_lv_pmos",
                    corner.grid))
 
 
@@ -597,6 +612,7 @@ class Nodes:
     c_body_shunt_f: float  # the wells' wiring
     r_body_ohm: float
     x_series_ohm: float
+    r_feed_p_ohm: float = 0.0  # forward body bias: MP's well feed; MN's is r_body_ohm
 
 
 def load_width_m(i_a: np.ndarray) -> np.ndarray:
@@ -609,7 +625,14 @@ def node_capacitances(points: Points, corner: Corner, a: Allowances) -> Nodes:
     c_c = C_C_F * corner.c_scale
     w_r = points.w_r_m if points.w_r_m is not None else load_width_m(points.i_tt_a)
     r_end = rppd_end_f(w_r, points.r_ohm)
-    rb_end = rppd_end_f(RB_W_M, points.r_body_ohm) if points.body == "ac" else 0.0
+    r_body, r_feed_p = points.r_body_ohm, 0.0
+    if points.body == "fbb":
+        if min(points.vbs_n_v, points.vbs_p_v) <= 0:
+            raise ModelError("forward body bias needs both well offsets above 0 V")
+        r_body, r_feed_p = well_feed_ohm(points.vbs_n_v), well_feed_ohm(points.vbs_p_v)
+    rb_end = rppd_end_f(RB_W_M, r_body) if points.body != "source" else 0.0
+    if points.body == "fbb":
+        rb_end = rb_end + rppd_end_f(FBB_FEED_W_M, r_feed_p)
     w_sum = points.w_n_m + points.w_p_m
     c_x = a.x_wiring_f_per_m * w_sum + a.c1_plate_f_per_f * c_1 + rb_end
     c_out = a.out_wiring_f_per_m * points.w_n_m + r_end + a.cc_plate_f_per_f * c_c
@@ -622,7 +645,7 @@ def node_capacitances(points: Points, corner: Corner, a: Allowances) -> Nodes:
                  r + a.vdd_rn_ohm + a.out_ohm, r + a.vss_rp_ohm + a.dp_ohm,
                  a.gn_ohm + a.vss_gn_decap_ohm, a.gp_ohm + a.vdd_gp_decap_ohm,
                  body_c, a.body_well_ohm + a.vss_body_ohm, a.body_wiring_f,
-                 points.r_body_ohm * corner.r_scale, a.x_series_ohm)
+                 r_body * corner.r_scale, a.x_series_ohm, r_feed_p * corner.r_scale)
 
 
 # step 4: the band
@@ -754,10 +777,10 @@ def network(points: Points, ss: SmallSignal, nodes: Nodes, req: requests.DesignR
     if points.body != "source":
         to_ground = 1 / (nodes.r_body_series_ohm + 1 / (s * nodes.c_body_f))
         _stamp(BN, None, to_ground + s * nodes.c_body_shunt_f)
-        if points.body == "ac":
-            _stamp(BN, X, 1 / col(nodes.r_body_ohm))
-        else:
+        _stamp(BN, X, 1 / col(nodes.r_body_ohm))
+        if points.body == "fbb":
             _stamp(BP, None, to_ground + s * nodes.c_body_shunt_f)
+            _stamp(BP, X, 1 / col(nodes.r_feed_p_ohm))
 
     z_s = (req.source.r_s_ohm + s * req.source.l_p_h + 1 / (s * col(nodes.c_1_f))
            + nodes.x_series_ohm)
@@ -827,10 +850,10 @@ def noise_factor(net: Network, b_: Band, ss: SmallSignal, nodes: Nodes, points: 
     if points.body != "source":
         z_branch = nodes.r_body_series_ohm + 1 / (net.s * nodes.c_body_f)
         wells = four_kt * nodes.r_body_series_ohm * np.abs(u[..., BN] / z_branch) ** 2
-        if points.body == "ac":
-            wells = wells + four_kt / col(nodes.r_body_ohm) * np.abs(u[..., X] - u[..., BN]) ** 2
-        else:
+        wells = wells + four_kt / col(nodes.r_body_ohm) * np.abs(u[..., X] - u[..., BN]) ** 2
+        if points.body == "fbb":
             wells = wells + four_kt * nodes.r_body_series_ohm * np.abs(u[..., BP] / z_branch) ** 2
+            wells = wells + four_kt / col(nodes.r_feed_p_ohm) * np.abs(u[..., X] - u[..., BP]) ** 2
         parts["body"] = wells
     source = 4 * K_B * T_SOURCE_K * req.source.r_s_ohm * h2
     shares = {k: v / source for k, v in parts.items()}
@@ -915,7 +938,7 @@ def evaluate(points: Points, corner: Corner, law: str, req: requests.DesignReque
 
 # a written operating point as points of one
 BIAS_LAW = {"dividers": "held_gates", "generator": "held_gm_rppd"}  # the law each drawn bias has
-BUILDABLE = ("source", "ac")  # what netlist.py and layout.py draw today
+BUILDABLE = ("source", "ac", "fbb")  # what netlist.py and layout.py draw
 
 
 def points_of(op) -> Points:
@@ -924,7 +947,9 @@ def points_of(op) -> Points:
     if c.body not in BUILDABLE:
         raise ModelError(f"body '{c.body}' of the point is not one of {', '.join(BUILDABLE)}")
     one = lambda v: np.array([float(v)])
-    return Points(l_m=c.l_m, body=c.body, vbs_n_v=0.0, vbs_p_v=0.0, w_n_m=one(c.w_n_m),
+    fbb = c.body == "fbb"
+    return Points(l_m=c.l_m, body=c.body, vbs_n_v=c.v_well_n_v if fbb else 0.0,
+                  vbs_p_v=c.v_well_p_v if fbb else 0.0, w_n_m=one(c.w_n_m),
                   w_p_m=one(c.w_p_m), i_tt_a=one(c.i_core_a), r_ohm=one(c.r_load_ohm),
                   c_1_f=one(c.c_1_f), v_gn_v=one(op.bias.v_gn_v), v_gp_v=one(op.bias.v_gp_v),
                   ng_n=one(c.ng_n), ng_p=one(c.ng_p), r_body_ohm=c.r_body_ohm,

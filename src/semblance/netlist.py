@@ -103,12 +103,12 @@ def devices(op: OperatingPoint) -> list[Device]:
     c, b = op.core, op.bias
     rcard = kitcards.rppd("res_typ", op.kit)
     ccard = kitcards.cmim("cap_typ", op.kit)
-    body_n = "BODY" if c.body == "ac" else "X"
+    body_n, body_p = {"source": ("X", "X"), "ac": ("BODY", "BODY"), "fbb": ("BN", "BP")}[c.body]
     out: list[Device] = [
         *_cap("C1", "RFIN", "X", c.c_1_f, ccard, "input coupling"),
         _mos("MN", "sg13_lv_nmos", "OUT", "GN", "X", body_n, c.w_n_m, c.l_m, c.ng_n,
              "core NMOS, isolated p-well"),
-        _mos("MP", "sg13_lv_pmos", "DP", "GP", "X", body_n, c.w_p_m, c.l_m, c.ng_p,
+        _mos("MP", "sg13_lv_pmos", "DP", "GP", "X", body_p, c.w_p_m, c.l_m, c.ng_p,
              "core PMOS, own n-well"),
         *_res("RN", "VDD", "OUT", c.r_load_ohm, c.w_r_load_m, rcard, "load of MN"),
         *_res("RP", "DP", "VSS", c.r_load_ohm, c.w_r_load_m, rcard, "load of MP"),
@@ -118,6 +118,17 @@ def devices(op: OperatingPoint) -> list[Device]:
         out += [
             *_res("RB", "X", "BODY", c.r_body_ohm, b.w_r_divider_m, rcard, "holds the wells at X's DC"),
             *_cap("CB", "BODY", "VSS", c.c_body_f, ccard, "AC-grounds the wells"),
+        ]
+    if c.body == "fbb":
+        if b.kind != "generator":
+            raise OpError("body 'fbb' needs the bias generator, whose reference sets the wells")
+        out += [
+            *_res("RWN", "BN", "X", c.v_well_n_v / GEN_I_REF_A, b.w_r_divider_m, rcard,
+                  "Mn's well feed from X"),
+            *_cap("CWN", "BN", "VSS", c.c_body_f, ccard, "AC-grounds Mn's well"),
+            *_res("RWP", "X", "BP", c.v_well_p_v / GEN_I_REF_A, b.w_r_divider_m, rcard,
+                  "Mp's well feed from X"),
+            *_cap("CWP", "BP", "VSS", c.c_body_f, ccard, "AC-grounds Mp's well"),
         ]
     out += bias_dividers(op, rcard) if b.kind == "dividers" else bias_generator(op, rcard)
     out += [
@@ -181,7 +192,15 @@ def bias_generator(op: OperatingPoint, rcard: kitcards.Rppd) -> list[Device]:
     w_qn = round(c.w_n_m / ratio / 10e-9) * 10e-9
     w_qp = round(c.w_p_m / ratio / 10e-9) * 10e-9
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
-    return [
+    # with forward body bias the replica sits in the core's wells, XQ being a copy of X
+    wells = ("BN", "BP") if c.body == "fbb" else ("XQ", "XQ")
+    offsets = []
+    if c.body == "fbb":
+        offsets = [
+            _mos("MWN", p, "BN", "PR", "VDD", "VDD", 8e-6, L, 2, "Mn's well offset, the reference's copy"),
+            _mos("MWP", n, "BP", "NR", "VSS", "VSS", 4e-6, L, 1, "Mp's well offset, the reference's copy"),
+        ]
+    return offsets + [
         # reference
         _mos("MR1", n, "NR", "NR", "VSS", "VSS", 4e-6, L, 1, "reference, beta multiplier"),
         _mos("MR2", n, "PR", "NR", "NS", "VSS", 16e-6, L, 4, "reference, beta multiplier"),
@@ -198,8 +217,8 @@ def bias_generator(op: OperatingPoint, rcard: kitcards.Rppd) -> list[Device]:
         _mos("ME2", n, "NR", "ENB", "VSS", "VSS", 1e-6, L_SWITCH_M, 1, "reference enable"),
         # replica of the stack
         *_res("RQ", "VDD", "DQN", c.r_load_ohm * ratio, b.w_r_divider_m, rcard, "replica load"),
-        _mos("MQN", n, "DQN", "GN", "XQ", "XQ", w_qn, c.l_m, 1, "replica of the stack"),
-        _mos("MQP", p, "DQP", "GP", "XQ", "XQ", w_qp, c.l_m, 1, "replica of the stack"),
+        _mos("MQN", n, "DQN", "GN", "XQ", wells[0], w_qn, c.l_m, 1, "replica of the stack"),
+        _mos("MQP", p, "DQP", "GP", "XQ", wells[1], w_qp, c.l_m, 1, "replica of the stack"),
         # error node and the loop
         _mos("MK", n, "DQP", "NR", "VSS", "VSS", 8e-6, L, 2, "loop: the reference's copy"),
         _mos("MST", p, "DQP", "PR", "VDD", "VDD", 2.4e-6, L, 1, "loop: standing current"),

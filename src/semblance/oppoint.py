@@ -16,7 +16,7 @@ from typing import Any
 from . import tomlfile
 
 KITS = ("ihp-sg13g2",)
-BODY_CHOICES = ("source", "ac")
+BODY_CHOICES = ("source", "ac", "fbb")
 
 
 class OpError(ValueError):
@@ -34,10 +34,13 @@ class Core:
     w_r_load_m: float  # rppd width of R_n and R_p
     c_1_f: float  # RFIN to X coupling (cap_cmim)
     c_c_f: float  # ties the two drains for AC (cap_cmim)
-    body: str  # "ac": wells held at X's DC by r_body and AC-grounded by c_body; "source": tied to X
+    body: str  # "source": tied to X; "ac": both wells on X's DC through r_body, AC-grounded by
+    # c_body; "fbb": each well its own offset from X and its own c_body
     r_body_ohm: float
     c_body_f: float
     i_core_a: float  # the hand calculation's core current, checked by the .op test
+    v_well_n_v: float | None = None  # fbb: Mn's p-well above X at tt
+    v_well_p_v: float | None = None  # fbb: Mp's n-well below X at tt
 
 
 @dataclass(frozen=True)
@@ -85,6 +88,8 @@ _BOUNDS: dict[str, tuple[float, float]] = {
     "c_c_f": (1e-15, 100e-12),
     "r_body_ohm": (100.0, 1e6),
     "c_body_f": (1e-15, 100e-12),
+    "v_well_n_v": (0.05, 0.5),
+    "v_well_p_v": (0.05, 0.5),
     "i_core_a": (1e-6, 10e-3),
     "v_gn_v": (0.0, 1.5),
     "v_gp_v": (0.0, 1.5),
@@ -159,6 +164,11 @@ def load(path: str | Path) -> OperatingPoint:
     core = Core(**_fields(Core, data["core"], "core", path))
     if core.body not in BODY_CHOICES:
         raise OpError(f"{path}: [core] body = '{core.body}' is not one of {', '.join(BODY_CHOICES)}")
+    for name in ("v_well_n_v", "v_well_p_v"):
+        given = getattr(core, name) is not None
+        if given != (core.body == "fbb"):
+            raise OpError(f"{path}: [core] {name} {'belongs to' if given else 'is needed by'} "
+                          "body 'fbb'" + ("" if given else ", which this point has"))
     bias = Bias(**_fields(Bias, data["bias"], "bias", path))
     if bias.kind not in KIND_FIELDS:
         raise OpError(f"{path}: [bias] kind = '{bias.kind}' is not one of {', '.join(KIND_FIELDS)}")

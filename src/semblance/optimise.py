@@ -40,7 +40,8 @@ W_N_GRID_M = tuple(float(x) * 1e-6 for x in (25, 30, 35, 40, 45, 50, 60, 70, 80)
 L_GRID_M = (0.13e-6, 0.18e-6)
 R_GRID_OHM = tuple(float(x) for x in (400, 450, 500, 540, 580, 620, 660, 700))
 C_1_GRID_F = (3.5e-12, 6e-12, 10e-12)
-FBB_GRID_V = ((0.2, 0.2), (0.2, 0.4), (0.4, 0.2), (0.4, 0.4))  # (Mn's p-well, Mp's n-well)
+# (Mn's p-well, Mp's n-well) at tt; the reference's copy through rppd makes them PTAT
+FBB_GRID_V = ((0.2, 0.2), (0.25, 0.25), (0.3, 0.3), (0.35, 0.35), (0.3, 0.2), (0.2, 0.3))
 PN_FREE = (0.6, 0.8, 1.25, 1.6)  # scales of the X = 0.5 width ratio, for information only
 
 # second-stage variant: a resistor-loaded NMOS common-source stage after OUT, ideal gate bias
@@ -428,7 +429,7 @@ def describe(m: Map, k: int) -> str:
     meta = m.meta
     body = meta["body"][k]
     if body == "fbb":
-        body += f" ({meta['vbs_n_v'][k]:.1f}/{meta['vbs_p_v'][k]:.1f} V)"
+        body += f" ({meta['vbs_n_v'][k]:.2f}/{meta['vbs_p_v'][k]:.2f} V at tt)"
     text = (f"L {meta['l_m'][k] * 1e6:.2f} um, Wn {meta['w_n_m'][k] * 1e6:.0f} um, "
             f"Wp {meta['w_p_m'][k] * 1e6:.1f} um, IC {meta['ic_tt'][k]:.2f} at tt, "
             f"R {meta['r_ohm'][k]:.0f} ohm, C_1 {meta['c_1_f'][k] * 1e12:.1f} pF, body {body}, "
@@ -576,8 +577,10 @@ def write_op(m: Map, k: int, met: bool, miss: float, template: OperatingPoint,
     core = {"l_m": float(meta["l_m"][k]), "w_n_m": w_n, "ng_n": ng_n,
             "w_p_m": w_p, "ng_p": ng_p, "r_load_ohm": float(meta["r_ohm"][k]),
             "w_r_load_m": w_r, "c_1_f": float(meta["c_1_f"][k]), "c_c_f": C_C_F,
-            "body": body if body in BUILDABLE else "ac", "r_body_ohm": template.core.r_body_ohm,
-            "c_body_f": template.core.c_body_f, "i_core_a": i_tt}
+            "body": body, "r_body_ohm": template.core.r_body_ohm,
+            "c_body_f": FBB_DECAP_F if body == "fbb" else template.core.c_body_f, "i_core_a": i_tt}
+    if body == "fbb":
+        core.update(v_well_n_v=float(meta["vbs_n_v"][k]), v_well_p_v=float(meta["vbs_p_v"][k]))
     bias = {f: getattr(template.bias, f) for f in template.bias.__dataclass_fields__}
     bias.update(kind="generator", i_divider_a=None, r_on_switch_ohm=None, r_top_ohm=R_TOP_OHM)
     bias["v_gn_v"], bias["v_gp_v"] = float(tt["v_gn_v"][k]), float(tt["v_gp_v"][k])
