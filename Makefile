@@ -227,7 +227,10 @@ gate-networks: $(VENV)/.ok
 # params/generator_current.toml (committed, read by the design map): the stack current the bias
 # generator sets on the schematic over a grid of points around OP's, at every corner.
 generator-current: $(VENV)/.ok
-	$(PY) -m semblance.generator_current $(OP) --jobs 4 --run-dir build/generator_current
+	$(PY) -m semblance.generator_current designs/third_layout.op.toml --jobs 4 \
+	  --run-dir build/generator_current
+	$(PY) -m semblance.generator_current designs/fbb_grid.op.toml --jobs 4 \
+	  --out params/generator_current_fbb.toml --run-dir build/generator_current_fbb
 
 # The reference paper's 65 nm analytical columns, rerun, and the P/N ratio derivation.
 paper: $(VENV)/.ok

@@ -19,6 +19,7 @@ from . import ekv, extract, model, netlist, oppoint, request, spice, tomlfile
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "studies" / "generator" / "op_corner.sp"
 PARAMS = ROOT / "params" / "generator_current.toml"
+PARAMS_FBB = ROOT / "params" / "generator_current_fbb.toml"
 
 # the grid (counts bound every loop)
 IC_TT = (1.3, 1.74, 2.3, 3.0)
@@ -140,6 +141,12 @@ def load(path: Path = PARAMS, corners: tuple[str, ...] = ()) -> list[GridPoint]:
         out.append(GridPoint(replace(base, core=core, prediction={}),
                              {n: float(v) for n, v in currents.items()}))
     return out
+
+
+def body_of(path: Path) -> str:
+    """The body connection of a grid's base point."""
+    grid = load(path)
+    return grid[0].op.core.body
 
 
 def fit(ratio: np.ndarray, x: np.ndarray) -> tuple[np.ndarray, float]:

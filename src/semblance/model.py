@@ -340,16 +340,20 @@ class GateNetworks:
     v2_gp_v2_per_hz: float
     current_fit: tuple[float, ...] = ()  # ln(stack / law current) on current_features
     current_bounds: tuple[tuple[float, float], ...] = ()  # each term's range on the fit's grid
+    fbb_fit: tuple[float, ...] = ()  # the same with forward body bias, replica in the wells
+    fbb_bounds: tuple[tuple[float, float], ...] = ()
 
     def ratio(self, points: Points) -> np.ndarray:
         """The generator's stack current over its law's at each point; outside the fit's grid
         each term is held at the grid's edge; without a fit, 1."""
-        if not self.current_fit:
+        fit, bounds = ((self.fbb_fit, self.fbb_bounds) if points.body == "fbb"
+                       else (self.current_fit, self.current_bounds))
+        if not fit:
             return np.ones(np.shape(points.r_ohm))
         terms = current_terms(points.i_tt_a, points.w_n_m, points.r_ohm)
-        low, high = np.array(self.current_bounds).T
+        low, high = np.array(bounds).T
         x = current_features(np.clip(terms, low, high))
-        return np.exp(x @ np.asarray(self.current_fit))
+        return np.exp(x @ np.asarray(fit))
 
     def at(self, f_hz: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
         def interp(z):

@@ -67,30 +67,46 @@ def load_allowances(path: Path = ALLOWANCES) -> Allowances:
     return Allowances(**values)
 
 
-def gate_networks(cs: tuple[Corner, ...], req: requests.DesignRequest, allowances: Allowances,
-                  path: Path = GATE_NETWORKS,
-                  currents: Path = generator_current.PARAMS) -> dict[str, model.GateNetworks]:
-    """The generator's gate networks at each corner (params/gate_networks.toml), each with the
-    fit of the generator's stack current over its law's on the grid of
-    params/generator_current.toml."""
-    data = gate_network.load(path, tuple(c.name for c in cs))
-    grid = generator_current.load(currents, tuple(c.name for c in cs))
+def _current_fits(cs: tuple[Corner, ...], req: requests.DesignRequest, allowances: Allowances,
+                  path: Path) -> tuple[dict[str, tuple[float, ...]], tuple[tuple[float, float], ...]]:
+    """Each corner's fit of the generator's stack current over its law's, on one grid."""
+    grid = generator_current.load(path, tuple(c.name for c in cs))
     tt = next(c for c in cs if c.name == "tt")
     anchored = [built_at(g.op, tt, req, allowances) for g in grid]
     terms = np.concatenate([model.current_terms(p.i_tt_a, p.w_n_m, p.r_ohm) for p in anchored])
     x = model.current_features(terms)
     bounds = tuple((float(lo), float(hi)) for lo, hi in zip(terms.min(axis=0), terms.max(axis=0)))
-    out = {}
+    fits = {}
     for c in cs:
         law = [float(evaluate(p, c, BIAS_LAW[g.op.bias.kind], req, allowances)["i_core_a"][0])
                for p, g in zip(anchored, grid)]
         ratio = np.array([g.i_stack_a[c.name] for g in grid]) / np.array(law)
         coefficients, _ = generator_current.fit(ratio, x)
+        fits[c.name] = tuple(float(v) for v in coefficients)
+    return fits, bounds
+
+
+def gate_networks(cs: tuple[Corner, ...], req: requests.DesignRequest, allowances: Allowances,
+                  path: Path = GATE_NETWORKS, currents: Path = generator_current.PARAMS,
+                  currents_fbb: Path = generator_current.PARAMS_FBB) -> dict[str, model.GateNetworks]:
+    """The generator's gate networks at each corner (params/gate_networks.toml), each with the
+    fits of the generator's stack current over its law's, on the grids of
+    params/generator_current.toml (wells on X's DC) and params/generator_current_fbb.toml
+    (forward body bias)."""
+    data = gate_network.load(path, tuple(c.name for c in cs))
+    fits, bounds = _current_fits(cs, req, allowances, currents)
+    fbb_fits, fbb_bounds = _current_fits(cs, req, allowances, currents_fbb)
+    for name, grid_path in ((currents, "wells on X"), (currents_fbb, "forward body bias")):
+        body = generator_current.body_of(name)
+        if (body == "fbb") != (grid_path == "forward body bias"):
+            raise DesignError(f"{name}: its grid has body '{body}', not the {grid_path} the map takes")
+    out = {}
+    for c in cs:
         row = data.corner(c.name)
         out[c.name] = model.GateNetworks(row.f_hz, row.z_gn_ohm, row.z_gp_ohm, row.v2_gn_v2_per_hz,
-                                         row.v2_gp_v2_per_hz,
-                                         current_fit=tuple(float(v) for v in coefficients),
-                                         current_bounds=bounds)
+                                         row.v2_gp_v2_per_hz, current_fit=fits[c.name],
+                                         current_bounds=bounds, fbb_fit=fbb_fits[c.name],
+                                         fbb_bounds=fbb_bounds)
     return out
 
 
