@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)/src
 
 CELL_SPICE := build/cells/uwb_lna.spice
 CELL_GDS   := build/gds/uwb_lna.gds
-SOURCES    := $(wildcard src/semblance/*.py)
+SOURCES    := $(wildcard src/semblance/*.py src/semblance/layout/*.py)
 
 .PHONY: all views netlist gds test extract signoff first-point study-cs-stage study-parasitics \
         study-noise-frequency study-crossings study-c1 study-noise paper-fixture paper ratio design allowances \
@@ -50,7 +50,7 @@ $(CELL_SPICE): $(OP) $(OP_NAME) $(SOURCES) $(VENV)/.ok
 $(CELL_GDS): $(OP) $(OP_NAME) $(SOURCES)
 	@mkdir -p $(dir $@) build/tmp/gds
 	TMPDIR=$(CURDIR)/build/tmp/gds KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz \
-	  -rd op=$(OP) -rd out=$@ -r src/semblance/layout.py
+	  -rd op=$(OP) -rd out=$@ -r src/semblance/layout/run.py
 
 # The committed copy of the schematic, held equal to the built one by [[rebuilt]].
 cells/uwb_lna.spice: $(CELL_SPICE)

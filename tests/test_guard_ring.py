@@ -179,7 +179,7 @@ def test_block_passes(tmp_path):
     env = dict(os.environ, PDK_ROOT=str(pdk), KLAYOUT_PATH=str(pdk / "ihp-sg13g2" / "libs.tech" / "klayout"))
     gds = tmp_path / "uwb_lna.gds"
     run = subprocess.run([klayout, "-zz", "-rd", f"op={ROOT / 'designs' / 'uwb_lna.op.toml'}", "-rd", f"out={gds}",
-                          "-r", str(ROOT / "src" / "semblance" / "layout.py")],
+                          "-r", str(ROOT / "src" / "semblance" / "layout" / "run.py")],
                          capture_output=True, text=True, env=env, timeout=300)
     assert run.returncode == 0, run.stderr
     assert check(gds) == []

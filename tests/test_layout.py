@@ -9,7 +9,7 @@ from pathlib import Path
 from semblance import oppoint
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "src" / "semblance" / "layout.py"
+SCRIPT = ROOT / "src" / "semblance" / "layout" / "run.py"
 POINT = ROOT / "designs" / "first_point.toml"
 SPLIT_C1_POINT = ROOT / "designs" / "uwb_lna.op.toml"  # the block's point: C1 of 10 pF, drawn as C1A and C1B
 PINS = ("RFIN", "OUT", "EN", "VDD", "VSS")

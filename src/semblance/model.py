@@ -915,7 +915,7 @@ def evaluate(points: Points, corner: Corner, law: str, req: requests.DesignReque
 
 # a written operating point as points of one
 BIAS_LAW = {"dividers": "held_gates", "generator": "held_gm_rppd"}  # the law each drawn bias has
-BUILDABLE = ("source", "ac")  # what netlist.py and layout.py draw today
+BUILDABLE = ("source", "ac")  # what netlist.py and the layout generator draw today
 
 
 def points_of(op) -> Points:

@@ -562,7 +562,7 @@ def _toml(value) -> str:
 
 def write_op(m: Map, k: int, met: bool, miss: float, template: OperatingPoint,
              req: requests.DesignRequest, path: Path, header: str) -> None:
-    """The picked point in the operating-point form that netlist.py and layout.py read, with
+    """The picked point in the operating-point form that netlist.py and the layout generator read, with
     its predictions in a [prediction] table."""
     meta, tt = m.meta, m.figures["tt"]
     ng_n = max(int(round(meta["w_n_m"][k] / FINGER_N_M)), 1)

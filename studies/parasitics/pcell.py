@@ -14,7 +14,7 @@ import pya
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 
-from semblance.layout import CUTS, Canvas, LayoutError, box, tap, um  # noqa: E402
+from semblance.layout.canvas import CUTS, Canvas, LayoutError, box, tap, um  # noqa: E402
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 L_M = 0.13e-6

@@ -1,0 +1,192 @@
+"""The block from netlist.devices(op), the table that the netlist writer reads too."""
+
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import pya
+
+from semblance import kit as kitcards
+from semblance import netlist, oppoint
+from semblance.layout.bias import Below, draw_below, place_generator, wire_bias
+from semblance.layout.canvas import (CELL, CUTS, TM1_MIN_UM, Canvas, LayoutError, box, cmim, hwire, put, put_pin, rppd,
+                                     snap, square, vwire)
+from semblance.layout.capacitors import draw_caps, single
+from semblance.layout.core import GN_TRACK_UM, Pair, draw_core
+from semblance.netlist import Device
+
+
+def place_pair(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], below: Below,
+               clear_of: pya.DBox | None = None) -> Pair:
+    """The input pair in its ring, over C_c, with RP left of the ring and RN right of it."""
+    core_cell = canvas.ly.create_cell("input_pair")
+    core = draw_core(canvas, core_cell, devs, 0.0, 0.0)
+    cc = cmim(canvas, single(devs, "CC"))
+    rp = rppd(canvas, devs["RP"])
+    if devs["RP"].nets[0] != devs["MP"].nets[0]:
+        raise LayoutError("RP's first net must be MP's drain")
+    if devs["RN"].nets[1] != devs["MN"].nets[0]:
+        raise LayoutError("RN's second net must be MN's drain")
+    if single(devs, "CC").nets != (devs["MN"].nets[0], devs["MP"].nets[0]):
+        raise LayoutError("CC's top plate must be on MN's drain and its bottom plate on MP's")
+
+    # C_c straight under RB, clear of MDN's right ptap; RP fits left of the ring
+    ccb = cc.pins["P"]
+    rb = core.pins["RB"]
+    right_of_mdn = below.ptaps[1].bbox.right + 1.0
+    dx = max(right_of_mdn + ccb.width() / 2 - rb.center().x,
+             below.cluster.bbox.right + 0.5 + rp.cell.dbbox().width() + 0.5 - core.ring.left,
+             below.x_gp + 1.5 - core.pins["GP"].left,  # MP's gate drops onto the GP bus
+             (clear_of.right + 1.0 + rp.cell.dbbox().width() - core.ring.left) if clear_of else 0.0)
+    y_cc = below.gn_y0 + 0.5  # over the GN track, which only crosses it
+    dy = y_cc + ccb.height() + 1.0 - core.ring.bottom
+    t_core = pya.DCplxTrans(pya.DVector(snap(dx), snap(dy)))
+    top.insert(pya.DCellInstArray(core_cell.cell_index(), t_core))
+    ring = t_core * core.ring
+    cp = {k: t_core * v for k, v in core.pins.items()}
+    t_cc = put(canvas, top, cc, cp["RB"].center().x - ccb.width() / 2, y_cc, anchor="P")
+
+    # RP (DP to VSS) left of the ring, its DP head at the bottom, level with DP's bus
+    d_p, d_n = cp["DP"], cp["OUT"]
+    t_rp = put_pin(canvas, top, rp, "A", right_um=ring.left - 0.5, yc_um=d_p.center().y)
+    a_rp, b_rp = t_rp.pin("A"), t_rp.pin("B")
+    yc = d_p.center().y
+    canvas.rect(top, "M2", box(a_rp.left, yc - 0.3, d_p.left + 0.1, yc + 0.3))
+    canvas.cuts(top, CUTS[0], a_rp.enlarged(-0.05, -0.05))
+    ring_left = box(ring.left, ring.bottom, ring.left + core.width_um, ring.top)
+    canvas.rect(top, "M1", box(b_rp.left, b_rp.bottom, ring_left.right, b_rp.top))
+
+    # RN (VDD to OUT) right of the ring, its OUT head down, level with OUT's bus
+    rn = rppd(canvas, devs["RN"])
+    t_rn = put_pin(canvas, top, rn, "B", left_um=ring.right + 0.8, yc_um=d_n.center().y, mirror_y=True)
+    b_rn = t_rn.pin("B")
+    yc = d_n.center().y
+    canvas.rect(top, "M2", box(d_n.right - 0.1, yc - 0.3, b_rn.right, yc + 0.3))
+    canvas.cuts(top, CUTS[0], b_rn.enlarged(-0.05, -0.05))
+
+    # DP into C_c's bottom plate: a Metal2-Metal5 stack at its bus's right end, Metal5 down
+    ccp, cct = t_cc.pin("P"), t_cc.pin("T")
+    drop = box(d_p.right - 1.0, d_p.bottom, d_p.right, d_p.top)
+    if not (ccp.left < drop.left and drop.right < ccp.right):
+        raise LayoutError(f"DP's drop {drop} misses C_c's bottom plate {ccp}")
+    canvas.stack(top, drop, "M2", "M5")
+    canvas.rect(top, "M5", box(drop.left, ccp.top - 0.6, drop.right, drop.bottom + 0.2))
+    # OUT into C_c's top plate: at its bus's left end a small Metal2-Metal5 stack, one TopVia1
+    # and TopMetal1's least square, then TopMetal1 down; wide pads on every level add to OUT
+    c = pya.DPoint(d_n.left + TM1_MIN_UM / 2, d_n.center().y)
+    pad = square(c, TM1_MIN_UM)
+    if not (cct.left < pad.left and pad.right < cct.right):
+        raise LayoutError(f"OUT's drop {pad} misses C_c's top plate {cct}")
+    canvas.stack(top, box(c.x - 0.4, d_n.bottom, c.x + 0.4, d_n.top), "M2", "M5")
+    canvas.rect(top, "M5", square(c, 0.8))  # TopVia1's enclosure
+    canvas.rect(top, "TV1", square(c, CUTS[4].size_um))
+    canvas.rect(top, "TM1", pad)
+    canvas.rect(top, "TM1", box(pad.left, cct.top - 1.0, pad.right, pad.bottom + 0.2))
+    return Pair(ring, cp, t_cc, t_rp, t_rn)
+
+
+def build(canvas: Canvas, devs: dict[str, Device]) -> pya.Cell:
+    """Rows from the bottom: the VDD rail; the divider bank and MDP (GP's gate capacitor) in their
+    n-well; the GP bus, the VSS rail and the GN track; the enable path and MDN; C_c under the input
+    pair in its guard ring, with RP left and RN right of it, CB right of RN; then C_1 over the pair
+    (its pieces side by side when MIM.g splits it)."""
+    top = canvas.ly.create_cell(CELL)
+    vdd, vss = "VDD", "VSS"
+    gp, gn = devs["MP"].nets[1], devs["MN"].nets[1]
+    below = draw_below(canvas, top, devs)
+    gen = place_generator(canvas, top, devs, below) if "MR1" in devs else None
+    pair = place_pair(canvas, top, devs, below, gen.bbox if gen else None)
+    ring, cp = pair.ring, pair.pins
+    wire_pair(canvas, top, devs, below, pair)
+    c1_low, cb = draw_caps(canvas, top, devs, pair, gen.bbox.top if gen else 0.0)
+
+    # width and the rails
+    x_edge = max(c1_low.bbox.right, cb.bbox.right if cb else 0.0, pair.rn.bbox.right + 2.4,
+                 below.tm.bbox.right - 1.6) + 0.6
+    vdd_rail = box(0.3, 0.1, x_edge, below.tb.pin("T").top)
+    canvas.stack(top, vdd_rail, "M2", "M3")
+    canvas.cuts(top, CUTS[0], below.tb.pin("T").enlarged(-0.1, -0.1))
+    vss_rail = canvas.rect(top, "M2", box(0.3, below.vss_band.bottom, ring.right, below.vss_band.top))
+    cv = below.cluster.pins["VSS"]
+    canvas.cuts(top, CUTS[0], box(cv.left + 0.1, max(cv.bottom, vss_rail.bottom) + 0.05, cv.right - 0.1,
+                                  min(cv.top, vss_rail.top) - 0.05))
+    # the ring, lifted over C_c, reaches the VSS rail on Metal3 at both bottom corners
+    for x, up in ((ring.left + 0.3, "M3"), (ring.right - 0.3, "M5" if cb else "M3")):
+        canvas.stack(top, box(x - 0.3, ring.bottom, x + 0.3, ring.bottom + 0.6), "M1", up)
+        vwire(canvas, top, "M3", x, vss_rail.center().y, ring.bottom + 0.3, 0.6)
+        canvas.stack(top, box(x - 0.3, vss_rail.bottom, x + 0.3, vss_rail.top), "M2", "M3")
+
+    wire_bias(canvas, top, devs, below, pair, vdd_rail, vss_rail)
+
+    # VDD: a Metal3 riser right of RN from the rail to RN's head and the isolbox ring
+    a_rn = pair.rn.pin("A")
+    x_vdd = pair.rn.bbox.right + 1.2
+    y_v = a_rn.center().y
+    vwire(canvas, top, "M3", x_vdd, vdd_rail.center().y, y_v, 1.2)
+    hwire(canvas, top, "M3", a_rn.center().x, x_vdd, y_v, 1.0)
+    canvas.stack(top, box(a_rn.center().x - 0.5, a_rn.bottom, a_rn.center().x + 0.5, a_rn.top), "M1", "M3")
+    iso = cp["VDD_iso"]
+    y_i = cp["OUT"].top + 0.8
+    xi = iso.center().x  # the ring's Metal1 is 0.28 wide: widen it where Via1 lands
+    canvas.stack(top, box(xi - 0.2, y_i, xi + 0.2, y_i + 0.6), "M1", "M3")
+    hwire(canvas, top, "M3", iso.center().x, a_rn.center().x + 0.3, y_i + 0.3, 0.6)
+    vwire(canvas, top, "M3", a_rn.center().x, y_i, y_v, 0.6)
+
+    # pins, on metal in this cell
+    canvas.label(top, "TM1", "RFIN", c1_low.pin("T").center())
+    o = pair.rn.pin("B")
+    canvas.label(top, "M2", "OUT", pya.DPoint(o.center().x, cp["OUT"].center().y))
+    canvas.label(top, "M1", "EN", below.cluster.pins["EN"].center())
+    canvas.label(top, "M2", vdd, pya.DPoint(1.0, vdd_rail.center().y))
+    canvas.label(top, "M2", vss, pya.DPoint(1.0, vss_rail.center().y))
+    return top
+
+
+def wire_pair(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], below: Below, pair: Pair) -> None:
+    """GN and GP from the bias rows to the pair's joiners."""
+    cp = pair.pins
+    # GN: the track from the bank's riser along MDN's gate bar, under C_c, to MN's joiner; it is
+    # the decap's path to the gates, so it is wider than the gate bar it starts on
+    gn_pad = cp["GN"]
+    g = below.tdn.pin("G")
+    track = canvas.rect(top, "M2", box(below.x_gn - 0.3, below.gn_y0, gn_pad.right, below.gn_y0 + GN_TRACK_UM))
+    canvas.cuts(top, CUTS[0], (track & g).enlarged(-0.1, -0.1))
+    x = gn_pad.center().x
+    vwire(canvas, top, "M3", x, gn_pad.top, track.bottom, 1.0)
+    canvas.stack(top, box(x - 0.5, track.bottom, x + 0.5, track.top), "M2", "M3")
+    # GP: MP's joiner straight down to the GP bus on MDP's gate bar
+    gp_pad = cp["GP"]
+    x = gp_pad.center().x
+    # past MDP's end the bus runs on alone, on to MP's drop
+    gp_bus = canvas.rect(top, "M2", box(below.x_gp - 0.3, below.gp_bus.bottom, max(below.gp_bus.right, x + 0.6),
+                                        below.gp_bus.top))
+    if not gp_bus.left < x - 0.5:
+        raise LayoutError(f"MP's gate at x = {x:.2f} um is left of the GP bus {gp_bus}")
+    vwire(canvas, top, "M3", x, gp_pad.top, gp_bus.bottom, 1.0)
+    canvas.stack(top, box(x - 0.5, gp_bus.bottom, x + 0.5, gp_bus.top), "M2", "M3")
+    # the GP bus doubled on Metal3 from its riser to MP's drop: MDP's path to the gates
+    canvas.rect(top, "M3", box(below.x_gp + 0.3, gp_bus.bottom, x + 0.5, gp_bus.top))
+    canvas.cuts(top, CUTS[1], box(below.x_gp + 0.9, gp_bus.bottom + 0.05, x - 0.6, gp_bus.top - 0.05))
+
+
+def main(point: str | None, out: str | None) -> int:
+    if not point or not out:
+        print("layout: give the operating point and the GDS: "
+              "klayout -zz -rd op=OP.toml -rd out=OUT.gds -r src/semblance/layout/run.py", file=sys.stderr)
+        return 2
+    try:
+        devs = {d.name: d for d in netlist.devices(oppoint.load(point))}
+        canvas = Canvas()
+        cell = build(canvas, devs)
+    except (oppoint.OpError, kitcards.KitError, LayoutError) as e:
+        print(f"layout: {e}", file=sys.stderr)
+        return 1
+    except KeyError as e:
+        print(f"layout: the device table has no {e.args[0]}, which this floorplan draws", file=sys.stderr)
+        return 1
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    canvas.ly.write(str(out))
+    b = cell.dbbox()
+    print(f"layout: wrote {out}: {CELL}, {b.width():.2f} x {b.height():.2f} um = {b.area():.0f} um2")
+    return 0

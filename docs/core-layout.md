@@ -11,9 +11,19 @@ into its own bus (DP under MP, OUT under MN). C_c sits under the pair between th
 DP drops into its bottom plate on Metal5 and OUT into its top plate on TopMetal1, so neither
 net has to climb past the pair. RP stands left of the ring at DP's height and RN right of it at
 OUT's height. CB sits right of RN, and C_1's two 5 pF pieces lie side by side over everything.
-src/semblance/layout.py draws it in named steps: `draw_below` (bias rows), `place_pair` (the
-core, C_c and the loads), `wire_pair` (GN and GP), `draw_caps` (C_1 and CB) and `build` (rails
-and pins).
+
+The layout generator is the package src/semblance/layout/, which KLayout runs through its
+run.py (`make gds`). It draws the block in named steps: `draw_below` (bias rows), `place_pair`
+(the core, C_c and the loads), `wire_pair` (GN and GP), `draw_caps` (C_1 and CB) and `build`
+(rails and pins). The modules follow the same split:
+
+| module | contains |
+|---|---|
+| canvas.py | layers and cut rules, the canvas, the PCell wrappers (mos, rppd, cmim, tap), the guard ring and plain wires |
+| core.py | the input pair's rows, wells and ring (`core_row`, `draw_core`) |
+| bias.py | the divider bank, the enable path, MDP and MDN (`draw_below`), the bias generator and its drops, `wire_bias` |
+| capacitors.py | C_1 and CB, each from its cap_cmim pieces |
+| top.py | `place_pair`, `wire_pair`, `build` and `main` |
 
 Unless a line names another run, every figure here comes from `signoff run
 signoff/uwb_lna.toml` of 2026-12-23 on the views of commit e64bbb2. That run passed DRC and LVS

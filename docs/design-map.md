@@ -114,7 +114,7 @@ With no margins, among points whose stack complies at that corner:
 | ss, res and cap bcs (crossing) | -16.90 dB | 9.10 dB | 5.86 dB | 9.95 dB | 17.88 dB | 7.86 dB |
 | ff, res and cap wcs (crossing) | -18.38 dB | 10.78 dB | 3.62 dB | 11.47 dB | 20.63 dB | 5.30 dB |
 
-The single-stage columns are for the bodies that netlist.py and layout.py draw (tied and
+The single-stage columns are for the bodies that netlist.py and the layout generator draw (tied and
 AC-grounded), under any bias law. Each best figure is reached at a different point. The
 two-stage variant (a resistor-loaded CS stage of 20 to 60 um with an ideal gate bias, its
 Miller capacitance on OUT and its noise referred through the first stage's gain at 4 GHz)

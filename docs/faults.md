@@ -69,7 +69,7 @@ and runs `signoff run signoff/uwb_lna.toml --only drc,lvs` on each. The list hol
 point and the first point. It also holds the map's extremes: Wn 25 and 80 um with Wp at the
 X = 0.5 ratio, C_1 of 3.5 pF (the block's 10 pF is the largest), and R of 400 and 700 ohm. The
 last point has 20 uA dividers. The first run on 2026-12-23 found two failures, which were
-mended at their cause in src/semblance/layout.py:
+mended at their cause in the layout generator (src/semblance/layout/):
 
 | point | failure | mend |
 |---|---|---|

@@ -1,6 +1,6 @@
 # First layout of uwb_lna: what extraction shows
 
-The block of docs/first-point.md, drawn by src/semblance/layout.py (SG13_dev PCells) and
+The block of docs/first-point.md, drawn by the layout generator in src/semblance/layout/ (SG13_dev PCells) and
 judged by `signoff run signoff/uwb_lna.toml` with `parasitics = "rc"`. Every figure here is
 from that command's report.json (build/signoff/uwb_lna/), or from the target named beside
 it, run on 2026-12-23 at commit "X strap widened and doubled on Metal3; parasitics study"
@@ -112,7 +112,7 @@ The 20 uA row compares with the row "C_c 0.5 pF, C_1 as drawn"; the R rows with 
 strap row, the kept layout.
 The R rows show the gain at 5 GHz nearing its Gm / (2 pi f C_L) limit: 100 ohm more buys
 0.3 dB at tt and costs 0.9 dB of S11 at ss_hot.
-The generator's DRC failure at i_divider_a = 20 uA is a weakness of layout.py that this
+The generator's DRC failure at i_divider_a = 20 uA is a weakness of the layout generator that this
 session found and did not mend; the first point does not use that value.
 
 ## What would move the rows
