@@ -12,7 +12,6 @@ from semblance.layout.canvas import (CONT_IN_POLY_UM, CONT_UM, CUTS, ISO_NBL_IN_
 from semblance.netlist import Device
 
 
-# ---------------------------------------------------------------------------------------------
 # The input pair: MP in its own n-well, RB, MN in an isolbox, all inside one VSS guard ring.
 # Each device is a row of two-finger units with a well tap between each pair. Every finger's gate
 # is contacted at both ends; the sources leave upwards to X's bus, the drains downwards to their own.
@@ -235,6 +234,7 @@ def draw_core(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um: flo
     return Core(ring, pins)
 
 
+# the pair as placed in the block, with C_c under it and its loads RP and RN
 @dataclass
 class Pair:
     ring: pya.DBox
