@@ -309,9 +309,16 @@ built (signoff/pending).
        ``out_of_reach = ["a"]``
      - low
      - doc/attempts.md with a dated record per attempt naming its run; a project test holds
-       three records for every out_of_reach row
-     - not yet: no row carries out_of_reach, and doc/attempts.md with its test is attempt
-       4's fifth part, on the gain rows (uwb_lna:spec:gain)
+       three records for every gain row
+     - tests/test_attempts.py runs src/semblance/attempts.py on doc/attempts.md, which holds
+       the records of attempts 1 to 3 (dated, each naming its signoff run and layout commit,
+       with figures for gain, gain_mismatch and gain_crossing), and it passes (CI). Two
+       records fail, and so does a row missing from one record, a record without a date,
+       with a date that is not YYYY-MM-DD, without a run, with a figure cell that is neither
+       a number nor one of its words, or without its table (tests/cases/attempts_*.md, CI).
+       Not yet: the attempt-4 record and the closing analysis are still to be added to
+       doc/attempts.md by the attempt-4 work, and no row carries out_of_reach yet
+       (uwb_lna:spec:gain)
    * - second review, case 1
      - the single stage misses the gain rows while over half the power is unused; a
        resistor-loaded CS stage is suggested

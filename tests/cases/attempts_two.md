@@ -1,0 +1,43 @@
+# Attempts at the gain rows
+
+Two records, each dated, naming its run and carrying a figure for every gain row.
+
+| column | transistors, passives, temperature |
+|---|---|
+| tt | tt, typ, 27 C |
+
+## Attempt 1: first
+
+- Date: 2026-12-21
+- Layout commit: c18b887
+- Run: `signoff run signoff/uwb_lna.toml` of 2026-12-21 at commit c18b887
+
+| row | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| gain | 9.30 | 8.72 | - |
+| gain_mismatch | 9.26 to 9.34 | - | - |
+| gain_crossing | - | 8.72 | 6.36 |
+| power | 0.815 | not recorded | - |
+
+Some prose on what changed.
+
+## Attempt 2: second
+
+- Date: 2026-12-22
+- Point: designs/second_layout.op.toml
+- Layout commit: ee1e46d
+- Run: `make third-layout` of 2026-12-22
+
+| row | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| gain | 9.24 | 8.66 | - |
+| gain_mismatch | 9.18 to 9.30 | - | - |
+| gain_crossing | - | 8.66 | not run |
+
+## Analysis
+
+Not a record, so it is skipped.
+
+| row | tt |
+|---|---|
+| gain | nonsense |
