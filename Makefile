@@ -16,7 +16,7 @@ SOURCES    := $(wildcard src/semblance/*.py src/semblance/layout/*.py)
 .PHONY: all views netlist gds test extract signoff first-point study-cs-stage study-parasitics \
         study-noise-frequency study-crossings study-c1 study-noise paper-fixture paper ratio design allowances \
         agreement turn-on study-halved study-pcell study-nodes layout-sweep guard-ring clean FORCE \
-        third-layout study-well-taps gate-networks study-wiring-noise study-wiring-widths \
+        third-layout study-well-taps gate-networks fbb-model-error study-wiring-noise study-wiring-widths \
         study-accuracy generator-current
 
 all: views
@@ -204,6 +204,13 @@ design: $(VENV)/.ok
 study-accuracy: $(VENV)/.ok
 	$(PY) studies/accuracy/compare.py tests/cases/accuracy_pick.op.toml \
 	  tests/cases/accuracy_away.op.toml $(POINT)
+
+# The stage model's error with forward body bias, on the schematic of the grid's base point at
+# every corner of the request; the design map adds it to its forward-body-bias points.
+fbb-model-error: $(VENV)/.ok
+	$(PY) studies/accuracy/compare.py designs/fbb_grid.op.toml \
+	  --corners tt,ss_hot,ff_cold,ss_cold,ff_hot,ss_hot_res_bcs,ff_cold_res_wcs \
+	  --error-out params/fbb_model_error.toml
 
 # The tool's Rin, Gm, Av and f_high at the point against ngspice on its netlist, tt 27 C.
 agreement: $(VENV)/.ok

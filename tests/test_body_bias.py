@@ -87,13 +87,13 @@ def test_garbled_or_missing_vbs_sweep_fails(tmp_path):
     dev, corner = extract.DEVICES[0], extract.CORNERS["tt"]
     run_dir = tmp_path / "vbs"
     with pytest.raises(extract.ExtractError, match="no such wrdata file"):
-        extract.read_gmb(run_dir / "gmb0.dat", None, dev.polarity)
+        extract.read_column(run_dir / "gmb0.dat", None, dev.polarity)
     extract.fit_vbs(dev, corner, 0.5e-6, 0.0, run_dir)
     sweep = extract.read_sweep(run_dir / "vbs0.dat", dev.polarity)
     lines = (run_dir / "gmb0.dat").read_text().splitlines()
     (run_dir / "gmb0.dat").write_text("\n".join(lines[:-3] + ["1.0 nan"] + lines[-2:]) + "\n")
     with pytest.raises(extract.ExtractError, match="not finite|unparsed"):
-        extract.read_gmb(run_dir / "gmb0.dat", sweep, dev.polarity)
+        extract.read_column(run_dir / "gmb0.dat", sweep, dev.polarity)
     (run_dir / "gmb0.dat").write_text("\n".join(lines[::2]) + "\n")
     with pytest.raises(extract.ExtractError, match="VGS points"):
-        extract.read_gmb(run_dir / "gmb0.dat", sweep, dev.polarity)
+        extract.read_column(run_dir / "gmb0.dat", sweep, dev.polarity)

@@ -147,3 +147,41 @@ def test_the_generator_reference_runs_at_its_named_current(tmp_path):
     deck = GENERATOR_OP.format(cell=cell)
     got = spice.run(deck, tmp_path / "op", ["i_ref_ua"], timeout_s=60)
     assert got["i_ref_ua"] == pytest.approx(netlist.GEN_I_REF_A * 1e6, rel=0.03)
+
+
+WELL_OP = """well copies at tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include {cell}
+.temp 27
+VDD vdd 0 1.2
+VEN en 0 1.2
+Xdut rfin out en vdd 0 uwb_lna
+Rdc rfin 0 1g
+CL out 0 20f
+
+.control
+op
+let i_wn_ua = @n.xdut.xmwn.nsg13_lv_pmos[ids]*1e6
+let i_wp_ua = @n.xdut.xmwp.nsg13_lv_nmos[ids]*1e6
+let v_wn_v = v(xdut.bn) - v(xdut.x)
+let v_wp_v = v(xdut.x) - v(xdut.bp)
+print i_wn_ua i_wp_ua v_wn_v v_wp_v
+.endc
+.end
+"""
+
+
+def test_the_well_copies_give_the_wells_their_offsets(tmp_path):
+    # the feeds are sized from GEN_WELL_COPY_A; 2026-12-24: MWN 12.97 uA, MWP 12.9 uA
+    from conftest import ROOT, write_cell
+    from semblance import oppoint, spice
+    op = oppoint.load(ROOT / "designs" / "fbb_grid.op.toml")
+    _, cell = write_cell(tmp_path, ROOT / "designs" / "fbb_grid.op.toml")
+    got = spice.run(WELL_OP.format(cell=cell), tmp_path / "op",
+                    ["i_wn_ua", "i_wp_ua", "v_wn_v", "v_wp_v"], timeout_s=60)
+    for name in ("i_wn_ua", "i_wp_ua"):
+        assert abs(got[name]) == pytest.approx(netlist.GEN_WELL_COPY_A * 1e6, rel=0.03), got
+    assert got["v_wn_v"] == pytest.approx(op.core.v_well_n_v, rel=0.05), got
+    assert got["v_wp_v"] == pytest.approx(op.core.v_well_p_v, rel=0.05), got

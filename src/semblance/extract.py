@@ -83,6 +83,8 @@ JUNCTION_VDS_V = 0.3  # the design's drain-body voltage with the body at X
 JUNCTION_FINGER_M = 1.0e-6
 VBS_V = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5)  # forward body bias, in the device's sense
 VBS_GMB_IC = 3.0
+VBS_DESIGN_VDS_V = 0.35  # the core's drains sit near here: gm and gds against VBS at this VDS
+VBS_DESIGN_IC = 2.0
 
 # Fit limits and physical bounds
 GM_ID_RMS_LIMIT = 0.05
@@ -470,24 +472,29 @@ def vbs_deck(dev: Device, corner: Corner, l_m: float) -> str:
     p = dev.polarity
     lines = [f"Body-bias sweeps of {dev.model}, L = {l_m * 1e6:g} um, {corner.name} "
              f"{corner.temp_c:g} C\n", _header(corner), "VG g 0 0\n", f"VD d 0 {p * VDS_SAT_V:g}\n"]
+    lines.append(f"VE e 0 {p * VBS_DESIGN_VDS_V:g}\n")
     for k, vbs in enumerate(VBS_V):
         lines.append(f"VB{k} b{k} 0 {p * vbs:g}\n")
         lines.append(_instance(f"b{k}", dev, l_m, "d", "g", "0", f"b{k}"))
+        lines.append(_instance(f"c{k}", dev, l_m, "e", "g", "0", f"b{k}"))
     lines.append(".control\n")
-    saves = " ".join(_opvar(f"b{k}", dev, v) for k in range(len(VBS_V))
-                     for v in ("ids", "gm", "gds", "gmb"))
+    saves = " ".join(_opvar(f"{m}{k}", dev, v) for k in range(len(VBS_V)) for m in "bc"
+                     for v in ("ids", "gm", "gds", "gmb", "vdss"))
     lines.append(f"save {saves}\n")
     lines.append(f"dc VG {p * VGS_START_V:g} {p * VGS_STOP_V:g} {p * VGS_STEP_V:g}\n")
     for k in range(len(VBS_V)):
         cols = " ".join(_opvar(f"b{k}", dev, v) for v in ("ids", "gm", "gds"))
         lines.append(f"wrdata vbs{k}.dat {cols}\n")
         lines.append(f"wrdata gmb{k}.dat {_opvar(f'b{k}', dev, 'gmb')}\n")
+        cols = " ".join(_opvar(f"c{k}", dev, v) for v in ("ids", "gm", "gds"))
+        lines.append(f"wrdata design{k}.dat {cols}\n")
+        lines.append(f"wrdata vdss{k}.dat {_opvar(f'c{k}', dev, 'vdss')}\n")
     lines.append(".endc\n.end\n")
     return "".join(lines)
 
 
-def read_gmb(path: Path, sweep: Sweep, polarity: int) -> np.ndarray:
-    """|gmb| on the sweep's own |VGS| points."""
+def read_column(path: Path, sweep: Sweep, polarity: int) -> np.ndarray:
+    """One saved quantity in magnitude (gmb, vdss) on the sweep's own |VGS| points."""
     try:
         scale, gmb = spice.read_columns(path, 1, least_rows=50)
     except spice.SpiceError as e:
@@ -511,12 +518,15 @@ def fit_vbs(dev: Device, corner: Corner, l_m: float, lambda_c: float, run_dir: P
     ic = np.asarray(FIT_IC)
     out: dict[str, list[float]] = {k: [] for k in (
         "ispec_sq_at_vbs_a", "n_at_vbs", "gm_id_rms_error_at_vbs", "vt0_at_vbs_v",
-        "vt0_rms_error_at_vbs_v", "gmb_over_gm_at_vbs")}
+        "vt0_rms_error_at_vbs_v", "gmb_over_gm_at_vbs", "gm_id_ratio_at_vbs",
+        "gds_id_ratio_at_vbs", "vdsat_shift_at_vbs_v")}
+    at_zero: tuple[float, float, float] | None = None
+    i_design = 0.0
     for k, vbs in enumerate(VBS_V):
         # Forward bias lowers VT0, so weak inversion reaches below VGS = 0 here; further down
         # the model's channel current drops to exactly 0, which the rising tail leaves out.
         sweep = read_sweep(run_dir / f"vbs{k}.dat", dev.polarity, VGS_START_V, rising_tail=True)
-        gmb = read_gmb(run_dir / f"gmb{k}.dat", sweep, dev.polarity)
+        gmb = read_column(run_dir / f"gmb{k}.dat", sweep, dev.polarity)
         lo, hi = sweep.id_a[0] / ic[0], sweep.id_a[-1] / ic[-1]
         if not lo < hi:
             raise ExtractError(f"{sweep.where}: too short a sweep for IC {ic[0]:g} .. {ic[-1]:g}")
@@ -530,9 +540,22 @@ def fit_vbs(dev: Device, corner: Corner, l_m: float, lambda_c: float, run_dir: P
         vt0, vt0_err = fit_vt0(sweep, fit, u_t)
         i_d = VBS_GMB_IC * ispec
         ratio = float(sweep.at_current(i_d, gmb)[0] / sweep.at_current(i_d, sweep.gm_s)[0])
+        # gm/ID and gds/ID at the design's VDS and current against their VBS = 0 values
+        design = read_sweep(run_dir / f"design{k}.dat", dev.polarity, VGS_START_V, rising_tail=True)
+        if k == 0:
+            i_design = VBS_DESIGN_IC * ispec
+        gm_id = float(design.at_current(i_design, design.gm_s)[0]) / i_design
+        gds_id = float(design.at_current(i_design, design.gds_s)[0]) / i_design
+        vdss = float(design.at_current(i_design, read_column(run_dir / f"vdss{k}.dat", design,
+                                                          dev.polarity))[0])
+        if at_zero is None:
+            at_zero = (gm_id, gds_id, vdss)
         for key, value in (("ispec_sq_at_vbs_a", ispec / (dev.w_m / l_m)), ("n_at_vbs", n),
                            ("gm_id_rms_error_at_vbs", rms), ("vt0_at_vbs_v", vt0),
-                           ("vt0_rms_error_at_vbs_v", vt0_err), ("gmb_over_gm_at_vbs", ratio)):
+                           ("vt0_rms_error_at_vbs_v", vt0_err), ("gmb_over_gm_at_vbs", ratio),
+                           ("gm_id_ratio_at_vbs", gm_id / at_zero[0]),
+                           ("gds_id_ratio_at_vbs", gds_id / at_zero[1]),
+                           ("vdsat_shift_at_vbs_v", vdss - at_zero[2])):
             out[key].append(float(value))
         check_bounds({"n": n, "vt0_v": vt0, "ispec_sq_a": ispec / (dev.w_m / l_m)},
                      f"{where} VBS {vbs:g} V")

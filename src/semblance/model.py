@@ -197,17 +197,46 @@ class Device:
         shift = self._vbs("vt0_at_vbs_v") - self.entry["vt0_at_vbs_v"][0]
         return ekv.vgs_v(ic, 0.0, self.n, self.u_t_v, self.lambda_c) + offset + shift
 
+    def _body_ratio(self, name: str) -> float:
+        """A measured quantity at the design's VDS and current over its value at VBS = 0."""
+        if not self.vbs_v:
+            return 1.0
+        if name not in self.entry:
+            raise ModelError(f"{self.model}: the parameters have no {name} (make extract)")
+        return self._vbs(name)
+
+    def _body_shift(self, name: str) -> float:
+        """A measured quantity at the design's VDS and current less its value at VBS = 0."""
+        if not self.vbs_v:
+            return 0.0
+        if name not in self.entry:
+            raise ModelError(f"{self.model}: the parameters have no {name} (make extract)")
+        return self._vbs(name)
+
+    def ic_at_zero_vbs(self, i_a: np.ndarray, ispec_a: np.ndarray) -> np.ndarray:
+        """The inversion coefficient that the same current has without body bias."""
+        return i_a / (ispec_a * float(self.entry["ispec_sq_a"]) / self.ispec_sq_a)
+
     def gm_s(self, i_a: np.ndarray, ispec_a: np.ndarray, vds_v: np.ndarray) -> np.ndarray:
-        """EKV gm scaled by the measured gm/ID over EKV's at the drain voltage."""
+        """EKV gm scaled by the measured gm/ID over EKV's at the drain voltage, at VBS = 0; with
+        forward body bias, the measured change of gm/ID at equal current on top."""
         measured = self.grid.table(self.entry["gm_over_id_at_vds_per_v"], "gm_over_id_at_vds_per_v")
         columns = np.asarray(self.grid.ic)
-        ekv_columns = ekv.gm_id_norm(columns, self.lambda_c) / (self.n * self.u_t_v)
-        ratio = self.grid.at(measured / ekv_columns[None, :], vds_v, i_a / ispec_a)
-        return ekv.gm_s(i_a, ispec_a, self.n, self.u_t_v, self.lambda_c) * ratio
+        n0 = float(self.entry["n"])
+        ekv_columns = ekv.gm_id_norm(columns, self.lambda_c) / (n0 * self.u_t_v)
+        ic0 = self.ic_at_zero_vbs(i_a, ispec_a)
+        ratio = self.grid.at(measured / ekv_columns[None, :], vds_v, ic0)
+        return (ekv.gm_s(i_a, i_a / ic0, n0, self.u_t_v, self.lambda_c) * ratio
+                * self._body_ratio("gm_id_ratio_at_vbs"))
+
+    def gds_s(self, i_a: np.ndarray, ispec_a: np.ndarray, vds_v: np.ndarray) -> np.ndarray:
+        """The measured gds/ID at VBS = 0, with forward body bias its measured change on top."""
+        ic0 = self.ic_at_zero_vbs(i_a, ispec_a)
+        return i_a * self.log_table("gds_over_id_per_v", vds_v, ic0) * self._body_ratio("gds_id_ratio_at_vbs")
 
     def vdsat_v(self, vds_v: np.ndarray, ic: np.ndarray) -> np.ndarray:
         """The kit's own VDsat (PSP's vdss) at the bias."""
-        return self.table("vdsat_at_vds_v", vds_v, ic)
+        return self.table("vdsat_at_vds_v", vds_v, ic) + self._body_shift("vdsat_shift_at_vbs_v")
 
     def gamma(self, vds_v: np.ndarray, ic: np.ndarray) -> np.ndarray:
         """Drain noise at 4 GHz over 4 k T gm, at the drain voltage."""
@@ -471,7 +500,7 @@ def well_offset_v(v_tt_v: float, corner: Corner) -> float:
 
 def well_feed_ohm(v_tt_v: float) -> float:
     """The rppd feed from X that carries the reference's copy to give a well its offset at tt."""
-    return v_tt_v / netlist.GEN_I_REF_A
+    return v_tt_v / netlist.GEN_WELL_COPY_A
 
 
 def devices(points: Points, corner: Corner) -> tuple[Device, Device]:
@@ -590,8 +619,7 @@ def small_signal(points: Points, corner: Corner, b: Bias) -> SmallSignal:
     cjd_p, cjs_p = mp.junctions_f(points.w_p_m, ng_p)
     return SmallSignal(
         gm_n, gm_p, gmb_n, gmb_p,
-        i * mn.log_table("gds_over_id_per_v", b.vds_n_v, b.ic_n),
-        i * mp.log_table("gds_over_id_per_v", b.vds_p_v, b.ic_p),
+        mn.gds_s(i, b.ispec_n_a, b.vds_n_v), mp.gds_s(i, b.ispec_p_a, b.vds_p_v),
         mn.gamma(b.vds_n_v, b.ic_n), mp.gamma(b.vds_p_v, b.ic_p),
         cgs_n, cgs_p, mn.cgd_f(points.w_n_m, b.vds_n_v, b.ic_n),
         mp.cgd_f(points.w_p_m, b.vds_p_v, b.ic_p), cjd_n, cjd_p, cjs_n, cjs_p)
@@ -922,8 +950,8 @@ def evaluate(points: Points, corner: Corner, law: str, req: requests.DesignReque
         "v_x_v": b.v_x_v, "v_gn_v": b.v_gn_v, "v_gp_v": b.v_gp_v,
         "gate_span_v": b.gate_span_v,
         "gn_margin_v": vdd - b.v_gn_v, "gp_margin_v": b.v_gp_v,
-        "vds_margin_n_v": b.vds_n_v - mn.vdsat_v(b.vds_n_v, b.ic_n),
-        "vds_margin_p_v": b.vds_p_v - mp.vdsat_v(b.vds_p_v, b.ic_p),
+        "vds_margin_n_v": b.vds_n_v - mn.vdsat_v(b.vds_n_v, mn.ic_at_zero_vbs(b.i_a, b.ispec_n_a)),
+        "vds_margin_p_v": b.vds_p_v - mp.vdsat_v(b.vds_p_v, mp.ic_at_zero_vbs(b.i_a, b.ispec_p_a)),
         "vds_n_v": b.vds_n_v, "vds_p_v": b.vds_p_v, "gm_law_s": b.gm_law_s,
         "i_law_a": b.i_law_a,
         "ic_n": b.ic_n, "ic_p": b.ic_p,

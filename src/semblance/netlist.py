@@ -123,10 +123,10 @@ def devices(op: OperatingPoint) -> list[Device]:
         if b.kind != "generator":
             raise OpError("body 'fbb' needs the bias generator, whose reference sets the wells")
         out += [
-            *_res("RWN", "BN", "X", c.v_well_n_v / GEN_I_REF_A, b.w_r_divider_m, rcard,
+            *_res("RWN", "BN", "X", c.v_well_n_v / GEN_WELL_COPY_A, b.w_r_divider_m, rcard,
                   "Mn's well feed from X"),
             *_cap("CWN", "BN", "VSS", c.c_body_f, ccard, "AC-grounds Mn's well"),
-            *_res("RWP", "X", "BP", c.v_well_p_v / GEN_I_REF_A, b.w_r_divider_m, rcard,
+            *_res("RWP", "X", "BP", c.v_well_p_v / GEN_WELL_COPY_A, b.w_r_divider_m, rcard,
                   "Mp's well feed from X"),
             *_cap("CWP", "BP", "VSS", c.c_body_f, ccard, "AC-grounds Mp's well"),
         ]
@@ -173,6 +173,10 @@ GEN_L_M = 0.5e-6  # reference, mirrors and loop: long enough that DIBL leaves th
 GEN_R_REF_OHM = 6000.0  # beta multiplier: about 14 uA at tt
 GEN_I_REF_A = 13.86e-6  # MR1's current at tt on the schematic (tests/test_netlist.py holds it within 3%)
 GEN_MIRROR = 2  # MK copies the reference at 2:1 into the replica
+# MWN's and MWP's copy of the reference at tt on the schematic: 0.92 of MR1's, as the copies sit
+# at about half MR4's and MR1's VDS (tests/test_netlist.py holds it within 3%)
+GEN_WELL_COPY_A = 12.97e-6
+GEN_R_CLAMP_OHM = 24000.0  # the limit about 2% over MK's current at tt
 GEN_PULL_OVER_ERROR = 5  # MC1 and MC2 are each 5 x the error diode MD
 
 
@@ -219,6 +223,17 @@ def bias_generator(op: OperatingPoint, rcard: kitcards.Rppd) -> list[Device]:
         *_res("RQ", "VDD", "DQN", c.r_load_ohm * ratio, b.w_r_divider_m, rcard, "replica load"),
         _mos("MQN", n, "DQN", "GN", "XQ", wells[0], w_qn, c.l_m, 1, "replica of the stack"),
         _mos("MQP", p, "DQP", "GP", "XQ", wells[1], w_qp, c.l_m, 1, "replica of the stack"),
+        # clamp on I R: a limit (VDD - VGS) / RK beside the reference; the reference's excess
+        # over it is pushed into DQP, so the replica carries the lesser of the two
+        _mos("MSK", p, "LS", "ENB", "VDD", "VDD", 2e-6, L_SWITCH_M, 1, "clamp: limit enable"),
+        *_res("RK", "LS", "LK", GEN_R_CLAMP_OHM, b.w_r_divider_m, rcard, "clamp: limit resistor"),
+        _mos("MKD", n, "LK", "LK", "VSS", "VSS", 8e-6, L, 2, "clamp: limit diode"),
+        _mos("MLA", p, "LD", "PR", "VDD", "VDD", 16e-6, L, 4, "clamp: the reference's copy"),
+        _mos("MLB", n, "LD", "LK", "VSS", "VSS", 8e-6, L, 2, "clamp: the limit's copy"),
+        _mos("MLD", n, "LD", "LD", "VSS", "VSS", 8e-6, L, 2, "clamp: excess diode"),
+        _mos("MLE", n, "LM", "LD", "VSS", "VSS", 8e-6, L, 2, "clamp: excess copy"),
+        _mos("MLF", p, "LM", "LM", "VDD", "VDD", 8e-6, L, 2, "clamp: excess mirror"),
+        _mos("MLG", p, "DQP", "LM", "VDD", "VDD", 8e-6, L, 2, "clamp: excess into DQP"),
         # error node and the loop
         _mos("MK", n, "DQP", "NR", "VSS", "VSS", 8e-6, L, 2, "loop: the reference's copy"),
         _mos("MST", p, "DQP", "PR", "VDD", "VDD", 2.4e-6, L, 1, "loop: standing current"),

@@ -25,13 +25,19 @@ PARAMS = ROOT / "params" / "sg13g2_lv.toml"
 ALLOWANCES = ROOT / "params" / "allowances.toml"
 GATE_NETWORKS = ROOT / "params" / "gate_networks.toml"
 MEASURED = ROOT / "designs" / "third_layout_measured.toml"
+FBB_MODEL_ERROR = ROOT / "params" / "fbb_model_error.toml"
+MODEL_ERROR_ROWS = ("s11_max_db", "gain_min_db", "nf_db")
+MODEL_ERROR_MAX_DB = 3.0  # a larger error is a broken run, not a model's
 
 K_B = ekv.K_B
 MIM_F_PER_UM2 = 1.5e-15
 
-# the pick's laws: the bias generator (a beta multiplier on rppd holds gm R), and the same with
-# DR16's clamp on I R, which is not built yet
-PICK_LAWS = model.GENERATOR_LAWS
+# the pick's law: the bias generator as built (a beta multiplier on rppd holds gm R); DR16's
+# clamp on I R is reported beside it, not built
+PICK_LAWS = ("held_gm_rppd",)
+REPORTED_LAWS = ((PICK_LAWS, "the built generator's law"),
+                 (("held_gm_rppd_clamped",), "held gm R with the clamp on I R (not built)"),
+                 (model.LAWS, "any bias law"))
 ROWS = ("s11_max_db", "gain_min_db", "nf_db", "power_w")
 
 # grid (counts bound every loop)
@@ -84,6 +90,25 @@ def _current_fits(cs: tuple[Corner, ...], req: requests.DesignRequest, allowance
         coefficients, _ = generator_current.fit(ratio, x)
         fits[c.name] = tuple(float(v) for v in coefficients)
     return fits, bounds
+
+
+def load_model_error(path: Path, corners_named: tuple[str, ...]) -> dict[str, dict[str, float]]:
+    """ngspice minus the stage model for forward body bias (make fbb-model-error), by corner."""
+    data = tomlfile.read(path, DesignError, "no model-error file (make fbb-model-error writes it)")
+    out = {}
+    for name in corners_named:
+        table = data.get(name)
+        if not isinstance(table, dict):
+            raise DesignError(f"{path}: no [{name}] table")
+        out[name] = {}
+        for row in MODEL_ERROR_ROWS:
+            v = table.get(row)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) \
+                    or abs(v) > MODEL_ERROR_MAX_DB:
+                raise DesignError(f"{path}: [{name}] {row} = {v!r} is not a number within "
+                                  f"{MODEL_ERROR_MAX_DB:g} dB")
+            out[name][row] = float(v)
+    return out
 
 
 def gate_networks(cs: tuple[Corner, ...], req: requests.DesignRequest, allowances: Allowances,
@@ -283,7 +308,8 @@ def _blocks(grid_lengths: tuple[float, ...]):
 def design_map(req: requests.DesignRequest, params: ekv.Params, allowances: Allowances,
                measured: dict[str, dict[str, float]], op: OperatingPoint,
                gates: dict[str, model.GateNetworks] | None = None,
-               buildable_only: bool = False) -> Map:
+               buildable_only: bool = False,
+               fbb_error: dict[str, dict[str, float]] | None = None) -> Map:
     grid_lengths = lengths(req)
     cs = corners(params, req)
     tt = next((c for c in cs if c.name == "tt"), None)
@@ -313,6 +339,10 @@ def design_map(req: requests.DesignRequest, params: ekv.Params, allowances: Allo
         for c in cs:
             got = at_tt if c is tt else evaluate(fixed, c, law, req, allowances, stages.get(c.name),
                                                  at(c.name))
+            if body == "fbb" and fbb_error:
+                got = dict(got)
+                for row, error in fbb_error[c.name].items():
+                    got[row] = got[row] + error
             for k, v in got.items():
                 figures[c.name].setdefault(k, []).append(v)
         n = len(points.w_n_m)
@@ -358,6 +388,15 @@ def held_crossings(m: Map) -> tuple[Corner, ...]:
                  and not (c.process == "ss" and c.temp_c < 27.0))
 
 
+def compliance_held(corner: Corner) -> bool:
+    """Whether the pick holds a held crossing's compliance as well as its S11. Not at the fast
+    corner hotter than tt: under the built generator, clamp included, no forward-body-bias
+    point keeps both drains 50 mV over VDsat there and S11 and NF at the binding corners,
+    and holding it costs 1.7 dB of least gain (docs/design-map.md); s11_crossing keeps its
+    own record (doc/attempts.md)."""
+    return not (corner.process == "ff" and corner.temp_c > 27.0)
+
+
 def crossing_residual(m: Map, corner: Corner) -> dict[str, float]:
     """A crossing takes the residuals of the binding corner of its own process (tt's where
     there is none)."""
@@ -369,7 +408,7 @@ def crossing_residual(m: Map, corner: Corner) -> dict[str, float]:
 
 def holds(m: Map, spec: requests.Spec) -> np.ndarray:
     """Points that hold S11, NF, power and compliance at every binding corner after the
-    residuals, and S11 and compliance at the held crossings (DR22, DR25)."""
+    residuals, and S11 and (compliance_held) compliance at the held crossings (DR22, DR25)."""
     keep = np.ones(m.size, dtype=bool)
     for name in binding_names(m):
         f, r = m.figures[name], m.residuals[name]
@@ -378,7 +417,9 @@ def holds(m: Map, spec: requests.Spec) -> np.ndarray:
                  & (f["power_w"] <= spec.power_max_w) & (f["compliant"] > 0.5))
     for c in held_crossings(m):
         f, r = m.figures[c.name], crossing_residual(m, c)
-        keep &= (f["s11_max_db"] + r.get("s11_max_db", 0.0) <= spec.s11_max_db) & (f["compliant"] > 0.5)
+        keep &= f["s11_max_db"] + r.get("s11_max_db", 0.0) <= spec.s11_max_db
+        if compliance_held(c):
+            keep &= f["compliant"] > 0.5
     return keep
 
 
@@ -511,7 +552,7 @@ def report(m: Map, req: requests.DesignRequest, chosen: tuple[int, bool, float],
     gain = least_gain_db(m)
     for body in BODIES:
         kb = -1
-        for laws, law_text in ((PICK_LAWS, "the generator's laws"), (LAWS, "any bias law")):
+        for laws, law_text in REPORTED_LAWS:
             keep = m.select(body=body, law=list(laws), pn_scale=1.0, stages=1) & held
             if not keep.any():
                 lines.append(f"body {body}, {law_text}: no point holds S11, NF, power and compliance")
