@@ -209,8 +209,8 @@ study-accuracy: $(VENV)/.ok
 agreement: $(VENV)/.ok
 	$(PY) -m semblance agreement --op $(OP)
 
-# The bias generator's turn-on after EN rises, by C_dec dV / I_ch and the loop's tail, at every
-# corner of the request.
+# The bias generator's turn-on after EN rises, by C_dec dV / I_ch and the loop's tail, and on an
+# fbb point the wells' R_w C_w charge, at every corner of the request.
 turn-on: $(VENV)/.ok
 	$(PY) -m semblance.turn_on $(OP)
 

@@ -4,6 +4,8 @@ uwb_lna enable bench: turn-on time of the 4 GHz gain after the EN edge and after
 * gain is the transducer gain 2 V(out)/V(emf) as in the S-parameter bench.
 * The .op and .ac take the sources' dc values (EN high). The first transient steps EN at
 * 10 ns with VDD steady, the second ramps VDD from 0 in 100 ns with EN tied to it.
+* The wells are read on the block's own nets X, BN and BP, which signoff's extraction keeps
+* under the schematic's names. A netlist without them stops the run with ngspice's error.
 VDD vdd 0 dc {vdd} pwl(0 {vdd} 300n {vdd})
 VEN en 0 dc {vdd} pwl(0 0 10n 0 10.1n {vdd})
 Vemf emf 0 dc 0 ac 1 sin(0 1m 4g)
@@ -19,6 +21,9 @@ let i_core_ua = -i(VDD)*1e6
 print i_core_ua
 let supply = v(vdd)
 set supply = "$&supply"
+* the stack's settled drop across its load, from VDD to OUT
+let drop_on = v(vdd) - v(out)
+set drop_on = "$&drop_on"
 
 * settled gain
 ac lin 1 4g 4g
@@ -53,7 +58,7 @@ foreach run 1 2
   tran 10p 300n 0 10p
   let reached = vecmax(time)
   set reached = "$&reached"
-  linearize v(out) v(emf)
+  linearize v(out) v(emf) v(vdd) v(xdut.x) v(xdut.bn) v(xdut.bp)
 
   * envelope per period
   let points = 25
@@ -98,7 +103,41 @@ foreach run 1 2
           else
             let $figure = ((last + 1)*250p - $start)*1e9
             print $figure
+            if $run eq 1
+              let at = (last + 1)*points
+              let well_n_at_t_on_mv = (v(xdut.bn)[at] - v(xdut.x)[at])*1e3
+              let well_p_at_t_on_mv = (v(xdut.x)[at] - v(xdut.bp)[at])*1e3
+              print well_n_at_t_on_mv well_p_at_t_on_mv
+            end
           end
+        end
+      end
+    end
+  end
+
+  * Forward bias of each well while the stack is off on the ramp, that is before the drop
+  * across its load first reaches 10% of the settled drop. The supply current would not do,
+  * because it passes 10% while the generator charges the gates' decoupling, before the stack
+  * conducts.
+  if $run eq 2
+    let drop = v(vdd) - v(out)
+    let step = vector(length(time))
+    let on = drop ge 0.1*$drop_on
+    let first = vecmin(on*step + (1 - on)*length(time))
+    let forward_n = (v(xdut.bn) - v(xdut.x))*1e3
+    let forward_p = (v(xdut.x) - v(xdut.bp))*1e3
+    if $drop_on le 0
+      echo $label: the stack draws nothing when settled, so it has no off state to read
+    else
+      if first ge length(time)
+        echo $label: the stack never reaches 10% of its settled current
+      else
+        if first eq 0
+          echo $label: the stack draws 10% of its settled current from the start
+        else
+          let well_n_off_max_mv = vecmax(forward_n[0, first - 1])
+          let well_p_off_max_mv = vecmax(forward_p[0, first - 1])
+          print well_n_off_max_mv well_p_off_max_mv
         end
       end
     end

@@ -101,3 +101,66 @@ def test_a_missing_standin_fails(tmp_path):
     assert not (CASES / "enable_missing.spice").exists()
     with pytest.raises(spice.SpiceError):
         run_bench(tmp_path, "enable_missing.spice")
+
+
+# the wells
+WELLS = ["well_n_at_t_on_mv", "well_p_at_t_on_mv"]
+OFF = ["well_n_off_max_mv", "well_p_off_max_mv"]
+# the ramp stand-in's stack passes 10% of its drop where tanh(40 (V - 0.6)) = -0.8, at 47.71 ns
+STACK_ON_NS = (0.6 - math.atanh(0.8) / 40) / 1.2 * 100
+RAMP = {"swing": 0.6, "lead": 0, "well_step": 200, "p_early": 0.15}
+
+
+def test_the_wells_are_read_at_t_on(tmp_path):
+    got = run_bench(tmp_path, "enable_wells.spice", ["t_on_ns", *WELLS])
+    charged = 1 - math.exp(-(got["t_on_ns"] - HALF_RISE_NS) / 50)
+    assert got["well_n_at_t_on_mv"] == pytest.approx(250 * charged, abs=0.5)
+    assert got["well_p_at_t_on_mv"] == pytest.approx(300 * charged, abs=0.5)
+
+
+def test_the_wells_off_the_ramp_take_the_greatest_forward_bias_before_the_stack_draws(tmp_path):
+    # BN climbs with the supply to its last sample before the stack draws, BP sits at 150 mV early
+    got = run_bench(tmp_path, "enable_wells_ramp.spice", OFF, **RAMP)
+    assert got["well_n_off_max_mv"] == pytest.approx(100 * STACK_ON_NS / 100, abs=0.2)
+    assert got["well_p_off_max_mv"] == pytest.approx(150, abs=0.01)
+
+
+@pytest.mark.parametrize("offset_ns, counted", [(-0.5, True), (0.5, False)])
+def test_a_forward_step_counts_only_before_the_stack_draws(tmp_path, offset_ns, counted):
+    got = run_bench(tmp_path, "enable_wells_ramp.spice", OFF,
+                    **(RAMP | {"well_step": round(STACK_ON_NS + offset_ns, 2)}))
+    ramp_mv = 100 * STACK_ON_NS / 100
+    assert got["well_n_off_max_mv"] == pytest.approx(ramp_mv + 200 * counted, abs=0.2)
+
+
+@pytest.mark.parametrize("early_v, greatest_mv", [(0.15, 150), (-0.15, -100)])
+def test_the_greater_of_an_early_and_a_late_bias_is_taken_even_when_reverse(tmp_path, early_v,
+                                                                          greatest_mv):
+    got = run_bench(tmp_path, "enable_wells_ramp.spice", ["well_p_off_max_mv"],
+                    **(RAMP | {"p_early": early_v}))
+    assert got["well_p_off_max_mv"] == pytest.approx(greatest_mv, abs=0.01)
+
+
+@pytest.mark.parametrize("params, says", [
+    ({"lead": 0.1}, "the stack draws 10% of its settled current from the start"),
+    ({"swing": 0, "lead": -0.1}, "the stack draws nothing when settled")])
+def test_a_stack_without_an_off_state_gives_no_well_figure(tmp_path, params, says):
+    with pytest.raises(spice.SpiceError, match="well_n_off_max_mv"):
+        run_bench(tmp_path, "enable_wells_ramp.spice", OFF, **(RAMP | params))
+    assert says in log(tmp_path)
+
+
+def test_a_stack_that_never_draws_on_the_ramp_gives_no_well_figure(tmp_path):
+    with pytest.raises(spice.SpiceError, match="well_n_off_max_mv"):
+        run_bench(tmp_path, "enable_wells_stuck.spice", OFF)
+    assert "the stack never reaches 10% of its settled current" in log(tmp_path)
+
+
+def test_no_t_on_gives_no_wells_at_t_on(tmp_path):
+    with pytest.raises(spice.SpiceError, match="well_n_at_t_on_mv, well_p_at_t_on_mv"):
+        run_bench(tmp_path, "enable_dead.spice", WELLS)
+
+
+def test_a_netlist_without_the_well_nets_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no such vector"):
+        run_bench(tmp_path, "enable_no_wells.spice", [*WELLS, *OFF])

@@ -277,6 +277,10 @@ class Points:
     r_body_ohm: float = R_BODY_OHM
     c_body_f: float = C_BODY_F
     w_r_m: np.ndarray | None = None  # rppd width of the loads, else from the current
+    # fbb: the share of each well's offset reached while the wells charge after EN (turn-on);
+    # the feeds in the network stay as drawn
+    well_share_n: float = 1.0
+    well_share_p: float = 1.0
 
 
 @dataclass(frozen=True)
@@ -474,7 +478,8 @@ def devices(points: Points, corner: Corner) -> tuple[Device, Device]:
     u_t = ekv.thermal_voltage_v(corner.temp_c)
     vbs_n, vbs_p = points.vbs_n_v, points.vbs_p_v
     if points.body == "fbb":
-        vbs_n, vbs_p = well_offset_v(vbs_n, corner), well_offset_v(vbs_p, corner)
+        vbs_n = well_offset_v(vbs_n, corner) * points.well_share_n
+        vbs_p = well_offset_v(vbs_p, corner) * points.well_share_p
     return (Device(entry(corner, "sg13_lv_nmos", points.l_m), vbs_n, u_t, "sg13_lv_nmos",
                    corner.grid),
             Device(entry(corner, "sg13_lv_pmos", points.l_m), vbs_p, u_t, "sg13_lv_pmos",

@@ -3,8 +3,11 @@
 With EN low GN sits at VSS and GP at VDD. When EN rises, each gate's top switch (MSWN for GN,
 MSWP for GP) and its top resistor carry the current that charges the gate's decoupling. While
 the switch limits that current, the gate slews at I_ch / C_dec; then the loop, which holds the
-gate at I R_top, settles it with the time constant R_top C_dec. t_on is the later gate's time
-to come within the gate error that costs 1 dB of gain. The reference's own start is left out.
+gate at I R_top, settles it with the time constant R_top C_dec. With forward body bias each
+well also starts at X and charges towards its offset through its feed, V_off (1 - exp(-t / R_w
+C_w)), because the reference's copy is a current source into it. t_on is the later of the
+gates' time and the wells' time, each to come within the error that costs 1 dB of gain. The
+reference's own start is left out.
 """
 
 from __future__ import annotations
@@ -17,13 +20,14 @@ from pathlib import Path
 
 import numpy as np
 
-from semblance import ekv, netlist, oppoint, optimise, request
+from semblance import ekv, kit as kitcards, model, netlist, oppoint, optimise, request
 from semblance.netlist import Device
 from semblance.oppoint import OperatingPoint
 
 ROOT = Path(__file__).resolve().parents[2]
 ENABLE_SWITCH = "MSWP"  # the named enable switch: GP's, the slower gate
 GATES = {"GN": ("MSWN", "MDN"), "GP": (ENABLE_SWITCH, "MDP")}  # gate: top switch, decoupling
+WELLS = {"BN": ("RWN", "CWN"), "BP": ("RWP", "CWP")}  # well: feed from X, decoupling
 BAND_DB = 1.0
 BISECTIONS = 40
 
@@ -97,6 +101,94 @@ def band_v(points: optimise.Points, corner: optimise.Corner, req, allowances: op
     return (lo + hi) / 2
 
 
+def well_time_s(r_feed_ohm: float, c_well_f: float, share: float) -> float:
+    """Time for a well that starts at X to reach share of its offset: -R_w C_w ln(1 - share)."""
+    for name, value in (("R_w", r_feed_ohm), ("C_w", c_well_f)):
+        if not math.isfinite(value) or value <= 0:
+            raise TurnOnError(f"{name} = {value!r} must be a positive number")
+    if not math.isfinite(share) or not 0 <= share < 1:
+        raise TurnOnError(f"share = {share!r} must lie in [0, 1)")
+    return -r_feed_ohm * c_well_f * math.log1p(-share)
+
+
+def wells_time_s(gain_db, wells: tuple[tuple[float, float], ...], target_db: float) -> float:
+    """The time at which the wells, (R_w, C_w) each and charging together, bring the least gain
+    up to target_db. gain_db takes each well's share of its offset."""
+    slower = max(wells, key=lambda w: w[0] * w[1])
+
+    def at(share: float) -> float:
+        t = well_time_s(*slower, share)
+        return gain_db(*(-math.expm1(-t / (r * c)) for r, c in wells))
+
+    if at(0.0) >= target_db:
+        return 0.0
+    lo, hi = 0.0, 1 - 1e-9
+    if at(hi) < target_db:
+        raise TurnOnError("the wells never bring the gain within the band")
+    for _ in range(BISECTIONS):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if at(mid) < target_db else (lo, mid)
+    return well_time_s(*slower, (lo + hi) / 2)
+
+
+@dataclass(frozen=True)
+class WellTurnOn:
+    well: str
+    feed: str
+    r_feed_ohm: float
+    c_well_f: float  # the decap, the core device's junctions and the wells' wiring
+    offset_v: float  # at the corner, PTAT
+    share: float  # of the offset at the wells' time
+    t_on_s: float
+
+
+def _feed_ohm(devs: dict[str, Device], name: str, card: kitcards.Rppd) -> float:
+    # RWN alone or its segments RWN1, RWN2...
+    segments = [d for key, d in devs.items() if key == name or (key.startswith(name) and key[len(name):].isdigit())]
+    if not segments:
+        raise TurnOnError(f"the device table has no {name}: a forward-biased well needs its feed from X")
+    return sum(netlist.rppd_ohm(1, float(d.params["l"]), float(d.params["w"]), card) for d in segments)
+
+
+def _decap_f(devs: dict[str, Device], name: str, card: kitcards.Cmim) -> float:
+    # CWN alone or its plates CWNA, CWNB...
+    plates = [d for key, d in devs.items()
+              if key == name or (key.startswith(name) and len(key) == len(name) + 1 and key[-1].isupper())]
+    if not plates:
+        raise TurnOnError(f"the device table has no {name}: a forward-biased well needs its decoupling")
+    total = 0.0
+    for d in plates:
+        w_um, l_um = float(d.params["w"]) * 1e6, float(d.params["l"]) * 1e6
+        total += card.c_area_f_per_um2 * w_um * l_um + card.c_perim_f_per_um * 2 * (w_um + l_um)
+    return total
+
+
+def wells_at_corner(op: OperatingPoint, corner: optimise.Corner, req, allowances: optimise.Allowances,
+                    points: optimise.Points, gates_v: tuple[float, float]) -> list[WellTurnOn]:
+    """Both wells' charge after EN at one corner, gates held in place, as one time."""
+    devs = {d.name: d for d in netlist.devices(op)}
+    rcard = kitcards.rppd("res_typ", op.kit)
+    ccard = kitcards.cmim("cap_typ", op.kit)
+    mn, mp = model.devices(points, corner)
+    junctions = (sum(mn.junctions_f(points.w_n_m, points.ng_n))[0],
+                 sum(mp.junctions_f(points.w_p_m, points.ng_p))[0])
+    parts = []
+    for (well, (feed, decap)), junction_f in zip(WELLS.items(), junctions):
+        r_feed = _feed_ohm(devs, feed, rcard) * corner.r_scale
+        c_well = _decap_f(devs, decap, ccard) * corner.c_scale + float(junction_f) + allowances.body_wiring_f
+        parts.append((well, feed, r_feed, c_well))
+    held = replace(points, v_gn_v=np.array([gates_v[0]]), v_gp_v=np.array([gates_v[1]]))
+
+    def gain(share_n: float, share_p: float) -> float:
+        charged = replace(held, well_share_n=share_n, well_share_p=share_p)
+        return float(optimise.evaluate(charged, corner, "held_gates", req, allowances)["gain_min_db"][0])
+
+    t = wells_time_s(gain, tuple((r, c) for _, _, r, c in parts), gain(1.0, 1.0) - BAND_DB)
+    offsets = (model.well_offset_v(points.vbs_n_v, corner), model.well_offset_v(points.vbs_p_v, corner))
+    return [WellTurnOn(well, feed, r, c, offset, -math.expm1(-t / (r * c)), t)
+            for (well, feed, r, c), offset in zip(parts, offsets)]
+
+
 @dataclass(frozen=True)
 class GateTurnOn:
     gate: str
@@ -117,9 +209,19 @@ def _device(devs: dict[str, Device], name: str) -> Device:
     return devs[name]
 
 
+@dataclass(frozen=True)
+class CornerTurnOn:
+    gates: list[GateTurnOn]
+    wells: list[WellTurnOn]  # empty unless the wells are forward-biased
+
+    @property
+    def t_on_s(self) -> float:
+        return max(p.t_on_s for p in [*self.gates, *self.wells])
+
+
 def at_corner(op: OperatingPoint, corner: optimise.Corner, req, allowances: optimise.Allowances,
-              points: optimise.Points) -> list[GateTurnOn]:
-    """Both gates' turn-on at one corner, gates where the built law puts them there."""
+              points: optimise.Points) -> CornerTurnOn:
+    """Both gates' and both wells' turn-on at one corner, gates where the built law puts them."""
     if op.bias.kind != "generator" or op.bias.r_top_ohm is None:
         raise TurnOnError(f"bias kind '{op.bias.kind}' has no top resistors to estimate")
     devs = {d.name: d for d in netlist.devices(op)}
@@ -139,12 +241,13 @@ def at_corner(op: OperatingPoint, corner: optimise.Corner, req, allowances: opti
         band = band_v(points, corner, req, allowances, gate, gates_v)
         out.append(GateTurnOn(gate, switch_name, c_dec, dv, rest, i_sat, min(i_sat, vdd / r_top),
                               r_top, band, t_on_s(c_dec, dv, rest, i_sat, r_top, band)))
-    return out
+    wells = wells_at_corner(op, corner, req, allowances, points, gates_v) if op.core.body == "fbb" else []
+    return CornerTurnOn(out, wells)
 
 
 def estimate(op: OperatingPoint, req, params: ekv.Params,
-             allowances: optimise.Allowances) -> dict[str, list[GateTurnOn]]:
-    """Each corner of the request (crossings included) to its two gates' turn-on."""
+             allowances: optimise.Allowances) -> dict[str, CornerTurnOn]:
+    """Each corner of the request (crossings included) to its gates' and wells' turn-on."""
     cs = optimise.corners(params, req)
     tt = next((c for c in cs if c.name == "tt"), None)
     if tt is None:
@@ -153,17 +256,25 @@ def estimate(op: OperatingPoint, req, params: ekv.Params,
     return {c.name: at_corner(op, c, req, allowances, points) for c in cs}
 
 
-def report(found: dict[str, list[GateTurnOn]]) -> str:
+def report(found: dict[str, CornerTurnOn]) -> str:
     lines = [f"{'corner':<20} {'gate':<4} {'switch':<6} {'C_dec pF':>8} {'dV V':>6} {'I_sat uA':>9} "
              f"{'I_ch uA':>8} {'R_top':>6} {'band mV':>7} {'t_on ns':>7}"]
-    for name, gates in found.items():
-        for g in gates:
+    for name, part in found.items():
+        for g in part.gates:
             lines.append(f"{name:<20} {g.gate:<4} {g.switch:<6} {g.c_dec_f * 1e12:8.3f} {g.dv_v:6.3f} "
                          f"{g.i_sat_a * 1e6:9.1f} {g.i_ch_a * 1e6:8.1f} {g.r_top_ohm:6.0f} "
                          f"{g.band_v * 1e3:7.1f} {g.t_on_s * 1e9:7.2f}")
-    for name, gates in found.items():
-        print_name = f"t_on_{name}_ns"
-        lines.append(f"{print_name} = {max(g.t_on_s for g in gates) * 1e9:.2f}")
+    if any(part.wells for part in found.values()):
+        lines += ["", f"{'corner':<20} {'well':<4} {'feed':<4} {'R_w kohm':>8} {'C_w pF':>6} {'tau ns':>6} "
+                  f"{'V_off mV':>8} {'share':>5} {'t_on ns':>7}"]
+        for name, part in found.items():
+            for w in part.wells:
+                lines.append(f"{name:<20} {w.well:<4} {w.feed:<4} {w.r_feed_ohm / 1e3:8.2f} "
+                             f"{w.c_well_f * 1e12:6.3f} {w.r_feed_ohm * w.c_well_f * 1e9:6.1f} "
+                             f"{w.offset_v * 1e3:8.1f} {w.share:5.3f} {w.t_on_s * 1e9:7.2f}")
+        lines.append("")
+    for name, part in found.items():
+        lines.append(f"t_on_{name}_ns = {part.t_on_s * 1e9:.2f}")
     return "\n".join(lines)
 
 

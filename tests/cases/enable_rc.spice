@@ -5,4 +5,8 @@ Rbias EN BIAS 20k
 Cbias BIAS VSS 1p
 Bgain OUT VSS V = 4*V(BIAS)/1.2*V(RFIN)
 Rsupply VDD VSS 12k
+* X, BN and BP: the bench's well probes, all on one net
+Rx X VSS 1k
+Rbn BN X 1
+Rbp BP X 1
 .ends

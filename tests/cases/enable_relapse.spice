@@ -6,4 +6,8 @@ Cbias BIAS VSS 1p
 Vtrim TRIM VSS pwl(0 1 150n 1 155n 0.7 160n 0.7 170n 1)
 Bgain OUT VSS V = 4*V(BIAS)/1.2*V(TRIM)*V(RFIN)
 Rsupply VDD VSS 12k
+* X, BN and BP: the bench's well probes, all on one net
+Rx X VSS 1k
+Rbn BN X 1
+Rbp BP X 1
 .ends

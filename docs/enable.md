@@ -86,11 +86,64 @@ later gate at every corner, because MDP is twice MDN, so MSWP is the named enabl
 | ss_hot | 44.87 | 33.75 | 1.33 |
 | ff_cold | 32.54 | 26.75 | 1.22 |
 
+### The wells under forward body bias
+
+On a point with forward body bias (designs/pick.op.toml, `body = "fbb"`) each well is fed
+from X through its rppd feed (RWN for BN, RWP for BP) and held by its own cap_cmim (CWN,
+CWP). The reference's copy (MWN into BN, MWP out of BP) is a current source, so once EN is
+high the well charges towards its offset as V_off (1 - exp(-t / R_w C_w)). R_w is the drawn
+feed at the corner's rppd and C_w is the decap at the corner's MIM, plus the core device's
+junctions to its well and the wells' wiring allowance, which the stage model already has.
+The well junctions to the isolbox and the substrate are left out because the tool reads them
+from the input pair's GDS (src/semblance/junction.py), which the fbb layout does not have yet.
+
+The share of the offset that the gain needs comes from the stage model, as the gates' band
+does. The point is evaluated with the gates held in place and both wells' offsets scaled by
+the share each has reached at a time t, and t is bisected until the least gain is within
+1 dB of its value with both wells in place. The pick's two wells differ only in their device
+junctions, so their shares at that time differ by under 1%. A single well's time is
+-R_w C_w ln(1 - share), which gives 0.56 R_w C_w for 43%. t_on is the later of the gates' time
+and the wells' time.
+
+`make turn-on OP=designs/pick.op.toml` of 2026-12-24 (branch turnon over b67b568) gives:
+
+| corner | GP's time (ns) | R_w (kohm) | C_w (pF) | R_w C_w (ns) | V_off (mV) | share | wells' time (ns) | t_on (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 31.58 | 25.25 | 2.04 | 51.4 | 350 | 0.52 | 38.13 | 38.13 |
+| ss_hot | 32.12 | 28.35 | 2.24 | 63.5 | 464 | 0.64 | 65.00 | 65.00 |
+| ff_cold | 28.05 | 22.51 | 1.83 | 41.3 | 272 | 0.36 | 18.55 | 28.05 |
+
+The wells set t_on at tt and ss_hot, and every corner stays under the row's 100 ns.
+
+The enable bench on the pick's schematic disagrees with the wells' part. In the same run of
+2026-12-24 (benches/enable.sp with ngspice on `python -m semblance.netlist
+designs/pick.op.toml`, one run per corner) we get:
+
+| corner | t_on estimate (ns) | bench (ns) | estimate / bench | BN - X at t_on (mV) | X - BP at t_on (mV) |
+|---|---|---|---|---|---|
+| tt | 38.13 | 27.25 | 1.40 | -235 | 479 |
+| ss_hot | 65.00 | 28.75 | 2.26 | -257 | 486 |
+| ff_cold | 28.05 | 24.00 | 1.17 | -85 | 355 |
+
+Two things in the estimate's picture do not hold on the schematic. First, with EN low X sits
+near VSS (58 mV at tt, 311 mV at ff_cold), not at its place of about 0.58 V, and the wells
+sit there with it. When EN rises X climbs within about 20 ns and the wells lag through their
+feeds, so BN starts about 0.5 V below where the estimate starts it and is still reverse-biased
+at t_on. BP lies below X, so it overshoots instead: X - BP peaks at 508 mV at tt and ss_hot (about
+21 ns after the edge) and 370 mV at ff_cold, against the 287 to 391 mV it settles to by 300 ns on the
+schematic. MP's n-well is then forward-biased against its source by half a volt for tens of
+nanoseconds. Second, the replica MQN/MQP sits in the same wells, so
+the loop moves GN and GP to make up for the wells (GN is about 1.16 V at t_on at tt, against
+1.107 V when settled) and the gain enters the band long before the wells do. The estimate
+holds the gates, so it is an upper bound, and at ss_hot it is 2.26 times the bench.
+
 tests/test_turn_on.py holds the formula to hand cases and holds two second figures. A kit
 .ac of the two capacitors gives 7.83 pF (MDP) and 4.02 pF (MDN), against the estimate's
 8.29 and 3.34 pF, and the test allows 20%. The enable bench's EN step on the schematic at
 tt (29.25 ns in the run of 2026-12-23) must lie within 1.5 times the estimate either way, which
-catches a factor of 2.
+catches a factor of 2. The bench now reads BN and BP, which the block's point (body "ac") does
+not have, so that case stays in as a listed miss, and the same check runs on the pick's
+schematic at tt, ss_hot and ff_cold. ss_hot is a listed miss for the reason above.
 
 ## The enable bench
 
@@ -102,11 +155,48 @@ OUT by about as much as the tone does in one period. t_on_ns runs from the edge 
 the period after the last one outside G_ac +/- 1 dB. A run whose gain never enters the band,
 ends outside it, or is already in it before the edge prints no figure, so the row fails (a
 dead bias voids the run). A second transient ramps VDD and EN together from 0 over 100 ns and
-gives t_on_vdd_ramp_ns from the ramp's start. Each transient is 300 ns at a 10 ps step, a
+gives t_on_vdd_ramp_ns from the ramp's start.
+
+The bench also reads the wells on the block's nets X, BN and BP. After the EN step it prints
+well_n_at_t_on_mv (BN - X) and well_p_at_t_on_mv (X - BP) at the end of the period that sets
+t_on, and it prints nothing for them when there is no t_on. On the ramp it prints the greatest
+forward bias of each well while the stack is off (well_n_off_max_mv, well_p_off_max_mv). The
+stack counts as off until the drop across its load (VDD - OUT) first reaches 10% of its
+settled drop from the .op. We use the load's drop rather than the supply current because the
+supply current passes 10% of its settled value while the generator charges the gates'
+decoupling, before the stack conducts (about 225 uA at 50 ns on the ramp at tt, with a drop of
+7 mV). A stack already on at the start, one that never reaches 10%, or one with no settled
+drop prints no off figures. A negative figure is a reverse-biased well and is printed as such.
+
+signoff's extraction names each net as the schematic does wherever LVS matches, and keeps one
+piece of every net under its bare name so that a bench can probe it (in the extraction of
+2026-12-23, `x` is such a piece beside `x__a_20785_8155t8` and the others). So v(xdut.bn),
+v(xdut.bp) and v(xdut.x) are found on both netlists. A netlist without these nets stops the
+run with ngspice's "no such vector", which voids every figure of the run. The same happens to
+a layout whose LVS fails, unless the top cell carries text labels BN, BP and X on those nets.
+
+On the pick's schematic the figures are below, from the run of 2026-12-24 above and the same
+again from `signoff sim signoff/uwb_lna.toml enable --schematic` on the netlist of `make
+netlist OP=designs/pick.op.toml`. That command also runs the two crossings, where well_p_off_max_mv
+is 22.0 mV (ss_hot_bcs) and 11.7 mV (ff_cold_wcs).
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| t_on_ns | 27.25 | 28.75 | 24.00 |
+| well_n_at_t_on_mv | -235.3 | -256.8 | -85.3 |
+| well_p_at_t_on_mv | 478.7 | 485.9 | 354.6 |
+| t_on_vdd_ramp_ns | 104.75 | 105.00 | 101.25 |
+| well_n_off_max_mv | 2.9 | 3.5 | 2.7 |
+| well_p_off_max_mv | 14.0 | 16.1 | 16.6 |
+
+So no well is forward-biased by more than 22 mV while the stack is off on the ramp. Each transient is 300 ns at a 10 ps step, a
 count of 30,000 steps and 1,200 periods. tests/test_enable_bench.py runs the deck on
 behavioural stand-ins in tests/cases/ (an RC settle, a final gain 0.95 and 1.05 dB off, a
 late relapse, a supply ramp, a dead bias, a gain that EN does not switch, an undriven output,
-a garbled and a missing netlist).
+a garbled and a missing netlist). Its well cases are a well charging through 50 ns, a ramp
+whose BN steps up 0.5 ns either side of the stack's 10% point, an early and a late peak of BP
+in both orders, a stack with no off state or none that ends, and a netlist without the well
+nets.
 
 ## The enable-shrunk fault
 
@@ -114,7 +204,12 @@ tests/faults/enable_shrunk.patch draws MSWP at 0.3 um by 0.5 um in place of 10 u
 in the netlist writer and so in the layout. Before signoff ran it, `make turn-on` on the
 patched tree predicted 108.74 ns at tt, 175.82 ns at ss_hot and 73.89 ns at ff_cold. The
 fault's run in `signoff run` of 2026-12-23 measured 123.75, 188.75 and 85.75 ns, so the enable
-row fails at tt and ss_hot and the fault is caught. A narrower switch (0.15 um) cannot be
+row fails at tt and ss_hot and the fault is caught. On the pick's point, `make turn-on OP=designs/pick.op.toml` on the patched tree of
+2026-12-24 (branch turnon over b67b568) predicts 102.52 ns at tt, 173.73 ns at ss_hot and
+69.39 ns at ff_cold, all set by GP, since the wells' times (38.13, 65.00 and 18.55 ns) do not
+change. The enable bench on the patched pick's schematic in the same session gives 102.00,
+144.00 and 73.00 ns, so the row fails at tt and ss_hot there too. At tt the margin is only
+2 ns. A narrower switch (0.15 um) cannot be
 drawn, because its drain landing would not fit between its gate and source bars, and the
 layout generator refuses it with that message.
 

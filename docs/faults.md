@@ -45,7 +45,12 @@ until then.
 
 ## enable-shrunk
 
-docs/enable.md gives the turn-on estimate and the fault's prediction against its run.
+docs/enable.md gives the turn-on estimate and the fault's prediction against its run. On the
+forward-biased pick (designs/pick.op.toml) the estimate with the wells' charge predicts
+102.52, 173.73 and 69.39 ns at tt, ss_hot and ff_cold (`make turn-on` on the patched tree,
+2026-12-24), and the enable bench on the patched pick's schematic gives 102.00, 144.00 and
+73.00 ns, so spec:enable still fails with the patch. These are schematic figures, and the
+fault has not been run by signoff on the pick's views.
 
 ## Guard-ring check
 
