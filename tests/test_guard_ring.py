@@ -172,13 +172,14 @@ def test_garbled_gds_fails(tmp_path):
 # the block
 
 
-def test_block_passes(tmp_path):
+@pytest.mark.parametrize("point", ["uwb_lna.op.toml", "pick.op.toml"])
+def test_block_passes(tmp_path, point):
     klayout = shutil.which(os.environ.get("KLAYOUT", "klayout"))
     assert klayout, "klayout is not on PATH: the layout generator cannot run without it"
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     env = dict(os.environ, PDK_ROOT=str(pdk), KLAYOUT_PATH=str(pdk / "ihp-sg13g2" / "libs.tech" / "klayout"))
     gds = tmp_path / "uwb_lna.gds"
-    run = subprocess.run([klayout, "-zz", "-rd", f"op={ROOT / 'designs' / 'uwb_lna.op.toml'}", "-rd", f"out={gds}",
+    run = subprocess.run([klayout, "-zz", "-rd", f"op={ROOT / 'designs' / point}", "-rd", f"out={gds}",
                           "-r", str(ROOT / "src" / "semblance" / "layout" / "run.py")],
                          capture_output=True, text=True, env=env, timeout=300)
     assert run.returncode == 0, run.stderr

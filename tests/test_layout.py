@@ -6,12 +6,15 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 from semblance import oppoint
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "src" / "semblance" / "layout" / "run.py"
 POINT = ROOT / "designs" / "first_point.toml"
 SPLIT_C1_POINT = ROOT / "designs" / "uwb_lna.op.toml"  # the block's point: C1 of 10 pF, drawn as C1A and C1B
+FBB_POINT = ROOT / "designs" / "pick.op.toml"  # forward body bias: MN's well on BN, MP's on BP
 PINS = ("RFIN", "OUT", "EN", "VDD", "VSS")
 
 # Prints the top cell's name and each text on a label layer (datatype 25), as KLayout reads the GDS.
@@ -165,10 +168,11 @@ for u in units:
 """
 
 
-def test_a_well_tap_stands_beside_every_pair_of_fingers(tmp_path):
-    units = [line.split()[1:] for line in _read_back(tmp_path, SPLIT_C1_POINT, UNIT_TAPS)
+@pytest.mark.parametrize("point", [SPLIT_C1_POINT, FBB_POINT], ids=["ac", "fbb"])
+def test_a_well_tap_stands_beside_every_pair_of_fingers(tmp_path, point):
+    units = [line.split()[1:] for line in _read_back(tmp_path, point, UNIT_TAPS)
              if line.startswith("unit ")]
-    core = oppoint.load(SPLIT_C1_POINT).core
+    core = oppoint.load(point).core
     assert len(units) == (core.ng_n + 1) // 2 + (core.ng_p + 1) // 2  # units of at most two fingers
     assert all(left == right == "1" for _, left, right in units), units
 
@@ -191,3 +195,116 @@ def test_an_enable_switch_of_0_3_um_is_drawn(tmp_path):
     run, out = _block_with_switch(tmp_path, "0.3")
     assert run.returncode == 0, run.stderr
     assert out.stat().st_size > 0
+
+
+# Forward body bias: the nets that metal and vias alone make, probed at every well tap of the pair
+# and at both decaps' top plates. The rppd bodies and the devices' channels join nothing here.
+WELL_NETS = """
+import pya
+ly = pya.Layout()
+ly.read(gds)
+top = ly.top_cell()
+l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(ly, top, []))
+stack = ["M1", "V1", "M2", "V2", "M3", "V3", "M4", "V4", "M5", "TV1", "TM1"]
+numbers = {"M1": 8, "V1": 19, "M2": 10, "V2": 29, "M3": 30, "V3": 49, "M4": 50, "V4": 66, "M5": 67,
+           "TV1": 125, "TM1": 126}
+layers = {name: l2n.make_layer(ly.layer(numbers[name], 0), name) for name in stack}
+for name in stack:
+    l2n.connect(layers[name])
+for lower, upper in zip(stack, stack[1:]):
+    l2n.connect(layers[lower], layers[upper])
+l2n.extract_netlist()
+
+def net_at(layer, box):
+    net = l2n.probe_net(layers[layer], box.center())
+    return net.cluster_id if net else None
+
+def boxes(cell, layer):
+    r = pya.Region(cell.begin_shapes_rec(ly.layer(numbers[layer], 0)))
+    r.merge()
+    return [p.bbox().to_dtype(ly.dbu) for p in r.each()]
+
+pair = next(i for i in top.each_inst() if i.cell.name == "input_pair")
+for inst in pair.cell.each_inst():
+    name = inst.cell.name
+    if name.startswith("ptap1") or name.startswith("ntap1"):
+        t = pair.dcplx_trans * inst.dcplx_trans
+        print("tap", "MN" if name.startswith("ptap1") else "MP", net_at("M1", t * boxes(inst.cell, "M1")[0]))
+for inst in top.each_inst():
+    if inst.cell.name in ("CWN_cmim", "CWP_cmim", "C1A_cmim"):
+        print("plate", inst.cell.name[:3], net_at("TM1", inst.dcplx_trans * boxes(inst.cell, "TM1")[0]))
+        print("bottom", inst.cell.name[:3], net_at("M5", inst.dcplx_trans * boxes(inst.cell, "M5")[0]))
+"""
+
+
+def test_each_well_reaches_its_own_decap(tmp_path):
+    lines = [line.split() for line in _read_back(tmp_path, FBB_POINT, WELL_NETS) if line]
+    taps = {"MN": set(), "MP": set()}
+    for _, row, net in (t for t in lines if t[0] == "tap"):
+        taps[row].add(net)
+    plates = {name: net for kind, name, net in lines if kind == "plate"}
+    bottoms = {name: net for kind, name, net in lines if kind == "bottom"}
+    core = oppoint.load(FBB_POINT).core
+    counts = [len([t for t in lines if t[:2] == ["tap", row]]) for row in ("MN", "MP")]
+    assert counts == [(core.ng_n + 1) // 2 + 1, (core.ng_p + 1) // 2 + 1]  # a tap between units and at both ends
+    assert taps["MN"] == {plates["CWN"]} and taps["MP"] == {plates["CWP"]}, (taps, plates)
+    assert plates["CWN"] != plates["CWP"]
+    assert "None" not in plates.values()
+    assert bottoms["CWN"] == bottoms["CWP"] != plates["CWN"]  # both on VSS
+    assert len({plates["CWN"], plates["CWP"], bottoms["C1A"]}) == 3  # and neither well on X
+
+
+# The device table as the generator reads it, edited, then drawn; the script prints the outcome.
+EDITED_TABLE = """
+import dataclasses
+import sys
+sys.path.insert(0, src)
+from semblance import netlist, oppoint
+from semblance.layout.canvas import Canvas, LayoutError
+from semblance.layout.top import build
+devs = {d.name: d for d in netlist.devices(oppoint.load(point))}
+exec(edit)
+try:
+    build(Canvas(), devs)
+    print("drawn")
+except LayoutError as e:
+    print("LayoutError:", e)
+"""
+
+
+def _draw_edited(tmp_path: Path, point: Path, edit: str) -> str:
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    env = dict(os.environ, PDK_ROOT=str(pdk), KLAYOUT_PATH=str(pdk / "ihp-sg13g2" / "libs.tech" / "klayout"),
+               TMPDIR=str(tmp_path))
+    script = tmp_path / "edited.py"
+    script.write_text(EDITED_TABLE)
+    run = subprocess.run([_klayout(), "-zz", "-rd", f"src={ROOT / 'src'}", "-rd", f"point={point}",
+                          "-rd", f"edit={edit}", "-r", str(script)], capture_output=True, text=True, env=env,
+                         timeout=300)
+    assert run.returncode == 0, run.stderr
+    return run.stdout.strip()
+
+
+def test_the_fbb_table_as_it_stands_is_drawn(tmp_path):
+    assert _draw_edited(tmp_path, FBB_POINT, "pass") == "drawn"
+
+
+@pytest.mark.parametrize("point, edit, message", [
+    (FBB_POINT, "del devs['CWN']", "the device table has no CWN (nor CWNA, CWNB, ...)"),
+    (FBB_POINT, "del devs['CWP']", "the device table has no CWP (nor CWPA, CWPB, ...)"),
+    (FBB_POINT, "devs['CWN'] = dataclasses.replace(devs['CWN'], nets=('BP', 'VSS'))",
+     "CWN must have its top plate on BN and its bottom plate on VSS, not BP and VSS"),
+    (FBB_POINT, "devs['CWP'] = dataclasses.replace(devs['CWP'], nets=('VSS', 'BP'))",
+     "CWP must have its top plate on BP and its bottom plate on VSS, not VSS and BP"),
+    (FBB_POINT, "del devs['MWN']", "the replica sits in the core's wells, but the table has no well offset MWN"),
+    (FBB_POINT, "del devs['RWP2']", "expected one chain of rppd from X to BP, found 0"),
+    (FBB_POINT, "devs['MQN'] = dataclasses.replace(devs['MQN'], nets=('DQN', 'GN', 'XQ', 'BP'))",
+     "MQN must have its source on the replica's XQ and its body there or on MN's well BN, not XQ and BP"),
+    (FBB_POINT, "devs['MN'] = dataclasses.replace(devs['MN'], nets=('OUT', 'GN', 'X', 'X'))",
+     "MN's and MP's wells must be one net or two nets apart from X, not X and BP"),
+    (SPLIT_C1_POINT, "devs['MWP'] = netlist.Device('MWP', 'sg13_lv_nmos', ('BP', 'NR', 'VSS', 'VSS'), "
+                     "{'w': 4e-6, 'l': 0.5e-6, 'ng': 1})",
+     "MWP is a well offset, but the replica's wells are on its own source"),
+], ids=["no-CWN", "no-CWP", "CWN-on-BP", "CWP-turned", "no-MWN", "no-RWP2", "MQN-on-BP", "MN-on-X", "MWP-in-ac"])
+def test_a_missing_or_garbled_well_device_is_refused(tmp_path, point, edit, message):
+    assert _draw_edited(tmp_path, point, edit) == f"LayoutError: {message}"

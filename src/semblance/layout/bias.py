@@ -156,8 +156,11 @@ def draw_cluster(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um: 
 # (from below: Metal3) or falls (from above: Metal5) to its net's Metal4 track in the channel;
 # nets that leave the block drop from their track on Metal5, left of the PMOS row.
 
-GEN_NMOS = ("MR1", "MR2", "MU2", "MU3", "MU4", "ME2", "MK", "MD", "MC1", "MC2", "MPN")
-GEN_PMOS = ("MR3", "MR4", "MU1", "ME1", "MST", "MM1", "MM2", "MPP")
+# Each row in drawing order, left to right. A device of WELL_OFFSETS is drawn only where the table has
+# it (forward body bias); a new device joins its row by name here.
+GEN_NMOS = ("MR1", "MWP", "MR2", "MU2", "MU3", "MU4", "ME2", "MK", "MD", "MC1", "MC2", "MPN")
+GEN_PMOS = ("MR3", "MR4", "MWN", "MU1", "ME1", "MST", "MM1", "MM2", "MPP")
+WELL_OFFSETS = ("MWN", "MWP")
 TRACK_PITCH_UM = 0.7
 TRACK_UM = 0.3
 COLUMN_UM = 0.6  # a pin's landing
@@ -168,6 +171,23 @@ GATE_REACH_UM = 0.9  # each device's gate bar runs this far past its left edge, 
 class Gen:
     bbox: pya.DBox
     tracks: dict[str, pya.DBox]  # Metal4 of each net in the channel
+    pmos_right: float  # the PMOS row's right end: no Metal5 of the generator lies right of it
+
+
+def generator_rows(devs: dict[str, Device]) -> tuple[list[str], list[str]]:
+    """The generator's NMOS and PMOS rows as this table has them. The well offsets belong to forward
+    body bias, where the replica sits in the core's wells: they come and go together."""
+    fbb = devs["MQN"].nets[3] != devs["MQN"].nets[2]
+    for name in WELL_OFFSETS:
+        if fbb and name not in devs:
+            raise LayoutError(f"the replica sits in the core's wells, but the table has no well offset {name}")
+        if not fbb and name in devs:
+            raise LayoutError(f"{name} is a well offset, but the replica's wells are on its own source")
+    rows = ([n for n in GEN_NMOS if n in devs], [n for n in GEN_PMOS if n in devs])
+    for name in GEN_NMOS + GEN_PMOS:
+        if name not in WELL_OFFSETS and name not in devs:
+            raise LayoutError(f"the bias generator needs device {name}")
+    return rows
 
 
 def _pins_of(dev: Device, placed: Placed, rail: str, right: bool = False) -> list[tuple[str, pya.DBox, str]]:
@@ -198,9 +218,10 @@ def draw_generator(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um
     """The block from (x0_um, y0_um); its PMOS row starts at x_pmos_um, so that the drops to
     the rest of the block can pass down left of it."""
     vdd, vss = "VDD", "VSS"
-    for name in GEN_NMOS + GEN_PMOS + ("MQN", "MQP"):
+    for name in ("MQN", "MQP"):
         if name not in devs:
             raise LayoutError(f"the bias generator needs device {name}")
+    nmos_row, pmos_row = generator_rows(devs)
     pins: list[tuple[str, pya.DBox, str, bool]] = []  # net, landing, metal, from below the channel
 
     # NMOS row, mirrored, its source bars clear of the ptap strip below: only the sources on
@@ -209,7 +230,7 @@ def draw_generator(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um
     y_n = y0_um + tap_h + 1.2
     x = x0_um + GATE_REACH_UM + 1.2  # the strip's own stub stands left of the first gate's
     n_boxes = []
-    for name in GEN_NMOS:
+    for name in nmos_row:
         dev = devs[name]
         if dev.nets[3] != vss:
             raise LayoutError(f"{name} must have its body on {vss}")
@@ -225,26 +246,35 @@ def draw_generator(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um
     ptap = put(canvas, top, tap(canvas, "ptap1", strip.width(), tap_h, vss), x0_um, y0_um, anchor="active")
     pins.append((vss, box(strip.left, y0_um, strip.left + COLUMN_UM, y0_um + tap_h), "M1", True))
 
-    # the replica: MQN in an isolbox, MQP in an n-well, both on XQ through their own taps
+    # the replica: MQN in an isolbox, MQP in an n-well, on XQ; each well's tap on XQ too, or on the
+    # core's well of its kind (forward body bias)
     xq = devs["MQN"].nets[2]
     x += NBL_SPACE_UM
-    for name, kind in (("MQN", "ptap1"), ("MQP", "ntap1")):
+    for name, kind, core in (("MQN", "ptap1", "MN"), ("MQP", "ntap1", "MP")):
         dev = devs[name]
-        if dev.nets[2] != xq or dev.nets[3] != xq:
-            raise LayoutError(f"{name} must have source and body on the replica's {xq}")
+        body = dev.nets[3]
+        if dev.nets[2] != xq or body not in (xq, devs[core].nets[3]):
+            raise LayoutError(f"{name} must have its source on the replica's {xq} and its body there "
+                              f"or on {core}'s well {devs[core].nets[3]}, not {dev.nets[2]} and {body}")
         part = mos(canvas, dev)
-        t = tap(canvas, kind, 0.8, part.pins["active"].height(), xq)
+        t = tap(canvas, kind, 0.8, part.pins["active"].height(), body)
+        # a well of its own net leaves room between tap and device for the source's landing
+        slot = 0.0 if body == xq else COLUMN_UM + 0.5
         margin = 0.65 + 1.05 if kind == "ptap1" else 0.5
-        placed = put(canvas, top, part, x + margin + t.pins["active"].width() + 0.5, y_n, mirror_y=True,
+        placed = put(canvas, top, part, x + margin + t.pins["active"].width() + 0.5 + slot, y_n, mirror_y=True,
                      anchor="active")
         pa = placed.pin("active")
-        pt = put(canvas, top, t, pa.left - 0.5 - t.pins["active"].width(), pa.bottom, anchor="active")
+        pt = put(canvas, top, t, pa.left - 0.5 - slot - t.pins["active"].width(), pa.bottom, anchor="active")
         sb, tm = placed.pin("S"), pt.pin("T")
-        canvas.rect(top, "M1", box(tm.left, sb.bottom, sb.right, sb.top))
-        canvas.rect(top, "M1", box(tm.left, sb.bottom, tm.right, tm.top))
+        if body == xq:
+            canvas.rect(top, "M1", box(tm.left, sb.bottom, sb.right, sb.top))
+            canvas.rect(top, "M1", box(tm.left, sb.bottom, tm.right, tm.top))
+        else:
+            land = canvas.rect(top, "M1", box(pa.left - 0.25 - COLUMN_UM, sb.bottom, sb.right, sb.top))
+            pins.append((xq, box(land.left, land.bottom, land.left + COLUMN_UM, land.top), "M1", True))
         _reach_gate(canvas, top, placed, right=True)
         pins += [(net, b, metal, True) for net, b, metal in _pins_of(dev, placed, xq, right=True)]
-        pins.append((xq, box(tm.left, tm.center().y - 0.3, tm.right, tm.center().y + 0.3), "M1", True))
+        pins.append((body, box(tm.left, tm.center().y - 0.3, tm.right, tm.center().y + 0.3), "M1", True))
         if kind == "ptap1":
             g = placed.pin("G")
             inner = union([pa, pt.pin("active"), box(g.left, g.bottom, g.right + GATE_REACH_UM, g.top)]).enlarged(0.65, 0.65)
@@ -276,7 +306,7 @@ def draw_generator(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um
 
     # the channel: a track a net
     n_top = max(b.top for b in n_boxes)
-    nets = sorted({net for net, *_ in pins} | {vdd} | {devs[name].nets[k] for name in GEN_PMOS for k in (0, 1)})
+    nets = sorted({net for net, *_ in pins} | {vdd} | {devs[name].nets[k] for name in pmos_row for k in (0, 1)})
     y_c0 = n_top + 1.0
     tracks_y = {net: y_c0 + k * TRACK_PITCH_UM for k, net in enumerate(nets)}
     y_c1 = y_c0 + len(nets) * TRACK_PITCH_UM
@@ -285,7 +315,7 @@ def draw_generator(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um
     y_p = y_c1 + 1.2
     x = x_pmos_um + GATE_REACH_UM + 0.3
     p_placed = []
-    for name in GEN_PMOS:
+    for name in pmos_row:
         dev = devs[name]
         if dev.nets[2] != vdd or dev.nets[3] != vdd:
             raise LayoutError(f"{name} must have source and body on {vdd}")
@@ -312,7 +342,7 @@ def draw_generator(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um
     for net, t in tracks.items():
         tracks[net] = canvas.rect(top, "M4", t)
     bbox = union(n_boxes + [p.bbox for p in p_placed] + [ptap.bbox, ntap.bbox])
-    return Gen(bbox, tracks)
+    return Gen(bbox, tracks, ntap.bbox.right)
 
 
 DROP_PITCH_UM = 1.0  # Metal5 drops, landings 0.6 um wide, 0.4 um apart

@@ -1,4 +1,4 @@
-"""The MIM capacitors C_1 and CB, and the pieces that make up each one."""
+"""The MIM capacitors C_1 and CB, and the pieces that make up each one (the wells' decaps are in wells.py)."""
 
 from __future__ import annotations
 
@@ -49,8 +49,8 @@ def draw_cap_row(canvas: Canvas, top: pya.Cell, parts: list[Part], x_um: float, 
 
 
 def draw_caps(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], pair: Pair,
-              y_clear_um: float = 0.0) -> tuple[Placed, Placed | None]:
-    """C_1 over the pair, X's bus rising into its lowest piece; CB right of RN on BODY and VSS."""
+              y_clear_um: float = 0.0) -> tuple[list[Placed], Placed | None]:
+    """C_1 over the pair, X's bus rising into its pieces (left to right); CB right of RN on BODY and VSS."""
     cp, ring = pair.pins, pair.ring
     c1 = [cmim(canvas, d) for d in pieces(devs, "C1")]
     if any(d.nets[1] != devs["MN"].nets[2] for d in pieces(devs, "C1")):
@@ -69,7 +69,7 @@ def draw_caps(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], pair: Pair
 
     has_cb = "CB" in devs or "CBA" in devs
     if not has_cb:
-        return low, None
+        return row, None
     cb_dev = single(devs, "CB")
     cb = cmim(canvas, cb_dev)
     if cb_dev.nets[1] != "VSS":
@@ -94,4 +94,4 @@ def draw_caps(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], pair: Pair
     canvas.rect(top, "M4", box(x_turn - 0.3, bs.bottom, land.left + 0.5, bs.top))
     canvas.stack(top, land, "M4", "TM1")
     canvas.rect(top, "TM1", box(land.left, land.bottom, cbt.left + 1.0, land.top))
-    return low, t_cb
+    return row, t_cb

@@ -15,6 +15,7 @@ from semblance.netlist import Device
 # The input pair: MP in its own n-well, RB, MN in an isolbox, all inside one VSS guard ring.
 # Each device is a row of two-finger units with a well tap between each pair. Every finger's gate
 # is contacted at both ends; the sources leave upwards to X's bus, the drains downwards to their own.
+# With forward body bias each well is a net of its own and RB's place stays empty.
 
 
 @dataclass
@@ -148,11 +149,16 @@ def core_row(canvas: Canvas, cell: pya.Cell, dev: Device, tap_kind: str, tap_w_u
 def draw_core(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um: float, y0_um: float) -> Core:
     """MP's row starts at x0_um, the actives' bottoms at y0_um. Returns the ring and the nets' exits."""
     mn, mp = devs["MN"], devs["MP"]
-    if mn.nets[2] != mp.nets[2] or mn.nets[3] != mp.nets[3]:
-        raise LayoutError("MN and MP must share their source (X) and their wells' net")
+    if mn.nets[2] != mp.nets[2]:
+        raise LayoutError("MN and MP must share their source (X)")
+    x = mn.nets[2]
+    own_wells = mn.nets[3] != mp.nets[3]
+    if own_wells and x in (mn.nets[3], mp.nets[3]):
+        raise LayoutError(f"MN's and MP's wells must be one net or two nets apart from {x}, "
+                          f"not {mn.nets[3]} and {mp.nets[3]}")
     body = mn.nets[3]
     rb = None
-    if body != mn.nets[2]:
+    if body != x and not own_wells:
         steps = chain(devs, mn.nets[2], body)
         if len(steps) != 1:
             raise LayoutError(f"the wells' resistor is split into {len(steps)} segments "
@@ -211,19 +217,22 @@ def draw_core(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um: flo
         canvas.cuts(top, CUTS[k], xbus.enlarged(-0.1, -0.1))
     pins["X"] = xbus
 
-    # BODY: both straps joined on Metal3 over the gap, down to RB's lower head or up into X's bus
+    # BODY: both straps joined on Metal3 over the gap, down to RB's lower head or up into X's bus;
+    # wells of their own keep their straps apart
     ym = rp.body.center().y
-    canvas.rect(top, "M3", box(rp.body.right, ym - 0.3, rn.body.left, ym + 0.3))
     xb = gap.center().x
     if rb is not None:
+        canvas.rect(top, "M3", box(rp.body.right, ym - 0.3, rn.body.left, ym + 0.3))
         # Metal3 only: the bus's own Via3 array lies over the head
         canvas.stack(top, rb_x, "M1", "M3")
         canvas.rect(top, "M3", box(rb_x.left, min(rb_x.bottom, xbus.bottom), rb_x.right, max(rb_x.top, xbus.bottom + 0.5)))
         canvas.stack(top, rb_body, "M1", "M3")
         canvas.rect(top, "M3", box(xb - 0.3, min(rb_body.bottom, ym - 0.3), xb + 0.3, max(rb_body.top, ym + 0.3)))
-    else:
+    elif not own_wells:
+        canvas.rect(top, "M3", box(rp.body.right, ym - 0.3, rn.body.left, ym + 0.3))
         canvas.rect(top, "M3", box(xb - 0.3, ym - 0.3, xb + 0.3, xbus.top))
     pins["BODY"] = rn.body
+    pins["MN_well"], pins["MP_well"] = rn.body, rp.body
     pins["RB"] = gap
 
     pins["GP"], pins["GN"] = rp.gate_pad, rn.gate_pad

@@ -14,12 +14,14 @@ from semblance.layout.canvas import (CELL, CUTS, TM1_MIN_UM, Canvas, LayoutError
                                      snap, square, vwire)
 from semblance.layout.capacitors import draw_caps, single
 from semblance.layout.core import GN_TRACK_UM, Pair, draw_core
+from semblance.layout.wells import RING_OVER_CC_UM, draw_wells, own_wells, plan_wells
 from semblance.netlist import Device
 
 
 def place_pair(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], below: Below,
-               clear_of: pya.DBox | None = None) -> Pair:
-    """The input pair in its ring, over C_c, with RP left of the ring and RN right of it."""
+               clear_of: pya.DBox | None = None, ring_left_min_um: float = 0.0, over_cc_um: float = 1.0) -> Pair:
+    """The input pair in its ring, over C_c, with RP left of the ring and RN right of it. The ring's
+    left side lies right of clear_of and of ring_left_min_um, its bottom over_cc_um over C_c."""
     core_cell = canvas.ly.create_cell("input_pair")
     core = draw_core(canvas, core_cell, devs, 0.0, 0.0)
     cc = cmim(canvas, single(devs, "CC"))
@@ -38,9 +40,10 @@ def place_pair(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], below: Be
     dx = max(right_of_mdn + ccb.width() / 2 - rb.center().x,
              below.cluster.bbox.right + 0.5 + rp.cell.dbbox().width() + 0.5 - core.ring.left,
              below.x_gp + 1.5 - core.pins["GP"].left,  # MP's gate drops onto the GP bus
-             (clear_of.right + 1.0 + rp.cell.dbbox().width() - core.ring.left) if clear_of else 0.0)
+             (clear_of.right + 1.0 + rp.cell.dbbox().width() - core.ring.left) if clear_of else 0.0,
+             ring_left_min_um - core.ring.left)
     y_cc = below.gn_y0 + 0.5  # over the GN track, which only crosses it
-    dy = y_cc + ccb.height() + 1.0 - core.ring.bottom
+    dy = y_cc + ccb.height() + over_cc_um - core.ring.bottom
     t_core = pya.DCplxTrans(pya.DVector(snap(dx), snap(dy)))
     top.insert(pya.DCellInstArray(core_cell.cell_index(), t_core))
     ring = t_core * core.ring
@@ -90,20 +93,30 @@ def build(canvas: Canvas, devs: dict[str, Device]) -> pya.Cell:
     """Rows from the bottom: the VDD rail; the divider bank and MDP (GP's gate capacitor) in their
     n-well; the GP bus, the VSS rail and the GN track; the enable path and MDN; C_c under the input
     pair in its guard ring, with RP left and RN right of it, CB right of RN; then C_1 over the pair
-    (its pieces side by side when MIM.g splits it)."""
+    (its pieces side by side when MIM.g splits it). With wells of their own, CWN takes CB's place and
+    CWP lies over the generator's right end (wells.py)."""
     top = canvas.ly.create_cell(CELL)
     vdd, vss = "VDD", "VSS"
     gp, gn = devs["MP"].nets[1], devs["MN"].nets[1]
+    own_wells(devs)  # refused before anything is drawn
     below = draw_below(canvas, top, devs)
     gen = place_generator(canvas, top, devs, below) if "MR1" in devs else None
-    pair = place_pair(canvas, top, devs, below, gen.bbox if gen else None)
+    plan = plan_wells(canvas, devs, gen)
+    if plan is not None:
+        pair = place_pair(canvas, top, devs, below, gen.bbox, plan.ring_left_min_um, RING_OVER_CC_UM)
+    else:
+        pair = place_pair(canvas, top, devs, below, gen.bbox if gen else None)
     ring, cp = pair.ring, pair.pins
     wire_pair(canvas, top, devs, below, pair)
-    c1_low, cb = draw_caps(canvas, top, devs, pair, gen.bbox.top if gen else 0.0)
+    c1, cb = draw_caps(canvas, top, devs, pair, gen.bbox.top if gen else 0.0)
+    c1_low = c1[0]
+    outline = [piece.bbox for piece in c1] + ([cb.bbox] if cb else [])
+    if plan is not None:
+        outline += draw_wells(canvas, top, plan, gen, below, pair, c1)
+    vss_tab = cb is not None or plan is not None  # a decap's VSS tab at the ring's lower right corner
 
     # width and the rails
-    x_edge = max(c1_low.bbox.right, cb.bbox.right if cb else 0.0, pair.rn.bbox.right + 2.4,
-                 below.tm.bbox.right - 1.6) + 0.6
+    x_edge = max(max(b.right for b in outline), pair.rn.bbox.right + 2.4, below.tm.bbox.right - 1.6) + 0.6
     vdd_rail = box(0.3, 0.1, x_edge, below.tb.pin("T").top)
     canvas.stack(top, vdd_rail, "M2", "M3")
     canvas.cuts(top, CUTS[0], below.tb.pin("T").enlarged(-0.1, -0.1))
@@ -112,7 +125,7 @@ def build(canvas: Canvas, devs: dict[str, Device]) -> pya.Cell:
     canvas.cuts(top, CUTS[0], box(cv.left + 0.1, max(cv.bottom, vss_rail.bottom) + 0.05, cv.right - 0.1,
                                   min(cv.top, vss_rail.top) - 0.05))
     # the ring, lifted over C_c, reaches the VSS rail on Metal3 at both bottom corners
-    for x, up in ((ring.left + 0.3, "M3"), (ring.right - 0.3, "M5" if cb else "M3")):
+    for x, up in ((ring.left + 0.3, "M3"), (ring.right - 0.3, "M5" if vss_tab else "M3")):
         canvas.stack(top, box(x - 0.3, ring.bottom, x + 0.3, ring.bottom + 0.6), "M1", up)
         vwire(canvas, top, "M3", x, vss_rail.center().y, ring.bottom + 0.3, 0.6)
         canvas.stack(top, box(x - 0.3, vss_rail.bottom, x + 0.3, vss_rail.top), "M2", "M3")

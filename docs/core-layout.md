@@ -23,7 +23,41 @@ run.py (`make gds`). It draws the block in named steps: `draw_below` (bias rows)
 | core.py | the input pair's rows, wells and ring (`core_row`, `draw_core`) |
 | bias.py | the divider bank, the enable path, MDP and MDN (`draw_below`), the bias generator and its drops, `wire_bias` |
 | capacitors.py | C_1 and CB, each from its cap_cmim pieces |
+| wells.py | the wells under forward body bias: CWN, CWP, the feeds RWN and RWP, and their links (`plan_wells`, `draw_wells`) |
 | top.py | `place_pair`, `wire_pair`, `build` and `main` |
+
+Each two-finger unit already has its drain on the shared middle stripe and its sources on the two
+outer stripes, which face the well taps. A unit of one finger (an odd finger count) has one source
+stripe and one drain stripe.
+
+## Forward body bias
+
+With `body = "fbb"` in the operating point, MN's isolated p-well is net BN and MP's n-well is net BP.
+The two rows keep their Metal3 straps across the taps, but the straps are no longer joined, and RB's
+place between the wells stays empty. Each well is AC-grounded by its own 2 pF decap and held at its
+DC by a copy of the generator's reference (MWN, MWP) against a feed of rppd from X (RWN, RWP).
+
+| net | from the strap | decap | feed | to the generator |
+|---|---|---|---|---|
+| BN | Metal3 past MN's joiner, Metal4 out of the ring to a TopMetal1 landing (6 TopVia1) | CWN, right of RN, its plates' top edge 2 um under the strap's centre | RWN lying right of RN under C_1, its X end rising into C_1's bottom plate | Metal4 under the ring, between the ring and C_c, then up a Metal5 drop left of the ring onto BN's track |
+| BP | Metal3 over the ring's left side to a landing there (6 TopVia1), TopMetal1 across to CWP | CWP, over the generator's right end and under C_1's level, its top plate level with the strap | RWP standing left of C_1, its X end on C_1's plate rim and its BP end dropping on TopMetal1 into CWP | a Metal5 drop from BP's track onto the TopMetal1 strap |
+
+MWN sits beside MR4 in the generator's PMOS row and MWP beside MR1 in its NMOS row, so both take PR
+and NR from the channel like the rest. The replica keeps its own isolbox and n-well, but their taps
+go to BN and BP, and each replica device gets its source (XQ) landing between its tap and its
+active. The ring is lifted 1.6 um over C_c instead of 1 um to make room for BN's Metal4. CWP's
+bottom plate reaches the VSS rail through a Metal2 to Metal5 stack at its lower right corner, and
+CWN's joins the ring's lower right corner on Metal5 as CB's did.
+
+The generator's device lists (GEN_NMOS and GEN_PMOS in bias.py) give each row in drawing order. A
+new device of the generator is added by its name there, and the channel gives each of its nets a
+track. `make views OP=designs/pick.op.toml` followed by `signoff run signoff/uwb_lna.toml --only
+drc,lvs` passed DRC and LVS (50 devices, 5 ports) on 2026-12-24 with 22,798 um2 in the bounding box.
+`make views` on the "ac" point of designs/uwb_lna.op.toml passed the same checks the same day with
+22,284 um2, and its GDS has the same shapes as before this change. Four variants of
+the fbb point (Wn 40 um, Wn 40 um with Wp 73.7 um, a small pair with 1 pF decaps, and a large pair
+with 3 pF decaps and a two-segment RWN) passed the same checks. No extraction or bench has been run
+on the fbb layout yet.
 
 Unless a line names another run, every figure here comes from `signoff run
 signoff/uwb_lna.toml` of 2026-12-23 on the views of commit e64bbb2. That run passed DRC and LVS
