@@ -305,6 +305,9 @@ def test_the_fbb_table_as_it_stands_is_drawn(tmp_path):
     (SPLIT_C1_POINT, "devs['MWP'] = netlist.Device('MWP', 'sg13_lv_nmos', ('BP', 'NR', 'VSS', 'VSS'), "
                      "{'w': 4e-6, 'l': 0.5e-6, 'ng': 1})",
      "MWP is a well offset, but the replica's wells are on its own source"),
-], ids=["no-CWN", "no-CWP", "CWN-on-BP", "CWP-turned", "no-MWN", "no-RWP2", "MQN-on-BP", "MN-on-X", "MWP-in-ac"])
-def test_a_missing_or_garbled_well_device_is_refused(tmp_path, point, edit, message):
+    (SPLIT_C1_POINT, "del devs['RREF']", "the bias generator needs resistor RREF (or RREF1, RREF2, ...)"),
+    (FBB_POINT, "del devs['MK']", "the bias generator needs device MK"),
+], ids=["no-CWN", "no-CWP", "CWN-on-BP", "CWP-turned", "no-MWN", "no-RWP2", "MQN-on-BP", "MN-on-X", "MWP-in-ac",
+        "no-RREF", "no-MK"])
+def test_a_missing_or_garbled_device_is_refused(tmp_path, point, edit, message):
     assert _draw_edited(tmp_path, point, edit) == f"LayoutError: {message}"

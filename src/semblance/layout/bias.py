@@ -160,6 +160,7 @@ def draw_cluster(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um: 
 # it (forward body bias); a new device joins its row by name here.
 GEN_NMOS = ("MR1", "MWP", "MR2", "MU2", "MU3", "MU4", "ME2", "MK", "MD", "MC1", "MC2", "MPN")
 GEN_PMOS = ("MR3", "MR4", "MWN", "MU1", "ME1", "MST", "MM1", "MM2", "MPP")
+GEN_RESISTORS = ("RREF", "RQ")  # by name, with their segments (RQ1, RQ2, ...), right of the replica
 WELL_OFFSETS = ("MWN", "MWP")
 TRACK_PITCH_UM = 0.7
 TRACK_UM = 0.3
@@ -292,7 +293,11 @@ def draw_generator(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um
             x = max(well.right, placed.pin("G").right + GATE_REACH_UM) + 1.0
 
     # the resistors, lying along x one after the other, so that no two heads share a column
-    for name in [d for d in devs if d.startswith("RREF") or d.startswith("RQ")]:
+    resistors = [d for d in devs if d in GEN_RESISTORS or d.rstrip("0123456789") in GEN_RESISTORS]
+    for name in GEN_RESISTORS:
+        if not any(r.rstrip("0123456789") == name for r in resistors):
+            raise LayoutError(f"the bias generator needs resistor {name} (or {name}1, {name}2, ...)")
+    for name in resistors:
         part = rppd(canvas, devs[name])
         t0 = pya.DCplxTrans(1.0, 90.0, False, pya.DVector())
         b = t0 * part.cell.dbbox()

@@ -23,6 +23,8 @@ BAND_UM = 0.6  # BN's Metal4 under the ring
 RING_OVER_CC_UM = 1.6  # C_c's plate to the ring, with the band between
 LANDING_UM = 2.4  # the TopMetal1 landings' height, for two rows of TopVia1
 COLUMN_PITCH_UM = 1.2  # between the Metal5 drops left of the ring
+# CWP's plate to the ring: BP's drop, BN's drop, and BP's landing reaching 2.1 um out of the ring
+CWP_TO_RING_UM = 0.9 + COLUMN_PITCH_UM + 0.15 + 0.3 + 2.1 + 0.1
 
 
 @dataclass
@@ -34,8 +36,7 @@ class WellPlan:
     cwn: Part
     cwp: Part
     feeds: tuple[list[tuple[Device, str, str]], list[tuple[Device, str, str]]]  # BN to X, X to BP
-    x_cwp_um: float  # CWP's bottom plate, left edge
-    ring_left_min_um: float
+    ring_left_min_um: float  # CWP and the drops fit between the generator's Metal5 and the ring
 
 
 def own_wells(devs: dict[str, Device]) -> bool:
@@ -67,11 +68,8 @@ def plan_wells(canvas: Canvas, devs: dict[str, Device], gen: Gen | None) -> Well
         decaps.append(cmim(canvas, dev))
     feeds = (chain(devs, well_n, x), chain(devs, x, well_p))
     cwp = decaps[1]
-    x_cwp = gen.pmos_right + 0.6
-    x_drops = x_cwp + cwp.pins["P"].width() + 0.9
-    # RP and BP's landing over the ring's left side stand right of the two drops
-    ring_left_min = x_drops + COLUMN_PITCH_UM + 0.15 + 0.3 + 2.1 + 0.1
-    return WellPlan(x, (well_n, well_p), decaps[0], cwp, feeds, x_cwp, ring_left_min)
+    ring_left_min = gen.pmos_right + 0.6 + cwp.pins["P"].width() + CWP_TO_RING_UM
+    return WellPlan(x, (well_n, well_p), decaps[0], cwp, feeds, ring_left_min)
 
 
 def draw_wells(canvas: Canvas, top: pya.Cell, plan: WellPlan, gen: Gen, below: Below, pair: Pair,
@@ -120,14 +118,16 @@ def draw_wells(canvas: Canvas, top: pya.Cell, plan: WellPlan, gen: Gen, below: B
     canvas.stack(top, head_x, "M1", "M5")
     canvas.rect(top, "M5", box(head_x.left, head_x.bottom, head_x.right, y_c1 + 0.3))
 
-    # CWP over the generator's right end, its top plate level with MP's strap
+    # CWP over the generator's right end, as near the ring as the drops allow, its top plate level
+    # with MP's strap
+    if ring.left < plan.ring_left_min_um - 0.01:
+        raise LayoutError(f"the ring's left side at x = {ring.left:.2f} um leaves no room for CWP")
     cwp_p = plan.cwp.pins["P"]
-    t_cwp = put(canvas, top, plan.cwp, plan.x_cwp_um, y_c1 - GAP_CAP_UM - cwp_p.height(), anchor="P")
+    t_cwp = put(canvas, top, plan.cwp, ring.left - CWP_TO_RING_UM - cwp_p.width(),
+                y_c1 - GAP_CAP_UM - cwp_p.height(), anchor="P")
     pp, pt = t_cwp.pin("P"), t_cwp.pin("T")
     if not pt.bottom < ym < pt.top:
         raise LayoutError(f"CWP's top plate {pt} does not reach MP's strap at y = {ym:.2f} um")
-    if ring.left < plan.ring_left_min_um:
-        raise LayoutError(f"the ring's left side at x = {ring.left:.2f} um leaves no room right of CWP")
     # VSS: Metal5 from its plate's right edge onto the VSS rail's Metal2; the vias stay clear of
     # the MIM where a large CWP reaches down over the rail
     vb = below.vss_band
@@ -144,8 +144,6 @@ def draw_wells(canvas: Canvas, top: pya.Cell, plan: WellPlan, gen: Gen, below: B
     # the generator's tracks: BP drops onto the TopMetal1 strap, BN onto the band
     x_bp = pp.right + 0.9
     x_bn = x_bp + COLUMN_PITCH_UM
-    if land_p.left - 0.3 < x_bn + 0.15 - 1e-6:
-        raise LayoutError(f"{well_n}'s drop at x = {x_bn:.2f} um would touch {well_p}'s landing {land_p}")
     c = pya.DPoint(x_bp, ym)
     drop(canvas, top, gen, well_p, square(c, 0.8), "M5")
     canvas.rect(top, "TV1", square(c, CUTS[4].size_um))
@@ -153,8 +151,9 @@ def draw_wells(canvas: Canvas, top: pya.Cell, plan: WellPlan, gen: Gen, below: B
     drop(canvas, top, gen, well_n, land_band, "M4")
     canvas.rect(top, "M4", box(land_band.left, band.bottom, ring.right + 0.9, band.top))
 
-    # RWP standing left of C_1 over CWP: X at the top beside C_1's plate, BP at the bottom down to CWP
-    feed_p = feed_columns(canvas, top, plan.feeds[1], plates.left - 1.0, y_c1 + 0.3)
+    # RWP standing over CWP, left of C_1: X at the top, bridged on Metal5 into C_1's plate, BP at the
+    # bottom down to CWP
+    feed_p = feed_columns(canvas, top, plan.feeds[1], min(plates.left - 1.0, pt.right - 0.5), y_c1 + 0.3)
     head_x, head_p = feed_p.ends[plan.x], feed_p.ends[well_p]
     canvas.stack(top, head_x, "M1", "M5")
     canvas.rect(top, "M5", box(head_x.left, head_x.bottom, plates.left + 0.3, head_x.top))

@@ -40,7 +40,7 @@ DC by a copy of the generator's reference (MWN, MWP) against a feed of rppd from
 | net | from the strap | decap | feed | to the generator |
 |---|---|---|---|---|
 | BN | Metal3 past MN's joiner, Metal4 out of the ring to a TopMetal1 landing (6 TopVia1) | CWN, right of RN, its plates' top edge 2 um under the strap's centre | RWN lying right of RN under C_1, its X end rising into C_1's bottom plate | Metal4 under the ring, between the ring and C_c, then up a Metal5 drop left of the ring onto BN's track |
-| BP | Metal3 over the ring's left side to a landing there (6 TopVia1), TopMetal1 across to CWP | CWP, over the generator's right end and under C_1's level, its top plate level with the strap | RWP standing left of C_1, its X end on C_1's plate rim and its BP end dropping on TopMetal1 into CWP | a Metal5 drop from BP's track onto the TopMetal1 strap |
+| BP | Metal3 over the ring's left side to a landing there (6 TopVia1), TopMetal1 across to CWP | CWP, over the generator's right end as near the ring as the two drops allow, under C_1's level, its top plate level with the strap | RWP standing over CWP left of C_1, its X end bridged on Metal5 into C_1's plate and its BP end dropping on TopMetal1 into CWP | a Metal5 drop from BP's track onto the TopMetal1 strap |
 
 MWN sits beside MR4 in the generator's PMOS row and MWP beside MR1 in its NMOS row, so both take PR
 and NR from the channel like the rest. The replica keeps its own isolbox and n-well, but their taps
@@ -49,9 +49,10 @@ active. The ring is lifted 1.6 um over C_c instead of 1 um to make room for BN's
 bottom plate reaches the VSS rail through a Metal2 to Metal5 stack at its lower right corner, and
 CWN's joins the ring's lower right corner on Metal5 as CB's did.
 
-The generator's device lists (GEN_NMOS and GEN_PMOS in bias.py) give each row in drawing order. A
-new device of the generator is added by its name there, and the channel gives each of its nets a
-track. `make views OP=designs/pick.op.toml` followed by `signoff run signoff/uwb_lna.toml --only
+The generator's device lists (GEN_NMOS, GEN_PMOS and GEN_RESISTORS in bias.py) give each row in
+drawing order. A new device of the generator is added by its name there, and the channel gives each
+of its nets a track. The resistors lie in line along the NMOS row, so a long one (a resistor of
+several segments) widens the generator and pushes the pair to the right by its full length. `make views OP=designs/pick.op.toml` followed by `signoff run signoff/uwb_lna.toml --only
 drc,lvs` passed DRC and LVS (50 devices, 5 ports) on 2026-12-24 with 22,798 um2 in the bounding box.
 `make views` on the "ac" point of designs/uwb_lna.op.toml passed the same checks the same day with
 22,284 um2, and its GDS has the same shapes as before this change. Four variants of
