@@ -81,17 +81,19 @@ def probe_cell(op: oppoint.OperatingPoint, source: str, nqs: bool = False) -> st
 
     # The VCVS copies hold MN's and MP's gates at V(GN) and V(GP) without loading them, so the
     # current driven into GN or GP sees the generator and the decaps alone.
-    probe_n = devices["MQN"].line().replace("XMQN DQN GN XQ XQ ", "XPROBE_N PND PNG PNS PNB ")
-    probe_p = devices["MQP"].line().replace("XMQP DQP GP XQ XQ ", "XPROBE_P PPD PPG PPS PPB ")
+    qn, qp = devices["MQN"], devices["MQP"]
+    probe_n = qn.line().replace(f"XMQN DQN GN XQ {qn.nets[3]} ", "XPROBE_N PND PNG PNS PNB ")
+    probe_p = qp.line().replace(f"XMQP DQP GP XQ {qp.nets[3]} ", "XPROBE_P PPD PPG PPS PPB ")
+    well_n, well_p = devices["MN"].nets[3], devices["MP"].nets[3]
     if "PROBE_N" not in probe_n or "PROBE_P" not in probe_p:
         raise GateNetworkError("the replica's MQN or MQP is not wired as the deck expects")
     lines = ["* gate copies, no load on GN and GP",
              "EGN GNC VSS GN VSS 1", "EGP GPC VSS GP VSS 1",
              "* replica-sized probes at MN's and MP's voltages, driven by copies",
              "EPND PND VSS OUT VSS 1", "EPNG PNG VSS GN VSS 1", "EPNS PNS VSS X VSS 1",
-             "EPNB PNB VSS BODY VSS 1", probe_n,
+             f"EPNB PNB VSS {well_n} VSS 1", probe_n,
              "EPPD PPD VSS DP VSS 1", "EPPG PPG VSS GP VSS 1", "EPPS PPS VSS X VSS 1",
-             "EPPB PPB VSS BODY VSS 1", probe_p]
+             f"EPPB PPB VSS {well_p} VSS 1", probe_p]
     return _once(text, ".ends uwb_lna", "\n".join(lines) + "\n.ends uwb_lna")
 
 

@@ -165,7 +165,8 @@ def _decap_f(devs: dict[str, Device], name: str, card: kitcards.Cmim) -> float:
 
 def wells_at_corner(op: OperatingPoint, corner: optimise.Corner, req, allowances: optimise.Allowances,
                     points: optimise.Points, gates_v: tuple[float, float]) -> list[WellTurnOn]:
-    """Both wells' charge after EN at one corner, gates held in place, as one time."""
+    """Both wells' charge after EN at one corner, the stack's current held by the loop, as one
+    time."""
     devs = {d.name: d for d in netlist.devices(op)}
     rcard = kitcards.rppd("res_typ", op.kit)
     ccard = kitcards.cmim("cap_typ", op.kit)
@@ -178,10 +179,14 @@ def wells_at_corner(op: OperatingPoint, corner: optimise.Corner, req, allowances
         c_well = _decap_f(devs, decap, ccard) * corner.c_scale + float(junction_f) + allowances.body_wiring_f
         parts.append((well, feed, r_feed, c_well))
     held = replace(points, v_gn_v=np.array([gates_v[0]]), v_gp_v=np.array([gates_v[1]]))
+    settled = optimise.evaluate(held, corner, "held_gates", req, allowances)["i_core_a"]
 
+    # The replica sits in the same wells, so the loop moves the gates to hold the stack's
+    # current while the wells charge; only gm/ID, gmb and gds follow the wells.
     def gain(share_n: float, share_p: float) -> float:
-        charged = replace(held, well_share_n=share_n, well_share_p=share_p)
-        return float(optimise.evaluate(charged, corner, "held_gates", req, allowances)["gain_min_db"][0])
+        charged = replace(held, i_tt_a=np.asarray(settled), well_share_n=share_n,
+                          well_share_p=share_p)
+        return float(optimise.evaluate(charged, corner, "held_current", req, allowances)["gain_min_db"][0])
 
     t = wells_time_s(gain, tuple((r, c) for _, _, r, c in parts), gain(1.0, 1.0) - BAND_DB)
     offsets = (model.well_offset_v(points.vbs_n_v, corner), model.well_offset_v(points.vbs_p_v, corner))
