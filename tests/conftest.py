@@ -11,6 +11,7 @@ from semblance.oppoint import OperatingPoint, load  # noqa: E402
 
 FIRST_POINT = ROOT / "designs" / "first_point.toml"
 BLOCK_POINT = ROOT / "designs" / "uwb_lna.op.toml"
+THIRD_POINT = ROOT / "designs" / "third_layout.op.toml"  # the third layout's: wells on X's DC
 
 
 def write_cell(tmp_path: Path, point: Path = FIRST_POINT) -> tuple[OperatingPoint, Path]:

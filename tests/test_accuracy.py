@@ -15,12 +15,15 @@ from semblance import ekv, model, optimise  # noqa: E402
 
 PICK = ROOT / "tests" / "cases" / "accuracy_pick.op.toml"
 AWAY = ROOT / "tests" / "cases" / "accuracy_away.op.toml"
+FBB = ROOT / "tests" / "cases" / "accuracy_fbb.op.toml"
 CORNERS = ("tt", "ss_hot")
 FIGURES = tuple(compare.TARGETS)
 
-DEEP_MATCH = ("listed miss: the pick's match is deep (S11 near -17 dB at tt, -14 dB at ss_hot), "
-              "where 1-2% of Rin moves S11 by 0.2-0.3 dB; the model is 0.31 dB above ngspice at "
-              "both corners, past 0.2 dB")
+DEEP_MATCH = ("listed miss: the pick's match is deep (S11 near -17 dB at tt), where 1-2% of Rin "
+              "moves S11 by 0.2-0.3 dB; the model is 0.30 dB above ngspice, past 0.2 dB")
+BODY_BIAS = ("listed miss: with forward body bias the model's least gain is 0.12 dB (tt) and "
+             "0.36 dB (ss_hot) above ngspice once gm/ID, gds/ID and VDsat follow VBS; the rest is "
+             "not found, and the map adds it from params/fbb_model_error.toml")
 
 
 @pytest.fixture(scope="module")
@@ -32,7 +35,7 @@ def runs(req, tmp_path_factory):
     compare.GATES.update(gates)
     by_name = {c.name: c for c in req.corner}
     out = {}
-    for point in (PICK, AWAY):
+    for point in (PICK, AWAY, FBB):
         predicted = compare.predict(point, list(CORNERS), req)
         for name in CORNERS:
             simulated = compare.simulate(point, by_name[name],
@@ -41,14 +44,16 @@ def runs(req, tmp_path_factory):
     return out, gates
 
 
-MISSED = {("accuracy_pick", "tt"): ("s11_max_db",), ("accuracy_pick", "ss_hot"): ("s11_max_db",),
-          ("accuracy_away", "tt"): (), ("accuracy_away", "ss_hot"): ()}
+MISSED = {("accuracy_pick", "tt"): ("s11_max_db",), ("accuracy_pick", "ss_hot"): (),
+          ("accuracy_away", "tt"): (), ("accuracy_away", "ss_hot"): (),
+          ("accuracy_fbb", "tt"): ("gain_min_db",), ("accuracy_fbb", "ss_hot"): ("gain_min_db",)}
 
 
 def _cases():
     for (point, corner), missed in MISSED.items():
+        reason = BODY_BIAS if point == "accuracy_fbb" else DEEP_MATCH
         for figure in FIGURES:
-            marks = [pytest.mark.xfail(strict=True, reason=DEEP_MATCH)] if figure in missed else []
+            marks = [pytest.mark.xfail(strict=True, reason=reason)] if figure in missed else []
             yield pytest.param(point, corner, figure, marks=marks, id=f"{point}-{corner}-{figure}")
 
 

@@ -51,6 +51,8 @@ def test_ss_transistors_with_bcs_passives_at_125_c_meet_s11(tmp_path):
     assert got["s11_max_db"] <= lim["s11_max_db"], got
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss (uwb_lna:spec:gain_crossing): ss with res and "
+                   "cap bcs at 125 C gives 9.56 dB on attempt 4's schematic")
 def test_ss_transistors_with_bcs_passives_at_125_c_meet_gain(tmp_path):
     got, lim = run_corner(tmp_path, "ss", "bcs", 125, point=BLOCK_POINT), spec_limits()
     assert got["gain_min_db"] >= lim["gain_min_db"], got
@@ -63,20 +65,22 @@ def test_ff_125_c_crossing_drives_both_devices_under_vdsat(tmp_path):
     assert got["i_core_ua"] > 1000, got
 
 
-# The review's cases on the block's point with the bias generator drawn (make study-crossings,
-# 2026-12-23, docs/crossings.md)
-@pytest.mark.parametrize("res_cap, bound_mv", [("typ", 2.0), ("wcs", 6.0), ("bcs", 0.5)])
-def test_ss_minus_40_c_drives_both_gates_into_their_rails(tmp_path, res_cap, bound_mv):
-    # GN, GP to rail: typ 1.65, 1.31 mV; wcs 5.00, 3.92 mV; bcs 0.20, 0.16 mV
+# The review's cases on attempt 4's point, forward body bias and the clamp drawn (make
+# study-crossings, 2026-12-24, docs/crossings.md)
+@pytest.mark.parametrize("res_cap, least_mv", [("typ", 10.0), ("wcs", 12.0), ("bcs", 6.0)])
+def test_ss_minus_40_c_keeps_both_gates_off_their_rails(tmp_path, res_cap, least_mv):
+    # GN, GP to rail: typ 17.3, 13.0 mV; wcs 22.5, 16.8 mV; bcs 11.7, 8.8 mV (the third layout's
+    # loop rested on its rails there, 0.2 to 5 mV)
     got = run_corner(tmp_path, "ss", res_cap, -40, point=BLOCK_POINT)
-    assert 0 < got["gn_margin_mv"] < bound_mv, got
-    assert 0 < got["gp_margin_mv"] < bound_mv, got
+    assert got["gn_margin_mv"] > least_mv, got
+    assert got["gp_margin_mv"] > least_mv, got
 
 
-def test_ff_125_c_bcs_drives_both_core_devices_under_vdsat_on_the_block(tmp_path):
-    # MN -45.8 mV, MP -100.9 mV at 1049 uA from VDD
-    got = run_corner(tmp_path, "ff", "bcs", 125, point=BLOCK_POINT)
-    assert got["mn_vds_margin_mv"] < 0 and got["mp_vds_margin_mv"] < 0, got
+@pytest.mark.parametrize("res_cap", ["bcs", "wcs"])
+def test_ff_125_c_drives_mp_under_vdsat_on_the_block(tmp_path, res_cap):
+    # bcs: MN 6.6 mV, MP -84.3 mV at 1426 uA; wcs: MN 2.2 mV, MP -88.7 mV at 1217 uA
+    got = run_corner(tmp_path, "ff", res_cap, 125, point=BLOCK_POINT)
+    assert got["mp_vds_margin_mv"] < 0 < got["mn_vds_margin_mv"] < 50, got
 
 
 def miss(row: str, text: str):
@@ -84,21 +88,20 @@ def miss(row: str, text: str):
 
 
 @pytest.mark.parametrize("mos, res_cap, temp_c, name", [
-    pytest.param("ss", "typ", -40, "s11_max_db", marks=miss(
-        "s11_crossing", "ss, res and cap typ, -40 C gives S11 -9.94 dB against -10")),
+    pytest.param("ss", "typ", -40, "s11_max_db"),
     pytest.param("ss", "typ", -40, "gain_min_db", marks=miss(
-        "gain_crossing", "ss, res and cap typ, -40 C gives gain 9.78 dB against 10")),
-    pytest.param("ss", "wcs", -40, "s11_max_db", marks=miss(
-        "s11_crossing", "ss, res and cap wcs, -40 C gives S11 -9.51 dB on the schematic")),
-    pytest.param("ss", "wcs", -40, "gain_min_db", marks=miss(
-        "gain_crossing", "ss, res and cap wcs, -40 C gives gain 9.998 dB on the schematic")),
+        "gain_crossing", "ss, res and cap typ, -40 C gives gain 9.78 dB on the schematic")),
+    pytest.param("ss", "wcs", -40, "s11_max_db"),
+    pytest.param("ss", "wcs", -40, "gain_min_db"),
     pytest.param("ss", "bcs", -40, "s11_max_db"),
     pytest.param("ss", "bcs", -40, "gain_min_db", marks=miss(
-        "gain_crossing", "ss, res and cap bcs, -40 C gives gain 9.42 dB on the schematic")),
-    pytest.param("ff", "bcs", 125, "s11_max_db", marks=miss(
-        "s11_crossing", "ff, res and cap bcs, 125 C gives S11 -9.04 dB on the schematic")),
+        "gain_crossing", "ss, res and cap bcs, -40 C gives gain 9.49 dB on the schematic")),
+    pytest.param("ff", "bcs", 125, "s11_max_db"),
     pytest.param("ff", "bcs", 125, "gain_min_db", marks=miss(
-        "gain_crossing", "ff, res and cap bcs, 125 C gives gain 9.49 dB on the schematic")),
+        "gain_crossing", "ff, res and cap bcs, 125 C gives gain 9.53 dB on the schematic")),
+    pytest.param("ff", "wcs", 125, "s11_max_db"),
+    pytest.param("ff", "wcs", 125, "gain_min_db", marks=miss(
+        "gain_crossing", "ff, res and cap wcs, 125 C gives gain 9.91 dB on the schematic")),
 ])
 def test_review_crossing_on_the_block_meets_the_spec(tmp_path, mos, res_cap, temp_c, name):
     got, lim = run_corner(tmp_path, mos, res_cap, temp_c, point=BLOCK_POINT), spec_limits()

@@ -1,5 +1,7 @@
 """The generator's stack current over the grid: the reader, the fit and one rerun of a point."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -21,14 +23,18 @@ def test_the_committed_grid_reads_with_every_corner(grid):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("tt = 0.000271066", 'tt = "0.000271066"', "no stack current at tt"),
-    ("tt = 0.000271066", "tt = -0.000271066", "no stack current at tt"),
-    ("ng_n = 7", "ng_n = 7.5", "not a finger count"),
-    ("r_load_ohm = 400", "r_load_ohm = 0", "not a positive number"),
-    ('op_file = "designs/uwb_lna.op.toml"', "op_file = 3", "does not name a point"),
+    (r"^tt = (\S+)$", 'tt = "{}"', "no stack current at tt"),
+    (r"^tt = (\S+)$", "tt = -{}", "no stack current at tt"),
+    (r"^ng_n = (\d+)$", "ng_n = {}.5", "not a finger count"),
+    (r"^r_load_ohm = (\S+)$", "r_load_ohm = 0", "not a positive number"),
+    (r'^op_file = "(\S+)"$', "op_file = 3", "does not name a point"),
 ])
 def test_a_garbled_grid_fails(tmp_path, old, new, message):
-    path = edited(tmp_path, gc.PARAMS.read_text(), old, new)
+    # the first line of its kind, whatever the committed grid holds there
+    text = gc.PARAMS.read_text()
+    found = re.search(old, text, re.M)
+    assert found, old
+    path = edited(tmp_path, text, found.group(0), new.format(found.group(1)))
     with pytest.raises(gc.GeneratorError, match=message):
         gc.load(path, CORNERS)
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from conftest import BLOCK_POINT, ROOT
+from conftest import ROOT, THIRD_POINT
 
 from semblance import model, netlist, oppoint, optimise, request, spice, stage
 
@@ -35,7 +35,7 @@ def gates(corners, req):
 # the core stage alone
 def core_model(req, tt, body: str) -> dict:
     """The model's Z(X), gain and noise at F_HZ, no gate network and no wiring."""
-    points = replace(model.points_of(oppoint.load(BLOCK_POINT)), body=body)
+    points = replace(model.points_of(oppoint.load(THIRD_POINT)), body=body)
     b = model.bias(points, tt, "held_gm_rppd", req)
     ss = model.small_signal(points, tt, b)
     nodes = model.node_capacitances(points, tt, model.Allowances.none())
@@ -53,14 +53,14 @@ def core_model(req, tt, body: str) -> dict:
 def core_cell(run_dir: Path, body: str) -> Path:
     """The block's own MN, MP, loads, C_1 and C_c, with the gates brought out; RB and CB as the
     block draws them, or the wells tied to X."""
-    op = oppoint.load(BLOCK_POINT)
+    op = oppoint.load(THIRD_POINT)
     lines = []
     for d in netlist.devices(op):
         if CORE.fullmatch(d.name) or (body == "ac" and BODY_NETWORK.fullmatch(d.name)):
             lines.append(d.line() if body == "ac" else d.line().replace(" BODY ", " X "))
     run_dir.mkdir(parents=True, exist_ok=True)
     cell = run_dir / "core.spice"
-    cell.write_text("* the core of designs/uwb_lna.op.toml from netlist.devices()\n"
+    cell.write_text("* the core of designs/third_layout.op.toml from netlist.devices()\n"
                     ".subckt core RFIN X OUT GN GP VDD VSS\n" + "\n".join(lines) + "\n.ends core\n")
     return cell
 
@@ -177,12 +177,12 @@ def test_body_network_moves_gain_and_nf_as_ngspice(tied, body_network, tied_spic
 
 # 5. the gate networks, on the block's own schematic
 def test_gate_networks_bring_the_model_to_the_schematic(tmp_path, req, corners, gates):
-    op = oppoint.load(BLOCK_POINT)
+    op = oppoint.load(THIRD_POINT)
     none = model.Allowances.none()
     tt = corners[0]
     with_gates = optimise.built_figures(op, (tt,), tt, req, none, gates)["tt"]
     without = optimise.built_figures(op, (tt,), tt, req, none, None)["tt"]
-    got = compare.simulate(BLOCK_POINT, next(c for c in req.corner if c.name == "tt"), tmp_path)
+    got = compare.simulate(THIRD_POINT, next(c for c in req.corner if c.name == "tt"), tmp_path)
     for row in ("gain_min_db", "nf_db"):
         assert abs(with_gates[row] - without[row]) > 0.01
         assert with_gates[row] == pytest.approx(got[row], abs=0.1)
@@ -202,7 +202,7 @@ def stack_current_a(run_dir: Path, point: Path, corner: request.Corner) -> float
 
 
 @pytest.mark.parametrize("point, name, tolerance", [
-    (BLOCK_POINT, "ss_hot", 0.01), (BLOCK_POINT, "ff_cold", 0.01),
+    (THIRD_POINT, "ss_hot", 0.01), (THIRD_POINT, "ff_cold", 0.01),
     (WIDE_POINT, "ss_hot", 0.03), (WIDE_POINT, "ff_cold", 0.03)])
 def test_stack_current_with_the_generator(tmp_path, req, corners, gates, point, name, tolerance):
     op = oppoint.load(point)

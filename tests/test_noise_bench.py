@@ -4,7 +4,7 @@ schematic at tt against eq. (46b) of the reference paper."""
 import math
 import pytest
 
-from conftest import BLOCK_POINT, ROOT, write_cell
+from conftest import ROOT, THIRD_POINT, write_cell
 from semblance import ekv, oppoint, optimise, request, spice, stage
 
 BENCH = ROOT / "benches" / "noise.sp"
@@ -50,7 +50,7 @@ def test_a_garbled_deck_fails(tmp_path):
 
 
 def test_the_block_at_tt_is_eq_46b_within_half_a_db(tmp_path):
-    op = oppoint.load(BLOCK_POINT)
+    op = oppoint.load(THIRD_POINT)
     req, params = request.load(ROOT / "designs" / "uwb_tag.toml"), ekv.load(optimise.PARAMS)
     tt = next(c for c in optimise.corners(params, req) if c.name == "tt")
     law = optimise.BIAS_LAW[op.bias.kind]
@@ -64,10 +64,10 @@ def test_the_block_at_tt_is_eq_46b_within_half_a_db(tmp_path):
         gammas.append(ekv.gamma_n(ic, e["gamma_w_4ghz"], e["alpha_n_4ghz"]))
     # eq. (46b) takes G_m of one device (Rin = 1 / (2 G_m)); the pair's sum would give 3.37 dB
     f = stage.noise_factor(got["gm_in_s"] / 2, op.core.r_load_ohm, 50.0, stage.gamma_pair(*gammas))
-    _, cell = write_cell(tmp_path, BLOCK_POINT)
+    _, cell = write_cell(tmp_path, THIRD_POINT)
     title, body = BENCH.read_text().split("\n", 1)
     header = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
               f".include {cell}", ".param vdd=1.2", ".temp 27"]
     bench = spice.run("\n".join([title, *header, body]), tmp_path / "block", NAMES, timeout_s=120)
-    # 2026-12-23: eq. (46b) 5.25 dB, the bench 5.04 dB
+    # the third layout's point; 2026-12-23: eq. (46b) 5.25 dB, the bench 5.04 dB
     assert bench["nf_db"] == pytest.approx(10 * math.log10(f), abs=0.5)

@@ -118,13 +118,14 @@ def _generator_op(tmp_path, corner: request.Corner) -> dict[str, float]:
         assert key in deck, key
         deck = deck.replace(key, value)
     return spice.run(deck, tmp_path / corner.name, ["i_vdd_a", "i_stack_a", "i_ref_a", "v_gn_v",
-                                                    "v_gp_v"], timeout_s=120)
+                                                    "v_gp_v", "i_limit_a"], timeout_s=120)
 
 
 @pytest.mark.parametrize("name", BINDING)
 def test_generator_current_of_the_map_matches_the_schematic(tmp_path, req, corners, name):
-    # 2026-12-23, whole - stack: 137.9, 120.3 and 179.7 uA against the map's 163.9, 141.5
-    # and 213.0 uA; fed the .op's own reference and gates the branches give 143.1, 125.4, 186.9
+    # 2026-12-24, attempt 4's point with the clamp, whole - stack: 259.3, 287.8 and 299.2 uA
+    # against the map's 298.1, 308.3 and 330.9 uA; fed the .op's own reference, limit and gates
+    # the branches give 259.3, 287.9 and 296.5 uA
     op = load(BLOCK_POINT)
     corner = corners[name]
     got = _generator_op(tmp_path, next(c for c in req.corner if c.name == name))
@@ -136,6 +137,7 @@ def test_generator_current_of_the_map_matches_the_schematic(tmp_path, req, corne
 
     branches = optimise.generator_current_a(got["i_ref_a"], np.array(req.supply.vdd_v - got["v_gn_v"]),
                                             np.array(got["v_gp_v"]),
-                                            op.bias.r_top_ohm * corner.r_scale)
+                                            op.bias.r_top_ohm * corner.r_scale, got["i_limit_a"],
+                                            op.core.body == "fbb")
     assert within(share, float(branches), BRANCH_TOLERANCE), (share, float(branches))
     assert within(got["i_ref_a"], optimise.reference_a(corner), REFERENCE_TOLERANCE), got

@@ -25,7 +25,7 @@ class AgreementError(RuntimeError):
 
 @dataclass(frozen=True)
 class Tolerance:
-    kind: str  # "rel": |simulated / predicted - 1|; "db": |simulated - predicted|
+    kind: str  # "rel": |simulated / predicted - 1|; "db" and "diff": |simulated - predicted|
     limit: float
     unit: str
 
@@ -37,8 +37,11 @@ TOLERANCES = {
     "r_in_rf_ohm": Tolerance("rel", 0.05, "ohm"),
     "av_db": Tolerance("db", 0.3, "dB"),
     "f_high_hz": Tolerance("rel", 0.10, "Hz"),
+    # each device's VGS at its body bias (DR20)
+    "vgs_n_v": Tolerance("diff", 0.010, "V"),
+    "vsg_p_v": Tolerance("diff", 0.010, "V"),
 }
-SHOWN = ("i_stack_a", "v_x_v", "vgs_n_v", "vsg_p_v")
+SHOWN = ("i_stack_a", "v_x_v")
 SIMULATED = tuple(TOLERANCES) + SHOWN
 
 
@@ -64,9 +67,12 @@ class Figure:
         if t.kind == "rel":
             limit = f"{t.limit:.0%}"
             error = f"ratio {self.simulated / self.predicted:.3f}"
-        else:
+        elif t.kind == "db":
             limit = f"{t.limit:g} {t.unit}"
             error = f"diff {self.error:+.2f} {t.unit}"
+        else:
+            limit = f"{t.limit * 1e3:g} m{t.unit}"
+            error = f"diff {self.error * 1e3:+.1f} m{t.unit}"
         verdict = "pass" if self.passes else "FAIL, outside its tolerance"
         return (f"{self.name:<14} predicted {self.predicted:<11.4g} ngspice {self.simulated:<11.4g} "
                 f"{error:<18} limit {limit:<8} {verdict}")

@@ -440,23 +440,39 @@ def reference_a(corner: Corner) -> float:
 
 
 def generator_current_a(i_ref_a: float, gn_margin_v: np.ndarray, gp_margin_v: np.ndarray,
-                        r_top_ohm: float) -> np.ndarray:
+                        r_top_ohm: float, i_limit_a: float = 0.0,
+                        wells: bool = False) -> np.ndarray:
     """What the bias generator draws from VDD beside the stack.
 
     The reference draws i_ref twice (MR3, MR4) and MU1 stays on. The replica and MST together
     carry what MK and the error diode MD sink, so MST's standing current adds nothing of its
     own. MC1 pulls GN's margin through RTOP, MM2 pushes GP's margin through RBOT, and MM1
-    carries the same again into MC2, of which MD takes 1 / GEN_PULL_OVER_ERROR. The enable
-    switches' on-resistance (about 100 and 60 ohm) is left out."""
+    carries the same again into MC2, of which MD takes 1 / GEN_PULL_OVER_ERROR. The clamp draws
+    its limit i_limit_a (RK, MKD), MLA's copy of the loop's share, and the reference's excess over
+    the limit once more in MLF; what MLG pushes into DQP leaves the replica's share. With forward
+    body bias MWN's copy runs from VDD through the feeds to MWP. The enable switches'
+    on-resistance (about 100 and 60 ohm) is left out."""
     for name, v in (("i_ref_a", i_ref_a), ("r_top_ohm", r_top_ohm)):
         if not (math.isfinite(v) and v > 0):
             raise ModelError(f"generator: {name} = {v!r} is not a number > 0")
+    if not (math.isfinite(i_limit_a) and i_limit_a >= 0):
+        raise ModelError(f"generator: i_limit_a = {i_limit_a!r} is not a number >= 0")
     top = np.maximum(gn_margin_v, 0.0) / r_top_ohm
     foot = np.maximum(gp_margin_v, 0.0) / r_top_ohm
 
     reference = 2 * i_ref_a + GEN_START_A
     loop = netlist.GEN_MIRROR * i_ref_a + foot / netlist.GEN_PULL_OVER_ERROR
-    return reference + loop + top + 2 * foot
+    clamp = 0.0
+    if i_limit_a:
+        share = netlist.GEN_MIRROR * i_ref_a
+        clamp = i_limit_a + share + max(share - i_limit_a, 0.0)
+    copy = netlist.GEN_WELL_COPY_A * i_ref_a / netlist.GEN_I_REF_A if wells else 0.0
+    return reference + loop + top + 2 * foot + clamp + copy
+
+
+def limit_a(corner: Corner) -> float:
+    """The clamp's limit at a corner: (VDD - VGS) / RK, taken as following RK alone."""
+    return netlist.GEN_I_LIMIT_A / corner.r_scale
 
 
 F_LOW_HZ = 500e6  # mid-band Rin and Av: over the well decap's corner, under the output pole
@@ -572,13 +588,17 @@ def bias(points: Points, corner: Corner, law: str, req: requests.DesignRequest,
             i = i * gates.ratio(points)
         ic_n, ic_p = i / ispec_n, i / ispec_p
 
-        # X where the drains have equal room, moved into the window the gates allow
+        # X where the drains have equal room, moved into the window the gates allow; the
+        # generator's loop pulls both gates equally from their rails instead
         v_x = (vdd - vdsat_v(ic_n, u_t) + vdsat_v(ic_p, u_t)) / 2
         vds_n, vds_p = vdd - i * r - v_x, v_x - i * r
         for _ in range(3):
-            low = V_C_V + mp.vgs_v(ic_p, vds_p)
-            high = vdd - V_C_V - mn.vgs_v(ic_n, vds_n)
-            v_x = np.where(low <= high, np.clip(v_x, low, high), (low + high) / 2)
+            if law in GENERATOR_LAWS:
+                v_x = (vdd - mn.vgs_v(ic_n, vds_n) + mp.vgs_v(ic_p, vds_p)) / 2
+            else:
+                low = V_C_V + mp.vgs_v(ic_p, vds_p)
+                high = vdd - V_C_V - mn.vgs_v(ic_n, vds_n)
+                v_x = np.where(low <= high, np.clip(v_x, low, high), (low + high) / 2)
             vds_n, vds_p = vdd - i * r - v_x, v_x - i * r
     vgs_n, vsg_p = mn.vgs_v(ic_n, vds_n), mp.vgs_v(ic_p, vds_p)
     return Bias(i, v_x, vds_n, vds_p, ic_n, ic_p, ispec_n, ispec_p, v_x + vgs_n, v_x - vsg_p,
@@ -917,7 +937,8 @@ def evaluate(points: Points, corner: Corner, law: str, req: requests.DesignReque
         i_bias = np.full_like(b.i_a, I_DIVIDERS_A / corner.r_scale)
     else:
         i_ref = reference_a(corner) if law in GENERATOR_LAWS else netlist.GEN_I_REF_A
-        i_bias = generator_current_a(i_ref, vdd - b.v_gn_v, b.v_gp_v, R_TOP_OHM * corner.r_scale)
+        i_bias = generator_current_a(i_ref, vdd - b.v_gn_v, b.v_gp_v, R_TOP_OHM * corner.r_scale,
+                                     limit_a(corner), points.body == "fbb")
     power = (b.i_a + i_bias) * vdd
     if stage_2 is not None:
         a2 = np.abs(stage_2.gain)[None, :]

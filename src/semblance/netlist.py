@@ -176,7 +176,8 @@ GEN_MIRROR = 2  # MK copies the reference at 2:1 into the replica
 # MWN's and MWP's copy of the reference at tt on the schematic: 0.92 of MR1's, as the copies sit
 # at about half MR4's and MR1's VDS (tests/test_netlist.py holds it within 3%)
 GEN_WELL_COPY_A = 12.97e-6
-GEN_R_CLAMP_OHM = 24000.0  # the limit about 2% over MK's current at tt
+GEN_R_CLAMP_OHM = 24000.0  # the limit about MK's current at tt
+GEN_I_LIMIT_A = 28.3e-6  # MLB's current at tt on the schematic (tests/test_op_current.py)
 GEN_PULL_OVER_ERROR = 5  # MC1 and MC2 are each 5 x the error diode MD
 
 

@@ -8,7 +8,7 @@ the bias generator, all five were caught:
 
 | fault | patch | judged by | result |
 |---|---|---|---|
-| table1-swap | Ispec per square exchanged between NMOS and PMOS where the tool reads its parameters | `make agreement` prints `agreement: FAIL: gm_n_s, gm_p_s outside tolerance` | caught (docs/agreement.md) |
+| table1-swap | Ispec per square exchanged between NMOS and PMOS where the tool reads its parameters | `make agreement` prints `agreement: FAIL: gm_n_s, gm_p_s, av_db, f_high_hz outside tolerance` (attempt 4's point, 2026-12-24) | caught (docs/agreement.md) |
 | out-short-vdd | the layout generator draws Metal1 over RN from its OUT head to its VDD head | lvs | caught: "the ports OUT and VDD are shorted" |
 | metal-spacing | the GN track is drawn 0.1 um from the VSS rail, both Metal2, under M2.b's 0.21 um | drc | caught: M2.b |
 | input-nmos-halved | the netlist writer, and so the layout, draw the core MN alone with 4 of its 9 fingers | spec:s11_mismatch | caught: S11 from -8.80 to -7.49 dB over the 30 samples at tt |
