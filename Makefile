@@ -16,7 +16,7 @@ SOURCES    := $(wildcard src/semblance/*.py src/semblance/layout/*.py)
 .PHONY: all views netlist gds test extract signoff first-point study-cs-stage study-parasitics \
         study-noise-frequency study-crossings study-c1 study-noise paper-fixture paper ratio design allowances \
         agreement turn-on study-halved study-pcell study-nodes layout-sweep guard-ring clean FORCE \
-        third-layout study-well-taps gate-networks fbb-model-error study-wiring-noise study-wiring-widths \
+        third-layout study-well-taps gate-networks fbb-model-error study-gate-fingers study-wiring-noise study-wiring-widths \
         study-accuracy generator-current
 
 all: views
@@ -126,6 +126,11 @@ layout-sweep: $(VENV)/.ok
 # the first layout's and against the layout targets.
 study-nodes: $(VENV)/.ok
 	$(PY) studies/parasitics/nodes.py
+
+# Wiring resistance from each gate decap to every finger of the pair, and from RN's and RP's rail
+# ends to the rails' pins, on the last signoff run's extracted netlist.
+study-gate-fingers: $(VENV)/.ok
+	$(PY) studies/parasitics/gate_fingers.py
 
 # docs/extraction.md: the part of PSP's drain noise that rises with frequency.
 NF_STUDY := build/study_noise_frequency

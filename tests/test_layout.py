@@ -15,6 +15,7 @@ SCRIPT = ROOT / "src" / "semblance" / "layout" / "run.py"
 POINT = ROOT / "designs" / "first_point.toml"
 SPLIT_C1_POINT = ROOT / "designs" / "uwb_lna.op.toml"  # the block's point: C1 of 10 pF, drawn as C1A and C1B
 FBB_POINT = ROOT / "designs" / "pick.op.toml"  # forward body bias: MN's well on BN, MP's on BP
+AC_POINT = ROOT / "designs" / "third_layout.op.toml"  # both wells on BODY
 PINS = ("RFIN", "OUT", "EN", "VDD", "VSS")
 
 # Prints the top cell's name and each text on a label layer (datatype 25), as KLayout reads the GDS.
@@ -86,7 +87,8 @@ def _draws_with_pins(tmp_path: Path, point: Path) -> None:
     lines = _read_back(tmp_path, point, READ_BACK)
     assert "top uwb_lna" in lines
     labels = {line.split()[1] for line in lines if line.startswith("label ")}
-    assert labels == set(PINS)
+    wells = {"BN", "BP"} if oppoint.load(point).core.body == "fbb" else set()
+    assert labels == set(PINS) | {"X"} | wells
 
 
 def test_missing_point_fails_with_its_name(tmp_path):
@@ -126,6 +128,10 @@ def test_first_point_draws_the_block_with_its_pins(tmp_path):
 
 def test_split_c1_point_draws_the_block_with_its_pins(tmp_path):
     _draws_with_pins(tmp_path, SPLIT_C1_POINT)
+
+
+def test_ac_point_draws_the_block_with_its_pins(tmp_path):
+    _draws_with_pins(tmp_path, AC_POINT)
 
 
 # Each gate finger of the input pair (poly over active) and the contacts on poly above and below
@@ -168,7 +174,7 @@ for u in units:
 """
 
 
-@pytest.mark.parametrize("point", [SPLIT_C1_POINT, FBB_POINT], ids=["ac", "fbb"])
+@pytest.mark.parametrize("point", [AC_POINT, FBB_POINT], ids=["ac", "fbb"])
 def test_a_well_tap_stands_beside_every_pair_of_fingers(tmp_path, point):
     units = [line.split()[1:] for line in _read_back(tmp_path, point, UNIT_TAPS)
              if line.startswith("unit ")]
@@ -254,6 +260,63 @@ def test_each_well_reaches_its_own_decap(tmp_path):
     assert len({plates["CWN"], plates["CWP"], bottoms["C1A"]}) == 3  # and neither well on X
 
 
+# The net under each text label of the top cell, by metal and vias alone, beside the nets of C_1's
+# bottom plate and of both well decaps' top plates.
+LABEL_NETS = WELL_NETS + """
+numbers_of = {v: k for k, v in numbers.items()}
+for li in ly.layer_indexes():
+    info = ly.get_info(li)
+    if info.datatype == 25 and info.layer in numbers_of:
+        for s in top.shapes(li).each():
+            if s.is_text():
+                at = s.text.trans.disp
+                net = l2n.probe_net(layers[numbers_of[info.layer]], pya.DPoint(at.x * ly.dbu, at.y * ly.dbu))
+                print("text", s.text.string, net.cluster_id if net else None)
+"""
+
+
+def test_the_benches_nets_are_labelled_on_their_own_metal(tmp_path):
+    lines = [line.split() for line in _read_back(tmp_path, FBB_POINT, LABEL_NETS) if line]
+    texts = {name: net for kind, name, net in (t for t in lines if t[0] == "text")}
+    plates = {name: net for kind, name, net in lines if kind == "plate"}
+    bottoms = {name: net for kind, name, net in lines if kind == "bottom"}
+    assert set(texts) == set(PINS) | {"X", "BN", "BP"}
+    assert "None" not in texts.values()
+    assert texts["X"] == bottoms["C1A"]
+    assert texts["BN"] == plates["CWN"] and texts["BP"] == plates["CWP"]
+    assert len(set(texts.values())) == len(texts)  # no two labels on one net
+
+
+# The generator's rppd, each segment's box as KLayout reads the GDS.
+GEN_RESISTORS = """
+import pya
+ly = pya.Layout()
+ly.read(gds)
+top = ly.top_cell()
+for inst in top.each_inst():
+    name = inst.cell.name
+    if name.endswith("_rppd") and name.split("_")[0].rstrip("0123456789") in ("RREF", "RQ", "RK"):
+        b = inst.dbbox()
+        print("rppd", name.split("_")[0], f"{b.left:.3f} {b.bottom:.3f} {b.right:.3f} {b.top:.3f}")
+"""
+
+
+def test_the_generators_resistors_lie_in_one_bank(tmp_path):
+    rows = {line.split()[1]: [float(v) for v in line.split()[2:]]
+            for line in _read_back(tmp_path, FBB_POINT, GEN_RESISTORS) if line.startswith("rppd ")}
+    assert {"RREF", "RQ", "RK1", "RK2", "RK3"} <= set(rows)
+    # right-aligned rows, one over the other: the bank is as wide as its longest segment
+    assert len({round(b[2], 2) for b in rows.values()}) == 1
+    widest = max(b[2] - b[0] for b in rows.values())
+    assert max(b[2] for b in rows.values()) - min(b[0] for b in rows.values()) == pytest.approx(widest)
+    # RK's segments abut, side by side and of one length
+    rk = sorted((rows[f"RK{k}"] for k in (1, 2, 3)), key=lambda b: b[1])
+    assert len({round(b[0], 2) for b in rk}) == 1
+    assert [round(b[1] - a[1], 2) for a, b in zip(rk, rk[1:])] == [0.86, 0.86]
+    bottoms = sorted(b[1] for b in rows.values())
+    assert all(b - a > 0.8 for a, b in zip(bottoms, bottoms[1:]))
+
+
 # The device table as the generator reads it, edited, then drawn; the script prints the outcome.
 EDITED_TABLE = """
 import dataclasses
@@ -302,12 +365,17 @@ def test_the_fbb_table_as_it_stands_is_drawn(tmp_path):
      "MQN must have its source on the replica's XQ and its body there or on MN's well BN, not XQ and BP"),
     (FBB_POINT, "devs['MN'] = dataclasses.replace(devs['MN'], nets=('OUT', 'GN', 'X', 'X'))",
      "MN's and MP's wells must be one net or two nets apart from X, not X and BP"),
-    (SPLIT_C1_POINT, "devs['MWP'] = netlist.Device('MWP', 'sg13_lv_nmos', ('BP', 'NR', 'VSS', 'VSS'), "
+    (AC_POINT, "devs['MWP'] = netlist.Device('MWP', 'sg13_lv_nmos', ('BP', 'NR', 'VSS', 'VSS'), "
                      "{'w': 4e-6, 'l': 0.5e-6, 'ng': 1})",
      "MWP is a well offset, but the replica's wells are on its own source"),
-    (SPLIT_C1_POINT, "del devs['RREF']", "the bias generator needs resistor RREF (or RREF1, RREF2, ...)"),
+    (AC_POINT, "del devs['RREF']", "the bias generator needs resistor RREF (or RREF1, RREF2, ...)"),
     (FBB_POINT, "del devs['MK']", "the bias generator needs device MK"),
+    (FBB_POINT, "del devs['MLB']", "the bias generator needs device MLB"),
+    (FBB_POINT, "devs['RK2'] = dataclasses.replace(devs['RK2'], nets=('RK_1', 'LX', 'VSS'))",
+     "RK2 ends on LX but RK3 starts on RK_2"),
+    (FBB_POINT, "devs['RK3'] = dataclasses.replace(devs['RK3'], params=dict(devs['RK3'].params, w=1e-6))",
+     "the generator's resistors must share one width, not [5e-07, 1e-06]"),
 ], ids=["no-CWN", "no-CWP", "CWN-on-BP", "CWP-turned", "no-MWN", "no-RWP2", "MQN-on-BP", "MN-on-X", "MWP-in-ac",
-        "no-RREF", "no-MK"])
+        "no-RREF", "no-MK", "no-MLB", "RK-broken", "RK-widths"])
 def test_a_missing_or_garbled_device_is_refused(tmp_path, point, edit, message):
     assert _draw_edited(tmp_path, point, edit) == f"LayoutError: {message}"

@@ -16,20 +16,25 @@ from semblance.netlist import Device
 class Bank:
     ends: dict[str, pya.DBox]  # Metal1 of each net that leaves the bank (a head or a joint)
     bbox: pya.DBox
+    heads: list[tuple[str, pya.DBox]]  # each chain's two end heads, from the bottom row up
 
 
 def draw_bank(canvas: Canvas, top: pya.Cell, chains: list[tuple[list[tuple[Device, str, str]], str]],
-              x0_um: float, y0_um: float, pitch_um: float = 1.4) -> Bank:
+              x0_um: float, y0_um: float, pitch_um: float = 1.4, chain_pitch_um: float | None = None) -> Bank:
     """Straight rppd lying along x, one a row from y0_um up, right-aligned from x0_um. Within a chain each row's far
     head sits beside the next row's near head and Metal1 joins them; each chain is turned so that
-    its tap net (the second item) is joined at the right."""
+    its tap net (the second item) is joined at the right. A chain's first row lies chain_pitch_um
+    over the last one's (default pitch_um)."""
     parts = [(rppd(canvas, d), d, near, far) for steps, _ in chains for d, near, far in steps]
     length = max(p.cell.dbbox().height() for p, *_ in parts)
     right = x0_um + length
     ends: dict[str, pya.DBox] = {}
+    leaves: list[tuple[str, pya.DBox]] = []
     y, boxes = y0_um, []
     made = iter(parts)
-    for steps, tap_net in chains:
+    for n, (steps, tap_net) in enumerate(chains):
+        if n and chain_pitch_um is not None:
+            y += chain_pitch_um - pitch_um
         # the row whose far net is the tap: its far head must be at the right
         j = next((k for k, (_, _, far) in enumerate(steps) if far == tap_net), None)
         if j is None:
@@ -57,7 +62,8 @@ def draw_bank(canvas: Canvas, top: pya.Cell, chains: list[tuple[list[tuple[Devic
                 ends[tap_net] = joint
         ends[steps[0][1]] = heads[0][0]
         ends[steps[-1][2]] = heads[-1][1]
-    return Bank(ends, union(boxes))
+        leaves += [(steps[0][1], heads[0][0]), (steps[-1][2], heads[-1][1])]
+    return Bank(ends, union(boxes), leaves)
 
 
 def active_width_um(dev: Device) -> float:
@@ -158,13 +164,18 @@ def draw_cluster(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um: 
 
 # Each row in drawing order, left to right. A device of WELL_OFFSETS is drawn only where the table has
 # it (forward body bias); a new device joins its row by name here.
-GEN_NMOS = ("MR1", "MWP", "MR2", "MU2", "MU3", "MU4", "ME2", "MK", "MD", "MC1", "MC2", "MPN")
-GEN_PMOS = ("MR3", "MR4", "MWN", "MU1", "ME1", "MST", "MM1", "MM2", "MPP")
-GEN_RESISTORS = ("RREF", "RQ")  # by name, with their segments (RQ1, RQ2, ...), right of the replica
+GEN_NMOS = ("MR1", "MWP", "MR2", "MU2", "MU3", "MU4", "ME2", "MKD", "MLB", "MLD", "MLE", "MK", "MD", "MC1", "MC2",
+            "MPN")
+GEN_PMOS = ("MR3", "MR4", "MWN", "MLA", "MU1", "ME1", "MSK", "MLF", "MLG", "MST", "MM1", "MM2", "MPP")
+GEN_RESISTORS = ("RREF", "RQ", "RK")  # by name, with their segments (RQ1, RQ2, ...), right of the replica
 WELL_OFFSETS = ("MWN", "MWP")
 TRACK_PITCH_UM = 0.7
 TRACK_UM = 0.3
 COLUMN_UM = 0.6  # a pin's landing
+COLUMN_PITCH_UM = 1.0
+RPPD_PSD_UM = 0.18  # Rppd.b
+RPPD_BLOCK_UM = 0.2  # the PCell's SalBlock and EXTBlock over its poly
+SAL_SPACE_UM = 0.42  # Sal.b, over EXTB.b's 0.31
 GATE_REACH_UM = 0.9  # each device's gate bar runs this far past its left edge, for its own stub
 
 
@@ -292,22 +303,35 @@ def draw_generator(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um
             n_boxes += [placed.bbox, well]
             x = max(well.right, placed.pin("G").right + GATE_REACH_UM) + 1.0
 
-    # the resistors, lying along x one after the other, so that no two heads share a column
-    resistors = [d for d in devs if d in GEN_RESISTORS or d.rstrip("0123456789") in GEN_RESISTORS]
-    for name in GEN_RESISTORS:
-        if not any(r.rstrip("0123456789") == name for r in resistors):
-            raise LayoutError(f"the bias generator needs resistor {name} (or {name}1, {name}2, ...)")
-    for name in resistors:
-        part = rppd(canvas, devs[name])
-        t0 = pya.DCplxTrans(1.0, 90.0, False, pya.DVector())
-        b = t0 * part.cell.dbbox()
-        placed = Placed(part, canvas.place(top, part.cell, x - b.left, y_n - b.bottom, False, 1))
-        n_boxes.append(placed.bbox)
-        for pin in ("A", "B"):
-            h = placed.pin(pin)
-            c = h.center()
-            pins.append((part.nets[pin], box(c.x - 0.3, h.bottom, c.x + 0.3, h.top), "M1", True))
-        x = placed.bbox.right + 1.0
+    # the resistors, one bank of rows lying along x; each end head leaves on a column of its own
+    chains = [resistor_chain(devs, name) for name in GEN_RESISTORS]
+    ends = sorted({net for steps in chains for net in (steps[0][1], steps[-1][2])})
+    sides = len(ends) * COLUMN_PITCH_UM  # at most every end on one side
+    length = max(rppd_length(canvas, d) for steps in chains for d, _, _ in steps)
+    widths = {d.params["w"] for steps in chains for d, _, _ in steps}
+    if len(widths) != 1:
+        raise LayoutError(f"the generator's resistors must share one width, not {sorted(widths)}")
+    # A chain's rows abut, their pSD, SalBlock and EXTBlock merged, since the kit's spacing rules of
+    # 0.31 um and more would fail a little farther apart. Chains of unequal length keep Sal.b apart,
+    # or one's SalBlock runs past the other's bare head poly (Sal.d).
+    w = widths.pop() * 1e6
+    pitch = snap(w + 2 * RPPD_PSD_UM)
+    chain_pitch = snap(w + 2 * RPPD_BLOCK_UM + SAL_SPACE_UM)
+    bank = draw_bank(canvas, top, [(steps, steps[-1][2]) for steps in chains], x + sides, y_n, pitch, chain_pitch)
+    n_boxes.append(bank.bbox)
+    mid = bank.bbox.center().x
+    for left in (True, False):
+        side = [(net, h) for net, h in bank.heads if (h.center().x < mid) == left]
+        for k, (net, h) in enumerate(side):
+            # the lowest head's column lies farthest out, so that no riser crosses another's strap
+            reach = (len(side) - k - 0.5) * COLUMN_PITCH_UM
+            xc = bank.bbox.left - reach if left else bank.bbox.right + reach
+            land = box(xc - COLUMN_UM / 2, h.bottom, xc + COLUMN_UM / 2, h.top)
+            canvas.rect(top, "M1", union([h, land]))
+            pins.append((net, land, "M1", True))
+    x = bank.bbox.right + sides + 1.0
+    if abs(bank.bbox.width() - length) > 0.01:
+        raise LayoutError(f"the generator's resistor bank is {bank.bbox.width():.2f} um wide, not {length:.2f}")
 
     # the channel: a track a net
     n_top = max(b.top for b in n_boxes)
@@ -348,6 +372,30 @@ def draw_generator(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um
         tracks[net] = canvas.rect(top, "M4", t)
     bbox = union(n_boxes + [p.bbox for p in p_placed] + [ptap.bbox, ntap.bbox])
     return Gen(bbox, tracks, ntap.bbox.right)
+
+
+def rppd_length(canvas: Canvas, dev: Device) -> float:
+    """An rppd's length with its heads, measured on a part that is dropped again."""
+    probe = rppd(canvas, dev).cell
+    length = probe.dbbox().height()
+    canvas.ly.delete_cell(probe.cell_index())
+    return length
+
+
+def resistor_chain(devs: dict[str, Device], name: str) -> list[tuple[Device, str, str]]:
+    """A generator resistor as its segments in series (name, or name1, name2, ...): (device, near
+    net, far net) from its first net on."""
+    if name in devs:
+        return [(devs[name], devs[name].nets[0], devs[name].nets[1])]
+    segments = []
+    while f"{name}{len(segments) + 1}" in devs:
+        segments.append(devs[f"{name}{len(segments) + 1}"])
+    if not segments:
+        raise LayoutError(f"the bias generator needs resistor {name} (or {name}1, {name}2, ...)")
+    for a, b in zip(segments, segments[1:]):
+        if a.nets[1] != b.nets[0]:
+            raise LayoutError(f"{a.name} ends on {a.nets[1]} but {b.name} starts on {b.nets[0]}")
+    return [(d, d.nets[0], d.nets[1]) for d in segments]
 
 
 DROP_PITCH_UM = 1.0  # Metal5 drops, landings 0.6 um wide, 0.4 um apart

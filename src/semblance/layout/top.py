@@ -153,6 +153,8 @@ def build(canvas: Canvas, devs: dict[str, Device]) -> pya.Cell:
     canvas.label(top, "M1", "EN", below.cluster.pins["EN"].center())
     canvas.label(top, "M2", vdd, pya.DPoint(1.0, vdd_rail.center().y))
     canvas.label(top, "M2", vss, pya.DPoint(1.0, vss_rail.center().y))
+    # X by name for the benches that probe it; a label on the text datatype names a net but makes no port
+    canvas.label(top, "M5", devs["MN"].nets[2], cp["X"].center())
     return top
 
 

@@ -95,7 +95,8 @@ def draw_wells(canvas: Canvas, top: pya.Cell, plan: WellPlan, gen: Gen, below: B
 
     # BN: MN's strap on past the ring, Metal4 to a landing just outside it, TopMetal1 down
     x_turn = ring.right - 1.4
-    canvas.rect(top, "M3", box(strap_n.right, strap_n.bottom, x_turn + 0.3, strap_n.top))
+    past = canvas.rect(top, "M3", box(strap_n.right, strap_n.bottom, x_turn + 0.3, strap_n.top))
+    canvas.label(top, "M3", well_n, past.center())
     canvas.stack(top, box(x_turn - 0.3, strap_n.bottom, x_turn + 0.3, strap_n.top), "M3", "M4")
     x_land = max(ring.right + 1.6, nt.left)
     land_n = box(x_land, ym - LANDING_UM / 2, x_land + 3.0, ym + LANDING_UM / 2)
@@ -137,7 +138,8 @@ def draw_wells(canvas: Canvas, top: pya.Cell, plan: WellPlan, gen: Gen, below: B
 
     # BP: MP's strap on over the ring's left side to a landing there, TopMetal1 across to CWP
     land_p = box(ring.left - 2.1, ym - LANDING_UM / 2, ring.left + 1.14, ym + LANDING_UM / 2)
-    canvas.rect(top, "M3", box(land_p.left, strap_p.bottom, strap_p.left, strap_p.top))
+    past = canvas.rect(top, "M3", box(land_p.left, strap_p.bottom, strap_p.left, strap_p.top))
+    canvas.label(top, "M3", well_p, past.center())
     canvas.stack(top, land_p, "M3", "TM1")
     canvas.rect(top, "TM1", box(pt.right - 1.0, land_p.bottom, land_p.right, land_p.top))
 
