@@ -327,7 +327,7 @@ def draw_generator(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], x0_um
             reach = (len(side) - k - 0.5) * COLUMN_PITCH_UM
             xc = bank.bbox.left - reach if left else bank.bbox.right + reach
             land = box(xc - COLUMN_UM / 2, h.bottom, xc + COLUMN_UM / 2, h.top)
-            canvas.rect(top, "M1", union([h, land]))
+            n_boxes.append(canvas.rect(top, "M1", union([h, land])))
             pins.append((net, land, "M1", True))
     x = bank.bbox.right + sides + 1.0
     if abs(bank.bbox.width() - length) > 0.01:

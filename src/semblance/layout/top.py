@@ -18,6 +18,12 @@ from semblance.layout.wells import RING_OVER_CC_UM, draw_wells, own_wells, plan_
 from semblance.netlist import Device
 
 
+VDD_RISER_UM = 1.2  # clear of RWN's heads on its right
+CORNER_UM = 1.0  # the ring's corner risers to the VSS rail
+RP_STRAP_UM = 1.2
+DROP_UM = 1.6  # GN's and GP's Metal3 from the joiners down
+
+
 def place_pair(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], below: Below,
                clear_of: pya.DBox | None = None, ring_left_min_um: float = 0.0, over_cc_um: float = 1.0) -> Pair:
     """The input pair in its ring, over C_c, with RP left of the ring and RN right of it. The ring's
@@ -118,27 +124,42 @@ def build(canvas: Canvas, devs: dict[str, Device]) -> pya.Cell:
     # width and the rails
     x_edge = max(max(b.right for b in outline), pair.rn.bbox.right + 2.4, below.tm.bbox.right - 1.6) + 0.6
     vdd_rail = box(0.3, 0.1, x_edge, below.tb.pin("T").top)
-    canvas.stack(top, vdd_rail, "M2", "M3")
+    canvas.stack(top, vdd_rail, "M2", "M4")
     canvas.cuts(top, CUTS[0], below.tb.pin("T").enlarged(-0.1, -0.1))
+    # VSS on Metal2 and Metal4; the Metal4 joins at the stacks that land on it (the ring's corners,
+    # RP's strap, the decaps' tabs), since Metal3 risers cross the rail in between
     vss_rail = canvas.rect(top, "M2", box(0.3, below.vss_band.bottom, ring.right, below.vss_band.top))
+    canvas.rect(top, "M4", vss_rail)
     cv = below.cluster.pins["VSS"]
     canvas.cuts(top, CUTS[0], box(cv.left + 0.1, max(cv.bottom, vss_rail.bottom) + 0.05, cv.right - 0.1,
                                   min(cv.top, vss_rail.top) - 0.05))
     # the ring, lifted over C_c, reaches the VSS rail on Metal3 at both bottom corners
-    for x, up in ((ring.left + 0.3, "M3"), (ring.right - 0.3, "M5" if vss_tab else "M3")):
-        canvas.stack(top, box(x - 0.3, ring.bottom, x + 0.3, ring.bottom + 0.6), "M1", up)
-        vwire(canvas, top, "M3", x, vss_rail.center().y, ring.bottom + 0.3, 0.6)
-        canvas.stack(top, box(x - 0.3, vss_rail.bottom, x + 0.3, vss_rail.top), "M2", "M3")
+    for left, up in ((ring.left, "M3"), (ring.right - CORNER_UM, "M5" if vss_tab else "M3")):
+        corner = box(left, ring.bottom, left + CORNER_UM, ring.bottom + 0.6)
+        canvas.stack(top, corner, "M1", up)
+        canvas.rect(top, "M3", box(left, vss_rail.bottom, left + CORNER_UM, corner.top))
+        canvas.stack(top, box(left, vss_rail.bottom, left + CORNER_UM, vss_rail.top), "M2", "M4")
+
+    # RP's VSS head on Metal3 down its outer side to the ring's corner riser; a well's landing
+    # may take the inner part of the head (BP's, under forward body bias)
+    b_rp = pair.rp.pin("B")
+    strap = box(b_rp.left, b_rp.bottom, b_rp.left + RP_STRAP_UM, b_rp.top)
+    canvas.stack(top, strap, "M1", "M3")
+    canvas.rect(top, "M3", box(strap.left, ring.bottom, strap.right, strap.top))
+    canvas.rect(top, "M3", box(strap.left, ring.bottom, ring.left + CORNER_UM, ring.bottom + 0.6))
 
     wire_bias(canvas, top, devs, below, pair, vdd_rail, vss_rail)
 
-    # VDD: a Metal3 riser right of RN from the rail to RN's head and the isolbox ring
+    # VDD: a Metal3 riser right of RN from the rail to RN's head and the isolbox ring, doubled on
+    # Metal4 up to just under the head
     a_rn = pair.rn.pin("A")
     x_vdd = pair.rn.bbox.right + 1.2
     y_v = a_rn.center().y
-    vwire(canvas, top, "M3", x_vdd, vdd_rail.center().y, y_v, 1.2)
-    hwire(canvas, top, "M3", a_rn.center().x, x_vdd, y_v, 1.0)
-    canvas.stack(top, box(a_rn.center().x - 0.5, a_rn.bottom, a_rn.center().x + 0.5, a_rn.top), "M1", "M3")
+    riser = vwire(canvas, top, "M3", x_vdd, vdd_rail.center().y, y_v, VDD_RISER_UM)
+    double = canvas.rect(top, "M4", box(riser.left, vdd_rail.bottom, riser.right, pair.rn.bbox.bottom))
+    canvas.cuts(top, CUTS[2], box(riser.left, vdd_rail.top + 0.3, riser.right, double.top - 0.05).enlarged(-0.05, 0))
+    hwire(canvas, top, "M3", a_rn.left, x_vdd, y_v, max(a_rn.height(), 1.0))
+    canvas.stack(top, a_rn, "M1", "M3")
     iso = cp["VDD_iso"]
     y_i = cp["OUT"].top + 0.8
     xi = iso.center().x  # the ring's Metal1 is 0.28 wide: widen it where Via1 lands
@@ -168,21 +189,43 @@ def wire_pair(canvas: Canvas, top: pya.Cell, devs: dict[str, Device], below: Bel
     track = canvas.rect(top, "M2", box(below.x_gn - 0.3, below.gn_y0, gn_pad.right, below.gn_y0 + GN_TRACK_UM))
     canvas.cuts(top, CUTS[0], (track & g).enlarged(-0.1, -0.1))
     x = gn_pad.center().x
-    vwire(canvas, top, "M3", x, gn_pad.top, track.bottom, 1.0)
-    canvas.stack(top, box(x - 0.5, track.bottom, x + 0.5, track.top), "M2", "M3")
-    # GP: MP's joiner straight down to the GP bus on MDP's gate bar
+    vwire(canvas, top, "M3", x, gn_pad.top, track.bottom, DROP_UM)
+    canvas.stack(top, box(x - DROP_UM / 2, track.bottom, x + DROP_UM / 2, track.top), "M2", "M3")
+    # the track doubled on Metal4 from MDN to the drop, but not under C_c's bottom plate (DP); Metal3
+    # risers cross it, so its vias stand where none does
     gp_pad = cp["GP"]
+    ccp = pair.cc.pin("P")
+    crossers = [box(pair.ring.left, 0, pair.ring.left + CORNER_UM, 1),
+                box(pair.ring.right - CORNER_UM, 0, pair.ring.right, 1),
+                box(gp_pad.center().x - DROP_UM / 2, 0, gp_pad.center().x + DROP_UM / 2, 1),
+                box(x - DROP_UM / 2, 0, x + DROP_UM / 2, 1)]  # the drop's own stack
+    # from right of the generator's drop onto the track (bias.py's landing, x_gn + 0.9 to + 1.5)
+    start = max(g.left, below.x_gn + 2.0)
+    for left, right in ((start, ccp.left - 0.6), (ccp.right + 0.6, x + DROP_UM / 2)):
+        if right - left < 1.0:
+            continue
+        canvas.rect(top, "M4", box(left, track.bottom, right, track.top))
+        steps = max(1, int((right - left - 1.0) // 3.0))
+        for k in range(steps + 1):
+            xc = left + 0.5 + k * (right - left - 1.0) / steps
+            if all(xc + 0.5 + 0.4 < c.left or xc - 0.5 - 0.4 > c.right for c in crossers):
+                canvas.stack(top, box(xc - 0.5, track.bottom, xc + 0.5, track.top), "M2", "M4")
+
+    # GP: MP's joiner straight down to the GP bus on MDP's gate bar
     x = gp_pad.center().x
     # past MDP's end the bus runs on alone, on to MP's drop
     gp_bus = canvas.rect(top, "M2", box(below.x_gp - 0.3, below.gp_bus.bottom, max(below.gp_bus.right, x + 0.6),
                                         below.gp_bus.top))
     if not gp_bus.left < x - 0.5:
         raise LayoutError(f"MP's gate at x = {x:.2f} um is left of the GP bus {gp_bus}")
-    vwire(canvas, top, "M3", x, gp_pad.top, gp_bus.bottom, 1.0)
-    canvas.stack(top, box(x - 0.5, gp_bus.bottom, x + 0.5, gp_bus.top), "M2", "M3")
-    # the GP bus doubled on Metal3 from its riser to MP's drop: MDP's path to the gates
-    canvas.rect(top, "M3", box(below.x_gp + 0.3, gp_bus.bottom, x + 0.5, gp_bus.top))
-    canvas.cuts(top, CUTS[1], box(below.x_gp + 0.9, gp_bus.bottom + 0.05, x - 0.6, gp_bus.top - 0.05))
+    vwire(canvas, top, "M3", x, gp_pad.top, gp_bus.bottom, DROP_UM)
+    canvas.stack(top, box(x - DROP_UM / 2, gp_bus.bottom, x + DROP_UM / 2, gp_bus.top), "M2", "M3")
+    # the GP bus doubled on Metal3 and Metal4 from its riser to MP's drop: MDP's path to the gates
+    double = canvas.rect(top, "M3", box(below.x_gp + 0.3, gp_bus.bottom, x + DROP_UM / 2, gp_bus.top))
+    canvas.cuts(top, CUTS[1], box(below.x_gp + 0.9, gp_bus.bottom + 0.05, x - DROP_UM / 2 - 0.4, gp_bus.top - 0.05))
+    canvas.rect(top, "M4", double)
+    # from right of the generator's drop onto the bus (bias.py's landing, x_gp + 0.9 to + 1.5)
+    canvas.cuts(top, CUTS[2], box(below.x_gp + 1.9, double.bottom + 0.05, double.right - 0.05, double.top - 0.05))
 
 
 def main(point: str | None, out: str | None) -> int:
