@@ -51,14 +51,81 @@ CWN's joins the ring's lower right corner on Metal5 as CB's did.
 
 The generator's device lists (GEN_NMOS, GEN_PMOS and GEN_RESISTORS in bias.py) give each row in
 drawing order. A new device of the generator is added by its name there, and the channel gives each
-of its nets a track. The resistors lie in line along the NMOS row, so a long one (a resistor of
-several segments) widens the generator and pushes the pair to the right by its full length. `make views OP=designs/pick.op.toml` followed by `signoff run signoff/uwb_lna.toml --only
-drc,lvs` passed DRC and LVS (50 devices, 5 ports) on 2026-12-24 with 22,798 um2 in the bounding box.
-`make views` on the "ac" point of designs/uwb_lna.op.toml passed the same checks the same day with
-22,284 um2, and its GDS has the same shapes as before this change. Four variants of
-the fbb point (Wn 40 um, Wn 40 um with Wp 73.7 um, a small pair with 1 pF decaps, and a large pair
-with 3 pF decaps and a two-segment RWN) passed the same checks. No extraction or bench has been run
-on the fbb layout yet.
+of its nets a track. The clamp on I R sits in both rows: MKD, MLB, MLD and MLE between ME2 and MK in the
+NMOS row, MLA after MWN and MSK, MLF and MLG between ME1 and MST in the PMOS row. The generator's
+resistors (RREF, RQ and RK, each as one device or as its segments RK1, RK2, ...) are folded into one
+bank right of the replica. Each segment lies along x, right-aligned with the others, and the segments
+of one resistor are stacked at 0.86 um so that their pSD, SalBlock and EXTBlock merge. Metal1 joins
+them at alternate ends. Two resistors of unequal length stand 1.32 um apart, because a longer
+SalBlock beside a shorter resistor's bare head poly fails Sal.d when they abut. Only the two end heads
+of each resistor reach the channel, each on a column of its own past the bank's side, so the joints
+(RK_1, RK_2) take no track. Drawn in line along the NMOS row, RK alone made the block 31,625 um2.
+
+### X, BN and BP by name
+
+The enable bench probes v(xdut.x), v(xdut.bn) and v(xdut.bp). The top cell carries text labels X (on
+the Metal5 that takes X's bus into C_1's plates), BN (on MN's strap past the ring, Metal3) and BP (on
+MP's strap over the ring's left side, Metal3). They are on the metals' text datatype 25, which the pins
+use too. Magic's cifin reads datatype 25 as text, not as a port, so LVS still counts the 5 ports
+RFIN OUT EN VDD VSS, and the extracted netlist keeps a piece of each net as x, bn and bp.
+tests/test_layout.py probes the net under every label and fails on a missing label or one on another net.
+
+### Gate networks and rails
+
+GN's track (Metal2, 1.5 um) is doubled on Metal4 from MDN to MN's drop, except under C_c, where
+Metal4 would couple GN to C_c's bottom plate (DP). Its vias stand only where no Metal3 riser crosses
+the track (the ring's corner risers and GP's riser). GN's and GP's Metal3 drops from the joiners
+are 1.6 um wide instead of 1.0 um, and the GP bus gets Metal4 over its Metal3 double. The VSS rail is
+Metal2 and Metal4, joined at the stacks that land on it, and the VDD rail is Metal2 to Metal4. RN's VDD
+riser is doubled on Metal4 up to RN, with Via3 along its whole length, and its Metal3 takes RN's head
+over its full width. RP's VSS head drops on Metal3 along RP's outer side to the ring's lower left
+corner riser, which is 1.0 um wide (was 0.6 um), like the right one. The inner part of RP's head stays
+free for BP's landing. `make study-gate-fingers` (studies/parasitics/gate_fingers.py) reads the
+extracted netlist and gives the resistance from each decap's gate (all its fingers together) to
+every finger of the pair, and from each load's rail end to the rail's pin.
+
+| (ohm) | before | after |
+|---|---|---|
+| GN, MDN to one MN finger (least, mean, greatest) | 19.76, 20.60, 23.22 | 15.95, 16.78, 19.40 |
+| GN, MDN to all 9 fingers together | 16.97 | 13.15 |
+| GP, MDP to one MP finger (least, mean, greatest) | 14.05, 15.47, 20.29 | 11.92, 13.34, 18.17 |
+| GP, MDP to all 15 fingers together | 11.33 | 9.20 |
+| RN's VDD end to the VDD pin | 18.76 | 10.24 |
+| RP's VSS end to the VSS pin | 26.28 | 14.60 |
+
+C_c keeps DP on its bottom plate. With the drops swapped (OUT into the bottom plate, DP into the top
+plate) the block passes DRC but fails LVS, since the kit's netgen setup does not permute cap_cmim's
+plates and the schematic has XCC OUT DP. Its extraction still simulates: gain_min came to 9.389 dB at
+tt and 8.663 dB at ss_hot, against 9.404 dB and 8.676 dB with DP on the bottom plate (the "before"
+layout, same run).
+
+### The fbb layout after extraction
+
+"Before" is the views of commit cbeab82 (the clamp and the labels on f9cf8cf), "after" those of
+commit 4d79d01. Both are the fbb point of designs/uwb_lna.op.toml (`make views`). Each was checked by
+`signoff run signoff/uwb_lna.toml --only drc,lvs,pex` (DRC clean, LVS 61 devices and 5 ports) and
+simulated by `signoff sim signoff/uwb_lna.toml sparam noise --corner tt,ss_hot --samples 0`, on
+2026-12-24. Note that `signoff sim` extracts the GDS again itself. Its netlist has the same elements
+as the pex run's, with the pieces numbered differently.
+
+| | before | after |
+|---|---|---|
+| area (um2) | 24,909 | 24,909 |
+| S11 tt (dB) | -13.70 | -13.88 |
+| S11 ss_hot | -11.11 | -11.24 |
+| gain tt (dB) | 9.40 | 9.36 |
+| gain ss_hot | 8.68 | 8.68 |
+| gain at 4 GHz, tt | 10.25 | 10.19 |
+| gain at 4 GHz, ss_hot | 9.67 | 9.66 |
+| NF tt (dB) | 5.05 | 5.03 |
+| NF ss_hot | 6.42 | 6.37 |
+| I from VDD, tt (uA) | 882.9 | 879.5 |
+
+The lower resistance buys 0.13 to 0.18 dB of S11 and 0.02 to 0.05 dB of NF. Gain at ss_hot, the row
+that binds, does not move, while gain at tt drops by 0.04 dB. We have not split that loss by change.
+The ac point (`make views OP=designs/third_layout.op.toml`) passed DRC and LVS (54 devices, 5 ports)
+the same day with 23,160 um2. Its pair now stands clear of the bank's columns, which the
+generator's outline did not hold before.
 
 Unless a line names another run, every figure here comes from `signoff run
 signoff/uwb_lna.toml` of 2026-12-23 on the views of commit e64bbb2. That run passed DRC and LVS
