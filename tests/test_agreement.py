@@ -15,7 +15,7 @@ POINT = ROOT / "designs" / "uwb_lna.op.toml"
 PICK = ROOT / "designs" / "pick.op.toml"
 REQUEST = ROOT / "designs" / "uwb_tag.toml"
 PREDICTED = {"gm_n_s": 6e-3, "gm_p_s": 5e-3, "r_in_low_ohm": 90.0, "r_in_rf_ohm": 80.0,
-             "av_db": 11.0, "f_high_hz": 7e9}
+             "av_db": 11.0, "f_high_hz": 7e9, "vgs_n_v": 0.52, "vsg_p_v": 0.51}
 
 
 @pytest.fixture(scope="module")
@@ -55,6 +55,13 @@ def test_each_ratio_flips_just_past_its_limit(name, sign):
 def test_av_flips_just_past_0_3_db(sign):
     assert all(_passes(_moved("av_db", step=sign * (0.3 - 1e-6))))
     assert not all(_passes(_moved("av_db", step=sign * (0.3 + 1e-6))))
+
+
+@pytest.mark.parametrize("name", ["vgs_n_v", "vsg_p_v"])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_each_vgs_flips_just_past_10_mv(name, sign):
+    assert all(_passes(_moved(name, step=sign * (0.010 - 1e-6))))
+    assert _passes(_moved(name, step=sign * (0.010 + 1e-6))).count(False) == 1
 
 
 @pytest.mark.parametrize("side", ["predicted", "simulated"])

@@ -37,7 +37,7 @@ FBB_DECAP_F = 2e-12  # one well decap a well with forward body bias (DR21)
 FBB_FEED_W_M = 0.5e-6  # rppd width of the well feeds
 I_DIVIDERS_A = 80e-6  # the first cut's two EN-gated dividers of 40 uA at typ
 V_C_V = 0.025  # a gate's least distance from its rail
-R_TOP_OHM = 2000.0  # the generator's gate tops
+R_TOP_OHM = 3000.0  # the generator's gate tops: their pull current is most of the bias's supply current
 GEN_START_A = 3e-6  # MU1 stays on against MU2 (schematic .op)
 VDS_MARGIN_V = 0.05  # each device's VDS above its VDsat
 RPPD_A_PER_M = 0.2e-3 / 1e-6  # load current per rppd width, as the first point keeps it
@@ -448,8 +448,8 @@ def generator_current_a(i_ref_a: float, gn_margin_v: np.ndarray, gp_margin_v: np
     carry what MK and the error diode MD sink, so MST's standing current adds nothing of its
     own. MC1 pulls GN's margin through RTOP, MM2 pushes GP's margin through RBOT, and MM1
     carries the same again into MC2, of which MD takes 1 / GEN_PULL_OVER_ERROR. The clamp draws
-    its limit i_limit_a (RK, MKD), MLA's copy of the loop's share, and the reference's excess over
-    the limit once more in MLF; what MLG pushes into DQP leaves the replica's share. With forward
+    its limit i_limit_a (RK, MKD), MLA's copy of the reference, and twice the reference's excess
+    over the limit in MLF; what MLG pushes into DQP leaves the replica's share. With forward
     body bias MWN's copy runs from VDD through the feeds to MWP. The enable switches'
     on-resistance (about 100 and 60 ohm) is left out."""
     for name, v in (("i_ref_a", i_ref_a), ("r_top_ohm", r_top_ohm)):
@@ -464,8 +464,7 @@ def generator_current_a(i_ref_a: float, gn_margin_v: np.ndarray, gp_margin_v: np
     loop = netlist.GEN_MIRROR * i_ref_a + foot / netlist.GEN_PULL_OVER_ERROR
     clamp = 0.0
     if i_limit_a:
-        share = netlist.GEN_MIRROR * i_ref_a
-        clamp = i_limit_a + share + max(share - i_limit_a, 0.0)
+        clamp = i_limit_a + i_ref_a + netlist.GEN_MIRROR * max(i_ref_a - i_limit_a, 0.0)
     copy = netlist.GEN_WELL_COPY_A * i_ref_a / netlist.GEN_I_REF_A if wells else 0.0
     return reference + loop + top + 2 * foot + clamp + copy
 

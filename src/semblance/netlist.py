@@ -176,8 +176,8 @@ GEN_MIRROR = 2  # MK copies the reference at 2:1 into the replica
 # MWN's and MWP's copy of the reference at tt on the schematic: 0.92 of MR1's, as the copies sit
 # at about half MR4's and MR1's VDS (tests/test_netlist.py holds it within 3%)
 GEN_WELL_COPY_A = 12.97e-6
-GEN_R_CLAMP_OHM = 24000.0  # the limit about MK's current at tt
-GEN_I_LIMIT_A = 28.3e-6  # MLB's current at tt on the schematic (tests/test_op_current.py)
+GEN_R_CLAMP_OHM = 48000.0  # the limit about half MK's current at tt
+GEN_I_LIMIT_A = 14.2e-6  # MLB's current at tt on the schematic (tests/test_op_current.py)
 GEN_PULL_OVER_ERROR = 5  # MC1 and MC2 are each 5 x the error diode MD
 
 
@@ -225,13 +225,14 @@ def bias_generator(op: OperatingPoint, rcard: kitcards.Rppd) -> list[Device]:
         _mos("MQN", n, "DQN", "GN", "XQ", wells[0], w_qn, c.l_m, 1, "replica of the stack"),
         _mos("MQP", p, "DQP", "GP", "XQ", wells[1], w_qp, c.l_m, 1, "replica of the stack"),
         # clamp on I R: a limit (VDD - VGS) / RK beside the reference; the reference's excess
-        # over it is pushed into DQP, so the replica carries the lesser of the two
+        # over it, compared at half MK's current and mirrored up 2:1 by MLE, is pushed into DQP,
+        # so the replica carries the lesser of the two
         _mos("MSK", p, "LS", "ENB", "VDD", "VDD", 2e-6, L_SWITCH_M, 1, "clamp: limit enable"),
         *_res("RK", "LS", "LK", GEN_R_CLAMP_OHM, b.w_r_divider_m, rcard, "clamp: limit resistor"),
-        _mos("MKD", n, "LK", "LK", "VSS", "VSS", 8e-6, L, 2, "clamp: limit diode"),
-        _mos("MLA", p, "LD", "PR", "VDD", "VDD", 16e-6, L, 4, "clamp: the reference's copy"),
-        _mos("MLB", n, "LD", "LK", "VSS", "VSS", 8e-6, L, 2, "clamp: the limit's copy"),
-        _mos("MLD", n, "LD", "LD", "VSS", "VSS", 8e-6, L, 2, "clamp: excess diode"),
+        _mos("MKD", n, "LK", "LK", "VSS", "VSS", 4e-6, L, 1, "clamp: limit diode"),
+        _mos("MLA", p, "LD", "PR", "VDD", "VDD", 8e-6, L, 2, "clamp: the reference's copy"),
+        _mos("MLB", n, "LD", "LK", "VSS", "VSS", 4e-6, L, 1, "clamp: the limit's copy"),
+        _mos("MLD", n, "LD", "LD", "VSS", "VSS", 4e-6, L, 1, "clamp: excess diode"),
         _mos("MLE", n, "LM", "LD", "VSS", "VSS", 8e-6, L, 2, "clamp: excess copy"),
         _mos("MLF", p, "LM", "LM", "VDD", "VDD", 8e-6, L, 2, "clamp: excess mirror"),
         _mos("MLG", p, "DQP", "LM", "VDD", "VDD", 8e-6, L, 2, "clamp: excess into DQP"),
