@@ -21,8 +21,8 @@ FIGURES = tuple(compare.TARGETS)
 
 DEEP_MATCH = ("listed miss: the pick's match is deep (S11 near -17 dB at tt), where 1-2% of Rin "
               "moves S11 by 0.2-0.3 dB; the model is 0.30 dB above ngspice, past 0.2 dB")
-BODY_BIAS = ("listed miss: with forward body bias the model's least gain is 0.12 dB (tt) and "
-             "0.36 dB (ss_hot) above ngspice once gm/ID, gds/ID and VDsat follow VBS; the rest is "
+BODY_BIAS = ("listed miss: with forward body bias the model's least gain is 0.13 dB (tt) and "
+             "0.37 dB (ss_hot) above ngspice once gm/ID, gds/ID and VDsat follow VBS; the rest is "
              "not found, and the map adds it from params/fbb_model_error.toml")
 
 

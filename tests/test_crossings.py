@@ -52,7 +52,7 @@ def test_ss_transistors_with_bcs_passives_at_125_c_meet_s11(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss (uwb_lna:spec:gain_crossing): ss with res and "
-                   "cap bcs at 125 C gives 9.56 dB on attempt 4's schematic")
+                   "cap bcs at 125 C gives 9.72 dB on attempt 4's schematic")
 def test_ss_transistors_with_bcs_passives_at_125_c_meet_gain(tmp_path):
     got, lim = run_corner(tmp_path, "ss", "bcs", 125, point=BLOCK_POINT), spec_limits()
     assert got["gain_min_db"] >= lim["gain_min_db"], got
@@ -69,7 +69,7 @@ def test_ff_125_c_crossing_drives_both_devices_under_vdsat(tmp_path):
 # study-crossings, 2026-12-24, docs/crossings.md)
 @pytest.mark.parametrize("res_cap, least_mv", [("typ", 10.0), ("wcs", 12.0), ("bcs", 6.0)])
 def test_ss_minus_40_c_keeps_both_gates_off_their_rails(tmp_path, res_cap, least_mv):
-    # GN, GP to rail: typ 17.3, 13.0 mV; wcs 22.5, 16.8 mV; bcs 11.7, 8.8 mV (the third layout's
+    # GN, GP to rail: typ 19.1, 14.6 mV; wcs 24.7, 18.8 mV; bcs 13.0, 10.0 mV (the third layout's
     # loop rested on its rails there, 0.2 to 5 mV)
     got = run_corner(tmp_path, "ss", res_cap, -40, point=BLOCK_POINT)
     assert got["gn_margin_mv"] > least_mv, got
@@ -78,7 +78,7 @@ def test_ss_minus_40_c_keeps_both_gates_off_their_rails(tmp_path, res_cap, least
 
 @pytest.mark.parametrize("res_cap", ["bcs", "wcs"])
 def test_ff_125_c_drives_mp_under_vdsat_on_the_block(tmp_path, res_cap):
-    # bcs: MN 6.6 mV, MP -84.3 mV at 1426 uA; wcs: MN 2.2 mV, MP -88.7 mV at 1217 uA
+    # bcs: MN 40.2 mV, MP -50.5 mV at 1183 uA; wcs: MN 38.5 mV, MP -52.4 mV at 1002 uA
     got = run_corner(tmp_path, "ff", res_cap, 125, point=BLOCK_POINT)
     assert got["mp_vds_margin_mv"] < 0 < got["mn_vds_margin_mv"] < 50, got
 
@@ -89,19 +89,17 @@ def miss(row: str, text: str):
 
 @pytest.mark.parametrize("mos, res_cap, temp_c, name", [
     pytest.param("ss", "typ", -40, "s11_max_db"),
-    pytest.param("ss", "typ", -40, "gain_min_db", marks=miss(
-        "gain_crossing", "ss, res and cap typ, -40 C gives gain 9.78 dB on the schematic")),
+    pytest.param("ss", "typ", -40, "gain_min_db"),
     pytest.param("ss", "wcs", -40, "s11_max_db"),
     pytest.param("ss", "wcs", -40, "gain_min_db"),
     pytest.param("ss", "bcs", -40, "s11_max_db"),
     pytest.param("ss", "bcs", -40, "gain_min_db", marks=miss(
-        "gain_crossing", "ss, res and cap bcs, -40 C gives gain 9.49 dB on the schematic")),
+        "gain_crossing", "ss, res and cap bcs, -40 C gives gain 9.81 dB on the schematic")),
     pytest.param("ff", "bcs", 125, "s11_max_db"),
     pytest.param("ff", "bcs", 125, "gain_min_db", marks=miss(
-        "gain_crossing", "ff, res and cap bcs, 125 C gives gain 9.53 dB on the schematic")),
+        "gain_crossing", "ff, res and cap bcs, 125 C gives gain 9.99 dB on the schematic")),
     pytest.param("ff", "wcs", 125, "s11_max_db"),
-    pytest.param("ff", "wcs", 125, "gain_min_db", marks=miss(
-        "gain_crossing", "ff, res and cap wcs, 125 C gives gain 9.91 dB on the schematic")),
+    pytest.param("ff", "wcs", 125, "gain_min_db"),
 ])
 def test_review_crossing_on_the_block_meets_the_spec(tmp_path, mos, res_cap, temp_c, name):
     got, lim = run_corner(tmp_path, mos, res_cap, temp_c, point=BLOCK_POINT), spec_limits()
