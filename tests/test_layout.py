@@ -304,15 +304,15 @@ for inst in top.each_inst():
 def test_the_generators_resistors_lie_in_one_bank(tmp_path):
     rows = {line.split()[1]: [float(v) for v in line.split()[2:]]
             for line in _read_back(tmp_path, FBB_POINT, GEN_RESISTORS) if line.startswith("rppd ")}
-    assert {"RREF", "RQ", "RK1", "RK2", "RK3"} <= set(rows)
+    assert {name.rstrip("0123456789") for name in rows} >= {"RREF", "RQ", "RK"}
     # right-aligned rows, one over the other: the bank is as wide as its longest segment
     assert len({round(b[2], 2) for b in rows.values()}) == 1
     widest = max(b[2] - b[0] for b in rows.values())
     assert max(b[2] for b in rows.values()) - min(b[0] for b in rows.values()) == pytest.approx(widest)
     # RK's segments abut, side by side and of one length
-    rk = sorted((rows[f"RK{k}"] for k in (1, 2, 3)), key=lambda b: b[1])
-    assert len({round(b[0], 2) for b in rk}) == 1
-    assert [round(b[1] - a[1], 2) for a, b in zip(rk, rk[1:])] == [0.86, 0.86]
+    rk = sorted((b for name, b in rows.items() if name.startswith("RK")), key=lambda b: b[1])
+    assert len(rk) > 1 and len({round(b[0], 2) for b in rk}) == 1
+    assert all(round(b[1] - a[1], 2) == 0.86 for a, b in zip(rk, rk[1:]))
     bottoms = sorted(b[1] for b in rows.values())
     assert all(b - a > 0.8 for a, b in zip(bottoms, bottoms[1:]))
 

@@ -36,7 +36,7 @@ MIM_F_PER_UM2 = 1.5e-15
 # clamp on I R is reported beside it, not built
 PICK_LAWS = ("held_gm_rppd",)
 REPORTED_LAWS = ((PICK_LAWS, "the built generator's law"),
-                 (("held_gm_rppd_clamped",), "held gm R with the clamp on I R (not built)"),
+                 (("held_gm_rppd_clamped",), "held gm R with an ideal clamp on I R on top of the built one"),
                  (model.LAWS, "any bias law"))
 ROWS = ("s11_max_db", "gain_min_db", "nf_db", "power_w")
 

@@ -135,3 +135,67 @@ gates rest on their rails and at ff 125 C both core devices sit under VDsat on t
 so the generator does not hold the crossings either. NF here comes from benches/noise.sp in
 the signoff run with the port at 290 K. docs/crossings.md gives power as 0.73 to 0.84 mW over
 all five corners but not the figure at ss_hot_bcs or ff_cold_wcs.
+
+## Attempt 4: forward body bias with generated well voltages, the clamp on I R
+
+- Date: 2026-12-24
+- Point: designs/uwb_lna.op.toml (the pick of `make design`, designs/pick.op.toml)
+- Layout commit: 4a952ec
+- Run: `signoff run signoff/uwb_lna.toml` of 2026-12-24 at commit 4a952ec (build/signoff/uwb_lna/spec/values.csv of that run)
+
+| row | tt | ss_hot | ff_cold | ss_hot_bcs | ff_cold_wcs | ss_cold | ss_cold_bcs | ff_hot | ff_hot_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| gain | 9.43 | 8.67 | 9.61 | 8.48 | 9.82 | - | - | - | - |
+| gain_mismatch | 8.99 to 9.59 | - | - | - | - | - | - | - | - |
+| gain_crossing | - | 8.67 | 9.61 | 8.48 | 9.82 | 8.82 | 8.63 | 8.85 | 9.04 |
+| s11 | -12.98 | -10.58 | -15.19 | -11.80 | -13.13 | - | - | - | - |
+| nf | 5.07 | 6.45 | 4.21 | 6.46 | 4.25 | - | - | - | - |
+| power | 0.923 | 0.882 | 0.987 | 1.022 | 0.834 | - | - | - | - |
+
+The point is Wn 45 um in 9 fingers, Wp 84.5 um in 15, L 0.13 um, R 540 ohm, C_1 10 pF and
+IC 2.29 at tt, with both wells forward-biased by 0.35 V at tt. Each well is fed from X through
+about 27 kohm of rppd by a copy of the bias generator's reference and AC-grounded by its own
+2 pF cap_cmim, so the offsets track X and grow with temperature (the model puts them at 0.46 V at
+125 C). The
+replica of the generator sits in the same wells. We changed four things and why:
+
+- Forward body bias lowers both thresholds, so the stack carries its current with the gates
+  off the rails. At ss -40 C the gates now stay 10 to 25 mV from their rails on the schematic,
+  where the third layout's loop rested on them (docs/crossings.md).
+- A clamp on I R in the generator (RK, MKD and MLA to MLG) takes the reference's excess over
+  (VDD - VGS) / RK out of the replica's current, so the current rises less at 125 C than
+  held gm R asks. It was too weak to keep the drains 50 mV over VDsat at ff 125 C, where MP
+  sits 50 mV under VDsat on the schematic. The pick therefore holds S11 but not compliance at
+  that crossing, which costs 1.7 dB of least gain in the map when held.
+- The model learnt forward body bias from extraction at the design's VDS (gm/ID, gds/ID and
+  VDsat against VBS), the generator's placement of X, and a fit of the generator's current on a
+  grid with forward body bias. Its remaining error on the schematic is added to every
+  forward-body-bias point (params/fbb_model_error.toml).
+- The layout draws two wells with their own straps, decaps and feeds, the clamp's resistors in
+  one bank, and GN, GP and the loads' rails at lower resistance (docs/core-layout.md).
+
+S11 and NF now meet their rows at every corner after extraction, and so does S11 at every
+crossing, while the least gain fell from 8.87 to 8.67 dB at ss_hot. The map had put it at
+8.78 dB before the layout was drawn. The schematic gives 10.13 dB at ss_hot, so the wiring
+still costs about 1.5 dB there. NF at ss_hot has 0.05 dB to spare.
+
+## Analysis
+
+The corrected map (`make design` of 2026-12-24 at commit 4a952ec, docs/design-map.md) gives
+the best least gain at ss_hot among single-stage points that hold S11, NF, power and
+compliance at every binding corner and S11 at the crossings:
+
+| case | best least gain at ss_hot |
+|---|---|
+| built generator, forward body bias, fitted allowances and residuals (the pick) | 8.78 dB |
+| built generator, wells on X's DC, the same margins | 8.61 dB |
+| built generator, wells tied to X, the same margins | 8.05 dB |
+| forward body bias under any bias law, the same margins | 8.86 dB |
+| no allowances and no margins, S11 at its limit only (ideal-element bound) | 10.56 dB |
+| reached after extraction (attempt 4) | 8.67 dB |
+
+Only the ideal-element bound passes 10 dB, and it needs wiring with no capacitance or
+resistance. With the wiring of a drawn layout no body connection and no bias law reaches the
+row while S11 and NF hold, and the four layouts reached 8.72, 8.66, 8.87 and 8.67 dB at
+ss_hot. The nearest changes of topology are the subject of the topology study (the gm-boosted
+stack and the second stage). So the three gain rows stay pending with their figures.
