@@ -155,9 +155,8 @@ all five corners but not the figure at ss_hot_bcs or ff_cold_wcs.
 The point is Wn 45 um in 9 fingers, Wp 84.5 um in 15, L 0.13 um, R 540 ohm, C_1 10 pF and
 IC 2.29 at tt, with both wells forward-biased by 0.35 V at tt. Each well is fed from X through
 about 27 kohm of rppd by a copy of the bias generator's reference and AC-grounded by its own
-2 pF cap_cmim, so the offsets track X and grow with temperature (the model puts them at 0.46 V at
-125 C). The
-replica of the generator sits in the same wells. We changed four things and why:
+2 pF cap_cmim, so the offsets track X and grow with temperature (the model puts them at
+0.46 V at 125 C). The replica of the generator sits in the same wells. We changed four things and why:
 
 - Forward body bias lowers both thresholds, so the stack carries its current with the gates
   off the rails. At ss -40 C the gates now stay 10 to 25 mV from their rails on the schematic,
