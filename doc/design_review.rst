@@ -100,8 +100,9 @@ built (signoff/pending).
      - high
      - Rin with ro and VDS constraints at ss 125 C; the map explores lower IC, wider Wn
        and the body connection
-     - signoff's s11 and gain rows at ss_hot (CI): after extraction -9.63 dB and 8.72 dB,
-       listed on uwb_lna:spec:s11 and uwb_lna:spec:gain; the map's ss_hot column: best
+     - signoff's s11 and gain rows at ss_hot (CI): after extraction -9.63 dB and 8.72 dB on
+       the first layout, -10.58 dB (met) and 8.67 dB on attempt 4 (the gain listed on
+       uwb_lna:spec:gain, doc/attempts.md); the map's ss_hot column: best
        single-stage gain 10.34 dB without margins, 9.30 dB with the third layout's residual
        of -1.04 dB (``make design`` of 2026-12-23 at commit b3d8416, docs/design-map.md)
    * - DR9
@@ -164,89 +165,81 @@ built (signoff/pending).
      - medium
      - the span at ss -40 C a map constraint; a cold forward body bias evaluated;
        otherwise the crossing listed
-     - rows s11_crossing and gain_crossing at ss -40 C in signoff's run (CI): after
-       extraction with the bias generator S11 -8.74 dB and gain 8.45 dB (with the
-       dividers -6.51 and 6.36 dB), listed on uwb_lna:spec:s11_crossing and
-       :gain_crossing. ``make study-crossings`` with the generator at ss -40 C: 334-363 uA
-       and a span of 1,191-1,200 mV at the three passive corners, the gates on their
-       rails (docs/crossings.md); the map's ss_cold column gives the pick's required span,
-       1,216 against 1,150 mV of room (docs/design-map.md)
+     - rows s11_crossing and gain_crossing at ss -40 C in signoff's run (CI): attempt 4 with
+       forward body bias gives S11 -10.66 dB (res wcs) and -12.12 dB (res bcs) after
+       extraction, so s11_crossing is met and dropped from pending, while gain stays 8.82 and
+       8.63 dB (uwb_lna:spec:gain_crossing; signoff run of 2026-12-24 at commit 4a952ec).
+       ``make study-crossings`` on attempt 4's schematic at ss -40 C: the gates 13-25 mV from
+       their rails at the three passive corners, where the third layout's rested on them
+       (docs/crossings.md; tests/test_crossings.py, CI)
    * - DR16
      - at ff 125 C, res bcs, a constant-gm law drives the stack into triode (839 uA, MP
        92 mV into triode, S11 -8.9 dB)
      - medium
      - each device's VDS - VDsat a map constraint at ss 125 C and ff 125 C with both
        passive corners
-     - the crossing rows at ff 125 C (CI): after extraction with the bias generator
-       S11 -8.22 dB and gain 8.47 dB (with the dividers 1078 uA, -5.58 dB, 6.16 dB),
-       listed; ``make study-crossings`` with the generator and rppd bcs: MN 45.8 mV and MP
-       100.9 mV under VDsat at 1,050 uA (docs/crossings.md); with the dividers on the
-       first point's schematic: MN 162 mV and MP 197 mV under
-       PSP's VDsat at 1109 uA; the map's ff_hot column: 21 mV over VDsat at the pick, 360 mV
-       into triode for held gates with the body tied (docs/design-map.md)
+     - a clamp on I R in the bias generator (RK, MKD, MLA-MLG, src/semblance/netlist.py): at ff
+       125 C with rppd bcs the stack draws 773 uA on attempt 4's schematic, and MN sits 40 mV
+       over and MP 51 mV under PSP's VDsat (``make study-crossings``, tests/test_crossings.py,
+       CI); s11_crossing there is -11.92 dB (bcs) and -10.66 dB (wcs) after extraction, met
+       (signoff run of 2026-12-24 at commit 4a952ec). The pick holds S11 but not compliance at
+       ff 125 C, because holding it costs 1.7 dB of least gain in the map
+       (optimise.compliance_held, doc/attempts.md)
    * - DR17
      - the body-bias probe met ss 125 C by 0.02 dB with lean wiring; with the first
        layout's allowances it gives S11 -9.88 dB, gain 9.59 dB
      - high
      - body bias is a candidate until the map shows it with fitted allowances and
        DR12's margins; the gain row stays pending with its figure
-     - the map's body-bias column at the third layout's allowances and DR12's residuals:
-       0.90 dB short at best (10.63 dB of gain at ss_hot without margins; ``make design`` of
-       2026-12-23 at commit b3d8416); the gain row
-       stays on uwb_lna:spec:gain. Not run: the sparam bench at that point, because the
-       generators do not draw biased wells yet
+     - attempt 4 builds forward body bias with generated well voltages; the map's best at
+       ss_hot with the fitted allowances and residuals is 8.78 dB and the signoff run of
+       2026-12-24 at commit 4a952ec gives 8.67 dB after extraction (10.13 dB on the schematic,
+       ``make study-crossings``); the gain rows stay pending with the records of
+       doc/attempts.md
    * - DR18
      - a well fed through 100 kohm with a series well resistance is no AC ground: 1.9
        kohm gives S11 -9.10 dB at ss 125 C
      - high
      - well taps between finger pairs, decap beside them; well resistance and junction
        capacitance in the fitted allowances
-     - params/allowances.toml: BODY's resistance from XRB to the device bodies (36 ohm on
-       the third layout) and its wiring capacitance; the core now has a well tap between
-       every two fingers (docs/core-layout.md), which tests/test_layout.py checks on the GDS
-       (CI). ``make study-well-taps`` runs the taps on MN's p-well, whose resistance
-       signoff's extraction holds: taps only at the rows' ends give 0.06 and 0.08 dB more
-       gain at tt and ss_hot, because the taps between finger pairs add 9.8 fF between X
-       and BODY (docs/core-layout.md). Not yet: MP's n-well has no resistance in the
-       extraction (uwb:layout:well-resistance), and neither well's junction is extracted, so
-       a hand figure from the kit's isolbox card stands in (173.7 fF on the third layout,
-       params/allowances.toml, uwb:allowance:well-junction)
+     - attempt 4 draws a tap between every two fingers on each well with the well's own strap
+       to its own 2 pF decap beside the row (tests/test_layout.py checks the taps and that
+       every tap reaches its decap by metal, CI; docs/core-layout.md). ``make study-well-taps``
+       ran on the third layout (0.06 and 0.08 dB). Not yet: MP's n-well has no resistance in
+       signoff's extraction (uwb:layout:well-resistance) and neither well's junction is
+       extracted (uwb:allowance:well-junction)
    * - DR19
      - with body bias, the ss -40 C crossing still needs the gates within 4 mV of the
        rails; with rppd bcs it misses even at 0 mV
      - medium
      - the gate-span constraint kept for the body-bias option; a larger cold offset with
        lower IC and wider devices evaluated; otherwise listed
-     - ``make study-crossings`` at ss -40 C with res typ, wcs and bcs and the drawn
-       generator (no body bias): the gates come within 0.2-5 mV of the rails, and S11 is
-       -9.94, -9.51 and -10.25 dB, gain 9.78, 9.998 and 9.42 dB (docs/crossings.md; the
-       four misses are strict xfails in tests/test_crossings.py); the crossing rows list
-       the miss.
-       The map's ss_cold column for each body: the body-bias pick keeps 25 and 29 mV to the
-       rails (docs/design-map.md)
+     - ``make study-crossings`` on attempt 4's schematic at ss -40 C with res typ, wcs and bcs:
+       gates 19/15, 25/19 and 13/10 mV from their rails, S11 -12.64, -11.80 and -13.66 dB, gain
+       10.06, 10.23 and 9.81 dB (docs/crossings.md; tests/test_crossings.py holds the margins
+       and lists the 9.81 dB, CI); after extraction S11 meets its row there and gain does not
+       (uwb_lna:spec:gain_crossing)
    * - DR20
      - the constant-n EKV body term overstates the gate voltage saved by forward body
        bias: 174 against 76 mV at ss -40 C
      - high
      - VT0, n, Ispec, junction capacitance and gmb extracted on a body-bias grid to
        +0.5 V; VGS at the body-bias point in the agreement check
-     - ``make extract`` writes VT0, n, Ispec per square and gmb/gm on VBS 0-0.5 V at
-       every corner and crossing; tests/test_body_bias.py holds VGS at VBS 0.34 V within
-       10 mV of a kit .dc at ss -40 C (2.1-4.0 mV off), with a case just past the
-       tolerance, and shows the constant-n term 62 mV over (CI). ``make agreement`` prints
-       each VGS at the block's point, which has no body bias (3.0 and 1.3 mV off). Not yet:
-       a point with forward-biased wells cannot be drawn, because the generator makes no
-       well voltages (the pick has AC-grounded wells, docs/design-map.md), so the agreement
-       check has no 10 mV gate on VGS yet
+     - ``make extract`` writes VT0, n, Ispec per square, gmb/gm and now gm/ID, gds/ID and VDsat
+       at the design's VDS on VBS 0-0.5 V; tests/test_body_bias.py holds VGS at VBS 0.34 V
+       within 10 mV of a kit .dc at ss -40 C with a case just past it (CI); ``make agreement``
+       compares each VGS at its body bias on the written netlist of attempt 4 within 10 mV
+       (tests/test_agreement.py holds the limit in both signs, CI)
    * - DR21
      - two 2 pF well decaps bring the MIM area to 10,500 um2, over the 10,000 um2 stretch
        row
      - low
      - the map's area figure includes the well decaps; a MOS decap weighed; otherwise the
        area row listed
-     - signoff's area row (CI): 9,023 um2 on the first layout, which has one well decap;
-       the map prints each point's MIM area with its well decaps (9,667 um2 at the
-       body-bias pick, docs/design-map.md)
+     - signoff's area row (CI): 25,232 um2 on attempt 4's layout with both 2 pF well decaps,
+       over the stretch row (listed by signoff as a missed stretch row); the map prints each
+       point's MIM area with its well decaps (9,667 um2 at the pick, docs/design-map.md). A MOS
+       decap was not weighed
    * - DR22
      - the least-shortfall pick trades S11 and NF for gain: with forward body bias it gives
        S11 -9.37 dB, NF 6.47 dB, gain 9.10 dB at ss_hot, while with S11 and NF held the
@@ -255,13 +248,11 @@ built (signoff/pending).
      - attempt 4's pick holds S11, NF, power and compliance at every binding corner, then
        takes the greatest least gain; the expected figure comes from the corrected map
        before the layout
-     - the pick holds S11, NF, power and compliance at every binding corner with the
-       residuals and S11 and compliance at ff_hot and the passives corners, then takes the
+     - the pick holds S11, NF, power and compliance at every binding corner with the residuals
+       and S11 at the held crossings, compliance there except at ff 125 C, then takes the
        greatest least gain; tests/test_optimise.py holds it with two points in both orders
-       (S11 met with less gain, S11 missed with more; the greater least gain) (CI). ``make
-       design`` of 2026-12-23 at commit d2a608b prints the best least gain with S11 and NF
-       held per body option: 7.36 dB AC-grounded and 8.97 dB with forward body bias under
-       the generator's laws (held gm R with DR16's clamp) at ss_hot (docs/design-map.md). Not yet: the gain row itself
+       (CI). ``make design`` of 2026-12-24 stated 8.78 dB at ss_hot before the layout; the run
+       after extraction gave 8.67 dB (doc/attempts.md). Not yet: the gain row itself
        (uwb:optimiser)
    * - DR23
      - with forward body bias, t_on leaves out the wells' recharge: at ss 125 C the gain
@@ -270,10 +261,14 @@ built (signoff/pending).
      - the well feed sized so that 0.56 R_w C_w stays well under 100 ns at ss_hot; the
        well charge in the tool's t_on, the bench's hand check and the enable-shrunk
        prediction
-     - not yet: no well is forward-biased in the drawn block (its wells are AC-grounded
-       at X's DC through RB), so the enable bench has no well to recharge. The well feed,
-       the extended t_on and the bench printing both well voltages at t_on are attempt 4's
-       second part, on the gain rows (uwb_lna:spec:gain)
+     - attempt 4's well feeds are about 27 kohm for 2 pF (0.56 R_w C_w about 30 ns); ``make
+       turn-on`` carries the wells' charge with the stack's current held by the loop, because
+       the replica sits in the same wells, and the wells then cost under 1 dB even at X's level
+       (tests/test_turn_on.py, CI); the enable bench prints both wells' offsets at t_on and
+       their largest forward bias while the stack is off on the VDD ramp (benches/enable.sp,
+       tests/test_enable_bench.py, CI); t_on after extraction 40.75, 43 and 35.25 ns at tt,
+       ss_hot and ff_cold (signoff run of 2026-12-24 at commit 4a952ec); tests/test_turn_on.py
+       holds the estimate within 1.5x of the bench on the schematic at the three corners (CI)
    * - DR24
      - the model-accuracy target could pass by construction at the point its terms were
        found, leaves out S11, and cannot see the wiring's noise on the schematic
@@ -282,12 +277,11 @@ built (signoff/pending).
        NF within 0.1 dB, and the wiring-noise term held against the extracted noise bench at
        ss_hot
      - tests/test_accuracy.py runs the stage model against the schematic's sparam and noise
-       benches at the map's pick (Wn 70 um, R 450 ohm, IC 1.74) and at Wn 50 um, R 500 ohm,
-       at tt and ss_hot, with gain and NF within 0.1 dB, S11 within 0.2 dB and Rin within 3%
-       (CI). 14 of the 16 cases pass; S11 at the pick misses by 0.31 dB at both corners
-       (listed misses). tests/test_model.py holds the wiring-noise term against the extracted noise
-       bench at ss_hot, a listed miss (0.25 against 0.38 dB). Not yet: those two
-       (uwb:optimiser)
+       benches at the AC-grounded pick (Wn 70 um, R 450 ohm), at Wn 50 um, R 500 ohm, and at
+       attempt 4's point with forward body bias, at tt and ss_hot (CI). Listed misses: S11 at
+       the AC-grounded pick at tt (0.30 dB) and the least gain with forward body bias (0.13 and
+       0.37 dB); tests/test_model.py holds the wiring-noise term against the extracted noise
+       bench at ss_hot, a listed miss (0.25 against 0.38 dB). Not yet: those (uwb:optimiser)
    * - DR25
      - the crossings are neither in the pick nor in the out-of-reach route; s11_crossing
        misses at ff 125 C after extraction (-8.22 dB) with both devices under VDsat
@@ -295,15 +289,12 @@ built (signoff/pending).
      - compliance and S11 at ff 125 C and at the passives corners as pick constraints; the
        map's law at the passives corners held against the schematic's current; otherwise a
        record of its own for s11_crossing
-     - the passives crossings are corners of signoff/uwb_lna.toml (ss_hot_bcs and
-       ff_cold_wcs), so every row without its own corners runs there and the crossing rows
-       run them at -40 C and 125 C (CI); their misses stand on uwb_lna:spec:s11_crossing,
-       uwb_lna:spec:gain_crossing and the rows of the locked corners (docs/crossings.md).
-       The pick holds S11 and compliance at ff_hot and the passives corners
-       (tests/test_optimise.py), and tests/test_accuracy.py holds the law at the passives
-       corners against the schematic's current within 3% at the block's point and at the
-       pick, with the generator's error fitted on a grid of schematic runs
-       (params/generator_current.toml) (CI)
+     - the passives crossings are corners of signoff/uwb_lna.toml, so every row runs there and
+       the crossing rows run them at -40 C and 125 C (CI); on attempt 4 s11_crossing is met
+       after extraction and dropped from pending, gain_crossing stays on
+       uwb_lna:spec:gain_crossing. The pick holds S11 at ff_hot and the passives corners and
+       compliance at the passives corners (tests/test_optimise.py); tests/test_accuracy.py
+       holds the law at the passives corners against the schematic's current within 3% (CI)
    * - DR26
      - nothing checks that the out-of-reach records exist: ``signoff validate`` accepts
        ``out_of_reach = ["a"]``
@@ -311,14 +302,10 @@ built (signoff/pending).
      - doc/attempts.md with a dated record per attempt naming its run; a project test holds
        three records for every gain row
      - tests/test_attempts.py runs src/semblance/attempts.py on doc/attempts.md, which holds
-       the records of attempts 1 to 3 (dated, each naming its signoff run and layout commit,
-       with figures for gain, gain_mismatch and gain_crossing), and it passes (CI). Two
-       records fail, and so does a row missing from one record, a record without a date,
-       with a date that is not YYYY-MM-DD, without a run, with a figure cell that is neither
-       a number nor one of its words, or without its table (tests/cases/attempts_*.md, CI).
-       Not yet: the attempt-4 record and the closing analysis are still to be added to
-       doc/attempts.md by the attempt-4 work, and no row carries out_of_reach yet
-       (uwb_lna:spec:gain)
+       the records of attempts 1 to 4 (dated, each naming its signoff run and layout commit,
+       with figures for gain, gain_mismatch and gain_crossing) and the analysis, and it passes
+       (CI); two records fail, and so do the garbled cases of tests/cases/attempts_*.md (CI).
+       Not yet: no row carries out_of_reach, because the limits file is locked
    * - second review, case 1
      - the single stage misses the gain rows while over half the power is unused; a
        resistor-loaded CS stage is suggested
