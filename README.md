@@ -41,16 +41,19 @@ The tests rerun it at tt on two lengths and compare with the committed file.
 
 `make design` (`semblance design designs/uwb_tag.toml`) evaluates the design map at every
 corner and crossing with the extracted parameters and the fitted allowances, picks the best
-FoM2 point that meets the binding rows after the built point's residuals under the generator's
-laws (held gm R, and the same with a clamp on I R that is not built yet), and writes it to designs/pick.op.toml (committed, and held equal to a fresh
+FoM2 point that meets the binding rows after the built point's residuals under the built
+generator's law (held gm R, with the generator's own current, clamp on I R included, fitted on
+`make generator-current`'s grids), and writes it to designs/pick.op.toml (committed, and held equal to a fresh
 run by a test) with build/design/map.toml and map.png (docs/design-map.md). When no point
 meets every row, the pick holds S11, NF, power and compliance and takes the greatest least
-gain, and the command exits 1 after writing it. The block stays on designs/uwb_lna.op.toml,
-an earlier pick, until a layout is drawn on the new one. The request is refused,
+gain, and the command exits 1 after writing it. With forward body bias the map adds the
+model's own error on the schematic (`make fbb-model-error`, params/fbb_model_error.toml). The
+block, designs/uwb_lna.op.toml, is a copy of the pick with two lines of its own, attempt 4 of
+doc/attempts.md; a new pick becomes the block only when a layout is drawn on it. The request is refused,
 with the field named, for any kit but ihp-sg13g2, a supply outside 1.08 to 1.32 V (the rating
 of the kit's lv devices), or an l_min_m below 0.13 um or above the map's longest length
 (0.18 um). The map takes only the lengths at or above l_min_m. `make agreement`
-(`semblance agreement`) compares the stage model's Rin, Gm, Av and f_high at the block's point with
+(`semblance agreement`) compares the stage model's Rin, Gm, Av, f_high and each VGS at the block's point with
 ngspice on the netlist it writes (docs/agreement.md). After a new layout has been signed
 off, `make allowances` refits the wiring allowances on its extraction and adds the wells'
 junction on BODY by hand from the kit's isolbox card (src/semblance/junction.py); the committed
@@ -81,7 +84,8 @@ re-derives the P/N ratio X = 0.5 with sympy (docs/design-equations.md).
 
 | path | what |
 |---|---|
-| designs/uwb_lna.op.toml | the block's operating point, an earlier pick of `make design`; the generators read it |
+| designs/uwb_lna.op.toml | the block's operating point, a copy of the pick of `make design` (attempt 4); the generators read it |
+| designs/third_layout.op.toml, fbb_grid.op.toml | the third layout's point and the base point of the forward-body-bias grid of `make generator-current` |
 | designs/pick.op.toml | the design map's current pick, written by `make design` |
 | designs/second_layout.op.toml, third_layout_measured.toml | the built point and its figures after extraction, whose residuals are the map's margins (the earlier layouts' are kept beside them) |
 | designs/uwb_tag.toml | the design request: source, bond wire, supply, band, the specification's rows and the corners with their crossings (src/semblance/request.py) |
@@ -93,7 +97,7 @@ re-derives the P/N ratio X = 0.5 with sympy (docs/design-equations.md).
 | benches/ | ngspice benches: sparam.sp, power.sp, enable.sp, noise.sp and iip3.sp with its post script iip3_post.py (signoff runs them), agreement.sp (`make agreement`) |
 | signoff/ | uwb_lna.toml, the locked uwb_lna.limits.toml, and pending |
 | tests/faults/ | the planted faults (docs/faults.md), each a patch that signoff's [[fault]] entries apply to a copy |
-| studies/ | the runs behind the docs: `make layout-sweep` (the generator over the map's extremes through DRC and LVS), `make first-point`, `make study-cs-stage`, `make study-parasitics`, `make study-nodes` (per-node wiring against the layout targets), `make study-pcell` (the PCells' own coupling), `make study-noise-frequency`, `make study-crossings`, `make study-c1`, `make study-halved` (a fault's prediction), `make study-well-taps` (taps between finger pairs against taps at the rows' ends, extracted with MN's well resistance), `make study-accuracy` (the stage model against the schematic at the accuracy points, docs/design-map.md), `make gate-networks` (the generator's gate networks and stack current, params/gate_networks.toml), `make study-wiring-noise` (NF with and without the wiring resistance on the third layout) |
+| studies/ | the runs behind the docs: `make layout-sweep` (the generator over the map's extremes through DRC and LVS), `make first-point`, `make study-cs-stage`, `make study-parasitics`, `make study-nodes` (per-node wiring against the layout targets), `make study-pcell` (the PCells' own coupling), `make study-noise-frequency`, `make study-crossings`, `make study-c1`, `make study-halved` (a fault's prediction), `make study-well-taps` (taps between finger pairs against taps at the rows' ends, extracted with MN's well resistance), `make study-accuracy` (the stage model against the schematic at the accuracy points, docs/design-map.md), `make gate-networks` (the generator's gate networks and stack current, params/gate_networks.toml), `make study-wiring-noise` (NF with and without the wiring resistance on the third layout), `make generator-current` (the generator's stack current on two grids of schematic runs, params/generator_current*.toml), `make fbb-model-error` (the stage model's error with forward body bias, params/fbb_model_error.toml) |
 | doc/design_review.rst | the design-review record: every finding with its severity, fix and the test or run that covers it |
 | doc/attempts.md | one record per attempt at the gain rows, with its date, layout commit, run and figures after extraction; tests/test_attempts.py needs three for every gain row (`python -m semblance.attempts`) |
 | docs/ | extraction.md (EKV parameters beside the paper's Table 1), design-equations.md (stage equations, P/N ratio, the paper's 65 nm columns), design-map.md (the map and the pick), agreement.md (the tool against ngspice), first-point.md (hand calculation), first-layout.md, second-layout.md and core-layout.md (after extraction, crossings, the per-node table), enable.md (the bias generator, its turn-on and the enable bench), noise.md (the noise bench and its cross-checks), iip3.md (the two-tone bench), crossings.md (the crossings with the generator), faults.md (the planted faults and the guard-ring check), budget.md (seconds per check) |
