@@ -117,7 +117,7 @@ def test_a_cap_over_mim_g_is_split_into_equal_pieces_that_add_up():
         assert sum(_cmim_f(d, card) for d in pieces) == pytest.approx(c_f, rel=2e-3)
 
 
-GENERATOR_OP = """reference current at tt
+OP_AT_TT = """{title}
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -131,8 +131,7 @@ CL out 0 20f
 
 .control
 op
-let i_ref_ua = @n.xdut.xmr1.nsg13_lv_nmos[ids]*1e6
-print i_ref_ua
+{measures}
 .endc
 .end
 """
@@ -144,33 +143,10 @@ def test_the_generator_reference_runs_at_its_named_current(tmp_path):
     from conftest import BLOCK_POINT, write_cell
     from semblance import spice
     _, cell = write_cell(tmp_path, BLOCK_POINT)
-    deck = GENERATOR_OP.format(cell=cell)
+    deck = OP_AT_TT.format(title="reference current at tt", cell=cell, measures="\n".join([
+        "let i_ref_ua = @n.xdut.xmr1.nsg13_lv_nmos[ids]*1e6", "print i_ref_ua"]))
     got = spice.run(deck, tmp_path / "op", ["i_ref_ua"], timeout_s=60)
     assert got["i_ref_ua"] == pytest.approx(netlist.GEN_I_REF_A * 1e6, rel=0.03)
-
-
-WELL_OP = """well copies at tt
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include {cell}
-.temp 27
-VDD vdd 0 1.2
-VEN en 0 1.2
-Xdut rfin out en vdd 0 uwb_lna
-Rdc rfin 0 1g
-CL out 0 20f
-
-.control
-op
-let i_wn_ua = @n.xdut.xmwn.nsg13_lv_pmos[ids]*1e6
-let i_wp_ua = @n.xdut.xmwp.nsg13_lv_nmos[ids]*1e6
-let v_wn_v = v(xdut.bn) - v(xdut.x)
-let v_wp_v = v(xdut.x) - v(xdut.bp)
-print i_wn_ua i_wp_ua v_wn_v v_wp_v
-.endc
-.end
-"""
 
 
 def test_the_well_copies_give_the_wells_their_offsets(tmp_path):
@@ -179,7 +155,13 @@ def test_the_well_copies_give_the_wells_their_offsets(tmp_path):
     from semblance import oppoint, spice
     op = oppoint.load(ROOT / "designs" / "fbb_grid.op.toml")
     _, cell = write_cell(tmp_path, ROOT / "designs" / "fbb_grid.op.toml")
-    got = spice.run(WELL_OP.format(cell=cell), tmp_path / "op",
+    measures = "\n".join([
+        "let i_wn_ua = @n.xdut.xmwn.nsg13_lv_pmos[ids]*1e6",
+        "let i_wp_ua = @n.xdut.xmwp.nsg13_lv_nmos[ids]*1e6",
+        "let v_wn_v = v(xdut.bn) - v(xdut.x)", "let v_wp_v = v(xdut.x) - v(xdut.bp)",
+        "print i_wn_ua i_wp_ua v_wn_v v_wp_v"])
+    got = spice.run(OP_AT_TT.format(title="well copies at tt", cell=cell, measures=measures),
+                    tmp_path / "op",
                     ["i_wn_ua", "i_wp_ua", "v_wn_v", "v_wp_v"], timeout_s=60)
     for name in ("i_wn_ua", "i_wp_ua"):
         assert abs(got[name]) == pytest.approx(netlist.GEN_WELL_COPY_A * 1e6, rel=0.03), got

@@ -197,18 +197,11 @@ class Device:
         shift = self._vbs("vt0_at_vbs_v") - self.entry["vt0_at_vbs_v"][0]
         return ekv.vgs_v(ic, 0.0, self.n, self.u_t_v, self.lambda_c) + offset + shift
 
-    def _body_ratio(self, name: str) -> float:
-        """A measured quantity at the design's VDS and current over its value at VBS = 0."""
+    def _body(self, name: str, at_zero: float) -> float:
+        """A measured change with body bias at the design's VDS and current (a ratio to, or a
+        shift from, its value at VBS = 0, which is at_zero)."""
         if not self.vbs_v:
-            return 1.0
-        if name not in self.entry:
-            raise ModelError(f"{self.model}: the parameters have no {name} (make extract)")
-        return self._vbs(name)
-
-    def _body_shift(self, name: str) -> float:
-        """A measured quantity at the design's VDS and current less its value at VBS = 0."""
-        if not self.vbs_v:
-            return 0.0
+            return at_zero
         if name not in self.entry:
             raise ModelError(f"{self.model}: the parameters have no {name} (make extract)")
         return self._vbs(name)
@@ -227,16 +220,16 @@ class Device:
         ic0 = self.ic_at_zero_vbs(i_a, ispec_a)
         ratio = self.grid.at(measured / ekv_columns[None, :], vds_v, ic0)
         return (ekv.gm_s(i_a, i_a / ic0, n0, self.u_t_v, self.lambda_c) * ratio
-                * self._body_ratio("gm_id_ratio_at_vbs"))
+                * self._body("gm_id_ratio_at_vbs", 1.0))
 
     def gds_s(self, i_a: np.ndarray, ispec_a: np.ndarray, vds_v: np.ndarray) -> np.ndarray:
         """The measured gds/ID at VBS = 0, with forward body bias its measured change on top."""
         ic0 = self.ic_at_zero_vbs(i_a, ispec_a)
-        return i_a * self.log_table("gds_over_id_per_v", vds_v, ic0) * self._body_ratio("gds_id_ratio_at_vbs")
+        return i_a * self.log_table("gds_over_id_per_v", vds_v, ic0) * self._body("gds_id_ratio_at_vbs", 1.0)
 
     def vdsat_v(self, vds_v: np.ndarray, ic: np.ndarray) -> np.ndarray:
         """The kit's own VDsat (PSP's vdss) at the bias."""
-        return self.table("vdsat_at_vds_v", vds_v, ic) + self._body_shift("vdsat_shift_at_vbs_v")
+        return self.table("vdsat_at_vds_v", vds_v, ic) + self._body("vdsat_shift_at_vbs_v", 0.0)
 
     def gamma(self, vds_v: np.ndarray, ic: np.ndarray) -> np.ndarray:
         """Drain noise at 4 GHz over 4 k T gm, at the drain voltage."""
