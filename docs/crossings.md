@@ -7,6 +7,12 @@ and the loop pulls it down with MC1. GP hangs from VSS through XRBOT and the loo
 through the mirror MM1, MM2. The loop can therefore move a gate only as far as its rail, and
 the crossings are where we find out whether that is far enough.
 
+On attempt 4's point (doc/attempts.md) both wells are forward-biased by 0.35 V at tt, PTAT
+with temperature, so both thresholds are lower and the stack carries its current with the
+gates further from their rails. A clamp on I R in the generator (RK, MKD, MLA to MLG) compares
+a limit (VDD - VGS) / RK with a copy of the reference at half MK's current, mirrors the excess
+2:1 into DQP and so lets the replica carry the lesser of the two. The gate tops are 3 kohm.
+
 A crossing puts one extreme's transistors at the other extreme's temperature, or with the
 other extreme's passives. Beside the three locked corners, signoff/uwb_lna.toml adds two
 corners of its own with the passives crossed: ss_hot_bcs (ss at 125 C with rppd and MIM at
@@ -17,81 +23,78 @@ bias margins beside S11 and gain.
 
 ## After extraction
 
-`signoff run signoff/uwb_lna.toml` of 2026-12-23 with the configuration of commit 94e1ee6 (its
-views are those of b3d8416), on the tool's point with the bias generator. The
-first five lines are the corners of the configuration, the rest the crossing rows at the other
-temperature. Misses are in bold.
+`signoff run signoff/uwb_lna.toml` of 2026-12-24 at commit 4a952ec, on attempt 4's point.
+The first five lines are the corners of the configuration, the rest the crossing rows at the
+other temperature. Misses are in bold.
 
 | transistors, passives, temperature | corner | S11 (dB) | gain (dB) | NF (dB) | i_core_ua |
 |---|---|---|---|---|---|
-| tt, typ, 27 C | tt | -10.73 | **9.33** | 5.44 | 621.9 |
-| ss, wcs, 125 C | ss_hot | **-9.11** | **8.87** | **6.63** | 609.8 |
-| ff, bcs, -40 C | ff_cold | -12.62 | **9.65** | 4.46 | 700.2 |
-| ss, bcs, 125 C | ss_hot_bcs | -10.17 | **8.76** | **6.57** | 698.5 |
-| ff, wcs, -40 C | ff_cold_wcs | -11.11 | **9.78** | 4.51 | 604.4 |
-| ss, wcs, -40 C | ss_hot at -40 C | **-8.74** | **8.45** | 5.41 | 327.7 |
-| ss, bcs, -40 C | ss_hot_bcs at -40 C | **-9.40** | **8.13** | 5.50 | 356.6 |
-| ff, bcs, 125 C | ff_cold at 125 C | **-8.21** | **8.46** | 6.00 | 1,014.6 |
-| ff, wcs, 125 C | ff_cold_wcs at 125 C | **-7.44** | **8.69** | 6.06 | 874.1 |
+| tt, typ, 27 C | tt | -12.98 | **9.43** | 5.07 | 768.9 |
+| ss, wcs, 125 C | ss_hot | -10.58 | **8.67** | 6.45 | 735.2 |
+| ff, bcs, -40 C | ff_cold | -15.19 | **9.61** | 4.21 | 822.5 |
+| ss, bcs, 125 C | ss_hot_bcs | -11.80 | **8.48** | 6.46 | 851.6 |
+| ff, wcs, -40 C | ff_cold_wcs | -13.13 | **9.82** | 4.25 | 694.7 |
+| ss, wcs, -40 C | ss_hot at -40 C | -10.66 | **8.82** | 4.93 | 446.7 |
+| ss, bcs, -40 C | ss_hot_bcs at -40 C | -12.12 | **8.63** | 4.90 | 520.8 |
+| ff, bcs, 125 C | ff_cold at 125 C | -11.92 | **8.85** | 5.90 | 1,148.4 |
+| ff, wcs, 125 C | ff_cold_wcs at 125 C | -10.66 | **9.04** | 5.92 | 977.9 |
 
-The currents of the first five lines are the power bench's (the i_core row). The sparam bench
-prints its own, which `signoff sim signoff/uwb_lna.toml sparam --samples 200 --seed 40417`
-gave for the last four lines on the same views (the sparam bench's current at the five corners
-equals the power bench's to 0.01 uA). Power is
-0.73-0.84 mW and t_on 26.75-33.75 ns at all five. Gain misses everywhere, which the gain rows
-already list. The new corners add one more NF miss (6.57 dB at ss_hot_bcs, so NF at ss 125 C
-misses with either passive corner) and two more S11 misses in the crossing rows (ss -40 C and
-ff 125 C with the other passive corner). The worst case of all is ff at 125 C with wcs
-passives, where S11 is -7.44 dB. On the schematic that case has both core devices under VDsat
-(the table below).
+The currents of the first five lines are the power bench's (the i_core row), and those of the
+last four the sparam bench's in the same run. Power is 0.834 to 1.022 mW and t_on 35.25 to
+43 ns at the five corners. S11, NF and S11 at the crossings now meet their rows everywhere.
+Gain misses everywhere, which the gain rows already list. The tightest S11 cases are ss_hot
+(-10.58 dB) and the two crossings at -10.66 dB, ss -40 C with wcs passives and ff 125 C with
+wcs passives. Attempt 3's run of 2026-12-23 missed S11 in six of these nine cases, down to
+-7.44 dB at ff 125 C with wcs passives (doc/attempts.md).
 
 ## On the schematic
 
 Every figure in this section comes from schematic runs of `make study-crossings`
-(studies/crossings/sparam_corner.sp) on the tool's point, designs/uwb_lna.op.toml, with the
-drawn bias generator, run on 2026-12-23. The GN margin is VDD - V(GN), the GP margin is
-V(GP) - VSS, and VDS - VDsat uses PSP's vdss. Note that i_core_ua is the whole current from
-VDD (-i(VDD)), so it includes the bias generator's branches. Misses against the specification
-(S11 at most -10 dB, gain at least 10 dB, 3.1 to 5 GHz) and drains under VDsat are in bold.
+(studies/crossings/sparam_corner.sp) on attempt 4's point, designs/uwb_lna.op.toml, run on
+2026-12-24. The GN margin is VDD - V(GN), the GP margin is V(GP) - VSS, and VDS - VDsat uses
+PSP's vdss. Note that i_core_ua is the whole current from VDD (-i(VDD)), so it includes the
+bias generator's branches. Misses against the specification (S11 at most -10 dB, gain at
+least 10 dB, 3.1 to 5 GHz) and drains under VDsat are in bold.
 
 | transistors, passives, temperature | i_core_ua | V_GN - V_GP (mV) | GN margin (mV) | GP margin (mV) | MN VDS - VDsat (mV) | MP VDS - VDsat (mV) | S11 (dB) | gain (dB) |
 |---|---|---|---|---|---|---|---|---|
-| ss, wcs, 125 C (ss_hot) | 623.6 | 1,115 | 47.7 | 37.1 | 63.5 | 42.0 | **-9.84** | 10.39 |
-| ss, typ, -40 C | 350.5 | 1,197 | 1.65 | 1.31 | 278.7 | 286.8 | **-9.94** | **9.78** |
-| ss, wcs, -40 C | 333.9 | 1,191 | 5.00 | 3.92 | 273.5 | 281.1 | **-9.51** | **9.998** |
-| ss, bcs, -40 C | 363.1 | 1,200 | 0.20 | 0.16 | 290.3 | 298.5 | -10.25 | **9.42** |
-| ss, bcs, 125 C | 717.4 | 1,145 | 30.7 | 23.9 | 64.7 | 46.6 | -11.14 | 10.04 |
-| ff, bcs, 125 C | 1,049.5 | 972 | 124.9 | 103.2 | **-45.8** | **-100.9** | **-9.04** | **9.49** |
-| ff, wcs, 125 C | 899.2 | 934 | 145.0 | 120.6 | **-42.3** | **-99.7** | **-8.02** | **9.87** |
-| ff, wcs, -40 C | 616.3 | 1,023 | 98.5 | 78.7 | 161.4 | 128.1 | -12.16 | 11.17 |
-| ff, bcs, -40 C (ff_cold) | 717.4 | 1,048 | 84.4 | 67.1 | 158.3 | 127.3 | -14.06 | 10.80 |
+| ss, wcs, 125 C (ss_hot) | 751.8 | 973 | 126.8 | 100.0 | 108.1 | 56.3 | -11.69 | 10.13 |
+| ss, typ, -40 C | 498.5 | 1,166 | 19.1 | 14.6 | 249.7 | 244.0 | -12.64 | 10.06 |
+| ss, wcs, -40 C | 461.3 | 1,157 | 24.7 | 18.8 | 251.6 | 244.5 | -11.80 | 10.23 |
+| ss, bcs, -40 C | 542.2 | 1,177 | 13.0 | 10.0 | 248.0 | 243.7 | -13.66 | **9.81** |
+| ss, bcs, 125 C | 876.1 | 997 | 114.1 | 89.2 | 115.6 | 65.0 | -13.29 | **9.72** |
+| ff, bcs, 125 C | 1,183.1 | 761 | 238.6 | 199.9 | 40.2 | **-50.5** | -13.81 | **9.99** |
+| ff, wcs, 125 C | 1,001.7 | 729 | 254.7 | 215.9 | 38.5 | **-52.4** | -12.04 | 10.37 |
+| ff, wcs, -40 C | 712.6 | 954 | 135.7 | 110.4 | 168.0 | 114.5 | -14.66 | 11.09 |
+| ff, bcs, -40 C (ff_cold) | 850.1 | 981 | 121.4 | 97.9 | 159.4 | 108.0 | -17.46 | 10.67 |
+
+S11 meets its limit in every case. Three cases miss gain on the schematic by at most
+0.28 dB, and after extraction the wiring takes about 1.5 dB more (doc/attempts.md).
 
 ## Cold and slow (DR15, DR19)
 
-At ss -40 C both gates come well within 20 mV of their rails at every passive corner.
-GN is 1.65 mV under VDD and GP 1.31 mV over VSS with typ passives, 5.00 and 3.92 mV with wcs,
-and 0.20 and 0.16 mV with bcs. The generator has run out of range there, and the gates rest
-on their rails through the top resistors. A copy of the ss typ -40 C deck with the pulls'
-drain currents printed (run by hand on 2026-12-23, not a make target) shows MC1 at 0.77 uA
-and MM2 at 0.64 uA, so the loop has let go. Even with the full 1.2 V across the gates the
-stack misses S11 by up to 0.49 dB and gain by up to 0.58 dB in these three cases. The drains
-keep 273.5 to 298.5 mV over VDsat, so it is the starved current that costs the figures, not the
-headroom.
+Forward body bias frees the gate span at ss -40 C. GN is 19.1 mV under VDD and GP 14.6 mV
+over VSS with typ passives, 24.7 and 18.8 mV with wcs, and 13.0 and 10.0 mV with bcs. The
+third layout's loop rested on its rails there (0.2 to 5 mV in the run of 2026-12-23) with the
+current starved to 334 to 363 uA, while the stack now draws 461 to 542 uA with the loop in control. The drains keep
+244 to 252 mV over VDsat. The gate margins are still under the 25 mV that the design map asks
+for compliance, and the map leaves ss_cold out of the pick's held set.
 
 ## Hot and fast (DR16)
 
-At ff 125 C with rppd bcs, MN is 45.8 mV and MP 100.9 mV under VDsat, at an i_core_ua of
-1,049.5 uA. The loop does pull the gates in here (GN 124.9 mV from VDD, GP 103.2 mV from
-VSS), but not far enough to keep either device in saturation. The same holds with wcs
-passives (MN -42.3 mV, MP -99.7 mV). In the hand-run copy of the ff bcs 125 C deck, MN
-carries 773.8 uA of the 1,049.5 uA, so about a quarter of the supply current at this corner
-goes into the generator.
+At ff 125 C the clamp holds the stack current down, and MN keeps 40.2 mV (bcs) and 38.5 mV
+(wcs) over VDsat, but MP still sits 50.5 and 52.4 mV under it. On the third layout's point (run of 2026-12-23)
+MN was 42 to 46 mV and MP about 100 mV under VDsat there. The clamp holds the stack at 773 uA at ff
+125 C with bcs passives (params/gate_networks.toml of commit 4a952ec), against 943 uA without
+it at the earlier point.
+The design map does not hold compliance at this corner (docs/design-map.md), and S11 meets its
+row there both on the schematic and after extraction.
 
 ## Against the divider bias
 
 With the first-cut dividers the same deck on the tool's point gave S11 -5.75 dB and gain
 6.08 dB at ss -40 C with bcs passives (the figures of the pending row that stood for the passives crossings before they became corners),
-against -10.25 and 9.42 dB now. After extraction, signoff's run on the views of commit
+against -13.66 and 9.81 dB on attempt 4's point. After extraction, signoff's run on the views of commit
 e64bbb2 gave -5.36 dB and 5.61 dB at 208 uA at ss -40 C, and -5.72 dB and 6.87 dB at 989 uA
 at ff 125 C (docs/core-layout.md). On the first point's schematic the dividers kept GN and
 GP 28.7 and 33.9 mV from the rails at ss -40 C with wcs passives (263.3 uA, S11 -7.15 dB,
@@ -101,8 +104,9 @@ netlist as the table above, so only the signoff/pending pair compares like with 
 
 ## Misses
 
-Six of the nine cases miss S11 or gain. Only ss bcs 125 C and the two ff -40 C cases meet
-both rows. tests/test_crossings.py runs the review's cases (ss -40 C at typ, wcs and bcs,
-and ff 125 C at bcs) on the tool's point. It checks the gate margins and the sign of the
-drain margins, and holds each S11 or gain miss as a strict xfail with its figure. The ss and
-ff runs at 125 C with wcs passives are not tested on the tool's point.
+On the schematic no case misses S11, and three miss gain: ss -40 C and ss 125 C with bcs
+passives (9.81 and 9.72 dB) and ff 125 C with bcs passives (9.99 dB). tests/test_crossings.py
+runs the review's cases on the block's point (ss -40 C at typ, wcs and bcs, and ff 125 C at
+bcs and wcs). It holds the gates at ss -40 C more than 10, 12 and 6 mV from their rails, MP
+under VDsat and MN 0 to 50 mV over it at ff 125 C, and each gain miss as a strict xfail with
+its figure.

@@ -5,11 +5,20 @@ devices and rppd resistors. A beta multiplier (MR1-MR4 with RREF, 6 kohm) sets a
 of about 14 uA at tt. Its law holds gm R: the reference's gm follows 1/R of the rppd corner,
 and so does the stack's through the replica. This is the law the design map picked
 (held_gm_rppd, docs/design-map.md). MK copies twice the reference into a replica of the stack (MQN,
-MQP, in wells of their own on their X, with RQ as the load), scaled down from the core by
+MQP, in the core's own wells BN and BP, with RQ as the load), scaled down from the core by
 i_core / (2 I_ref). The error at DQP drives two pulls. MC1 pulls GN down from VDD through
 RTOP, and MC2 with the mirror MM1, MM2 pushes GP up from VSS through RBOT. Both resistors are
-2 kohm, so each gate sits I R_top from its rail, and both move together when the replica needs
+3 kohm, so each gate sits I R_top from its rail, and both move together when the replica needs
 a smaller span.
+
+A clamp limits I R at hot corners. MSK feeds RK (48 kohm of rppd in five segments) into the
+diode MKD, which sets a limit of (VDD - VGS) / RK, about 14.2 uA at tt. MLA copies the
+reference and MLB the limit, the excess of the reference over the limit goes into MLD, and
+MLE, MLF and MLG mirror it 2:1 into DQP. The replica therefore carries the lesser of twice
+the reference and twice the limit. Each well gets its forward bias from a copy of the
+reference (MWN into BN, MWP out of BP) through an rppd feed of about 27 kohm from X (RWN,
+RWP), and each is held by its own 2 pF cap_cmim (CWN, CWP). The offset is 0.35 V at tt and
+PTAT.
 
 | device | role | W / L (um), fingers |
 |---|---|---|
@@ -20,8 +29,12 @@ a smaller span.
 | MQN, MQP, RQ | replica of the stack | core widths / ratio, RQ = R_load x ratio |
 | MK, MST, MD | reference copy, standing current, error diode | 8/0.5 x2, 2.4/0.5, 2/0.5 |
 | MC1, MC2, MM1, MM2 | the pulls on GN and GP | 10/0.5 x5, 10/0.5 x5, 4/0.5, 4/0.5 |
-| MSWN, RTOP | GN's top switch and resistor | 20/0.13 x4, 2 kohm |
-| RBOT, MSWP | GP's foot resistor and the enable switch | 2 kohm, 10/0.13 x2 |
+| MSK, RK, MKD | clamp's enable, limit resistor and diode | 2/0.13, 48 kohm rppd 0.5 wide (5 segments), 4/0.5 |
+| MLA, MLB, MLD, MLE, MLF, MLG | clamp's copies and 2:1 excess mirror | 8/0.5 x2, 4/0.5, 4/0.5, 8/0.5 x2, 8/0.5 x2, 8/0.5 x2 |
+| MWN, MWP | well offsets, the reference's copies | 8/0.5 x2, 4/0.5 |
+| RWN, RWP, CWN, CWP | well feeds from X and well decaps | rppd 0.5 wide, 3 segments, about 27 kohm; cap_cmim 36.46 um square, 2 pF |
+| MSWN, RTOP | GN's top switch and resistor | 20/0.13 x4, 3 kohm |
+| RBOT, MSWP | GP's foot resistor and the enable switch | 3 kohm, 10/0.13 x2 |
 | MPN, MPP | GN to VSS, GP to VDD with EN low | 1/0.13, 2/0.13 |
 | MDN, MDP | gate decoupling (MOS capacitors) | 80/4 x8, 160/4 x16 |
 | MI1N/P, MI2N/P | the two EN inverters (ENB, ENP) | 1/0.13, 2/0.13 |
@@ -36,30 +49,37 @@ to VSS and MPP pulls GP to VDD. The block then draws leakage only.
 The layout places the generator above row A, left of the core (docs/core-layout.md for
 the core). Its NMOS lie on a ptap strip with the replica and resistors beside them, a channel
 of Metal4 tracks holds one net each, and the PMOS sit under an ntap strip. Nets shared with
-the rest of the block drop on Metal5 from their track, at least 1 um apart. DRC and LVS are
-clean in `signoff run signoff/uwb_lna.toml` of 2026-12-23. The block's box grew from
-13,168 um2 to 22,284 um2, so the stretch area row misses by more than before.
+the rest of the block drop on Metal5 from their track, at least 1 um apart. In `signoff run signoff/uwb_lna.toml` of 2026-12-24 at
+commit 4a952ec, with the clamp and the two wells drawn, DRC is clean, LVS matches and the
+block's box is 25,232 um2 (22,284 um2 with the first generator), so the stretch area row
+misses.
 
 ## Operating figures
 
-Every figure in this table is from `signoff run signoff/uwb_lna.toml` of 2026-12-23 (the
-run that closed this change), after extraction. The 30 mismatch samples at tt draw 583 to
-665 uA, inside the i_core rows' band of 450 to 900 uA. The divider column is that run's figure for the first-cut dividers on the
-previous views (signoff/pending before this change).
+Every figure in this table is from `signoff run signoff/uwb_lna.toml` of 2026-12-24 at
+commit 4a952ec, after extraction, on attempt 4's point. The 30 mismatch samples at tt draw
+686.6 to 839.7 uA, inside the i_core rows' band of 450 to 900 uA. Attempt 3's figures are in
+doc/attempts.md.
 
-| figure | tt | ss_hot | ff_cold | first-cut dividers |
-|---|---|---|---|---|
-| i_core_ua (power bench, stack and bias) | 622 | 610 | 700 | |
-| power (mW) | 0.746 | 0.732 | 0.840 | 0.691 / 0.629 / 0.881 |
-| idd_off (uA) | 0.011 | 0.139 | 0.002 | at most 0.14 |
-| S11 (dB) | -10.73 | -9.11 | -12.62 | -10.77 / -8.82 / -13.62 |
-| least gain (dB) | 9.33 | 8.87 | 9.65 | 9.40 / 8.80 / 9.99 |
-| t_on after the EN step (ns) | 31.25 | 33.75 | 26.75 | not measured |
-| t_on_vdd_ramp (ns, from the ramp's start) | 107.75 | 109.5 | 103.75 | not measured |
+| figure | tt | ss_hot | ff_cold | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|---|
+| i_core_ua (power bench, stack and bias) | 768.9 | 735.2 | 822.5 | 851.6 | 694.7 |
+| power (mW) | 0.923 | 0.882 | 0.987 | 1.022 | 0.834 |
+| idd_off (uA) | 0.041 | 0.556 | 0.0066 | 0.556 | 0.0066 |
+| S11 (dB) | -12.98 | -10.58 | -15.19 | -11.80 | -13.13 |
+| least gain (dB) | 9.43 | 8.67 | 9.61 | 8.48 | 9.82 |
+| t_on after the EN step (ns) | 40.75 | 43.00 | 35.25 | 37.50 | 40.75 |
+| t_on_vdd_ramp (ns, from the ramp's start) | 114.25 | 114.75 | 108.75 | 110.50 | 112.50 |
+| well_n_at_t_on_mv (BN - X) | -157.8 | -179.4 | -93.0 | -106.8 | -148.1 |
+| well_p_at_t_on_mv (X - BP) | 458.1 | 467.7 | 401.5 | 456.4 | 411.1 |
+| well_n_off_max_mv | 4.3 | 5.3 | 4.1 | 5.5 | 3.9 |
+| well_p_off_max_mv | 13.6 | 12.2 | 14.8 | 16.2 | 11.3 |
 
-The supply ramp takes 100 ns, so the gain settles 3.75 to 9.5 ns after VDD reaches 1.2 V.
-No row judges that figure. The crossings are in docs/crossings.md, where at ss -40 C the
-gates rest on their rails and at ff 125 C both core devices sit under VDsat.
+The well figures were read from the enable bench's logs of that run
+(build/signoff/uwb_lna/spec/enable/*/run.log). The supply ramp takes 100 ns, so the gain
+settles 8.75 to 14.75 ns after VDD reaches 1.2 V. No row judges that figure. No well is
+forward-biased by more than 16.2 mV while the stack is off on the ramp. The crossings are in
+docs/crossings.md.
 
 ## Turn-on estimate
 
@@ -80,70 +100,48 @@ tied at both ends) at the longest extracted length, times the capacitor's area. 
 at VGS = VDD for the switch's own length. The reference's own start is left out. GP is the
 later gate at every corner, because MDP is twice MDN, so MSWP is the named enable switch.
 
-| corner | t_on estimate (ns) | bench after extraction (ns) | estimate / bench |
-|---|---|---|---|
-| tt | 38.91 | 31.25 | 1.25 |
-| ss_hot | 44.87 | 33.75 | 1.33 |
-| ff_cold | 32.54 | 26.75 | 1.22 |
+`make turn-on` of 2026-12-24 at commit a58f05b on attempt 4's point (R_top 3 kohm), against
+the bench after extraction in the signoff run of 2026-12-24 at commit 4a952ec:
+
+| corner | GN's time (ns) | GP's time, the estimate (ns) | bench after extraction (ns) | estimate / bench |
+|---|---|---|---|---|
+| tt | 19.65 | 48.55 | 40.75 | 1.19 |
+| ss_hot | 19.22 | 48.34 | 43.00 | 1.12 |
+| ff_cold | 18.13 | 43.47 | 35.25 | 1.23 |
+
+The 3 kohm tops lengthen the R_top C_dec tail, and the bench went from 31.25 ns at tt on
+attempt 3 to 40.75 ns here. Every corner stays under the row's 100 ns.
 
 ### The wells under forward body bias
 
-On a point with forward body bias (designs/pick.op.toml, `body = "fbb"`) each well is fed
-from X through its rppd feed (RWN for BN, RWP for BP) and held by its own cap_cmim (CWN,
-CWP). The reference's copy (MWN into BN, MWP out of BP) is a current source, so once EN is
-high the well charges towards its offset as V_off (1 - exp(-t / R_w C_w)). R_w is the drawn
-feed at the corner's rppd and C_w is the decap at the corner's MIM, plus the core device's
-junctions to its well and the wells' wiring allowance, which the stage model already has.
-The well junctions to the isolbox and the substrate are left out because the tool reads them
-from the input pair's GDS (src/semblance/junction.py), which the fbb layout does not have yet.
+On attempt 4's point each well is fed from X through its rppd feed (RWN for BN, RWP for BP)
+and held by its own cap_cmim (CWN, CWP), so after EN rises a well charges towards its offset
+with R_w C_w. The replica sits in the same wells, so the loop holds the stack's current while
+they charge. With the current held, the stage model keeps the gain within 1 dB of its settled
+value even with both wells still at X, so the share of the offset the gain needs is 0 at every
+corner and the wells add nothing to t_on in the estimate. The estimate is the gates' alone.
+`make turn-on` prints the wells for reference:
 
-The share of the offset that the gain needs comes from the stage model, as the gates' band
-does. The point is evaluated with the gates held in place and both wells' offsets scaled by
-the share each has reached at a time t, and t is bisected until the least gain is within
-1 dB of its value with both wells in place. The pick's two wells differ only in their device
-junctions, so their shares at that time differ by under 1%. A single well's time is
--R_w C_w ln(1 - share), which gives 0.56 R_w C_w for 43%. t_on is the later of the gates' time
-and the wells' time.
-
-`make turn-on OP=designs/pick.op.toml` of 2026-12-24 (branch turnon over b67b568) gives:
-
-| corner | GP's time (ns) | R_w (kohm) | C_w (pF) | R_w C_w (ns) | V_off (mV) | share | wells' time (ns) | t_on (ns) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 31.58 | 25.25 | 2.04 | 51.4 | 350 | 0.52 | 38.13 | 38.13 |
-| ss_hot | 32.12 | 28.35 | 2.24 | 63.5 | 464 | 0.64 | 65.00 | 65.00 |
-| ff_cold | 28.05 | 22.51 | 1.83 | 41.3 | 272 | 0.36 | 18.55 | 28.05 |
-
-The wells set t_on at tt and ss_hot, and every corner stays under the row's 100 ns.
-
-The enable bench on the pick's schematic disagrees with the wells' part. In the same run of
-2026-12-24 (benches/enable.sp with ngspice on `python -m semblance.netlist
-designs/pick.op.toml`, one run per corner) we get:
-
-| corner | t_on estimate (ns) | bench (ns) | estimate / bench | BN - X at t_on (mV) | X - BP at t_on (mV) |
+| corner | R_w (kohm) | C_w (pF) | R_w C_w (ns) | V_off (mV) | share needed |
 |---|---|---|---|---|---|
-| tt | 38.13 | 27.25 | 1.40 | -235 | 479 |
-| ss_hot | 65.00 | 28.75 | 2.26 | -257 | 486 |
-| ff_cold | 28.05 | 24.00 | 1.17 | -85 | 355 |
+| tt | 26.99 | 2.04 | 55.0 | 350.0 | 0 |
+| ss_hot | 30.30 | 2.24 | 67.8 | 464.3 | 0 |
+| ff_cold | 24.06 | 1.83 | 44.1 | 271.9 | 0 |
 
-Two things in the estimate's picture do not hold on the schematic. First, with EN low X sits
-near VSS (58 mV at tt, 311 mV at ff_cold), not at its place of about 0.58 V, and the wells
-sit there with it. When EN rises X climbs within about 20 ns and the wells lag through their
-feeds, so BN starts about 0.5 V below where the estimate starts it and is still reverse-biased
-at t_on. BP lies below X, so it overshoots instead: X - BP peaks at 508 mV at tt and ss_hot (about
-21 ns after the edge) and 370 mV at ff_cold, against the 287 to 391 mV it settles to by 300 ns on the
-schematic. MP's n-well is then forward-biased against its source by half a volt for tens of
-nanoseconds. Second, the replica MQN/MQP sits in the same wells, so
-the loop moves GN and GP to make up for the wells (GN is about 1.16 V at t_on at tt, against
-1.107 V when settled) and the gain enters the band long before the wells do. The estimate
-holds the gates, so it is an upper bound, and at ss_hot it is 2.26 times the bench.
+DR23's premise, with the gates held in place while the wells charge, does not describe the
+transient. With EN low X sits near VSS and the wells with it, and after EN rises the wells lag
+X through their feeds. On the earlier pick's schematic (benches/enable.sp, 2026-12-24, branch
+turnon over b67b568) X sat at 58 mV at tt with EN low, and X - BP peaked at 508 mV about 21 ns
+after the edge. After extraction at t_on, BN is still 93 to 179 mV reverse-biased against X
+and BP is 402 to 468 mV under X, past its settled forward bias (the table above), while the loop has already moved GN and GP
+to make up for it.
 
 tests/test_turn_on.py holds the formula to hand cases and holds two second figures. A kit
 .ac of the two capacitors gives 7.83 pF (MDP) and 4.02 pF (MDN), against the estimate's
-8.29 and 3.34 pF, and the test allows 20%. The enable bench's EN step on the schematic at
-tt (29.25 ns in the run of 2026-12-23) must lie within 1.5 times the estimate either way, which
-catches a factor of 2. The bench now reads BN and BP, which the block's point (body "ac") does
-not have, so that case stays in as a listed miss, and the same check runs on the pick's
-schematic at tt, ss_hot and ff_cold. ss_hot is a listed miss for the reason above.
+8.29 and 3.34 pF, and the test allows 20%. The enable bench's EN step on the schematic of
+designs/pick.op.toml must lie within 1.5 times the estimate either way at tt, ss_hot and
+ff_cold, which catches a factor of 2. The file passed (41 tests) on 2026-12-24 at commit
+a58f05b.
 
 ## The enable bench
 
@@ -175,8 +173,8 @@ v(xdut.bp) and v(xdut.x) are found on both netlists. A netlist without these net
 run with ngspice's "no such vector", which voids every figure of the run. The same happens to
 a layout whose LVS fails, unless the top cell carries text labels BN, BP and X on those nets.
 
-On the pick's schematic the figures are below, from the run of 2026-12-24 above and the same
-again from `signoff sim signoff/uwb_lna.toml enable --schematic` on the netlist of `make
+On the earlier pick's schematic (R_top 2 kohm, no clamp) the figures were as below, from the
+run of 2026-12-24 on branch turnon over b67b568 and the same again from `signoff sim signoff/uwb_lna.toml enable --schematic` on the netlist of `make
 netlist OP=designs/pick.op.toml`. That command also runs the two crossings, where well_p_off_max_mv
 is 22.0 mV (ss_hot_bcs) and 11.7 mV (ff_cold_wcs).
 
@@ -225,6 +223,12 @@ the gate under test. A 1 A AC current into GN (then GP) gives the impedance over
 26 points, and `.noise` on the same node gives the open-circuit noise at 4 GHz. Every corner
 is run twice, once as the schematic is written and once with MDN and MDP in the kit's
 rfmode=1 (PSP's NQS channel and its gate resistance).
+
+params/gate_networks.toml now holds attempt 4's point (made by `make gate-networks` on
+2026-12-24 and committed at 4a952ec). At tt it gives Z_GN 0.077 - j9.89 ohm, Z_GP 0.010 - j5.08
+ohm and a stack current of 597.8 uA, 1.088 times the design's 549.4 uA, and at ff_hot 773.0 uA.
+The table and the paragraphs below are from the third layout's point (Wn 45 um, R 620 ohm,
+AC-grounded body).
 
 The figures below are from `make gate-networks` of 2026-12-23 at commit 013f96d (3.5 s for
 seven corners, two runs each). Impedances are at 4 GHz, noise is the open-circuit density.
