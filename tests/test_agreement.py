@@ -159,9 +159,9 @@ def test_table1_swap_moves_each_gm_past_its_tolerance_and_rin_within_its_own(op,
         assert abs(wrong[name] - right[name]) < agreement.TOLERANCES[name].limit, name
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the stage model the swap moves f_high by "
-                   "7.8% and Rin at 500 MHz by 2.5%, past 2%; the closed forms it replaced moved "
-                   "them under 2%")
+@pytest.mark.xfail(strict=True, reason="listed miss: at attempt 4's point the swap moves the "
+                   "predicted f_high by 11.7% and Rin at 500 MHz by 2.7%, past 2%; the closed "
+                   "forms the stage model replaced moved them under 2%")
 def test_table1_swap_moves_rin_and_f_high_under_2_percent(op, req, params):
     right = agreement.predict(op, req, params)
     wrong = agreement.predict(op, req, _swapped(params))
@@ -169,9 +169,8 @@ def test_table1_swap_moves_rin_and_f_high_under_2_percent(op, req, params):
         assert wrong[name] / right[name] == pytest.approx(1, abs=0.02), name
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at the generator point (Wn 45 um, R 620 ohm) the "
-                   "swap moves the predicted Av by 0.24 dB, past 0.1 dB, though inside the "
-                   "agreement's 0.3 dB")
+@pytest.mark.xfail(strict=True, reason="listed miss: at attempt 4's point (Wn 45 um, R 540 ohm) "
+                   "the swap moves the predicted Av by 0.39 dB, past 0.1 dB")
 def test_table1_swap_moves_av_under_a_tenth_of_a_db(op, req, params):
     right = agreement.predict(op, req, params)
     wrong = agreement.predict(op, req, _swapped(params))

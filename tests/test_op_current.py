@@ -123,9 +123,9 @@ def _generator_op(tmp_path, corner: request.Corner) -> dict[str, float]:
 
 @pytest.mark.parametrize("name", BINDING)
 def test_generator_current_of_the_map_matches_the_schematic(tmp_path, req, corners, name):
-    # 2026-12-24, attempt 4's point with the clamp, whole - stack: 259.3, 287.8 and 299.2 uA
-    # against the map's 298.1, 308.3 and 330.9 uA; fed the .op's own reference, limit and gates
-    # the branches give 259.3, 287.9 and 296.5 uA
+    # 2026-12-24, attempt 4's point, 3 kohm tops, whole - stack: 195.1, 220.2 and 223.2 uA
+    # against the map's 208.1, 221.7 and 225.3 uA; fed the .op's own reference, limit and gates
+    # the branches give 196.0, 220.6 and 222.4 uA (docs/design-map.md)
     op = load(BLOCK_POINT)
     corner = corners[name]
     got = _generator_op(tmp_path, next(c for c in req.corner if c.name == name))
