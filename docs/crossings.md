@@ -76,7 +76,7 @@ S11 meets its limit in every case. Three cases miss gain on the schematic by at 
 Forward body bias frees the gate span at ss -40 C. GN is 19.1 mV under VDD and GP 14.6 mV
 over VSS with typ passives, 24.7 and 18.8 mV with wcs, and 13.0 and 10.0 mV with bcs. The
 third layout's loop rested on its rails there (0.2 to 5 mV in the run of 2026-12-23) with the
-current starved to 334 to 363 uA, while the stack now draws 461 to 542 uA with the loop in control. The drains keep
+current starved to 334 to 363 uA, while the block now draws 461 to 542 uA from VDD with the loop in control. The drains keep
 244 to 252 mV over VDsat. The gate margins are still under the 25 mV that the design map asks
 for compliance, and the map leaves ss_cold out of the pick's held set.
 
