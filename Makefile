@@ -256,18 +256,24 @@ paper-fixture: $(VENV)/.ok
 	$(PY) tests/paper_tables.py
 
 # params/allowances.toml (committed): wiring allowances per unit from the netlist that a
-# signoff run extracted (PEX, the last run's by default), and the wells' junction on BODY by
-# hand on the GDS that run read (src/semblance/junction.py). OP must be the point it was drawn
-# from. The committed file is fitted to the third layout, the residual basis of the design map:
+# signoff run extracted (PEX, the last run's by default), and the wells' junction by hand on the
+# GDS that run read (src/semblance/junction.py). OP must be the point it was drawn from, ac or
+# fbb, and SIGNOFF_RUN names that run (command, date, the views' commit) in the file's header.
+# The committed file is fitted to attempt 4, the fbb point of designs/uwb_lna.op.toml:
+#   make views && signoff run signoff/uwb_lna.toml --only drc,lvs,pex
+#   make allowances SIGNOFF_RUN="..."
+# The third layout's fit (ac) is made again with
 #   make third-layout
 #   make allowances OP=designs/second_layout.op.toml PEX=$(THIRD)/build/signoff/uwb_lna/netlists/uwb_lna.spice
 PEX ?= build/signoff/uwb_lna/netlists/uwb_lna.spice
 allowances: $(VENV)/.ok
-	$(PY) -m semblance allowances --op $(OP) --netlist $(PEX)
+	$(PY) -m semblance allowances --op $(OP) --netlist $(PEX) \
+	  $(if $(SIGNOFF_RUN),--signoff-run "$(SIGNOFF_RUN)")
 
 # The third layout (commit e64bbb2, the point of designs/second_layout.op.toml) rebuilt from
 # git and extracted by signoff in a tree of its own under build/: the layout that
-# designs/third_layout_measured.toml measured and params/allowances.toml is fitted to.
+# designs/third_layout_measured.toml measured and params/allowances.toml was fitted to
+# before attempt 4.
 THIRD := build/third_layout
 THIRD_COMMIT := e64bbb2
 third-layout: $(VENV)/.ok

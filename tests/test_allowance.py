@@ -155,14 +155,18 @@ def test_the_signoff_run_is_read_from_its_report(tmp_path):
     report = tmp_path / "report.json"
     with pytest.raises(allowance.AllowanceError, match="no signoff report"):
         allowance.run_of(report)
-    report.write_text('{"version": "1.6c", "verdict": "OPEN", "inputs": {"build/gds/a.gds": "ab12"}}')
+    report.write_text('{"version": "1.6c", "verdict": "OPEN", "checks": {"pex": {}, "drc": {}}, '
+                      '"inputs": {"build/gds/a.gds": "ab12"}}')
     assert allowance.run_of(report) == {"signoff_version": "1.6c", "signoff_verdict": "OPEN",
-                                        "gds_sha256": "ab12"}
+                                        "signoff_checks": "drc, pex", "gds_sha256": "ab12"}
     for garbled in ('{"version": "1.6c"}', '{"version": "1.6c", "verdict": "OPEN", "inputs": {}}',
                     "not json"):
         report.write_text(garbled)
         with pytest.raises(allowance.AllowanceError, match="no version, verdict or GDS"):
             allowance.run_of(report)
+    report.write_text('{"version": "1.6c", "verdict": "OPEN", "inputs": {"build/gds/a.gds": "ab12"}}')
+    with pytest.raises(allowance.AllowanceError, match="no version, verdict, checks or GDS"):
+        allowance.run_of(report)
 
 
 def test_the_gds_is_the_one_the_run_extracted(tmp_path):
@@ -251,3 +255,122 @@ def test_two_loads_on_one_rail_are_refused(tmp_path):
     path = variant(tmp_path, (rp, rp + rp.replace("X15", "X18")))
     with pytest.raises(allowance.AllowanceError, match=r"2 devices fit .*\(RP\): X15, X18"):
         allowance.wiring_paths(allowance.read(path))
+
+
+# --- forward body bias: BN and BP, each fed from X and AC-grounded on its own ---
+
+FBB_CASE = ROOT / "tests" / "cases" / "pex_fbb_small.spice"
+
+
+def small_fbb_op() -> oppoint.OperatingPoint:
+    op = small_op()
+    core = dataclasses.replace(op.core, body="fbb", v_well_n_v=0.35, v_well_p_v=0.35)
+    return dataclasses.replace(op, core=core)
+
+
+def fbb_variant(tmp_path, *edits: tuple[str, str]):
+    text = FBB_CASE.read_text()
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new)
+    path = tmp_path / "pex_fbb_variant.spice"
+    path.write_text(text)
+    return path
+
+
+def test_fbb_wells_and_their_feeds():
+    core = allowance.core_devices(allowance.read(FBB_CASE))
+    assert core.body == "fbb"
+    bn, bp = core.wells
+    assert (bn.net, bn.feed_name, [d.name for d in bn.feed]) == ("bn", "RWN", ["X18", "X8"])
+    assert (bp.net, bp.feed_name, [d.name for d in bp.feed]) == ("bp", "RWP", ["X19"])
+    assert bn.feed_end == {"bn__f"} and bp.feed_end == {"bp__f"}
+    with pytest.raises(allowance.AllowanceError, match="no single XRB"):
+        core.rb
+
+
+def test_fbb_fit_by_hand():
+    result = allowance.fit(allowance.read(FBB_CASE), small_fbb_op())
+    per_unit, totals = result["allowance"], result["extracted"]
+    # couplings to BN and BP summed per signal node
+    assert per_unit["x_body_coupling_f"] == pytest.approx(4 * FF)
+    assert per_unit["out_body_coupling_f"] == pytest.approx(0.5 * FF)
+    assert per_unit["dp_body_coupling_f"] == pytest.approx(0.9 * FF)
+    # X 42 fF: 10 to VSS, 11.5 to the signal nodes and wells, 20.5 of wiring
+    assert per_unit["x_wiring_f_per_m"] == pytest.approx(20.5 * FF / 32e-6)
+    assert per_unit["out_wiring_f_per_m"] == pytest.approx(4 * FF / 10e-6)
+    # per-well terms as the mean of BN's and BP's
+    assert (totals["bn_decap_ohm"], totals["bp_decap_ohm"]) == (pytest.approx(71), pytest.approx(32))
+    assert per_unit["body_well_ohm"] == pytest.approx((71 + 32) / 2)
+    assert (totals["bn_wiring_f"], totals["bp_wiring_f"]) == (pytest.approx(2 * FF),
+                                                              pytest.approx(6 * FF))
+    assert per_unit["body_wiring_f"] == pytest.approx(4 * FF)
+    assert totals["vss_bn_ohm"] == pytest.approx(4 * 10 / 14)
+    assert totals["vss_bp_ohm"] == pytest.approx(6)
+    assert per_unit["vss_body_ohm"] == pytest.approx((4 * 10 / 14 + 6) / 2)
+    # the feeds' well ends to the bulks
+    assert totals["mn_well_ohm"] == pytest.approx(65)
+    assert totals["mp_well_ohm"] == pytest.approx(37)
+    assert (totals["rwn_segments"], totals["rwp_segments"]) == (2, 1)
+    assert result["op"]["body"] == "fbb"
+    for key, ohm in WIRING_BY_HAND.items():
+        if key != "vss_body_ohm":
+            assert per_unit[key] == pytest.approx(ohm), key
+
+
+@pytest.mark.parametrize("bn_decap, bp_decap", [(11, 2), (2, 11)])
+def test_fbb_each_well_keeps_its_own_decap_path(tmp_path, bn_decap, bp_decap):
+    path = fbb_variant(tmp_path, ("Rw31 bn bn__c 11", f"Rw31 bn bn__c {bn_decap}"),
+                       ("Rw32 bp bp__c 2", f"Rw32 bp bp__c {bp_decap}"))
+    totals = allowance.fit(allowance.read(path), small_fbb_op())["extracted"]
+    assert totals["bn_decap_ohm"] == pytest.approx(bn_decap + 60)
+    assert totals["bp_decap_ohm"] == pytest.approx(bp_decap + 30)
+
+
+RWN_LINES = ("X8 x__b rwn_1 VSS__t0 rppd l=9.46u w=0.5u b=0 postsim=1\n"
+             "X18 rwn_1 bn__f VSS__t0 rppd l=9.46u w=0.5u b=0 postsim=1\n")
+
+
+@pytest.mark.parametrize("edits, what", [
+    (((RWN_LINES, ""),), "no rppd between x and bn (RWN)"),
+    # a joint that reaches another device is no joint of RWN
+    ((("X9 gnt gn__t1", "X9 rwn_1 gn__t1"),), "no rppd between x and bn (RWN)"),
+    ((("X19 bp__f x__b", "X19 bp__f VSS__t0"),), "no rppd between x and bp (RWP)"),
+    ((("X19 bp__f x__b VSS__t0 rppd l=9.46u w=0.5u b=0 postsim=1\n",
+       "X19 bp__f x__b VSS__t0 rppd l=9.46u w=0.5u b=0 postsim=1\n"
+       "X21 bp x VSS__t0 rppd l=9.46u w=0.5u b=0 postsim=1\n"),), "2 rppd paths fit RWP"),
+    ((("X20 bp__c VSS__t7", "X20 bp__c VDD__t0"),), "(CWP)"),
+    ((("X1 x__s1 gn__t2 OUT__t0 bn__w1", "X1 x__s1 gn__t2 OUT__t0 bp__w1"),),
+     "MN's bulks are on bn, bp and MP's on bp"),
+])
+def test_fbb_a_missing_or_misplaced_well_device_is_named(tmp_path, edits, what):
+    path = fbb_variant(tmp_path, *edits)
+    with pytest.raises(allowance.AllowanceError, match=re.escape(what)):
+        allowance.fit(allowance.read(path), small_fbb_op())
+
+
+def test_fbb_garbled_feed_line_is_named(tmp_path):
+    path = fbb_variant(tmp_path, ("X18 rwn_1 bn__f VSS__t0 rppd l=9.46u w=0.5u",
+                                  "X18 rwn_1 bn__f VSS__t0 rppd l=9.46u w=half"))
+    with pytest.raises(allowance.AllowanceError, match=r"pex_fbb_variant\.spice:\d+: .*not a number"):
+        allowance.read(path)
+
+
+def test_the_body_of_the_netlist_must_be_the_points(tmp_path):
+    with pytest.raises(allowance.AllowanceError, match="operating point has body = ac"):
+        allowance.fit(allowance.read(FBB_CASE), small_op())
+    with pytest.raises(allowance.AllowanceError, match="operating point has body = fbb"):
+        allowance.fit(allowance.read(CASE), small_fbb_op())
+
+
+def test_fbb_rendered_file_names_its_run():
+    result = allowance.fit(allowance.read(FBB_CASE), small_fbb_op())
+    run = {"signoff_run": "signoff run signoff/uwb_lna.toml --only drc,lvs,pex of a test",
+           "signoff_version": "1.6c"}
+    text = allowance.render(result, FBB_CASE, FIRST_POINT, run)
+    lines = text.splitlines()
+    assert lines[0].startswith("# Generated by `semblance allowances`")
+    assert "# Extracted by signoff run signoff/uwb_lna.toml --only drc,lvs,pex of a test." in lines
+    read_back = tomllib.loads(text)
+    assert read_back["signoff_run"] == run["signoff_run"]
+    assert read_back["allowance"]["body_well_ohm"] == pytest.approx(51.5, rel=1e-5)

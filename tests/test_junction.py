@@ -20,6 +20,13 @@ def stored() -> dict:
     return tomllib.loads(ALLOWANCES.read_text())["well_junction"]
 
 
+def well_voltages(s: dict) -> tuple[float, float | None]:
+    """MN's and MP's well voltage of the stored table: BODY's for both, or BN's and BP's."""
+    if "v_body_v" in s:
+        return s["v_body_v"], None
+    return s["v_bn_v"], s["v_bp_v"]
+
+
 def test_the_cards_as_read():
     pwell = kit.isolbox_pwell()
     assert len(pwell) == 1 and pwell[0].perimeter_add_um == -3.0  # pj=mf*pws-3
@@ -57,7 +64,8 @@ def test_the_stored_figure_is_the_hand_figure_of_its_wells():
         junction.Well(s["mn_pwell_area_um2"], s["mn_pwell_perimeter_um"], s["mn_isolbox_l_um"], s["mn_isolbox_w_um"]),
         junction.Well(s["mp_nwell_area_um2"], s["mp_nwell_perimeter_um"], s["mp_nwell_l_um"], s["mp_nwell_w_um"]),
         s["mp_nbl_cover"])
-    got = junction.body_junction(wells, s["v_body_v"], s["vdd_v"])
+    v_mn, v_mp = well_voltages(s)
+    got = junction.body_junction(wells, v_mn, s["vdd_v"], v_mp_well_v=v_mp)
     for key in ("mn_junction_f", "mp_junction_f", "body_junction_f"):
         assert got[key] == pytest.approx(s[key], rel=1e-5), key
     assert s["used_by_design_map"] is False
@@ -65,7 +73,9 @@ def test_the_stored_figure_is_the_hand_figure_of_its_wells():
 
 def test_the_stored_figure_against_ngspice_on_the_same_card(tmp_path):
     s = stored()
-    fills = {"vdd": s["vdd_v"], "v_body": s["v_body_v"], "iso_l": s["mn_isolbox_l_um"],
+    v_mn, v_mp = well_voltages(s)
+    fills = {"vdd": s["vdd_v"], "v_mn": v_mn, "v_mp": v_mn if v_mp is None else v_mp,
+             "iso_l": s["mn_isolbox_l_um"],
              "iso_w": s["mn_isolbox_w_um"], "nw_l": s["mp_nwell_l_um"], "nw_w": s["mp_nwell_w_um"]}
     deck = DECK.read_text()
     for key, value in fills.items():
@@ -89,6 +99,20 @@ def test_a_forward_biased_body_is_refused():
     for v in (0.0, 1.2, -0.1):
         with pytest.raises(junction.JunctionError, match="forward-biased"):
             junction.body_junction(wells, v, 1.2)
+    for v_bn, v_bp, net in ((1.2, 0.25, "BN"), (0.95, 0.0, "BP")):
+        with pytest.raises(junction.JunctionError, match=f"{net} at .*forward-biased"):
+            junction.body_junction(wells, v_bn, 1.2, v_mp_well_v=v_bp)
+
+
+@pytest.mark.parametrize("v_bn, v_bp", [(0.95, 0.25), (0.25, 0.95)])
+def test_each_well_at_its_own_voltage(v_bn, v_bp):
+    w = junction.Well(100.0, 40.0, 12.0, 10.0)
+    wells = junction.PairWells(w, w, 1.0)
+    got = junction.body_junction(wells, v_bn, 1.2, v_mp_well_v=v_bp)
+    assert got["mn_reverse_v"] == pytest.approx(1.2 - v_bn)
+    assert got["mp_reverse_v"] == pytest.approx(v_bp)
+    assert got["mn_junction_f"] == pytest.approx(junction.body_junction(wells, v_bn, 1.2)["mn_junction_f"])
+    assert got["mp_junction_f"] == pytest.approx(junction.body_junction(wells, v_bp, 1.2)["mp_junction_f"])
 
 
 # --- the wells read from a GDS ---

@@ -73,6 +73,14 @@ def test_case_by_hand():
     assert series["gp_ohm"] == pytest.approx(8)
     assert {x["verdict"], out["verdict"], dp["verdict"], series["x_verdict"]} == {"met"}
 
+    # BODY: CB's plate and XRB's end to the bulks
+    body = result["body"]
+    assert body["total_f"] == pytest.approx(6 * FF) and "routing_f" not in body
+    assert (body["decap"], body["feed"]) == ("CB", "XRB")
+    assert series["body_decap_ohm"] == pytest.approx(15)
+    assert series["body_feed_ohm"] == pytest.approx(10)
+    assert result["sizes"]["body"] == "ac"
+
 
 @pytest.mark.parametrize("node, old, value, routing, verdict", [
     ("x", X_VDD, 1.49, 2.99, "met"), ("x", X_VDD, 1.51, 3.01, "missed"),
@@ -208,3 +216,77 @@ def test_the_command_exits_1_without_a_first_layout_file(tmp_path, pcell):
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 1
     assert "no first layout's figures" in done.stderr
+
+
+# --- forward body bias: BN and BP as nodes of their own ---
+
+FBB_CASE = ROOT / "tests" / "cases" / "pex_fbb_small.spice"
+
+
+def fbb_case(tmp_path, *edits: tuple[str, str]):
+    text = FBB_CASE.read_text()
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new)
+    path = tmp_path / "nodes_fbb_variant.spice"
+    path.write_text(text)
+    return path
+
+
+def test_fbb_wells_by_hand():
+    result = run(FBB_CASE)
+    bn, bp, series = result["bn"], result["bp"], result["series"]
+    assert "body" not in result and result["sizes"]["body"] == "fbb"
+    assert bn["total_f"] == pytest.approx(4.1 * FF)
+    assert (bn["x_f"], bn["vss_f"], bn["bp_f"]) == (pytest.approx(1 * FF), pytest.approx(2 * FF),
+                                                    pytest.approx(0.4 * FF))
+    assert bp["total_f"] == pytest.approx(10.1 * FF)
+    assert bp["x_f"] == pytest.approx(3 * FF)
+    assert result["x"]["bn_f"] == pytest.approx(1 * FF) and result["x"]["bp_f"] == pytest.approx(3 * FF)
+    assert (bn["decap"], bn["feed"], bn["feed_segments"]) == ("CWN", "RWN", 2)
+    assert (bp["decap"], bp["feed"], bp["feed_segments"]) == ("CWP", "RWP", 1)
+    assert series["bn_decap_ohm"] == pytest.approx(71)
+    assert series["bp_decap_ohm"] == pytest.approx(32)
+    assert series["bn_feed_ohm"] == pytest.approx(65)
+    assert series["bp_feed_ohm"] == pytest.approx(37)
+
+
+@pytest.mark.parametrize("bn_feed, bp_feed", [(5, 7), (7, 5)])
+def test_fbb_each_well_keeps_its_own_feed(tmp_path, bn_feed, bp_feed):
+    path = fbb_case(tmp_path, ("Rw33 bn bn__f 5", f"Rw33 bn bn__f {bn_feed}"),
+                    ("Rw34 bp bp__f 7", f"Rw34 bp bp__f {bp_feed}"))
+    series = run(path)["series"]
+    assert series["bn_feed_ohm"] == pytest.approx(bn_feed + 60)
+    assert series["bp_feed_ohm"] == pytest.approx(bp_feed + 30)
+
+
+def test_fbb_table_beside_an_ac_file(tmp_path, pcell, capsys):
+    ac = tmp_path / "ac.toml"
+    assert nodes.main([str(CASE), "--pcell", str(pcell), "--first", str(ac), "--write", str(ac)]) == 0
+    capsys.readouterr()
+    assert nodes.main([str(FBB_CASE), "--pcell", str(pcell), "--first", str(ac)]) == 0
+    printed = capsys.readouterr().out
+    bn_row = next(line for line in printed.splitlines() if line.startswith("BN "))
+    assert bn_row.startswith("BN    4.1 (-)")
+    assert re.search(r"BN, CWN to MN's bulks\s+71 \(-\)", printed)
+    assert re.search(r"BP, RWP's end to MP's bulks\s+37 \(-\)", printed)
+
+
+@pytest.mark.parametrize("edits, message", [
+    ((("X8 x__b rwn_1 VSS__t0 rppd l=9.46u w=0.5u b=0 postsim=1\n", ""),
+      ("X18 rwn_1 bn__f VSS__t0 rppd l=9.46u w=0.5u b=0 postsim=1\n", "")),
+     r"no rppd between x and bn \(RWN\)"),
+    ((("X17 bn__c VSS__t6 cap_cmim l=25.765u w=25.765u\n", ""),), r"\(CWN\)"),
+    ((("Cw14 bn VSS 2e-15", "Cw14 bn VSS 2f-15"),), r"nodes_fbb_variant\.spice:\d+: .*not a number"),
+    ((("Rw33 bn bn__f 5", "Rw33 bn bn__f"),), r"nodes_fbb_variant\.spice:\d+: .*unknown form"),
+])
+def test_fbb_a_missing_feed_or_garbled_netlist_fails(tmp_path, pcell, capsys, edits, message):
+    first = tmp_path / "first.toml"
+    assert nodes.main([str(FBB_CASE), "--pcell", str(pcell), "--first", str(first),
+                       "--write", str(first)]) == 0
+    capsys.readouterr()
+    assert nodes.main([str(fbb_case(tmp_path, *edits)), "--pcell", str(pcell),
+                       "--first", str(first)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert re.search(message, captured.err)

@@ -24,7 +24,7 @@ _SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
           "p": 1e-12, "f": 1e-15}
 
 
-# wiring paths whose thermal noise the design map adds; X and BODY have theirs already
+# wiring paths whose thermal noise the design map adds; X and the wells have theirs already
 WIRING_NOISE = ("gn_ohm", "gp_ohm", "vss_rp_ohm", "vss_gn_decap_ohm", "vss_body_ohm", "vdd_rn_ohm",
                 "vdd_gp_decap_ohm", "out_ohm", "out_pin_ohm", "dp_ohm")
 
@@ -59,12 +59,35 @@ class Extracted:
 
 
 @dataclass(frozen=True)
+class Well:
+    net: str  # body, or bn and bp under forward body bias
+    feed_name: str  # XRB, RWN, RWP
+    feed: tuple[Device, ...]  # the rppd from X, one device or its segments from the well end
+    bulks: frozenset[str]  # the pair's finger bulks in this well
+
+    @property
+    def feed_end(self) -> set[str]:
+        return {p for p in self.feed[0].nodes[:2] if net_of(p) == self.net}
+
+
+@dataclass(frozen=True)
 class CoreDevices:
     mn: tuple[Device, ...]  # one device a finger
     mp: tuple[Device, ...]
     c1: tuple[Device, ...]  # one or more in parallel (MIM.g bounds one plate's area)
     cc: Device
-    rb: Device
+    wells: tuple[Well, ...]  # BODY alone (ac), or BN and BP (fbb)
+
+    @property
+    def body(self) -> str:
+        return "fbb" if self.wells[0].net == "bn" else "ac"
+
+    @property
+    def rb(self) -> Device:
+        if self.body != "ac" or len(self.wells[0].feed) != 1:
+            raise AllowanceError("no single XRB: the wells are fed by "
+                                 + ", ".join(w.feed_name for w in self.wells))
+        return self.wells[0].feed[0]
 
 
 def net_of(piece: str) -> str:
@@ -239,7 +262,8 @@ def _find(found: list[Device], what: str, path: Path) -> list[Device]:
 
 
 def core_devices(extracted: Extracted) -> CoreDevices:
-    """MN and MP (every finger), C_1, C_c and the body tie XRB, found by model and nets."""
+    """MN and MP (every finger), C_1, C_c and the wells with their feeds from X, found by model
+    and nets: BODY and XRB (ac), or BN with RWN and BP with RWP (fbb)."""
     devices, path = extracted.devices, extracted.path
 
     def channel(d: Device, model: str, gate: str, one: str, other: str) -> bool:
@@ -260,23 +284,85 @@ def core_devices(extracted: Extracted) -> CoreDevices:
                "cap_cmim with PLUS on rfin and MINUS on x (C_1)", path)
     cc = _find([d for d in devices if cap(d, "out", "dp")],
                "cap_cmim with PLUS on out and MINUS on dp (C_c)", path)
-    rb = _find([d for d in devices if d.model == "rppd"
-                and {net_of(d.nodes[0]), net_of(d.nodes[1])} == {"x", "body"}],
-               "rppd between x and body (XRB)", path)
-    for name, found in (("C_c", cc), ("XRB", rb)):
-        if len(found) > 1:
-            raise AllowanceError(f"{path}: {len(found)} devices fit {name}: "
-                                 f"{', '.join(d.name for d in found)}")
-    return CoreDevices(tuple(mn), tuple(mp), tuple(c1), cc[0], rb[0])
+    if len(cc) > 1:
+        raise AllowanceError(f"{path}: {len(cc)} devices fit C_c: {', '.join(d.name for d in cc)}")
+    return CoreDevices(tuple(mn), tuple(mp), tuple(c1), cc[0], _wells(extracted, mn, mp))
+
+
+# the wells by the nets of the pair's bulks, and the feed from X that each one expects
+WELLS = {"ac": (("body", "XRB", "MN and MP"),),
+         "fbb": (("bn", "RWN", "MN"), ("bp", "RWP", "MP"))}
+
+
+def _wells(extracted: Extracted, mn: list[Device], mp: list[Device]) -> tuple[Well, ...]:
+    path = extracted.path
+    mn_nets = {net_of(d.nodes[3]) for d in mn}
+    mp_nets = {net_of(d.nodes[3]) for d in mp}
+    if mn_nets == mp_nets == {"body"}:
+        body = "ac"
+    elif (mn_nets, mp_nets) == ({"bn"}, {"bp"}):
+        body = "fbb"
+    else:
+        raise AllowanceError(f"{path}: MN's bulks are on {', '.join(sorted(mn_nets))} and MP's on "
+                             f"{', '.join(sorted(mp_nets))}; expected body for both (ac) or bn and "
+                             "bp (fbb)")
+    bulks = {"MN": {d.nodes[3] for d in mn}, "MP": {d.nodes[3] for d in mp}}
+    bulks["MN and MP"] = bulks["MN"] | bulks["MP"]
+    return tuple(Well(net, name, _feed(extracted, net, name), frozenset(bulks[devices]))
+                 for net, name, devices in WELLS[body])
+
+
+def _other_end(device: Device, net: str) -> str:
+    a, b = net_of(device.nodes[0]), net_of(device.nodes[1])
+    return b if a == net else a
+
+
+def _feed(extracted: Extracted, well: str, name: str) -> tuple[Device, ...]:
+    """The rppd from X to a well: one device, or segments in series whose joints are nets that
+    touch nothing but the two segments (RWN_1, which Magic renames net_...)."""
+    path = extracted.path
+    rppd = [d for d in extracted.devices if d.model == "rppd"]
+    ends: dict[str, list[Device]] = defaultdict(list)
+    for d in rppd:
+        if net_of(d.nodes[0]) != net_of(d.nodes[1]):
+            for p in d.nodes[:2]:
+                ends[net_of(p)].append(d)
+    elsewhere = ({net_of(p) for d in extracted.devices if d.model != "rppd" for p in d.nodes}
+                 | {net_of(d.nodes[2]) for d in rppd})
+
+    chains = []
+    for first in ends[well]:
+        chain, net = [first], _other_end(first, well)
+        while net not in ("x", well) and net not in elsewhere and len(ends[net]) == 2:
+            after = next(d for d in ends[net] if d is not chain[-1])
+            if after in chain:
+                break
+            chain.append(after)
+            net = _other_end(after, net)
+        if net == "x":
+            chains.append(tuple(chain))
+    if not chains:
+        raise AllowanceError(f"{path}: no rppd between x and {well} ({name})")
+    if len(chains) > 1:
+        raise AllowanceError(f"{path}: {len(chains)} rppd paths fit {name}: "
+                             + "; ".join(", ".join(d.name for d in c) for c in chains))
+    return chains[0]
 
 
 @dataclass(frozen=True)
 class Returns:
     rp: Device  # load of MP, DP to VSS
     rn: Device  # load of MN, VDD to OUT
-    cb: Device  # well decap, BODY to VSS
+    decaps: dict[str, Device]  # each well's decap to VSS, by the well's net (CB, CWN, CWP)
     mdn: tuple[Device, ...]  # GN decap, one device a finger
     mdp: tuple[Device, ...]
+
+    @property
+    def cb(self) -> Device:
+        return self.decaps["body"]
+
+
+DECAPS = {"body": "CB", "bn": "CWN", "bp": "CWP"}
 
 
 def _one(found: list[Device], what: str, path: Path) -> Device:
@@ -287,10 +373,18 @@ def _one(found: list[Device], what: str, path: Path) -> Device:
     return found[0]
 
 
-def return_devices(extracted: Extracted) -> Returns:
-    """The loads, the gate decaps and the well decap, through which the core's signal and
+def well_decap(extracted: Extracted, net: str) -> Device:
+    """The MIM that AC-grounds a well (CB, CWN or CWP), its top plate on the well."""
+    return _one([d for d in extracted.devices if d.model == "cap_cmim" and _on(d.nodes[0], net)
+                 and _on(d.nodes[1], "vss")],
+                f"cap_cmim with PLUS on {net} and MINUS on vss ({DECAPS[net]})", extracted.path)
+
+
+def return_devices(extracted: Extracted, core: CoreDevices | None = None) -> Returns:
+    """The loads, the gate decaps and the well decaps, through which the core's signal and
     noise currents return to the rails."""
     devices, path = extracted.devices, extracted.path
+    core = core or core_devices(extracted)
 
     def rppd(one: str, other: str) -> list[Device]:
         return [d for d in devices if d.model == "rppd"
@@ -303,9 +397,7 @@ def return_devices(extracted: Extracted) -> Returns:
     return Returns(
         rp=_one(rppd("dp", "vss"), "rppd between dp and vss (RP)", path),
         rn=_one(rppd("vdd", "out"), "rppd between vdd and out (RN)", path),
-        cb=_one([d for d in devices if d.model == "cap_cmim" and _on(d.nodes[0], "body")
-                 and _on(d.nodes[1], "vss")], "cap_cmim with PLUS on body and MINUS on vss (CB)",
-                path),
+        decaps={w.net: well_decap(extracted, w.net) for w in core.wells},
         mdn=tuple(_find(decap("sg13_lv_nmos", "gn", "vss"), "sg13_lv_nmos with its gate on gn and "
                         "drain and source on vss (GN decap)", path)),
         mdp=tuple(_find(decap("sg13_lv_pmos", "gp", "vdd"), "sg13_lv_pmos with its gate on gp and "
@@ -328,9 +420,10 @@ def _ends(device: Device, net: str, count: int) -> set[str]:
 def path_ends(extracted: Extracted) -> dict[str, tuple[str, set[str], set[str]]]:
     """The net and the two piece sets of each wiring path whose thermal noise reaches the core:
     the gates from their decaps, the rails from their pins to the loads and decaps, the drains
-    to their loads and the pin, X from C_1 to the sources and the wells from RB to the bodies."""
+    to their loads and the pin, X from C_1 to the sources, and each well from its feed's end and
+    from its decap to the bulks."""
     core = core_devices(extracted)
-    returns = return_devices(extracted)
+    returns = return_devices(extracted, core)
 
     # at 4 GHz the gate's return is its decap alone, the divider sits behind a kilohm or more
     mn_gates = {d.nodes[1] for d in core.mn}
@@ -347,21 +440,24 @@ def path_ends(extracted: Extracted) -> dict[str, tuple[str, set[str], set[str]]]
             if not _on(piece, rail):
                 raise AllowanceError(f"{extracted.path}: a bulk of the {name} decap is on "
                                      f"{net_of(piece)}, not {rail}")
-    rb_body = {p for p in core.rb.nodes[:2] if _on(p, "body")}
+    paths = {}
+    for well in core.wells:
+        decap = returns.decaps[well.net]
+        paths |= {f"vss_{well.net}_ohm": ("vss", vss, {decap.nodes[1]}),
+                  f"{well.net}_ohm": (well.net, well.feed_end, set(well.bulks)),
+                  f"{well.net}_decap_ohm": (well.net, {decap.nodes[0]}, set(well.bulks))}
 
-    return {
+    return paths | {
         "gn_ohm": ("gn", {d.nodes[1] for d in returns.mdn}, mn_gates),
         "gp_ohm": ("gp", {d.nodes[1] for d in returns.mdp}, mp_gates),
         "vss_rp_ohm": ("vss", vss, _ends(returns.rp, "vss", 2)),
         "vss_gn_decap_ohm": ("vss", vss, mdn_return),
-        "vss_body_ohm": ("vss", vss, {returns.cb.nodes[1]}),
         "vdd_rn_ohm": ("vdd", vdd, _ends(returns.rn, "vdd", 2)),
         "vdd_gp_decap_ohm": ("vdd", vdd, mdp_return),
         "out_ohm": ("out", mn_drains, _ends(returns.rn, "out", 2)),
         "out_pin_ohm": ("out", mn_drains, {pin(extracted, "out")}),
         "dp_ohm": ("dp", mp_drains, _ends(returns.rp, "dp", 2)),
         "x_ohm": ("x", c1_pieces, sources),
-        "body_ohm": ("body", rb_body, {d.nodes[3] for d in core.mn + core.mp}),
     }
 
 
@@ -394,17 +490,25 @@ def _check_size(fingers: tuple[Device, ...], w_m: float, ng: int, name: str, pat
 
 def fit(extracted: Extracted, op: OperatingPoint) -> dict[str, dict[str, float | int | str]]:
     """The allowances per unit, the extracted totals they came from, and the sizes they were
-    divided by. The operating point must be the one the layout was drawn from."""
+    divided by. The operating point must be the one the layout was drawn from.
+
+    Under forward body bias the model's one BODY stands for both wells: each signal node's
+    coupling to a well is the sum over BN and BP, and the per-well terms (the decap's path, the
+    wiring to ground) are the mean of the two, since the model gives both wells the same."""
     core = core_devices(extracted)
     size = op.core
     path = extracted.path
+    if core.body != size.body:
+        raise AllowanceError(f"{path}: the pair's bulks are on {', '.join(w.net for w in core.wells)} "
+                             f"({core.body}), but the operating point has body = {size.body}")
     _check_size(core.mn, size.w_n_m, size.ng_n, "MN", path)
     _check_size(core.mp, size.w_p_m, size.ng_p, "MP", path)
 
+    wells = [w.net for w in core.wells]
+    signal = ("x", "out", "dp", "rfin", *wells)
     x_total, x_split = node_capacitance(extracted, "x")
     dp_total, dp_split = node_capacitance(extracted, "dp")
-    out_total, _ = node_capacitance(extracted, "out")
-    body_total, _ = node_capacitance(extracted, "body")
+    out_total, out_split = node_capacitance(extracted, "out")
     x_vss = x_split.get("vss", 0.0)
     dp_vss = dp_split.get("vss", 0.0)
 
@@ -430,27 +534,34 @@ def fit(extracted: Extracted, op: OperatingPoint) -> dict[str, dict[str, float |
     gp_ohm = resistance(extracted, "gp", _drive(extracted, "gp", "sg13_lv_pmos", "vdd", "GP"),
                         mp_gates)
 
-    # well tie, XRB to the device bodies
-    rb_body = {p for p in core.rb.nodes[:2] if _on(p, "body")}
-    bodies = {d.nodes[3] for d in core.mn + core.mp}
-    for piece in bodies:
-        if not _on(piece, "body"):
-            raise AllowanceError(f"{path}: a body of MN or MP is on {net_of(piece)}, not body")
-    body_ohm = resistance(extracted, "body", rb_body, bodies)
+    # the wells: wiring to ground, and the feed's end to MN's and MP's bulks
     # Magic gives MN's p-well a sheet resistance, so each finger's bulk is a node of its own;
     # MP's n-well has none, and its fingers share one node
-    mn_well_ohm = resistance(extracted, "body", rb_body, {d.nodes[3] for d in core.mn})
-    mp_well_ohm = resistance(extracted, "body", rb_body, {d.nodes[3] for d in core.mp})
+    paths = wiring_paths(extracted)
+    well_wiring = {}
+    for net in wells:
+        total, split = node_capacitance(extracted, net)
+        well_wiring[net] = total - sum(split.get(n, 0.0) for n in signal)
+    feed_of = {"MN": core.wells[0], "MP": core.wells[-1]}
+    mn_well_ohm = resistance(extracted, feed_of["MN"].net, feed_of["MN"].feed_end,
+                             {d.nodes[3] for d in core.mn})
+    mp_well_ohm = resistance(extracted, feed_of["MP"].net, feed_of["MP"].feed_end,
+                             {d.nodes[3] for d in core.mp})
+    if core.body == "ac":
+        # XRB's end to both rows' bulks, which stands for CB's path through the wells
+        body_ohm = paths["body_ohm"]
+    else:
+        body_ohm = float(np.mean([paths[f"{net}_decap_ohm"] for net in wells]))
+        paths["vss_body_ohm"] = float(np.mean([paths[f"vss_{net}_ohm"] for net in wells]))
 
-    x_split_of = lambda net: x_split.get(net, 0.0)
-    out_split = node_capacitance(extracted, "out")[1]
-    body_split = node_capacitance(extracted, "body")[1]
-    signal = ("x", "out", "dp", "body", "rfin")
+    def to_wells(split: dict[str, float]) -> float:
+        return sum(split.get(net, 0.0) for net in wells)
+
     allowance: dict[str, float | int | str] = {
         # to ground: every net but the stage's own signal nodes, which the couplings below hold
         # X: C(X, VSS) is C_1's bottom plate over the substrate that the VSS ring ties, the rest
         # is device wiring shared by MN and MP
-        "x_wiring_f_per_m": (x_total - x_vss - sum(x_split_of(n) for n in signal))
+        "x_wiring_f_per_m": (x_total - x_vss - sum(x_split.get(n, 0.0) for n in signal))
                             / (size.w_n_m + size.w_p_m),
         "c1_plate_f_per_f": x_vss / size.c_1_f,
         # DP: the same with C_c's bottom plate
@@ -460,21 +571,20 @@ def fit(extracted: Extracted, op: OperatingPoint) -> dict[str, dict[str, float |
         # OUT is wired to MN alone
         "out_wiring_f_per_m": (out_total - sum(out_split.get(n, 0.0) for n in signal)) / size.w_n_m,
         # between the signal nodes, taken as read
-        "x_dp_coupling_f": x_split_of("dp"),
-        "x_out_coupling_f": x_split_of("out"),
-        "x_rfin_coupling_f": x_split_of("rfin"),
-        "x_body_coupling_f": x_split_of("body"),
+        "x_dp_coupling_f": x_split.get("dp", 0.0),
+        "x_out_coupling_f": x_split.get("out", 0.0),
+        "x_rfin_coupling_f": x_split.get("rfin", 0.0),
+        "x_body_coupling_f": to_wells(x_split),
         "out_dp_coupling_f": out_split.get("dp", 0.0),
-        "out_body_coupling_f": out_split.get("body", 0.0),
-        "dp_body_coupling_f": dp_split.get("body", 0.0),
+        "out_body_coupling_f": to_wells(out_split),
+        "dp_body_coupling_f": to_wells(dp_split),
         "x_series_ohm": x_series,
         "cc_series_ohm": cc_series,
         "body_well_ohm": body_ohm,
-        "body_wiring_f": body_total - sum(body_split.get(n, 0.0) for n in signal),
+        "body_wiring_f": float(np.mean(list(well_wiring.values()))),
     }
     # Ohm at every point, not per unit: on redraws at Wn 20 and 60 um these miss the rails and GN
     # by 6% at most and OUT and DP by 30%, where per finger or per width miss by up to 2 times.
-    paths = wiring_paths(extracted)
     allowance |= {key: paths[key] for key in WIRING_NOISE}
     totals: dict[str, float | int | str] = {
         "x_total_f": x_total,
@@ -484,7 +594,7 @@ def fit(extracted: Extracted, op: OperatingPoint) -> dict[str, dict[str, float |
         "out_total_f": out_total,
         "gn_gate_ohm": gn_ohm,
         "gp_gate_ohm": gp_ohm,
-        # XRB's body end to MN's finger bulks (shorted), through the p-well; and to MP's
+        # the feed's well end (XRB's, or RWN's and RWP's) to MN's finger bulks (shorted) and MP's
         "mn_well_ohm": mn_well_ohm,
         "mp_well_ohm": mp_well_ohm,
         "mn_bulk_nodes": len({d.nodes[3] for d in core.mn}),
@@ -492,7 +602,15 @@ def fit(extracted: Extracted, op: OperatingPoint) -> dict[str, dict[str, float |
         "mn_gate_pieces": len(mn_gates),
         "mp_gate_pieces": len(mp_gates),
     }
+    if core.body == "fbb":
+        for net in wells:
+            totals |= {f"x_{net}_f": x_split.get(net, 0.0), f"out_{net}_f": out_split.get(net, 0.0),
+                       f"dp_{net}_f": dp_split.get(net, 0.0), f"{net}_wiring_f": well_wiring[net],
+                       f"{net}_decap_ohm": paths[f"{net}_decap_ohm"],
+                       f"vss_{net}_ohm": paths[f"vss_{net}_ohm"]}
+        totals |= {f"{w.feed_name.lower()}_segments": len(w.feed) for w in core.wells}
     sizes: dict[str, float | int | str] = {
+        "body": core.body,
         "w_n_m": size.w_n_m, "ng_n": size.ng_n, "w_p_m": size.w_p_m, "ng_p": size.ng_p,
         "c_1_f": size.c_1_f, "c_c_f": size.c_c_f,
     }
@@ -551,9 +669,9 @@ def run_of(report: Path) -> dict[str, str]:
     data, _, digest = _report(report, "no version, verdict or GDS input")
     try:
         return {"signoff_version": str(data["version"]), "signoff_verdict": str(data["verdict"]),
-                "gds_sha256": digest}
+                "signoff_checks": ", ".join(sorted(data["checks"])), "gds_sha256": digest}
     except (KeyError, TypeError) as e:
-        raise AllowanceError(f"{report}: no version, verdict or GDS input in it ({e!r})") from None
+        raise AllowanceError(f"{report}: no version, verdict, checks or GDS input in it ({e!r})") from None
 
 
 def render(allowances: dict[str, dict[str, float | int | str]], source: Path,
@@ -564,17 +682,20 @@ def render(allowances: dict[str, dict[str, float | int | str]], source: Path,
     source = Path(source)
     digest = hashlib.sha256(source.read_bytes()).hexdigest()
     made_on, commit = extract.today(), extract.git_commit(ROOT)
+    run = run or {}
     out = [f"# Generated by `semblance allowances` (make allowances) on {made_on} at commit "
            f"{commit}; do not edit, rerun it.\n",
            "# Layout allowances of uwb_lna per unit, fitted to the netlist that a signoff run\n",
-           "# extracted with wiring R and C. The rules are in src/semblance/allowance.py.\n",
-           f'netlist = "{_shown(source)}"\n',
-           f'netlist_sha256 = "{digest}"\n',
-           f'made_on = "{made_on}"\n',
-           f'commit = "{commit}"\n']
+           "# extracted with wiring R and C. The rules are in src/semblance/allowance.py.\n"]
+    if "signoff_run" in run:
+        out.append(f"# Extracted by {run['signoff_run']}.\n")
+    out += [f'netlist = "{_shown(source)}"\n',
+            f'netlist_sha256 = "{digest}"\n',
+            f'made_on = "{made_on}"\n',
+            f'commit = "{commit}"\n']
     if op_source is not None:
         out.append(f'op_file = "{_shown(Path(op_source))}"\n')
-    for key, value in (run or {}).items():
+    for key, value in run.items():
         out.append(f"{key} = {_toml(value)}\n")
     for table, values in allowances.items():
         out.append(f"\n[{table}]\n")

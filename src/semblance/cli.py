@@ -72,17 +72,29 @@ def cmd_allowances(args: argparse.Namespace) -> int:
     op = oppoint.load(args.op)
     values = allowance.fit(allowance.read(netlist), op)
     report = netlist.parent.parent / "report.json"
-    run = allowance.run_of(report)
-    # the wells' junction, by hand on the GDS that run extracted, at BODY's DC (X's) at tt
+    label = args.signoff_run or f"the signoff run of {_shown(report)}"
+    run = {"signoff_run": label} | allowance.run_of(report)
+    # the wells' junction, by hand on the GDS that run extracted, at the wells' DC at tt: X's, or
+    # under forward body bias X's with each well's offset
     gds = allowance.extracted_gds(report)
     req = request.load(args.request)
-    v_body = agreement.predict(op, req, ekv.load(Path(args.params)))["v_x_v"]
+    v_x = agreement.predict(op, req, ekv.load(Path(args.params)))["v_x_v"]
+    v_body, v_mp_well = v_x, None
+    if op.core.body == "fbb":
+        v_body, v_mp_well = v_x + op.core.v_well_n_v, v_x - op.core.v_well_p_v
     values["well_junction"], notes = junction.table(
         junction.pair_wells(gds), _shown(gds), junction.sha256(gds), v_body, req.supply.vdd_v,
-        op.core.w_n_m, op.core.w_p_m, req.kit)
+        op.core.w_n_m, op.core.w_p_m, req.kit, v_mp_well)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(allowance.render(values, netlist, Path(args.op), run, {"well_junction": notes}))
+    notes = {"well_junction": notes}
+    if op.core.body == "fbb":
+        notes["allowance"] = [
+            "Forward body bias: the model's BODY terms come from both wells. Each coupling to the",
+            "wells is X's, OUT's or DP's coupling to BN and BP together; body_well_ohm (decap to",
+            "the bulks), vss_body_ohm and body_wiring_f are the mean of BN's and BP's, which",
+            "[extracted] gives one by one."]
+    out.write_text(allowance.render(values, netlist, Path(args.op), run, notes))
     print(f"allowances: {netlist} over {args.op} -> {out}")
     return 0
 
@@ -210,6 +222,8 @@ def main(argv: list[str] | None = None) -> int:
     al.add_argument("--out", default="params/allowances.toml")
     al.add_argument("--request", default="designs/uwb_tag.toml")
     al.add_argument("--params", default=str(optimise.PARAMS))
+    al.add_argument("--signoff-run", help="the signoff run that extracted the netlist, for the header "
+                                  "(its command, date and the views' commit)")
     al.set_defaults(run=cmd_allowances)
 
     args = parser.parse_args(argv)

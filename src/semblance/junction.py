@@ -94,12 +94,18 @@ def pair_wells(gds: Path) -> PairWells:
 
 
 def body_junction(wells: PairWells, v_body_v: float, vdd_v: float,
-                  kit: str = "ihp-sg13g2") -> dict[str, float]:
-    """The junction capacitance on BODY at its DC voltage v_body_v, tt (the cards' tnom)."""
-    if not 0 < v_body_v < vdd_v:
-        raise JunctionError(f"BODY at {v_body_v:g} V is not between VSS and VDD ({vdd_v:g} V): "
-                            "a junction would be forward-biased")
-    mn_reverse, mp_reverse = vdd_v - v_body_v, v_body_v
+                  kit: str = "ihp-sg13g2", v_mp_well_v: float | None = None) -> dict[str, float]:
+    """The junction capacitance on BODY at its DC voltage v_body_v, tt (the cards' tnom). Under
+    forward body bias v_body_v is MN's p-well (BN) and v_mp_well_v MP's n-well (BP)."""
+    if v_mp_well_v is None:
+        nets, v_mp = (("BODY", v_body_v),), v_body_v
+    else:
+        nets, v_mp = (("BN", v_body_v), ("BP", v_mp_well_v)), v_mp_well_v
+    for name, v in nets:
+        if not 0 < v < vdd_v:
+            raise JunctionError(f"{name} at {v:g} V is not between VSS and VDD ({vdd_v:g} V): "
+                                "a junction would be forward-biased")
+    mn_reverse, mp_reverse = vdd_v - v_body_v, v_mp
     mn = kitcards.junction_f(kitcards.isolbox_pwell(kit), wells.mn_pwell.area_um2,
                              wells.mn_pwell.perimeter_um, mn_reverse)
     mp = kitcards.junction_f(kitcards.nwell_psub(kit), wells.mp_nwell.area_um2,
@@ -117,14 +123,23 @@ def agrees(hand_f: float, simulated_f: float, tolerance: float = TOLERANCE) -> b
 
 
 def table(wells: PairWells, gds_shown: str, gds_sha256: str, v_body_v: float, vdd_v: float,
-          w_n_m: float, w_p_m: float, kit: str = "ihp-sg13g2") -> tuple[dict[str, float | int | str | bool],
-                                                                         list[str]]:
-    """The [well_junction] table of params/allowances.toml and its comment lines."""
-    got = body_junction(wells, v_body_v, vdd_v, kit)
+          w_n_m: float, w_p_m: float, kit: str = "ihp-sg13g2",
+          v_mp_well_v: float | None = None) -> tuple[dict[str, float | int | str | bool], list[str]]:
+    """The [well_junction] table of params/allowances.toml and its comment lines; v_mp_well_v as
+    in body_junction."""
+    got = body_junction(wells, v_body_v, vdd_v, kit, v_mp_well_v)
+    if v_mp_well_v is None:
+        voltages = {"v_body_v": v_body_v,
+                    "v_body_source": "the design map's V(X) at tt on op_file (BODY sits at X's DC "
+                                     "through RB)"}
+    else:
+        voltages = {"v_bn_v": v_body_v, "v_bp_v": v_mp_well_v,
+                    "v_body_source": "the design map's V(X) at tt on op_file, with v_well_n_v added "
+                                     "for BN and v_well_p_v taken off for BP (forward body bias)"}
     cards = kitcards.models_dir(kit) / kitcards.DIODES
     values: dict[str, float | int | str | bool] = {
         "source": "hand figure (src/semblance/junction.py): the kit's diode cards at the wells' drawn "
-                  "areas and perimeters, reverse-biased at BODY's DC at tt",
+                  "areas and perimeters, reverse-biased at the wells' DC at tt",
         "card": str(cards.relative_to(kitcards.pdk_root())),
         "mn_card": "isolbox, dpwdnw: dincaparea_mod, MN's p-well against the isolbox's n-region at VDD",
         "mp_card": "isolbox, ddnwpsub at xd = 0: doutcaparea_mod and doutcapcorner_mod, MP's n-well "
@@ -132,8 +147,7 @@ def table(wells: PairWells, gds_shown: str, gds_sha256: str, v_body_v: float, vd
         "used_by_design_map": False,
         "gds": gds_shown,
         "gds_sha256": gds_sha256,
-        "v_body_v": v_body_v,
-        "v_body_source": "the design map's V(X) at tt on op_file (BODY sits at X's DC through RB)",
+        **voltages,
         "vdd_v": vdd_v,
         "mn_pwell_area_um2": wells.mn_pwell.area_um2,
         "mn_pwell_perimeter_um": wells.mn_pwell.perimeter_um,
@@ -148,8 +162,8 @@ def table(wells: PairWells, gds_shown: str, gds_sha256: str, v_body_v: float, vd
         "mn_junction_f_per_m": got["mn_junction_f"] / w_n_m,
         "mp_junction_f_per_m": got["mp_junction_f"] / w_p_m,
     }
-    notes = ["Junction capacitance on BODY, which signoff's extraction (Magic) does not hold: a hand",
-             "figure from the kit's isolbox card in diodes.lib (cj, mj, vj, cjsw, mjsw, php) at the",
+    notes = ["Junction capacitance on the wells, which signoff's extraction (Magic) does not hold:",
+             "a hand figure from the kit's isolbox card in diodes.lib (cj, mj, vj, cjsw, mjsw, php) at the",
              "drawn wells of the GDS below, tests/test_junction.py holds it against ngspice on the",
              "same card. Stored, not yet used by the design map (it reads [allowance] only)."]
     return values, notes

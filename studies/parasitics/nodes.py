@@ -24,8 +24,10 @@ TOOL = "studies/parasitics/nodes.py"
 
 NODES = ("x", "out", "dp", "gn", "gp")
 COLUMNS = ("vss", "x", "out", "dp", "gn", "gp", "rfin")
+WELLS = ("body", "bn", "bp")
 NAMES = {"x": "X", "out": "OUT", "dp": "DP", "gn": "GN", "gp": "GP", "vss": "VSS",
-         "rfin": "RFIN", "other": "other"}
+         "rfin": "RFIN", "body": "BODY", "bn": "BN", "bp": "BP", "other": "other"}
+BULKS = {"body": "MN's and MP's", "bn": "MN's", "bp": "MP's"}
 
 # layout targets
 OUT_ROUTING_MAX_F = 2e-15
@@ -85,17 +87,17 @@ def _bottom_plate_on(extracted: allowance.Extracted, net: str) -> bool:
                for d in extracted.devices)
 
 
-def _node(extracted: allowance.Extracted, net: str) -> dict[str, float]:
+def _node(extracted: allowance.Extracted, net: str, columns: tuple[str, ...]) -> dict[str, float]:
     try:
         total, split = allowance.node_capacitance(extracted, net)
     except allowance.AllowanceError:
         raise NodesError(f"{extracted.path}: no wiring capacitor (Cw) on net {NAMES[net]}: "
                          "the node is missing") from None
     figures = {"total_f": total}
-    for other in COLUMNS:
+    for other in columns:
         if other != net and other in split:
             figures[f"{other}_f"] = split[other]
-    rest = [value for other, value in split.items() if other not in COLUMNS]
+    rest = [value for other, value in split.items() if other not in columns]
     if rest:
         figures["other_f"] = sum(rest)
     return figures
@@ -106,8 +108,9 @@ def _verdict(value: float, limit: float, strict: bool = False) -> str:
 
 
 def figures(extracted: allowance.Extracted, coupling: dict[str, float]) -> dict[str, dict]:
-    """Per node: total, to VSS and to each other node, and routing against its target; then
-    the series resistances. A coupling that has no capacitor is left out, not set to zero."""
+    """Per node: total, to VSS and to each other node, and routing against its target; each
+    well (BODY, or BN and BP) as a node of its own; then the series resistances. A coupling
+    that has no capacitor is left out, not set to zero."""
     upright = dataclasses.replace(extracted, devices=tuple(_upright(d) for d in extracted.devices))
     core = allowance.core_devices(upright)
     wn_m = sum(d.w_m for d in core.mn)
@@ -115,7 +118,9 @@ def figures(extracted: allowance.Extracted, coupling: dict[str, float]) -> dict[
     intrinsic_n = coupling["nmos"] * wn_m
     intrinsic_p = coupling["pmos"] * wp_m
 
-    nodes = {net: _node(extracted, net) for net in NODES}
+    wells = tuple(w.net for w in core.wells)
+    columns = COLUMNS + wells
+    nodes = {net: _node(extracted, net, columns) for net in NODES + wells}
     x, out, dp = nodes["x"], nodes["out"], nodes["dp"]
 
     # routing: what is left once plates, the PCells' own coupling and C_1's shunt are taken off
@@ -148,13 +153,25 @@ def figures(extracted: allowance.Extracted, coupling: dict[str, float]) -> dict[
               "x_verdict": _verdict(x_ohm, X_SERIES_MAX_OHM, strict=True),
               "gn_ohm": gn_ohm, "gp_ohm": gp_ohm}
 
-    sizes = {"wn_m": wn_m, "mn_fingers": len(core.mn), "wp_m": wp_m, "mp_fingers": len(core.mp),
-             "nmos_ds_f_per_m": coupling["nmos"], "pmos_ds_f_per_m": coupling["pmos"]}
+    # each well from its decap and from its feed's end to the bulks of its fingers
+    for well in core.wells:
+        decap = allowance.well_decap(extracted, well.net)
+        series[f"{well.net}_decap_ohm"] = allowance.resistance(
+            extracted, well.net, {decap.nodes[0]}, set(well.bulks))
+        series[f"{well.net}_feed_ohm"] = allowance.resistance(
+            extracted, well.net, well.feed_end, set(well.bulks))
+        nodes[well.net] |= {"decap": allowance.DECAPS[well.net], "feed": well.feed_name,
+                            "feed_segments": len(well.feed)}
+
+    sizes = {"body": core.body, "wn_m": wn_m, "mn_fingers": len(core.mn), "wp_m": wp_m,
+             "mp_fingers": len(core.mp), "nmos_ds_f_per_m": coupling["nmos"],
+             "pmos_ds_f_per_m": coupling["pmos"]}
     return {"sizes": sizes, **nodes, "series": series}
 
 
 def read_first(path: Path) -> dict[str, dict]:
-    """A table written by --write, for the figures beside this run's."""
+    """A table written by --write, for the figures beside this run's; its wells may differ from
+    this run's, or be missing in a file written before they were read."""
     try:
         table = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
@@ -185,13 +202,15 @@ def _cell(now: dict, first: dict | None, key: str, scale: float) -> str:
 
 def table(result: dict[str, dict], first: dict[str, dict] | None) -> str:
     fem = 1e15
-    heads = ["node", "total", *(NAMES[c] for c in COLUMNS), "other", "routing", "target",
+    wells = tuple(net for net in WELLS if net in result)
+    columns = COLUMNS + wells
+    heads = ["node", "total", *(NAMES[c] for c in columns), "other", "routing", "target",
              "verdict"]
     rows = []
-    for net in NODES:
-        now, then = result[net], first[net] if first else None
+    for net in NODES + wells:
+        now, then = result[net], first.get(net, {}) if first else None
         row = [NAMES[net], _cell(now, then, "total_f", fem)]
-        for other in COLUMNS:
+        for other in columns:
             row.append("" if other == net else _cell(now, then, f"{other}_f", fem))
         row.append(_cell(now, then, "other_f", fem))
         if "routing_f" in now:
@@ -214,8 +233,8 @@ def table(result: dict[str, dict], first: dict[str, dict] | None) -> str:
     for device in ("nmos", "pmos"):
         key = f"{device}_ds_f_per_m"
         if then_sizes is not None and then_sizes.get(key) != sizes[key]:
-            lines.append(f"the first layout's routing was taken with {device} k = "
-                         f"{_number(then_sizes.get(key), 1e9)} fF/um, this one with "
+            lines.append(f"the figures in parentheses took their routing with {device} k = "
+                         f"{_number(then_sizes.get(key), 1e9)} fF/um, this run with "
                          f"{sizes[key] * 1e9:.3g} fF/um")
     lines += ["",
               "series resistance (ohm)"]
@@ -227,6 +246,12 @@ def table(result: dict[str, dict], first: dict[str, dict] | None) -> str:
              "-", ""],
             ["GP, divider and decap to the MP gates", _cell(series, then_series, "gp_ohm", 1),
              "-", ""]]
+    for net in wells:
+        well = result[net]
+        rows += [[f"{NAMES[net]}, {well['decap']} to {BULKS[net]} bulks",
+                  _cell(series, then_series, f"{net}_decap_ohm", 1), "-", ""],
+                 [f"{NAMES[net]}, {well['feed']}'s end to {BULKS[net]} bulks",
+                  _cell(series, then_series, f"{net}_feed_ohm", 1), "-", ""]]
     widths = [max(len(r[i]) for r in rows) for i in range(4)]
     lines += ["  ".join(text.ljust(w) for text, w in zip(r, widths)).rstrip() for r in rows]
     return "\n".join(lines) + "\n"
@@ -279,7 +304,7 @@ def main(argv: list[str] | None = None) -> int:
         return 1
 
     print(f"{_shown(args.netlist)}: wiring capacitance in fF"
-          + (f", first layout's in parentheses ({_shown(args.first)})" if first else ""))
+          + (f", {_shown(args.first)} in parentheses" if first else ""))
     print(text, end="")
     if args.write:
         args.write.write_text(render(result, args.netlist, args.pcell, args.label))

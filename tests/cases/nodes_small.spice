@@ -1,4 +1,4 @@
-* uwb_lna core in small for the per-node table: MN 2 x 5 um, MP 2 x 5 um, C_1 in two pieces
+* uwb_lna core in small for the per-node table: MN 2 x 5 um, MP 2 x 5 um, C_1 in two pieces, CB
 .subckt uwb_lna RFIN OUT EN VDD VSS
 X0 OUT__d0 gn__g0 x__s0 body__w0 sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
 X1 x__s0 gn__g0 OUT__d0 body__w0 sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
@@ -12,6 +12,7 @@ X8 net_1 gn__t0 VSS__t0 rppd l=18u w=0.5u b=0 postsim=1
 X9 VSS__t1 gn__t1 VSS__t1 VSS__t2 sg13_lv_nmos ad=1.9p pd=10.38u as=0 ps=0 w=10u l=4u pre_layout=0
 X10 net_2 gp__t0 VSS__t0 rppd l=18u w=0.5u b=0 postsim=1
 X11 VDD__t0 gp__t1 VDD__t0 VDD__t1 sg13_lv_pmos ad=1.9p pd=10.38u as=0 ps=0 w=10u l=4u pre_layout=0
+X12 body__c VSS__t0 cap_cmim l=25u w=25u
 Rw0 x__c0 x 0.2
 Rw1 x__c1 x 0.2
 Rw2 x x__s0 0.3
@@ -28,6 +29,7 @@ Rw12 OUT OUT__c 1
 Rw13 dp dp__d0 1
 Rw14 dp dp__c 1
 Rw15 body body__w0 10
+Rw16 body body__c 5
 Cw0 x__c0 VSS 2e-14
 Cw1 x__c1 VSS__t0 2e-14
 Cw2 x__s0 OUT__d0 2.5e-15
