@@ -290,3 +290,13 @@ def test_fbb_a_missing_feed_or_garbled_netlist_fails(tmp_path, pcell, capsys, ed
     captured = capsys.readouterr()
     assert captured.out == ""
     assert re.search(message, captured.err)
+
+
+def test_a_garbled_well_in_the_file_beside_fails(tmp_path, pcell, capsys):
+    first = tmp_path / "first.toml"
+    assert nodes.main([str(CASE), "--pcell", str(pcell), "--first", str(first),
+                       "--write", str(first)]) == 0
+    first.write_text(first.read_text().replace("\n[sizes]", "\nbn = 3\n[sizes]"))
+    capsys.readouterr()
+    assert nodes.main([str(FBB_CASE), "--pcell", str(pcell), "--first", str(first)]) == 1
+    assert re.search(r"\[bn\] is not a table", capsys.readouterr().err)

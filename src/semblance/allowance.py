@@ -357,10 +357,6 @@ class Returns:
     mdn: tuple[Device, ...]  # GN decap, one device a finger
     mdp: tuple[Device, ...]
 
-    @property
-    def cb(self) -> Device:
-        return self.decaps["body"]
-
 
 DECAPS = {"body": "CB", "bn": "CWN", "bp": "CWP"}
 

@@ -181,6 +181,9 @@ def read_first(path: Path) -> dict[str, dict]:
     for section in ("sizes", *NODES, "series"):
         if not isinstance(table.get(section), dict):
             raise NodesError(f"{path}: no table [{section}]")
+    for section in WELLS:
+        if section in table and not isinstance(table[section], dict):
+            raise NodesError(f"{path}: [{section}] is not a table")
     return table
 
 

@@ -127,6 +127,71 @@ The ac point (`make views OP=designs/third_layout.op.toml`) passed DRC and LVS (
 the same day with 23,160 um2. Its pair now stands clear of the bank's columns, which the
 generator's outline did not hold before.
 
+### Per-node table of the fbb layout
+
+Under forward body bias `make study-nodes` gives BN and BP rows of their own, each with its wiring
+capacitance, the resistance from its decap (CWN, CWP) to the bulks of its own fingers, and the
+resistance from its feed's well end (RWN, RWP) to the same bulks. On the ac layout BODY gets the
+same rows with CB and XRB. Magic renames the feeds' joints (RWN_1 becomes net_...), so the tool
+follows each feed from X through joints that touch nothing but two rppd segments. It stops with
+"no rppd between x and bn (RWN)" if a feed is not there.
+
+The attempt 4 column is `make study-nodes` of 2026-12-24 at commit a547a75, on the netlist that
+`signoff run signoff/uwb_lna.toml --only drc,lvs,pex` extracted the same day from the views of
+commit 4a952ec (`make views`, designs/uwb_lna.op.toml). The third layout column is the same tool
+on the netlist of `make third-layout` (views of e64bbb2, netlist sha256 18d78150...b77d). Both use
+the PCells' coupling of studies/parasitics/pcell.toml.
+
+| node (fF) | third layout (ac) | attempt 4 (fbb) | target |
+|---|---|---|---|
+| X total | 107 | 118 | |
+| X to VSS (C_1's plate) | 66.7 | 73.3 | |
+| X to RFIN (parallel to C_1) | 11.6 | 12.0 | |
+| X to the wells | 10.5 (BODY) | 4.0 (BN), 8.0 (BP) | |
+| X routing | **16.6** | **19.0** | at most 12 and 13.5 (0.3 fF/um of Wn) |
+| OUT total | 13.8 | 15.7 | |
+| OUT to the wells | 1.2 (BODY) | 1.9 (BN) | |
+| OUT routing | **9.5** | **10.8** | at most 2 |
+| DP total | 22.5 | 26.0 | |
+| DP to VSS (C_c's plate) | 7.3 | 8.4 | |
+| DP to the wells | 1.4 (BODY) | 1.0 (BN), 1.5 (BP) | |
+| DP routing | **7.3** | **8.6** | at most 2 |
+| GN total | 70.2 | 146 | |
+| GN to VSS | 58.2 | 111 | |
+| GP total | 119 | 174 | |
+| GP to VSS | 23.7 | 56.7 | |
+| well total | 31.2 (BODY) | 51.4 (BN), 51.9 (BP) | |
+| well to VSS | 5.9 (BODY) | 20.2 (BN), 13.7 (BP) | |
+| BN to BP | | 10.5 | |
+| R from C_1 to the sources (ohm) | 0.45 | 0.36 | under 0.5 |
+| R on GN, decap and divider to gates (ohm) | 11.7 | 13.0 | |
+| R on GP (ohm) | 8.8 | 9.1 | |
+| R from the well's decap to its bulks (ohm) | 18.5 (CB, both rows) | 51.5 (CWN, MN), 3.4 (CWP, MP) | |
+| R from the feed's end to the bulks (ohm) | 35.8 (XRB, both rows) | 93.6 (RWN, MN), 56.6 (RWP, MP) | |
+
+X's routing target grows with Wn (40 um, then 45 um), and X misses it on both layouts. The couplings
+from X to the two wells add up to 12.0 fF, against 10.5 fF to BODY. GN and GP carry about twice the
+capacitance to VSS of the third layout. Their Metal4 doubles and the VSS rail's Metal4 were added
+between the two runs (commit 4d79d01), but this table does not split the rise by change. MN's
+bulks lie 51.5 ohm from CWN because Magic gives the p-well a sheet resistance. MP's n-well has
+none, so CWP reaches MP's single bulk node through 3.4 ohm of metal.
+
+`make allowances` fits either body, and params/allowances.toml is now fitted on the attempt 4
+netlist above (its header names that run). The stage model has one set of well terms and applies
+it to both wells, so the fit maps the two wells onto it as follows.
+
+| model term | ac (BODY) | fbb (BN and BP) |
+|---|---|---|
+| x_body_coupling_f, out_body_coupling_f, dp_body_coupling_f | the node's coupling to BODY | the node's coupling to BN plus that to BP |
+| body_well_ohm | XRB's end to all bulks | mean of CWN to MN's bulks and CWP to MP's bulks |
+| vss_body_ohm | VSS pin to CB's bottom plate | mean of the VSS pin to CWN's and to CWP's bottom plate |
+| body_wiring_f | BODY to every net but the signal nodes | mean of BN's and BP's, each without the signal nodes and the other well |
+
+The mean keeps the sum over the two wells, which is what the model sees when it gives both wells
+the same value. The [extracted] table keeps each well's own figures (bn_decap_ohm, vss_bp_ohm,
+x_bn_f and so on). The wells' junction ([well_junction]) is taken at V(X) plus the point's
+v_well_n_v (0.35 V) on BN and V(X) minus its v_well_p_v (0.35 V) on BP.
+
 Unless a line names another run, every figure here comes from `signoff run
 signoff/uwb_lna.toml` of 2026-12-23 on the views of commit e64bbb2. That run passed DRC and LVS
 (25 devices, 5 ports) and put 13,168 um2 in the bounding box. `make study-nodes`,
