@@ -100,9 +100,14 @@ The map's earlier closed forms, run at commit c0efd95, were optimistic by 0.73 d
 
 The margin of each row at each binding corner is the residual of the prediction at the built
 point, the third layout of designs/second_layout.op.toml, against its extracted figures
-(designs/third_layout_measured.toml, DR12). The allowances are fitted on that layout's
-extraction (`make allowances`, params/allowances.toml), each node's wiring to ground apart
-from the couplings between the stage's own nodes.
+(designs/third_layout_measured.toml, DR12). The table below is the one before attempt 4.
+Since then the allowances are refitted on attempt 4's extraction (`make allowances` on the
+views of commit 4a952ec, params/allowances.toml; BN's and BP's terms are averaged onto the
+model's one set of well terms, docs/core-layout.md), each node's wiring to ground apart from
+the couplings between the stage's own nodes. With the refit the gain residuals at the third
+layout's point become -0.03, 0.00 and +0.02 dB, and the map picks the same point (least gain
+8.78 dB at ss_hot either way). Attempt 4's own figures after extraction are in
+designs/attempt4_measured.toml; the residual basis is still the third layout's.
 
 | corner | S11 predicted (residual) | gain predicted (residual) | NF predicted (residual) |
 |---|---|---|---|
