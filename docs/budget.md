@@ -191,6 +191,16 @@ within the 45-minute target and the 60-minute limit. Before the two corners the 
 8 cores (commit b3d8416, the closing note of that stop); the two-core figure of that commit was
 not measured.
 
+## Attempt 4
+
+On attempt 4's views (forward body bias, the clamp, 61 devices) the whole `signoff run
+signoff/uwb_lna.toml` of 2026-12-24 at commit 4a952ec took about 19 minutes on 8 cores shared
+with a `make test` run: the spec check 266 s and the faults 1,186 s, side by side. The faults
+set the wall time; each layout-side fault now rebuilds a larger layout and runs five corners of
+its benches. `make test` took 412 to 451 s for 770 tests and 11 listed misses, single-process.
+The two-core CI time was not measured; on 8 cores the clean-clone CI of this stop's closing
+note gives the figure.
+
 ## Not measured yet
 
 - `make mismatch` (uwb:mismatch-target), to be sized to about 20 minutes on 2 cores.
