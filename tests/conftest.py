@@ -28,6 +28,17 @@ def run_case(tmp_path: Path, case: str, cell: Path, names: list[str]) -> dict[st
     return spice.run(deck, tmp_path / case.removesuffix(".sp"), names, timeout_s=120)
 
 
+def edited_case(tmp_path: Path, source: Path, name: str, *edits: tuple[str, str]) -> Path:
+    """A copy of a case file with each (old, new) replaced once, every old occurring."""
+    text = source.read_text()
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new)
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
 def edited(tmp_path: Path, text: str, old: str, new: str, name: str = "broken.toml") -> Path:
     """A copy of a file's text with one substring replaced, which must occur."""
     assert old in text, old

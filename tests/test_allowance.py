@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from conftest import FIRST_POINT, ROOT
+from conftest import FIRST_POINT, ROOT, edited_case
 from semblance import allowance, oppoint
 
 CASE = ROOT / "tests" / "cases" / "pex_small.spice"
@@ -22,13 +22,7 @@ def small_op() -> oppoint.OperatingPoint:
 
 
 def variant(tmp_path, *edits: tuple[str, str]):
-    text = CASE.read_text()
-    for old, new in edits:
-        assert old in text
-        text = text.replace(old, new)
-    path = tmp_path / "pex_variant.spice"
-    path.write_text(text)
-    return path
+    return edited_case(tmp_path, CASE, "pex_variant.spice", *edits)
 
 
 def test_case_reads_and_a_node_counts_other_nets_only():
@@ -269,13 +263,7 @@ def small_fbb_op() -> oppoint.OperatingPoint:
 
 
 def fbb_variant(tmp_path, *edits: tuple[str, str]):
-    text = FBB_CASE.read_text()
-    for old, new in edits:
-        assert old in text, old
-        text = text.replace(old, new)
-    path = tmp_path / "pex_fbb_variant.spice"
-    path.write_text(text)
-    return path
+    return edited_case(tmp_path, FBB_CASE, "pex_fbb_variant.spice", *edits)
 
 
 def test_fbb_wells_and_their_feeds():

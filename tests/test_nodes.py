@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, edited_case
 
 TOOL = ROOT / "studies" / "parasitics" / "nodes.py"
 CASE = ROOT / "tests" / "cases" / "nodes_small.spice"
@@ -35,13 +35,7 @@ def pcell(tmp_path):
 
 
 def case(tmp_path, *edits: tuple[str, str]):
-    text = CASE.read_text()
-    for old, new in edits:
-        assert old in text, old
-        text = text.replace(old, new)
-    path = tmp_path / "nodes_variant.spice"
-    path.write_text(text)
-    return path
+    return edited_case(tmp_path, CASE, "nodes_variant.spice", *edits)
 
 
 def run(path):
@@ -224,13 +218,7 @@ FBB_CASE = ROOT / "tests" / "cases" / "pex_fbb_small.spice"
 
 
 def fbb_case(tmp_path, *edits: tuple[str, str]):
-    text = FBB_CASE.read_text()
-    for old, new in edits:
-        assert old in text, old
-        text = text.replace(old, new)
-    path = tmp_path / "nodes_fbb_variant.spice"
-    path.write_text(text)
-    return path
+    return edited_case(tmp_path, FBB_CASE, "nodes_fbb_variant.spice", *edits)
 
 
 def test_fbb_wells_by_hand():
