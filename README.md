@@ -2,7 +2,7 @@
 
 A Python sizing tool based on the inversion coefficient (EKV), proved on one block:
 `uwb_lna`, a duty-cycled wideband stacked common-gate LNA for an impulse-radio UWB
-ranging-tag receiver on IHP SG13G2 (lv devices, 1.2 V), taken to a layout that is
+ranging-tag receiver on IHP SG13G2 (lv devices), taken to a layout that is
 judged after R/C extraction over corners and mismatch. The block is specified at
 VDD = 1.2 V only; with slow transistors at 1.08 V it fails the S11 row.
 
